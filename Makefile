@@ -1,0 +1,40 @@
+CXX = g++
+CXXFLAGS = -std=c++17 -O2 -Wall -Wextra
+CPPFLAGS = -MMD -MP
+
+BUILD = build
+BIN = $(BUILD)/bin
+OBJ = $(BUILD)/obj
+
+MEAS_OBJECTS = $(OBJ)/meas/lockmeas.o $(OBJ)/meas/waveform.o
+TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
+
+.PHONY: all meas test clean
+
+all: meas
+
+meas: $(BIN)/lockmeas
+
+test: $(BIN)/lockmeas $(BIN)/test_lockmeas
+	$(BIN)/test_lockmeas $(BIN)/lockmeas
+
+$(BIN)/lockmeas: $(MEAS_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BIN)/test_lockmeas: $(TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(OBJ)/meas/%.o: benches/meas/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+$(OBJ)/tests/%.o: tests/meas/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+clean:
+	rm -rf $(BIN) $(OBJ)
+
+-include $(MEAS_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)

@@ -1,0 +1,31 @@
+* Oscillator fit body: the oscillator with its coil and bias, loaded by the
+* prescaler and the buffer, at one band and one tune setting.
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+.include stimulus.spice
+Rtune tune_src vtune 100
+
+Xbias vdd 0 pd icp ivco icml ibuf vmid bias
+Xvco vdd 0 pd vtune band0 band1 band2 band3 tp tn ivco vco
+Xcoil tp tn 0 coil
+Xpresc vdd 0 pd tp tn mc pclk icml presc
+Xoutbuf vdd 0 pd tp tn clkp clkn ibuf outbuf
+Vmc mc 0 0
+Cload_pclk pclk 0 30f
+Cload_p clkp 0 300f
+Cload_n clkn 0 300f
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+
+.ic v(tp)={vdd/2+0.1} v(tn)={vdd/2-0.1}
+.option method=trap
+.save v(tp) v(tn) i(vtune)
+.tran 5p 30n 0 10p
+.control
+run
+meas tran t_a when v(tp)=v(tn) rise=30
+meas tran t_b when v(tp)=v(tn) rise=90
+meas tran q_ramp integ i(vtune) from=12n to=28n
+echo "fit $&t_a $&t_b $&q_ramp" > fit.txt
+.endc

@@ -1,0 +1,194 @@
+osc: oscillator bands, tune gain and tune-port capacitance
+.param band=0 ramp=0
+.option method=trap
+
+* supplies, the oscillator on its own
+Vdd vdd 0 {vdd}
+Vddvco vddvco 0 {vdd}
+Vpd pd 0 0
+
+* bias, pump reference parked on a resistor
+Xbias vdd 0 pd icp ivco icml ibuf vmid bias
+Ricp vdd icp 60k
+Cw_ivco ivco 0 20f
+Cw_icml icml 0 20f
+Cw_ibuf ibuf 0 20f
+Cw_vmid vmid 0 30f
+
+* band code
+Vb0 b0 0 {band - 2*floor(band/2) > 0.5 ? vdd : 0}
+Vb1 b1 0 {floor(band/2) - 2*floor(band/4) > 0.5 ? vdd : 0}
+Vb2 b2 0 {floor(band/4) - 2*floor(band/8) > 0.5 ? vdd : 0}
+Vb3 b3 0 {floor(band/8) > 0.5 ? vdd : 0}
+Cw_b0 b0 0 30f
+Cw_b1 b1 0 30f
+Cw_b2 b2 0 30f
+Cw_b3 b3 0 30f
+
+* tune drive
+* In a band run vtune steps from 0.3 V to vdd/2 at 8.4 ns and to vdd-0.3 V at 14.2 ns. In the
+* capacitance run it ramps over the same window from 6 ns to 12 ns instead.
+.param tune_lo=0.3 tune_mid={ramp > 0.5 ? 0.3 : vdd/2} tune_hi={ramp > 0.5 ? 0.3 : vdd - 0.3}
+Vtune tunesrc 0 pwl(0 {tune_lo} 8.4n {tune_lo} 8.45n {tune_mid} 14.2n {tune_mid} 14.25n {tune_hi})
+Vramp tunesrc2 tunesrc pwl(0 0 6n 0 12n {ramp*(vdd - 0.6)})
+Rtune tunesrc2 vtune 100
+
+* oscillator and coil
+Xvco vddvco 0 pd vtune b0 b1 b2 b3 tp tn ivco vco
+Xcoil tp tn 0 coil
+Cw_tp tp 0 15f
+Cw_tn tn 0 15f
+
+* tank loads
+Vmc mc 0 0
+Xpresc vdd 0 pd tp tn mc pclk icml presc
+Cw_pclk pclk 0 10f
+Xoutbuf vdd 0 pd tp tn clkp clkn ibuf outbuf
+Cclk_p clkp 0 300f
+Cclk_n clkn 0 300f
+
+* A short current pulse tips the tank off its balanced operating point.
+Ikick 0 tp pwl(0 0 50p 0 100p 1m 150p 0)
+
+.control
+set noaskquit
+let flo = vector(16)*0
+let fmid = vector(16)*0
+let fhi = vector(16)*0
+let failed = 0
+let supply = 0
+let amp = 0
+let idd = 0
+let ctune = 0
+set midband = 8
+
+* frequency at every band and tune level
+* Each window counts six periods, from 6 ns after the start or 3.5 ns after a tune step. The
+* varactor gates relax with a time constant near 6 ns, which leaves under 1 MHz of error, and
+* a longer wait would overrun the bench's time. 6 ps steps give 50 a period at the top band.
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam band = $k
+  alterparam ramp = 0
+  reset
+  tran 6p 20.2n 0 6p
+  let vd = v(tp) - v(tn)
+  foreach l 0 1 2
+    if $l = 0
+      let start = 6e-9
+    end
+    if $l = 1
+      let start = 11.9e-9
+    end
+    if $l = 2
+      let start = 17.7e-9
+    end
+    let t1 = -1
+    let t2 = -1
+    let vmax = 0
+    let vmin = 0
+    meas tran t1 when vd=0 rise=1 td=$&start
+    meas tran t2 when vd=0 rise=7 td=$&start
+    let f = 0
+    if t1 > 0 and t2 > t1
+      meas tran vmax max vd from=$&t1 to=$&t2
+      meas tran vmin min vd from=$&t1 to=$&t2
+      let f = 6/(t2 - t1)
+    end
+    if vmax < 0.1 or vmin > -0.1 or f < 1e9 or f > 6e9
+      echo "osc: no steady oscillation in band $k at tune level $l"
+      let const.failed = const.failed + 1
+    else
+      if $l = 0
+        let const.flo[$k] = f
+      end
+      if $l = 1
+        let const.fmid[$k] = f
+      end
+      if $l = 2
+        let const.fhi[$k] = f
+      end
+      if $l = 1 and $k = $midband
+        let idd_avg = 1
+        meas tran idd_avg avg i(Vddvco) from=$&t1 to=$&t2
+        let const.amp = (vmax - vmin)/2
+        let const.idd = -idd_avg
+        let const.supply = v(vdd)[0]
+      end
+    end
+  end
+end
+
+* tune-port capacitance, mid band, while oscillating
+* The charge is taken between rising zero crossings that bracket the ramp and 12 ns of gate
+* relaxation after it, so every tank cycle is counted whole.
+alterparam band = $midband
+alterparam ramp = 1
+reset
+tran 6p 24.5n 0 6p
+let vd = v(tp) - v(tn)
+let ta = -1
+let tb = -1
+meas tran ta when vd=0 rise=1 td=5.5n
+meas tran tb when vd=0 rise=1 td=24n
+if ta > 0 and tb > ta
+  let qtune = 0
+  meas tran qtune integ i(Vtune) from=$&ta to=$&tb
+  let const.ctune = -qtune/(v(vdd)[0] - 0.6)
+end
+
+setplot const
+if ctune < 1e-13 or ctune > 5e-12
+  echo "osc: tune-port capacitance not measured"
+  let failed = failed + 1
+end
+if idd <= 0 or supply <= 0
+  echo "osc: supply current not measured"
+  let failed = failed + 1
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let next = $k + 1
+  if fmid[next] <= fmid[$k]
+    echo "osc: band $k and the next are out of order"
+    let failed = failed + 1
+  end
+end
+if failed > 0
+  echo "osc: $&failed measures failed, no figures printed"
+  quit 1
+end
+
+* figures
+let window = supply - 0.6
+let value = flo[0]/1e9
+echo "f_low_ghz = $&value"
+let value = fhi[15]/1e9
+echo "f_high_ghz = $&value"
+let worst = 1e3
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let next = $k + 1
+  let overlap = (fhi[$k] - flo[next])/(fmid[next] - fmid[$k])*100
+  if overlap < worst
+    let worst = overlap
+  end
+end
+echo "overlap_min_pct = $&worst"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = (fhi[$k] - flo[$k])/window/1e6
+  echo "kvco_mhz_per_v_b$k = $&value"
+end
+let value = ctune*1e15
+echo "ctune_ff = $&value"
+let value = amp*1e3
+echo "amp_mv = $&value"
+let value = idd*1e3
+echo "idd_ma = $&value"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = flo[$k]/1e6
+  echo "f_b{$k}_vlo_mhz = $&value"
+  let value = fmid[$k]/1e6
+  echo "f_b{$k}_vmid_mhz = $&value"
+  let value = fhi[$k]/1e6
+  echo "f_b{$k}_vhi_mhz = $&value"
+end
+.endc
+.end

@@ -1,0 +1,170 @@
+* Dipra charge pump, current steering, seven binary legs
+
+* junctions: one finger uses 0.34u strips; ng even puts sources on both ends (0.34u) and shares 0.38u inner strips
+* Fingers stay at 10u or less because the PMOS model loses most of its current in wider single fingers.
+.func cp_as(w,ng) {ng == 1 ? w*0.34e-6 : w/ng*(0.68e-6+(ng-2)/2*0.38e-6)}
+.func cp_ad(w,ng) {ng == 1 ? w*0.34e-6 : w/ng*ng/2*0.38e-6}
+.func cp_ps(w,ng) {ng == 1 ? 2*(w+0.34e-6) : 2*(w/ng*(ng/2+1)+0.68e-6+(ng-2)/2*0.38e-6)}
+.func cp_pd(w,ng) {ng == 1 ? 2*(w+0.34e-6) : ng/2*2*(w/ng+0.38e-6)}
+
+.subckt cp_nmos d g s b w=1u l=0.13u ng=1
+Xm d g s b sg13_lv_nmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps={cp_ps(w,ng)} pd={cp_pd(w,ng)}
+.ends cp_nmos
+
+.subckt cp_pmos d g s b w=1u l=0.13u ng=1
+Xm d g s b sg13_lv_pmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps={cp_ps(w,ng)} pd={cp_pd(w,ng)}
+.ends cp_pmos
+
+* steering gate drivers for n units of switches
+.subckt cp_drive vdd vss up upb dn dnb en enb pon pdum non ndum n=1
+.param k={max(1, n/4)}
+
+* up side: switch gate low while up (or upb) and en
+Xo1 a1 upb x1 vdd cp_pmos w={1.2u*k} ng=1 $ series pair, twice the inverter pull-up
+Xo2 x1 enb vdd vdd cp_pmos w={1.2u*k} ng=1
+Xo3 a1 upb vss vss cp_nmos w={0.3u*k} ng=1
+Xo4 a1 enb vss vss cp_nmos w={0.3u*k} ng=1
+Xo5 pon a1 vdd vdd cp_pmos w={1u*k} ng=1 $ 4u of switch gate per unit
+Xo6 pon a1 vss vss cp_nmos w={0.5u*k} ng=1
+Xd1 a2 up x2 vdd cp_pmos w={1.2u*k} ng=1
+Xd2 x2 enb vdd vdd cp_pmos w={1.2u*k} ng=1
+Xd3 a2 up vss vss cp_nmos w={0.3u*k} ng=1
+Xd4 a2 enb vss vss cp_nmos w={0.3u*k} ng=1
+Xd5 pdum a2 vdd vdd cp_pmos w={1u*k} ng=1
+Xd6 pdum a2 vss vss cp_nmos w={0.5u*k} ng=1
+
+* down side: switch gate high while dn (or dnb) and en
+Xn1 a3 dn y3 vss cp_nmos w={0.6u*k} ng=1 $ series pair, twice the inverter pull-down
+Xn2 y3 en vss vss cp_nmos w={0.6u*k} ng=1
+Xn3 a3 dn vdd vdd cp_pmos w={0.6u*k} ng=1
+Xn4 a3 en vdd vdd cp_pmos w={0.6u*k} ng=1
+Xn5 non a3 vdd vdd cp_pmos w={0.5u*k} ng=1 $ 2u of switch gate per unit
+Xn6 non a3 vss vss cp_nmos w={0.25u*k} ng=1
+Xm1 a4 dnb y4 vss cp_nmos w={0.6u*k} ng=1
+Xm2 y4 en vss vss cp_nmos w={0.6u*k} ng=1
+Xm3 a4 dnb vdd vdd cp_pmos w={0.6u*k} ng=1
+Xm4 a4 en vdd vdd cp_pmos w={0.6u*k} ng=1
+Xm5 ndum a4 vdd vdd cp_pmos w={0.5u*k} ng=1
+Xm6 ndum a4 vss vss cp_nmos w={0.25u*k} ng=1
+.ends cp_drive
+
+* one leg of n units with its share of the replica amplifier bias
+.subckt cp_leg vdd vss out dummy pbias nbias en enb pon pdum non ndum ntail ptail na nb pa pb n=1
+
+* source gates, switched at the mirror
+Xpp pg enb pbias vdd cp_pmos w=1u $ passes DC only
+Xpu pg en vdd vdd cp_pmos w=0.5u
+Xnp ng en nbias vss cp_nmos w=1u
+Xnd ng enb vss vss cp_nmos w=0.5u
+
+* current sources
+Xsrc ps pg vdd vdd cp_pmos w={40u*n} l=0.5u ng={4*n} $ 100 uA a unit at 0.15 V saturation
+Xsnk ns ng vss vss cp_nmos w={10u*n} l=0.5u ng={2*n} $ 100 uA a unit at 0.1 V overdrive
+
+* steering
+Xpo out pon ps vdd cp_pmos w={4u*n} ng={2*n} $ 40 mV at 100 uA with out at vdd-0.3
+Xpd dummy pdum ps vdd cp_pmos w={4u*n} ng={2*n}
+Xno out non ns vss cp_nmos w={2u*n} ng={2*n} $ 25 mV at 100 uA with out at 0.3
+Xnd2 dummy ndum ns vss cp_nmos w={2u*n} ng={2*n}
+
+* amplifier bias, 36 % of the leg current, references near 40 % of each tail
+Xtn ntail ng vss vss cp_nmos w={3.6u*n} l=0.5u ng={n}
+Xtp ptail pg vdd vdd cp_pmos w={14.4u*n} l=0.5u ng={2*n}
+Xra na pg vdd vdd cp_pmos w={5.2u*n} l=0.5u ng={n}
+Xrb nb pg vdd vdd cp_pmos w={5.2u*n} l=0.5u ng={n}
+Xrc pa ng vss vss cp_nmos w={1.6u*n} l=0.5u ng={n}
+Xrd pb ng vss vss cp_nmos w={1.6u*n} l=0.5u ng={n}
+.ends cp_leg
+
+.subckt cp vdd vss up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp icp out
+
+* leg enables
+Xe0 enb0 en_cp vdd vss sg13g2_inv_1
+Xf0 en0 enb0 vdd vss sg13g2_inv_1
+Xe1 enb1 en_cp bw1 vdd vss sg13g2_nand2_1
+Xf1 en1 enb1 vdd vss sg13g2_inv_1
+Xe2 enb2 en_cp bw2 vdd vss sg13g2_nand2_1
+Xf2 en2 enb2 vdd vss sg13g2_inv_1
+Xe3 enb3 en_cp bw3 vdd vss sg13g2_nand2_1
+Xf3 en3 enb3 vdd vss sg13g2_inv_1
+Xe4 enb4 en_cp bw4 vdd vss sg13g2_nand2_1
+Xf4 en4 enb4 vdd vss sg13g2_inv_1
+Xe5 enb5 en_cp bw5 vdd vss sg13g2_nand2_1
+Xf5 en5 enb5 vdd vss sg13g2_inv_1
+Xe6 enb6 en_cp bw6 vdd vss sg13g2_nand2_1
+Xf6 en6 enb6 vdd vss sg13g2_inv_1
+
+* reference mirror
+Xref icp icp vdd vdd cp_pmos w=3.8u l=0.5u ng=1 $ 10 uA, trimmed so a unit gives 100 uA at mid window
+
+* steering drivers
+* Legs 0 to 3 share drivers enabled by en_cp, so their switches toggle even in the nominal state. Separate drivers for them would cost more devices than the 8 units of gate load.
+Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=8
+Xdr4 vdd vss up upb dn dnb en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
+Xdr5 vdd vss up upb dn dnb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
+Xdr6 vdd vss up upb dn dnb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
+
+* legs
+Xl0 vdd vss out dummy icp nbias en0 enb0 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
+Xl1 vdd vss out dummy icp nbias en1 enb1 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
+Xl2 vdd vss out dummy icp nbias en2 enb2 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=2
+Xl3 vdd vss out dummy icp nbias en3 enb3 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=4
+Xl4 vdd vss out dummy icp nbias en4 enb4 pon4 pdum4 non4 ndum4 ntail ptail na nb pa pb cp_leg n=8
+Xl5 vdd vss out dummy icp nbias en5 enb5 pon5 pdum5 non5 ndum5 ntail ptail na nb pa pb cp_leg n=16
+Xl6 vdd vss out dummy icp nbias en6 enb6 pon6 pdum6 non6 ndum6 ntail ptail na nb pa pb cp_leg n=32
+
+* matching replica, half a unit with the unit's finger widths
+* The sink bias comes from this loop, not from a diode, because the sink current moves 10 % to 25 % over the tune window.
+Xrs rp icp vdd vdd cp_pmos w=20u l=0.5u ng=2 $ 50 uA, two unit fingers
+Xrsw rep vss rp vdd cp_pmos w=2u ng=1 $ half a unit switch, always on
+Xrnw rep vdd rn vss cp_nmos w=1u ng=1
+Xrn rn nbias vss vss cp_nmos w=5u l=0.5u ng=1 $ one unit finger
+
+* matching amplifier, complementary input, drives nbias
+Xmt mtp icp vdd vdd cp_pmos w=0.8u l=0.5u ng=1 $ 2 uA tails
+Xmb mbias mbias vss vss cp_nmos w=0.2u l=0.5u ng=1 $ 2 uA from Xmbs
+Xmbs mbias icp vdd vdd cp_pmos w=0.8u l=0.5u ng=1
+Xmtn mtn mbias vss vss cp_nmos w=0.2u l=0.5u ng=1
+Xm5 m5 out mtn vss cp_nmos w=4u l=0.5u ng=1 $ weak inversion keeps the pair alive at 0.3 V
+Xm6 m6 rep mtn vss cp_nmos w=4u l=0.5u ng=1
+Xm5l m5 m5 vdd vdd cp_pmos w=1u l=0.5u ng=1
+Xm6l m6 m6 vdd vdd cp_pmos w=1u l=0.5u ng=1
+Xm6o nbias m6 vdd vdd cp_pmos w=1u l=0.5u ng=1
+Xm5o m9 m5 vdd vdd cp_pmos w=1u l=0.5u ng=1
+Xm9 m9 m9 vss vss cp_nmos w=0.5u l=0.5u ng=1
+Xm9o nbias m9 vss vss cp_nmos w=0.5u l=0.5u ng=1
+Xm7 nbias out mtp vdd cp_pmos w=8u l=0.5u ng=1 $ covers the top of the window
+Xm8 m8 rep mtp vdd cp_pmos w=8u l=0.5u ng=1
+Xm7l nbias m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
+Xm8l m8 m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
+Xcnb nbias vss cap_cmim w=30u l=30u $ 1.35 pF, dominant pole of the matching loop
+
+* replica amplifier, NMOS cell: pull-up direct, pull-down through a mirror
+Xa1 na out ntail vss cp_nmos w=80u ng=16 $ low Vgs keeps the cell alive down to mid window
+Xa2 nb dummy ntail vss cp_nmos w=80u ng=16
+Xa3 na na vdd vdd cp_pmos w=10u ng=2 $ a tenth of the output device
+Xa4 nb nb vdd vdd cp_pmos w=10u ng=2
+Xa5 nx nb vdd vdd cp_pmos w=10u ng=2
+Xa6 nx nx vss vss cp_nmos w=4u ng=2
+
+* replica amplifier, PMOS cell: pull-down direct, pull-up through a mirror
+Xb1 pa out ptail vdd cp_pmos w=160u ng=32 $ low Vgs keeps the cell alive up to mid window
+Xb2 pb dummy ptail vdd cp_pmos w=160u ng=32
+Xb3 pa pa vss vss cp_nmos w=4u ng=2 $ a tenth of the output device
+Xb4 pb pb vss vss cp_nmos w=4u ng=2
+Xb5 py pb vss vss cp_nmos w=4u ng=2
+Xb6 py py vdd vdd cp_pmos w=10u ng=2
+
+* class AB output, ten times each diode
+Xo1 dummy na vdd vdd cp_pmos w=100u ng=20 $ sized for the 6.4 mA wide-state leg
+Xo2 dummy py vdd vdd cp_pmos w=100u ng=20
+Xo3 dummy pa vss vss cp_nmos w=40u ng=8
+Xo4 dummy nx vss vss cp_nmos w=40u ng=8
+
+* dummy reservoir
+Xres dummy vss cap_cmim w=75u l=75u $ 8.4 pF
+
+Cw_dummy dummy vss 30f $ wire estimate
+Cw_icp icp vss 20f $ wire estimate
+Cw_nbias nbias vss 20f $ wire estimate
+.ends cp

@@ -1,0 +1,93 @@
+* Dipra oscillator: complementary LC core, PMOS tail, varactor tune, 4-bit band bank
+.subckt vco vdd vss pd vtune b0 b1 b2 b3 tp tn ivco
+
+* Junction areas: the drain of an even-ng device sits on the ng/2 shared inner strips
+* (0.38u long), the source on the two outer strips (0.34u) and the other (ng-2)/2 inner ones.
+
+* power-down
+Xpd_inv pdb pd vdd vss sg13g2_inv_1
+Xpd_tail ivco pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the mirror gate at vdd
+
+* tail mirror
+Xref ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 100 uA diode, same length as the tail
+Xtail ptail ivco vdd vdd sg13_lv_pmos w=350u l=0.3u ng=70 as=68p ad=66.5p ps=387.2u pd=376.6u   $ 35 units, 3.4 mA with 0.35 V across it at typ
+Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at twice the carrier
+Cw_ptail ptail vss 20f   $ wire estimate
+
+* cross-coupled pairs
+* Both pairs are wide so that they carry the tail current at about 0.5 V of gate drive each.
+* Vtn + |Vtp| nears the supply at slow and cold, and the narrow pairs of a first try squeezed
+* the tail to 0.1 V and started in 20 ns.
+Xp1 tp tn ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
+Xp2 tn tp ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
+Xn1 tp tn vss vss sg13_lv_nmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   $ 1.7 mA near 0.45 V gate drive
+Xn2 tn tp vss vss sg13_lv_nmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   $ 1.7 mA near 0.45 V gate drive
+
+* fixed tank capacitance, plates both ways round
+Xcfix_p tp tn cap_cmim w=23u l=23u   $ with Xcfix_n 1.6 pF across the tank
+Xcfix_n tn tp cap_cmim w=23u l=23u
+Cw_tp tp vss 10f   $ wire estimate
+Cw_tn tn vss 10f   $ wire estimate
+
+* varactor gate bias
+* The gates sit near 1.06 V so that the 0.3 V to vdd-0.3 V window spans the C-V slope
+* under the tank swing.
+* The divider is stiff because the tank's common mode steps at start-up and at band changes,
+* and reaches gbias through the coupling capacitors.
+Xrdiv_top vdd gbias vss rppd w=1u l=2.3u   $ with Xrdiv_bot 0.88 of vdd from 600 Ohm, 0.2 mA
+Xrdiv_bot gbias divbot vss rppd w=0.5u l=9.8u
+Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ about 60 Ohm, 1 % of the divider
+* The feed resistors are kept small so that the gate pole, about 40 MHz, sits far above the
+* 8 MHz wide loop. With a large feed the tune gain steps down by the Cv/Cc share near the
+* loop crossover, a doublet that the static gain of this bench would not show.
+Xrfeed_p gvp gbias vss rppd w=0.5u l=2.7u   $ 1.5 kOhm, costs about 3 % of the tank's parallel resistance
+Xrfeed_n gvn gbias vss rppd w=0.5u l=2.7u
+
+* varactors
+Xcc_p tp gvp cap_cmim w=40u l=40u   $ 2.4 pF, about six times the varactor
+Xcc_n tn gvn cap_cmim w=40u l=40u
+Xvar_p vtune gvp vtune vss sg13_lv_nmos w=60u l=0.5u ng=12 rfmode=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u   $ about 80 MHz/V at mid band, 0.5u halves the junctions of 0.25u
+Xvar_n vtune gvn vtune vss sg13_lv_nmos w=60u l=0.5u ng=12 rfmode=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u   $ about 80 MHz/V at mid band, 0.5u halves the junctions of 0.25u
+Cw_vtune vtune vss 10f   $ wire estimate
+
+* band bank
+* A high bit opens its switch, so code 0 is the lowest band. An open switch has its plates
+* pulled to vdd, which keeps its junctions reverse-biased under the tank swing.
+
+Xinv0 s0 b0 vdd vss sg13g2_inv_1
+Xcb0_p tp xp0 cap_cmim w=8.1u l=8.1u   $ 1 unit of 100 fF
+Xcb0_n tn xn0 cap_cmim w=8.1u l=8.1u
+Xsw0 xp0 s0 xn0 vss sg13_lv_nmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u   $ about 24 Ohm a unit, Q near 40
+Xlow0_p xp0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xlow0_n xn0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh0_p xp0 s0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh0_n xn0 s0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+
+Xinv1 s1 b1 vdd vss sg13g2_inv_1
+Xcb1_p tp xp1 cap_cmim w=11.5u l=11.5u   $ 2 units of 100 fF
+Xcb1_n tn xn1 cap_cmim w=11.5u l=11.5u
+Xsw1 xp1 s1 xn1 vss sg13_lv_nmos w=50u l=0.13u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u   $ about 24 Ohm a unit, Q near 40
+Xlow1_p xp1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xlow1_n xn1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh1_p xp1 s1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh1_n xn1 s1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+
+Xinv2 s2 b2 vdd vss sg13g2_inv_1
+Xcb2_p tp xp2 cap_cmim w=16.2u l=16.2u   $ 4 units of 100 fF
+Xcb2_n tn xn2 cap_cmim w=16.2u l=16.2u
+Xsw2 xp2 s2 xn2 vss sg13_lv_nmos w=100u l=0.13u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u   $ about 24 Ohm a unit, Q near 40
+Xlow2_p xp2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xlow2_n xn2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh2_p xp2 s2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh2_n xn2 s2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+
+Xinv3 s3 b3 vdd vss sg13g2_inv_1
+Xcb3_p tp xp3 cap_cmim w=22.9u l=22.9u   $ 8 units of 100 fF
+Xcb3_n tn xn3 cap_cmim w=22.9u l=22.9u
+Xsw3 xp3 s3 xn3 vss sg13_lv_nmos w=200u l=0.13u ng=80 as=38.75p ad=38p ps=236u pd=230.4u   $ about 24 Ohm a unit, Q near 40
+Xlow3_p xp3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xlow3_n xn3 s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh3_p xp3 s3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+Xhigh3_n xn3 s3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ DC path only
+
+.ends vco

@@ -1,0 +1,15 @@
+# Osc bench: run time
+
+A first version of the osc bench started a fresh transient for every band and tune level
+(48 runs of 17 ns). With the prescaler and output buffer as loads each run took about 25 s,
+which put the bench near 20 minutes a corner against a limit of 10.
+
+The bench now runs one transient per band. vtune steps from 0.3 V to vdd/2 and to vdd-0.3 V
+inside the run, and each level is measured over six periods, 3.5 ns after its step. The
+tune-port capacitance has a run of its own with a ramp. At typ the whole bench took 7 min 49 s
+in an ad hoc run and 6 min 53 s under signoff sim.
+
+Two errors are left in the frequencies. The varactor gates relax with a time constant near
+6 ns, which leaves under 1 MHz at the end of a window. Trapezoidal integration at 6 ps
+steps (50 a period at the top band) reads about 2 MHz low at 2.86 GHz compared with 1.5 ps
+steps. Both are small against the 20 to 29 MHz band step.

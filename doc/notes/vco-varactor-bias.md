@@ -1,0 +1,20 @@
+# Oscillator: varactor gate bias
+
+The varactor gates are AC-coupled to the tank and fed from a bias node. Three versions failed
+before the present one. All figures here are schematic, from ad hoc transients at typ of the
+oscillator and coil with stand-in loads.
+
+With the gates fed straight from vdd, the C-V slope sat high in the tune window: 13 MHz over
+the lower half against 30 MHz over the upper half. An ideal bias sweep put the balance near
+1.06 V.
+
+With 55 kOhm rhigh feeds the gate pole fell near 1.1 MHz, on top of the loop crossover. Above
+that pole vtune also moves the gates through Cv/(Cc + Cv), so the tune gain would change
+inside the loop band. The feeds are now 1.5 kOhm of rppd, which costs about 2 % of the tank
+amplitude.
+
+A divider of about 140 kOhm let the tank's common-mode step at start-up pull the bias 50 mV
+down, with a recovery of about 40 ns, because the coupling capacitors of both sides hang on
+it. The divider is now 600 Ohm Thevenin (rppd, 0.2 mA) at 1.06 V. The remaining common-mode
+time constant is about 6 ns. After a 0.3 V tune step the frequency moves a further 1 MHz of
+its 22 MHz with that time constant. The loop model should treat this as a doublet near 25 MHz.
