@@ -9,7 +9,7 @@ OBJ = $(BUILD)/obj
 MEAS_OBJECTS = $(OBJ)/meas/lockmeas.o $(OBJ)/meas/waveform.o
 TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
 
-.PHONY: all meas test clean
+.PHONY: all meas test signoff behav lock-full clean
 
 all: meas
 
@@ -34,7 +34,16 @@ $(OBJ)/tests/%.o: tests/meas/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
 
+# whole sign-off run, every bench at every corner
+signoff: all
+	signoff run signoff/dipra.toml
+
+# loop at the plan's numbers on ideal blocks (benches/loop_behav.sp)
+behav:
+	@mkdir -p $(BUILD)/behav
+	cd $(BUILD)/behav && ngspice -b ../../benches/loop_behav.sp > loop_behav.log
+
 clean:
-	rm -rf $(BIN) $(OBJ)
+	rm -rf $(BIN) $(OBJ) $(BUILD)/behav
 
 -include $(MEAS_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)

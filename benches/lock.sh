@@ -2,6 +2,9 @@
 # lock bench: settling run with behavioural oscillator and divider, then ten periods on transistors
 set -euo pipefail
 
+# The whole script is one function, so bash has read all of it before it runs.
+main() {
+
 root=$PWD
 meas=$root/build/bin/lockmeas
 [ -x "$meas" ] || { echo "lock: $meas is missing (run make first)" >&2; exit 1; }
@@ -99,9 +102,9 @@ echo "lock: preset band $band, f(vmid) $fstart Hz, tune port $ctune F" >&2
 
 # settling run: 8x wide, hold t0, six steps at fb falling edges, then nominal
 tref0=3.5e-9
-t0=1.0e-6
-tstep=0.3e-6
-tstop=6.0e-6
+t0=0.4e-6
+tstep=0.2e-6
+tstop=3.0e-6
 {
   echo ".param tref0=$tref0 perr0=$phase_start ctune=$ctune vstart=$vmid fstart=$fstart tstop=$tstop"
 } > settle.param
@@ -114,24 +117,38 @@ tstop=6.0e-6
   done
 } > steps.spice
 run_deck settle lock_settle.cir
-"$meas" settle settle.dat --ref 'v(ref)' --fb 'v(fb)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 > settle.txt
-vlock=$(awk 'NR > 1 { v = $5 } END { print v }' settle.dat)
+"$meas" settle settle.dat --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 > settle.txt
 
-# ten periods on transistors: pass one finds fb's phase with the pump off
+# ten periods on transistors: pass one finds fb's phase with vtune held at vmid
 band_sources "$band" | sed 's/Vband\([0-3]\) band\([0-3]\)/Vband\1 band_in\2/' > band.spice
-echo ".param vstart=$vlock refon=0 enable=0 tref0=0 trst=4e-9 ten=1 tstop=65e-9" > cycles_a.param
+echo "Vref ref_src 0 0" > ref.spice
+echo ".param trst=2e-9 ten=1 tstop=38e-9" > cycles_a.param
 run_deck cycles_a lock_cycles.cir
 mv cycles.dat cycles_a.dat
-"$meas" edges cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from 40e-9 --count 2 > edges.txt
-fb_edge=$(awk '$1 == "edge_1_s" { print $3 }' edges.txt)
-fb_next=$(awk '$1 == "edge_2_s" { print $3 }' edges.txt)
-period=$(calc "$fb_next - $fb_edge")
+"$meas" edges cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from 15e-9 --count 2 > edges.txt
+fb_before=$(awk '$1 == "edge_1_s" { print $3 }' edges.txt)
+fb_edge=$(awk '$1 == "edge_2_s" { print $3 }' edges.txt)
+period=$(calc "$fb_edge - $fb_before")
 awk -v p="$period" 'BEGIN { exit !(p > 9.5e-9 && p < 10.5e-9) }' || fail "fb period $period s in the first pass"
 
-# pass two: ref leads fb by a small offset, pump on half a period after an fb edge
-tref0=$(calc "$fb_edge - $offset_cycles - 10e-9 * int(($fb_edge - $offset_cycles) / 10e-9)")
-ten=$(calc "$fb_edge + 5e-9")
-echo ".param vstart=$vlock refon=1 enable=1 tref0=$tref0 trst=4e-9 ten=$ten tstop=$(calc "$ten + 108e-9")" > cycles_b.param
+# pass two: one reference edge in mid-period clears the PFD's stale dn, then the
+# reference runs a small offset from fb and the hold switch opens. The offset takes
+# the sign of fb's drift against the reference, so the error grows and never
+# passes through zero in the ten periods.
+first=$(awk -v e="$fb_edge" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf "%.6g", (p < 10e-9) ? e + o : e - o }')
+{
+  printf "Vref ref_src 0 pwl(0 0"
+  printf " %s 0 %s {vdd} %s {vdd} %s 0" "$(calc "$first - 5e-9")" "$(calc "$first - 5e-9 + 50e-12")" \
+    "$(calc "$first - 3e-9")" "$(calc "$first - 3e-9 + 50e-12")"
+  for k in $(seq 0 11); do
+    edge=$(calc "$first + $k * 10e-9")
+    printf " %s 0 %s {vdd} %s {vdd} %s 0" "$edge" "$(calc "$edge + 50e-12")" \
+      "$(calc "$edge + 5e-9")" "$(calc "$edge + 5e-9 + 50e-12")"
+  done
+  echo ")"
+} > ref.spice
+ten=$(calc "$first - 2e-9")
+echo ".param trst=2e-9 ten=$ten tstop=$(calc "$first + 106e-9")" > cycles_b.param
 run_deck cycles_b lock_cycles.cir
 "$meas" cycles cycles.dat --ref 'v(ref)' --fb 'v(fb)' --osc-p 'v(xpll.tp)' --osc-n 'v(xpll.tn)' \
   --cz 'v(xpll.xcpf.cz)' --tune 'v(xpll.vtune)' --cz-farad 25e-12 --cp-farad 1e-12 --idd idd \
@@ -145,3 +162,6 @@ echo "settling run (PFD, pump, filter and bias on transistors; oscillator and di
 sed -n 's/^\(perr_start_ps\|perr_pp_ps\|ferr_ppm\) = /\1 = /p' settle.txt
 echo "ten periods with every block on transistors, started near lock, nominal state:"
 sed -n 's/^\(count_err\|sign_err\|power_mw\) = /\1 = /p' cycles.txt
+}
+
+main "$@"

@@ -1,15 +1,17 @@
 * Ten-period run body: the whole loop on transistors, started near lock.
-* Pass one (ref held low, pump off) finds fb's phase, pass two places ref
-* a small offset ahead of it and enables the pump.
+* Both passes hold vtune at vmid with the pump on and no reference, so fb
+* runs exactly alike in both until the reference starts. Pass one finds fb's
+* phase; pass two starts the reference a small offset ahead of it.
 
 * supplies and controls
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {enable*vdd})
+Ven en_src 0 {vdd}
 Ren en_src en_cp 1k
-Vhold hold 0 0
+Vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
+Rhold hold_src hold 1k
 Vn31 n31 0 0
 .include band.spice
 Vbw bw_src 0 0
@@ -21,7 +23,7 @@ Rbw5 bw_src bw5 1k
 Rbw6 bw_src bw6 1k
 
 * reference, 50 ps edges through a kit buffer
-Vref ref_src 0 pulse(0 {refon*vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+.include ref.spice
 Xref_buf ref ref_src vdd 0 sg13g2_buf_4
 
 Xpll vdd 0 pd rst_n ref n31 band_in0 band_in1 band_in2 band_in3
@@ -31,10 +33,10 @@ Xpll vdd 0 pd rst_n ref n31 band_in0 band_in1 band_in2 band_in3
 Cload_p clkp 0 300f
 Cload_n clkn 0 300f
 
-.ic v(xpll.vtune)={vstart} v(xpll.xcpf.cz)={vstart} v(xpll.tp)={vdd/2+0.1} v(xpll.tn)={vdd/2-0.1}
+.ic v(xpll.vtune)={vdd/2} v(xpll.xcpf.cz)={vdd/2} v(xpll.tp)={vdd/2+0.1} v(xpll.tn)={vdd/2-0.1}
 .option method=trap
 .save v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(xpll.vtune) v(xpll.xcpf.cz) i(vdd)
-.tran 2p {tstop} 0 5p
+.tran 2p {tstop} 0 10p
 .control
 run
 let idd = -i(vdd)

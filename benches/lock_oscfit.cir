@@ -24,8 +24,8 @@ Cw_tn tn 0 15f
 .tran 5p 30n 0 10p
 .control
 run
-meas tran t_a when v(tp)=v(tn) rise=30
-meas tran t_b when v(tp)=v(tn) rise=90
+meas tran t_a when v(tp)=v(tn) rise=20
+meas tran t_b when v(tp)=v(tn) rise=80
 meas tran q_ramp integ i(vtune) from=12n to=28n
 echo "fit $&t_a $&t_b $&q_ramp" > fit.txt
 .endc

@@ -41,13 +41,15 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 * bandwidth steps at fb's falling edges, 8x wide down to nominal
 .include steps.spice
 
+* Phase error is taken from the reference source and the oscillator phase, whose
+* edges interpolate exactly; the buffered edges add the same delay on both sides.
 .ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={-fstart*(tref0+perr0)}
 .option method=trap
-.save v(ref) v(fb) v(phase) v(vtune)
-.tran 5p {tstop} 0 50p
+.save v(ref_src) v(fb) v(phase) v(vtune)
+.tran 5p {tstop} 0 100p
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref) v(fb) v(phase) v(vtune)
+wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune)
 .endc

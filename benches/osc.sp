@@ -178,6 +178,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let value = ctune*1e15
 echo "ctune_ff = $&value"
+* amplitude is half the differential peak-to-peak
 let value = amp*1e3
 echo "amp_mv = $&value"
 let value = idd*1e3

@@ -182,13 +182,13 @@ let miss_ok = miss_ok and (refmiss_early lt low) and (up_stopped lt low) and (dn
 let miss_ok = miss_ok and (up_restart lt low) and (dn_restart lt low) and (refmiss_after lt low)
 let miss_ok = miss_ok and (tracking gt 2.8e-9) and (tracking lt 3.2e-9)
 
-echo "pfdmiss.reset_ps = $&reset_ps"
-echo "pfdmiss.lead_ps = $&lead_ps"
-echo "pfdmiss.lag_ps = $&lag_ps"
-echo "pfdmiss.skew_ps = $&skew_ps"
-echo "pfdmiss.miss_ok = $&miss_ok"
-echo "pfdmiss.power_uw = $&power_uw"
-echo "pfdmiss.delay_ps = $&delay_ps"
+echo "reset_ps = $&reset_ps"
+echo "lead_ps = $&lead_ps"
+echo "lag_ps = $&lag_ps"
+echo "skew_ps = $&skew_ps"
+echo "miss_ok = $&miss_ok"
+echo "power_uw = $&power_uw"
+echo "delay_ps = $&delay_ps"
 .endc
 
 .end

@@ -133,14 +133,14 @@ let iq_s0 = $iq_val * 1e6
 let match_pct = $worst_match
 let dev_mv = $worst_dev * 1e3
 let charge_fc = $worst_charge * 1e15
-echo "pump.iup_ua_s0 = $&iup_s0"
-echo "pump.idn_ua_s0 = $&idn_s0"
-echo "pump.iup_ua_s6 = $&iup_s6"
-echo "pump.idn_ua_s6 = $&idn_s6"
-echo "pump.match_pct = $&match_pct"
-echo "pump.dummy_dev_mv = $&dev_mv"
-echo "pump.charge_err_fc = $&charge_fc"
-echo "pump.iq_ua_s0 = $&iq_s0"
+echo "iup_ua_s0 = $&iup_s0"
+echo "idn_ua_s0 = $&idn_s0"
+echo "iup_ua_s6 = $&iup_s6"
+echo "idn_ua_s6 = $&idn_s6"
+echo "match_pct = $&match_pct"
+echo "dummy_dev_mv = $&dev_mv"
+echo "charge_err_fc = $&charge_fc"
+echo "iq_ua_s0 = $&iq_s0"
 .endc
 
 .end

@@ -41,7 +41,6 @@ Rcpfopen vtune 0 1g
 
 .control
 set noaskquit
-echo "probe = 1.5"
 set freq = 1e6
 let rzmid = vector(7)*0
 let rzref = vector(3)*0
@@ -91,12 +90,12 @@ end
 
 foreach s 0 1 2 3 4 5 6
   let value = rzmid[$s]/1e3
-  echo "rz.rz_kohm_s$s = $&value"
+  echo "rz_kohm_s$s = $&value"
 end
-echo "rz.track_err_pct = $&worst"
+echo "track_err_pct = $&worst"
 let value = czmid*1e12
-echo "rz.cz_pf = $&value"
+echo "cz_pf = $&value"
 let value = cpmid*1e12
-echo "rz.cp_cpf_pf = $&value"
+echo "cp_cpf_pf = $&value"
 .endc
 .end

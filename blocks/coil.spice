@@ -1,9 +1,9 @@
 * tank coil, pi model
 .subckt coil a b vss
 
-* The PDK has no inductor model, so an ideal L carries the inductance here.
+* The PDK has no inductor model, so ideal L, R and C elements model the coil here.
 Lseries a mid 1n
-Rseries mid b 1.9
+Rseries mid b 1.9   $ Q of 10 at 3.05 GHz together with the substrate loss
 
 * oxide and substrate, each end
 Coxa a suba 30f

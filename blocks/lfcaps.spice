@@ -8,8 +8,7 @@ Xcz3 cz vss cap_cmim w=64.5u l=64.5u $ 6.25 pF
 Xcz4 cz vss cap_cmim w=64.5u l=64.5u $ 6.25 pF
 
 * Cp
-* This unit is the 1.0 pF total on vtune less the oscillator tune port and the pump and array
-* drains. It stays at 0.30 pF until the osc bench has measured the port, then is re-trimmed.
-Xcp tune vss cap_cmim w=14.09u l=14.09u $ 0.30 pF
+* No cap_cmim is placed on tune. The oscillator port (0.51 pF at typ, osc bench) and the
+* pump and array drains (0.56 pF, rz bench) already give about 1.1 pF, over the 1.0 pF total.
 
 .ends lfcaps

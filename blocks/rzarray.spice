@@ -14,33 +14,34 @@ Xr0 tune cz vss rhigh w=1u l=16.80u $ 25.0 kOhm
 * escapes to cz while the tap side of its dummy still dumps in full.
 Xdrive1 early1 bw1 vdd vss sg13g2_inv_1
 Xbuffer1 on1 early1 vdd vss sg13g2_inv_1
-Xpassn1 early1 vdd off1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer1
-Xpassp1 early1 vss off1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer1
+Xpassn1 early1 vdd off1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp1 early1 vss off1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 Xdrive2 early2 bw2 vdd vss sg13g2_inv_1
 Xbuffer2 on2 early2 vdd vss sg13g2_inv_1
-Xpassn2 early2 vdd off2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer2
-Xpassp2 early2 vss off2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer2
+Xpassn2 early2 vdd off2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp2 early2 vss off2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 Xdrive3 early3 bw3 vdd vss sg13g2_inv_1
 Xbuffer3 on3 early3 vdd vss sg13g2_inv_1
-Xpassn3 early3 vdd off3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer3
-Xpassp3 early3 vss off3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer3
+Xpassn3 early3 vdd off3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp3 early3 vss off3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 Xdrive4 early4 bw4 vdd vss sg13g2_inv_1
 Xbuffer4 on4 early4 vdd vss sg13g2_inv_1
-Xpassn4 early4 vdd off4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer4
-Xpassp4 early4 vss off4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer4
+Xpassn4 early4 vdd off4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp4 early4 vss off4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 Xdrive5 early5 bw5 vdd vss sg13g2_inv_1
 Xbuffer5 on5 early5 vdd vss sg13g2_inv_1
-Xpassn5 early5 vdd off5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer5
-Xpassp5 early5 vss off5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer5
+Xpassn5 early5 vdd off5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp5 early5 vss off5 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 Xdrive6 early6 bw6 vdd vss sg13g2_inv_1
 Xbuffer6 on6 early6 vdd vss sg13g2_inv_1
-Xpassn6 early6 vdd off6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer6
-Xpassp6 early6 vss off6 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ delay matched to Xbuffer6
+Xpassn6 early6 vdd off6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
+Xpassp6 early6 vss off6 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about one inverter delay
 
 * Switch widths scale with branch conductance, 0.7u NMOS and 1.9u PMOS per 1/R0, and each
 * dummy is half its switch device. Wider switches track better but put more charge on vtune
 * when the code steps down. Every switch and dummy PMOS has its well on cz, which flattens
 * the on-resistance across the window and keeps the dummies' gate-to-well charge off the tap.
+* A tap-to-well junction of an open branch conducts only if vtune runs about 0.5 V above cz.
 
 * Branch 1, R0/0.414
 Xr1 tune tap1 vss rhigh w=1u l=36.42u $ 60.4 kOhm less 6.4 kOhm of switch

@@ -1,4 +1,4 @@
-* Dipra oscillator: complementary LC core, PMOS tail, varactor tune, 4-bit band bank
+* Dipra LC oscillator
 .subckt vco vdd vss pd vtune b0 b1 b2 b3 tp tn ivco
 
 * Junction areas: the drain of an even-ng device sits on the ng/2 shared inner strips
@@ -15,9 +15,8 @@ Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at tw
 Cw_ptail ptail vss 20f   $ wire estimate
 
 * cross-coupled pairs
-* Both pairs are wide so that they carry the tail current at about 0.5 V of gate drive each.
-* Vtn + |Vtp| nears the supply at slow and cold, and the narrow pairs of a first try squeezed
-* the tail to 0.1 V and started in 20 ns.
+* Vtn + |Vtp| nears the supply at slow and cold, so both pairs are wide enough to carry the
+* tail current at about 0.5 V of gate drive each and leave the tail some headroom.
 Xp1 tp tn ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
 Xp2 tn tp ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
 Xn1 tp tn vss vss sg13_lv_nmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   $ 1.7 mA near 0.45 V gate drive
@@ -40,7 +39,7 @@ Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21
 * The feed resistors are kept small so that the gate pole, about 40 MHz, sits far above the
 * 8 MHz wide loop. With a large feed the tune gain steps down by the Cv/Cc share near the
 * loop crossover, a doublet that the static gain of this bench would not show.
-Xrfeed_p gvp gbias vss rppd w=0.5u l=2.7u   $ 1.5 kOhm, costs about 3 % of the tank's parallel resistance
+Xrfeed_p gvp gbias vss rppd w=0.5u l=2.7u   $ 1.5 kOhm, costs about 2 % of the amplitude
 Xrfeed_n gvn gbias vss rppd w=0.5u l=2.7u
 
 * varactors

@@ -16,7 +16,7 @@ namespace {
 
 const char* usage =
     "usage:\n"
-    "  lockmeas settle FILE --ref COL --fb COL --n N --fref HZ --vdd V\n"
+    "  lockmeas settle FILE --ref COL (--fb COL | --fb-phase COL) --n N --fref HZ --vdd V\n"
     "                  [--phase COL] [--from SECONDS] [--last 32] [--threshold V]\n"
     "  lockmeas cycles FILE --ref COL --fb COL --osc-p COL --osc-n COL --cz COL --tune COL\n"
     "                  --cz-farad C --cp-farad C --idd COL --n N --fref HZ --vdd V\n"
@@ -214,7 +214,10 @@ Figures measureSettle(const std::string& path, const Options& options)
     Loop loop = readLoop(options);
     long last = options.count("last", 32, 2);
     std::string refName = options.text("ref");
-    std::string fbName = options.text("fb");
+    if (options.has("fb") == options.has("fb-phase"))
+        throw UsageError("give exactly one of --fb and --fb-phase");
+    bool fbFromPhase = options.has("fb-phase");
+    std::string fbName = options.text(fbFromPhase ? "fb-phase" : "fb");
     std::vector<std::string> wanted{refName, fbName};
     if (options.has("phase"))
         wanted.push_back(options.text("phase"));
@@ -222,7 +225,9 @@ Figures measureSettle(const std::string& path, const Options& options)
     Waveforms waves = readTable(path, wanted);
     std::vector<double> refEdges = decidableRefEdges(
         risingEdges(waves.time, waves.signal(refName), loop.threshold), waves, loop);
-    std::vector<double> fbEdges = risingEdges(waves.time, waves.signal(fbName), loop.threshold);
+    // A behavioural divider's edges lie where the oscillator phase passes a multiple of N.
+    std::vector<double> fbEdges = fbFromPhase ? phaseEdges(waves.time, waves.signal(fbName), loop.n)
+                                              : risingEdges(waves.time, waves.signal(fbName), loop.threshold);
     std::vector<EdgePair> pairs = pairEdges(refEdges, fbEdges, loop.period() / 2);
     if (pairs.size() < static_cast<size_t>(last))
         tooFewEdges("ref edges with a full period of data around them", pairs.size(), last, loop);
@@ -380,7 +385,8 @@ int main(int argc, char** argv)
     try {
         Figures figures;
         if (command == "settle") {
-            Options options(argc, argv, {"ref", "fb", "n", "fref", "vdd", "phase", "from", "last", "threshold"});
+            Options options(argc, argv,
+                            {"ref", "fb", "fb-phase", "n", "fref", "vdd", "phase", "from", "last", "threshold"});
             figures = measureSettle(path, options);
         } else if (command == "cycles") {
             Options options(argc, argv,

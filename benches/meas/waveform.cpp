@@ -141,6 +141,20 @@ std::vector<double> risingEdges(const std::vector<double>& time, const std::vect
     return edges;
 }
 
+std::vector<double> phaseEdges(const std::vector<double>& time, const std::vector<double>& phase, long ratio)
+{
+    std::vector<double> edges;
+    for (size_t i = 1; i < time.size(); ++i) {
+        double next = std::floor(phase[i - 1] / ratio + 1) * ratio;
+        while (phase[i - 1] < next && phase[i] >= next) {
+            double fraction = (next - phase[i - 1]) / (phase[i] - phase[i - 1]);
+            edges.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+            next += ratio;
+        }
+    }
+    return edges;
+}
+
 double valueAt(const std::vector<double>& time, const std::vector<double>& value, double at)
 {
     if (at < time.front() || at > time.back()) {

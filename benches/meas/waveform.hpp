@@ -24,6 +24,9 @@ Waveforms readTable(const std::string& path, const std::vector<std::string>& wan
 std::vector<double> risingEdges(const std::vector<double>& time, const std::vector<double>& value,
                                 double threshold);
 
+// Times where an accumulated phase (in cycles) passes each whole multiple of the divide ratio.
+std::vector<double> phaseEdges(const std::vector<double>& time, const std::vector<double>& phase, long ratio);
+
 double valueAt(const std::vector<double>& time, const std::vector<double>& value, double at);
 
 double meanOver(const std::vector<double>& time, const std::vector<double>& value, double from,

@@ -546,6 +546,34 @@ void failureCases()
     expectFailure("zero --cz-farad", cycleArguments(cycles, "", "0"));
 }
 
+// settle with fb taken from the oscillator phase
+
+void phaseEdgeCases()
+{
+    std::vector<double> ref = refEdges(40);
+    for (double late : {3000e-12, -3000e-12}) {
+        std::vector<Column> columns = clockColumns(ref, ref);
+        columns.push_back({"phase", [late](double t) { return divider * fref * (t - firstRefEdge - late) + 300; }});
+        std::string path = writeTable("fbphase.txt", columns, ref.back() + 0.8 * period);
+        expectFigures(std::string("settle --fb-phase 3 ns ") + (late > 0 ? "late" : "early"),
+                      "settle " + quoted(path) + " --ref 'v(ref)' --fb-phase phase --phase phase --n 30 --fref 1e8 --vdd 1.2",
+                      {{"perr_start_ps", {3000, 0.5}}, {"perr_pp_ps", {0, 0.5}}, {"ferr_ppm", {0, 0.5}}}, settleNames);
+    }
+
+    // 25 ppm fast: the error falls by the drift over the window
+    std::vector<Column> columns = clockColumns(ref, ref);
+    columns.push_back({"phase", [](double t) { return divider * fref * (1 + 25e-6) * (t - firstRefEdge - 200e-12) + 300; }});
+    std::string path = writeTable("fbphasefast.txt", columns, ref.back() + 0.8 * period);
+    double drift = 31 * period * 25e-6 / (1 + 25e-6) * 1e12;
+    expectFigures("settle --fb-phase 25 ppm fast", "settle " + quoted(path) + " --ref 'v(ref)' --fb-phase phase --n 30 --fref 1e8 --vdd 1.2",
+                  {{"perr_pp_ps", {drift, 0.5}}, {"ferr_ppm", {25, 0.5}}}, settleNames);
+
+    expectFailure("settle with --fb and --fb-phase",
+                  "settle " + quoted(path) + " --ref 'v(ref)' --fb 'v(fb)' --fb-phase phase --n 30 --fref 1e8 --vdd 1.2");
+    expectFailure("settle with neither --fb nor --fb-phase",
+                  "settle " + quoted(path) + " --ref 'v(ref)' --n 30 --fref 1e8 --vdd 1.2");
+}
+
 // edges cases
 
 void edgeCases()
@@ -591,6 +619,7 @@ int main(int argc, char** argv)
     cycleCases();
     failureCases();
     edgeCases();
+    phaseEdgeCases();
 
     std::string cleanup = "rm -rf " + quoted(folder);
     if (std::system(cleanup.c_str()) != 0)

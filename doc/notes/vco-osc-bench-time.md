@@ -13,3 +13,7 @@ Two errors are left in the frequencies. The varactor gates relax with a time con
 6 ns, which leaves under 1 MHz at the end of a window. Trapezoidal integration at 6 ps
 steps (50 a period at the top band) reads about 2 MHz low at 2.86 GHz compared with 1.5 ps
 steps. Both are small against the 20 to 29 MHz band step.
+
+The first full run printed its figures as `osc.f_low_ghz = ...`, and signoff read none of
+them, because it adds the bench name itself. The bench now prints bare names such as
+`f_low_ghz`.
