@@ -43,7 +43,13 @@ behav:
 	@mkdir -p $(BUILD)/behav
 	cd $(BUILD)/behav && ngspice -b ../../benches/loop_behav.sp > loop_behav.log
 
+# whole loop on transistors at typ, hours long; LOCK_FULL_STOP shortens it
+LOCK_FULL_STOP ?= 3.2e-6
+lock-full: all
+	signoff sim signoff/dipra.toml lock --corner typ
+	bash benches/lock_full.sh build/signoff/dipra.sim.lock/spec/lock/typ $(LOCK_FULL_STOP)
+
 clean:
-	rm -rf $(BIN) $(OBJ) $(BUILD)/behav
+	rm -rf $(BIN) $(OBJ) $(BUILD)/behav $(BUILD)/lockfull
 
 -include $(MEAS_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)

@@ -99,6 +99,7 @@ ctune=$(osc_point "$band" "$(calc "$vmid - 0.05")" 0.1)
 fstart=${fmid[$band]}
 echo "Bphase 0 phase i=pwl(v(vtune), $table)" > oscfit.spice
 echo "lock: preset band $band, f(vmid) $fstart Hz, tune port $ctune F" >&2
+echo "$band" > band.txt
 
 # settling run: 8x wide, hold t0, six steps at fb falling edges, then nominal
 tref0=3.5e-9
@@ -117,7 +118,7 @@ tstop=3.0e-6
   done
 } > steps.spice
 run_deck settle lock_settle.cir
-"$meas" settle settle.dat --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 > settle.txt
+"$meas" settle settle.dat --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 --trace settle_trace.txt > settle.txt
 
 # ten periods on transistors: pass one finds fb's phase with vtune held at vmid
 band_sources "$band" | sed 's/Vband\([0-3]\) band\([0-3]\)/Vband\1 band_in\2/' > band.spice

@@ -35,7 +35,10 @@ Rset set hold 1
 Chold hold 0 1n
 Vq hold out 0
 
-Xdut vdd 0 up upb dn dnb bw bw bw bw bw bw en_cp icp out cp
+* the pump inside its cpf block, filter hold switch open
+Vhold_off hold_switch 0 0
+Vmid vmid 0 {vdd/2}
+Xdut vdd 0 up upb dn dnb bw bw bw bw bw bw en_cp hold_switch vmid icp out cpf
 
 .option method=trap
 
@@ -100,7 +103,7 @@ foreach sel 0 1 2
   alterparam ddc = 0
   reset
   tran 20p 50n
-  let dev = abs(v(xdut.dummy) - v(out))
+  let dev = abs(v(xdut.xpump.dummy) - v(out))
   let devmax = -1
   let charge = 1e99
   meas tran devmax max dev from=0.5n to=50n

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <iterator>
 #include <map>
@@ -17,7 +18,7 @@ namespace {
 const char* usage =
     "usage:\n"
     "  lockmeas settle FILE --ref COL (--fb COL | --fb-phase COL) --n N --fref HZ --vdd V\n"
-    "                  [--phase COL] [--from SECONDS] [--last 32] [--threshold V]\n"
+    "                  [--phase COL] [--from SECONDS] [--last 32] [--threshold V] [--trace FILE]\n"
     "  lockmeas cycles FILE --ref COL --fb COL --osc-p COL --osc-n COL --cz COL --tune COL\n"
     "                  --cz-farad C --cp-farad C --idd COL --n N --fref HZ --vdd V\n"
     "                  [--from SECONDS] [--periods 10] [--threshold V]\n"
@@ -209,6 +210,24 @@ double frequencyError(double outputFrequency, const Loop& loop)
 
 // settle
 
+// One line a paired reference edge: its time and the phase error, for plots.
+void writeTrace(const std::string& path, const std::vector<EdgePair>& pairs)
+{
+    std::ofstream trace(path);
+    if (!trace)
+        throw MeasureError("cannot write " + path);
+    trace << "time_s perr_ps\n";
+    char line[64];
+    for (const EdgePair& pair : pairs) {
+        if (pair.fbIndex < 0)
+            continue;
+        std::snprintf(line, sizeof line, "%.12g %.6g\n", pair.refTime, pair.error * 1e12);
+        trace << line;
+    }
+    if (!trace)
+        throw MeasureError("cannot write " + path);
+}
+
 Figures measureSettle(const std::string& path, const Options& options)
 {
     Loop loop = readLoop(options);
@@ -265,6 +284,9 @@ Figures measureSettle(const std::string& path, const Options& options)
         outputFrequency = loop.n * fbPeriods / span;
     }
     figures.add("ferr_ppm", frequencyError(outputFrequency, loop));
+
+    if (options.has("trace"))
+        writeTrace(options.text("trace"), pairs);
     return figures;
 }
 
@@ -386,7 +408,7 @@ int main(int argc, char** argv)
         Figures figures;
         if (command == "settle") {
             Options options(argc, argv,
-                            {"ref", "fb", "fb-phase", "n", "fref", "vdd", "phase", "from", "last", "threshold"});
+                            {"ref", "fb", "fb-phase", "n", "fref", "vdd", "phase", "from", "last", "threshold", "trace"});
             figures = measureSettle(path, options);
         } else if (command == "cycles") {
             Options options(argc, argv,

@@ -568,6 +568,27 @@ void phaseEdgeCases()
     expectFigures("settle --fb-phase 25 ppm fast", "settle " + quoted(path) + " --ref 'v(ref)' --fb-phase phase --n 30 --fref 1e8 --vdd 1.2",
                   {{"perr_pp_ps", {drift, 0.5}}, {"ferr_ppm", {25, 0.5}}}, settleNames);
 
+    // trace: one line a ref edge, fb 137 ps late
+    std::vector<double> late(40, 137.0);
+    std::string tracePath = folder + "/trace.txt";
+    Run traced = runMeas(settleArguments(settleFile("traced.txt", late), " --trace " + quoted(tracePath)));
+    std::ifstream trace(tracePath);
+    std::string header, line;
+    std::getline(trace, header);
+    long lines = 0, good = 0;
+    while (std::getline(trace, line)) {
+        double time = 0, error = 0;
+        std::istringstream words(line);
+        ++lines;
+        if ((words >> time >> error) && std::fabs(error - 137.0) < 0.5)
+            ++good;
+    }
+    report("settle --trace writes each pair's error", traced.status == 0 && header == "time_s perr_ps" && lines >= 38 &&
+                                                           good == lines,
+           "exit " + std::to_string(traced.status) + ", " + std::to_string(good) + " of " + std::to_string(lines));
+    expectFailure("settle --trace into a missing folder",
+                  settleArguments(settleFile("traced.txt", late), " --trace " + quoted(folder + "/no/such/trace.txt")));
+
     expectFailure("settle with --fb and --fb-phase",
                   "settle " + quoted(path) + " --ref 'v(ref)' --fb 'v(fb)' --fb-phase phase --n 30 --fref 1e8 --vdd 1.2");
     expectFailure("settle with neither --fb nor --fb-phase",

@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# Makes the PNG plots in doc/plots from a sign-off run: the osc and lock
+# benches at the typical corner. Usage: doc/plots/plots.sh [SPEC_FOLDER]
+set -euo pipefail
+
+spec=${1:-build/signoff/dipra/spec}
+osc_log=$spec/osc/typ/run.log
+lock_dir=$spec/lock/typ
+out=doc/plots
+for file in "$osc_log" "$lock_dir/settle.dat" "$lock_dir/settle_trace.txt" "$lock_dir/steps.spice"; do
+  [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
+done
+command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# tuning curves: f at the window ends and mid for every band
+vdd=1.2
+awk -v vdd=$vdd '
+  match($1, /^f_b([0-9]+)_v(lo|mid|hi)_mhz$/, part) && $2 == "=" {
+    volts = part[2] == "lo" ? 0.3 : part[2] == "mid" ? vdd / 2 : vdd - 0.3
+    f[part[1], volts] = $3; bands[part[1]] = 1; seen++
+  }
+  END {
+    if (seen != 48) exit 1
+    for (b = 0; b < 16; b++) {
+      printf "%d %.3f %s\n%d %.3f %s\n%d %.3f %s\n\n\n", b, 0.3, f[b, 0.3], b, vdd / 2, f[b, vdd / 2], b, vdd - 0.3, f[b, vdd - 0.3]
+    }
+  }' "$osc_log" > "$work/tuning.dat" || { echo "plots: the osc log lacks the 48 tuning points" >&2; exit 1; }
+
+gnuplot <<PLOT
+set terminal pngcairo size 800,560 font ",11"
+set output "$out/tuning_typ.png"
+set title "Oscillator bands, typical corner (osc bench, schematic)"
+set xlabel "vtune (V)"
+set ylabel "frequency (GHz)"
+set grid
+set key off
+set arrow from 0.3, 3.0 to 0.9, 3.0 nohead dashtype 2 lc rgb "black"
+set arrow from 0.3, 3.1 to 0.9, 3.1 nohead dashtype 2 lc rgb "black"
+plot for [b=0:15] "$work/tuning.dat" index b using 2:(\$3/1000) with linespoints pt 7 ps 0.6
+PLOT
+
+# lock transient: vtune and phase error, with the six bandwidth steps
+awk 'NR > 1 && NR % 20 == 0 { printf "%.6e %.6f\n", $1 * 1e6, $5 }' "$lock_dir/settle.dat" > "$work/vtune.dat"
+awk 'NR > 1 { printf "%.6e %.3f\n", $1 * 1e6, $2 }' "$lock_dir/settle_trace.txt" > "$work/perr.dat"
+grep -o 'pwl(0 {vdd} [0-9.e+-]*' "$lock_dir/steps.spice" | awk '{ printf "%.6f\n", $3 * 1e6 }' > "$work/steps.dat"
+[ "$(wc -l < "$work/steps.dat")" -eq 6 ] || { echo "plots: six steps expected in steps.spice" >&2; exit 1; }
+step_arrows=$(awk '{ printf "set arrow from %s, graph 0 to %s, graph 1 nohead dashtype 3 lc rgb \"gray40\"\n", $1, $1 }' "$work/steps.dat")
+
+gnuplot <<PLOT
+set terminal pngcairo size 800,640 font ",11"
+set output "$out/lock_typ.png"
+set multiplot layout 2,1 title "Lock from a 0.6 ns phase error, wide state stepped to nominal, typical corner\nsettling run: PFD, pump, filter and bias on transistors, oscillator and divider behavioural"
+set grid
+set key off
+$step_arrows
+set ylabel "vtune (V)"
+plot "$work/vtune.dat" using 1:2 with lines lw 1.5
+set xlabel "time (us)"
+set ylabel "phase error (ps)"
+set yrange [-400:700]
+plot "$work/perr.dat" using 1:2 with linespoints pt 7 ps 0.3
+unset multiplot
+PLOT
+echo "plots: wrote $out/tuning_typ.png and $out/lock_typ.png"
