@@ -15,7 +15,7 @@ fref=100e6
 ndiv=30
 ftarget=3.0e9
 phase_start=0.7e-9
-offset_cycles=100e-12
+offset_cycles=200e-12
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 fail() { echo "lock: $*" >&2; exit 1; }
@@ -120,10 +120,13 @@ tstop=3.0e-6
 run_deck settle lock_settle.cir
 "$meas" settle settle.dat --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 --trace settle_trace.txt > settle.txt
 
-# ten periods on transistors: pass one finds fb's phase with vtune held at vmid
+# ten periods on transistors: pass one finds fb's phase with vtune held at vmid.
+# The pump charge is read from the filter voltages with Cz at 25 pF and Cp as the
+# measured tune port plus the 0.56 pF that the pump and array put on vtune (rz bench, typ).
+cp_total=$(calc "$ctune + 0.56e-12 + 30e-15")
 band_sources "$band" | sed 's/Vband\([0-3]\) band\([0-3]\)/Vband\1 band_in\2/' > band.spice
 echo "Vref ref_src 0 0" > ref.spice
-echo ".param trst=2e-9 ten=1 tstop=38e-9" > cycles_a.param
+echo ".param trst=2e-9 ton=16e-9 ten=1 tstop=38e-9" > cycles_a.param
 run_deck cycles_a lock_cycles.cir
 mv cycles.dat cycles_a.dat
 "$meas" edges cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from 15e-9 --count 2 > edges.txt
@@ -149,10 +152,10 @@ first=$(awk -v e="$fb_edge" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf
   echo ")"
 } > ref.spice
 ten=$(calc "$first - 2e-9")
-echo ".param trst=2e-9 ten=$ten tstop=$(calc "$first + 106e-9")" > cycles_b.param
+echo ".param trst=2e-9 ton=16e-9 ten=$ten tstop=$(calc "$first + 106e-9")" > cycles_b.param
 run_deck cycles_b lock_cycles.cir
 "$meas" cycles cycles.dat --ref 'v(ref)' --fb 'v(fb)' --osc-p 'v(xpll.tp)' --osc-n 'v(xpll.tn)' \
-  --cz 'v(xpll.xcpf.cz)' --tune 'v(xpll.vtune)' --cz-farad 25e-12 --cp-farad 1e-12 --idd idd \
+  --cz 'v(xpll.xcpf.cz)' --tune 'v(xpll.vtune)' --cz-farad 25e-12 --cp-farad "$cp_total" --idd idd \
   --n $ndiv --fref $fref --vdd "$vdd" --from "$ten" --periods 10 > cycles.txt
 
 for figure in perr_start_ps perr_pp_ps ferr_ppm; do grep -q "^$figure = " settle.txt || fail "settling run gave no $figure"; done

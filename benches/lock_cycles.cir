@@ -1,14 +1,17 @@
 * Ten-period run body: the whole loop on transistors, started near lock.
-* Both passes hold vtune at vmid with the pump on and no reference, so fb
-* runs exactly alike in both until the reference starts. Pass one finds fb's
-* phase; pass two starts the reference a small offset ahead of it.
+* Both passes hold vtune at vmid with no reference, so fb runs exactly alike
+* in both until the reference starts. Pass one finds fb's phase; pass two
+* starts the reference a small offset from it and opens the hold switch.
 
 * supplies and controls
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 {vdd}
+* The pump is enabled only after the PFD has stopped it (refmiss, second fb
+* edge), because the dn pulse of the first fb edge would pull the held vtune
+* far below vmid.
+Ven en_src 0 pwl(0 0 {ton} 0 {ton+50p} {vdd})
 Ren en_src en_cp 1k
 Vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
 Rhold hold_src hold 1k
