@@ -18,10 +18,11 @@ Cload_n clkn 0 300f
 Cw_tp tp 0 15f
 Cw_tn tn 0 15f
 
-.ic v(tp)={vdd/2+0.1} v(tn)={vdd/2-0.1}
+* No initial kick on the tank: at the fast corner a 0.2 V kick stopped the run
+* with a time step too small on vtune. The oscillator starts from rounding alone.
 .option method=trap
 .save v(tp) v(tn) i(vtune)
-.tran 5p 30n 0 10p
+.tran 6p 30n 0 6p
 .control
 run
 meas tran t_a when v(tp)=v(tn) rise=20

@@ -23,8 +23,10 @@ part stands in ``signoff/pending``.
        wide-state margin at the fast corner fell to 41 to 45 deg.
      - Cp total of 1.0 pF counts the measured tune port; filter scaled to
        100 uA, 25 kOhm, 25 pF.
-     - ``osc`` bench prints ``ctune_ff``; ``rz`` bench prints the pump and
-       filter's own capacitance on vtune (``cp_cpf_pf``). The margin over
+     - ``osc`` bench prints ``ctune_ff`` (506 fF typ, 475 slow, 568 fast);
+       ``rz`` bench prints the pump and filter's own capacitance on vtune
+       (``cp_cpf_pf``, 0.56 pF typ). Cp comes to about 1.1 pF, so no
+       cap_cmim is left on vtune (pending row ``cp-total``). The margin over
        states and bands (``model.pm_min_deg``) waits for the loop model.
    * - DR2
      - serious
@@ -97,8 +99,9 @@ part stands in ``signoff/pending``.
        wide state and dump about 25 fC at the next steering edge.
      - Class-AB replica amplifier sized for the whole wide-state leg
        current, bias switched with bw, cap_cmim reservoir.
-     - ``pump`` bench: ``dummy_dev_mv`` (row ``pump_dummy``, not met yet)
-       and ``match_pct`` (row ``pump_match``).
+     - ``pump`` bench: ``dummy_dev_mv`` (row ``pump_dummy``, 204 mV at typ
+       against 50 mV, not met yet) and ``match_pct`` (row ``pump_match``,
+       0.37 % at typ).
    * - R2-1
      - serious
      - During the band search the pump is off but the PFD still compares
