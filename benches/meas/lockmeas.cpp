@@ -21,7 +21,7 @@ const char* usage =
     "                  [--phase COL] [--from SECONDS] [--last 32] [--threshold V] [--trace FILE]\n"
     "  lockmeas cycles FILE --ref COL --fb COL --osc-p COL --osc-n COL --cz COL --tune COL\n"
     "                  --cz-farad C --cp-farad C --idd COL --n N --fref HZ --vdd V\n"
-    "                  [--from SECONDS] [--periods 10] [--threshold V]\n"
+    "                  [--from SECONDS] [--periods 10] [--threshold V] [--average 2e-9]\n"
     "  lockmeas edges FILE --col COL --vdd V [--from SECONDS] [--count 2] [--threshold V]\n";
 
 struct UsageError : std::runtime_error {
@@ -316,17 +316,26 @@ long countError(const Waveforms& waves, const Options& options, const Loop& loop
     return worst;
 }
 
+// The filter voltages are means over a short window around each sample time, so
+// the oscillator's ripple on vtune (tens of mV at the slow corner) drops out.
 double pumpCharge(const Waveforms& waves, const Options& options, double refTime, double halfPeriod)
 {
     const std::vector<double>& cz = waves.signal(options.text("cz"));
     const std::vector<double>& tune = waves.signal(options.text("tune"));
+    double window = options.number("average", 2e-9);
+    if (window <= 0 || window >= halfPeriod)
+        throw UsageError("option --average must lie between 0 and half a reference period");
     double before = refTime - halfPeriod;
     double after = refTime + halfPeriod;
     if (before < waves.begin() || after > waves.end())
         throw MeasureError("pump charge at the ref edge at " + seconds(refTime) + " needs data from " +
                            seconds(before) + " to " + seconds(after));
-    return options.positive("cz-farad") * (valueAt(waves.time, cz, after) - valueAt(waves.time, cz, before)) +
-           options.positive("cp-farad") * (valueAt(waves.time, tune, after) - valueAt(waves.time, tune, before));
+    auto level = [&](const std::vector<double>& value, double at) {
+        return meanOver(waves.time, value, std::max(at - window / 2, waves.begin()),
+                        std::min(at + window / 2, waves.end()));
+    };
+    return options.positive("cz-farad") * (level(cz, after) - level(cz, before)) +
+           options.positive("cp-farad") * (level(tune, after) - level(tune, before));
 }
 
 Figures measureCycles(const std::string& path, const Options& options)
@@ -360,7 +369,8 @@ Figures measureCycles(const std::string& path, const Options& options)
         if (std::fabs(pair.error) < 1e-12)
             continue;
         ++signChecked;
-        if (charge * pair.error <= 0)
+        // under 0.01 fC is rounding in the means, and counts as no charge
+        if (charge * pair.error <= 0 || std::fabs(charge) < 1e-17)
             ++signErrors;
     }
     figures.add("sign_err", signErrors);
@@ -413,7 +423,7 @@ int main(int argc, char** argv)
         } else if (command == "cycles") {
             Options options(argc, argv,
                             {"ref", "fb", "osc-p", "osc-n", "cz", "tune", "cz-farad", "cp-farad", "idd", "n", "fref",
-                             "vdd", "from", "periods", "threshold"});
+                             "vdd", "from", "periods", "threshold", "average"});
             figures = measureCycles(path, options);
         } else if (command == "edges") {
             Options options(argc, argv, {"col", "vdd", "from", "count", "threshold"});

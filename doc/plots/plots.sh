@@ -16,7 +16,7 @@ trap 'rm -rf "$work"' EXIT
 
 # tuning curves: f at the window ends and mid for every band
 vdd=1.2
-awk -v vdd=$vdd '
+gawk -v vdd=$vdd '
   match($1, /^f_b([0-9]+)_v(lo|mid|hi)_mhz$/, part) && $2 == "=" {
     volts = part[2] == "lo" ? 0.3 : part[2] == "mid" ? vdd / 2 : vdd - 0.3
     f[part[1], volts] = $3; bands[part[1]] = 1; seen++
@@ -59,7 +59,7 @@ set ylabel "vtune (V)"
 plot "$work/vtune.dat" using 1:2 with lines lw 1.5
 set xlabel "time (us)"
 set ylabel "phase error (ps)"
-set yrange [-400:700]
+set yrange [*:*]
 plot "$work/perr.dat" using 1:2 with linespoints pt 7 ps 0.3
 unset multiplot
 PLOT

@@ -464,6 +464,29 @@ void cycleCases()
     expectFigures("cycles sign_checked skips errors under 1 ps", cycleArguments(cycleFile("small.txt", small)),
                   {{"sign_err", {0, 0}}, {"sign_checked", {8, 0}}}, cycleNames);
 
+    // 40 mV of 3.07 GHz ripple on vtune, against 2 mV a period on cz; sampled
+    // without the mean it flips the sign of several periods
+    {
+        CycleRun rippled = lockedRun();
+        std::vector<double> ref = refEdges(rippled.periods);
+        auto steps = filterVoltage(ref, rippled.tuneStepMv);
+        std::string path = cycleFile("ripple.txt", rippled);
+        std::string withRipple = garbled(path, "ripple2.txt", [steps](std::vector<std::string>& lines) {
+            for (size_t i = 1; i < lines.size(); ++i) {
+                std::istringstream words(lines[i]);
+                double time = 0;
+                words >> time;
+                char value[32];
+                std::snprintf(value, sizeof value, "%.12e", steps(time) + 0.04 * std::sin(2 * pi * 3.07e9 * time));
+                lines[i] = replaceField(lines[i], 6, value);
+            }
+        });
+        expectFigures("cycles sign_err with oscillator ripple on vtune", cycleArguments(withRipple, "", "25e-12"),
+                      {{"sign_err", {0, 0}}}, cycleNames);
+        expectFigures("cycles sign_err with ripple, no mean", cycleArguments(withRipple, " --average 1e-12", "25e-12"),
+                      {{"sign_err", {3, 3}}}, cycleNames);
+    }
+
     expectFigures("cycles power 10 mA at 1.2 V", cycleArguments(cycleFile("power.txt", locked)),
                   {{"power_mw", {12, 0.01}}}, cycleNames);
 
