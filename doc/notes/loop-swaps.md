@@ -26,9 +26,10 @@ What changed at each step:
   several ps (see the note on edge sampling), so the settling run now reads
   its phase error from the oscillator phase.
 - Step 3 replaced the straight line by the oscillator's own curve, whose
-  gain falls off outside the tune window, and the tune port measured 0.39 pF
-  in the lock bench's ramp against the 0.6 pF assumed. The lock was
-  unchanged.
+  gain falls off outside the tune window. The lock bench's own ramp read the
+  tune port as 0.39 pF in this run and 0.16 pF once the fit deck started the
+  tank without a kick, against 0.51 pF from the osc bench, so that reading
+  is not yet trusted (pending row `lock-ctune`). The lock was unchanged.
 - Step 4 needed a way to start the whole loop near lock without a settling
   run of hours. The reference now starts after a first pass has found fb's
   phase, with vtune held at vmid, and one extra reference edge clears the
