@@ -38,7 +38,7 @@ $(OBJ)/tests/%.o: tests/meas/%.cpp
 signoff: all
 	signoff run signoff/dipra.toml
 
-# loop at the plan's numbers on ideal blocks (benches/loop_behav.sp)
+# loop at the design's numbers on ideal blocks (benches/loop_behav.sp)
 behav:
 	@mkdir -p $(BUILD)/behav
 	cd $(BUILD)/behav && ngspice -b ../../benches/loop_behav.sp > loop_behav.log

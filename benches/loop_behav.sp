@@ -1,4 +1,4 @@
-Dipra behavioural loop at the plan's numbers
+Dipra behavioural loop at the design's loop numbers
 * Loop-number check only: ideal PFD, pump, filter, oscillator and divider.
 * None of these elements stands in for a block of the IP.
 
