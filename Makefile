@@ -9,13 +9,22 @@ OBJ = $(BUILD)/obj
 MEAS_OBJECTS = $(OBJ)/meas/lockmeas.o $(OBJ)/meas/waveform.o
 TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
 
-.PHONY: all meas test signoff behav lock-full clean
+.PHONY: all meas test test-meas signoff behav lock-full clean
 
-all: meas
+.DEFAULT_GOAL := all
+
+# each part adds its own targets to ALL_PARTS and TEST_PARTS
+ALL_PARTS = meas
+TEST_PARTS = test-meas
+include $(wildcard rtl/rules.mk model/rules.mk)
+
+all: $(ALL_PARTS)
+
+test: $(TEST_PARTS)
 
 meas: $(BIN)/lockmeas
 
-test: $(BIN)/lockmeas $(BIN)/test_lockmeas
+test-meas: $(BIN)/lockmeas $(BIN)/test_lockmeas
 	$(BIN)/test_lockmeas $(BIN)/lockmeas
 
 $(BIN)/lockmeas: $(MEAS_OBJECTS)
