@@ -2,11 +2,19 @@
 .subckt rzarray vdd vss bw1 bw2 bw3 bw4 bw5 bw6 tune cz
 
 * Resistors are rhigh at w=1u, about 1478 Ohm per um plus 160 Ohm of heads at typ. Each
-* branch is R0/(2^(j/2)-2^((j-1)/2)) in all, so its resistor is shortened by the switch
-* resistance at the middle of its spread over the tune window.
+* branch is R0/(2^(j/2)-2^((j-1)/2)) in all and R0 is 25 kOhm, so each resistor, R0's
+* included, is shortened by its switch resistance at the middle of its spread over the
+* tune window.
 
-* Fixed R0
-Xr0 tune cz vss rhigh w=1u l=16.80u $ 25.0 kOhm
+* R0 and its always-on switch
+* R0 goes through an always-on copy of the branch switch, sized like the others per 1/R0, so
+* the switch takes the same share of every state's Rz. The transmission gates are weakest
+* near vdd/2 and at ss, and without this copy that spread landed on the switched states
+* alone (11.6 % tracking error at slow in the rz bench). The copy never switches and puts
+* no charge on vtune.
+Xr0 tune tap0 vss rhigh w=1u l=14.98u $ 25.0 kOhm less 2.7 kOhm of switch
+Xn0 tap0 vdd cz vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.7u per 1/R0, always on
+Xp0 tap0 vss cz cz sg13_lv_pmos w=1.9u l=0.13u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u $ 2.7x NMOS, always on
 
 * Switch drives
 * The always-on pass gate delays off by about one inverter, so the NMOS and PMOS halves of
