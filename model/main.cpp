@@ -1,0 +1,189 @@
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "hop.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "margin.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+using namespace dipra;
+
+namespace {
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// --name value pairs after the positional arguments
+std::map<std::string, std::string> options(int argc, char** argv, int first)
+{
+    std::map<std::string, std::string> result;
+    for (int i = first; i < argc; ++i) {
+        std::string name = argv[i];
+        if (name.rfind("--", 0) != 0 || i + 1 >= argc) throw UsageError("unexpected argument '" + name + "'");
+        if (!result.emplace(name.substr(2), argv[++i]).second) throw UsageError("'" + name + "' is repeated");
+    }
+    return result;
+}
+
+double numberOption(const std::map<std::string, std::string>& given, const std::string& name)
+{
+    auto found = given.find(name);
+    if (found == given.end()) throw UsageError("--" + name + " is missing");
+    char* end = nullptr;
+    double value = std::strtod(found->second.c_str(), &end);
+    if (found->second.empty() || *end || !std::isfinite(value)) {
+        throw UsageError("--" + name + " '" + found->second + "' is not a number");
+    }
+    return value;
+}
+
+void checkKnown(const std::map<std::string, std::string>& given, const std::vector<std::string>& known)
+{
+    for (const auto& [name, value] : given) {
+        bool listed = false;
+        for (const auto& item : known) listed = listed || item == name;
+        if (!listed) throw UsageError("unknown option --" + name);
+    }
+}
+
+int stepCommand(int argc, char** argv)
+{
+    if (argc < 3) throw UsageError("step needs PARAMS");
+    Params params = loadParams(argv[2]);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"band", "n-from", "n-to", "vtune", "trace"});
+    double band = numberOption(given, "band");
+    double from = numberOption(given, "n-from");
+    double to = numberOption(given, "n-to");
+    double vtune = numberOption(given, "vtune");
+    if (!given.count("trace")) throw UsageError("--trace is missing");
+    if (band != std::floor(band) || band < 0 || band >= bandCount) throw UsageError("--band must be 0..15");
+    for (double n : {from, to}) {
+        if (n != 30 && n != 31) throw UsageError("--n-from and --n-to must be 30 or 31");
+    }
+    if (vtune < 0 || vtune > params.vdd) throw UsageError("--vtune must lie between 0 and vdd");
+
+    auto trace = wideStep(params, int(band), from == 31, to == 31, vtune, 3e-6);
+    std::ofstream file(given["trace"]);
+    if (!file) throw UsageError(given["trace"] + ": cannot be written");
+    file.precision(12);
+    for (const auto& point : trace) file << point.t << ' ' << point.f << '\n';
+    file.close();
+    if (!file) throw UsageError(given["trace"] + ": write failed");
+
+    StepFigures figures = stepFigures(trace, to * params.fref);
+    std::printf("settle_us = %.4f\npeak_ppm = %.1f\n", figures.settleUs, figures.peakPpm);
+    return 0;
+}
+
+int stepfigCommand(int argc, char** argv)
+{
+    if (argc < 3) throw UsageError("stepfig needs TRACE");
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"target"});
+    double target = numberOption(given, "target");
+    StepFigures figures = stepFigures(readTrace(argv[2]), target);
+    std::printf("settle_us = %.4f\npeak_ppm = %.1f\n", figures.settleUs, figures.peakPpm);
+    return 0;
+}
+
+int marginCommand(int argc, char** argv)
+{
+    if (argc != 3) throw UsageError("margin needs PARAMS");
+    Params params = loadParams(argv[2]);
+    auto cases = marginCases(params);
+    for (const auto& item : cases) {
+        std::printf("# state %d band %2d channel %2d vtune %.3f crossover %.3f MHz margin %.2f deg\n", item.state,
+                    item.band, item.channel, item.vtune, item.margin.crossoverHz / 1e6, item.margin.degrees);
+    }
+    MarginCase worst = worstMargin(cases);
+    std::printf("pm_min_deg = %.2f\n", worst.margin.degrees);
+    return 0;
+}
+
+int figuresCommand(int argc, char** argv)
+{
+    if (argc != 3) throw UsageError("figures needs PARAMS");
+    Params params = loadParams(argv[2]);
+    return printFigures(params, std::cout);
+}
+
+int hopCommand(int argc, char** argv)
+{
+    if (argc < 3) throw UsageError("hop needs PARAMS");
+    Params params = loadParams(argv[2]);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"schedule", "trace", "to", "steps", "residual"});
+    std::array<int, 7> steps = nominalSteps;
+    if (given.count("steps")) {
+        std::istringstream list(given["steps"]);
+        std::string item;
+        int count = 0;
+        while (std::getline(list, item, ',')) {
+            char* end = nullptr;
+            long value = std::strtol(item.c_str(), &end, 10);
+            if (item.empty() || *end || value < 1 || value > 4095 || count >= 7) {
+                throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+            }
+            steps[count++] = int(value);
+        }
+        if (count != 7) throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+    }
+    int band3000 = nearestBand(params, 0), band3100 = nearestBand(params, 1);
+    if (given.count("residual")) {
+        const std::string& way = given["residual"];
+        if (way != "up" && way != "down") throw UsageError("--residual takes up or down");
+        int to = given.count("to") ? int(numberOption(given, "to")) : 31;
+        forceResidual(params, to == 31 ? 0 : 1, way == "up");
+    }
+    return traceHop(params, given.count("schedule") ? given["schedule"] : "stepped",
+                    given.count("to") ? int(numberOption(given, "to")) : 31,
+                    given.count("trace") ? given["trace"] : "", steps, std::cout, band3000, band3100);
+}
+
+void usage()
+{
+    std::cerr << "usage: dipra_model figures PARAMS\n"
+                 "       dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE\n"
+                 "       dipra_model stepfig TRACE --target HZ\n"
+                 "       dipra_model margin PARAMS\n"
+                 "       dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6]\n"
+                 "                          [--residual up|down] [--trace FILE]\n";
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        usage();
+        return 2;
+    }
+    std::string command = argv[1];
+    try {
+        if (command == "figures") return figuresCommand(argc, argv);
+        if (command == "step") return stepCommand(argc, argv);
+        if (command == "stepfig") return stepfigCommand(argc, argv);
+        if (command == "margin") return marginCommand(argc, argv);
+        if (command == "hop") return hopCommand(argc, argv);
+        usage();
+        return 2;
+    } catch (const UsageError& error) {
+        std::cerr << "dipra_model: " << error.what() << '\n';
+        usage();
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "dipra_model: " << error.what() << '\n';
+        return 1;
+    }
+}

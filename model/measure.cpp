@@ -1,0 +1,74 @@
+#include "measure.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace dipra {
+
+StepFigures stepFigures(const std::vector<TracePoint>& trace, double target)
+{
+    if (trace.size() < 2) throw MeasureError("the trace has fewer than two periods");
+    if (!(target > 0)) throw MeasureError("the target must be positive");
+
+    double settle = lastExceedance(trace, target, 100e-6, 0);
+
+    // peak error from the first period on the far side of the target
+    size_t first = 0;
+    while (first < trace.size() && trace[first].f == target) ++first;
+    if (first == trace.size()) throw MeasureError("the trace never leaves the target");
+    bool below = trace[first].f < target;
+    size_t crossing = first;
+    while (crossing < trace.size() && (trace[crossing].f < target) == below) ++crossing;
+    if (crossing == trace.size()) throw MeasureError("the trace never crosses the target");
+    double peak = 0;
+    for (size_t i = crossing; i < trace.size(); ++i) {
+        peak = std::max(peak, std::fabs(trace[i].f - target) / target * 1e6);
+    }
+    return StepFigures{settle * 1e6, peak};
+}
+
+double lastExceedance(const std::vector<TracePoint>& trace, double target, double tolerance, double start)
+{
+    if (trace.empty()) throw MeasureError("the trace is empty");
+    if (std::fabs(trace.back().f - target) > tolerance * target) {
+        throw MeasureError("the trace ends outside the tolerance");
+    }
+    double last = start;
+    for (const auto& point : trace) {
+        if (point.t > start && std::fabs(point.f - target) > tolerance * target) last = point.t;
+    }
+    return last - start;
+}
+
+std::vector<TracePoint> readTrace(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw MeasureError(path + ": cannot be read");
+    std::vector<TracePoint> trace;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::string first, second, extra;
+        if (!(words >> first)) continue;
+        auto fail = [&] { return MeasureError(path + ":" + std::to_string(number) + ": expected 't_s f_hz'"); };
+        if (!(words >> second) || (words >> extra)) throw fail();
+        char* end1 = nullptr;
+        char* end2 = nullptr;
+        double t = std::strtod(first.c_str(), &end1);
+        double f = std::strtod(second.c_str(), &end2);
+        if (*end1 || *end2 || !std::isfinite(t) || !std::isfinite(f)) throw fail();
+        if (!trace.empty() && !(t > trace.back().t)) {
+            throw MeasureError(path + ":" + std::to_string(number) + ": time does not rise");
+        }
+        trace.push_back({t, f});
+    }
+    if (trace.size() < 2) throw MeasureError(path + ": fewer than two trace lines");
+    return trace;
+}
+
+}  // namespace dipra

@@ -1,0 +1,764 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "harness.hpp"
+#include "hop.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "margin.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+using namespace dipra;
+
+namespace {
+
+const double pi = std::acos(-1.0);
+
+std::string binary;
+std::string cases;
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& name, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << '\n';
+    }
+}
+
+bool near(double value, double expected, double relative)
+{
+    return std::fabs(value - expected) <= relative * std::fabs(expected);
+}
+
+std::string show(double value)
+{
+    std::ostringstream text;
+    text.precision(8);
+    text << value;
+    return text.str();
+}
+
+void checkNear(const std::string& name, double value, double expected, double relative)
+{
+    check(near(value, expected, relative), name, "got " + show(value) + ", expected " + show(expected));
+}
+
+// parameter files
+
+struct Table {
+    double vdd = 1.2;
+    double cz = 25e-12;
+    double cp = 1e-12;
+    double rz = 25000;
+    double current = 100e-6;
+    double frequency = 3.0e9;  // every band flat at this, band 1 at frequency + bandStep
+    double bandStep = 0;
+    double qnet = 0;
+    double stepQ = 0;
+    double pumpEnable = 0;
+    double bandSettle = 0;
+    double pfdDelay = 150e-12;
+    double pfdReset = 175e-12;
+    double divDelay = 300e-12;
+    std::string pumpV = "0 0.6 1.2";
+    std::string pumpRow;  // empty: the current at every point
+};
+
+std::string paramText(const Table& table)
+{
+    std::ostringstream text;
+    text.precision(10);
+    text << "dipra-params 1\ncorner unit\nvdd " << table.vdd << "\nfref 100e6\ncz " << table.cz << "\ncp " << table.cp
+         << "\nctune 0.5e-12\n";
+    for (int s = 0; s < 7; ++s) text << "rz " << s << ' ' << table.rz << '\n';
+    text << "pump_v " << table.pumpV << '\n';
+    std::istringstream grid(table.pumpV);
+    int points = 0;
+    for (double value; grid >> value;) ++points;
+    for (const char* key : {"pump_up", "pump_dn"}) {
+        for (int s = 0; s < 7; ++s) {
+            text << key << ' ' << s;
+            if (!table.pumpRow.empty()) {
+                text << ' ' << table.pumpRow;
+            } else {
+                for (int i = 0; i < points; ++i) text << ' ' << table.current;
+            }
+            text << '\n';
+        }
+    }
+    for (int s = 0; s < 7; ++s) text << "pump_qnet " << s << ' ' << table.qnet << '\n';
+    for (int s = 0; s < 7; ++s) text << "pump_enable " << s << ' ' << table.pumpEnable << '\n';
+    for (const auto& step : sequencerSteps()) text << "step_q " << step.first << ' ' << step.second << ' ' << table.stepQ << '\n';
+    text << "osc_v 0 1.2\n";
+    for (int b = 0; b < 16; ++b) {
+        double f = table.frequency + (b == 1 ? table.bandStep : 0);
+        text << "osc_f " << b << ' ' << f << ' ' << f << '\n';
+    }
+    text << "band_settle " << table.bandSettle << "\npfd_delay " << table.pfdDelay << "\npfd_reset " << table.pfdReset
+         << "\ndiv_delay " << table.divDelay << '\n';
+    return text.str();
+}
+
+Params makeParams(const Table& table)
+{
+    return parseParams(paramText(table), "unit");
+}
+
+// logic stand-in that notes the time of every fb rising edge
+class EdgeLogic : public HeldLogic {
+public:
+    const Loop* loop = nullptr;
+    std::vector<double> fbRises;
+    void apply(const LogicInputs& inputs) override
+    {
+        if (inputs.fb && !seen.fb && loop) fbRises.push_back(loop->time());
+        HeldLogic::apply(inputs);
+    }
+};
+
+LogicOutputs pumpOn(int band = 0)
+{
+    return LogicOutputs{false, band, 0, true, false, false};
+}
+
+// parameter file
+
+void testParamsGood()
+{
+    Params params = loadParams(cases + "/plan_typ.params");
+    check(params.corner == "plan", "params: corner read");
+    checkNear("params: rz 6", params.rz[6], 3125.0, 1e-6);
+    checkNear("params: osc_f interpolated", params.frequency(6, 0.6), 2.846e9 + 6 * 26.5e6, 1e-9);
+    checkNear("params: pump up at mid window, state 6", params.upCurrent(6, 0.6), 6.4e-3 * 1.004, 1e-3);
+    check(params.stepCharges.size() == 8, "params: eight step_q lines");
+}
+
+void expectParamError(const std::string& name, const std::string& text, int line)
+{
+    try {
+        parseParams(text, "case");
+        check(false, name, "accepted");
+    } catch (const ParamError& error) {
+        std::string message = error.what();
+        std::string tag = "case:" + std::to_string(line) + ":";
+        check(message.rfind(tag, 0) == 0, name, "message '" + message + "' does not start with " + tag);
+    }
+}
+
+// line number of the first line starting with prefix
+int lineOf(const std::string& text, const std::string& prefix)
+{
+    std::istringstream input(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        if (line.rfind(prefix, 0) == 0) return number;
+    }
+    return -1;
+}
+
+std::string replaceLine(const std::string& text, const std::string& prefix, const std::string& replacement)
+{
+    std::istringstream input(text);
+    std::ostringstream output;
+    std::string line;
+    bool done = false;
+    while (std::getline(input, line)) {
+        if (!done && line.rfind(prefix, 0) == 0) {
+            done = true;
+            if (!replacement.empty()) output << replacement << '\n';
+        } else {
+            output << line << '\n';
+        }
+    }
+    return output.str();
+}
+
+void testParamsBad()
+{
+    std::string good = paramText(Table{});
+    int total = 0;
+    for (char c : good) total += c == '\n';
+
+    expectParamError("params: garbled number", replaceLine(good, "cp ", "cp 1.0e-1x"), lineOf(good, "cp "));
+    expectParamError("params: repeated row", replaceLine(good, "rz 4 ", "rz 3 25000"), lineOf(good, "rz 4 "));
+    expectParamError("params: repeated keyword", replaceLine(good, "ctune", "vdd 1.2"), lineOf(good, "ctune"));
+    expectParamError("params: unknown keyword", replaceLine(good, "ctune", "ctunes 0.5e-12"), lineOf(good, "ctune"));
+    expectParamError("params: short table row", replaceLine(good, "pump_up 2 ", "pump_up 2 1e-4 1e-4"),
+                     lineOf(good, "pump_up 2 "));
+    expectParamError("params: grid not ascending", replaceLine(good, "osc_v", "osc_v 1.2 0"), lineOf(good, "osc_v"));
+    expectParamError("params: step_q the sequencer never makes", replaceLine(good, "step_q 6 5", "step_q 5 6 0"),
+                     lineOf(good, "step_q 6 5"));
+    expectParamError("params: state out of range", replaceLine(good, "rz 6", "rz 7 1000"), lineOf(good, "rz 6"));
+    expectParamError("params: wrong version", replaceLine(good, "dipra-params", "dipra-params 2"), 1);
+    // a missing line is reported at the end of the file
+    expectParamError("params: missing line", replaceLine(good, "cz ", ""), total - 1);
+    expectParamError("params: empty value list", replaceLine(good, "vdd", "vdd"), lineOf(good, "vdd"));
+
+    try {
+        loadParams(cases + "/no_such_file.params");
+        check(false, "params: missing file", "accepted");
+    } catch (const ParamError&) {
+        check(true, "params: missing file");
+    }
+}
+
+void testStepCharge()
+{
+    Table table;
+    Params params = makeParams(table);
+    params.stepCharges = {{0, 6, -10e-15}, {6, 5, 1e-15}, {5, 4, 2e-15}, {4, 3, 3e-15},
+                          {3, 2, 4e-15}, {2, 1, 5e-15}, {1, 0, 6e-15}, {6, 0, 20e-15}};
+    checkNear("step_q: listed move", params.stepCharge(6, 0), 20e-15, 1e-12);
+    checkNear("step_q: unlisted move down sums the steps", params.stepCharge(4, 1), 3e-15 + 4e-15 + 5e-15, 1e-12);
+    checkNear("step_q: unlisted move up reverses the sign", params.stepCharge(2, 4), -(3e-15 + 4e-15), 1e-12);
+    check(params.stepCharge(3, 3) == 0, "step_q: no move, no charge");
+}
+
+// margin
+
+LoopGain gsmGain(double fref)
+{
+    // GSM filter of "Fast-Switching Adaptive Bandwidth Frequency Synthesizer using
+    // a Loop Filter with Switched Zero-Resistor Array" (Thoka and Geiger),
+    // section IV, with the gain set for its 40 kHz crossover
+    LoopGain gain{1, 1, 1, 2.5e3, 3.98e-9, 758e-12, 0, 0};
+    double scale = 1 / std::abs(gain.continuous(2 * pi * 40e3));
+    gain.icp = scale;
+    gain.fref = fref;
+    return gain;
+}
+
+void testMarginGsm()
+{
+    Margin margin = phaseMargin(gsmGain(0));
+    check(std::fabs(margin.degrees - 46.4) < 0.05, "margin: published GSM filter gives 46.4 deg",
+          "got " + show(margin.degrees));
+    checkNear("margin: GSM crossover 40 kHz", margin.crossoverHz, 40e3, 1e-4);
+
+    // twice the gain moves the crossover and the margin
+    LoopGain doubled = gsmGain(0);
+    doubled.icp *= 2;
+    Margin moved = phaseMargin(doubled);
+    check(moved.crossoverHz > 60e3 && std::fabs(moved.degrees - 46.4) > 3, "margin: doubled gain moves the crossover");
+}
+
+void testMarginSampled()
+{
+    double continuous = phaseMargin(gsmGain(0)).degrees;
+    double previous = 1e9;
+    bool shrinking = true, below = true;
+    for (double fref : {0.4e6, 1.6e6, 26e6, 400e6}) {
+        double sampled = phaseMargin(gsmGain(fref)).degrees;
+        double gap = std::fabs(sampled - continuous);
+        shrinking = shrinking && gap < previous;
+        below = below && sampled < continuous;
+        previous = gap;
+    }
+    check(shrinking, "margin: sampled margin tends to the continuous one as fref grows");
+    check(below, "margin: sampling only takes margin away");
+    check(previous < 0.01, "margin: within 0.01 deg at 400 MHz", "gap " + show(previous));
+
+    // Without Cp the loop is K (1 + s/wz) / s^2, whose alias sum has a closed
+    // form, and the sampled margin is atan(sin(wT) / (wz T)) against atan(w / wz).
+    LoopGain plain{1, 1, 1, 2.5e3, 3.98e-9, 0, 1e6, 0};
+    plain.icp = 1 / std::abs(plain.continuous(2 * pi * 100e3));
+    Margin sampledPlain = phaseMargin(plain);
+    double omega = 2 * pi * sampledPlain.crossoverHz, zero = 1 / (2.5e3 * 3.98e-9), period = 1e-6;
+    double expectedPlain = std::atan(std::sin(omega * period) / (zero * period)) * 180 / pi;
+    check(std::fabs(sampledPlain.degrees - expectedPlain) < 0.05, "margin: alias sum of K (1 + s/wz) / s^2",
+          "got " + show(sampledPlain.degrees) + ", expected " + show(expectedPlain));
+    plain.fref = 0;
+    Margin continuousPlain = phaseMargin(plain);
+    check(std::fabs(continuousPlain.degrees - std::atan(2 * pi * 100e3 / zero) * 180 / pi) < 0.01,
+          "margin: continuous K (1 + s/wz) / s^2");
+
+    // a pure delay takes omega * delay
+    LoopGain delayed = gsmGain(0);
+    delayed.delay = 1e-6;
+    double expected = continuous - 360 * 40e3 * 1e-6;
+    check(std::fabs(phaseMargin(delayed).degrees - expected) < 0.05, "margin: delay of 1 us takes 14.4 deg");
+}
+
+void testWorstMargin()
+{
+    MarginCase a{6, 15, 31, 0.5, Margin{8e6, 50}};
+    MarginCase b{2, 3, 30, 0.6, Margin{2e6, 40}};
+    MarginCase first = worstMargin({a, b});
+    MarginCase second = worstMargin({b, a});
+    check(first.margin.degrees == 40 && first.state == 2 && first.band == 3, "worst margin: second of two");
+    check(second.margin.degrees == 40 && second.state == 2 && second.band == 3, "worst margin: first of two");
+}
+
+void testWorstHop()
+{
+    Worst forward, backward;
+    forward.offer(3.5, "a");
+    forward.offer(4.5, "b");
+    backward.offer(4.5, "b");
+    backward.offer(3.5, "a");
+    check(forward.hopUs == 4.5 && forward.what == "b", "worst hop: later and longer");
+    check(backward.hopUs == 4.5 && backward.what == "b", "worst hop: earlier and longer");
+}
+
+void testPlanMargin()
+{
+    // planned numbers give 67 deg nominal and 60 deg wide before sampling
+    Params params = loadParams(cases + "/plan_typ.params");
+    MarginCase worst = worstMargin(marginCases(params));
+    check(worst.state == 6, "margin: plan numbers are worst in the wide state", "state " + std::to_string(worst.state));
+    check(worst.margin.degrees > 50 && worst.margin.degrees < 62, "margin: plan numbers near 60 deg wide",
+          show(worst.margin.degrees));
+}
+
+void testFlatBandFails()
+{
+    // every band flat: no Kvco anywhere, so no margin can be given
+    Params params = makeParams(Table{});
+    bool threw = false;
+    try {
+        marginCases(params);
+    } catch (const std::runtime_error&) {
+        threw = true;
+    }
+    check(threw, "margin: a band without Kvco fails instead of giving a figure");
+}
+
+// loop physics
+
+void testDividerTiming()
+{
+    Table table;
+    table.bandStep = 0.1e9;
+    Params params = makeParams(table);
+    EdgeLogic logic;
+    logic.held = LogicOutputs{false, 0, 0, false, false, false};
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    logic.loop = &loop;
+
+    // new channel presented just after compare edge k at t = 0
+    logic.held.n31 = true;
+    logic.held.band = 1;
+    loop.evaluate();
+    loop.run(9e-9);
+    check(loop.oscillatorBand() == 0, "divider: band waits for the next compare edge");
+    loop.run(45e-9);
+    check(logic.fbRises.size() >= 3, "divider: fb edges seen");
+    if (logic.fbRises.size() >= 3) {
+        // 30 cycles at 3.0 GHz, then 31 at 3.1 GHz
+        checkNear("divider: period k to k+1 holds 30 old cycles", logic.fbRises[0], 10e-9, 1e-6);
+        // the band moves at the fb edge, div_delay after the oscillator edge, so
+        // the new period starts with 300 ps at the old frequency
+        double mixed = 300e-12 + (31 - 3.0e9 * 300e-12) / 3.1e9;
+        checkNear("divider: period k+1 to k+2 holds 31 new cycles", logic.fbRises[1] - logic.fbRises[0], mixed, 1e-6);
+        checkNear("divider: then 31 at 3.1 GHz again", logic.fbRises[2] - logic.fbRises[1], 10e-9, 1e-6);
+    }
+    check(loop.oscillatorBand() == 1, "divider: band taken at compare edge k+1");
+}
+
+void testDividerCount()
+{
+    Table table;
+    table.frequency = 3.03e9;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = LogicOutputs{false, 0, 0, false, false, false};
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    loop.run(1.005e-6);
+    // 30 cycles at 3.03 GHz are 9.901 ns, so 101 edges up to 1.0 us and none more by 1.005 us
+    check(loop.fbRisingEdges() == 101, "divider: 101 fb edges in 1 us at 3.03 GHz",
+          std::to_string(loop.fbRisingEdges()));
+}
+
+void testResetStopsDivider()
+{
+    Params params = makeParams(Table{});
+    EdgeLogic logic;
+    logic.held = LogicOutputs{false, 0, 0, false, false, false};
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    logic.loop = &loop;
+    loop.at(32e-9, [&] { loop.setResetN(false); });
+    loop.at(100e-9, [&] { loop.setResetN(true); });
+    loop.run(150e-9);
+    bool quiet = true;
+    for (double t : logic.fbRises) quiet = quiet && !(t > 32e-9 && t < 100e-9);
+    check(quiet, "reset: no fb edge while rst_n is low");
+    double first = 0;
+    for (double t : logic.fbRises) {
+        if (t > 100e-9) {
+            first = t;
+            break;
+        }
+    }
+    checkNear("reset: fb restarts 14 cycles after release", first - 100e-9, 14 / 3.0e9 + 300e-12, 1e-6);
+}
+
+// A pump pulse of known length into Cp alone (Rz far larger than any time
+// here): the oscillator runs slow or fast by a known amount in the first
+// period, so fb lags or leads by exactly that.
+void testPumpPulseIntoCp()
+{
+    for (int sign : {+1, -1}) {
+        Table table;
+        table.rz = 1e15;
+        table.frequency = 3.0e9 * (1 - sign * 0.002);
+        Params params = makeParams(table);
+        HeldLogic logic;
+        logic.held = pumpOn();
+        Loop loop(params, logic);
+        loop.initialise(0.6, 0, false);
+        loop.run(10.5e-9 + 300e-12 + 150e-12 + 175e-12 + 0.1e-9);
+        double pulse = 30 / table.frequency - 10e-9;
+        double expected = 0.6 + table.current * pulse / table.cp;
+        checkNear(sign > 0 ? "pump: up pulse into Cp alone" : "pump: dn pulse into Cp alone", loop.vtune() - 0.6,
+                  expected - 0.6, 2e-3);
+    }
+}
+
+// A long up pulse into the whole filter follows the closed-form step response.
+void testFilterStepResponse()
+{
+    Table table;
+    table.current = 20e-6;
+    table.frequency = 3.0e9 / 1.8;  // fb comes 8 ns after the reference edge
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(params, logic);
+    loop.initialise(0.3, 0, false);
+    double upOn = 10e-9 + 150e-12;
+    double probe = upOn + 6e-9;
+    loop.run(probe);
+    double t = probe - upOn;
+    double total = table.cz + table.cp;
+    double tau = table.rz * table.cz * table.cp / total;
+    double expected =
+        0.3 + table.current * t / total + table.current * table.rz * std::pow(table.cz / total, 2) * (1 - std::exp(-t / tau));
+    checkNear("filter: current step response of Rz, Cz and Cp", loop.vtune() - 0.3, expected - 0.3, 1e-3);
+    double zeroNode = 0.3 + table.current * t / total - table.current * table.rz * table.cz * table.cp / (total * total) * (1 - std::exp(-t / tau));
+    checkNear("filter: Cz node lags by Rz's share", loop.vzero() - 0.3, zeroNode - 0.3, 2e-3);
+}
+
+// A step charge on Cp with the pump off decays through Rz into Cz.
+void testChargeDischarge()
+{
+    Table table;
+    table.stepQ = 50e-15;
+    table.frequency = 3.0e9;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = LogicOutputs{false, 0, 0, false, false, false};
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    loop.run(2e-9);
+    logic.held.bw = 0x20 | 0x1f;  // state 6: 0 -> 6 puts step_q on vtune
+    loop.evaluate();
+    double start = loop.time();
+    checkNear("charge: step_q jumps vtune by Q/Cp", loop.vtune() - 0.6, 50e-15 / table.cp, 1e-9);
+    double total = table.cz + table.cp;
+    double tau = table.rz * table.cz * table.cp / total;
+    loop.run(start + tau);
+    double final = 50e-15 / total;
+    double expected = final + (50e-15 / table.cp - final) * std::exp(-1.0);
+    checkNear("charge: RC discharge after one time constant", loop.vtune() - 0.6, expected, 1e-4);
+    checkNear("charge: injected charge counted", loop.injectedCharge(), 50e-15, 1e-9);
+}
+
+// The up current falls off linearly from 0.9 V to nothing at vdd, so a long up
+// pulse into Cp alone ramps to 0.9 V and then creeps towards the rail.
+void testClippedPulse()
+{
+    Table table;
+    table.rz = 1e15;
+    table.cp = 1e-12;
+    table.current = 1e-3;
+    table.pumpV = "0 0.9 1.2";
+    table.pumpRow = "1e-3 1e-3 0";
+    table.frequency = 3.0e9 / 1.8;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(params, logic);
+    loop.initialise(0.5, 0, false);
+    double upOn = 10e-9 + 150e-12;
+    double ramp = table.cp * 0.4 / 1e-3;  // 0.4 ns to 0.9 V
+    double tau = table.cp * 0.3 / 1e-3;   // 0.3 ns from there
+    double probe = upOn + ramp + 1e-9;
+    loop.run(probe);
+    double expected = 1.2 - 0.3 * std::exp(-1e-9 / tau);
+    checkNear("clip: vtune creeps to the rail as the table says", 1.2 - loop.vtune(), 1.2 - expected, 2e-3);
+    loop.run(upOn + 7.5e-9);
+    check(loop.vtune() <= 1.2 && loop.vtune() > 1.199, "clip: vtune ends at the rail, not past it");
+}
+
+// With the reference gone, the first fb edge turns dn on, the second finds it
+// on, stops the pump and raises refmiss until the reference returns.
+void testReferenceMiss()
+{
+    Table table;
+    table.rz = 1e15;
+    table.current = 20e-6;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    loop.setReferenceGaps({{25e-9, 55e-9}});
+    loop.run(30e-9 + 1e-9);
+    double before = loop.vtune();
+    loop.run(40e-9 + 600e-12);
+    check(loop.refmiss(), "refmiss: raised by the second fb edge without a reference edge");
+    double during = loop.vtune();
+    // dn from 30.15 ns to 40.15 ns, of which 0.85 ns before the first probe
+    checkNear("refmiss: dn ran for one period", before - during, table.current * 9.15e-9 / table.cp, 1e-3);
+    loop.run(55e-9);
+    check(std::fabs(loop.vtune() - during) < 1e-9, "refmiss: pump stopped until the reference returns",
+          show(during) + " then " + show(loop.vtune()));
+    check(loop.refmiss(), "refmiss: held while the reference is away");
+    loop.run(60e-9 + 1e-9);
+    check(!loop.refmiss(), "refmiss: cleared after the next reference edge");
+}
+
+// With the pump off and fb 5 % fast, every extra fb edge finds dn on, the
+// reset delay included, and raises refmiss once.
+void testRefmissOnExtraEdges()
+{
+    Table table;
+    table.frequency = 3.15e9;
+    table.pfdReset = 400e-12;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = LogicOutputs{false, 0, 0, false, true, false};
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    loop.run(2.005e-6);
+    long extra = loop.fbRisingEdges() - loop.refRisingEdges();
+    check(extra == 10, "refmiss: 10 extra fb edges in 2 us at 5 % fast", std::to_string(extra));
+    check(loop.refmissRises() == extra, "refmiss: raised once for every extra fb edge",
+          std::to_string(loop.refmissRises()) + " against " + std::to_string(extra));
+}
+
+// The pump's net charge at zero phase error is added once a period.
+void testQnet()
+{
+    Table table;
+    table.rz = 1e15;
+    table.qnet = -2e-15;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(params, logic);
+    loop.initialise(0.6, 0, false);
+    loop.run(50e-9 + 1e-9);
+    checkNear("qnet: added once a reference period", loop.injectedCharge(), 5 * -2e-15, 1e-9);
+}
+
+// Joining legs reach the new state's current with the pump_enable time.
+void testPumpEnable()
+{
+    Table table;
+    table.rz = 1e15;
+    table.pumpEnable = 20e-9;
+    table.current = 0.5e-3;
+    table.frequency = 3.0e9 / 1.8;
+    Params params = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(params, logic);
+    loop.initialise(0.3, 0, false);
+    logic.held.bw = 0x01;  // 0 -> 1 at t = 0: half the current at first
+    loop.evaluate();
+    double upOn = 10e-9 + 150e-12;
+    loop.run(upOn + 1e-9);
+    double tau = 20e-9 / std::log(100.0);
+    // current 0.5 mA * (1 - 0.5 exp(-t/tau)) from t = 0, integrated over the pulse
+    auto integral = [&](double t) { return 0.5e-3 * (t + 0.5 * tau * std::exp(-t / tau)); };
+    double expected = (integral(upOn + 1e-9) - integral(upOn)) / table.cp;
+    checkNear("enable: joining legs ramp with pump_enable", loop.vtune() - 0.3, expected, 2e-3);
+}
+
+// measurement of a per-period trace
+
+void testStepFigures()
+{
+    std::vector<TracePoint> rising = {{10e-9, 3.0e9},   {20e-9, 3.05e9},    {30e-9, 3.11e9},
+                                      {40e-9, 3.102e9}, {50e-9, 3.0999e9}, {60e-9, 3.1e9}};
+    StepFigures up = stepFigures(rising, 3.1e9);
+    checkNear("stepfig: settle of a rising step", up.settleUs, 0.04, 1e-9);
+    checkNear("stepfig: peak after the crossing", up.peakPpm, 10e6 / 3.1e9 * 1e6, 1e-9);
+
+    std::vector<TracePoint> falling = {{10e-9, 3.1e9},    {20e-9, 3.02e9},  {30e-9, 2.995e9},
+                                       {40e-9, 2.9998e9}, {50e-9, 3.0002e9}, {60e-9, 3.0e9}};
+    StepFigures down = stepFigures(falling, 3.0e9);
+    checkNear("stepfig: settle of a falling step", down.settleUs, 0.03, 1e-9);
+    checkNear("stepfig: peak below the target", down.peakPpm, 5e6 / 3.0e9 * 1e6, 1e-9);
+
+    bool threw = false;
+    try {
+        stepFigures({{10e-9, 3.0e9}, {20e-9, 3.05e9}}, 3.1e9);
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    check(threw, "stepfig: a trace that never crosses fails");
+    threw = false;
+    try {
+        lastExceedance({{10e-9, 3.0e9}, {20e-9, 3.05e9}}, 3.1e9, 1e-6, 0);
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    check(threw, "stepfig: a trace that ends outside the tolerance fails");
+}
+
+// running the binary
+
+struct Run {
+    int status = -1;
+    std::string output;
+};
+
+Run runBinary(const std::string& arguments)
+{
+    Run run;
+    std::string command = binary + " " + arguments + " 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) return run;
+    char buffer[512];
+    while (fgets(buffer, sizeof buffer, pipe)) run.output += buffer;
+    int status = pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
+}
+
+double figure(const std::string& output, const std::string& name)
+{
+    std::istringstream lines(output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind(name + " = ", 0) == 0) return std::atof(line.c_str() + name.size() + 3);
+    }
+    return NAN;
+}
+
+void testCommandLine()
+{
+    std::string folder = "build/work/test_model";
+    std::system(("mkdir -p " + folder).c_str());
+
+    std::ofstream(folder + "/good.trace") << "# t f\n1e-8 3.0e9\n2e-8 3.11e9\n3e-8 3.1e9\n";
+    Run good = runBinary("stepfig " + folder + "/good.trace --target 3.1e9");
+    check(good.status == 0 && near(figure(good.output, "settle_us"), 0.02, 1e-6) &&
+              near(figure(good.output, "peak_ppm"), 3225.8, 1e-4),
+          "cli: stepfig reads a trace", good.output);
+
+    std::ofstream(folder + "/garbled.trace") << "1e-8 3.0e9\n2e-8 3.1x9\n3e-8 3.1e9\n";
+    Run garbled = runBinary("stepfig " + folder + "/garbled.trace --target 3.1e9");
+    check(garbled.status != 0 && garbled.output.find(":2:") != std::string::npos, "cli: garbled trace line fails",
+          garbled.output);
+
+    std::ofstream(folder + "/backwards.trace") << "2e-8 3.0e9\n1e-8 3.1e9\n3e-8 3.1e9\n";
+    check(runBinary("stepfig " + folder + "/backwards.trace --target 3.1e9").status != 0,
+          "cli: time running backwards fails");
+    check(runBinary("stepfig " + folder + "/missing.trace --target 3.1e9").status != 0, "cli: missing trace fails");
+    check(runBinary("stepfig " + folder + "/good.trace").status != 0, "cli: missing target fails");
+    check(runBinary("figures " + folder + "/missing.params").status != 0, "cli: missing parameter file fails");
+
+    std::string plan = cases + "/plan_typ.params";
+    Run step = runBinary("step " + plan + " --band 10 --n-from 30 --n-to 31 --vtune 0.3 --trace " + folder +
+                         "/step.trace");
+    double settle = figure(step.output, "settle_us");
+    check(step.status == 0 && settle > 0.05 && settle < 3, "cli: step runs the wide-state step", step.output);
+    Run again = runBinary("stepfig " + folder + "/step.trace --target 3.1e9");
+    check(again.status == 0 && figure(again.output, "settle_us") == settle &&
+              figure(again.output, "peak_ppm") == figure(step.output, "peak_ppm"),
+          "cli: stepfig of the step trace gives the step's figures");
+    check(runBinary("step " + plan + " --band 16 --n-from 30 --n-to 31 --vtune 0.3 --trace " + folder + "/x").status != 0,
+          "cli: band out of range fails");
+}
+
+// the logic closed around the loop
+
+void testHopWithLogic()
+{
+    Params params = loadParams(cases + "/plan_typ.params");
+    HopResult result = runHop(params, HopCase{6, 10, 0, nominalSchedule()}, true);
+    check(result.settledBefore && result.settledAfter, "hop: locks before and after the hop");
+    check(result.hopUs > 0.5 && result.hopUs < 6, "hop: plan numbers hop inside 6 us", show(result.hopUs));
+    check(result.contract.pumpPinsOffFallingEdge == 0 && result.contract.channelOffRisingEdge == 0 &&
+              result.contract.bwWhilePumping == 0 && result.contract.bwNotThermometer == 0,
+          "hop: the logic keeps the timing contract");
+    int lastState = result.records.empty() ? -1 : result.records.back().state;
+    check(lastState == 0, "hop: ends in the nominal state");
+}
+
+// Hops from the saved lock repeat exactly, and match a run made from scratch.
+void testHopFromSavedState()
+{
+    Params params = loadParams(cases + "/plan_typ.params");
+    Schedule slow = nominalSchedule();
+    for (int& steps : slow.steps) steps = steps * 115 / 100;
+    HopRunner runner(params, 6, 10, 1);
+    HopResult first = runner.run(slow, false);
+    HopResult nominal = runner.run(nominalSchedule(), false);
+    HopResult again = runner.run(slow, false);
+    HopResult fresh = runHop(params, HopCase{6, 10, 1, slow}, false);
+    check(first.hopUs == again.hopUs, "saved state: a repeated hop gives the same time",
+          show(first.hopUs) + " then " + show(again.hopUs));
+    check(first.hopUs == fresh.hopUs, "saved state: same as a hop from scratch",
+          show(first.hopUs) + " against " + show(fresh.hopUs));
+    check(first.hopUs > nominal.hopUs, "saved state: longer steps give a longer hop",
+          show(first.hopUs) + " against " + show(nominal.hopUs));
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: test_model DIPRA_MODEL CASES_FOLDER\n";
+        return 2;
+    }
+    binary = argv[1];
+    cases = argv[2];
+
+    std::vector<std::pair<const char*, std::function<void()>>> tests = {
+        {"params good", testParamsGood},     {"params bad", testParamsBad},
+        {"step charge", testStepCharge},     {"margin gsm", testMarginGsm},
+        {"margin sampled", testMarginSampled}, {"worst margin", testWorstMargin},
+        {"worst hop", testWorstHop},         {"plan margin", testPlanMargin},
+        {"flat band", testFlatBandFails},
+        {"divider timing", testDividerTiming}, {"divider count", testDividerCount},
+        {"reset", testResetStopsDivider},    {"pump pulse", testPumpPulseIntoCp},
+        {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
+        {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
+        {"refmiss on extra edges", testRefmissOnExtraEdges}, {"qnet", testQnet},                  {"pump enable", testPumpEnable},
+        {"step figures", testStepFigures},   {"command line", testCommandLine},
+        {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
+    };
+    for (auto& [name, test] : tests) {
+        try {
+            test();
+        } catch (const std::exception& error) {
+            check(false, name, std::string("threw: ") + error.what());
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}

@@ -1,0 +1,87 @@
+# Loop model command line
+
+`build/bin/dipra_model` is built by `make all` (model/rules.mk). Every
+subcommand exits with status 0 when it ran and printed all its figures, and
+with a non-zero status and a message on standard error when an argument or
+input is missing or garbled. Figures are printed as `name = value`, one a
+line, and lines starting with `#` say which case set a worst.
+
+## figures
+
+```
+build/bin/dipra_model figures PARAMS
+```
+
+Prints `hop_us`, `hop_onestep_us` and `pm_min_deg`. It takes under a
+CPU-minute (about 40 s on the typ file of the model bench).
+
+| Figure | What it is |
+|---|---|
+| `hop_us` | worst hop, 3.0 to 3.1 GHz and back, from the end of the channel write to the end of the last reference period whose mean frequency is more than 1 ppm off the new channel, over each of t0..t6 at -15 %, 0 and +15 % of its nominal value (2187 schedules each way) and the forced tune-voltage residuals (both ways, both directions) with the nominal step times |
+| `hop_onestep_us` | the same hop with the one-step schedule (wide straight to nominal) and nominal times, worst of both directions |
+| `pm_min_deg` | least phase margin of the sampled loop over the seven pump states and sixteen bands |
+
+The hops run the Verilated logic. For each direction it starts once from
+rst_n. The two band codes (the bands nearest each channel at vdd/2, as the
+search picks them), cal_done and the nominal step times are written over SPI
+while the search holds vtune, and a write of the channel register starts the
+loop on the old channel. Once the loop sits within 0.1 ppm for 0.5 us, its
+state and the logic's (saved through Verilator) are kept. Every hop then
+starts from a copy of that state, writes the step times that differ from the
+nominal ones and the schedule mode over SPI, and writes the channel register.
+The hop's record window covers the whole schedule and 2 us more, and grows
+1 us at a time until its last 0.5 us sits within 0.1 ppm, so a late step or
+glitch is never cut off. A hop that does not settle within 30 us of its
+write fails the command. The forced residuals move the two bands' rows so
+that the old channel locks at one window edge and the new one at the other.
+The one-step schedule leaves the wide state after t0 + t1, where the stepped
+schedule starts stepping. A `#` line also counts hops in which bw moved while
+the pump conducted (a phase error reaching past fb's falling edge) and hops in
+which the logic moved a pin off its edge.
+
+## step
+
+```
+build/bin/dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE
+```
+
+The loop starts locked at N-from with vtune at V in band B and is held in the
+wide state (S = 6, no stepping). At t = 0, a compare edge, N-to is
+presented to the divider, which takes it at the next reload (band
+unchanged), so the period from 10 ns to 20 ns is the first with N-to cycles.
+The run lasts 3 us. Note that the oscillator starts at the band's own
+frequency at V, which need not be N-from times fref. This is how the agree
+case puts the old lock point at one window edge and the new band's at the
+other. FILE gets one line a reference period, `t_s f_hz`, with t the end of
+the period and f the mean oscillator frequency over it. The command prints
+`settle_us` (the last time the error exceeds 100 ppm of the new target,
+N-to times fref) and `peak_ppm` (the largest error, as a magnitude in ppm of the
+target, after the first period whose mean crosses the target).
+
+## stepfig
+
+```
+build/bin/dipra_model stepfig TRACE --target HZ
+```
+
+Reads a trace in the same `t_s f_hz` form (from `step` or from a transistor
+run) and prints the same two figures, so one measurement serves both sides.
+Blank lines and `#` comments are skipped. A line that does not parse, times
+that do not rise, or fewer than two lines fail the command.
+
+## Other subcommands
+
+Two more subcommands serve the docs and our own checks. Neither is read by a
+bench.
+
+```
+build/bin/dipra_model margin PARAMS
+build/bin/dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6] [--trace FILE]
+```
+
+`margin` prints every state, band and lock point with its crossover and
+margin as `#` lines, then `pm_min_deg`. `hop` runs one hop with the nominal
+step times (or the seven given in fb cycles) and prints `hop_us`. Its trace
+has one line a reference period: time from the channel write in us, error in
+ppm, vtune, pump state and oscillator band. `doc/plots/hop.sh` draws
+`doc/plots/hop_typ.png` from two such traces.
