@@ -74,7 +74,7 @@ test-model: $(BIN)/test_model $(BIN)/dipra_model
 
 $(BIN)/hop_plot: model/plot/hop_plot.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $< -o $@
+	$(CXX) $(CXXFLAGS) $< -lz -o $@
 
 hop-plot: $(BIN)/dipra_model $(BIN)/hop_plot
 	bash doc/plots/hop.sh

@@ -1,5 +1,6 @@
 // Draws the hop plot as a PNG, since the machine has neither gnuplot nor matplotlib.
 
+#include <zlib.h>
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
@@ -160,7 +161,6 @@ void chunk(std::vector<uint8_t>& out, const char* type, const std::vector<uint8_
     put32(out, crc32(out, start));
 }
 
-// PNG with a zlib stream of stored blocks, which needs no compressor
 bool Canvas::writePng(const std::string& path) const
 {
     std::vector<uint8_t> raw;
@@ -168,22 +168,10 @@ bool Canvas::writePng(const std::string& path) const
         raw.push_back(0);
         raw.insert(raw.end(), pixels_.begin() + size_t(y) * width_ * 3, pixels_.begin() + size_t(y + 1) * width_ * 3);
     }
-    std::vector<uint8_t> zlib = {0x78, 0x01};
-    for (size_t at = 0; at < raw.size(); at += 65535) {
-        size_t length = std::min<size_t>(65535, raw.size() - at);
-        zlib.push_back(at + length == raw.size() ? 1 : 0);
-        zlib.push_back(uint8_t(length));
-        zlib.push_back(uint8_t(length >> 8));
-        zlib.push_back(uint8_t(~length));
-        zlib.push_back(uint8_t(~length >> 8));
-        zlib.insert(zlib.end(), raw.begin() + at, raw.begin() + at + length);
-    }
-    uint32_t a = 1, b = 0;
-    for (uint8_t byte : raw) {
-        a = (a + byte) % 65521;
-        b = (b + a) % 65521;
-    }
-    put32(zlib, (b << 16) | a);
+    uLongf packed = compressBound(uLong(raw.size()));
+    std::vector<uint8_t> zlib(packed);
+    if (compress2(zlib.data(), &packed, raw.data(), uLong(raw.size()), 9) != Z_OK) return false;
+    zlib.resize(packed);
 
     std::vector<uint8_t> out = {0x89, 'P', 'N', 'G', '\r', '\n', 0x1A, '\n'};
     std::vector<uint8_t> header;
