@@ -1,0 +1,5 @@
+TEST_PARTS += test-bandtemp
+
+.PHONY: test-bandtemp
+test-bandtemp:
+	bash tests/bandtemp/run.sh
