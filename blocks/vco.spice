@@ -10,31 +10,44 @@ Xpd_tail ivco pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 
 * tail mirror
 Xref ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 100 uA diode, same length as the tail
-Xtail ptail ivco vdd vdd sg13_lv_pmos w=350u l=0.3u ng=70 as=68p ad=66.5p ps=387.2u pd=376.6u   $ 35 units, 3.4 mA with 0.35 V across it at typ
+Xtail ptail ivco vdd vdd sg13_lv_pmos w=450u l=0.3u ng=90 as=87p ad=85.5p ps=494.8u pd=484.2u   $ 45 units, 4.5 mA at 100 uA, for a start-up loop gain of 2.3 at ss and 1.14 V
 Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at twice the carrier
 Cw_ptail ptail vss 20f   $ wire estimate
 
+* NMOS gate bias
+* The NMOS gates are AC-coupled and sit 0.2 V above the tank's common mode, the drop of the
+* 10 uA from Xshift across the two 40 kOhm sense resistors. The tank then settles 0.2 V lower
+* than with DC-coupled gates, and the tail keeps 0.16 V at ss, 1.14 V and -40 C instead of
+* 0.04 V. The NMOS pair stays saturated as long as the shift is below Vtn.
+Xshift cm ivco vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA, a tenth of the diode
+Xrs_p tp cm vss rhigh w=0.5u l=12u   $ 40 kOhm
+Xrs_n tn cm vss rhigh w=0.5u l=12u
+Xccm cm vss cap_cmim w=10u l=10u
+Xrg_n1 cm gn1 vss rhigh w=0.5u l=6u   $ 20 kOhm, under 1 % of the tank loss
+Xrg_n2 cm gn2 vss rhigh w=0.5u l=6u
+Xcg_n1 tn gn1 cap_cmim w=55u l=55u   $ 4.5 pF, about ten times the gate
+Xcg_n2 tp gn2 cap_cmim w=55u l=55u
+
 * cross-coupled pairs
-* Vtn + |Vtp| nears the supply at slow and cold, so both pairs are wide enough to carry the
-* tail current at about 0.5 V of gate drive each and leave the tail some headroom.
-Xp1 tp tn ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
-Xp2 tn tp ptail ptail sg13_lv_pmos w=300u l=0.13u ng=100 as=57.9p ad=57p ps=344.6u pd=338u   $ 1.7 mA near 0.5 V source-gate, bulk on the source
-Xn1 tp tn vss vss sg13_lv_nmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   $ 1.7 mA near 0.45 V gate drive
-Xn2 tn tp vss vss sg13_lv_nmos w=150u l=0.13u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u   $ 1.7 mA near 0.45 V gate drive
+Xp1 tp tn ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.2 mA near 0.5 V source-gate, bulk on the source
+Xp2 tn tp ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.2 mA near 0.5 V source-gate, bulk on the source
+Xn1 tp gn1 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.2 mA, wide for gm at a low overdrive
+Xn2 tn gn2 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.2 mA, wide for gm at a low overdrive
 
 * fixed tank capacitance, plates both ways round
-Xcfix_p tp tn cap_cmim w=23u l=23u   $ with Xcfix_n 1.6 pF across the tank
-Xcfix_n tn tp cap_cmim w=23u l=23u
+Xcfix_p tp tn cap_cmim w=21u l=21u   $ with Xcfix_n 1.33 pF, trimmed for the band plan
+Xcfix_n tn tp cap_cmim w=21u l=21u
 Cw_tp tp vss 10f   $ wire estimate
 Cw_tn tn vss 10f   $ wire estimate
 
 * varactor gate bias
-* The gates sit near 1.06 V so that the 0.3 V to vdd-0.3 V window spans the C-V slope
-* under the tank swing.
+* The gates sit near 0.99 V so that the 0.3 V to vdd-0.3 V window spans the C-V slope
+* under the tank swing. The swing of this core pushes the port capacitance up at the
+* earlier 1.06 V, so the bias came down with it.
 * The divider is stiff because the tank's common mode steps at start-up and at band changes,
 * and reaches gbias through the coupling capacitors.
-Xrdiv_top vdd gbias vss rppd w=1u l=2.3u   $ with Xrdiv_bot 0.88 of vdd from 600 Ohm, 0.2 mA
-Xrdiv_bot gbias divbot vss rppd w=0.5u l=9.8u
+Xrdiv_top vdd gbias vss rppd w=1u l=2.5u   $ with Xrdiv_bot 0.82 of vdd from 600 Ohm, 0.3 mA
+Xrdiv_bot gbias divbot vss rppd w=0.5u l=6u
 Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ about 60 Ohm, 1 % of the divider
 * The feed resistors are kept small so that the gate pole, about 40 MHz, sits far above the
 * 8 MHz wide loop. With a large feed the tune gain steps down by the Cv/Cc share near the

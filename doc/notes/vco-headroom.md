@@ -11,3 +11,6 @@ at about 0.5 V of gate drive, and the tail became 350 um at 0.3 um (35 units of 
 diode). In the same kind of run the tail then keeps 0.35 V, the core draws 3.4 mA and the
 oscillator reaches full swing within 2 ns. The check at ss, 1.14 V and -40 C, where
 Vtn + |Vtp| comes closest to the supply, is the one that matters for this margin.
+
+That check later showed only 0.044 V across the tail. The NMOS gates are now AC-coupled and
+biased above the tank's common mode, which gives the tail 0.16 V there (see the start-up note).

@@ -17,3 +17,6 @@ steps. Both are small against the 20 to 29 MHz band step.
 The first full run printed its figures as `osc.f_low_ghz = ...`, and signoff read none of
 them, because it adds the bench name itself. The bench now prints bare names such as
 `f_low_ghz`.
+
+With the core of the start-up repair the bench took 259 s of CPU at typ, 246 s at slow and
+307 s at fast under `signoff sim`.

@@ -9,3 +9,6 @@ capacitance under the inverted channel both sit on vtune and add nothing to the 
 The varactors are now 60 um at 0.5 um (12 fingers) behind 2.4 pF. The longer fingers halve
 the junction area per unit of gate, and the larger coupling capacitor loses less of the
 varactor's swing. The osc bench at typ (schematic) gives 0.51 pF with 82 MHz/V at mid band.
+
+After the start-up repair the osc bench at typ (schematic) gives 0.51 pF with 66 MHz/V at mid
+band. The lower tune gain comes with the larger tail current, as the start-up note explains.

@@ -18,3 +18,7 @@ down, with a recovery of about 40 ns, because the coupling capacitors of both si
 it. The divider is now 600 Ohm Thevenin (rppd, 0.2 mA) at 1.06 V. The remaining common-mode
 time constant is about 6 ns. After a 0.3 V tune step the frequency moves a further 1 MHz of
 its 22 MHz with that time constant. The loop model should treat this as a doublet near 25 MHz.
+
+The core with AC-coupled NMOS gates (see the start-up note) raised the tune port from 506 fF to
+582 fF with the gates at 1.06 V (osc bench at typ, schematic). The divider now gives 0.82 of
+vdd, 0.99 V at typ, from the same 600 Ohm Thevenin at 0.3 mA, and the port reads 515 fF.
