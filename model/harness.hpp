@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "logic.hpp"
+#include "nominal_steps.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
 #include "verilated_logic.hpp"
@@ -81,9 +82,9 @@ struct HopResult {
 // longest record window after a write, s
 constexpr double maximumWindow = 30e-6;
 
-// nominal step times t0..t6 in fb cycles (doc/notes/model-step-times.md),
-// also the ones that the loop locks with before a hop
-constexpr std::array<int, 7> nominalSteps = {40, 40, 6, 8, 11, 15, 22};
+// nominal step times t0..t6 in fb cycles, the logic's reset values
+// (doc/notes/hop-step-times.md), also the ones that the loop locks with before a hop
+constexpr std::array<int, 7> nominalSteps = {DIPRA_NOMINAL_STEPS};
 
 // Reset, calibration codes over SPI and lock on the old channel, once. Each
 // run then starts from a copy of that state, writes its schedule over SPI and

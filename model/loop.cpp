@@ -119,9 +119,18 @@ bool Loop::pumpConducting() const
 
 double Loop::pumpCurrent(double t, double v) const
 {
-    if (!pumpConducting() || (upOut_ && dnOut_)) return 0;
+    if (!pumpConducting()) return 0;
     double scale = 1;
     if (rampTau_ > 0) scale = 1 - (1 - rampFrom_) * std::exp(-(t - rampTime_) / rampTau_);
+
+    // With both on, pump_qnet carries the net charge measured at vdd/2, so only
+    // the tables' imbalance beyond that flows here. It matters near a rail,
+    // where one side has dropped out and the other still drives vtune.
+    if (upOut_ && dnOut_) {
+        double middle = p_->vdd / 2;
+        double imbalance = p_->upCurrent(state_, v) - p_->dnCurrent(state_, v);
+        return (imbalance - (p_->upCurrent(state_, middle) - p_->dnCurrent(state_, middle))) * scale;
+    }
     return upOut_ ? p_->upCurrent(state_, v) * scale : -p_->dnCurrent(state_, v) * scale;
 }
 
@@ -148,7 +157,9 @@ bool Loop::advance(double target)
 
         // RK4 stays accurate with steps well inside the filter's fastest time constant
         double fastest = p_->rz[state_] * p_->cz * p_->cp / (p_->cz + p_->cp);
-        bool driving = pumpConducting() && !(upOut_ && dnOut_);
+        // both on: fine steps only where the rail imbalance moves vtune by a millivolt a coarse step
+        bool bothOn = upOut_ && dnOut_;
+        bool driving = pumpConducting() && (!bothOn || std::fabs(pumpCurrent(time_, v_)) * stepOff > p_->cp * 1e-3);
         double limit = driving ? stepOn : pins_.hold && bandOffset_ == 0 ? stepHold : std::min(stepOff, 0.5 * fastest);
         double h = std::min(limit, target - time_);
         bool last = h >= target - time_;

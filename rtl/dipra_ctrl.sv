@@ -14,11 +14,11 @@ module dipra_ctrl #(
     parameter int RESET_LOSS_WINDOW = 16,
     parameter int RESET_T0 = 40,
     parameter int RESET_T1 = 40,
-    parameter int RESET_T2 = 40,
-    parameter int RESET_T3 = 40,
-    parameter int RESET_T4 = 40,
-    parameter int RESET_T5 = 40,
-    parameter int RESET_T6 = 40
+    parameter int RESET_T2 = 6,
+    parameter int RESET_T3 = 8,
+    parameter int RESET_T4 = 11,
+    parameter int RESET_T5 = 15,
+    parameter int RESET_T6 = 22
 ) (
     input  logic       fb,
     input  logic       rst_n,

@@ -75,7 +75,8 @@ struct Table {
     double pfdReset = 175e-12;
     double divDelay = 300e-12;
     std::string pumpV = "0 0.6 1.2";
-    std::string pumpRow;  // empty: the current at every point
+    std::string pumpRow;      // empty: the current at every point
+    std::string pumpDownRow;  // empty: as pumpRow
 };
 
 std::string paramText(const Table& table)
@@ -92,7 +93,10 @@ std::string paramText(const Table& table)
     for (const char* key : {"pump_up", "pump_dn"}) {
         for (int s = 0; s < 7; ++s) {
             text << key << ' ' << s;
-            if (!table.pumpRow.empty()) {
+            bool down = std::string(key) == "pump_dn";
+            if (down && !table.pumpDownRow.empty()) {
+                text << ' ' << table.pumpDownRow;
+            } else if (!table.pumpRow.empty()) {
                 text << ' ' << table.pumpRow;
             } else {
                 for (int i = 0; i < points; ++i) text << ' ' << table.current;
@@ -556,6 +560,35 @@ void testRefmissOnExtraEdges()
           std::to_string(loop.refmissRises()) + " against " + std::to_string(extra));
 }
 
+// At zero phase error up and dn are both on for pfd_reset. Near a rail the
+// side that has dropped out leaves the other one driving vtune off the rail,
+// while at vdd/2 the tables balance and vtune stays put.
+void testBothOnAtRail()
+{
+    Table table;
+    table.rz = 1e15;
+    table.pfdReset = 175e-12;
+    table.pumpV = "0 0.1 0.6 1.1 1.2";
+    table.pumpRow = "1e-3 1e-3 1e-3 1e-3 0";
+    table.pumpDownRow = "0 1e-3 1e-3 1e-3 1e-3";
+    Params params = makeParams(table);
+    double tau = table.cp * 0.1 / 1e-3;  // 0.1 V of the table's ramp at 1 mA
+    double rise = 0.1 * (1 - std::exp(-table.pfdReset / tau));
+
+    for (double start : {0.0, 1.2, 0.6}) {
+        HeldLogic logic;
+        logic.held = pumpOn();
+        Loop loop(params, logic);
+        loop.initialise(start, 0, false);
+        loop.run(15e-9);
+        double moved = loop.vtune() - start;
+        std::string name = "both on from " + show(start) + " V";
+        if (start < 0.3) checkNear(name + ": up lifts vtune off the floor", moved, rise, 1e-2);
+        if (start > 0.9) checkNear(name + ": dn pulls vtune off the top", moved, -rise, 1e-2);
+        if (start == 0.6) check(std::fabs(moved) < 1e-6, name + ": no imbalance at vdd/2", show(moved));
+    }
+}
+
 // The pump's net charge at zero phase error is added once a period.
 void testQnet()
 {
@@ -748,7 +781,7 @@ int main(int argc, char** argv)
         {"reset", testResetStopsDivider},    {"pump pulse", testPumpPulseIntoCp},
         {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
         {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
-        {"refmiss on extra edges", testRefmissOnExtraEdges}, {"qnet", testQnet},                  {"pump enable", testPumpEnable},
+        {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"pump enable", testPumpEnable},
         {"step figures", testStepFigures},   {"command line", testCommandLine},
         {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
     };

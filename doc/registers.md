@@ -84,20 +84,21 @@ the last column.
 | 0x11 | t0_high | 3:0 | RW | 0 | t0 bits 11:8 |
 | 0x12 | t1_low | 7:0 | RW | RESET_T1 = 40 | t1 bits 7:0 |
 | 0x13 | t1_high | 3:0 | RW | 0 | t1 bits 11:8 |
-| 0x14 | t2_low | 7:0 | RW | RESET_T2 = 40 | t2 bits 7:0 |
+| 0x14 | t2_low | 7:0 | RW | RESET_T2 = 6 | t2 bits 7:0 |
 | 0x15 | t2_high | 3:0 | RW | 0 | t2 bits 11:8 |
-| 0x16 | t3_low | 7:0 | RW | RESET_T3 = 40 | t3 bits 7:0 |
+| 0x16 | t3_low | 7:0 | RW | RESET_T3 = 8 | t3 bits 7:0 |
 | 0x17 | t3_high | 3:0 | RW | 0 | t3 bits 11:8 |
-| 0x18 | t4_low | 7:0 | RW | RESET_T4 = 40 | t4 bits 7:0 |
+| 0x18 | t4_low | 7:0 | RW | RESET_T4 = 11 | t4 bits 7:0 |
 | 0x19 | t4_high | 3:0 | RW | 0 | t4 bits 11:8 |
-| 0x1a | t5_low | 7:0 | RW | RESET_T5 = 40 | t5 bits 7:0 |
+| 0x1a | t5_low | 7:0 | RW | RESET_T5 = 15 | t5 bits 7:0 |
 | 0x1b | t5_high | 3:0 | RW | 0 | t5 bits 11:8 |
-| 0x1c | t6_low | 7:0 | RW | RESET_T6 = 40 | t6 bits 7:0 |
+| 0x1c | t6_low | 7:0 | RW | RESET_T6 = 22 | t6 bits 7:0 |
 | 0x1d | t6_high | 3:0 | RW | 0 | t6 bits 11:8 |
 
 The reset value of a time parameter fills both bytes of its pair (up to
-4095). The default step times of 40 cycles have not yet been tuned on the
-loop.
+4095). The reset values of t0 to t6 are the nominal schedule of the loop
+model, which reads them from the RTL when it is built
+(`doc/notes/hop-step-times.md` says how they were chosen).
 
 ## Outputs and their edges
 
@@ -155,8 +156,8 @@ falls from 6 to 0 after t0. Each change lands on a falling edge of fb. A time
 of 0 acts as 1. The times should be written while no hop is running, because
 each time is written one byte at a time.
 
-With the default times a hop reaches the nominal state 280 fb cycles
-(2.8 us) after the hop's falling edge.
+With the reset values a hop reaches the nominal state 142 fb cycles
+(1.42 us) after the hop's falling edge.
 
 ## Lock and reference loss
 

@@ -78,11 +78,15 @@ pump that has run into a rail delivers what its table says there, which is
 how the wide state's slewing and clipping come in. The oscillator table is
 read the same way.
 
-Note that with up and dn both on, the model lets no table current flow and
-instead adds `pump_qnet` once per reference period, at the end of the both-on
-interval. The value must therefore be the whole net charge of a period at
-zero phase error (mismatch, switch charge and the both-on pulse together), as
-a bench measures it with equal up and dn pulses.
+Note that with up and dn both on, the model adds `pump_qnet` once per
+reference period, at the end of the both-on interval. The value must
+therefore be the whole net charge of a period at zero phase error (mismatch,
+switch charge and the both-on pulse together), as a bench measures it with
+equal up and dn pulses at vdd/2. During the both-on interval the model lets
+flow only the difference between the tables' imbalance (up minus dn) at the
+present vtune and at vdd/2. Inside the window that is a few microamps, but
+near a rail one side has dropped out while the other still conducts, so the
+both-on interval pushes vtune back from the rail.
 
 When bw moves from A to B, Rz switches at once and `step_q A B` is put on
 vtune. A transition that the sequencer does not make (a reset in mid-hop, for
