@@ -4,6 +4,8 @@ All figures here are model figures. The parameter file is the one written by
 the model bench at typ (`signoff sim signoff/dipra.toml model --corner typ`,
 schematic netlists), and each figure comes from `build/bin/dipra_model` on
 it with the nominal step times (40, 40, 6, 8, 11, 15, 22 fb cycles).
+These figures predate the model's fix of the both-on interval at a rail,
+after which the forced hop reads 11.86 us (`doc/notes/hop-both-on-rail.md`).
 
 | Figure | Value | Set by |
 |---|---|---|

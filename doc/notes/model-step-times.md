@@ -9,8 +9,9 @@ reaches the nominal state. We use
 |---|---|---|---|---|---|---|
 | 40 | 40 | 6 | 8 | 11 | 15 | 22 |
 
-They live in `model/hop.hpp` (`nominalSteps`) and reach the logic bench's
-preset contents through `tests/cases/logic/make_params.sh`.
+They are the reset values RESET_T0..RESET_T6 in `rtl/dipra_ctrl.sv`, which
+the model's build and `tests/cases/logic/make_params.sh` both read
+(`doc/notes/hop-step-times.md`).
 
 ## How they were chosen
 
