@@ -1,36 +1,91 @@
-pump bench: cp alone, DC currents and wide-state pulses
+pump bench: cp in its cpf block, DC currents, wide-state pulses, leg enables and net charge
 
-.param vsel=1 bwv=0 udc=0 ddc=0
+.param vsel=1 bwv=0 udc=0 ddc=0 steps=0 edges=0 phase=0 climb=0
 .param vo={vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd-0.3)}
 
 * supplies and reference
 Vdd vdd 0 {vdd}
 Ibias icp 0 10u
 Ven en_cp 0 {vdd}
-Vbw bw 0 {bwv*vdd}
+
+* bw, 50 ps edges through 1 kOhm
+* With steps = 1 the legs join one at a time every 30 ns from 10 ns, leave one at a time from
+* 190 ns, then all join at 370 ns and all leave at 400 ns.
+.param e=50p
+Vb1 b1p b1c pwl(0 0 10n 0 {10n+e} {steps*vdd} 340n {steps*vdd} {340n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+Vb2 b2p b2c pwl(0 0 40n 0 {40n+e} {steps*vdd} 310n {steps*vdd} {310n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+Vb3 b3p b3c pwl(0 0 70n 0 {70n+e} {steps*vdd} 280n {steps*vdd} {280n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+Vb4 b4p b4c pwl(0 0 100n 0 {100n+e} {steps*vdd} 250n {steps*vdd} {250n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+Vb5 b5p b5c pwl(0 0 130n 0 {130n+e} {steps*vdd} 220n {steps*vdd} {220n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+Vb6 b6p b6c pwl(0 0 160n 0 {160n+e} {steps*vdd} 190n {steps*vdd} {190n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
+.param bws={min(bwv, 6)}
+Vb1c b1c 0 pwl(0 0 16n 0 {16n+e} {climb*vdd})
+Vb2c b2c 0 pwl(0 0 36n 0 {36n+e} {climb*vdd})
+Vb3c b3c 0 pwl(0 0 56n 0 {56n+e} {climb*vdd})
+Vb4c b4c 0 pwl(0 0 76n 0 {76n+e} {climb*vdd})
+Vb5c b5c 0 pwl(0 0 96n 0 {96n+e} {climb*vdd})
+Vb6c b6c 0 pwl(0 0 116n 0 {116n+e} {climb*vdd})
+Vb1d b1s b1p {(bws >= 1)*vdd}
+Vb2d b2s b2p {(bws >= 2)*vdd}
+Vb3d b3s b3p {(bws >= 3)*vdd}
+Vb4d b4s b4p {(bws >= 4)*vdd}
+Vb5d b5s b5p {(bws >= 5)*vdd}
+Vb6d b6s b6p {(bws >= 6)*vdd}
+Rb1 b1s bw1 1k
+Rb2 b2s bw2 1k
+Rb3 b3s bw3 1k
+Rb4 b4s bw4 1k
+Rb5 b5s bw5 1k
+Rb6 b6s bw6 1k
 
 * steering inputs, 50 ps edges through 1 kOhm
 * Each line is a pulse source in series with a DC source, so the DC runs hold up or dn on without touching the pulse trains.
-* Cycles at 0, 10 ns: up alone at 1 ns, dn alone at 6 ns, 0.5 ns each. Cycles at 20, 30, 40 ns: up and dn together, 150 ps.
-Vupp upp 0 pwl(0 0 1n 0 1.05n {vdd} 1.5n {vdd} 1.55n 0 11n 0 11.05n {vdd} 11.5n {vdd} 11.55n 0
-+ 21n 0 21.05n {vdd} 21.15n {vdd} 21.2n 0 31n 0 31.05n {vdd} 31.15n {vdd} 31.2n 0 41n 0 41.05n {vdd} 41.15n {vdd} 41.2n 0)
-Vupbp upbp 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 1.5n 0 1.55n {vdd} 11n {vdd} 11.05n 0 11.5n 0 11.55n {vdd}
-+ 21n {vdd} 21.05n 0 21.15n 0 21.2n {vdd} 31n {vdd} 31.05n 0 31.15n 0 31.2n {vdd} 41n {vdd} 41.05n 0 41.15n 0 41.2n {vdd})
-Vdnp dnp 0 pwl(0 0 6n 0 6.05n {vdd} 6.5n {vdd} 6.55n 0 16n 0 16.05n {vdd} 16.5n {vdd} 16.55n 0
-+ 21n 0 21.05n {vdd} 21.15n {vdd} 21.2n 0 31n 0 31.05n {vdd} 31.15n {vdd} 31.2n 0 41n 0 41.05n {vdd} 41.15n {vdd} 41.2n 0)
-Vdnbp dnbp 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 6.5n 0 6.55n {vdd} 16n {vdd} 16.05n 0 16.5n 0 16.55n {vdd}
-+ 21n {vdd} 21.05n 0 21.15n 0 21.2n {vdd} 31n {vdd} 31.05n 0 31.15n 0 31.2n {vdd} 41n {vdd} 41.05n 0 41.15n 0 41.2n {vdd})
+* With edges = 1, up alone at 1 ns and 11 ns, dn alone at 6 ns and 16 ns, 0.5 ns each.
+Vupp upp 0 pwl(0 0 1n 0 1.05n {edges*vdd} 1.5n {edges*vdd} 1.55n 0 11n 0 11.05n {edges*vdd} 11.5n {edges*vdd} 11.55n 0)
+Vupbp upbp 0 pwl(0 0 1n 0 1.05n {-edges*vdd} 1.5n {-edges*vdd} 1.55n 0 11n 0 11.05n {-edges*vdd} 11.5n {-edges*vdd} 11.55n 0)
+Vdnp dnp 0 pwl(0 0 6n 0 6.05n {edges*vdd} 6.5n {edges*vdd} 6.55n 0 16n 0 16.05n {edges*vdd} 16.5n {edges*vdd} 16.55n 0)
+Vdnbp dnbp 0 pwl(0 0 6n 0 6.05n {-edges*vdd} 6.5n {-edges*vdd} 6.55n 0 16n 0 16.05n {-edges*vdd} 16.5n {-edges*vdd} 16.55n 0)
 Vupd ups upp {udc*vdd}
-Vupbd upbs upbp {-udc*vdd}
+Vupbd upbs upbp {(1-udc)*vdd}
 Vdnd dns dnp {ddc*vdd}
-Vdnbd dnbs dnbp {-ddc*vdd}
-Rup ups up 1k
-Rupb upbs upb 1k
-Rdn dns dn 1k
-Rdnb dnbs dnb 1k
+Vdnbd dnbs dnbp {(1-ddc)*vdd}
+Rup ups ups_r 1k
+Rupb upbs upbs_r 1k
+Rdn dns dns_r 1k
+Rdnb dnbs dnbs_r 1k
 
-* tune node held at vo
-Vset set 0 {vo}
+* phase detector at zero phase error
+* With phase = 1 ref and fb are the same 100 MHz clock, each a 50 ps pulse through a kit
+* inverter, and the detector drives up and dn. Otherwise both stay low and the sources above
+* drive up and dn.
+Vref_source ref_source 0 pulse({vdd} {(1-phase)*vdd} 1n 50p 50p 5n 10n)
+Vfb_source fb_source 0 pulse({vdd} {(1-phase)*vdd} 1n 50p 50p 5n 10n)
+Xref_drive ref ref_source vdd 0 sg13g2_inv_1
+Xfb_drive fb fb_source vdd 0 sg13g2_inv_1
+Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb refmiss pfd
+* Equal loads, so that both edges reach the detector together. 40 fF on fb alone put dn
+* about 70 ps late and read as 520 fC in the wide state.
+Cw_ref ref 0 20f $ wire estimate
+Cw_fb fb 0 20f $ wire estimate
+
+* The detector's outputs and the sources reach the pump through switches of the bench, not of
+* the design: at most one of each pair conducts.
+Rsel_up ups_r up {phase == 1 ? 1e9 : 1}
+Rsel_upb upbs_r upb {phase == 1 ? 1e9 : 1}
+Rsel_dn dns_r dn {phase == 1 ? 1e9 : 1}
+Rsel_dnb dnbs_r dnb {phase == 1 ? 1e9 : 1}
+Rpfd_up pfd_up up {phase == 1 ? 1 : 1e9}
+Rpfd_upb pfd_upb upb {phase == 1 ? 1 : 1e9}
+Rpfd_dn pfd_dn dn {phase == 1 ? 1 : 1e9}
+Rpfd_dnb pfd_dnb dnb {phase == 1 ? 1 : 1e9}
+Cw_up up 0 10f $ wire estimate
+Cw_upb upb 0 10f $ wire estimate
+Cw_dn dn 0 10f $ wire estimate
+Cw_dnb dnb 0 10f $ wire estimate
+
+* tune node held at vo, or swept up from 0.3 V
+Vset set_low 0 {vo}
+Vsweep set set_low 0
 Rset set hold 1
 Chold hold 0 1n
 Vq hold out 0
@@ -38,89 +93,253 @@ Vq hold out 0
 * the pump inside its cpf block, filter hold switch open
 Vhold_off hold_switch 0 0
 Vmid vmid 0 {vdd/2}
-Xdut vdd 0 up upb dn dnb bw bw bw bw bw bw en_cp hold_switch vmid icp out cpf
+Xdut vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold_switch vmid icp out cpf
 
 .option method=trap
+
+* The detector's flops start reset. Without this every operating point took twice as long.
+.nodeset v(xpfd.xup_flop.net5)=0 v(xpfd.xup_flop.net2)={vdd} v(xpfd.xup_flop.net1)={vdd}
+.nodeset v(xpfd.xdn_flop.net5)=0 v(xpfd.xdn_flop.net2)={vdd} v(xpfd.xdn_flop.net1)={vdd}
+.nodeset v(xpfd.xmiss_flop.net5)=0 v(xpfd.xmiss_flop.net2)={vdd} v(xpfd.xmiss_flop.net1)={vdd}
+.csparam vdd_value={vdd}
 
 .control
 set failed = 0
 set worst_match = 0
+let window = vdd_value - 0.6
+let half_window = window / 2
 
-* DC currents, states 0 and 6, three tune voltages
-foreach state 0 1
+* DC currents, states 0 and 6, swept over the tune window
+* A sweep needs one operating point where three would each cost one.
+foreach state 0 6
   alterparam bwv = $state
-  foreach sel 0 1 2
-    alterparam vsel = $sel
-    alterparam udc = 1
-    alterparam ddc = 0
-    reset
-    op
-    let iup = -i(vq)
-    set iup_val = $&iup
-    alterparam udc = 0
-    alterparam ddc = 1
-    reset
-    op
-    let idn = i(vq)
-    let iupv = $iup_val
-    let match = 200 * abs(iupv - idn) / (iupv + idn)
-    if iupv < 1e-6 or idn < 1e-6
+  alterparam vsel = 0
+  alterparam udc = 1
+  alterparam ddc = 0
+  reset
+  dc Vsweep 0 $&window $&half_window
+  let iup = -i(vq)
+  if length(iup) ne 3
+    set failed = 1
+    let iup = vector(3) + 1
+  end
+  let up_point = iup[0]
+  set up0 = $&up_point
+  let up_point = iup[1]
+  set up1 = $&up_point
+  let up_point = iup[2]
+  set up2 = $&up_point
+  alterparam udc = 0
+  alterparam ddc = 1
+  reset
+  dc Vsweep 0 $&window $&half_window
+  let idn = i(vq)
+  let point = vector(3)
+  let iup = $up0 * (point eq 0) + $up1 * (point eq 1) + $up2 * (point eq 2)
+  if length(idn) ne 3
+    set failed = 1
+  else
+    if vecmin(iup) < 1e-6 or vecmin(idn) < 1e-6
       set failed = 1
     end
+    let match = 200 * abs(iup - idn) / (iup + idn)
     let previous = $worst_match
-    if match > previous
-      set worst_match = $&match
+    if vecmax(match) > previous
+      let match_max = vecmax(match)
+      set worst_match = $&match_max
     end
-    if $sel = 1
-      if $state = 0
-        set iup_s0 = $iup_val
-        set idn_s0 = $&idn
-      else
-        set iup_s6 = $iup_val
-        set idn_s6 = $&idn
-      end
+    let iup_mid = iup[1]
+    let idn_mid = idn[1]
+    if $state = 0
+      set iup_s0 = $&iup_mid
+      set idn_s0 = $&idn_mid
+    else
+      set iup_s6 = $&iup_mid
+      set idn_s6 = $&idn_mid
     end
   end
 end
 
-* quiescent supply, state 0, no pulses
-alterparam bwv = 0
-alterparam vsel = 1
-alterparam udc = 0
-alterparam ddc = 0
-reset
-op
-let iq = -i(vdd)
-set iq_val = $&iq
-
 * wide-state pulses at the three tune voltages
 set worst_dev = 0
-set worst_charge = 0
+alterparam bwv = 6
+alterparam udc = 0
+alterparam ddc = 0
+alterparam edges = 1
 foreach sel 0 1 2
-  alterparam bwv = 1
   alterparam vsel = $sel
-  alterparam udc = 0
-  alterparam ddc = 0
   reset
-  tran 20p 50n
+  tran 20p 20n
   let dev = abs(v(xdut.xpump.dummy) - v(out))
   let devmax = -1
-  let charge = 1e99
-  meas tran devmax max dev from=0.5n to=50n
-  let into_out = -i(vq)
-  meas tran charge integ into_out from=30.5n to=40.5n
-  if devmax < 0 or abs(charge) > 1e90
+  meas tran devmax max dev from=0.5n to=20n
+  if devmax < 0
     set failed = 1
   end
   let previous = $worst_dev
   if devmax > previous
     set worst_dev = $&devmax
   end
-  let previous = $worst_charge
-  let magnitude = abs(charge)
-  if magnitude > previous
-    set worst_charge = $&magnitude
+end
+alterparam edges = 0
+
+* leg enables
+* up and dn are both held on, so each leg's source and sink currents can be read at their out
+* switches. The device names are the schematic's, and an extracted netlist that renames them
+* fails this section rather than passing it.
+alterparam bwv = 0
+alterparam vsel = 1
+alterparam udc = 1
+alterparam ddc = 1
+alterparam steps = 1
+reset
+save i(vq) i(vdd)
++ @n.xdut.xpump.xl0.xpo.xm.nsg13_lv_pmos[ids] @n.xdut.xpump.xl1.xpo.xm.nsg13_lv_pmos[ids]
++ @n.xdut.xpump.xl2.xpo.xm.nsg13_lv_pmos[ids] @n.xdut.xpump.xl3.xpo.xm.nsg13_lv_pmos[ids]
++ @n.xdut.xpump.xl4.xpo.xm.nsg13_lv_pmos[ids] @n.xdut.xpump.xl5.xpo.xm.nsg13_lv_pmos[ids]
++ @n.xdut.xpump.xl6.xpo.xm.nsg13_lv_pmos[ids]
++ @n.xdut.xpump.xl0.xno.xm.nsg13_lv_nmos[ids] @n.xdut.xpump.xl1.xno.xm.nsg13_lv_nmos[ids]
++ @n.xdut.xpump.xl2.xno.xm.nsg13_lv_nmos[ids] @n.xdut.xpump.xl3.xno.xm.nsg13_lv_nmos[ids]
++ @n.xdut.xpump.xl4.xno.xm.nsg13_lv_nmos[ids] @n.xdut.xpump.xl5.xno.xm.nsg13_lv_nmos[ids]
++ @n.xdut.xpump.xl6.xno.xm.nsg13_lv_nmos[ids]
+tran 50p 430n 0 0.2n
+let supply = -i(vdd)
+let iq_s0_val = -1
+let iq_s6_val = -1
+meas tran iq_s0_val avg supply from=5n to=10n
+meas tran iq_s6_val avg supply from=185n to=190n
+if iq_s0_val < 0 or iq_s6_val < 0
+  set failed = 1
+end
+let iq_s0 = iq_s0_val * 1e6
+let iq_s6 = iq_s6_val * 1e6
+set iq_s0 = $&iq_s0
+set iq_s6 = $&iq_s6
+let src0 = abs(@n.xdut.xpump.xl0.xpo.xm.nsg13_lv_pmos[ids])
+let src1 = abs(@n.xdut.xpump.xl1.xpo.xm.nsg13_lv_pmos[ids])
+let src2 = abs(@n.xdut.xpump.xl2.xpo.xm.nsg13_lv_pmos[ids])
+let src3 = abs(@n.xdut.xpump.xl3.xpo.xm.nsg13_lv_pmos[ids])
+let src4 = abs(@n.xdut.xpump.xl4.xpo.xm.nsg13_lv_pmos[ids])
+let src5 = abs(@n.xdut.xpump.xl5.xpo.xm.nsg13_lv_pmos[ids])
+let src6 = abs(@n.xdut.xpump.xl6.xpo.xm.nsg13_lv_pmos[ids])
+let snk0 = abs(@n.xdut.xpump.xl0.xno.xm.nsg13_lv_nmos[ids])
+let snk1 = abs(@n.xdut.xpump.xl1.xno.xm.nsg13_lv_nmos[ids])
+let snk2 = abs(@n.xdut.xpump.xl2.xno.xm.nsg13_lv_nmos[ids])
+let snk3 = abs(@n.xdut.xpump.xl3.xno.xm.nsg13_lv_nmos[ids])
+let snk4 = abs(@n.xdut.xpump.xl4.xno.xm.nsg13_lv_nmos[ids])
+let snk5 = abs(@n.xdut.xpump.xl5.xno.xm.nsg13_lv_nmos[ids])
+let snk6 = abs(@n.xdut.xpump.xl6.xno.xm.nsg13_lv_nmos[ids])
+
+* Each edge has 30 ns. A changing leg's settling time is the last time that it is more than 1 %
+* of its on current away from its mean over the last 4 ns. A leg on both sides of the edge is
+* judged from 1 ns after the edge against its mean over the 3 ns before. The logic moves bw on
+* fb's falling edge, 5 ns ahead of the next compare, so the switching glitch inside the first
+* ns is printed on its own.
+set worst_enable = 0
+set worst_disturb = 0
+set worst_glitch = 0
+foreach edge 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  if $edge <= 6
+    let t0 = 10n + 30n * ($edge - 1)
+    let on_before = $edge
+    let on_after = $edge + 1
+    let changed_first = $edge
+  else
+    if $edge <= 12
+      let t0 = 190n + 30n * ($edge - 7)
+      let on_before = 14 - $edge
+      let on_after = 13 - $edge
+      let changed_first = 13 - $edge
+    else
+      if $edge = 13
+        let t0 = 370n
+        let on_before = 1
+        let on_after = 7
+        let changed_first = 1
+      else
+        let t0 = 400n
+        let on_before = 7
+        let on_after = 1
+        let changed_first = 1
+      end
+    end
   end
+  let ta = t0 - 3n
+  let tg = t0 + 1n
+  let tf = t0 + 26n
+  let tz = t0 + 30n
+  foreach side src snk
+    foreach leg 0 1 2 3 4 5 6
+      let current = {$side}{$leg}
+      let before = -1
+      let final = -1
+      meas tran before avg current from=$&ta to=$&t0
+      meas tran final avg current from=$&tf to=$&tz
+      if before < 0 or final < 0
+        set failed = 1
+      end
+      let was_on = $leg lt on_before
+      let is_on = $leg lt on_after
+      if was_on and is_on
+        let move = abs(current - before) / before
+        let peak = -1
+        let glitch = -1
+        meas tran peak max move from=$&tg to=$&tz
+        meas tran glitch max move from=$&t0 to=$&tg
+        if peak < 0 or glitch < 0
+          set failed = 1
+        end
+        let previous = $worst_disturb
+        if peak > previous
+          set worst_disturb = $&peak
+        end
+        let previous = $worst_glitch
+        if glitch > previous
+          set worst_glitch = $&glitch
+        end
+      end
+      if was_on ne is_on
+        let on_current = (before + final + abs(before - final)) / 2
+        let error = abs(current - final) / on_current - 0.01
+        let settled = -1
+        meas tran settled when error=0 cross=last from=$&t0 to=$&tz
+        if settled < 0
+          set failed = 1
+        end
+        let delay = settled - t0
+        let previous = $worst_enable
+        if delay > previous
+          set worst_enable = $&delay
+        end
+      end
+    end
+  end
+end
+alterparam steps = 0
+alterparam udc = 0
+alterparam ddc = 0
+
+* net charge per reference period at zero phase error, seven states, tune node at vmid
+* ref and fb rise every 10 ns from 1 ns. bw steps up one leg at a time on fb's falling edge,
+* every 20 ns from 16 ns, and each state is counted over the second period after its step.
+alterparam phase = 1
+alterparam vsel = 1
+alterparam bwv = 0
+alterparam climb = 1
+reset
+save i(vq)
+tran 25p 136n
+let into_out = -i(vq)
+foreach state 0 1 2 3 4 5 6
+  let t0 = 6n + 20n * $state
+  let t1 = t0 + 10n
+  let charge = 1e99
+  meas tran charge integ into_out from=$&t0 to=$&t1
+  if abs(charge) > 1e90
+    set failed = 1
+  end
+  let charge_fc = charge * 1e15
+  set qnet{$state} = $&charge_fc
 end
 
 if $failed = 1
@@ -132,18 +351,29 @@ let iup_s0 = $iup_s0 * 1e6
 let idn_s0 = $idn_s0 * 1e6
 let iup_s6 = $iup_s6 * 1e6
 let idn_s6 = $idn_s6 * 1e6
-let iq_s0 = $iq_val * 1e6
 let match_pct = $worst_match
 let dev_mv = $worst_dev * 1e3
-let charge_fc = $worst_charge * 1e15
+let enable_ns = $worst_enable * 1e9
+let disturb_pct = $worst_disturb * 100
+let glitch_pct = $worst_glitch * 100
 echo "iup_ua_s0 = $&iup_s0"
 echo "idn_ua_s0 = $&idn_s0"
 echo "iup_ua_s6 = $&iup_s6"
 echo "idn_ua_s6 = $&idn_s6"
 echo "match_pct = $&match_pct"
 echo "dummy_dev_mv = $&dev_mv"
-echo "charge_err_fc = $&charge_fc"
-echo "iq_ua_s0 = $&iq_s0"
+echo "iq_ua_s0 = $iq_s0"
+echo "iq_ua_s6 = $iq_s6"
+echo "enable_ns = $&enable_ns"
+echo "enable_disturb_pct = $&disturb_pct"
+echo "enable_glitch_pct = $&glitch_pct"
+echo "qnet0_fc = $qnet0"
+echo "qnet1_fc = $qnet1"
+echo "qnet2_fc = $qnet2"
+echo "qnet3_fc = $qnet3"
+echo "qnet4_fc = $qnet4"
+echo "qnet5_fc = $qnet5"
+echo "qnet6_fc = $qnet6"
 .endc
 
 .end

@@ -16,56 +16,60 @@ Xm d g s b sg13_lv_pmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps
 .ends cp_pmos
 
 * steering gate drivers for n units of switches
+* A disabled leg keeps its dummy switches on, so its current flows to the dummy node. Each switch
+* turns on fast and off slowly, so a pair never opens both at once and the source drains never jump.
 .subckt cp_drive vdd vss up upb dn dnb en enb pon pdum non ndum n=1
-.param k={max(1, n/4)}
+.param k={max(0.6, n/4)}
 
-* up side: switch gate low while up (or upb) and en
-Xo1 a1 upb x1 vdd cp_pmos w={1.2u*k} ng=1 $ series pair, twice the inverter pull-up
-Xo2 x1 enb vdd vdd cp_pmos w={1.2u*k} ng=1
-Xo3 a1 upb vss vss cp_nmos w={0.3u*k} ng=1
-Xo4 a1 enb vss vss cp_nmos w={0.3u*k} ng=1
-Xo5 pon a1 vdd vdd cp_pmos w={1u*k} ng=1 $ 4u of switch gate per unit
-Xo6 pon a1 vss vss cp_nmos w={0.5u*k} ng=1
-Xd1 a2 up x2 vdd cp_pmos w={1.2u*k} ng=1
-Xd2 x2 enb vdd vdd cp_pmos w={1.2u*k} ng=1
-Xd3 a2 up vss vss cp_nmos w={0.3u*k} ng=1
-Xd4 a2 enb vss vss cp_nmos w={0.3u*k} ng=1
-Xd5 pdum a2 vdd vdd cp_pmos w={1u*k} ng=1
-Xd6 pdum a2 vss vss cp_nmos w={0.5u*k} ng=1
+* up side: out switch on while up and en, dummy switch on otherwise
+Xo1 a1 upb x1 vdd cp_pmos w={2u*k} ng=1 $ strong pull-up for a fast on
+Xo2 x1 enb vdd vdd cp_pmos w={2u*k} ng=1
+Xo3 a1 upb vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1 $ weak pull-down for a slow off
+Xo4 a1 enb vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1
+Xo5 pon a1 vdd vdd cp_pmos w={0.6u*k} ng=1 $ slow off, sized for zero net charge at zero phase error
+Xo6 pon a1 vss vss cp_nmos w={1.2u*k} ng=1 $ fast on, 4u of switch gate per unit
+Xd1 a2 up y2 vss cp_nmos w={0.3u*k} ng=1 $ weak pull-down for a slow off
+Xd2 y2 en vss vss cp_nmos w={0.3u*k} ng=1
+Xd3 a2 up vdd vdd cp_pmos w={1u*k} ng=1 $ strong pull-up for a fast on
+Xd4 a2 en vdd vdd cp_pmos w={1u*k} ng=1
+Xd5 pdum a2 vdd vdd cp_pmos w={0.4u*k} ng=1
+Xd6 pdum a2 vss vss cp_nmos w={1.2u*k} ng=1
 
-* down side: switch gate high while dn (or dnb) and en
-Xn1 a3 dn y3 vss cp_nmos w={0.6u*k} ng=1 $ series pair, twice the inverter pull-down
-Xn2 y3 en vss vss cp_nmos w={0.6u*k} ng=1
-Xn3 a3 dn vdd vdd cp_pmos w={0.6u*k} ng=1
-Xn4 a3 en vdd vdd cp_pmos w={0.6u*k} ng=1
-Xn5 non a3 vdd vdd cp_pmos w={0.5u*k} ng=1 $ 2u of switch gate per unit
-Xn6 non a3 vss vss cp_nmos w={0.25u*k} ng=1
-Xm1 a4 dnb y4 vss cp_nmos w={0.6u*k} ng=1
-Xm2 y4 en vss vss cp_nmos w={0.6u*k} ng=1
-Xm3 a4 dnb vdd vdd cp_pmos w={0.6u*k} ng=1
-Xm4 a4 en vdd vdd cp_pmos w={0.6u*k} ng=1
-Xm5 ndum a4 vdd vdd cp_pmos w={0.5u*k} ng=1
-Xm6 ndum a4 vss vss cp_nmos w={0.25u*k} ng=1
+* down side: out switch on while dn and en, dummy switch on otherwise
+Xn1 a3 dn y3 vss cp_nmos w={1.2u*k} ng=1 $ strong pull-down for a fast on
+Xn2 y3 en vss vss cp_nmos w={1.2u*k} ng=1
+Xn3 a3 dn vdd vdd cp_pmos w={0.3u*k} ng=1 $ weak pull-up for a slow off
+Xn4 a3 en vdd vdd cp_pmos w={0.3u*k} ng=1
+Xn5 non a3 vdd vdd cp_pmos w={1.2u*k} ng=1 $ fast on, 2u of switch gate per unit
+Xn6 non a3 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1 $ slow off
+Xm1 a4 dnb x4 vdd cp_pmos w={0.6u*k} ng=1 $ weak pull-up for a slow off
+Xm2 x4 enb vdd vdd cp_pmos w={0.6u*k} ng=1
+Xm3 a4 dnb vss vss cp_nmos w={0.6u*k} ng=1 $ strong pull-down for a fast on
+Xm4 a4 enb vss vss cp_nmos w={0.6u*k} ng=1
+Xm5 ndum a4 vdd vdd cp_pmos w={1.2u*k} ng=1
+Xm6 ndum a4 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1
 .ends cp_drive
 
 * one leg of n units with its share of the replica amplifier bias
-.subckt cp_leg vdd vss out dummy pbias nbias en enb pon pdum non ndum ntail ptail na nb pa pb n=1
-
-* source gates, switched at the mirror
-Xpp pg enb pbias vdd cp_pmos w=1u $ passes DC only
-Xpu pg en vdd vdd cp_pmos w=0.5u
-Xnp ng en nbias vss cp_nmos w=1u
-Xnd ng enb vss vss cp_nmos w=0.5u
+* The sources stay biased whatever bw says. Switching a leg at its source gate took hundreds
+* of ns and pulled the gate lines of the legs already on.
+.subckt cp_leg vdd vss out dummy pbias nbias apbias anbias en enb pon pdum non ndum ntail ptail na nb pa pb n=1
 
 * current sources
-Xsrc ps pg vdd vdd cp_pmos w={40u*n} l=0.5u ng={4*n} $ 100 uA a unit at 0.15 V saturation
-Xsnk ns ng vss vss cp_nmos w={10u*n} l=0.5u ng={2*n} $ 100 uA a unit at 0.1 V overdrive
+Xsrc ps pbias vdd vdd cp_pmos w={40u*n} l=0.5u ng={4*n} $ 100 uA a unit at 0.15 V saturation
+Xsnk ns nbias vss vss cp_nmos w={10u*n} l=0.5u ng={2*n} $ 100 uA a unit at 0.1 V overdrive
 
 * steering
 Xpo out pon ps vdd cp_pmos w={4u*n} ng={2*n} $ 40 mV at 100 uA with out at vdd-0.3
 Xpd dummy pdum ps vdd cp_pmos w={4u*n} ng={2*n}
 Xno out non ns vss cp_nmos w={2u*n} ng={2*n} $ 25 mV at 100 uA with out at 0.3
 Xnd2 dummy ndum ns vss cp_nmos w={2u*n} ng={2*n}
+
+* amplifier bias gates, switched on their own lines
+Xpp pg enb apbias vdd cp_pmos w={1u*max(1, n/8)} ng=1 $ passes DC only
+Xpu pg en vdd vdd cp_pmos w=0.5u
+Xnp ng en anbias vss cp_nmos w={1u*max(1, n/8)} ng=1
+Xnd ng enb vss vss cp_nmos w=0.5u
 
 * amplifier bias, 36 % of the leg current, references near 40 % of each tail
 Xtn ntail ng vss vss cp_nmos w={3.6u*n} l=0.5u ng={n}
@@ -79,46 +83,89 @@ Xrd pb ng vss vss cp_nmos w={1.6u*n} l=0.5u ng={n}
 .subckt cp vdd vss up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp icp out
 
 * leg enables
-Xe0 enb0 en_cp vdd vss sg13g2_inv_1
-Xf0 en0 enb0 vdd vss sg13g2_inv_1
-Xe1 enb1 en_cp bw1 vdd vss sg13g2_nand2_1
-Xf1 en1 enb1 vdd vss sg13g2_inv_1
-Xe2 enb2 en_cp bw2 vdd vss sg13g2_nand2_1
-Xf2 en2 enb2 vdd vss sg13g2_inv_1
-Xe3 enb3 en_cp bw3 vdd vss sg13g2_nand2_1
-Xf3 en3 enb3 vdd vss sg13g2_inv_1
-Xe4 enb4 en_cp bw4 vdd vss sg13g2_nand2_1
-Xf4 en4 enb4 vdd vss sg13g2_inv_1
-Xe5 enb5 en_cp bw5 vdd vss sg13g2_nand2_1
-Xf5 en5 enb5 vdd vss sg13g2_inv_1
-Xe6 enb6 en_cp bw6 vdd vss sg13g2_nand2_1
-Xf6 en6 enb6 vdd vss sg13g2_inv_1
+* An always-on pass gate delays each enb by about the inverter that makes en, so both reach the
+* drivers together. An early enb turned a dummy switch off before the out switch was on.
+Xe0 enbe0 en_cp vdd vss sg13g2_inv_1
+Xfp0 en0 enbe0 vdd vdd cp_pmos w=1u ng=1 $ wider for the legs with larger drivers
+Xfn0 en0 enbe0 vss vss cp_nmos w=0.5u ng=1
+Xgn0 enbe0 vdd enb0 vss cp_nmos w=0.5u ng=1 $ about one inverter delay
+Xgp0 enbe0 vss enb0 vdd cp_pmos w=1u ng=1
+Xe1 enbe1 en_cp bw1 vdd vss sg13g2_nand2_1
+Xfp1 en1 enbe1 vdd vdd cp_pmos w=1u ng=1
+Xfn1 en1 enbe1 vss vss cp_nmos w=0.5u ng=1
+Xgn1 enbe1 vdd enb1 vss cp_nmos w=0.5u ng=1
+Xgp1 enbe1 vss enb1 vdd cp_pmos w=1u ng=1
+Xe2 enbe2 en_cp bw2 vdd vss sg13g2_nand2_1
+Xfp2 en2 enbe2 vdd vdd cp_pmos w=1u ng=1
+Xfn2 en2 enbe2 vss vss cp_nmos w=0.5u ng=1
+Xgn2 enbe2 vdd enb2 vss cp_nmos w=0.5u ng=1
+Xgp2 enbe2 vss enb2 vdd cp_pmos w=1u ng=1
+Xe3 enbe3 en_cp bw3 vdd vss sg13g2_nand2_1
+Xfp3 en3 enbe3 vdd vdd cp_pmos w=1u ng=1
+Xfn3 en3 enbe3 vss vss cp_nmos w=0.5u ng=1
+Xgn3 enbe3 vdd enb3 vss cp_nmos w=0.5u ng=1
+Xgp3 enbe3 vss enb3 vdd cp_pmos w=1u ng=1
+Xe4 enbe4 en_cp bw4 vdd vss sg13g2_nand2_1
+Xfp4 en4 enbe4 vdd vdd cp_pmos w=1u ng=1
+Xfn4 en4 enbe4 vss vss cp_nmos w=0.5u ng=1
+Xgn4 enbe4 vdd enb4 vss cp_nmos w=0.5u ng=1
+Xgp4 enbe4 vss enb4 vdd cp_pmos w=1u ng=1
+Xe5 enbe5 en_cp bw5 vdd vss sg13g2_nand2_1
+Xfp5 en5 enbe5 vdd vdd cp_pmos w=2u ng=1
+Xfn5 en5 enbe5 vss vss cp_nmos w=1.0u ng=1
+Xgn5 enbe5 vdd enb5 vss cp_nmos w=1.0u ng=1
+Xgp5 enbe5 vss enb5 vdd cp_pmos w=2u ng=1
+Xe6 enbe6 en_cp bw6 vdd vss sg13g2_nand2_1
+Xfp6 en6 enbe6 vdd vdd cp_pmos w=4u ng=1
+Xfn6 en6 enbe6 vss vss cp_nmos w=2.0u ng=1
+Xgn6 enbe6 vdd enb6 vss cp_nmos w=2.0u ng=1
+Xgp6 enbe6 vss enb6 vdd cp_pmos w=4u ng=1
 
 * reference mirror
 Xref icp icp vdd vdd cp_pmos w=3.8u l=0.5u ng=1 $ 10 uA, trimmed so a unit gives 100 uA at mid window
+* A switching leg's source drains kick icp through their gate-drain capacitance. These 34 pF
+* hold the kick on the legs already on under 1 % at the slow corner, where the edges are longest.
+Xcicp1 icp vss cap_cmim w=75u l=75u $ 8.4 pF
+Xcicp2 icp vss cap_cmim w=75u l=75u
+Xcicp3 icp vss cap_cmim w=75u l=75u
+Xcicp4 icp vss cap_cmim w=75u l=75u
+
+* amplifier bias lines
+* The amplifier's tails switch with bw on lines of their own, so the charge that a joining tail
+* takes never reaches the gates of the pump sources.
+Xac anbias icp vdd vdd cp_pmos w=160u l=0.5u ng=16 $ 400 uA, four unit sources
+Xad anbias anbias vss vss cp_nmos w=40u l=0.5u ng=8 $ four unit sinks
+Xae apbias anbias vss vss cp_nmos w=40u l=0.5u ng=8
+Xaf apbias apbias vdd vdd cp_pmos w=160u l=0.5u ng=16
 
 * steering drivers
-* Legs 0 to 3 share drivers enabled by en_cp, so their switches toggle even in the nominal state. Separate drivers for them would cost more devices than the 8 units of gate load.
-Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=8
+Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
+Xdr1 vdd vss up upb dn dnb en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
+Xdr2 vdd vss up upb dn dnb en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
+Xdr3 vdd vss up upb dn dnb en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
 Xdr4 vdd vss up upb dn dnb en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
 Xdr5 vdd vss up upb dn dnb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
 Xdr6 vdd vss up upb dn dnb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
 
 * legs
-Xl0 vdd vss out dummy icp nbias en0 enb0 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
-Xl1 vdd vss out dummy icp nbias en1 enb1 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
-Xl2 vdd vss out dummy icp nbias en2 enb2 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=2
-Xl3 vdd vss out dummy icp nbias en3 enb3 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=4
-Xl4 vdd vss out dummy icp nbias en4 enb4 pon4 pdum4 non4 ndum4 ntail ptail na nb pa pb cp_leg n=8
-Xl5 vdd vss out dummy icp nbias en5 enb5 pon5 pdum5 non5 ndum5 ntail ptail na nb pa pb cp_leg n=16
-Xl6 vdd vss out dummy icp nbias en6 enb6 pon6 pdum6 non6 ndum6 ntail ptail na nb pa pb cp_leg n=32
+Xl0 vdd vss out dummy icp nbias apbias anbias en0 enb0 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
+Xl1 vdd vss out dummy icp nbias apbias anbias en1 enb1 pon1 pdum1 non1 ndum1 ntail ptail na nb pa pb cp_leg n=1
+Xl2 vdd vss out dummy icp nbias apbias anbias en2 enb2 pon2 pdum2 non2 ndum2 ntail ptail na nb pa pb cp_leg n=2
+Xl3 vdd vss out dummy icp nbias apbias anbias en3 enb3 pon3 pdum3 non3 ndum3 ntail ptail na nb pa pb cp_leg n=4
+Xl4 vdd vss out dummy icp nbias apbias anbias en4 enb4 pon4 pdum4 non4 ndum4 ntail ptail na nb pa pb cp_leg n=8
+Xl5 vdd vss out dummy icp nbias apbias anbias en5 enb5 pon5 pdum5 non5 ndum5 ntail ptail na nb pa pb cp_leg n=16
+Xl6 vdd vss out dummy icp nbias apbias anbias en6 enb6 pon6 pdum6 non6 ndum6 ntail ptail na nb pa pb cp_leg n=32
 
 * matching replica, half a unit with the unit's finger widths
 * The sink bias comes from this loop, not from a diode, because the sink current moves 10 % to 25 % over the tune window.
+* The series RC from rep to out damps the loop, which otherwise rang for tens of ns after every
+* kick that a switching leg gave rep.
 Xrs rp icp vdd vdd cp_pmos w=20u l=0.5u ng=2 $ 50 uA, two unit fingers
 Xrsw rep vss rp vdd cp_pmos w=2u ng=1 $ half a unit switch, always on
 Xrnw rep vdd rn vss cp_nmos w=1u ng=1
 Xrn rn nbias vss vss cp_nmos w=5u l=0.5u ng=1 $ one unit finger
+Xrrep rep repc vss rhigh w=1u l=13.4u $ 20 kOhm
+Xcrep repc out cap_cmim w=25u l=25u $ 0.94 pF, keeps the amplifier's offset off the match
 
 * matching amplifier, complementary input, drives nbias
 Xmt mtp icp vdd vdd cp_pmos w=0.8u l=0.5u ng=1 $ 2 uA tails
@@ -137,7 +184,7 @@ Xm7 nbias out mtp vdd cp_pmos w=8u l=0.5u ng=1 $ covers the top of the window
 Xm8 m8 rep mtp vdd cp_pmos w=8u l=0.5u ng=1
 Xm7l nbias m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
 Xm8l m8 m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
-Xcnb nbias vss cap_cmim w=30u l=30u $ 1.35 pF, dominant pole of the matching loop
+Xcnb nbias vss cap_cmim w=60u l=60u $ 5.4 pF, dominant pole of the matching loop, and it holds nbias when the sink drains jump
 
 * replica amplifier, NMOS cell: pull-up direct, pull-down through a mirror
 Xa1 na out ntail vss cp_nmos w=80u ng=16 $ low Vgs keeps the cell alive down to mid window
@@ -161,10 +208,23 @@ Xo2 dummy py vdd vdd cp_pmos w=100u ng=20
 Xo3 dummy pa vss vss cp_nmos w=40u ng=8
 Xo4 dummy nx vss vss cp_nmos w=40u ng=8
 
-* dummy reservoir
-Xres dummy vss cap_cmim w=75u l=75u $ 8.4 pF
+* dummy reservoir, ten 8.4 pF units
+* The amplifier needs about a nanosecond to answer, so the reservoir alone must carry a 0.5 ns
+* wide-state pulse (3.2 pC) within 50 mV. Eight units left no margin at the fast corner.
+Xres1 dummy vss cap_cmim w=75u l=75u
+Xres2 dummy vss cap_cmim w=75u l=75u
+Xres3 dummy vss cap_cmim w=75u l=75u
+Xres4 dummy vss cap_cmim w=75u l=75u
+Xres5 dummy vss cap_cmim w=75u l=75u
+Xres6 dummy vss cap_cmim w=75u l=75u
+Xres7 dummy vss cap_cmim w=75u l=75u
+Xres8 dummy vss cap_cmim w=75u l=75u
+Xres9 dummy vss cap_cmim w=75u l=75u
+Xres10 dummy vss cap_cmim w=75u l=75u
 
 Cw_dummy dummy vss 30f $ wire estimate
 Cw_icp icp vss 20f $ wire estimate
 Cw_nbias nbias vss 20f $ wire estimate
+Cw_apbias apbias vss 20f $ wire estimate
+Cw_anbias anbias vss 20f $ wire estimate
 .ends cp
