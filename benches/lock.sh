@@ -8,6 +8,7 @@ main() {
 root=$PWD
 meas=$root/build/bin/lockmeas
 [ -x "$meas" ] || { echo "lock: $meas is missing (run make first)" >&2; exit 1; }
+source "$root/benches/lock_stimulus.sh"
 cd "$SIGNOFF_DIR"
 
 vdd=$SIGNOFF_VDD
@@ -17,152 +18,245 @@ ftarget=3.0e9
 phase_start=0.7e-9
 offset_cycles=200e-12
 
-calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+calc() { lock_calc "$@"; }
 fail() { echo "lock: $*" >&2; exit 1; }
 
-# ngspice start-up: one thread, the kit's compiled models
-{
-  echo "set num_threads=1"
-  echo "set numdgt=15"
-  for model in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
-  done
-} > .spiceinit
+lock_spiceinit > .spiceinit
+
+# Each run has its own folder, so that runs can go side by side. Files that a
+# run needs are written into runs/NAME before it starts.
+new_run() {
+  rm -rf "runs/$1"
+  mkdir -p "runs/$1"
+  cp .spiceinit "runs/$1/"
+}
 
 run_deck() {
-  local name=$1 body=$2
+  local name=$1 body
+  shift
   {
     echo "Dipra lock bench, $name"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    echo ".include $root/blocks/pll.spice"
     echo ".param vdd=$vdd fref=$fref ndiv=$ndiv"
-    echo ".include $name.param"
-    echo ".include $root/benches/$body"
+    for body in "$@"; do echo ".include $body"; done
     echo ".end"
-  } > "$name.sp"
-  ngspice -b "$name.sp" > "$name.log" 2>&1 || { tail -20 "$name.log" >&2; fail "ngspice failed in $name"; }
-  if grep -qE 'simulation interrupted|Timestep too small|doAnalyses: TRAN' "$name.log"; then
-    tail -20 "$name.log" >&2; fail "$name did not finish"
+  } > "runs/$name/run.sp"
+  ( cd "runs/$name" && /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b run.sp > run.log 2>&1 ) ||
+    { tail -20 "runs/$name/run.log" >&2; fail "ngspice failed in $name"; }
+  if grep -qE 'simulation interrupted|Timestep too small|doAnalyses: TRAN|Error' "runs/$name/run.log"; then
+    tail -20 "runs/$name/run.log" >&2; fail "$name did not finish"
   fi
 }
 
-band_sources() {
-  local band=$1 bit
-  for bit in 0 1 2 3; do
-    if (( (band >> bit) & 1 )); then echo "Vband$bit band$bit 0 {vdd}"; else echo "Vband$bit band$bit 0 0"; fi
-  done
+# runs side by side: start them with launch, then collect them all
+pids=()
+launch() { run_deck "$@" & pids+=($!); }
+collect() {
+  local pid failed=0
+  for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
+  pids=()
+  (( failed == 0 )) || fail "a run failed"
 }
 
-# oscillator frequency (Hz) at one band and tune voltage; a ramp gives the tune capacitance
-osc_point() {
-  local band=$1 vtune=$2 ramp=${3:-0} name
-  name=oscfit_b${band}_v${vtune}_r${ramp}
-  : > "$name.param"
+cpu_seconds() {
+  local name total=0
+  for name in "$@"; do
+    [ -s "runs/$name/cpu.txt" ] || fail "no CPU time for $name"
+    total=$(awk -v t="$total" 'NF == 2 { print t + $1 + $2; ok = 1 } END { if (!ok) exit 1 }' "runs/$name/cpu.txt") ||
+      fail "unreadable CPU time for $name"
+  done
+  echo "$total"
+}
+
+band_code() { lock_band_sources "$1" band; }
+
+# oscillator frequency (Hz) of one finished fit point
+fit_frequency() {
+  local name=$1
+  [ -s "runs/$name/fit.txt" ] || fail "no oscillator measurement in $name"
+  awk '$1 == "fit" && $2 > 0 && $3 > $2 { printf "%.9e\n", 60 / ($3 - $2); ok = 1 } END { if (!ok) exit 1 }' \
+    "runs/$name/fit.txt" || fail "oscillator did not run in $name"
+}
+
+fit_point() {
+  local band=$1 vtune=$2 name=oscfit_b${1}_v${2}
+  new_run "$name"
   {
-    band_sources "$band"
-    echo "Vtune tune_src 0 pwl(0 $vtune 10n $vtune 30n $(calc "$vtune + $ramp"))"
-  } > stimulus.spice
-  rm -f fit.txt
-  run_deck "$name" lock_oscfit.cir
-  [ -s fit.txt ] || fail "no oscillator measurement in $name"
-  awk -v ramp="$ramp" '
-    $1 == "fit" && $2 > 0 && $3 > $2 {
-      if (ramp == 0) printf "%.9e\n", 60 / ($3 - $2)
-      else printf "%.6e\n", -$4 / ((ramp) * 16e-9 / 20e-9)
-      ok = 1
-    }
-    END { if (!ok) exit 1 }' fit.txt || fail "oscillator did not run in $name"
+    band_code "$band"
+    echo "Vtune tune_src 0 $vtune"
+  } > "runs/$name/stimulus.spice"
+  echo "$name"
 }
 
 vmid=$(calc "$vdd / 2")
 
 # preset band: the nearest to the target at mid window, found as the band search would
 declare -A fmid
+fit_runs=()
 band=7
 while :; do
-  fmid[$band]=$(osc_point "$band" "$vmid")
+  name=$(fit_point "$band" "$vmid")
+  run_deck "$name" "$root/benches/lock_osc.cir" "$root/benches/lock_oscfit.cir"
+  fit_runs+=("$name")
+  fmid[$band]=$(fit_frequency "$name")
   next=$(awk -v f="${fmid[$band]}" -v t=$ftarget -v b=$band 'BEGIN { print (f > t) ? b - 1 : b + 1 }')
   if (( next < 0 || next > 15 )) || [ -n "${fmid[$next]:-}" ]; then break; fi
   band=$next
 done
 band=$(for b in "${!fmid[@]}"; do echo "$b ${fmid[$b]}"; done |
   awk -v t=$ftarget '{ d = $2 - t; d = d < 0 ? -d : d; if (best == "" || d < best) { best = d; b = $1 } } END { print b }')
-
-# behavioural oscillator of that band
-table=""
-for v in 0.15 0.3 0.45 "$vmid" "$(calc "$vdd - 0.45")" "$(calc "$vdd - 0.3")" "$(calc "$vdd - 0.15")"; do
-  f=$(osc_point "$band" "$v")
-  table+="${table:+, }$v, $f"
-done
-ctune=$(osc_point "$band" "$(calc "$vmid - 0.05")" 0.1)
 fstart=${fmid[$band]}
-echo "Bphase 0 phase i=pwl(v(vtune), $table)" > oscfit.spice
-echo "lock: preset band $band, f(vmid) $fstart Hz, tune port $ctune F" >&2
 echo "$band" > band.txt
 
-# settling run: 8x wide, hold t0, six steps at fb falling edges, then nominal
-tref0=3.5e-9
-t0=0.4e-6
-tstep=0.2e-6
-tstop=3.0e-6
-{
-  echo ".param tref0=$tref0 perr0=$phase_start ctune=$ctune vstart=$vmid fstart=$fstart tstop=$tstop"
-} > settle.param
-{
-  edge() { calc "$tref0 + 5e-9 + $1"; }
-  for j in 1 2 3 4 5 6; do
-    t=$(calc "$t0 + (6 - $j) * $tstep")
-    echo "Vbw$j bw${j}_src 0 pwl(0 {vdd} $(edge "$t") {vdd} $(edge "$t + 50e-12") 0)"
-    echo "Rbw$j bw${j}_src bw$j 1k"
-  done
-} > steps.spice
-run_deck settle lock_settle.cir
-"$meas" settle settle.dat --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref --vdd "$vdd" --last 32 --trace settle_trace.txt > settle.txt
+# side by side: the rest of the band's curve, its tune-port capacitance, pass one
+# of the ten-period run and the logic's build
+levels=(0.15 0.3 0.45 "$(calc "$vdd - 0.45")" "$(calc "$vdd - 0.3")" "$(calc "$vdd - 0.15")")
+for v in "${levels[@]}"; do
+  name=$(fit_point "$band" "$v")
+  launch "$name" "$root/benches/lock_osc.cir" "$root/benches/lock_oscfit.cir"
+  fit_runs+=("$name")
+done
 
-# ten periods on transistors: pass one finds fb's phase with vtune held at vmid.
+# Tune-port capacitance as the osc bench takes it: vtune ramps over the window
+# while the tank runs, and the charge is counted until the varactor gates have relaxed.
+new_run ctune
+{
+  band_code "$band"
+  echo "Vtune tune_src 0 pwl(0 0.3 6n 0.3 12n $(calc "$vdd - 0.3"))"
+  echo "Ikick 0 tp pwl(0 0 50p 0 100p 1m 150p 0)"
+} > runs/ctune/stimulus.spice
+launch ctune "$root/benches/lock_osc.cir" "$root/benches/lock_ctune.cir"
+
+trst=2e-9
+new_run cycles_a
+lock_band_sources "$band" band_in > runs/cycles_a/band.spice
+echo ".param trst=$trst tstop=45e-9" > runs/cycles_a/cycles_a.param
+launch cycles_a cycles_a.param "$root/benches/lock_cycles_a.cir"
+
+( /usr/bin/time -f '%U %S' -o logic.cpu bash -c "source '$root/benches/lock_stimulus.sh'; root='$root'; lock_logic_build '$PWD/logic' $band" ) &
+pids+=($!)
+collect
+
+table=""
+for v in 0.15 0.3 0.45 "$vmid" "${levels[@]:3}"; do
+  table+="${table:+, }$v, $(fit_frequency "oscfit_b${band}_v$v")"
+done
+echo "Bphase 0 phase i=pwl(v(vtune), $table)" > oscfit.spice
+ctune=$(awk -v w="$(calc "$vdd - 0.6")" '$1 == "ctune" && $2 > 5e-9 && $3 > $2 + 12e-9 && $4 < 0 { printf "%.6e\n", -$4 / w; ok = 1 }
+  END { if (!ok) exit 1 }' runs/ctune/fit.txt) || fail "no tune-port capacitance"
+echo "lock: preset band $band, f(vmid) $fstart Hz, tune port $ctune F" >&2
+
+# pass one's fb edges: R0..R3 rise after the reset, and F1 is the fall after R1
+"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$trst" --count 4 > edges.txt
+"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$(awk '$1 == "edge_2_s" { print $3 }' edges.txt)" \
+  --count 1 --edge falling > falling.txt
+rise() { awk -v k="$1" '$1 == "edge_" k "_s" { print $3 }' edges.txt; }
+fb_fall=$(awk '$1 == "edge_1_s" { print $3 }' falling.txt)
+period=$(calc "$(rise 4) - $(rise 3)")
+awk -v p="$period" 'BEGIN { exit !(p > 9.5e-9 && p < 10.5e-9) }' || fail "fb period $period s in the first pass"
+
+# logic probe: in which fb cycle the hold opens, when the steps come
+tref0=3.5e-9
+tfb=$(calc "$ndiv / $fstart")
+steps_total=$(IFS=+; echo "${lock_step_times[*]}")
+new_run probe
+cp logic/logic.spice runs/probe/
+lock_reference_running "$tref0" > runs/probe/ref.spice
+echo ".param trst=$(calc "1.75 * $tfb") fstart=$fstart phase0=0 tstop=$(calc "($steps_total + 20) * $tfb")" \
+  > runs/probe/probe.param
+run_deck probe probe.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_probe.cir"
+probe=runs/probe/probe.dat
+edge_of() { "$meas" edges "$probe" --col "v($1)" --vdd "$vdd" --count 1 --edge "$2" | awk '$1 == "edge_1_s" { print $3 }'; }
+hold_open=$(edge_of hold falling)
+pump_on=$(edge_of en_cp rising)
+last_step=$(edge_of bw1 falling)
+"$meas" edges "$probe" --col 'v(fb)' --vdd "$vdd" --from "$(calc "1.75 * $tfb")" --count 20 > probe_edges.txt
+probe_first=$(awk '$1 == "edge_1_s" { print $3 }' probe_edges.txt)
+open_index=$(awk -v t="$(calc "$hold_open > $pump_on ? $hold_open : $pump_on")" \
+  '$3 > t { sub("edge_", "", $1); sub("_s", "", $1); print $1 - 1; exit }' probe_edges.txt)
+[ -n "$open_index" ] || fail "no fb edge within 20 periods after the hold opens in the probe"
+echo "$open_index" > open_index.txt
+
+# Settling run. The first compare with the pump on, fb edge number open_index
+# after the reset, comes phase_start after a reference edge. The reset is
+# released a quarter fb period before edge 0, as in the probe, where fb is low. The run ends
+# settle_after past the last step, plus the 32 periods that are judged.
+settle_after=0.5e-6
+anchor=$(awk -v r="$tref0" -v p="$phase_start" -v k="$open_index" -v t="$tfb" \
+  'BEGIN { q = 0; while (r + q * 10e-9 + p - (k + 0.25) * t < 1.5 * t) q++; printf "%.10g", r + q * 10e-9 + p }')
+trst_settle=$(calc "$anchor - ($open_index + 0.25) * $tfb")
+settle_end=$(calc "$anchor - $open_index * $tfb + $last_step - $probe_first + $settle_after + 0.33e-6")
+new_run settle
+cp oscfit.spice logic/logic.spice runs/probe/ref.spice runs/settle/
+echo ".param trst=$trst_settle ctune=$ctune vstart=$vmid tstop=$settle_end tmax=100p" \
+  "phase0=$(calc "-$fstart * $anchor")" > runs/settle/settle.param
+launch settle settle.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_settle.cir"
+
+# Pass two: the reference clears the PFD's stale dn after R2, and then runs
+# from R3 with a small offset from fb. The offset takes the sign of fb's drift
+# against the reference, so the error grows and never passes through zero in the
+# ten periods. The pump comes on and the hold opens on fb's falling edge after
+# R1, where the PFD has stopped, so nothing conducts when they switch.
 # The pump charge is read from the filter voltages with Cz at 25 pF and Cp as the
 # measured tune port plus the 0.56 pF that the pump and array put on vtune (rz bench, typ).
 cp_total=$(calc "$ctune + 0.56e-12 + 30e-15")
-band_sources "$band" | sed 's/Vband\([0-3]\) band\([0-3]\)/Vband\1 band_in\2/' > band.spice
-echo "Vref ref_src 0 0" > ref.spice
-echo ".param trst=2e-9 ton=16e-9 ten=1 tstop=38e-9" > cycles_a.param
-run_deck cycles_a lock_cycles.cir
-mv cycles.dat cycles_a.dat
-"$meas" edges cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from 15e-9 --count 2 > edges.txt
-fb_before=$(awk '$1 == "edge_1_s" { print $3 }' edges.txt)
-fb_edge=$(awk '$1 == "edge_2_s" { print $3 }' edges.txt)
-period=$(calc "$fb_edge - $fb_before")
-awk -v p="$period" 'BEGIN { exit !(p > 9.5e-9 && p < 10.5e-9) }' || fail "fb period $period s in the first pass"
+first=$(awk -v e="$(rise 4)" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf "%.10g", (p < 10e-9) ? e + o : e - o }')
+ten=$(calc "$fb_fall + 0.2e-9")
+new_run cycles_b
+lock_band_sources "$band" band_in > runs/cycles_b/band.spice
+lock_reference "$first" 11 "$(calc "$(rise 3) + 2.5e-9")" > runs/cycles_b/ref.spice
+echo ".param trst=$trst ten=$ten tstop=$(calc "$first + 102e-9")" > runs/cycles_b/cycles_b.param
+launch cycles_b cycles_b.param "$root/blocks/pll.spice" "$root/benches/lock_cycles.cir"
+collect
 
-# pass two: one reference edge in mid-period clears the PFD's stale dn, then the
-# reference runs a small offset from fb and the hold switch opens. The offset takes
-# the sign of fb's drift against the reference, so the error grows and never
-# passes through zero in the ten periods.
-first=$(awk -v e="$fb_edge" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf "%.6g", (p < 10e-9) ? e + o : e - o }')
-{
-  printf "Vref ref_src 0 pwl(0 0"
-  printf " %s 0 %s {vdd} %s {vdd} %s 0" "$(calc "$first - 5e-9")" "$(calc "$first - 5e-9 + 50e-12")" \
-    "$(calc "$first - 3e-9")" "$(calc "$first - 3e-9 + 50e-12")"
-  for k in $(seq 0 11); do
-    edge=$(calc "$first + $k * 10e-9")
-    printf " %s 0 %s {vdd} %s {vdd} %s 0" "$edge" "$(calc "$edge + 50e-12")" \
-      "$(calc "$edge + 5e-9")" "$(calc "$edge + 5e-9 + 50e-12")"
-  done
-  echo ")"
-} > ref.spice
-ten=$(calc "$first - 2e-9")
-echo ".param trst=2e-9 ton=16e-9 ten=$ten tstop=$(calc "$first + 106e-9")" > cycles_b.param
-run_deck cycles_b lock_cycles.cir
-"$meas" cycles cycles.dat --ref 'v(ref)' --fb 'v(fb)' --osc-p 'v(xpll.tp)' --osc-n 'v(xpll.tn)' \
+# settling run: the logic's outputs, then the figures
+settle_data=runs/settle/settle.dat
+"$meas" settle "$settle_data" --ref 'v(ref_src)' --fb-phase 'v(phase)' --phase 'v(phase)' --n $ndiv --fref $fref \
+  --vdd "$vdd" --from "$(calc "$anchor - 1e-9")" --last 32 --trace settle_trace.txt > settle.txt
+"$meas" edges "$settle_data" --col 'v(hold)' --vdd "$vdd" --count 1 --edge falling > settle_hold.txt
+settle_open=$(awk '$1 == "edge_1_s" { print $3 }' settle_hold.txt)
+awk -v h="$settle_open" -v a="$anchor" -v t="$tfb" 'BEGIN { exit !(h < a && h > a - t) }' ||
+  fail "in the settling run the hold opened at $settle_open s, not in the fb period before $anchor s"
+for j in 1 2 3 4 5 6; do
+  "$meas" edges "$settle_data" --col "v(bw$j)" --vdd "$vdd" --from "$settle_open" --count 1 --edge falling > /dev/null ||
+    fail "bw$j never fell in the settling run"
+  if "$meas" edges "$settle_data" --col "v(bw$j)" --vdd "$vdd" --from "$settle_open" --count 1 --edge rising \
+    > /dev/null 2>&1; then
+    fail "bw$j rose again in the settling run"
+  fi
+done
+
+# n31 and band must hold the preset from the reset's release on
+awk -v b="$band" -v h="$(calc "$vdd / 2")" -v from="$trst_settle" '
+  NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
+  $1 >= from {
+    code = 0
+    for (k = 0; k < 4; k++) if ($col["v(band_in" k ")"] > h) code += 2 ^ k
+    if (code != b || $col["v(n31)"] > h) { bad = 1; exit }
+  }
+  END { exit bad }' "$settle_data" || fail "the logic's band or n31 left the preset in the settling run"
+
+"$meas" cycles runs/cycles_b/cycles.dat --ref 'v(ref)' --fb 'v(fb)' --osc-p 'v(xpll.tp)' --osc-n 'v(xpll.tn)' \
   --cz 'v(xpll.xcpf.cz)' --tune 'v(xpll.vtune)' --cz-farad 25e-12 --cp-farad "$cp_total" --idd idd \
-  --n $ndiv --fref $fref --vdd "$vdd" --from "$ten" --periods 10 > cycles.txt
+  --n $ndiv --fref $fref --vdd "$vdd" --from "$(calc "$first - 5e-9")" --periods 10 > cycles.txt
 
 for figure in perr_start_ps perr_pp_ps ferr_ppm; do grep -q "^$figure = " settle.txt || fail "settling run gave no $figure"; done
 for figure in count_err sign_err power_mw; do grep -q "^$figure = " cycles.txt || fail "transistor run gave no $figure"; done
 
+# CPU time of each part
+logic_cpu=$(awk 'NF == 2 { print $1 + $2; ok = 1 } END { if (!ok) exit 1 }' logic.cpu) || fail "no CPU time for the logic build"
+{
+  echo "lock: CPU seconds, oscillator fit ($(( ${#fit_runs[@]} + 1 )) runs) $(cpu_seconds "${fit_runs[@]}" ctune)"
+  echo "lock: CPU seconds, logic build $logic_cpu, probe $(cpu_seconds probe)"
+  echo "lock: CPU seconds, settling run $(cpu_seconds settle)"
+  echo "lock: CPU seconds, ten periods pass one $(cpu_seconds cycles_a), pass two $(cpu_seconds cycles_b)"
+} | tee cpu.txt >&2
+
 # figures, each named by its run
-echo "settling run (PFD, pump, filter and bias on transistors; oscillator and divider behavioural, fitted at this corner, band $band):"
+echo "oscillator fit of band $band on transistors, taken as the osc bench takes it:"
+awk -v c="$ctune" 'BEGIN { printf "ctune_ff = %.4g\n", c * 1e15 }'
+echo "settling run (PFD, pump, filter and bias on transistors, logic through d_cosim; oscillator and divider behavioural, fitted at this corner, band $band):"
 sed -n 's/^\(perr_start_ps\|perr_pp_ps\|ferr_ppm\) = /\1 = /p' settle.txt
 echo "ten periods with every block on transistors, started near lock, nominal state:"
 sed -n 's/^\(count_err\|sign_err\|power_mw\) = /\1 = /p' cycles.txt

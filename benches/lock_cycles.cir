@@ -1,17 +1,16 @@
-* Ten-period run body: the whole loop on transistors, started near lock.
-* Both passes hold vtune at vmid with no reference, so fb runs exactly alike
-* in both until the reference starts. Pass one finds fb's phase; pass two
-* starts the reference a small offset from it and opens the hold switch.
+* Ten-period run, pass two: the whole loop on transistors, started near lock.
+* It starts as pass one did, with vtune held at vmid and no reference, so fb
+* runs as it did there until the reference starts a small offset from fb.
 
 * supplies and controls
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
-* The pump is enabled only after the PFD has stopped it (refmiss, second fb
-* edge), because the dn pulse of the first fb edge would pull the held vtune
-* far below vmid.
-Ven en_src 0 pwl(0 0 {ton} 0 {ton+50p} {vdd})
+* The pump is enabled, and the hold opened, on the fb falling edge after the
+* PFD has stopped (refmiss, second fb edge), because the dn pulse of the first
+* fb edge would pull vtune far below vmid.
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 Ren en_src en_cp 1k
 Vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
 Rhold hold_src hold 1k
@@ -38,6 +37,7 @@ Cload_n clkn 0 300f
 
 .ic v(xpll.vtune)={vdd/2} v(xpll.xcpf.cz)={vdd/2} v(xpll.tp)={vdd/2+0.1} v(xpll.tn)={vdd/2-0.1}
 .option method=trap
+.options klu
 .save v(ref) v(fb) v(xpll.tp) v(xpll.tn) v(xpll.vtune) v(xpll.xcpf.cz) i(vdd)
 .tran 2p {tstop} 0 10p
 .control

@@ -1,19 +1,14 @@
-* Whole-loop lock run body: every block on transistors, from the preset band
-* with vtune at vmid, in the wide state, stepped down to nominal.
-* The start repeats pass one of the ten-period run, so fb's phase is known.
+* Whole-loop lock run body: every block on transistors, the logic through
+* d_cosim (lock_logic.cir), from the preset band with vtune at vmid. The start
+* repeats pass one of the ten-period run, so fb's phase is known.
 
-* supplies and controls
+* supplies and reset
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
-Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
+* rst_n falls at 0.2 ns: the Verilated logic takes its asynchronous reset at
+* that edge, and would not take it from a level held low since time zero.
+Vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 {vdd}
-Ren en_src en_cp 1k
-Vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
-Rhold hold_src hold 1k
-Vn31 n31 0 0
-.include band.spice
-.include steps.spice
 
 * reference, 50 ps edges through a kit buffer
 .include ref.spice
@@ -28,12 +23,13 @@ Cload_n clkn 0 300f
 
 .ic v(xpll.vtune)={vdd/2} v(xpll.xcpf.cz)={vdd/2} v(xpll.tp)={vdd/2+0.1} v(xpll.tn)={vdd/2-0.1}
 .option method=trap
-.save v(ref) v(fb) v(xpll.vtune) i(vdd)
+.options klu
+.save v(ref) v(fb) v(xpll.vtune) v(hold) v(bw1) i(vdd)
 .tran 2p {tstop} 0 10p
 .control
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata full.dat v(ref) v(fb) v(xpll.vtune)
+wrdata full.dat v(ref) v(fb) v(xpll.vtune) v(hold) v(bw1)
 .endc

@@ -1,16 +1,17 @@
 * Settling run body: bias, PFD and pump-and-filter as transistors,
-* oscillator and divider behavioural, fitted to the osc bench at this corner.
+* oscillator and divider behavioural, fitted to the oscillator at this corner.
+* The logic (lock_logic.cir) drives bw, en_cp, hold, n31 and band.
 
-* supplies and controls
+* supplies and reset
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
-Vhold hold_src 0 0
-Rhold hold_src hold 1k
-Ven en_src 0 {vdd}
-Ren en_src en_cp 1k
+* rst_n falls at 0.2 ns: the Verilated logic takes its asynchronous reset at
+* that edge, and would not take it from a level held low since time zero.
+Vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 {trst} 0 {trst+50p} {vdd})
+Rrst rst_src rst_n 1k
 
 * reference, 50 ps edges through a kit buffer
-Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+.include ref.spice
 Xref_buf ref ref_src vdd 0 sg13g2_buf_4
 
 * blocks on transistors
@@ -29,7 +30,7 @@ Cw_vtune vtune 0 30f
 Cw_icp icp 0 20f
 Cw_vmid vmid 0 30f
 
-* oscillator stand-in: tune port capacitance and f(vtune) of the preset band
+* oscillator stand-in: tune-port capacitance and f(vtune) of the preset band
 Ctune vtune 0 {ctune}
 Cphase phase 0 1
 .include oscfit.spice
@@ -38,18 +39,18 @@ Cphase phase 0 1
 Bdiv fb_src 0 v={vdd/2 + vdd/2*tanh(20*sin(2*pi*v(phase)/ndiv))}
 Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 
-* bandwidth steps at fb's falling edges, 8x wide down to nominal
-.include steps.spice
-
 * Phase error is taken from the reference source and the oscillator phase, whose
 * edges interpolate exactly; the buffered edges add the same delay on both sides.
-.ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={-fstart*(tref0+perr0)}
+.ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={phase0}
 .option method=trap
-.save v(ref_src) v(fb) v(phase) v(vtune)
-.tran 5p {tstop} 0 100p
+.options klu
+.save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)
++ v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
+.tran 5p {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune)
+wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1)
++ v(band_in2) v(band_in3) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .endc

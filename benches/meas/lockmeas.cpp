@@ -22,7 +22,8 @@ const char* usage =
     "  lockmeas cycles FILE --ref COL --fb COL --osc-p COL --osc-n COL --cz COL --tune COL\n"
     "                  --cz-farad C --cp-farad C --idd COL --n N --fref HZ --vdd V\n"
     "                  [--from SECONDS] [--periods 10] [--threshold V] [--average 2e-9]\n"
-    "  lockmeas edges FILE --col COL --vdd V [--from SECONDS] [--count 2] [--threshold V]\n";
+    "  lockmeas edges FILE --col COL --vdd V [--from SECONDS] [--count 2] [--threshold V]\n"
+    "                 [--edge rising|falling]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -390,12 +391,21 @@ Figures measureEdges(const std::string& path, const Options& options)
     double threshold = options.number("threshold", options.positive("vdd") / 2);
     double from = options.number("from", 0.0);
     long count = options.count("count", 2, 1);
+    std::string direction = options.has("edge") ? options.text("edge") : "rising";
+    if (direction != "rising" && direction != "falling")
+        throw UsageError("option --edge value '" + direction + "' must be rising or falling");
 
     Waveforms waves = readTable(path, {column});
-    std::vector<double> edges = edgesAfter(risingEdges(waves.time, waves.signal(column), threshold), from);
+    std::vector<double> value = waves.signal(column);
+    if (direction == "falling") {
+        for (double& level : value)
+            level = -level;
+        threshold = -threshold;
+    }
+    std::vector<double> edges = edgesAfter(risingEdges(waves.time, value, threshold), from);
     if (edges.size() < static_cast<size_t>(count))
-        throw MeasureError("too few rising edges of " + column + ": " + std::to_string(edges.size()) + " after " +
-                           seconds(from) + ", need " + std::to_string(count));
+        throw MeasureError("too few " + direction + " edges of " + column + ": " + std::to_string(edges.size()) +
+                           " after " + seconds(from) + ", need " + std::to_string(count));
 
     Figures figures;
     for (long k = 0; k < count; ++k)
@@ -426,7 +436,7 @@ int main(int argc, char** argv)
                              "vdd", "from", "periods", "threshold", "average"});
             figures = measureCycles(path, options);
         } else if (command == "edges") {
-            Options options(argc, argv, {"col", "vdd", "from", "count", "threshold"});
+            Options options(argc, argv, {"col", "vdd", "from", "count", "threshold", "edge"});
             figures = measureEdges(path, options);
         } else {
             throw UsageError("unknown command '" + command + "'");

@@ -630,6 +630,13 @@ void edgeCases()
                   {{"edge_1_s", {ref[2] + 137e-12, 0.5e-12}}, {"edge_2_s", {ref[3] + 137e-12, 0.5e-12}}}, names);
     expectFigures("edges of ref, not fb", "edges " + quoted(path) + " --col 'v(ref)' --vdd 1.2",
                   {{"edge_1_s", {ref[0], 0.5e-12}}, {"edge_2_s", {ref[1], 0.5e-12}}}, names);
+    expectFigures("falling edges of fb, 4 ns after the rising ones",
+                  "edges " + quoted(path) + " --col 'v(fb)' --vdd 1.2 --from 20e-9 --edge falling",
+                  {{"edge_1_s", {ref[2] + 137e-12 + 0.4 * period, 0.5e-12}},
+                   {"edge_2_s", {ref[3] + 137e-12 + 0.4 * period, 0.5e-12}}}, names);
+    expectFigures("rising edges asked by name", "edges " + quoted(path) + " --col 'v(fb)' --vdd 1.2 --from 20e-9 --edge rising",
+                  {{"edge_1_s", {ref[2] + 137e-12, 0.5e-12}}, {"edge_2_s", {ref[3] + 137e-12, 0.5e-12}}}, names);
+    expectFailure("edges with a garbled --edge", "edges " + quoted(path) + " --col 'v(fb)' --vdd 1.2 --edge down");
     expectFailure("edges too few", "edges " + quoted(path) + " --col 'v(fb)' --vdd 1.2 --from 20e-9 --count 9");
     expectFailure("edges missing column", "edges " + quoted(path) + " --col 'v(x)' --vdd 1.2");
     expectFailure("edges missing --col", "edges " + quoted(path) + " --vdd 1.2");

@@ -1,0 +1,45 @@
+# The logic in the settling run
+
+The settling run takes bw, en_cp, hold, n31 and band from dipra_ctrl itself.
+The bench builds the logic with Verilator at run time (`ngspice vlnggen`) into
+its own folder under build/, and ngspice runs it as a d_cosim instance. The
+logic starts from preset registers given as elaboration parameters: the
+3.00 GHz channel, cal_done set, the preset band stored for both channels and
+the step times t0 to t6 in fb cycles (`lock_step_times` in
+`benches/lock_stimulus.sh`). With cal_done set, the release of rst_n skips the
+band search and opens the hold in the wide state.
+
+## Wiring
+
+| Signal | From | To |
+|---|---|---|
+| fb, ref, refmiss, rst_n | the run's nets (buffered fb and ref, the PFD's refmiss, the reset pin) | adc_bridge at vdd/2, 1 ps delay |
+| spi_sclk, spi_cs_n, spi_mosi | idle levels | adc_bridge |
+| en_cp, hold, n31, band_in0..3, bw1..6 | dac_bridge, 50 ps edges | one sg13g2_buf_1 each, 30 fF of wire, then the block |
+
+The wrapper `benches/lock_ctrl.sv` packs the pins into one input and one
+output vector, because vlnggen orders a module's ports its own way. A test
+module showed that d_cosim lists each vector's bits most significant first.
+
+## Things that bit us
+
+- Verilator applies an asynchronous reset only at an edge. A rst_n held low
+  from time zero left bw at zero until the first fb edge came, so every deck
+  with the logic starts rst_n high and pulls it low at 0.2 ns.
+- vlnggen names its library after the first file ending in `.v`. Our sources
+  are `.sv`, so it writes a file called `.so`, which the bench renames.
+- The dac_bridge outputs sit at zero until the logic's first event, so hold is
+  briefly low at time zero. The pump is off then, so nothing moves.
+- A first try with Icarus (ivlng) on a three-bit test module gave no output
+  events at all. Verilator worked at once, and we did not look further.
+
+## Where the loop starts
+
+The logic counts fb cycles, so the bench first runs a short probe (the logic,
+the reference and the divider stand-in at a fixed frequency, no loop) to find
+the fb edge at which the pump is first on with the hold open, and when the
+last step comes. The settling run then sets the oscillator's starting phase so
+that this edge comes 0.7 ns after a reference edge, and ends 0.5 us after the
+last step plus the 32 judged periods. The bench checks in the settling run
+itself that the hold opens in the fb period before that edge, that each bw bit
+falls once and never rises again, and that band and n31 hold the preset.
