@@ -1,0 +1,87 @@
+* Agree run body: the wide-state step from N = 30 to 31 with bias, PFD, pump and filter
+* on transistors and the oscillator and divider behavioural, fitted at this corner.
+* step.param sets vstart, fstart, ctune, div_delay, tref0 and tstop; oscfit.spice the band's table.
+
+* supplies and controls, wide state throughout
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vhold hold_src 0 0
+Rhold hold_src hold 1k
+Ven en_src 0 {vdd}
+Ren en_src en_cp 1k
+Vbw bw_src 0 {vdd}
+Rbw1 bw_src bw1 1k
+Rbw2 bw_src bw2 1k
+Rbw3 bw_src bw3 1k
+Rbw4 bw_src bw4 1k
+Rbw5 bw_src bw5 1k
+Rbw6 bw_src bw6 1k
+
+* reference, 50 ps edges through a kit buffer
+Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+Xref_buf ref ref_src vdd 0 sg13g2_buf_4
+
+* blocks on transistors
+Xbias vdd 0 pd icp ivco icml ibuf vmid bias
+Xpfd vdd 0 ref fb up upb dn dnb refmiss pfd
+Xcpf vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold vmid icp vtune cpf
+
+* wire estimates as on the top level
+Cw_ref ref 0 20f
+Cw_fb fb 0 40f
+Cw_up up 0 10f
+Cw_upb upb 0 10f
+Cw_dn dn 0 10f
+Cw_dnb dnb 0 10f
+Cw_vtune vtune 0 30f
+Cw_icp icp 0 20f
+Cw_vmid vmid 0 30f
+Crefmiss refmiss 0 5f
+
+* oscillator stand-in: tune port as the osc bench measures it, f(vtune) of the band in GHz
+Ctune vtune 0 {ctune}
+Cphase phase 0 1
+.include oscfit.spice
+
+* Phase less the target's, in cycles. It stays small, so it keeps its digits where the
+* phase itself, thousands of cycles, would lose them in a measure.
+Bresidual residual 0 v=v(phase) - {31*fref}*time
+
+* divider stand-in: fb rises div_delay after the oscillator's phase passes 30 cycles, then
+* every 31, so the period from the first compare edge after t = 0 holds 31 cycles.
+Bdiv fb_src 0 v={vdd/2 + vdd/2*tanh(20*sin(2*pi*(
++ (v(phase) - div_delay*1e9*v(freq)) < 30 ? (v(phase) - div_delay*1e9*v(freq))/30
++ : 1 + (v(phase) - div_delay*1e9*v(freq) - 30)/31)))}
+Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
+
+* The step starts at the compare edge tref0 + 25 ps, locked: the oscillator edge that makes
+* that fb edge came div_delay earlier.
+.ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={fstart*(div_delay - tref0 - 25p)}
+.option method=trap
+.save v(phase) v(residual) v(vtune) v(fb) v(ref)
+.tran 5p {tstop} 0 100p
+.control
+run
+
+* mean frequency over each reference period less 3.10 GHz, timed from the compare edge
+let periods = floor((tstop_value - tref0_value - 25e-12)/10e-9)
+let k = 0
+let before = 0
+let at = tref0_value + 25e-12
+meas tran before find v(residual) at=$&at
+echo "# t_s f_hz_less_target" > agree_residual.txt
+while k < periods
+  let k = k + 1
+  let at = tref0_value + 25e-12 + k*10e-9
+  let after = -1e30
+  meas tran after find v(residual) at=$&at
+  if after < -1e29
+    echo "agree: phase not found at $&at"
+    quit 1
+  end
+  let t_end = k*10e-9
+  let offset = (after - before)/10e-9
+  echo "$&t_end $&offset" >> agree_residual.txt
+  let before = after
+end
+.endc
