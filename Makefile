@@ -9,14 +9,14 @@ OBJ = $(BUILD)/obj
 MEAS_OBJECTS = $(OBJ)/meas/lockmeas.o $(OBJ)/meas/waveform.o
 TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
 
-.PHONY: all meas test test-meas signoff behav lock-full clean
+.PHONY: all meas test test-meas test-char signoff behav lock-full crossings clean
 
 .DEFAULT_GOAL := all
 
 # each part adds its own targets to ALL_PARTS and TEST_PARTS
 ALL_PARTS = meas
-TEST_PARTS = test-meas
-include $(wildcard rtl/rules.mk model/rules.mk)
+TEST_PARTS = test-meas test-char
+include $(wildcard rtl/rules.mk model/rules.mk benches/bandtemp/rules.mk)
 
 all: $(ALL_PARTS)
 
@@ -59,6 +59,14 @@ lock-full: all
 	bash benches/lock_full.sh build/signoff/dipra.sim.lock/spec/lock/typ $(LOCK_FULL_STOP)
 
 clean:
-	rm -rf $(BIN) $(OBJ) $(BUILD)/behav $(BUILD)/lockfull
+	rm -rf $(BIN) $(OBJ) $(BUILD)/behav $(BUILD)/lockfull $(BUILD)/model $(BUILD)/rtl
 
 -include $(MEAS_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d)
+
+# each block's shortest bench at the crossed corners, once, outside CI
+crossings: all
+	bash benches/crossings.sh
+
+# known-answer tests of the model bench's oscillator table
+test-char:
+	bash tests/meas/test_osc_table.sh benches/char/osc_table.awk

@@ -134,7 +134,7 @@ lock_band_sources "$band" band_in > runs/cycles_a/band.spice
 echo ".param trst=$trst tstop=45e-9" > runs/cycles_a/cycles_a.param
 launch cycles_a cycles_a.param "$root/benches/lock_cycles_a.cir"
 
-( /usr/bin/time -f '%U %S' -o logic.cpu bash -c "source '$root/benches/lock_stimulus.sh'; root='$root'; lock_logic_build '$PWD/logic' $band" ) &
+( /usr/bin/time -f '%U %S' -o logic.cpu bash -c "root='$root'; source '$root/benches/lock_stimulus.sh'; lock_logic_build '$PWD/logic' $band" ) &
 pids+=($!)
 collect
 

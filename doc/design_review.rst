@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design began, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. A second
-reading of the plan added four cases (R2-1 to R2-4). The table keeps each
+reading of the plan added four cases (R2-1 to R2-4). The first loop and the
+changed plan were then read again, which gave F1 to F12. The table keeps each
 finding, the fix that the design carries, and the bench or run that covers
 it. A finding whose covering part is not built yet names that part, and the
 part stands in ``signoff/pending``.
@@ -23,36 +24,40 @@ part stands in ``signoff/pending``.
        wide-state margin at the fast corner fell to 41 to 45 deg.
      - Cp total of 1.0 pF counts the measured tune port; filter scaled to
        100 uA, 25 kOhm, 25 pF.
-     - ``osc`` bench prints ``ctune_ff`` (506 fF typ, 475 slow, 568 fast);
+     - ``osc`` bench prints ``ctune_ff`` (515 fF typ, 469 slow, 577 fast);
        ``rz`` bench prints the pump and filter's own capacitance on vtune
-       (``cp_cpf_pf``, 0.56 pF typ). Cp comes to about 1.1 pF, so no
-       cap_cmim is left on vtune (pending row ``cp-total``). The margin over
-       states and bands (``model.pm_min_deg``) waits for the loop model.
+       (``cp_cpf_pf``, 0.49 pF typ). Cp comes to about 1.2 pF, so no
+       cap_cmim is left on vtune (pending row ``cp-total``). The model bench
+       measures Cp and uses it in ``model.pm_min_deg``.
    * - DR2
      - serious
      - The margin budget used one Kvco, half a period of delay and no
        supply or resistor temperature terms; the wide state gave 39 deg.
      - Sampled-loop margin with measured PFD and divider delays, per band
        and state.
-     - Loop model and its unit test (not built yet). The ``pfdmiss`` bench
-       already prints the PFD delay (``delay_ps``).
+     - ``model.pm_min_deg`` over seven states and sixteen bands with the
+       measured delays (57.1 deg at typ, model). Unit tests: the published
+       GSM filter gives 46.4 deg, and the sampled margin tends to the
+       continuous one as the reference rate grows.
    * - DR3
      - serious
      - The wide state slews and clips during a hop; a linear model missed
        the transistors by 44 to 96 %.
      - The model integrates the measured pump current against vtune and the
        measured f(band, vtune).
-     - Loop model, its clipped-pulse test and the ``agree`` bench (not
-       built yet).
+     - The model integrates the measured pump tables against vtune; unit
+       tests of a clipped pump pulse, of the filter's step response and of
+       both pulses on at a rail. The ``agree`` bench compares the wide-state
+       step with the transistors (pending rows ``agree_settle`` and
+       ``agree_peak``).
    * - DR4
      - serious
      - band moved on fb's falling edge but n31 only at the counter's
        reload, a 164 ps phase step on every hop.
-     - The swallow counter latches n31 and band0..3 together at its reload
-       on fb's falling edge.
-     - ``divider`` bench: ``latch_skew_ps`` (row ``divider_latch_skew``),
-       ``ratio30`` and ``ratio31``. The logic bench's order check waits for
-       the logic.
+     - Superseded by F8: n31 at the reload, band at the next compare edge.
+     - ``divider`` bench ``hop_step_ps`` (row ``divider_hop_step``); the
+       logic bench counts hops in which the logic moved an output off its
+       edge.
    * - DR5
      - serious
      - The logic drove the enables of bias, pump and buffer and had only a
@@ -60,75 +65,85 @@ part stands in ``signoff/pending``.
        X.
      - pd and rst_n are pins of the top level (``blocks/pll.spice``); the
        logic will drive only en_cp, hold, n31, band and bw.
-     - Top-level ports; the Icarus reset test and the start-up case wait
-       for the logic.
+     - Icarus reset test ``benches/logic_reset.sh`` (``logic.reset_unknown``
+       = 0); cold and preset start-up runs in ``tests/rtl/run.sh``; logic
+       bench start-up case.
    * - DR6
      - serious
      - On reference loss dn stayed on for 64 fb cycles and drained Cz.
      - The PFD stops the pump at the first missing reference edge and
        raises refmiss.
-     - ``pfdmiss`` bench, ``miss_ok`` (row ``pfd_refmiss_stop``). The logic
-       cases (loss, short drop, drop during calibration, power-up without
-       reference) wait for the logic.
+     - ``pfdmiss`` bench, ``miss_ok`` (row ``pfd_refmiss_stop``). Logic
+       bench and ``tests/rtl/run.sh`` cases: reference loss after exactly 16
+       fb cycles and return, a 10-cycle drop, a drop during a search trial
+       (that trial repeated), power-up without reference.
    * - DR7
      - serious
      - A 1024-cycle count at the slow corner could store a band whose lock
        point lies outside the window.
      - 4096-cycle count, nearest band, 50 % adjacent-band overlap by design.
-     - ``osc`` bench ``overlap_min_pct`` at every corner; the calibration
-       case waits for the logic.
+     - ``osc`` bench ``overlap_min_pct`` at every corner (47 to 51 %);
+       logic bench calibration case against the model's measured band
+       table.
    * - DR8
      - serious
      - The whole-transistor lock run was estimated at 15 to 45 min a
        corner.
      - CPU time measured first at typical; the two-run form when over 30
        minutes.
-     - ``lock`` bench; CPU times in ``doc/notes/lock-cpu-time.md``.
+     - ``lock`` bench in its two-run form; CPU times in
+       ``doc/notes/lock-cpu-time.md`` and ``doc/notes/ci-time.md``.
    * - DR9
      - serious
      - All six array gates switching at once coupled about 3.5 mV onto
        vtune at 0.3 V.
      - Transmission gates at the Cz end with half-width dummies on both
        sides, phase-aligned switch halves; Cp total 1.0 pF.
-     - ``blocks/rzarray.spice``; the array alone measured in an unlisted
-       run (``doc/notes/cpf-switch-charge.md``). The glitch bench over
-       every transition is not built yet.
+     - ``rz`` bench prints the worst single step's charge toward vtune
+       (``switch_q_fc``, -0.98 fC at typ); the model bench measures
+       ``step_q`` of every transition the sequencer makes. The glitch bench
+       over every transition is not built yet.
    * - DR10
      - serious
      - A class-A replica amplifier let the dummy node hit a rail in the
        wide state and dump about 25 fC at the next steering edge.
      - Class-AB replica amplifier sized for the whole wide-state leg
        current, bias switched with bw, cap_cmim reservoir.
-     - ``pump`` bench: ``dummy_dev_mv`` (row ``pump_dummy``, 204 mV at typ
-       against 50 mV, not met yet) and ``match_pct`` (row ``pump_match``,
-       0.37 % at typ).
+     - ``pump`` bench: ``dummy_dev_mv`` (row ``pump_dummy``, 40.0, 36.1 and
+       42.9 mV at typ, slow and fast with an 84 pF reservoir) and
+       ``match_pct`` (row ``pump_match``, 0.35 % at typ).
    * - R2-1
      - serious
      - During the band search the pump is off but the PFD still compares
        ref with an fb that runs up to 25 MHz fast, so refmiss rises on
        every trial of a fast band. Repeating every trial that saw refmiss
        never ends.
-     - The logic will repeat a trial only when the synchronised reference
+     - The logic repeats a trial only when the synchronised reference
        toggle paused during it, and ignores refmiss while the pump is off.
-     - Logic bench calibration case with a model PFD that raises refmiss
-       on fb-ahead cycles (not built yet).
+     - Logic bench case ``search_trial_with_refmiss``: the model PFD raises
+       refmiss on every extra fb edge and the search ends without extra
+       trials; Icarus testbench case with 172 refmiss pulses.
    * - R2-2
      - serious
      - hop_us varies only the step times, so a part whose channels lock at
        different tune voltages (up to a full band step apart) is never
        tried.
-     - hop_us will also force the worst residual in both directions with
-       one set of step times.
-     - Loop model (not built yet).
+     - hop_us also forces the worst residual in both directions with the
+       nominal step times.
+     - ``model`` bench (``model.hop_us``). At typ the forced hop takes
+       11.86 us against 6 us (model, pending row ``hop_time``);
+       ``doc/notes/hop-residual.md`` gives the oscillator range and pump
+       net charge that bring it to 3.88 us.
    * - R2-3
      - serious
      - The pump's net charge per cycle sets a static phase offset of
        charge/Icp that changes at every step, which a model with only a
        per-step charge misses.
-     - The pump bench will measure the net charge per cycle in all seven
-       states and the model will apply it every cycle.
-     - ``pump`` bench prints ``charge_err_fc`` in the wide state (78 fC at
-       typ); the seven-state figure and the model wait.
+     - The pump bench and the model bench measure the net charge per cycle
+       in all seven states, and the model applies it every cycle.
+     - ``pump`` bench ``qnet0_fc`` to ``qnet6_fc`` from the PFD at zero
+       phase error (-1.4 to -22.9 fC at typ); model bench ``pump_qnet``;
+       model unit test ``qnet``.
    * - R2-4
      - serious
      - Band codes chosen at one temperature and supply can leave the tune
@@ -137,4 +152,115 @@ part stands in ``signoff/pending``.
      - A case that keeps codes from one extreme and requires both channels
        inside the window at the other; overlap and varactor bias sized for
        it.
-     - Not built yet (an ``osc`` bench case at the crossed corners).
+     - ``bandtemp`` bench, ``margin_mv`` (row ``band_temperature``): -214
+       mV at typ, -107 at slow, -182 at fast, not met. The band moves 20 to
+       35 MHz between the two ends at a fixed code
+       (``doc/notes/bandtemp-drift.md``).
+   * - F1
+     - serious
+     - The oscillator's start-up loop gain was about 1.2 at ss, 1.14 V and
+       -40 C, with 44 mV across the tail; no start-up transient had run.
+     - NMOS gates AC-coupled and biased 0.2 V above the tank's common mode,
+       tail 45 units, pairs 200 and 400 um, fixed capacitor 1.33 pF. Loop
+       gain 2.29 or more at every crossing (hand AC runs, schematic). Kvco
+       fell to 52 to 82 MHz/V (pending row ``vco-kvco``).
+     - ``startup`` bench from rest with the prescaler dividing, rows
+       ``osc_startup_amp``, ``osc_startup_time`` and ``osc_startup_divides``
+       at -40 C and 100 C at every corner.
+   * - F2
+     - serious
+     - A pump leg was enabled at its source gate from the 10 uA reference:
+       1.69 us to reach its current, and the legs already on dropped to
+       almost nothing meanwhile.
+     - Every source and sink stays biased and a disabled leg's current is
+       steered to the dummy node; the amplifier's tails have their own bias
+       lines. The nominal-state supply rose from 0.37 to 7.5 mA.
+     - ``pump`` bench rows ``pump_enable`` (1.04, 1.38, 1.01 ns) and
+       ``pump_enable_disturb`` (0.08, 0.71, 0.12 %) at typ, slow and fast;
+       the model bench measures ``pump_enable``.
+   * - F3
+     - serious
+     - The settling run's oscillator stand-in used 156 fF of tune port where
+       the osc bench reads 506 fF, so Cp was about 30 % low.
+     - The lock bench takes the tune port the osc bench's way, at its preset
+       band, and uses it in both runs.
+     - ``lock`` bench prints ``ctune_ff`` (512 fF typ, 467 slow, 575 fast);
+       the agree bench prints the value its stand-in uses
+       (``doc/notes/lock-ctune.md``).
+   * - F4
+     - moderate
+     - ``lock_sign`` missed at slow: the hold opened inside the first checked
+       period's charge window.
+     - Pump enable and hold switch on fb's falling edge after the PFD's stop,
+       one fb period before the first checked period.
+     - ``lock.sign_err`` 0 of 10 at typ, slow and fast
+       (``doc/notes/lock-sign-hold.md``).
+   * - F5
+     - serious
+     - Rz times the square root of Icp moved 11.6 % at slow (own limit
+       5 %); the branch switches are weakest near vdd/2 at ss and R0 had none.
+     - R0 runs through an always-on copy of the branch switch, sized per
+       1/R0, so every state carries the same switch share; branch switches
+       and dummies unchanged.
+     - ``rz`` bench, row ``rz_tracking`` at every corner (0.28, 0.61,
+       0.39 %); ``rz.switch_q_fc`` unchanged (-0.98, -0.80, -1.18 fC);
+       fault ``rz_swapped_branches``. The glitch bench is not built yet.
+   * - F6
+     - serious
+     - Equal up and down pulses left 78 fC a period in the wide state and
+       the dummy node moved about 200 mV.
+     - 84 pF reservoir on the dummy node; up switch pull-up resized so the
+       wide state's net charge at zero phase error is small.
+     - ``pump`` bench ``dummy_dev_mv`` and ``qnet0_fc`` to ``qnet6_fc``;
+       the model applies the model bench's ``pump_qnet`` every period.
+   * - F7
+     - serious
+     - Sign-off took about 207 CPU-minutes, 54 of them in each corner's
+       lock bench.
+     - Lock bench parts side by side, settling run cut to the settling it
+       needs, pass one without PFD and pump, KLU, xtrtol 7.
+     - ``doc/notes/ci-time.md`` records every bench of the last whole run.
+   * - F8
+     - serious
+     - band and n31 changed together at the reload, with the swallowed
+       cycle before the compare edge: about 172 ps of phase step on every
+       hop.
+     - n31 at the reload with the swallowed cycle after the compare edge;
+       band written at the compare edge from a copy taken at the reload.
+       The logic moves n31 and band just after fb rises and bw, en_cp and
+       hold on fb's falling edge; the model's divider does the same.
+     - ``divider`` bench row ``divider_hop_step`` (14.3, 16.9, 11.5 ps at
+       typ, slow and fast); model unit test of the divider's timing; logic
+       bench checks of the output edges.
+   * - F9
+     - serious
+     - The CPU budget did not add up once the model, agree bench and faults
+       were priced at three corners.
+     - One limit of 200 CPU-minutes for the whole CI run; each block
+       measured once in the model bench; faults on short benches.
+     - ``doc/notes/ci-time.md``.
+   * - F10
+     - serious
+     - With the logic in the lock run, a band search would add about
+       0.5 ms of simulated time.
+     - The logic's register reset values are parameters; the lock bench
+       presets cal_done, the band and the step times at elaboration.
+     - ``lock`` bench with the logic through d_cosim; logic bench case
+       ``preset_over_spi`` (the same contents written over SPI give the same
+       hop).
+   * - F11
+     - moderate
+     - A swallow counter reset through the fb synchroniser would stop the
+       clock that releases it.
+     - The counter takes rst_n from the pin; the logic alone goes through
+       the synchroniser; the model's divider stops while rst_n is low.
+     - ``divider`` bench mid-run reset (``reset_to_fb_ns``); logic bench
+       case ``reset_mid_hop``; model unit test ``reset``.
+   * - F12
+     - serious
+     - The mod-15 ring had no self-correction, so an upset or a restart
+       without rst_n could leave a wrong N.
+     - Self-starting feedback: every ring state reaches the counting cycle
+       within 11 clocks (all 256 states enumerated).
+     - ``divider`` bench row ``divider_wrong_state`` (about one fb period at
+       every corner).

@@ -36,7 +36,9 @@ Vset set 0 {vdd/2}
 Vprobe set vtune 0
 .ic v(xcpf.cz)={vdd/2}
 
-.option method=trap
+* Trapezoidal integration rang point to point by about 2 % on the held-tune current at
+* slow and fast (2 ns largest step), so no window ever came within 1 %; Gear damps it.
+.option method=gear
 .control
 set noaskquit
 tran 10p 13020n 0 2n

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# each block's shortest bench at the crossed corners; results go to doc/notes/crossings.md by hand
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+corners="ss_cold_low,ff_hot_low,ss_bcs_passives,ff_wcs_passives"
+benches=${CROSSING_BENCHES:-"startup pump rz pfdmiss divider"}
+out=build/crossings
+mkdir -p "$out"
+
+status=0
+for bench in $benches; do
+  echo "=== $bench"
+  signoff sim benches/crossings.toml "$bench" --corner "$corners" --out "$out/$bench" \
+    > "$out/$bench.log" 2>&1 || status=1
+  cat "$out/$bench.log"
+done
+exit $status

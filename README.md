@@ -15,75 +15,112 @@ the bandwidth follows that square root.
               +-----+  up/dn  +--------------- cpf ---------------+ vtune +-----+ tp/tn +--------+
               | pfd |-------->| cp (7 states) -> Rz array, Cz, Cp |------>| vco |------>| outbuf |--> clkp/clkn
               +-----+ refmiss | hold switch to vmid               |       +-----+   |   +--------+
-                 ^            +-----------------------------------+          ^      |
-                 | fb             bw1..bw6  en_cp  hold            band0..3   |    coil (pi model, Q 10)
-            +---------+     +-------+                                         |      |
+                 ^      |     +-----------------------------------+          ^      |
+                 | fb   |         bw1..bw6  en_cp  hold            band0..3   |    coil (pi model, Q 10)
+            +---------+ |   +-------+                                         |      |
             | swallow |<----| presc |<----------------------------------------+------+
             +---------+ mc  +-------+
-              n31, band_in0..3 latched at fb's falling edge
+              n31 taken at fb's falling edge, band0..3 at fb's rising edge
+                 | fb         |
+            +---------------------------------------------------------------+
+            | logic (rtl/): start-up and band search, lock and reference-   |
+            | loss detect, bandwidth-step sequencer, SPI registers          |
+            +---------------------------------------------------------------+
+              drives en_cp, hold, n31, band_in0..3, bw1..bw6; rst_n and pd are pins
             bias: pump reference (vdd/2)/R, oscillator tail, CML and buffer currents, vmid
 ```
 
-Every block is a hand-written ngspice subcircuit on the PDK's devices in
-`blocks/`; `blocks/pll.spice` only wires them and carries the estimated wire
-loads between them. The coil is a pi model outside every block.
+Every analog block is a hand-written ngspice subcircuit on the PDK's devices
+in `blocks/`; `blocks/pll.spice` only wires them and carries the estimated
+wire loads between them. The coil is a pi model outside every block. The
+logic is synthesisable SystemVerilog in `rtl/`, clocked by fb, with its
+register map in `doc/registers.md`. The loop model in `model/` is an
+event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from schematic netlists (no block is drawn yet) in the
-sign-off run of this revision (`make signoff`, every bench at the three
-corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with high-R and
-high-C passives; fast is ff, 1.26 V, -40 C with low-R and low-C passives).
-The lock figures come from the lock bench's two runs, named in the table.
-The settling run has the bias, PFD, pump and filter on transistors, with the
-oscillator and divider behavioural and fitted to the transistor oscillator at
-that corner. It starts 0.6 ns late in the wide state and steps down to
-nominal. The ten-period run has every block on transistors, starts near lock
-with 0.09 to 0.34 ns of phase error in the nominal state, and drives the
-converter's clock load. The
-whole-transistor form of the lock run would take about 7.5 hours a corner
+All figures are from schematic netlists (no block is drawn yet), from the
+bench runs of this revision named in the last column, each made with
+`signoff sim signoff/dipra.toml BENCH` at the three corners: typ is tt,
+1.2 V, 27 C; slow is ss, 1.14 V, 100 C with high-R and high-C passives; fast
+is ff, 1.26 V, -40 C with low-R and low-C passives. Rows marked "model" are
+loop-model figures on block parameters that the model bench measured on the
+schematic at that corner.
+
+The lock figures come from the lock bench's two runs. In the settling run the
+bias, PFD, pump and filter are transistors and the logic (`dipra_ctrl`, run
+through ngspice's d_cosim) drives bw, en_cp, hold, n31 and band, while the
+oscillator and divider are behavioural and fitted to the transistor
+oscillator at that corner, tune port included. The logic starts from preset
+registers (cal_done, the preset band, the nominal step times), opens the hold
+in the wide state with fb 0.68 ns late, and steps down to nominal. The
+ten-period run has every block on transistors, starts near lock with 0.2 ns
+of phase error in the nominal state, and drives the converter's clock load.
+The whole-transistor form of the lock run would take hours a corner
 (`doc/notes/lock-cpu-time.md`), so it is a make target (`make lock-full`)
 that has not been run to its end.
 
 | Figure (bench.name) | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.853 | 2.762 | 2.928 | osc bench |
-| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.261 | 3.184 | 3.315 | osc bench |
-| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 89.4 | 78.1 | 83.7 | osc bench |
-| Tune-port capacitance (`osc.ctune_ff`) | | 506 fF | 475 fF | 568 fF | osc bench |
-| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 619 | 591 | 587 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 0.51 | 0.66 | 0.12 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 1.36 | 0.27 | 0.03 | lock bench, settling run |
+| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.845 | 2.795 | 2.868 | osc bench |
+| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.229 | 3.203 | 3.220 | osc bench |
+| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 51.4 | 47.2 | 50.6 | osc bench |
+| Tune-port capacitance (`osc.ctune_ff`) | | 515 fF | 469 fF | 577 fF | osc bench |
+| Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 708, 764 | 589, 669 | 832, 898 | startup bench |
+| Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.49, 4.83 | 6.74, 6.38 | 3.39, 3.74 | startup bench |
+| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 678 | 678 | 677 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.84 | 1.70 | 0.11 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.47 | 5.29 | 0.04 | lock bench, settling run |
+| Tune port of the settling run's oscillator (`lock.ctune_ff`) | | 512 fF | 469 fF | 575 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
-| Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 1 | 0 | lock bench, ten periods on transistors, not met at slow |
-| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 13.7 | 10.9 | 17.1 | lock bench, ten periods on transistors (judged at typ) |
-| Divide ratio, n31 low / high (`divider.ratio30`, `ratio31`) | 30 / 31 | 30.000 / 31.000 | 30.001 / 31.000 | 30.000 / 31.000 | divider bench |
-| n31 and band latch skew (`divider.latch_skew_ps`) | at most 320 ps (ours) | 50 | 71 | 34 | divider bench |
+| Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
+| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 23.8 | 19.4 | 30.1 | lock bench, ten periods on transistors (judged at typ) |
+| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 10.96 | 9.07 | 11.74 | model bench, model, not met |
+| One-step hop (`model.hop_onestep_us`) | printed | 2.71 | 2.19 | 2.44 | model bench, model |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 58.5 | 59.5 | 43.3 | model bench, model, not met at fast |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 37.8 | | | agree bench, not met; slow and fast not run before this revision's sign-off |
+| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | 2.7 | | | agree bench |
+| Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
+| Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
+| Divide ratio, n31 low and high (`divider.ratio30`, `ratio31`) | 30, 31 | 30.000, 31.000 | 30.000, 31.000 | 30.000, 31.000 | divider bench |
+| First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.3 | 16.9 | 11.5 | divider bench |
+| fb periods to count right from a wrong ring state (`divider.wrong_state_periods`) | at most 3 (ours) | 1.00 | 1.01 | 0.98 | divider bench |
 | Missing reference stops the pump (`pfdmiss.miss_ok`) | 1 (ours) | 1 | 1 | 1 | pfdmiss bench |
-| Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.37 | 0.46 | 0.37 | pump bench |
-| Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 204 | 285 | 188 | pump bench, not met |
-| Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 3.6 | 11.6 | 4.9 | rz bench, not met at slow |
+| Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.36 | pump bench |
+| Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 40.0 | 36.1 | 42.9 | pump bench |
+| Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.04 | 1.38 | 1.01 | pump bench |
+| Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.08 | 0.71 | 0.12 | pump bench |
+| Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.28 | 0.61 | 0.39 | rz bench |
+| Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) | | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
+| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | -214 | -107 | -182 | bandtemp bench, not met |
 
 Rows marked "ours" are design checks that the project adds beside the
-specification's. The preset band is the one whose mid-window frequency is
-nearest 3.00 GHz at that corner (band 6 at typ, 10 at slow, 3 at fast);
-3.10 GHz falls in band 10 at typ.
+specification's. The preset band of the lock bench is the one whose
+mid-window frequency is nearest 3.00 GHz at that corner (band 6 at typ, 8 at
+slow, 6 at fast). The pfdmiss figures are from the sign-off run of the first
+loop, whose PFD is unchanged.
 
-The loop model, the logic and its flow, the glitch, spur, jitter and agree
-benches, the layout and the planted faults are not built yet, so their rows
-(hop time, phase margin, tune-node glitch, integrated jitter, reference spur,
-model agreement, logic bench and slack) are open. `signoff/pending` lists each
-with its reason, and CI prints it. The behavioural loop at the planned
-numbers (`make behav`) gave 67 deg of continuous-time margin in every state
-and 51.5 deg in the wide state with half a period of sampling delay (model
-figures, see `doc/notes/loop-behavioural.md`).
+Three findings hold the loop back, and each stands in `signoff/pending`. The
+oscillator is nearly flat outside its tune window (about 13 MHz/V below
+0.3 V against 80 MHz/V at mid window in band 6), so the hop from a lock point
+at one window edge to the other pins vtune near a rail and takes about 11 us
+(`doc/notes/hop-residual.md`); with the slope kept to both rails and half the
+wide state's net charge the model gives 3.9 us. The same flat ends cost phase
+margin at fast. And the band drifts 20 to 35 MHz between the two ends of
+temperature and supply at a fixed code, more than half the window covers
+(`doc/notes/bandtemp-drift.md`).
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-The plots are made by `doc/plots/plots.sh` from the osc and lock benches of
-the sign-off run at typ.
+![Hop at typ, model](doc/plots/hop_typ.png)
+
+The tuning and lock plots are made by `doc/plots/plots.sh` from the osc and
+lock benches of the first loop's sign-off run at typ; they have not been made
+again for this revision's oscillator and logic. The hop plot is made by
+`make hop-plot` (`doc/plots/hop.sh`) from the logic bench's typ parameter
+file (model figures).
 
 ## Blocks
 
@@ -91,26 +128,43 @@ the sign-off run at typ.
 |---|---|---|---|
 | bias | `blocks/bias.spice` | (vdd/2)/R reference on rhigh, 10 uA pump, 100 uA oscillator, 50 uA CML and buffer currents, vmid | 0.18 mW (0.31 mW with its sunk outputs) |
 | pfd | `blocks/pfd.spice` | tristate PFD of kit flip-flops, 175 ps reset delay, stop on a missing reference edge (refmiss) | 0.09 mW |
-| cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA with a class-AB replica amplifier, Rz array of rhigh with transmission gates and dummies, Cz of 25 pF, hold switch | 0.44 mW nominal |
-| vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC, sg13_lv_nmos varactors, 4-bit cap_cmim bank | 4.3 mW |
+| cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA, every leg biased and a disabled leg steered to the dummy node, class-AB replica amplifier with an 84 pF reservoir; Rz array of rhigh with transmission gates and dummies, R0 through an always-on copy of the switch; Cz of 25 pF; hold switch | about 9 mW nominal |
+| vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC with AC-coupled NMOS gates biased 0.2 V above the tank, sg13_lv_nmos varactors, 4-bit cap_cmim bank | 5.6 mW |
 | coil | `blocks/coil.spice` | pi model, 1 nH, Q of 10 at 3.05 GHz | |
 | presc | `blocks/presc.spice` | CML divide-by-2/3 with CMOS output | 2.25 mW |
-| swallow | `blocks/swallow.spice` | TSPC pulse-swallow counter, P = 15, n31 and band latched at fb's falling edge | 0.31 mW |
+| swallow | `blocks/swallow.spice` | TSPC pulse-swallow counter, P = 15, self-starting ring, n31 at fb's falling edge with the swallowed cycle after the compare edge, band at fb's rising edge | 0.44 mW |
 | outbuf | `blocks/outbuf.spice` | CML buffer, CML-to-CMOS, drivers into 300 fF a side | 6.4 mW at 3.1 GHz |
+| logic | `rtl/*.sv` | start-up sequencer and band search, lock and reference-loss detect, bandwidth-step sequencer (t0..t6 of 40, 40, 6, 8, 11, 15, 22 fb cycles at reset), SPI registers | |
 
 The block powers come from each block's own schematic runs at typ (its bench
 or the runs named in its notes in `doc/notes/`).
+
+## Loop model
+
+The loop model (`model/`, `build/bin/dipra_model`) integrates the filter
+between PFD events with the measured up and down pump currents against vtune
+and the measured f(band, vtune), so the wide state's slewing and clipping are
+in it. It adds the measured step charge and leg enable time at each bw move,
+the oscillator's transient at each band change, and the pump's net charge at
+zero phase error every reference period. Its divider follows the hop timing
+above and stops while rst_n is low. `model/params.md` and `model/cli.md` give
+the parameter file and command line, and `doc/notes/hop-step-times.md` the
+nominal step times. The logic bench (`doc/notes/model-logic-bench.md`)
+closes the Verilated logic around the model in twelve self-checking cases.
 
 ## Commands
 
 | What | Command |
 |---|---|
 | Build and run the whole sign-off (every bench at every corner) | `make signoff` |
-| Unit tests of the measurement code | `make test` |
+| Unit tests of the logic, the model and the measurement code | `make test` |
 | One bench at one corner | `signoff sim signoff/dipra.toml BENCH --corner typ` |
+| Each block's shortest bench at the crossed corners | `make crossings` |
+| Hop plot from the model | `make hop-plot` |
 | Behavioural loop at the planned numbers | `make behav` |
 
 The sign-off tool `signoff` must be installed; it is not part of this
-project. Only a run whose last line reads SIGNOFF PASS is signed off. Until
+project. Verilator and Icarus Verilog build the logic for the model, the
+lock bench's d_cosim run and the logic's tests. Only a run whose last line reads SIGNOFF PASS is signed off. Until
 then, every row or part that is not met or not built stands in
 `signoff/pending` with its reason, and a run ends in SIGNOFF OPEN.
