@@ -39,11 +39,12 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from schematic netlists (no block is drawn yet), from the
-bench runs of this revision named in the last column, each made with
-`signoff sim signoff/dipra.toml BENCH` at the three corners: typ is tt,
-1.2 V, 27 C; slow is ss, 1.14 V, 100 C with high-R and high-C passives; fast
-is ff, 1.26 V, -40 C with low-R and low-C passives. Rows marked "model" are
+All figures are from schematic netlists (no block is drawn yet) in the
+sign-off run of this revision (`.ci/run` on a clean clone, which runs `make
+signoff`'s whole sign-off, every bench at the three corners), and the last
+column names the bench: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C
+with high-R and high-C passives; fast is ff, 1.26 V, -40 C with low-R and
+low-C passives. Rows marked "model" are
 loop-model figures on block parameters that the model bench measured on the
 schematic at that corner.
 
@@ -78,8 +79,8 @@ that has not been run to its end.
 | Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 10.96 | 9.07 | 11.74 | model bench, model, not met |
 | One-step hop (`model.hop_onestep_us`) | printed | 2.71 | 2.19 | 2.44 | model bench, model |
 | Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 58.5 | 59.5 | 43.3 | model bench, model, not met at fast |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 37.8 | | | agree bench, not met; slow and fast not run before this revision's sign-off |
-| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | 2.7 | | | agree bench |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 37.8 | no figure | no figure | agree bench, not met |
+| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | 2.7 | no figure | no figure | agree bench |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
 | Divide ratio, n31 low and high (`divider.ratio30`, `ratio31`) | 30, 31 | 30.000, 31.000 | 30.000, 31.000 | 30.000, 31.000 | divider bench |
@@ -97,8 +98,9 @@ that has not been run to its end.
 Rows marked "ours" are design checks that the project adds beside the
 specification's. The preset band of the lock bench is the one whose
 mid-window frequency is nearest 3.00 GHz at that corner (band 6 at typ, 8 at
-slow, 6 at fast). The pfdmiss figures are from the sign-off run of the first
-loop, whose PFD is unchanged.
+slow, 6 at fast). At slow and fast the agree bench's transistor step had not
+settled to 100 ppm by the end of its run (the model's settling time plus
+0.5 us), so the bench gave no figure there (`doc/notes/agree-bench.md`).
 
 Three findings hold the loop back, and each stands in `signoff/pending`. The
 oscillator is nearly flat outside its tune window (about 13 MHz/V below

@@ -83,3 +83,12 @@ transistor run of 1.06 us, with another simulation sharing the machine. That
 is over the 7 CPU-minutes of the plan. The transistor run costs about 5 CPU-
 minutes per simulated microsecond, and its length follows the model's
 settling time.
+
+## In the sign-off run
+
+The sign-off run of the revision that added the bench (`.ci/run` on a clean
+clone) gave the same typ figures, 37.8 % and 2.7 %. At slow (band 12, step
+from 0.84 V toward 0.56 V, 1.03 us run) and at fast the transistor trace ended
+outside 100 ppm, so stepfig refused it and the bench gave no figure. The
+transistor loop again settles later than the model by more than the 0.5 us
+of extra run.
