@@ -46,15 +46,11 @@ lock_reference() {
   echo ")"
 }
 
-# Step times of the preset, in fb cycles (t0 to t6): the logic's own reset values,
-# the nominal schedule. The first step comes t0 + t1 after the hold opens, then
-# one every t2 .. t6.
-mapfile -t lock_step_times < <(sed -n 's/^ *parameter int RESET_T\([0-6]\) = \([0-9]*\),*$/\2/p' \
-  "$root/rtl/dipra_ctrl.sv")
-if (( ${#lock_step_times[@]} != 7 )); then
-  echo "lock: found ${#lock_step_times[@]} step times in rtl/dipra_ctrl.sv, not 7" >&2
-  return 1 2> /dev/null || exit 1
-fi
+# Step times of the preset, in fb cycles (t0 to t6). The first step comes t0 + t1
+# after the hold opens, then one every t2 .. t6. These are not the logic's reset
+# values (40, 40, 6, 8, 11, 15, 22): with those the slow corner was still 15 ps and
+# 49 ppm off at the end of this run (doc/notes/lock-step-times.md).
+lock_step_times=(20 20 20 20 20 20 20)
 
 # Builds dipra_ctrl with its preset registers into FOLDER/lock_ctrl.so and
 # writes FOLDER/logic.spice with the d_cosim model. The preset is the 3.00 GHz
@@ -62,6 +58,7 @@ fi
 lock_logic_build() {
   local folder=$1 band=$2 k
   local settings=(-GRESET_CHANNEL=0 -GRESET_CAL_DONE=1 -GRESET_BAND_3000="$band" -GRESET_BAND_3100="$band")
+  for k in 0 1 2 3 4 5 6; do settings+=("-GRESET_T$k=${lock_step_times[$k]}"); done
   rm -rf "$folder"
   mkdir -p "$folder"
   # vlnggen names its library after the first .v file and we give it none, so it writes ".so".

@@ -6,8 +6,9 @@ set -euo pipefail
 spec=${1:-build/signoff/dipra/spec}
 osc_log=$spec/osc/typ/run.log
 lock_dir=$spec/lock/typ
+settle=$lock_dir/runs/settle/settle.dat
 out=doc/plots
-for file in "$osc_log" "$lock_dir/settle.dat" "$lock_dir/settle_trace.txt" "$lock_dir/steps.spice"; do
+for file in "$osc_log" "$settle" "$lock_dir/settle_trace.txt"; do
   [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
 done
 command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
@@ -41,17 +42,25 @@ set arrow from 0.3, 3.1 to 0.9, 3.1 nohead dashtype 2 lc rgb "black"
 plot for [b=0:15] "$work/tuning.dat" index b using 2:(\$3/1000) with linespoints pt 7 ps 0.6
 PLOT
 
-# lock transient: vtune and phase error, with the six bandwidth steps
-awk 'NR > 1 && NR % 20 == 0 { printf "%.6e %.6f\n", $1 * 1e6, $5 }' "$lock_dir/settle.dat" > "$work/vtune.dat"
+# lock transient: vtune and phase error, with the six bandwidth steps that the
+# logic made (the falling edge of each bw bit, columns 13 to 18 of settle.dat)
+awk 'NR > 1 && NR % 20 == 0 { printf "%.6e %.6f\n", $1 * 1e6, $5 }' "$settle" > "$work/vtune.dat"
 awk 'NR > 1 { printf "%.6e %.3f\n", $1 * 1e6, $2 }' "$lock_dir/settle_trace.txt" > "$work/perr.dat"
-grep -o 'pwl(0 {vdd} [0-9.e+-]*' "$lock_dir/steps.spice" | awk '{ printf "%.6f\n", $3 * 1e6 }' > "$work/steps.dat"
-[ "$(wc -l < "$work/steps.dat")" -eq 6 ] || { echo "plots: six steps expected in steps.spice" >&2; exit 1; }
+awk -v half=$(awk -v v=$vdd 'BEGIN { print v / 2 }') '
+  NR == 1 { if ($13 != "v(bw1)" || $18 != "v(bw6)") exit 1; next }
+  {
+    for (c = 13; c <= 18; c++) {
+      if (NR > 2 && last[c] > half && $c <= half) printf "%.6f\n", $1 * 1e6
+      last[c] = $c
+    }
+  }' "$settle" | sort -n > "$work/steps.dat" || { echo "plots: settle.dat lacks the bw columns" >&2; exit 1; }
+[ "$(wc -l < "$work/steps.dat")" -eq 6 ] || { echo "plots: six bw steps expected in settle.dat" >&2; exit 1; }
 step_arrows=$(awk '{ printf "set arrow from %s, graph 0 to %s, graph 1 nohead dashtype 3 lc rgb \"gray40\"\n", $1, $1 }' "$work/steps.dat")
 
 gnuplot <<PLOT
 set terminal pngcairo size 800,640 font ",11"
 set output "$out/lock_typ.png"
-set multiplot layout 2,1 title "Lock from a 0.6 ns phase error, wide state stepped to nominal, typical corner\nsettling run: PFD, pump, filter and bias on transistors, oscillator and divider behavioural"
+set multiplot layout 2,1 title "Lock from a 0.68 ns phase error, wide state stepped to nominal by the logic, typical corner\nsettling run (schematic): PFD, pump, filter and bias on transistors, oscillator and divider behavioural"
 set grid
 set key off
 $step_arrows

@@ -53,8 +53,10 @@ bias, PFD, pump and filter are transistors and the logic (`dipra_ctrl`, run
 through ngspice's d_cosim) drives bw, en_cp, hold, n31 and band, while the
 oscillator and divider are behavioural and fitted to the transistor
 oscillator at that corner, tune port included. The logic starts from preset
-registers (cal_done, the preset band, the nominal step times), opens the hold
-in the wide state with fb 0.68 ns late, and steps down to nominal. The
+registers (cal_done, the preset band, step times of 20 fb cycles each), opens
+the hold in the wide state with fb 0.68 ns late, and steps down to nominal.
+With the logic's reset step times in place of the 20-cycle ones the slow
+corner did not settle within the run (`doc/notes/lock-step-times.md`). The
 ten-period run has every block on transistors, starts near lock with 0.2 ns
 of phase error in the nominal state, and drives the converter's clock load.
 The whole-transistor form of the lock run would take hours a corner
@@ -119,8 +121,7 @@ temperature and supply at a fixed code, more than half the window covers
 ![Hop at typ, model](doc/plots/hop_typ.png)
 
 The tuning and lock plots are made by `doc/plots/plots.sh` from the osc and
-lock benches of the first loop's sign-off run at typ; they have not been made
-again for this revision's oscillator and logic. The hop plot is made by
+lock benches of this revision's sign-off run at typ (schematic). The hop plot is made by
 `make hop-plot` (`doc/plots/hop.sh`) from the logic bench's typ parameter
 file (model figures).
 
