@@ -18,8 +18,8 @@ Rdnb dnb_src dnb 1k
 
 * each pass: 0 until 20 ns, 6 at 20 ns, 5 at 2420 ns, then one state down every 500 ns,
 * and state 0 held 1.5 us
-* Wide state gets a long window because its legs' source gates start from off and take
-* microseconds to charge in this pump.
+* The wide state keeps the long window that an earlier pump needed, whose legs' source
+* gates started from off; it also catches a slow tail of the replica amplifier.
 .include enable.spice
 Rbw1 bw1_src bw1 1k
 Rbw2 bw2_src bw2 1k
