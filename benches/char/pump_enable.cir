@@ -19,7 +19,7 @@ Rdnb dnb_src dnb 1k
 * each pass: 0 until 20 ns, 6 at 20 ns, 5 at 2420 ns, then one state down every 500 ns,
 * and state 0 held 1.5 us
 * The wide state keeps the long window that an earlier pump needed, whose legs' source
-* gates started from off; it also catches a slow tail of the replica amplifier.
+* gates started from off; this pump still read 253 ns for the move 0 to 6 at typ.
 .include enable.spice
 Rbw1 bw1_src bw1 1k
 Rbw2 bw2_src bw2 1k
