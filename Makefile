@@ -16,7 +16,7 @@ TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
 # each part adds its own targets to ALL_PARTS and TEST_PARTS
 ALL_PARTS = meas
 TEST_PARTS = test-meas test-char
-include $(wildcard rtl/rules.mk model/rules.mk benches/bandtemp/rules.mk)
+include $(wildcard rtl/rules.mk model/rules.mk benches/bandtemp/rules.mk tests/meas/rules.mk)
 
 all: $(ALL_PARTS)
 

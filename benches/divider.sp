@@ -1,4 +1,4 @@
-Dipra divider bench: presc and swallow on a band-driven oscillator, wrong-state start, reset, hop to 3.1 GHz and back
+Dipra divider bench: presc and swallow on a band-driven oscillator, wrong-state start, hop to 3.1 GHz and back, reset
 
 * supplies, swallow on its own for the power figure
 Vdd_analog vdd 0 {vdd}
@@ -46,12 +46,12 @@ Cfb fb 0 20f
 * A kit flip-flop on fb presents the channel just after a rising edge of fb, as the logic does.
 * Channel 0 is n31 = 0 with band code 6 (0110) and channel 1 is n31 = 1 with code 10 (1010), so
 * band_in2 and band_in3 follow n31 through inverters and the other two bits are tied.
-* The request rises in the second period after the reset and falls in the fifth, so the hop up
-* is presented at the third compare edge and the hop down at the sixth.
+* The request rises in the third period and falls in the sixth, so the hop up is presented at
+* the fourth compare edge (about 30 ns) and the hop down at the seventh.
 Xlogic_clock1 logic_clock_n fb vdd 0 sg13g2_inv_1
 Xlogic_clock2 logic_clock logic_clock_n vdd 0 sg13g2_inv_1
 Vlogic_reset logic_rst_n 0 pwl(0 0 0.2n 0 0.3n {vdd})
-Vrequest request_source 0 pwl(0 0 50.5n 0 50.6n {vdd} 80.5n {vdd} 80.6n 0)
+Vrequest request_source 0 pwl(0 0 25n 0 25.1n {vdd} 55n {vdd} 55.1n 0)
 Rrequest request_source request 1k
 Xlogic_n31 n31 n31_n logic_clock request logic_rst_n vdd 0 sg13g2_dfrbp_1
 Xlogic_band3 band_in3 n31_n vdd 0 sg13g2_inv_1
@@ -59,8 +59,10 @@ Xlogic_band2 band_in2 n31 vdd 0 sg13g2_inv_1
 Xlogic_band1 band_in1 0 vdd 0 sg13g2_inv_1
 Xlogic_band0 band_in0 vdd vdd 0 sg13g2_inv_1
 
-* reset pin, asserted once the wrong-state start has been watched
-Vrst rst_source 0 pwl(0 {vdd} 33n {vdd} 33.1n 0 34n 0 34.1n {vdd})
+* reset pin, asserted after the hop down
+* The reset is last because band reads 0 for the first period after it, and waiting that out
+* cost two more periods.
+Vrst rst_source 0 pwl(0 {vdd} 80.5n {vdd} 80.6n 0 81.5n 0 81.6n {vdd})
 Rrst rst_source rst_n 1k
 
 * wrong start state
@@ -102,191 +104,22 @@ Rrst rst_source rst_n 1k
 .ic v(phase)=0
 
 .option method=trap
-.tran 6.67p 107n
+* 25 steps a cycle are enough here because the stand-in's frequency comes from its phase
+* integral, not from a tank. At typ no period moved by more than 0.12 ps against 6.67 ps steps.
+.tran 13.3p 85n
 
 .control
 run
 
-let supply = v(vdd_swallow)[0]
-let half = supply / 2
-let t_assert = 33.05e-9
-let t_release = 34.05e-9
+* bench timing
+let t_request_up = 25.05e-9
+let t_request_down = 55.05e-9
+let t_assert = 80.55e-9
+let t_release = 81.55e-9
 let period = 10e-9
-
-* every rising edge of fb
-let fb_wave = v(fb)
-let times = time
-let points = length(times)
-let edges = vector(40) * 0
-let count = 0
-let i = 1
-while i < points
-  if fb_wave[i-1] < half and fb_wave[i] >= half
-    if count >= 40
-      echo "divider: more than 40 fb edges"
-      quit 1
-    end
-    let edges[count] = times[i-1] + (half - fb_wave[i-1]) * (times[i] - times[i-1]) / (fb_wave[i] - fb_wave[i-1])
-    let count = count + 1
-  end
-  let i = i + 1
-end
-
-* wrong-state start
-* The counter counts right from the first edge after which every period up to the reset is
-* 30 cycles of 3.00 GHz within 0.01 cycle, with at least two such periods. Those periods also
-* give ratio30, the swallow power and the duty cycle.
-let before = 0
-while before < count
-  if edges[before] > t_assert
-    break
-  end
-  let before = before + 1
-end
-let first_good = -1
-let k = before - 3
-while k >= 0
-  let good = 1
-  let j = k
-  while j < before - 1
-    if abs((edges[j+1] - edges[j]) * 3.0e9 - 30) > 0.01
-      let good = 0
-    end
-    let j = j + 1
-  end
-  if good = 1
-    let first_good = k
-  end
-  let k = k - 1
-end
-if first_good < 0
-  echo "divider: the counter never counted right after the wrong-state start"
-  quit 1
-end
-let wrong_state_periods = edges[first_good] / period
-let ratio30 = (edges[before-1] - edges[first_good]) / (before - 1 - first_good) * 3.0e9
-let good_start = edges[first_good]
-let good_end = edges[before-1]
-let good_last = edges[before-2]
-
-* edges after the reset
-let after = before
-while after < count
-  if edges[after] > t_release
-    break
-  end
-  let after = after + 1
-end
-if count - after < 8
-  echo "divider: fewer than 8 fb edges after the reset"
-  quit 1
-end
-let r1 = edges[after]
-let r2 = edges[after+1]
-let r3 = edges[after+2]
-let r4 = edges[after+3]
-let r5 = edges[after+4]
-let r6 = edges[after+5]
-let r7 = edges[after+6]
-let r8 = edges[after+7]
-
-* the logic stand-in must present the hops at r3 and r6
-let n31_up_before = -1
-let n31_up_after = -1
-let n31_down_before = -1
-let n31_down_after = -1
-let at_point = r3 - 0.5e-9
-meas tran n31_up_before find v(n31) at=$&at_point
-let at_point = r3 + 2e-9
-meas tran n31_up_after find v(n31) at=$&at_point
-let at_point = r6 - 0.5e-9
-meas tran n31_down_before find v(n31) at=$&at_point
-let at_point = r6 + 2e-9
-meas tran n31_down_after find v(n31) at=$&at_point
-if n31_up_before > half or n31_up_after < half or n31_down_before < half or n31_down_after > half
-  echo "divider: the hops were not presented at the third and sixth compare edges"
-  quit 1
-end
-
-* band must move at r4 and r7, not earlier
-let band3_up_before = -1
-let band3_up_after = -1
-let band3_down_before = -1
-let band3_down_after = -1
-let at_point = r4 - 0.5e-9
-meas tran band3_up_before find v(band3) at=$&at_point
-let at_point = r4 + 2e-9
-meas tran band3_up_after find v(band3) at=$&at_point
-let at_point = r7 - 0.5e-9
-meas tran band3_down_before find v(band3) at=$&at_point
-let at_point = r7 + 2e-9
-meas tran band3_down_after find v(band3) at=$&at_point
-if band3_up_before > half or band3_up_after < half or band3_down_before < half or band3_down_after > half
-  echo "divider: band did not change at the compare edge after the reload"
-  quit 1
-end
-
-* band against the compare edge
-let t_band3_up = -1
-let t_band3_down = -1
-meas tran t_band3_up when v(band3)=$&half rise=1 td=$&r3
-meas tran t_band3_down when v(band3)=$&half fall=1 td=$&r6
-if t_band3_up < r4 - 1e-9 or t_band3_down < r7 - 1e-9
-  echo "divider: band3 edges not found"
-  quit 1
-end
-
-* n31 at the reload
-let t_reload_up = -1
-let t_count_up = -1
-meas tran t_reload_up when v(fb)=$&half fall=1 td=$&r3
-meas tran t_count_up when v(xswallow.n31_latched)=$&half rise=1 td=$&t_release
-if t_reload_up < r3 or t_count_up < t_reload_up or t_count_up > r4
-  echo "divider: n31 was not taken at the reload after r3"
-  quit 1
-end
-
-* swallow supply over the good N = 30 periods
-let i_swallow = 1
-meas tran i_swallow avg i(Vdd_swallow) from=$&good_start to=$&good_end
-if i_swallow >= 0
-  echo "divider: swallow supply current not measured"
-  quit 1
-end
-let t_fall_good = -1
-meas tran t_fall_good when v(fb)=$&half fall=1 td=$&good_last
-if t_fall_good < good_last or t_fall_good > good_end
-  echo "divider: fb did not fall in the last good period"
-  quit 1
-end
-
-* figures
-* Every period here should hold exactly N cycles of its own band, 10 ns for either channel.
-let ratio31 = (r6 - r5) * 3.1e9
-let before_up_ps = (r4 - r3 - period) * 1e12
-let hop_up_ps = (r5 - r4 - period) * 1e12
-let before_down_ps = (r7 - r6 - period) * 1e12
-let hop_down_ps = (r8 - r7 - period) * 1e12
-let hop_step_ps = max(abs(hop_up_ps), abs(hop_down_ps))
-let hop_step_ps = max(hop_step_ps, abs(before_up_ps))
-let hop_step_ps = max(hop_step_ps, abs(before_down_ps))
-let band_after_fb_ps = (t_band3_up - r4) * 1e12
-let band_after_fb_down_ps = (t_band3_down - r7) * 1e12
-let reset_to_fb_ns = (r1 - t_release) * 1e9
-let duty_pct = (t_fall_good - good_last) / (good_end - good_last) * 100
-let power_uw = -i_swallow * supply * 1e6
-echo "ratio30 = $&ratio30"
-echo "ratio31 = $&ratio31"
-echo "hop_step_ps = $&hop_step_ps"
-echo "hop_up_ps = $&hop_up_ps"
-echo "hop_down_ps = $&hop_down_ps"
-echo "before_up_ps = $&before_up_ps"
-echo "before_down_ps = $&before_down_ps"
-echo "wrong_state_periods = $&wrong_state_periods"
-echo "band_after_fb_ps = $&band_after_fb_ps"
-echo "band_after_fb_down_ps = $&band_after_fb_down_ps"
-echo "reset_to_fb_ns = $&reset_to_fb_ns"
-echo "duty_pct = $&duty_pct"
-echo "power_uw = $&power_uw"
 .endc
+
+* edges, periods and figures
+.include $ROOT/benches/divider_meas.ctl
+
 .end

@@ -64,6 +64,22 @@ Cdn_miss dn_miss 0 60f
 Cdnb_miss dnb_miss 0 60f
 Crefmiss_miss refmiss_miss 0 5f
 
+* flops start reset
+* Without these the operating point at ss, 1.14 V and -40 C ended in NaN after gmin and source
+* stepping.
+.nodeset v(xzero.xup_flop.net5)=0 v(xzero.xup_flop.net2)={vdd} v(xzero.xup_flop.net1)={vdd}
+.nodeset v(xzero.xdn_flop.net5)=0 v(xzero.xdn_flop.net2)={vdd} v(xzero.xdn_flop.net1)={vdd}
+.nodeset v(xzero.xmiss_flop.net5)=0 v(xzero.xmiss_flop.net2)={vdd} v(xzero.xmiss_flop.net1)={vdd}
+.nodeset v(xlead.xup_flop.net5)=0 v(xlead.xup_flop.net2)={vdd} v(xlead.xup_flop.net1)={vdd}
+.nodeset v(xlead.xdn_flop.net5)=0 v(xlead.xdn_flop.net2)={vdd} v(xlead.xdn_flop.net1)={vdd}
+.nodeset v(xlead.xmiss_flop.net5)=0 v(xlead.xmiss_flop.net2)={vdd} v(xlead.xmiss_flop.net1)={vdd}
+.nodeset v(xlag.xup_flop.net5)=0 v(xlag.xup_flop.net2)={vdd} v(xlag.xup_flop.net1)={vdd}
+.nodeset v(xlag.xdn_flop.net5)=0 v(xlag.xdn_flop.net2)={vdd} v(xlag.xdn_flop.net1)={vdd}
+.nodeset v(xlag.xmiss_flop.net5)=0 v(xlag.xmiss_flop.net2)={vdd} v(xlag.xmiss_flop.net1)={vdd}
+.nodeset v(xmiss.xup_flop.net5)=0 v(xmiss.xup_flop.net2)={vdd} v(xmiss.xup_flop.net1)={vdd}
+.nodeset v(xmiss.xdn_flop.net5)=0 v(xmiss.xdn_flop.net2)={vdd} v(xmiss.xdn_flop.net1)={vdd}
+.nodeset v(xmiss.xmiss_flop.net5)=0 v(xmiss.xmiss_flop.net2)={vdd} v(xmiss.xmiss_flop.net1)={vdd}
+
 .tran 20p 52n
 
 .control

@@ -1,10 +1,18 @@
-pump bench: cp in its cpf block, DC currents, wide-state pulses, leg enables and net charge
+pump bench: cp in its cpf block, DC currents, wide-state pulses, leg enables, net charge and the start after power-down
 
-.param vsel=1 bwv=0 udc=0 ddc=0 steps=0 edges=0 phase=0 climb=0
+.param vsel=1 bwv=0 udc=0 ddc=0 steps=0 edges=0 phase=0 climb=0 pdrun=0
 .param vo={vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd-0.3)}
 
-* supplies and reference
+* supply
 Vdd vdd 0 {vdd}
+
+* Every operating point here ends in gmin stepping, so the plain Newton attempt before it is skipped.
+.option method=trap noopiter
+
+* The power-down run has its own circuit at the end, and all of this stays out of it.
+.if (pdrun == 0)
+
+* reference and enable
 Ibias icp 0 10u
 Ven en_cp 0 {vdd}
 
@@ -95,12 +103,38 @@ Vhold_off hold_switch 0 0
 Vmid vmid 0 {vdd/2}
 Xdut vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold_switch vmid icp out cpf
 
-.option method=trap
-
 * The detector's flops start reset. Without this every operating point took twice as long.
 .nodeset v(xpfd.xup_flop.net5)=0 v(xpfd.xup_flop.net2)={vdd} v(xpfd.xup_flop.net1)={vdd}
 .nodeset v(xpfd.xdn_flop.net5)=0 v(xpfd.xdn_flop.net2)={vdd} v(xpfd.xdn_flop.net1)={vdd}
 .nodeset v(xpfd.xmiss_flop.net5)=0 v(xpfd.xmiss_flop.net2)={vdd} v(xpfd.xmiss_flop.net1)={vdd}
+
+.else
+
+* power-down release
+* pd falls at 100 ns through 1 kOhm and the bias cell starts the pump's reference. The pump runs
+* state 0 with up held on and its output held at vmid. The bias cell's other outputs see
+* resistors that drop about 0.3 to 0.5 V, standing in for their loads.
+Vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
+Rpd pd_source pd 1k
+Xbias vdd 0 pd pd_icp pd_ivco pd_icml pd_ibuf pd_vmid bias
+Rload_ivco vdd pd_ivco 3k
+Rload_icml pd_icml 0 10k
+Rload_ibuf pd_ibuf 0 10k
+Vpd_high pd_high_source 0 {vdd}
+Vpd_low pd_low_source 0 0
+Rpd_up pd_high_source pd_up 1k
+Rpd_upb pd_low_source pd_upb 1k
+Rpd_dn pd_low_source pd_dn 1k
+Rpd_dnb pd_high_source pd_dnb 1k
+Rpd_en pd_high_source pd_en 1k
+Rpd_bw pd_low_source pd_bw 1k
+Vpd_set pd_hold 0 {vdd/2}
+Vpd_q pd_hold pd_out 0
+Vpd_hold_off pd_hold_switch 0 0
+Xpd_dut vdd 0 pd_up pd_upb pd_dn pd_dnb pd_bw pd_bw pd_bw pd_bw pd_bw pd_bw pd_en pd_hold_switch
++ pd_vmid pd_icp pd_out cpf
+
+.endif
 .csparam vdd_value={vdd}
 
 .control
@@ -169,7 +203,9 @@ alterparam edges = 1
 foreach sel 0 1 2
   alterparam vsel = $sel
   reset
-  tran 20p 20n
+  * Steps of up to 40 ps read the worst excursion 0.04 mV below 20 ps steps at typ, in two
+  * thirds of the time.
+  tran 20p 20n 0 40p
   let dev = abs(v(xdut.xpump.dummy) - v(out))
   let devmax = -1
   meas tran devmax max dev from=0.5n to=20n
@@ -202,7 +238,9 @@ save i(vq) i(vdd)
 + @n.xdut.xpump.xl2.xno.xm.nsg13_lv_nmos[ids] @n.xdut.xpump.xl3.xno.xm.nsg13_lv_nmos[ids]
 + @n.xdut.xpump.xl4.xno.xm.nsg13_lv_nmos[ids] @n.xdut.xpump.xl5.xno.xm.nsg13_lv_nmos[ids]
 + @n.xdut.xpump.xl6.xno.xm.nsg13_lv_nmos[ids]
-tran 50p 430n 0 0.2n
+* Steps up to 1 ns between the edges gave the same enable time and disturbance as 0.2 ns at typ
+* and cost a third less.
+tran 50p 430n 0 1n
 let supply = -i(vdd)
 let iq_s0_val = -1
 let iq_s6_val = -1
@@ -230,91 +268,12 @@ let snk4 = abs(@n.xdut.xpump.xl4.xno.xm.nsg13_lv_nmos[ids])
 let snk5 = abs(@n.xdut.xpump.xl5.xno.xm.nsg13_lv_nmos[ids])
 let snk6 = abs(@n.xdut.xpump.xl6.xno.xm.nsg13_lv_nmos[ids])
 
-* Each edge has 30 ns. A changing leg's settling time is the last time that it is more than 1 %
-* of its on current away from its mean over the last 4 ns. A leg on both sides of the edge is
-* judged from 1 ns after the edge against its mean over the 3 ns before. The logic moves bw on
-* fb's falling edge, 5 ns ahead of the next compare, so the switching glitch inside the first
-* ns is printed on its own.
-set worst_enable = 0
-set worst_disturb = 0
-set worst_glitch = 0
-foreach edge 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  if $edge <= 6
-    let t0 = 10n + 30n * ($edge - 1)
-    let on_before = $edge
-    let on_after = $edge + 1
-    let changed_first = $edge
-  else
-    if $edge <= 12
-      let t0 = 190n + 30n * ($edge - 7)
-      let on_before = 14 - $edge
-      let on_after = 13 - $edge
-      let changed_first = 13 - $edge
-    else
-      if $edge = 13
-        let t0 = 370n
-        let on_before = 1
-        let on_after = 7
-        let changed_first = 1
-      else
-        let t0 = 400n
-        let on_before = 7
-        let on_after = 1
-        let changed_first = 1
-      end
-    end
-  end
-  let ta = t0 - 3n
-  let tg = t0 + 1n
-  let tf = t0 + 26n
-  let tz = t0 + 30n
-  foreach side src snk
-    foreach leg 0 1 2 3 4 5 6
-      let current = {$side}{$leg}
-      let before = -1
-      let final = -1
-      meas tran before avg current from=$&ta to=$&t0
-      meas tran final avg current from=$&tf to=$&tz
-      if before < 0 or final < 0
-        set failed = 1
-      end
-      let was_on = $leg lt on_before
-      let is_on = $leg lt on_after
-      if was_on and is_on
-        let move = abs(current - before) / before
-        let peak = -1
-        let glitch = -1
-        meas tran peak max move from=$&tg to=$&tz
-        meas tran glitch max move from=$&t0 to=$&tg
-        if peak < 0 or glitch < 0
-          set failed = 1
-        end
-        let previous = $worst_disturb
-        if peak > previous
-          set worst_disturb = $&peak
-        end
-        let previous = $worst_glitch
-        if glitch > previous
-          set worst_glitch = $&glitch
-        end
-      end
-      if was_on ne is_on
-        let on_current = (before + final + abs(before - final)) / 2
-        let error = abs(current - final) / on_current - 0.01
-        let settled = -1
-        meas tran settled when error=0 cross=last from=$&t0 to=$&tz
-        if settled < 0
-          set failed = 1
-        end
-        let delay = settled - t0
-        let previous = $worst_enable
-        if delay > previous
-          set worst_enable = $&delay
-        end
-      end
-    end
-  end
-end
+.endc
+
+* enable time, disturbance and glitch of every edge
+.include $ROOT/benches/pump_enable.ctl
+
+.control
 alterparam steps = 0
 alterparam udc = 0
 alterparam ddc = 0
@@ -342,6 +301,22 @@ foreach state 0 1 2 3 4 5 6
   set qnet{$state} = $&charge_fc
 end
 
+* pump current after a power-down release
+alterparam pdrun = 1
+alterparam phase = 0
+alterparam climb = 0
+reset
+delete all
+save i(vpd_q)
+tran 1n 6u 0 10n
+let pd_out = -i(vpd_q)
+let t_pd_release = 100n
+let t_pd_end = 6u
+.endc
+
+.include $ROOT/benches/pump_pdstart.ctl
+
+.control
 if $failed = 1
   echo "pump: a measure failed"
   quit 1
@@ -374,6 +349,7 @@ echo "qnet3_fc = $qnet3"
 echo "qnet4_fc = $qnet4"
 echo "qnet5_fc = $qnet5"
 echo "qnet6_fc = $qnet6"
+echo "pd_start_us = $pd_start_us"
 .endc
 
 .end

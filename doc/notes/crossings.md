@@ -30,20 +30,25 @@ not apply to it.
 | `pump.dummy_dev_mv` | at most 50 | 37.3 | 41.9 | 41.0 | 37.7 |
 | `pump.enable_ns` | at most 20 | 1.31 | 1.01 | 1.38 | 1.01 |
 | `pump.enable_disturb_pct` | at most 1 | 0.54 | 0.11 | 0.82 | 0.10 |
+| `pump.pd_start_us` | at most 5 | 3.49 | 3.42 | 2.92 | 3.63 |
 | `rz.track_err_pct` | at most 5 | 1.73 | 0.30 | 0.82 | 0.21 |
 | `rz.switch_q_fc` | | -0.89 | -1.13 | -0.75 | -1.21 |
-| `pfdmiss.miss_ok` | 1 | no result | 1 | 1 | 1 |
+| `pfdmiss.miss_ok` | 1 | 1 | 1 | 1 | 1 |
 | `divider.ratio30` / `ratio31` | 30 / 31 | 30 / 31 | 30 / 31 | 30 / 31 | 30 / 31 |
-| `divider.hop_step_ps` | under 20 | 13.3 | 13.3 | 17.9 | 14.4 |
+| `divider.hop_step_ps` | under 20 | 13.1 | 13.4 | 18.0 | 14.6 |
 | `divider.wrong_state_periods` | at most 3 | 1.01 | 0.99 | 1.01 | 0.99 |
 
-Every row held except the pfdmiss bench at ss, 1.14 V and -40 C, where ngspice
-could not find the operating point ("Transient op failed, timestep too
-small"), so the bench gave no figure. The deck has not been mended yet and
-the case stands in `signoff/pending` (row `crossing-pfdmiss-cold`). The
-oscillator's loop gain at every crossing is in `doc/notes/vco-startup-gain.md`
+Every row held. The pfdmiss bench first found no operating point at ss, 1.14 V
+and -40 C ("Transient op failed, timestep too small"). Nodesets on the reset
+state of the detectors' flip-flops mended it
+(`doc/notes/pfd-cold-operating-point.md`). The pfdmiss, divider and pump rows
+above are from the runs after that change and the divider and pump benches'
+shorter runs, except that the pump's wide-state runs still had a 20 ps step
+(now 40 ps). The start-up and rz rows are from the revision before, on the
+oscillator before its two-section varactor. The oscillator's loop gain at
+every crossing, for that oscillator, is in `doc/notes/vco-startup-gain.md`
 (hand AC runs, 2.29 at the worst).
 
 The tightest margins are the pump's enable disturbance at ss with low-R and
 low-C passives (0.82 % against 1 %) and the divider's first-period error
-there (17.9 ps against 20 ps).
+there (18.0 ps against 20 ps).
