@@ -26,10 +26,13 @@ Cw_b2 b2 0 30f
 Cw_b3 b3 0 30f
 
 * tune drive
-* In a band run vtune steps from 0.3 V to vdd/2 at 8.4 ns and to vdd-0.3 V at 14.2 ns. In the
-* capacitance run it ramps over the same window from 6 ns to 12 ns instead.
-.param tune_lo=0.3 tune_mid={ramp > 0.5 ? 0.3 : vdd/2} tune_hi={ramp > 0.5 ? 0.3 : vdd - 0.3}
-Vtune tunesrc 0 pwl(0 {tune_lo} 8.4n {tune_lo} 8.45n {tune_mid} 14.2n {tune_mid} 14.25n {tune_hi})
+* In a band run vtune starts at 0 V and steps to 0.3 V, vdd/2, vdd-0.3 V and vdd, 4.9 ns
+* apart from 7.9 ns on. In the capacitance run it sits at 0.3 V and ramps over the window from
+* 6 ns to 12 ns instead.
+.param tune_0={ramp > 0.5 ? 0.3 : 0} tune_1=0.3 tune_2={ramp > 0.5 ? 0.3 : vdd/2}
+.param tune_3={ramp > 0.5 ? 0.3 : vdd - 0.3} tune_4={ramp > 0.5 ? 0.3 : vdd}
+Vtune tunesrc 0 pwl(0 {tune_0} 7.9n {tune_0} 7.95n {tune_1} 12.8n {tune_1} 12.85n {tune_2}
++ 17.7n {tune_2} 17.75n {tune_3} 22.6n {tune_3} 22.65n {tune_4})
 Vramp tunesrc2 tunesrc pwl(0 0 6n 0 12n {ramp*(vdd - 0.6)})
 Rtune tunesrc2 vtune 100
 
@@ -52,9 +55,11 @@ Ikick 0 tp pwl(0 0 50p 0 100p 1m 150p 0)
 
 .control
 set noaskquit
+let fzero = vector(16)*0
 let flo = vector(16)*0
 let fmid = vector(16)*0
 let fhi = vector(16)*0
+let frail = vector(16)*0
 let failed = 0
 let supply = 0
 let amp = 0
@@ -63,51 +68,49 @@ let ctune = 0
 set midband = 8
 
 * frequency at every band and tune level
-* Each window counts six periods, from 6 ns after the start or 3.5 ns after a tune step. The
-* varactor gates relax with a time constant near 6 ns, which leaves under 1 MHz of error, and
-* a longer wait would overrun the bench's time. 6 ps steps give 50 a period at the top band.
+* Each window counts four periods, from 6 ns after the start or 3 ns after a tune step. The
+* varactor gates relax for several nanoseconds after a step, which leaves about 1 MHz of
+* error, and a longer wait would overrun the bench's time. 6 ps steps give 50 a period at the top band.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band = $k
   alterparam ramp = 0
   reset
-  tran 6p 20.2n 0 6p
+  tran 6p 27.5n 0 6p
   let vd = v(tp) - v(tn)
-  foreach l 0 1 2
-    if $l = 0
-      let start = 6e-9
-    end
-    if $l = 1
-      let start = 11.9e-9
-    end
-    if $l = 2
-      let start = 17.7e-9
-    end
+  foreach l 0 1 2 3 4
+    let start = 6e-9 + $l*4.9e-9
     let t1 = -1
     let t2 = -1
     let vmax = 0
     let vmin = 0
     meas tran t1 when vd=0 rise=1 td=$&start
-    meas tran t2 when vd=0 rise=7 td=$&start
+    meas tran t2 when vd=0 rise=5 td=$&start
     let f = 0
-    if t1 > 0 and t2 > t1
+    if t1 > 0 and t2 > t1 and t2 < start + 1.9e-9
       meas tran vmax max vd from=$&t1 to=$&t2
       meas tran vmin min vd from=$&t1 to=$&t2
-      let f = 6/(t2 - t1)
+      let f = 4/(t2 - t1)
     end
     if vmax < 0.1 or vmin > -0.1 or f < 1e9 or f > 6e9
       echo "osc: no steady oscillation in band $k at tune level $l"
       let const.failed = const.failed + 1
     else
       if $l = 0
-        let const.flo[$k] = f
+        let const.fzero[$k] = f
       end
       if $l = 1
-        let const.fmid[$k] = f
+        let const.flo[$k] = f
       end
       if $l = 2
+        let const.fmid[$k] = f
+      end
+      if $l = 3
         let const.fhi[$k] = f
       end
-      if $l = 1 and $k = $midband
+      if $l = 4
+        let const.frail[$k] = f
+      end
+      if $l = 2 and $k = $midband
         let idd_avg = 1
         meas tran idd_avg avg i(Vddvco) from=$&t1 to=$&t2
         let const.amp = (vmax - vmin)/2
@@ -152,6 +155,12 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let failed = failed + 1
   end
 end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if fhi[$k] <= flo[$k]
+    echo "osc: band $k does not tune across the window"
+    let failed = failed + 1
+  end
+end
 if failed > 0
   echo "osc: $&failed measures failed, no figures printed"
   quit 1
@@ -176,6 +185,22 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let value = (fhi[$k] - flo[$k])/window/1e6
   echo "kvco_mhz_per_v_b$k = $&value"
 end
+
+* slope outside the window against the slope inside it
+* The edges are 0 V to 0.3 V and vdd-0.3 V to vdd, each 0.3 V wide.
+let worst = 1e3
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let inside = (fhi[$k] - flo[$k])/window
+  let below = (flo[$k] - fzero[$k])/0.3/inside*100
+  let above = (frail[$k] - fhi[$k])/0.3/inside*100
+  if below < worst
+    let worst = below
+  end
+  if above < worst
+    let worst = above
+  end
+end
+echo "edge_gain_min_pct = $&worst"
 let value = ctune*1e15
 echo "ctune_ff = $&value"
 * amplitude is half the differential peak-to-peak
@@ -184,12 +209,16 @@ echo "amp_mv = $&value"
 let value = idd*1e3
 echo "idd_ma = $&value"
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = fzero[$k]/1e6
+  echo "f_b{$k}_v0_mhz = $&value"
   let value = flo[$k]/1e6
   echo "f_b{$k}_vlo_mhz = $&value"
   let value = fmid[$k]/1e6
   echo "f_b{$k}_vmid_mhz = $&value"
   let value = fhi[$k]/1e6
   echo "f_b{$k}_vhi_mhz = $&value"
+  let value = frail[$k]/1e6
+  echo "f_b{$k}_vdd_mhz = $&value"
 end
 .endc
 .end

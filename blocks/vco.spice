@@ -8,20 +8,39 @@
 Xpd_inv pdb pd vdd vss sg13g2_inv_1
 Xpd_tail ivco pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the mirror gate at vdd
 
-* tail mirror
-Xref ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 100 uA diode, same length as the tail
-Xtail ptail ivco vdd vdd sg13_lv_pmos w=450u l=0.3u ng=90 as=87p ad=85.5p ps=494.8u pd=484.2u   $ 45 units, 4.5 mA at 100 uA, for a start-up loop gain of 2.3 at ss and 1.14 V
+* tail reference
+* The tail mirrors a local reference that holds the gate-source voltage of Xm1 across Xrref_h
+* and Xrref_p. ivco follows rhigh, and with it the supply and temperature, and the pairs'
+* capacitance follows the tail current, so a tail on ivco moved the band by 60 MHz over
+* temperature. Half rhigh in Xrref keeps the current nearly flat with temperature, because Vgs
+* falls about as fast as rhigh. Xstart leaks a little of ivco into ry so that the loop never
+* rests with no current.
+Xref ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ load for the bias block's 100 uA
+Xstart ry ivco vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ a small leak, only for the start
+Xm3 pa pa vdd vdd sg13_lv_pmos w=4.2u l=0.3u ng=1 as=1.428p ad=1.428p ps=9.08u pd=9.08u   $ 50 uA diode, same length as the tail
+Xm4 ry pa vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xm1 ry rx vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ long, so Vgs sits near Vth
+Xm2 pa ry rx vss sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xrref_h rx rmid vss rhigh w=2u l=4.8u   $ 3.3 kOhm
+Xrref_p rmid rbot vss rppd w=1u l=12.5u   $ 3.3 kOhm
+Xpd_ref rbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xpd_pa pa pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the reference gate at vdd
+Cw_pa pa vss 20f   $ wire estimate
+
+* tail
+Xtail ptail pa vdd vdd sg13_lv_pmos w=450u l=0.3u ng=90 as=87p ad=85.5p ps=494.8u pd=484.2u   $ 107 units, about 5.3 mA at typ, sized for start-up at ff with wcs passives, 1.14 V and 100 C
 Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at twice the carrier
 Cw_ptail ptail vss 20f   $ wire estimate
 
 * NMOS gate bias
 * The NMOS gates are AC-coupled and sit 0.2 V above the tank's common mode, the drop of the
-* 10 uA from Xshift across the two 40 kOhm sense resistors. The tank then settles 0.2 V lower
-* than with DC-coupled gates, and the tail keeps 0.16 V at ss, 1.14 V and -40 C instead of
-* 0.04 V. The NMOS pair stays saturated as long as the shift is below Vtn.
-Xshift cm ivco vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA, a tenth of the diode
-Xrs_p tp cm vss rhigh w=0.5u l=12u   $ 40 kOhm
-Xrs_n tn cm vss rhigh w=0.5u l=12u
+* 10 uA from Xshift across the two 40 kOhm sense resistors, which gives the tail more headroom
+* than DC-coupled gates. The NMOS pair stays saturated as long as the shift is below Vtn.
+* The shift comes from the local reference and drops across rppd, so it holds with
+* temperature and supply.
+Xshift cm pa vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA
+Xrs_p tp cm vss rppd w=0.5u l=77u   $ 40 kOhm
+Xrs_n tn cm vss rppd w=0.5u l=77u
 Xccm cm vss cap_cmim w=10u l=10u
 Xrg_n1 cm gn1 vss rhigh w=0.5u l=6u   $ 20 kOhm, under 1 % of the tank loss
 Xrg_n2 cm gn2 vss rhigh w=0.5u l=6u
@@ -29,38 +48,58 @@ Xcg_n1 tn gn1 cap_cmim w=55u l=55u   $ 4.5 pF, about ten times the gate
 Xcg_n2 tp gn2 cap_cmim w=55u l=55u
 
 * cross-coupled pairs
-Xp1 tp tn ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.2 mA near 0.5 V source-gate, bulk on the source
-Xp2 tn tp ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.2 mA near 0.5 V source-gate, bulk on the source
-Xn1 tp gn1 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.2 mA, wide for gm at a low overdrive
-Xn2 tn gn2 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.2 mA, wide for gm at a low overdrive
+Xp1 tp tn ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.7 mA near 0.5 V source-gate, bulk on the source
+Xp2 tn tp ptail ptail sg13_lv_pmos w=400u l=0.13u ng=80 as=77.5p ad=76p ps=441u pd=430.4u   $ 2.7 mA near 0.5 V source-gate, bulk on the source
+Xn1 tp gn1 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.7 mA, wide for gm at a low overdrive
+Xn2 tn gn2 vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   $ 2.7 mA, wide for gm at a low overdrive
 
 * fixed tank capacitance, plates both ways round
-Xcfix_p tp tn cap_cmim w=21u l=21u   $ with Xcfix_n 1.33 pF, trimmed for the band plan
-Xcfix_n tn tp cap_cmim w=21u l=21u
+Xcfix_p tp tn cap_cmim w=20.2u l=20.2u   $ with Xcfix_n 1.23 pF, trimmed for the band plan
+Xcfix_n tn tp cap_cmim w=20.2u l=20.2u
 Cw_tp tp vss 10f   $ wire estimate
 Cw_tn tn vss 10f   $ wire estimate
 
 * varactor gate bias
-* The gates sit near 0.99 V so that the 0.3 V to vdd-0.3 V window spans the C-V slope
-* under the tank swing. The swing of this core pushes the port capacitance up at the
-* earlier 1.06 V, so the bias came down with it.
-* The divider is stiff because the tank's common mode steps at start-up and at band changes,
-* and reaches gbias through the coupling capacitors.
-Xrdiv_top vdd gbias vss rppd w=1u l=2.5u   $ with Xrdiv_bot 0.82 of vdd from 600 Ohm, 0.3 mA
-Xrdiv_bot gbias divbot vss rppd w=0.5u l=6u
-Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ about 60 Ohm, 1 % of the divider
-* The feed resistors are kept small so that the gate pole, about 40 MHz, sits far above the
-* 8 MHz wide loop. With a large feed the tune gain steps down by the Cv/Cc share near the
-* loop crossover, a doublet that the static gain of this bench would not show.
-Xrfeed_p gvp gbias vss rppd w=0.5u l=2.7u   $ 1.5 kOhm, costs about 2 % of the amplitude
-Xrfeed_n gvn gbias vss rppd w=0.5u l=2.7u
+* The varactor is split in two sections whose C-V steps sit low and high in the tune range,
+* so the tuning slope holds from rail to rail. The ladder stands on a diode of the varactor's
+* length, so both gate biases move with half the supply, as mid window does, and the lower
+* one also with half of the threshold's drift.
+* The ladder is stiff because the tank's common mode steps at start-up and at band changes,
+* and reaches the gates through the coupling capacitors.
+Xrdiv_top vdd gbu vss rppd w=1u l=4.77u   $ ladder of 4 kOhm, 0.19 mA
+Xrdiv_mid gbu gbl vss rppd w=1u l=4.06u
+Xrdiv_bot gbl gdio vss rppd w=1u l=6.6u
+Xdio gdio gdio divbot vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ about 0.44 V
+Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ about 60 Ohm
+* The feed resistors are kept small so that the gate pole sits far above the 8 MHz wide
+* loop. With a large feed the tune gain steps down by the Cv/Cc share near the loop
+* crossover, a doublet that the static gain of the osc bench would not show.
+Xrfeed_lp gvlp gbl vss rppd w=0.5u l=2.7u   $ 1.5 kOhm
+Xrfeed_ln gvln gbl vss rppd w=0.5u l=2.7u
+Xrfeed_up gvup gbu vss rppd w=0.5u l=5.6u   $ 3 kOhm, less tank loss where the pole allows it
+Xrfeed_un gvun gbu vss rppd w=0.5u l=5.6u
 
-* varactors
-Xcc_p tp gvp cap_cmim w=40u l=40u   $ 2.4 pF, about six times the varactor
-Xcc_n tn gvn cap_cmim w=40u l=40u
-Xvar_p vtune gvp vtune vss sg13_lv_nmos w=60u l=0.5u ng=12 rfmode=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u   $ about 80 MHz/V at mid band, 0.5u halves the junctions of 0.25u
-Xvar_n vtune gvn vtune vss sg13_lv_nmos w=60u l=0.5u ng=12 rfmode=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u   $ about 80 MHz/V at mid band, 0.5u halves the junctions of 0.25u
+* lower varactor section, on vtune
+Xccl_p tp gvlp cap_cmim w=40u l=40u   $ 2.4 pF, about six times the section
+Xccl_n tn gvln cap_cmim w=40u l=40u
+Xvarl_p vtune gvlp vtune vss sg13_lv_nmos w=64u l=0.5u ng=12 rfmode=1 as=13.76p ad=12.16p ps=79.83u pd=68.56u   $ 0.5u halves the junctions of 0.25u
+Xvarl_n vtune gvln vtune vss sg13_lv_nmos w=64u l=0.5u ng=12 rfmode=1 as=13.76p ad=12.16p ps=79.83u pd=68.56u
 Cw_vtune vtune vss 10f   $ wire estimate
+
+* upper varactor section, on a follower of vtune
+* The follower lifts this section's C-V step by its own Vgs, which a gate bias below vdd can't
+* do, and its Vgs falls with temperature as the section's threshold does. The section's
+* channel charge comes from the follower, not from vtune, so the tune port sees only the
+* follower's gate.
+Xfol vdd vtune vsf vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ 2 mS at 0.1 mA
+Xrfol vsf folbot vss rppd w=1u l=10u   $ 2.6 kOhm
+Xpd_fol folbot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcsf vsf vss cap_cmim w=15u l=15u   $ 0.34 pF for the common mode at twice the carrier, 0.2 ns with the follower
+Cw_vsf vsf vss 10f   $ wire estimate
+Xccu_p tp gvup cap_cmim w=30u l=30u   $ 1.35 pF
+Xccu_n tn gvun cap_cmim w=30u l=30u
+Xvaru_p vsf gvup vsf vss sg13_lv_nmos w=52u l=0.5u ng=8 rfmode=1 as=11.83p ad=9.88p ps=68.64u pd=55.04u
+Xvaru_n vsf gvun vsf vss sg13_lv_nmos w=52u l=0.5u ng=8 rfmode=1 as=11.83p ad=9.88p ps=68.64u pd=55.04u
 
 * band bank
 * A high bit opens its switch, so code 0 is the lowest band. An open switch has its plates

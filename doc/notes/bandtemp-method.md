@@ -5,8 +5,7 @@ nearest the target, and a hop reuses that code without searching again. The band
 checks that a code chosen at one end of the temperature and supply range still locks inside
 the tune window (0.3 V to vdd - 0.3 V) at the other end. The two ends are -40 C at 1.26 V
 (cold) and 100 C at 1.14 V (hot), each with the process and passives of the corner. The
-varactor gates are biased from a fraction of vdd, so the supply moves the bands as well as
-the temperature. The bench sets both itself: `.temp` after the corner header, and its own
+supply moves the bands as well as the temperature. The bench sets both itself: `.temp` after the corner header, and its own
 supply source.
 
 The oscillator runs with its coil, the bias cell, the prescaler and output buffer on the
@@ -100,4 +99,5 @@ lock points as good to about 30 mV. That is small against the misses found so fa
 `doc/notes/bandtemp-drift.md`).
 
 Under `signoff sim` the bench took 92, 95 and 107 CPU-seconds (user plus system) at typ,
-slow and fast, while other simulations shared the machine.
+slow and fast, while other simulations shared the machine. On the oscillator with its own
+tail reference it took 105, 87 and 75 CPU-seconds.

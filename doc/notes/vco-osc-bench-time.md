@@ -20,3 +20,11 @@ them, because it adds the bench name itself. The bench now prints bare names suc
 
 With the core of the start-up repair the bench took 259 s of CPU at typ, 246 s at slow and
 307 s at fast under `signoff sim`.
+
+For the tuning slope outside the window each band's transient now also holds vtune at 0 V
+before the window and at vdd after it. To keep the cost down the tune levels are 4.9 ns
+apart, each measured over four periods from 3 ns after its step, and the run is 27.5 ns. The
+slope error of the shorter wait is about 1 MHz at a level, small against the 20 MHz or more
+between levels. With the two-section varactor the bench took 346, 291 and 360 CPU-seconds at typ, slow
+and fast under `signoff sim`, while other helpers' simulations shared the machine, against
+259, 246 and 307 s for the three-level bench on the old core.

@@ -39,7 +39,34 @@ missing, or when the supply current is not measured.
 ## Results
 
 Schematic figures from `signoff sim signoff/dipra.toml startup --corner CORNER --at temp=T`
-(typ is tt and 1.2 V, slow is ss, 1.14 V and wcs passives, fast is ff, 1.26 V and bcs passives).
+(typ is tt and 1.2 V, slow is ss, 1.14 V and wcs passives, fast is ff, 1.26 V and bcs passives),
+for the core with its own tail reference and the two-section varactor.
+
+| Corner, temperature | amp_mv | time_ns | growth_per_ns | freq_ghz | presc_ratio | idd_ma |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 770 | 4.62 | 2.52 | 2.799 | 2.000 | 4.69 |
+| slow, 100 C | 722 | 5.32 | 2.48 | 2.775 | 2.000 | 5.08 |
+| typ, -40 C | 797 | 3.82 | 3.21 | 2.832 | 2.000 | 5.40 |
+| typ, 100 C | 722 | 4.85 | 2.59 | 2.815 | 2.000 | 5.65 |
+| fast, -40 C | 821 | 3.40 | 4.27 | 2.855 | 2.000 | 6.22 |
+| fast, 100 C | 714 | 4.07 | 3.27 | 2.854 | 2.000 | 6.37 |
+
+The bench took 109, 84 and 87 CPU-seconds (user plus system, both temperatures) at typ, slow
+and fast.
+
+Ad hoc runs of the same deck at crossings outside the bench (schematic, build/work/vco). The
+first row is the present core. The others ran one step before it, when the lower varactor
+gates were 40 mV higher, which does not touch the core's start-up.
+
+| Crossing | amp_mv | time_ns | growth_per_ns | idd_ma |
+|---|---|---|---|---|
+| ff, wcs passives, 1.14 V, 100 C | 518 | 6.05 | 1.78 | 3.98 |
+| ff, wcs passives, 1.14 V, -40 C | 616 | 4.38 | 2.46 | 4.05 |
+| ss, bcs passives, 1.14 V, 100 C | 867 | 3.62 | 3.37 | 6.42 |
+| ff, bcs passives, 1.14 V, 100 C | 700 | 4.44 | 2.72 | 6.10 |
+| ss, wcs passives, 1.26 V, -40 C | 796 | 3.96 | 3.08 | 5.06 |
+
+The core with its tail on ivco gave these bench figures.
 
 | Corner, temperature | amp_mv | time_ns | growth_per_ns | freq_ghz | presc_ratio | idd_ma | CPU (s) |
 |---|---|---|---|---|---|---|---|

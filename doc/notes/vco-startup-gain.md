@@ -16,6 +16,10 @@ in saturation, and the tail keeps 0.16 V at ss, 1.14 V and -40 C. With the headr
 raised the tail to 45 units (4.5 mA at 100 uA), widened the NMOS pair to 200 um and the PMOS
 pair to 400 um, and trimmed the fixed capacitor from 1.6 pF to 1.33 pF for the band plan.
 
+The tables below are for the core with its tail on ivco. The tail now has its own reference,
+which moved the worst crossing to ff with wcs passives at 1.14 V and 100 C (see
+`doc/notes/vco-tail-reference.md`). The AC loop gain was not measured again for it.
+
 ## How the loop gain is read
 
 We read the loop gain from ad hoc AC runs of the schematic with the bias block, coil, prescaler

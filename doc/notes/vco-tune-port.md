@@ -12,3 +12,7 @@ varactor's swing. The osc bench at typ (schematic) gives 0.51 pF with 82 MHz/V a
 
 After the start-up repair the osc bench at typ (schematic) gives 0.51 pF with 66 MHz/V at mid
 band. The lower tune gain comes with the larger tail current, as the start-up note explains.
+
+With the two-section varactor (see `doc/notes/vco-tune-range.md`) the tune port reads
+420 fF at typ, 410 fF at slow and 443 fF at fast (osc bench, schematic). The upper section hangs on a follower, so only the lower
+section and the follower's gate load vtune.

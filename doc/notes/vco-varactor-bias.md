@@ -22,3 +22,14 @@ its 22 MHz with that time constant. The loop model should treat this as a double
 The core with AC-coupled NMOS gates (see the start-up note) raised the tune port from 506 fF to
 582 fF with the gates at 1.06 V (osc bench at typ, schematic). The divider now gives 0.82 of
 vdd, 0.99 V at typ, from the same 600 Ohm Thevenin at 0.3 mA, and the port reads 515 fF.
+
+The varactor is now split in two sections (see `doc/notes/vco-tune-range.md`), and their gates
+come from one rppd ladder of about 4 kOhm that stands on a diode-connected NMOS of the
+varactor's length (Xdio, 20 um at 0.5 um). A ladder on a fixed fraction of vdd moved the
+gates by 0.82 of a supply change while mid window moves by half of it. With the diode at the
+bottom each tap is close to (vdd + Vgs)/2, so it moves with half the supply as mid window
+does, and with half of the diode's threshold drift. The lower gates sit near 0.76 V and the
+upper ones near 0.97 V at typ. The Thevenin resistance at the lower tap is about 1 kOhm, a
+little above the old divider's 600 Ohm, and the ladder draws about 0.19 mA. The upper
+section's feeds are 3 kOhm, which puts its gate pole near 40 MHz and takes less of the tank's
+conductance than 1.5 kOhm did.
