@@ -26,9 +26,12 @@ Xbias vdd 0 pd icp ivco icml ibuf vmid bias
 Xpfd vdd 0 ref fb up upb dn dnb refmiss pfd
 Xcpf vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold vmid icp vtune cpf
 
-* wire estimates as on the top level
+* wire estimates as on the top level, except on fb
+* The divider's delay already holds fb's 40 fF of wire, so the stand-in's buffer drives the
+* reference's load and both edges reach the PFD as the model has them. With 40 fF here fb came
+* 15 ps behind, a phase offset that the model does not have.
 Cw_ref ref 0 20f
-Cw_fb fb 0 40f
+Cw_fb fb 0 20f
 Cw_up up 0 10f
 Cw_upb upb 0 10f
 Cw_dn dn 0 10f

@@ -40,7 +40,7 @@ void Loop::at(double time, std::function<void()> action)
 void Loop::initialise(double vtune, int band, bool n31)
 {
     time_ = 0;
-    v_ = vz_ = vtune;
+    v_ = vz_ = vd_ = vtune;
     band_ = bandLatch_ = band;
     bandOffset_ = 0;
     swallow_ = n31 ? 1 : 0;
@@ -61,7 +61,7 @@ void Loop::initialise(double vtune, int band, bool n31)
     logic_->apply(inputs_);
     pins_ = logic_->outputs();
     state_ = popcount(pins_.bw & 0x3f);
-    if (pins_.hold) v_ = vz_ = p_->vdd / 2;
+    if (pins_.hold) v_ = vz_ = vd_ = p_->vdd / 2;
 }
 
 void Loop::evaluate()
@@ -123,13 +123,12 @@ double Loop::pumpCurrent(double t, double v) const
     double scale = 1;
     if (rampTau_ > 0) scale = 1 - (1 - rampFrom_) * std::exp(-(t - rampTime_) / rampTau_);
 
-    // With both on, pump_qnet carries the net charge measured at vdd/2, so only
+    // With both on, pump_qnet carries the net charge measured at its grid points, so only
     // the tables' imbalance beyond that flows here. It matters near a rail,
     // where one side has dropped out and the other still drives vtune.
     if (upOut_ && dnOut_) {
-        double middle = p_->vdd / 2;
         double imbalance = p_->upCurrent(state_, v) - p_->dnCurrent(state_, v);
-        return (imbalance - (p_->upCurrent(state_, middle) - p_->dnCurrent(state_, middle))) * scale;
+        return (imbalance - p_->imbalanceAtGrid(state_, v)) * scale;
     }
     return upOut_ ? p_->upCurrent(state_, v) * scale : -p_->dnCurrent(state_, v) * scale;
 }
@@ -163,7 +162,7 @@ bool Loop::advance(double target)
         double limit = driving ? stepOn : pins_.hold && bandOffset_ == 0 ? stepHold : std::min(stepOff, 0.5 * fastest);
         double h = std::min(limit, target - time_);
         bool last = h >= target - time_;
-        double t0 = time_, v0 = v_, vz0 = vz_, p0 = phase_;
+        double t0 = time_, v0 = v_, vz0 = vz_, p0 = phase_, vd0 = vd_;
 
         Derivative k1 = slope(t0, v0, vz0);
         Derivative k2 = slope(t0 + h / 2, v0 + h / 2 * k1.v, vz0 + h / 2 * k1.vz);
@@ -175,6 +174,7 @@ bool Loop::advance(double target)
         v_ = std::clamp(v_, 0.0, p_->vdd);
         vz_ = std::clamp(vz_, 0.0, p_->vdd);
         time_ = last ? target : t0 + h;
+        vd_ = p_->dummyTau > 0 ? vd_ + (v_ - vd_) * (1 - std::exp(-h / p_->dummyTau)) : v_;
 
         if (!dividerRunning_ || phase_ < nextTarget_) continue;
 
@@ -199,6 +199,7 @@ bool Loop::advance(double target)
             v_ = v0;
             vz_ = vz0;
             phase_ = p0;
+            vd_ = vd0;
             return false;
         }
         target = std::min(target, edge);
@@ -253,13 +254,15 @@ void Loop::handle(const Event& event)
     case Kind::PfdOut: {
         PfdSnapshot snapshot = pfdQueue_[event.data];
         if (snapshot.reset && upOut_ && dnOut_ && pumpConducting()) {
-            double charge = p_->pumpQnet[state_];
+            double charge = p_->netCharge(state_, v_);
             v_ = std::clamp(v_ + charge / p_->cp, 0.0, p_->vdd);
             injected_ += charge;
         }
+        int closing = (snapshot.up && !upOut_) + (snapshot.dn && !dnOut_);
         upOut_ = snapshot.up;
         dnOut_ = snapshot.dn;
         missOut_ = snapshot.miss;
+        for (int i = 0; i < closing && pumpConducting(); ++i) shareWithDrains();
         if (refmissOut_ != snapshot.miss) {
             refmissOut_ = snapshot.miss;
             if (refmissOut_) ++refmissRises_;
@@ -337,7 +340,7 @@ void Loop::evaluateLogic(Cause cause)
     int bits = next.bw & 0x3f;
     if (next.bw != pins_.bw && (bits & (bits + 1)) != 0) ++contract_.bwNotThermometer;
 
-    if (next.hold && !pins_.hold) v_ = vz_ = p_->vdd / 2;
+    if (next.hold && !pins_.hold) v_ = vz_ = vd_ = p_->vdd / 2;
     bool changed = next.bw != pins_.bw || next.band != pins_.band || next.n31 != pins_.n31 ||
                    next.enCp != pins_.enCp || next.hold != pins_.hold;
     pins_ = next;
@@ -361,6 +364,17 @@ void Loop::changeState(int state)
         rampTau_ = 0;
     }
     state_ = state;
+}
+
+// A leg's drain node rests near the dummy node, and when its out switch closes it shares its
+// charge with vtune. Half the state's capacitance switches on each side.
+void Loop::shareWithDrains()
+{
+    double capacitance = 0.5 * (v_ < vd_ ? p_->shareBelow[state_] : p_->shareAbove[state_]);
+    if (capacitance <= 0) return;
+    double moved = capacitance / (p_->cp + capacitance) * (vd_ - v_);
+    v_ = std::clamp(v_ + moved, 0.0, p_->vdd);
+    shared_ += moved * p_->cp;
 }
 
 void Loop::changeBand(int band)

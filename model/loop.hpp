@@ -56,6 +56,7 @@ public:
     double time() const { return time_; }
     double vtune() const { return v_; }
     double vzero() const { return vz_; }
+    double vdummy() const { return vd_; }
     int state() const { return state_; }
     int oscillatorBand() const { return band_; }
     bool refmiss() const { return refmissOut_; }
@@ -68,8 +69,9 @@ public:
     const ContractCounts& contract() const { return contract_; }
     void clearContract() { contract_ = ContractCounts{}; }
 
-    // charge put on vtune so far by step_q and pump_qnet
+    // charge put on vtune so far by step_q and pump_qnet, and by the legs' drain nodes
     double injectedCharge() const { return injected_; }
+    double sharedCharge() const { return shared_; }
 
     // integration steps: pump off, pump on, vtune held
     double stepOff = 2e-9;
@@ -113,6 +115,7 @@ private:
     void evaluateLogic(Cause cause);
     void changeState(int state);
     void changeBand(int band);
+    void shareWithDrains();
 
     const Params* p_;
     Logic* logic_;
@@ -128,6 +131,8 @@ private:
     double time_ = 0;
     double v_ = 0;
     double vz_ = 0;
+    double vd_ = 0;  // the pump's dummy node
+    double shared_ = 0;
     double phase_ = 0;
     double periodStartPhase_ = 0;
     double periodLength_ = 0;

@@ -97,6 +97,43 @@ int stepfigCommand(int argc, char** argv)
     return 0;
 }
 
+// positional numbers after the command, then --name value pairs
+std::vector<double> numbers(int argc, char** argv, int& next)
+{
+    std::vector<double> values;
+    for (; next < argc && std::string(argv[next]).rfind("--", 0) != 0; ++next) {
+        char* end = nullptr;
+        double value = std::strtod(argv[next], &end);
+        if (!*argv[next] || *end || !std::isfinite(value)) throw UsageError(std::string("'") + argv[next] + "' is not a number");
+        values.push_back(value);
+    }
+    return values;
+}
+
+int sharefitCommand(int argc, char** argv)
+{
+    int next = 2;
+    auto charges = numbers(argc, argv, next);
+    if (charges.size() != 4) throw UsageError("sharefit needs four charges");
+    auto given = options(argc, argv, next);
+    checkKnown(given, {"delay", "step", "period"});
+    ShareFigures figures = shareFigures(charges, numberOption(given, "delay"), numberOption(given, "step"),
+                                        numberOption(given, "period"));
+    std::printf("share_below = %.4e\nshare_above = %.4e\ndummy_tau = %.4e\ndummy_tau_up = %.4e\n", figures.below,
+                figures.above, figures.tau, figures.tauUp);
+    return 0;
+}
+
+int enablefitCommand(int argc, char** argv)
+{
+    int next = 2;
+    auto charges = numbers(argc, argv, next);
+    auto given = options(argc, argv, next);
+    checkKnown(given, {"period"});
+    std::printf("enable = %.4e\n", enableTime(charges, numberOption(given, "period")));
+    return 0;
+}
+
 int marginCommand(int argc, char** argv)
 {
     if (argc != 3) throw UsageError("margin needs PARAMS");
@@ -156,6 +193,8 @@ void usage()
     std::cerr << "usage: dipra_model figures PARAMS\n"
                  "       dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE\n"
                  "       dipra_model stepfig TRACE --target HZ\n"
+                 "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T\n"
+                 "       dipra_model enablefit Q1 ... Qn --period T\n"
                  "       dipra_model margin PARAMS\n"
                  "       dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6]\n"
                  "                          [--residual up|down] [--trace FILE]\n";
@@ -175,6 +214,8 @@ int main(int argc, char** argv)
         if (command == "step") return stepCommand(argc, argv);
         if (command == "stepfig") return stepfigCommand(argc, argv);
         if (command == "margin") return marginCommand(argc, argv);
+        if (command == "sharefit") return sharefitCommand(argc, argv);
+        if (command == "enablefit") return enablefitCommand(argc, argv);
         if (command == "hop") return hopCommand(argc, argv);
         usage();
         return 2;

@@ -71,4 +71,33 @@ std::vector<TracePoint> readTrace(const std::string& path)
     return trace;
 }
 
+ShareFigures shareFigures(const std::vector<double>& charges, double delay, double step, double period)
+{
+    if (charges.size() != 4) throw MeasureError("sharing takes four charges");
+    if (!(step > 0 && period > 0 && delay >= 0 && delay < period / 2)) throw MeasureError("sharing: bad step, period or delay");
+    double q1 = charges[0], q2 = charges[1], q3 = charges[2], q4 = charges[3];
+    if (!(q1 > q2 && q2 > 0 && q3 < q4 && q4 < 0)) {
+        throw MeasureError("sharing: the charges after the steps do not decay towards zero with the right signs");
+    }
+    ShareFigures figures;
+    figures.tau = period / std::log(q1 / q2);
+    figures.tauUp = period / std::log(q3 / q4);
+    double first = std::exp(-(period / 2 + delay) / figures.tau);
+    figures.below = q1 / (step * first);
+    double lag = 2 * step - step * std::exp(-2 * period / figures.tau);
+    figures.above = -q3 / (lag * first);
+    return figures;
+}
+
+double enableTime(const std::vector<double>& charges, double period)
+{
+    if (charges.size() < 2) throw MeasureError("enable time takes at least two charges");
+    double last = charges.back();
+    if (!(std::fabs(last) > 0)) throw MeasureError("enable time: the last charge is zero");
+    for (size_t k = 0; k + 1 < charges.size(); ++k) {
+        if (std::fabs(charges[k] - last) < 0.01 * std::fabs(last)) return (k + 0.5) * period;
+    }
+    throw MeasureError("enable time: no charge within 1 % of the last one");
+}
+
 }  // namespace dipra

@@ -43,6 +43,18 @@ double Params::dnCurrent(int state, double vtune) const
     return interpolate(pumpV, pumpDn[state], vtune, pumpStep);
 }
 
+double Params::netCharge(int state, double vtune) const
+{
+    return interpolate(qnetV, pumpQnet[state], vtune);
+}
+
+double Params::imbalanceAtGrid(int state, double vtune) const
+{
+    std::vector<double> imbalance;
+    for (double v : qnetV) imbalance.push_back(upCurrent(state, v) - dnCurrent(state, v));
+    return interpolate(qnetV, imbalance, vtune);
+}
+
 double Params::frequency(int band, double vtune) const
 {
     return interpolate(oscV, oscF[band], vtune, oscStep);
@@ -121,6 +133,8 @@ Params parseParams(const std::string& text, const std::string& source)
         {"rz", stateCount}, {"pump_v", 1}, {"pump_up", stateCount}, {"pump_dn", stateCount},
         {"pump_qnet", stateCount}, {"pump_enable", stateCount}, {"step_q", 8}, {"osc_v", 1},
         {"osc_f", bandCount}, {"band_settle", 1}, {"pfd_delay", 1}, {"pfd_reset", 1}, {"div_delay", 1}};
+    // keywords that may be left out
+    const std::map<std::string, int> optional = {{"qnet_v", 1}, {"pump_share", stateCount}, {"dummy_tau", 1}};
 
     std::vector<Line> lines;
     std::istringstream input(text);
@@ -182,8 +196,10 @@ Params parseParams(const std::string& text, const std::string& source)
     for (const Line& line : lines) {
         const std::string& key = line.fields[0];
         auto known = expected.find(key);
-        if (known == expected.end()) throw fail(line, "unknown keyword '" + key + "'");
-        if (++seen[key] > known->second) throw fail(line, "'" + key + "' is repeated");
+        auto extra = optional.find(key);
+        if (known == expected.end() && extra == optional.end()) throw fail(line, "unknown keyword '" + key + "'");
+        int limit = known != expected.end() ? known->second : extra->second;
+        if (++seen[key] > limit) throw fail(line, "'" + key + "' is repeated");
 
         if (key == "dipra-params") {
             need(line, 2);
@@ -215,13 +231,10 @@ Params parseParams(const std::string& text, const std::string& source)
             params.pumpV = grid(line);
         } else if (key == "osc_v") {
             params.oscV = grid(line);
-        } else if (key == "pump_up" || key == "pump_dn" || key == "osc_f") {
+        } else if (key == "qnet_v") {
+            params.qnetV = grid(line);
+        } else if (key == "pump_up" || key == "pump_dn" || key == "osc_f" || key == "pump_qnet") {
             tables.push_back({line, key});
-        } else if (key == "pump_qnet") {
-            need(line, 3);
-            int state = index(line, 1, stateCount, source);
-            once(line, key + " " + line.fields[1]);
-            params.pumpQnet[state] = number(line, 2, source);
         } else if (key == "pump_enable") {
             need(line, 3);
             int state = index(line, 1, stateCount, source);
@@ -236,6 +249,15 @@ Params parseParams(const std::string& text, const std::string& source)
             if (!listed) throw fail(line, "step_q " + line.fields[1] + " -> " + line.fields[2] + " is not a sequencer step");
             once(line, "step_q " + line.fields[1] + " " + line.fields[2]);
             params.stepCharges.push_back({from, to, number(line, 3, source)});
+        } else if (key == "pump_share") {
+            need(line, 4);
+            int state = index(line, 1, stateCount, source);
+            once(line, key + " " + line.fields[1]);
+            params.shareBelow[state] = notNegative(line, 2);
+            params.shareAbove[state] = notNegative(line, 3);
+        } else if (key == "dummy_tau") {
+            need(line, 2);
+            params.dummyTau = positive(line, 1);
         } else if (key == "band_settle") {
             need(line, 2);
             params.bandSettle = notNegative(line, 1);
@@ -251,23 +273,33 @@ Params parseParams(const std::string& text, const std::string& source)
         }
     }
 
+    // net charge without its own grid is taken at vdd/2
+    bool qnetGrid = !params.qnetV.empty();
+    if (!qnetGrid) params.qnetV = {params.vdd / 2};
+
     // table rows against their grids
     for (const auto& [line, key] : tables) {
         bool oscillator = key == "osc_f";
-        const auto& axis = oscillator ? params.oscV : params.pumpV;
+        bool charge = key == "pump_qnet";
+        const auto& axis = oscillator ? params.oscV : charge ? params.qnetV : params.pumpV;
         if (axis.empty()) throw fail(line, "'" + key + "' comes without its grid line");
+        if (charge && !qnetGrid && line.fields.size() != 3) {
+            throw fail(line, "'pump_qnet' takes 2 values without a qnet_v line, found " +
+                                 std::to_string(line.fields.size() - 1));
+        }
         need(line, axis.size() + 2);
         int which = index(line, 1, oscillator ? bandCount : stateCount, source);
         once(line, key + " " + line.fields[1]);
         std::vector<double> values;
         for (size_t i = 2; i < line.fields.size(); ++i) {
             double value = number(line, i, source);
-            if (value < 0) throw fail(line, "'" + key + "' values must not be negative");
+            if (value < 0 && !charge) throw fail(line, "'" + key + "' values must not be negative");
             values.push_back(value);
         }
         if (key == "pump_up") params.pumpUp[which] = values;
         if (key == "pump_dn") params.pumpDn[which] = values;
         if (key == "osc_f") params.oscF[which] = values;
+        if (charge) params.pumpQnet[which] = values;
     }
 
     // evenly spaced grids are indexed directly
@@ -280,6 +312,17 @@ Params parseParams(const std::string& text, const std::string& source)
     };
     if (!params.pumpV.empty()) params.pumpStep = spacing(params.pumpV);
     if (!params.oscV.empty()) params.oscStep = spacing(params.oscV);
+
+    // an optional keyword either not at all or as often as the format says
+    for (const auto& [key, count] : optional) {
+        if (seen[key] != 0 && seen[key] != count) {
+            throw ParamError(source + ":" + std::to_string(lineNumber) + ": '" + key + "' appears " +
+                             std::to_string(seen[key]) + " time(s), expected " + std::to_string(count));
+        }
+    }
+    if ((seen["pump_share"] != 0) != (seen["dummy_tau"] != 0)) {
+        throw ParamError(source + ":" + std::to_string(lineNumber) + ": 'pump_share' and 'dummy_tau' come together");
+    }
 
     // every keyword exactly as often as the format says
     for (const auto& [key, count] : expected) {

@@ -33,7 +33,8 @@ struct Params {
     std::vector<double> pumpV;
     std::array<std::vector<double>, stateCount> pumpUp;
     std::array<std::vector<double>, stateCount> pumpDn;
-    std::array<double, stateCount> pumpQnet{};
+    std::vector<double> qnetV;  // vtune grid of pump_qnet, vdd/2 alone when the file gives none
+    std::array<std::vector<double>, stateCount> pumpQnet;
     std::array<double, stateCount> pumpEnable{};
     std::vector<StepCharge> stepCharges;
     std::vector<double> oscV;
@@ -43,12 +44,22 @@ struct Params {
     double pfdReset = 0;
     double divDelay = 0;
 
+    // Charge sharing between the switched legs' drain nodes, which rest near the dummy node, and
+    // vtune: capacitance of the state's legs with vtune below and above the dummy node, and the
+    // time constant with which the dummy node follows vtune. All 0 when the file gives none.
+    std::array<double, stateCount> shareBelow{};
+    std::array<double, stateCount> shareAbove{};
+    double dummyTau = 0;
+
     // spacing of an evenly spaced grid, 0 otherwise
     double pumpStep = 0;
     double oscStep = 0;
 
     double upCurrent(int state, double vtune) const;
     double dnCurrent(int state, double vtune) const;
+    double netCharge(int state, double vtune) const;
+    // up less dn current of the tables, interpolated between the pump_qnet grid points
+    double imbalanceAtGrid(int state, double vtune) const;
     double frequency(int band, double vtune) const;
     double frequencySlope(int band, double vtune) const;
     double stepCharge(int from, int to) const;

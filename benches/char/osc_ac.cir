@@ -1,15 +1,15 @@
 * Tank resonance of every band at mid window, small signal
 
-.param band=0
+.csparam vdd_value={vdd}
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 
 * band code through the bank's wire load
-Vb0 b0 0 {band - 2*floor(band/2) > 0.5 ? vdd : 0}
-Vb1 b1 0 {floor(band/2) - 2*floor(band/4) > 0.5 ? vdd : 0}
-Vb2 b2 0 {floor(band/4) - 2*floor(band/8) > 0.5 ? vdd : 0}
-Vb3 b3 0 {floor(band/8) > 0.5 ? vdd : 0}
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
 Cw_b0 b0 0 30f
 Cw_b1 b1 0 30f
 Cw_b2 b2 0 30f
@@ -46,8 +46,12 @@ set noaskquit
 let freq = vector(16)*0
 let failed = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam band = $k
-  reset
+  * The sources are altered rather than the netlist reset, so each operating point starts
+  * from the last band's. That halves the run and gives the same resonances.
+  foreach bit 0 1 2 3
+    let level = vdd_value*(floor($k/2^$bit) - 2*floor($k/2^($bit + 1)))
+    alter vb$bit dc = $&level
+  end
   ac lin 101 2.4e9 3.6e9
   let zi = imag(v(tn) - v(tp))
   let fres = -1

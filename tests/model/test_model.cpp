@@ -8,6 +8,7 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "harness.hpp"
@@ -77,6 +78,11 @@ struct Table {
     std::string pumpV = "0 0.6 1.2";
     std::string pumpRow;      // empty: the current at every point
     std::string pumpDownRow;  // empty: as pumpRow
+    std::string qnetV;        // empty: no qnet_v line, one net charge a state
+    std::string qnetRow;
+    double shareBelow = -1;   // negative: no pump_share or dummy_tau lines
+    double shareAbove = 0;
+    double dummyTau = 0;
 };
 
 std::string paramText(const Table& table)
@@ -104,8 +110,17 @@ std::string paramText(const Table& table)
             text << '\n';
         }
     }
-    for (int s = 0; s < 7; ++s) text << "pump_qnet " << s << ' ' << table.qnet << '\n';
+    if (!table.qnetV.empty()) text << "qnet_v " << table.qnetV << '\n';
+    for (int s = 0; s < 7; ++s) {
+        text << "pump_qnet " << s << ' ';
+        if (table.qnetV.empty()) text << table.qnet << '\n';
+        else text << table.qnetRow << '\n';
+    }
     for (int s = 0; s < 7; ++s) text << "pump_enable " << s << ' ' << table.pumpEnable << '\n';
+    if (table.shareBelow >= 0) {
+        for (int s = 0; s < 7; ++s) text << "pump_share " << s << ' ' << table.shareBelow << ' ' << table.shareAbove << '\n';
+        text << "dummy_tau " << table.dummyTau << '\n';
+    }
     for (const auto& step : sequencerSteps()) text << "step_q " << step.first << ' ' << step.second << ' ' << table.stepQ << '\n';
     text << "osc_v 0 1.2\n";
     for (int b = 0; b < 16; ++b) {
@@ -604,6 +619,110 @@ void testQnet()
     checkNear("qnet: added once a reference period", loop.injectedCharge(), 5 * -2e-15, 1e-9);
 }
 
+// With a qnet_v grid the net charge follows vtune, and the both-on interval
+// no longer adds the rail imbalance that the grid already holds.
+void testQnetGrid()
+{
+    Table table;
+    table.rz = 1e15;
+    table.qnetV = "0 0.3 0.6 0.9 1.2";
+    table.qnetRow = "-8e-15 -6e-15 -2e-15 3e-15 9e-15";
+    for (auto [start, expected] : {std::pair{0.9, 3e-15}, {0.3, -6e-15}, {0.45, -4e-15}, {1.05, 6e-15}}) {
+        Params params = makeParams(table);
+        HeldLogic logic;
+        logic.held = pumpOn();
+        Loop loop(params, logic);
+        loop.initialise(start, 0, false);
+        loop.run(10e-9 + 1e-9);
+        checkNear("qnet grid: one period at " + show(start) + " V", loop.injectedCharge(), expected, 1e-3);
+    }
+
+    table.qnetRow = "0 0 0 0 0";
+    table.pumpV = "0 0.1 0.6 1.1 1.2";
+    table.pumpRow = "1e-3 1e-3 1e-3 1e-3 0";
+    table.pumpDownRow = "0 1e-3 1e-3 1e-3 1e-3";
+    for (double start : {0.0, 1.2}) {
+        Params params = makeParams(table);
+        HeldLogic logic;
+        logic.held = pumpOn();
+        Loop loop(params, logic);
+        loop.initialise(start, 0, false);
+        loop.run(15e-9);
+        check(std::fabs(loop.vtune() - start) < 1e-6, "qnet grid: no extra both-on charge at " + show(start) + " V",
+              show(loop.vtune() - start));
+    }
+
+    std::string good = paramText(table);
+    expectParamError("qnet grid: short row", replaceLine(good, "pump_qnet 3 ", "pump_qnet 3 0 0 0 0"),
+                     lineOf(good, "pump_qnet 3 "));
+    expectParamError("qnet grid: negative grid order", replaceLine(good, "qnet_v", "qnet_v 0 0.6 0.3 0.9 1.2"),
+                     lineOf(good, "qnet_v"));
+    std::string plain = paramText(Table{});
+    expectParamError("qnet grid: several values without qnet_v", replaceLine(plain, "pump_qnet 2 ", "pump_qnet 2 0 0 0"),
+                     lineOf(plain, "pump_qnet 2 "));
+    expectParamError("qnet grid: repeated qnet_v", replaceLine(good, "ctune", "qnet_v 0 1.2"), lineOf(good, "qnet_v"));
+}
+
+// The legs' drain nodes rest at the dummy node, which follows vtune slowly. After a net
+// charge has moved vtune, each out switch that closes pulls vtune back by the capacitive
+// divider of half the sharing capacitance and Cp, with the capacitance of its side of the dummy.
+void testPumpShare()
+{
+    Table table;
+    table.rz = 1e15;
+    table.cp = 1e-12;
+    table.qnet = 100e-15;
+    table.pfdDelay = 150e-12;
+    table.pfdReset = 175e-12;
+    double kick = table.qnet / table.cp;
+
+    for (auto [below, above, tau] : {std::tuple{2e-12, 0.5e-12, 1.0}, {0.5e-12, 2e-12, 1.0}, {2e-12, 0.5e-12, 20e-9}}) {
+        table.shareBelow = below;
+        table.shareAbove = above;
+        table.dummyTau = tau;
+        Params params = makeParams(table);
+        HeldLogic logic;
+        logic.held = pumpOn();
+        Loop loop(params, logic);
+        loop.initialise(0.6, 0, false);
+        loop.run(20e-9 + 1e-9);
+        // the first period's kick left vtune above the dummy node, which followed for
+        // 10 ns less the both-on time before the next switches closed
+        double follow = 1 - std::exp(-(10e-9 - table.pfdReset) / tau);
+        double offset = kick * (1 - follow);
+        double keep = table.cp / (table.cp + 0.5 * above);
+        double expected = 0.6 + (kick - offset) + offset * keep * keep + kick;
+        std::string name = "share: below " + show(below) + ", above " + show(above) + ", tau " + show(tau);
+        checkNear(name, loop.vtune(), expected, 2e-4);
+        check(loop.sharedCharge() < 0, name + ": charge taken from vtune", show(loop.sharedCharge()));
+    }
+
+    // none of it without the lines, or at zero phase error from rest
+    table.shareBelow = -1;
+    Params plain = makeParams(table);
+    HeldLogic logic;
+    logic.held = pumpOn();
+    Loop loop(plain, logic);
+    loop.initialise(0.6, 0, false);
+    loop.run(20e-9 + 1e-9);
+    checkNear("share: no lines, no sharing", loop.vtune(), 0.6 + 2 * kick, 1e-9);
+
+    std::string good = paramText([] { Table t; t.shareBelow = 1e-12; t.dummyTau = 20e-9; return t; }());
+    expectParamError("share: a missing state", replaceLine(good, "pump_share 3 ", ""), [&] {
+        int total = 0;
+        for (char c : good) total += c == '\n';
+        return total - 1;
+    }());
+    expectParamError("share: without dummy_tau", replaceLine(good, "dummy_tau", ""), [&] {
+        int total = 0;
+        for (char c : good) total += c == '\n';
+        return total - 1;
+    }());
+    expectParamError("share: negative capacitance", replaceLine(good, "pump_share 2 ", "pump_share 2 -1e-12 0"),
+                     lineOf(good, "pump_share 2 "));
+    expectParamError("share: zero dummy_tau", replaceLine(good, "dummy_tau", "dummy_tau 0"), lineOf(good, "dummy_tau"));
+}
+
 // Joining legs reach the new state's current with the pump_enable time.
 void testPumpEnable()
 {
@@ -726,6 +845,62 @@ void testCommandLine()
           "cli: band out of range fails");
 }
 
+// drain-node sharing and enable time from a bench's per-period charges
+
+void testShareFigures()
+{
+    double delay = 0.65e-9, step = 0.3, period = 10e-9;
+    for (auto [below, above, tau] : {std::tuple{2e-12, 3e-12, 20e-9}, {3e-12, 2e-12, 30e-9}}) {
+        double first = std::exp(-(5e-9 + delay) / tau), second = std::exp(-(15e-9 + delay) / tau);
+        double lag = 0.6 - 0.3 * std::exp(-20e-9 / tau);
+        std::vector<double> charges = {below * step * first, below * step * second, -above * lag * first,
+                                       -above * lag * second};
+        ShareFigures figures = shareFigures(charges, delay, step, period);
+        std::string name = "sharefit: below " + show(below) + ", above " + show(above);
+        checkNear(name + ", below", figures.below, below, 1e-9);
+        checkNear(name + ", above", figures.above, above, 1e-9);
+        checkNear(name + ", tau", figures.tau, tau, 1e-9);
+        checkNear(name + ", tau from the step up", figures.tauUp, tau, 1e-9);
+
+        for (auto bad : {std::vector<double>{charges[1], charges[0], charges[2], charges[3]},
+                         std::vector<double>{-charges[0], -charges[1], charges[2], charges[3]},
+                         std::vector<double>{charges[0], charges[1], charges[3], charges[2]},
+                         std::vector<double>{charges[0], charges[1], charges[2]}}) {
+            bool threw = false;
+            try {
+                shareFigures(bad, delay, step, period);
+            } catch (const MeasureError&) {
+                threw = true;
+            }
+            check(threw, name + ": swapped, wrong-signed or missing charges fail");
+        }
+    }
+
+    checkNear("enablefit: first compare edge", enableTime({1.005e-12, 1.02e-12, 1e-12}, 10e-9), 5e-9, 1e-12);
+    checkNear("enablefit: second compare edge", enableTime({1.02e-12, 0.995e-12, 1e-12}, 10e-9), 15e-9, 1e-12);
+    checkNear("enablefit: negative charges", enableTime({-1.02e-12, -1.005e-12, -1e-12}, 10e-9), 15e-9, 1e-12);
+    for (auto bad : {std::vector<double>{1.02e-12, 0.98e-12, 1e-12}, std::vector<double>{1e-12}, std::vector<double>{1e-12, 0}}) {
+        bool threw = false;
+        try {
+            enableTime(bad, 10e-9);
+        } catch (const MeasureError&) {
+            threw = true;
+        }
+        check(threw, "enablefit: no charge within 1 %, too few or a zero last charge fails");
+    }
+
+    Run fit = runBinary("sharefit 4e-13 3e-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9");
+    check(fit.status == 0 && near(figure(fit.output, "dummy_tau"), 10e-9 / std::log(4.0 / 3.0), 1e-3),
+          "cli: sharefit prints its figures", fit.output);
+    check(runBinary("sharefit 4e-13 3e-13 -8e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
+          "cli: sharefit with three charges fails");
+    check(runBinary("sharefit 4e-13 3x-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
+          "cli: sharefit with a garbled charge fails");
+    Run enable = runBinary("enablefit 6.37e-12 6.33e-12 6.32e-12 --period 10e-9");
+    check(enable.status == 0 && near(figure(enable.output, "enable"), 5e-9, 1e-3), "cli: enablefit prints its figure",
+          enable.output);
+}
+
 // the logic closed around the loop
 
 void testHopWithLogic()
@@ -781,8 +956,8 @@ int main(int argc, char** argv)
         {"reset", testResetStopsDivider},    {"pump pulse", testPumpPulseIntoCp},
         {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
         {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
-        {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"pump enable", testPumpEnable},
-        {"step figures", testStepFigures},   {"command line", testCommandLine},
+        {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"qnet grid", testQnetGrid}, {"pump share", testPumpShare}, {"pump enable", testPumpEnable},
+        {"step figures", testStepFigures}, {"share figures", testShareFigures},   {"command line", testCommandLine},
         {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
     };
     for (auto& [name, test] : tests) {

@@ -85,3 +85,23 @@ step times (or the seven given in fb cycles) and prints `hop_us`. Its trace
 has one line a reference period: time from the channel write in us, error in
 ppm, vtune, pump state and oscillator band. `doc/plots/hop.sh` draws
 `doc/plots/hop_typ.png` from two such traces.
+
+## sharefit and enablefit
+
+```
+build/bin/dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T
+build/bin/dipra_model enablefit Q1 ... Qn --period T
+```
+
+These read the model and agree benches' per-period charges into a held
+tune node. `sharefit` takes the charges of the two periods after a step of
+vtune by -V on fb's falling edge and of the two after a step by +2V two
+periods later, and prints `share_below`, `share_above` and `dummy_tau` (the
+`pump_share` and `dummy_tau` of `model/params.md`), and `dummy_tau_up` from
+the second step as a check. The out switches are taken to close `--delay`
+after each compare edge, half a period after the step. It fails unless the
+first pair is positive and falling and the second negative and rising
+towards zero. `enablefit` takes the charges of the compare edges after a bw
+move on fb's falling edge and prints `enable`, the time from the move to the
+first compare edge whose charge is within 1 % of the last one. It fails when
+none is.

@@ -27,9 +27,12 @@ when a row has the wrong count of values.
 | `pump_v V0 ... Vk` | 1 | vtune grid of the pump tables, ascending, at least 2 points |
 | `pump_up S I0 ... Ik` | 7 | current into vtune with up alone on, positive |
 | `pump_dn S I0 ... Ik` | 7 | current out of vtune with dn alone on, positive |
-| `pump_qnet S Q` | 7 | net charge into vtune per reference period at zero phase error, signed |
+| `qnet_v V0 ... Vk` | 0 or 1 | vtune grid of the net charge, ascending, at least 2 points |
+| `pump_qnet S Q` or `pump_qnet S Q0 ... Qk` | 7 | net charge into vtune per reference period at zero phase error, signed; one value at vdd/2 without a `qnet_v` line, otherwise one a grid point |
 | `pump_enable S T` | 7 | time for state S's current to settle within 1 % after bw moves to S |
 | `step_q A B Q` | 8 | charge into vtune when bw moves from state A to state B, signed |
+| `pump_share S CB CA` | 0 or 7 | capacitance of state S's switched drain nodes that shares with vtune when an out switch closes, with vtune below (CB) and above (CA) the dummy node |
+| `dummy_tau T` | 0 or 1 | time constant with which the pump's dummy node follows vtune; given with `pump_share` and only then |
 | `osc_v V0 ... Vm` | 1 | vtune grid of the oscillator table, ascending, at least 2 points |
 | `osc_f BAND F0 ... Fm` | 16 | oscillator frequency of band 0..15 on the osc_v grid |
 | `band_settle T` | 1 | time constant of the oscillator's frequency transient after a band change |
@@ -79,21 +82,36 @@ how the wide state's slewing and clipping come in. The oscillator table is
 read the same way.
 
 Note that with up and dn both on, the model adds `pump_qnet` once per
-reference period, at the end of the both-on interval. The value must
-therefore be the whole net charge of a period at zero phase error (mismatch,
-switch charge and the both-on pulse together), as a bench measures it with
-equal up and dn pulses at vdd/2. During the both-on interval the model lets
-flow only the difference between the tables' imbalance (up minus dn) at the
-present vtune and at vdd/2. Inside the window that is a few microamps, but
-near a rail one side has dropped out while the other still conducts, so the
-both-on interval pushes vtune back from the rail.
+reference period, at the end of the both-on interval, interpolated on the
+`qnet_v` grid at the present vtune and held at its end values outside it.
+The value must therefore be the whole net charge of a period at zero phase
+error (mismatch, switch charge and the both-on pulse together), as a bench
+measures it with equal up and dn pulses at the PFD pins and vtune held. During
+the both-on interval the model lets flow only the difference between the
+tables' imbalance (up minus dn) at the present vtune and the same imbalance
+interpolated between the `qnet_v` points (vdd/2 alone without the line).
+Inside the window that is a few microamps, but near a rail one side has
+dropped out while the other still conducts, so the both-on interval pushes
+vtune back from the rail.
 
 When bw moves from A to B, Rz switches at once and `step_q A B` is put on
 vtune. A transition that the sequencer does not make (a reset in mid-hop, for
 example) is given the sum of the single steps between A and B, with the sign
 reversed for an upward move. When legs join (B > A) the state's current rises
 from the old current to the new one with a time constant of
-`pump_enable B` / ln(100). Legs that leave drop out at once.
+`pump_enable B` / ln(100), and a time of 0 makes the step at once. Legs that
+leave drop out at once. The model bench reads `pump_enable 6` from the
+charge of the periods after the move from 0 to 6 and writes the other states
+as 0, since the sequencer joins legs on no other move.
+
+Every leg's source and sink drain nodes rest near the dummy node while the
+leg is steered there, and the dummy node follows vtune only slowly through
+its reservoir. When up or dn closes its out switches, half of `pump_share S`
+shares charge with Cp, so vtune moves by CS / 2 / (Cp + CS / 2) of its
+distance from the dummy node, with CB or CA as vtune sits below or above it.
+The dummy node follows vtune with the time constant `dummy_tau`. At lock the
+two sit together and nothing is shared, so this matters only where vtune
+moves far within a few tens of ns, as in the wide state's slewing.
 
 A band change puts the old band's frequency offset on the oscillator and lets
 it decay with the time constant `band_settle`. The PFD adds `pfd_delay` to

@@ -5,8 +5,25 @@ mode twice, once in the loop model and once in ngspice, and compares the two.
 The loop stays in state 6 throughout and N goes from 30 to 31 in the band that
 stores the 3.10 GHz channel. The step starts locked, with vtune at the window
 edge away from the band's 3.10 GHz lock point, so the loop has to cross the
-whole window. At typ the band was 9 with its lock point at 0.84 V, so the
-step starts at 0.3 V.
+whole window.
+
+## What it measures
+
+The bench measures only what the step uses, at its own corner:
+
+| Run | What it gives |
+|---|---|
+| `osc_ac` | small-signal resonance of the 16 bands at vdd/2 |
+| `osc_probe` | the band nearest 3.10 GHz in `osc_ac`, at vdd/2 in transient, which gives the large-signal offset there and so the band that stores 3.10 GHz |
+| `osc_bandN` | that band's tune curve from 0 V to vdd, tune port, prescaler delay |
+| `pump_seq` | wide-state net charge, PFD timing, and the drain-node sharing of `doc/notes/model-drain-sharing.md`, in the model bench's order (two periods at zero error, one with the reference 1 ns early, five at rest, the two tune steps) |
+| `pump_dc` | wide-state pump tables and cpf's own capacitance |
+| `rz_ac`, `div_swallow` | Rz and Cz, counter delay |
+
+The other states' tables and charges and the other bands' rows are not
+measured, and the parameter file says so. The band is picked with the
+probed band's offset for every band, so near a tie it can differ from the
+band that the model bench picks with its four measured curves.
 
 ## Transistor run
 
@@ -16,79 +33,88 @@ corner:
 
 | Stand-in | Fitted from |
 |---|---|
-| tune port | a capacitor of the value read by the osc bench's ramp method (515 fF at typ) |
-| f(vtune) | the band's seven transient levels from 0.15 V to vdd - 0.15 V, linear between them |
+| tune port | a capacitor of the measured value |
+| f(vtune) | the band's nine transient levels from 0 V to vdd, linear between them |
 | divider | fb rises `div_delay` after the oscillator's phase passes 30 cycles, then every 31 |
 
-The divider follows the timing contract. N is taken at the reload half a
-period after the step, so the period from 10 ns to 20 ns is the first with 31
-cycles, as in the model. fb and the reference reach the PFD through kit
-buffers. The run starts at zero phase error, with the oscillator edge that
-made the first fb edge one `div_delay` before it, which is how the model
-starts too.
+The divider follows the timing contract, so the period from 10 ns to 20 ns
+is the first with 31 cycles, as in the model. fb and the reference reach the
+PFD through the same kit buffer and load. The divider's delay already holds
+fb's wire, and the 40 fF that the deck used to put on fb alone set fb 15 ps
+behind the reference, a phase offset that the model does not have. The run
+starts at zero phase error, with the oscillator edge that made the first fb
+edge one `div_delay` before it, which is how the model starts too.
 
 The trace is the oscillator's mean frequency over each reference period,
 read from the stand-in's phase at the compare edges. Both traces go through
 the model's own `dipra_model stepfig`, so the settling time (last period more
 than 100 ppm off 3.10 GHz) and the peak error after the first crossing come
-from one measurement. The run lasts the model's settling time plus 0.5 us,
-at most 3 us. stepfig fails a trace that has not settled by its end, so a
-transistor loop that settles much later than the model fails the bench
-rather than passing it.
+from one measurement. The run lasts a quarter more than the model's
+settling time and 0.15 us, at most 3 us, because a transistor loop that
+settles later misses the 20 % row anyway. When the transistor trace has not
+settled by its end, the bench prints the settling error that the end of the
+run gives, which is a lower bound, says so in its log, and prints no peak
+error.
 
 ## Results
 
 All figures are from the agree bench's own runs (schematic blocks, model
-figures beside transistor figures). The last row is the bench as it stands.
-Slow and fast have not been run with it.
+figures beside transistor figures).
 
 | Run | Band, start | Model settling | Transistor settling | Model peak | Transistor peak |
 |---|---|---|---|---|---|
-| typ, earlier blocks | 10, 0.9 V | 0.37 us | 0.63 us | 4185 ppm | 3645 ppm |
-| typ | 9, 0.3 V | 0.84 us | over 2 us | 1197 ppm | not reached |
-| slow | 12, 0.84 V | 0.29 us | over 0.79 us | 3347 ppm | not reached |
-| typ, last run | 11, 0.9 V | 0.56 us | 0.90 us | 3605 ppm | 3706 ppm |
+| typ, last revision's sign-off | 11, 0.9 V | 0.56 us | 0.90 us | 3605 ppm | 3706 ppm |
+| typ, net charge and fb load mended, before the sharing model | 11, 0.9 V | 0.40 us | over 0.65 us | 4513 ppm | not reached |
+| typ, sharing model, an earlier oscillator of this revision | 13, 0.3 V | 0.84 us | over 1.2 us | 3825 ppm | not reached |
+| the same transistor run at a reltol of 1e-4 (ad hoc) | 13, 0.3 V | 0.84 us | 1.17 us | 3825 ppm | 3210 ppm |
+| typ, this revision | 12, 0.3 V | 0.78 us | 1.03 us | 3026 ppm | 2444 ppm |
+| slow, this revision | 13, 0.3 V | 0.90 us | 0.98 us | 3159 ppm | 2262 ppm |
+| fast, this revision | 11, 0.3 V | 0.94 us | over 1.32 us | 3571 ppm | not reached |
 
-The last run gives `settle_err_pct = 37.8` and `peak_err_pct = 2.7`, so the
-peak agrees within the specification's 20 % and the settling time does not.
-In every run the transistor loop settled later than the model.
+At typ the bench gives `settle_err_pct = 24.3` and `peak_err_pct = 23.8`, at
+slow 8.2 and 39.7, and at fast a lower bound of 28.8 on the settling error
+and no peak error, since the transistor trace still swung between -280 and
++224 ppm from 1.05 us to the end of its run at 1.32 us. So only the settling row at
+slow is met, though every figure is far closer than before.
 
-The first three rows ran on the blocks of an earlier hour and with faults of
-the bench that are now mended (state 6's net charge read while its legs were
-still coming up, the first period's phase read 25 ps early, and the trace
-digits below). The first gave 41 % on settling and 15 % on the peak. In the second typ row and at slow the transistor trace had
-not settled by the end of its run, so stepfig refused it and the bench
-failed. A run of the same deck to 2 us (ad hoc, typ) was still 516 ppm off at
-1.96 us.
+The second row led to the sharing model (`doc/notes/model-drain-sharing.md`).
+Before it, the model's mean frequency fell from 7948 ppm to 2456 ppm over
+the first two periods where the transistors' fell to 6999 ppm, because the
+model lacked the charge that pulls vtune back towards the dummy node after
+each large pulse. With it the two traces keep together through the slew and
+the first crossing. They still part in the overshoot: at typ in this
+revision the transistor loop crosses 3.10 GHz at about 0.13 us and peaks at
+2444 ppm near 0.30 us, while the model crosses at about 0.20 us and peaks at
+3026 ppm near 0.45 us. So on transistors the wide state still slews faster
+early in the step than in the model. We have not found which part of the
+pump's behaviour under large pulses the model still lacks. The sharing is
+taken as two fixed capacitances against a dummy node that follows vtune with
+one time constant, which is a first-order picture of a class-AB amplifier
+driving an 84 pF reservoir.
 
-That run shows where the two part. Band 9 reaches 3.10 GHz at 0.84 V, and
-above 0.9 V its tune curve is nearly flat (3.1016 GHz at 0.9 V, 3.1037 GHz at
-1.05 V, about 14 MHz/V). On transistors, vtune overshoots to 1.13 V and stays
-above 1 V for about 600 ns while the phase error slowly turns round, because
-the loop gain is nearly gone there. The model overshoots into the same flat
-part, to its 1197 ppm peak, but comes back within 1 us. We have not found
-which difference between the two loops holds the transistor run there for
-so long.
-
-Those runs also read the trace with too few digits. The stand-in's phase,
-thousands of cycles, kept about six digits where the deck printed it, which
-put steps of 32 ppm in the trace. The deck now prints the phase less that of
-the target, which stays within a few cycles, and the script adds the target
-back.
+The bench's transistor run uses ngspice's default reltol of 1e-3. There the
+PFD's up and dn edges come about 10 ps apart although both paths are the
+same, and the gap jumps by 1 to 2 ps from period to period, which in the
+wide state is 6 to 13 fC a period on vtune (`doc/notes/char-pump-qnet.md`).
+In the earlier run of the table (band 13) that put 100 to 330 ppm of wander
+on the transistor trace from one period to the next, so it had not settled
+by the end of its 1.2 us, and the bench gave only a lower bound of 30 % on
+the settling error. The same step at a reltol of 1e-4 (ad hoc run of the
+bench's transistor deck and stand-ins at typ, 844 CPU-s) has no wander and
+settled at 1.17 us. The characterisation runs use 1e-4, but the bench's
+transistor step stays at the default, because at 1e-4 it costs about twice
+its 0.3 to 0.4 CPU-s a simulated ns. In this revision's typ run the wander
+stayed under 100 ppm after 1.03 us.
 
 ## CPU time
 
-The last typ run took 601 s of CPU time, 435 s of it (wall clock) in the
-transistor run of 1.06 us, with another simulation sharing the machine. That
-is over the 7 CPU-minutes of the plan. The transistor run costs about 5 CPU-
-minutes per simulated microsecond, and its length follows the model's
-settling time.
+| Corner | Characterisation | Transistor step | Whole bench |
+|---|---|---|---|
+| typ | about 150 CPU-s | 371 CPU-s for 1.125 us | 9.1 min |
+| slow | 146 CPU-s | 394 CPU-s for 1.275 us | 9.0 min |
+| fast | 128 CPU-s | 495 CPU-s for 1.325 us | 10.4 min |
 
-## In the sign-off run
-
-The sign-off run of the revision that added the bench (`.ci/run` on a clean
-clone) gave the same typ figures, 37.8 % and 2.7 %. At slow (band 12, step
-from 0.84 V toward 0.56 V, 1.03 us run) and at fast the transistor trace ended
-outside 100 ppm, so stepfig refused it and the bench gave no figure. The
-transistor loop again settles later than the model by more than the 0.5 us
-of extra run.
+The transistor run's length follows the model's settling time (a quarter
+more and 0.15 us), so the bench stays over the 5 CPU-minutes of its target
+while the model settles in 0.8 us. The typ and slow runs shared the machine
+with a model bench run and other simulations.

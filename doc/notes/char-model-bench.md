@@ -4,24 +4,31 @@ The model bench (`bash benches/model.sh model`) measures every block once at its
 own corner, writes the loop model's parameter file (`params.txt` in its run
 folder) and runs `dipra_model figures` on it. Nothing is taken from another
 bench. The decks are in `benches/char/` and work on the blocks through their
-ports, except where a table below names an inner node.
+ports, except where a table below names an inner node. Each run has a folder
+of its own, and runs that do not depend on each other go side by side, one
+ngspice thread each.
 
 ## Runs
 
 | Run | Blocks on transistors | What it gives |
 |---|---|---|
 | `osc_ac` | oscillator, coil, bias, prescaler, buffer | small-signal resonance of the 16 bands at vdd/2 |
-| `osc_bands` | the same | frequency of bands 0 and 15 at vdd/2, `band_settle`, prescaler delay |
-| `osc_tune` | the same | tune-port capacitance by the osc bench's ramp, seven tune levels of the 3.10 GHz band |
+| `osc_edge` | the same | tune curves of bands 0 and 15 from 0 V to vdd, `band_settle` from a band change 0 to 15 at vdd/2 |
+| `osc_bandN` | the same | tune curve of band N from 0 V to vdd, for the bands nearest 3.00 and 3.10 GHz; the 3.10 GHz band's run also gives the tune-port capacitance and the prescaler delay |
+| `pump_seq` | bias, PFD, cpf | `pump_qnet` of the seven states, `pump_enable` of the wide state, `pfd_reset`, `pfd_delay` |
 | `div_swallow` | swallow counter | counter delay from its clock to fb |
 | `rz_ac` | rzarray, lfcaps | `rz` of the seven states and `cz` at vdd/2 |
 | `pump_dc` | bias, cpf | `pump_up` and `pump_dn` on a 13-point grid from 0 to vdd, cpf's own capacitance at 100 MHz |
-| `pump_pfd` | bias, PFD, cpf | `pump_qnet` of the seven states, `pfd_reset`, `pfd_delay` |
-| `pump_enable` | bias, cpf | `pump_enable` of the seven states |
 | `pump_stepq` | bias, cpf | `step_q` of the eight bw moves |
 
 The oscillator table is built from the first three runs as described in
-`doc/notes/char-oscillator-table.md`.
+`doc/notes/char-oscillator-table.md`. The bands of the two channels are picked
+from a first table made of bands 0 and 15 alone, the way the search picks
+them (nearest at vdd/2), and then measured. Where the finished table puts a
+channel in a band that was not measured, that band is measured as well and
+the table made again, so the bands of the hops are always measured ones. At
+fast the first pick was band 7 for 3.00 GHz where the finished table put it
+in band 6.
 
 `cp` is cpf's own capacitance on vtune, the measured tune port and the 30 fF
 of wire that the top level puts on vtune. cpf's part is the imaginary part
@@ -36,75 +43,104 @@ The pump reference comes from the bias cell, so the tables follow the
 resistor corner. A leg pressed against a rail can read a few nA of the wrong
 sign, which is written as 0. A larger negative value fails the bench.
 
-Net charge. The reference and fb are equal 50 ps edges through kit buffers
-into the PFD, which drives cpf with vtune held at vdd/2. Each state has its
-own run with bw set from the start, and its charge is integrated over the
-second period, from 2 ns before the compare edge. A first version stepped bw
-down the sequencer's path in one run with two periods a state. It read state
-6 only 15 ns after the move from 0, while its legs were still coming up (see
-the enable time below), and gave 189 fC against 206 fC settled at typ. The
-separate runs cost 90 s at typ against 53 s, mostly in the pump's operating
-point. In state 6 the reference's third edge comes 1 ns early. `pfd_delay` is
-taken there, from the reference pin's half-supply crossing to half the pump's
-peak current. `pfd_reset` is the longer of the up and dn widths at zero phase
-error.
+Net charge, enable time, PFD timing and drain-node sharing. One run drives
+the PFD from the reference and fb through the same kit buffer into the same
+20 fF, with vtune held by a source and Cz's inner node held at the same
+level, so that the filter carries no current. bw starts in the wide state
+and steps down as the sequencer does at zero phase error, one state every two
+periods on fb's falling edge. A state's `pump_qnet` is the charge into vtune
+over its second period, from 3 ns before the compare edge to 4.5 ns after it,
+which leaves out the bw moves, and `pfd_reset` is the longer of the up and dn
+widths at the wide state's second compare edge. Then bw moves from 0 to 6
+with the reference 1 ns early for three periods. `pump_enable 6` is the time
+from the move to the first compare edge whose charge is within 1 % of the
+third's (`dipra_model enablefit`), and `pfd_delay` runs from the third early
+reference edge to half the pump's peak current. After six periods at rest,
+vtune and Cz step 0.3 V down and, 20 ns later, to 0.3 V above vdd/2. The
+charges of the two periods after each step give `pump_share 6` and
+`dummy_tau` (`dipra_model sharefit`, `doc/notes/model-drain-sharing.md`).
 
-Enable time. up is held on and bw makes the sequencer's moves (0 to 6, then
-one state down every 500 ns, with state 0 held for 1.5 us), then the same
-with dn held on. The time is the
-last crossing of 1 % of the window's final current, the worse of up and dn.
-The wide state gets a 2.4 us window because the legs' source gates start from
-off. A window whose last tenth still moves by 0.3 % fails the bench. The
-windows of the downward moves were first 100 ns, then 300 ns, then 500 ns.
-At slow the dn current of state 5 had not settled in 100 ns. At fast (300 ns
-and 500 ns) and at slow (500 ns) the dn current of state 0 had not come within
-1 % of its end value after the move from state 1, so those runs failed. Note
-that the model uses an enable time only where legs join, which the sequencer
-does only on its move from 0 to 6.
+The order matters because of the dummy node. An early reference edge draws a
+whole pulse from it, and a bw move switches the amplifier's tails, and the
+dummy node then takes tens of ns to come back to vtune while it shares charge
+at every compare edge. So no net charge is read after the early edges, and
+six periods at rest separate them from the steps. A form of the run that
+read the wide state's net charge 25 ns after the early edges gave -45.6 fC
+against -33.0 fC before them (typ). The run uses a reltol of 1e-4, for the
+reason in `doc/notes/char-pump-qnet.md`. The other states' enable times and
+sharing are written as 0. The sequencer joins legs only on its move from 0
+to 6, and the model uses the time only where legs join. The sharing of the
+other states is not measured.
 
 Switch charge. The filter floats with the tune port as a capacitor of the
 measured value, the pump idle and vtune at vdd/2. Each move's charge is the
 change of Cz v(cz) + Cp v(vtune) from 1 ns before to 25 ns after it, less the
 leakage drift of the 8 ns before it. v(cz) is cpf's inner node `xcpf.cz`.
 
-Band change. Band 0 runs at vdd/2 for 15 ns and band 15 for 30 ns after it.
-`band_settle` is the phase-equivalent time constant described in
-`doc/notes/char-oscillator-table.md`.
+Band change. Band 0 runs at vdd/2 for 4 ns at the end of its curve, then band
+15 for 30 ns. `band_settle` is the phase-equivalent time constant described
+in `doc/notes/char-oscillator-table.md`.
 
-Divider delay. The prescaler's part is taken in `osc_bands` from the last
-tank crossing before its latch output crosses (`xpresc.ap`, `xpresc.an`),
-through that latch crossing, to the rising edge of its CMOS output. A CML latch
-must settle within half a tank period to divide at all, so its crossing is
-never more than one tank crossing late. The counter's part is from its clock
-edge to the first fb edge after reset, clocked through a kit inv_4 as the
-prescaler drives it.
+Divider delay. The prescaler's part is taken in the 3.10 GHz band's curve run
+from the last tank crossing before its latch output crosses (`xpresc.ap`,
+`xpresc.an`), through that latch crossing, to the rising edge of its CMOS
+output. A CML latch must settle within half a tank period to divide at all,
+so its crossing is never more than one tank crossing late. The counter's part
+is from its clock edge to the first fb edge after reset, clocked through a
+kit inv_4 as the prescaler drives it.
+
+## Results
+
+Schematic figures from `signoff sim signoff/dipra.toml model` at each corner
+with the oscillator of this revision, model figures on the measured
+parameters:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Bands of 3.00 and 3.10 GHz | 8, 12 | 9, 13 | 6, 11 (band 7 measured too) |
+| Tune port | 382 fF | 411 fF | 409 fF |
+| `cp` | 1.005 pF | 1.004 pF | 1.086 pF |
+| `pump_qnet` of state 6 | -33.0 fC | -30.2 fC | -44.5 fC |
+| `pump_enable 6` | 5 ns | 5 ns | 5 ns |
+| `pump_share 6`, below and above | 2.00, 3.05 pF | 2.57, 3.68 pF | 2.10, 3.04 pF |
+| `dummy_tau` | 22.9 ns | 24.9 ns | 13.8 ns |
+| `hop_us` | 4.55 | 5.02 | 3.52 |
+| `hop_onestep_us` | 1.68 | 3.01 | 3.04 |
+| `pm_min_deg` | 59.1 | 58.9 | 53.4 |
+| CPU time of the bench | 6.7 min | 5.4 min | 8.0 min |
 
 ## CPU time
 
-The last run at typ (`signoff sim signoff/dipra.toml model --corner typ`,
-schematic, other simulations sharing the machine) took these wall-clock
-times, and the CPU time of the whole bench in the last line:
+Each run's CPU time at typ and slow in the same runs (the bench prints it in
+its log). The typ and fast runs shared the machine with an agree run and
+other simulations, which costs some CPU time as well. At fast the first pick
+missed the 3.00 GHz band, so a fifth curve was measured (37 CPU-s).
 
-| Run | typ (s) |
-|---|---|
-| `osc_ac` | 17 |
-| `osc_bands` | 36 |
-| `osc_tune` | 50 |
-| `div_swallow` | 17 |
-| `rz_ac` | 1 |
-| `pump_dc` | 34 |
-| `pump_pfd` | 93 |
-| `pump_enable` | 79 |
-| `pump_stepq` | 12 |
-| whole bench, the model's figures included, CPU time | 367 |
+| Run | typ | slow |
+|---|---|---|
+| `osc_ac` | 9 | 5 |
+| `osc_edge` | 101 | 63 |
+| `osc_band8` or `9`, `osc_band12` or `13` | 27, 30 | 30, 31 |
+| `pump_seq` | 171 | 114 |
+| `pump_dc` | 23 | 19 |
+| `div_swallow` | 11 | 14 |
+| `pump_stepq` | 8 | 11 |
+| `rz_ac` | 2 | 2 |
+| `dipra_model figures` | about 24 | about 24 |
 
-That is about 6 CPU-minutes a corner, over the 4 of the plan. Most of it is in
-the pump's operating point, which `pump_pfd` solves once for each state, and
-in the long enable windows.
-
-The last runs at slow and fast failed in `pump_enable` after 319 and 384 s of
-CPU time. In both, the dn current of state 0 after the move from state 1 was
-flat at the end of its 1.5 us window (within 0.003 % over its last 150 ns),
-yet ngspice's measure of the last 1 % crossing failed with "out of interval".
-The same measure found 383 ns at typ. The cause is not known yet, so the bench
-gives no parameter file or model figures at slow and fast.
+The bench no longer runs the held-tune enable deck (about 50 CPU-s) or seven
+separate net-charge runs (50 to 90 CPU-s), and `osc_ac` alters its band
+sources rather than resetting the netlist, which halved it with the same
+resonances. It now measures four tune curves over the whole supply where it
+measured one over 0.15 V to vdd - 0.15 V, and its net-charge run uses a
+tighter tolerance, which doubles that run's cost, and carries the enable and
+sharing periods with the rest periods that keep them apart. So it stays well
+over the plan's 3.5 CPU-minutes a corner. The largest pieces are the
+net-charge run (27 periods at about 5 CPU-s each) and the four tune curves
+at about 0.65 CPU-s a simulated nanosecond. Ways to win time back, not taken
+here because each loses accuracy: a dwell of 3 ns on each tune level in
+place of 4 ns (about 20 % of the curve runs; it moved band 6's levels by up
+to 0.7 MHz and the tune port by 5 % at typ in an ad hoc run), a reltol of
+3e-4 in the net-charge run (about 10 %), and one period in each state in
+place of two (the first period after a move carries about 10 fC more in
+states 3 to 5, `doc/notes/char-pump-qnet.md`).

@@ -1,5 +1,16 @@
 # Hop time with the forced residual
 
+The figures below were made before the model bench measured the oscillator
+from 0 V to vdd and before the net charge and drain-node sharing were
+mended (`doc/notes/char-pump-qnet.md`, `doc/notes/model-drain-sharing.md`).
+With those changes and the oscillator whose slope holds towards the rails,
+the model bench's runs of this revision give 4.55 us at typ, 5.02 us at slow
+and 3.52 us at fast (`signoff sim signoff/dipra.toml model`, model figures on
+schematic block measurements), each set by a forced hop from 3.10 to
+3.00 GHz.
+The causes worked out below still hold: the hop is set by how much the
+oscillator can give beyond the window edge the new channel locks at.
+
 Every figure here comes from the loop model (`build/bin/dipra_model figures
 FILE`) with the nominal step times 40, 40, 6, 8, 11, 15, 22 fb cycles, after
 the both-on fix in `doc/notes/hop-both-on-rail.md`. The typ file is the one
