@@ -1,15 +1,7 @@
 #!/usr/bin/env bash
 # known-answer tests of benches/divider_meas.ctl on synthetic waveforms
 set -uo pipefail
-piece=$(realpath "${1:-benches/divider_meas.ctl}") || { echo "test_divider_meas: piece missing" >&2; exit 1; }
-[ -f "$piece" ] || { echo "test_divider_meas: $piece is missing" >&2; exit 1; }
-command -v ngspice > /dev/null || { echo "test_divider_meas: ngspice not found" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-echo "set num_threads=1" > "$work/.spiceinit"
-passed=0
-failed=0
-check() { if [ "$2" = 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL: $1"; fi; }
+source "$(dirname "$0")/deck_test_common.sh" test_divider_meas "${1:-benches/divider_meas.ctl}"
 
 # Times are in ns. Every edge is a 40 ps ramp centred on its time, so the half-supply crossing
 # falls exactly on it. fb stays high for 5.3 ns (53 %) and falls at the reset if it is high then.

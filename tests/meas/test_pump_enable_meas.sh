@@ -1,15 +1,7 @@
 #!/usr/bin/env bash
 # known-answer tests of benches/pump_enable.ctl on synthetic leg currents
 set -uo pipefail
-piece=$(realpath "${1:-benches/pump_enable.ctl}") || { echo "test_pump_enable_meas: piece missing" >&2; exit 1; }
-[ -f "$piece" ] || { echo "test_pump_enable_meas: $piece is missing" >&2; exit 1; }
-command -v ngspice > /dev/null || { echo "test_pump_enable_meas: ngspice not found" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-echo "set num_threads=1" > "$work/.spiceinit"
-passed=0
-failed=0
-check() { if [ "$2" = 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL: $1"; fi; }
+source "$(dirname "$0")/deck_test_common.sh" test_pump_enable_meas "${1:-benches/pump_enable.ctl}"
 
 # The bench's schedule: leg k (1 to 6) joins at 10 + 30 (k - 1) ns, leaves at 190 + 30 (6 - k) ns,
 # and all join at 370 ns and leave at 400 ns. Leg 0 is always on. A unit is 100 uA and every

@@ -1,15 +1,7 @@
 #!/usr/bin/env bash
 # known-answer tests of benches/pump_pdstart.ctl on synthetic output currents
 set -uo pipefail
-piece=$(realpath "${1:-benches/pump_pdstart.ctl}") || { echo "test_pump_pdstart_meas: piece missing" >&2; exit 1; }
-[ -f "$piece" ] || { echo "test_pump_pdstart_meas: $piece is missing" >&2; exit 1; }
-command -v ngspice > /dev/null || { echo "test_pump_pdstart_meas: ngspice not found" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-echo "set num_threads=1" > "$work/.spiceinit"
-passed=0
-failed=0
-check() { if [ "$2" = 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL: $1"; fi; }
+source "$(dirname "$0")/deck_test_common.sh" test_pump_pdstart_meas "${1:-benches/pump_pdstart.ctl}"
 
 # deck from the PWL of the output current; with no PWL the vector is left out
 deck() {
