@@ -33,14 +33,17 @@ Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at tw
 Cw_ptail ptail vss 20f   $ wire estimate
 
 * NMOS gate bias
-* The NMOS gates are AC-coupled and sit 0.2 V above the tank's common mode, the drop of the
-* 10 uA from Xshift across the two 40 kOhm sense resistors, which gives the tail more headroom
+* The NMOS gates are AC-coupled and sit 0.15 V above the tank's common mode, the drop of the
+* 10 uA from Xshift across the two 30 kOhm sense resistors, which gives the tail more headroom
 * than DC-coupled gates. The NMOS pair stays saturated as long as the shift is below Vtn.
+* The shift is kept smaller than headroom alone would ask. With 0.2 V the common mode sat low
+* at ff, the pairs lost capacitance from cold to hot there, and the bands ran 18 MHz faster
+* hot than cold.
 * The shift comes from the local reference and drops across rppd, so it holds with
 * temperature and supply.
 Xshift cm pa vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA
-Xrs_p tp cm vss rppd w=0.5u l=77u   $ 40 kOhm
-Xrs_n tn cm vss rppd w=0.5u l=77u
+Xrs_p tp cm vss rppd w=0.5u l=57.75u   $ 30 kOhm
+Xrs_n tn cm vss rppd w=0.5u l=57.75u
 Xccm cm vss cap_cmim w=10u l=10u
 Xrg_n1 cm gn1 vss rhigh w=0.5u l=6u   $ 20 kOhm, under 1 % of the tank loss
 Xrg_n2 cm gn2 vss rhigh w=0.5u l=6u
@@ -66,8 +69,11 @@ Cw_tn tn vss 10f   $ wire estimate
 * one also with half of the threshold's drift.
 * The ladder is stiff because the tank's common mode steps at start-up and at band changes,
 * and reaches the gates through the coupling capacitors.
-Xrdiv_top vdd gbu vss rppd w=1u l=4.77u   $ ladder of 4 kOhm, 0.19 mA
-Xrdiv_mid gbu gbl vss rppd w=1u l=4.06u
+* The upper tap is 0.09 V lower than the edge gains alone would place it, which moves tuning
+* slope into the upper half of the window. A band code stored at one end of the temperature
+* range needs that half at the other end.
+Xrdiv_top vdd gbu vss rppd w=1u l=6.77u   $ ladder of 4 kOhm, 0.19 mA
+Xrdiv_mid gbu gbl vss rppd w=1u l=2.06u
 Xrdiv_bot gbl gdio vss rppd w=1u l=6.6u
 Xdio gdio gdio divbot vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ about 0.44 V
 Xpd_div divbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ about 60 Ohm

@@ -81,8 +81,9 @@ With the tail on ivco the margins were -214, -107 and -182 mV. At fast the check
 misses. There the band runs faster hot than cold: band 10 read 3074 MHz at mid window cold
 in the bench's run and about 3095 MHz hot by its estimate. The channel at 3.10 GHz then falls
 near the middle between bands 10 and 11, the hot end picks band 10, and cold that band reaches
-3.10 GHz only at 1.11 V, above the window. The split above was made at typ only, and the fast
-corner's drift has not been split.
+3.10 GHz only at 1.11 V, above the window. The split at the other corners, the
+attempts on the fast corner and the margins of the other diagonal are in
+`doc/notes/bandtemp-fast-corner.md`.
 
 ## What the check needs
 

@@ -16,9 +16,28 @@ in saturation, and the tail keeps 0.16 V at ss, 1.14 V and -40 C. With the headr
 raised the tail to 45 units (4.5 mA at 100 uA), widened the NMOS pair to 200 um and the PMOS
 pair to 400 um, and trimmed the fixed capacitor from 1.6 pF to 1.33 pF for the band plan.
 
-The tables below are for the core with its tail on ivco. The tail now has its own reference,
-which moved the worst crossing to ff with wcs passives at 1.14 V and 100 C (see
-`doc/notes/vco-tail-reference.md`). The AC loop gain was not measured again for it.
+The tables below are for the core with its tail on ivco, except the first. The tail now has
+its own reference, which moved the worst crossing to ff with wcs passives at 1.14 V and 100 C
+(see `doc/notes/vco-tail-reference.md`).
+
+## Present core
+
+Loop gain of the present oscillator (own tail reference, two-section varactor), read by the
+method below from ad hoc AC runs of the schematic (runs `lg_vco_base_*` in build/work/vco2):
+
+| Crossing | Band 0, 0.3 V | Band 0, 0.9 V | Band 8, 0.6 V | Band 15, 0.9 V |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 2.92 | 3.14 | 3.35 | 3.50 |
+| ss, 1.14 V, -40 C | 2.74 | 2.93 | 3.17 | 3.38 |
+| ss, 1.14 V, 100 C | 2.48 | 2.64 | 2.87 | 3.09 |
+| ff with wcs passives, 1.14 V, -40 C | 2.56 | 2.76 | 2.96 | 3.10 |
+| ff with wcs passives, 1.14 V, 100 C | 2.06 | 2.22 | 2.38 | 2.53 |
+
+Every crossing holds at least 2, but the worst one, band 0 at the low end of the window at ff
+with wcs passives, 1.14 V and 100 C, has only 3 % to spare. The estimate of about 2.3 from the
+envelope's growth rate was high. The reference's current is lowest there, so any change that
+lowers the tail current hot at that crossing must be checked against this figure. The first
+core's worst crossing, ss at 1.14 V and -40 C, now reads 2.74.
 
 ## How the loop gain is read
 

@@ -33,8 +33,8 @@ with a loop gain of 2.31 from the AC method of the start-up note.
 | final, upper feeds 3 kOhm | 107 units | 3.98 | 1.78 | 6.05 |
 
 The growth rate is (loop gain - 1) times the tank's own decay rate. By that scaling the final
-core sits near the old core's 2.3 at this crossing, but this is an estimate and the AC loop
-gain was not measured again. The other crossings run ad hoc on the final core are listed with
+core would sit near the old core's 2.3 at this crossing, but the AC method of the start-up
+note gives 2.06 in band 0 at 0.3 V (see `doc/notes/vco-startup-gain.md`). The other crossings run ad hoc on the final core are listed with
 the start-up bench's figures in `doc/notes/vco-startup-bench.md`.
 
 ## Attempts on the drift
