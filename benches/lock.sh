@@ -44,7 +44,9 @@ run_deck() {
   } > "runs/$name/run.sp"
   ( cd "runs/$name" && /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b run.sp > run.log 2>&1 ) ||
     { tail -20 "runs/$name/run.log" >&2; fail "ngspice failed in $name"; }
-  if grep -qE 'simulation interrupted|Timestep too small|doAnalyses: TRAN|Error' "runs/$name/run.log"; then
+  # a deck may pause once on purpose (stop, then resume), which ngspice also reports as an interrupt
+  if grep -qE 'Timestep too small|doAnalyses: TRAN|Error' "runs/$name/run.log" ||
+    (( $(grep -c 'simulation interrupted' "runs/$name/run.log") > $(grep -c 'condition met: stop' "runs/$name/run.log") )); then
     tail -20 "runs/$name/run.log" >&2; fail "$name did not finish"
   fi
 }
@@ -75,7 +77,7 @@ band_code() { lock_band_sources "$1" band; }
 fit_frequency() {
   local name=$1
   [ -s "runs/$name/fit.txt" ] || fail "no oscillator measurement in $name"
-  awk '$1 == "fit" && $2 > 0 && $3 > $2 { printf "%.9e\n", 60 / ($3 - $2); ok = 1 } END { if (!ok) exit 1 }' \
+  awk '$1 == "fit" && $2 > 0 && $3 > $2 { printf "%.9e\n", 30 / ($3 - $2); ok = 1 } END { if (!ok) exit 1 }' \
     "runs/$name/fit.txt" || fail "oscillator did not run in $name"
 }
 
@@ -131,7 +133,7 @@ launch ctune "$root/benches/lock_osc.cir" "$root/benches/lock_ctune.cir"
 trst=2e-9
 new_run cycles_a
 lock_band_sources "$band" band_in > runs/cycles_a/band.spice
-echo ".param trst=$trst tstop=45e-9" > runs/cycles_a/cycles_a.param
+echo ".param trst=$trst tstop=28e-9" > runs/cycles_a/cycles_a.param
 launch cycles_a cycles_a.param "$root/benches/lock_cycles_a.cir"
 
 ( /usr/bin/time -f '%U %S' -o logic.cpu bash -c "root='$root'; source '$root/benches/lock_stimulus.sh'; lock_logic_build '$PWD/logic' $band" ) &
@@ -143,34 +145,48 @@ for v in 0.15 0.3 0.45 "$vmid" "${levels[@]:3}"; do
   table+="${table:+, }$v, $(fit_frequency "oscfit_b${band}_v$v")"
 done
 echo "Bphase 0 phase i=pwl(v(vtune), $table)" > oscfit.spice
+
+# lock point: where the fitted curve meets the target, the crossing nearest vmid
+vlock=$(echo "$table" | tr -d ',' | awk -v t=$ftarget -v m="$vmid" '
+  { for (i = 1; i < NF; i += 2) { n++; v[n] = $i; f[n] = $(i + 1) } }
+  END {
+    for (k = 1; k < n; k++) {
+      if ((f[k] - t) * (f[k + 1] - t) > 0 || f[k] == f[k + 1]) continue
+      x = v[k] + (v[k + 1] - v[k]) * (t - f[k]) / (f[k + 1] - f[k])
+      d = x > m ? x - m : m - x
+      if (best == "" || d < best) { best = d; point = x }
+    }
+    if (best == "") exit 1
+    printf "%.4f\n", point
+  }') || fail "the curve of band $band never reaches $ftarget Hz"
 ctune=$(awk -v w="$(calc "$vdd - 0.6")" '$1 == "ctune" && $2 > 5e-9 && $3 > $2 + 12e-9 && $4 < 0 { printf "%.6e\n", -$4 / w; ok = 1 }
   END { if (!ok) exit 1 }' runs/ctune/fit.txt) || fail "no tune-port capacitance"
-echo "lock: preset band $band, f(vmid) $fstart Hz, tune port $ctune F" >&2
+echo "lock: preset band $band, f(vmid) $fstart Hz, lock point $vlock V, tune port $ctune F" >&2
 
-# pass one's fb edges: R0..R3 rise after the reset, and F1 is the fall after R1
-"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$trst" --count 4 > edges.txt
-"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$(awk '$1 == "edge_2_s" { print $3 }' edges.txt)" \
+# pass one's fb edges: R0..R2 rise after the reset, and F0 is the fall after R0
+"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$trst" --count 3 > edges.txt
+"$meas" edges runs/cycles_a/cycles_a.dat --col 'v(fb)' --vdd "$vdd" --from "$(awk '$1 == "edge_1_s" { print $3 }' edges.txt)" \
   --count 1 --edge falling > falling.txt
 rise() { awk -v k="$1" '$1 == "edge_" k "_s" { print $3 }' edges.txt; }
 fb_fall=$(awk '$1 == "edge_1_s" { print $3 }' falling.txt)
-period=$(calc "$(rise 4) - $(rise 3)")
+period=$(calc "$(rise 3) - $(rise 2)")
 awk -v p="$period" 'BEGIN { exit !(p > 9.5e-9 && p < 10.5e-9) }' || fail "fb period $period s in the first pass"
 
 # logic probe: in which fb cycle the hold opens, when the steps come
 tref0=3.5e-9
-tfb=$(calc "$ndiv / $fstart")
-steps_total=$(IFS=+; echo "${lock_step_times[*]}")
+tfb=$(calc "$ndiv / $ftarget")
 new_run probe
 cp logic/logic.spice runs/probe/
 lock_reference_running "$tref0" > runs/probe/ref.spice
-echo ".param trst=$(calc "1.75 * $tfb") fstart=$fstart phase0=0 tstop=$(calc "($steps_total + 20) * $tfb")" \
-  > runs/probe/probe.param
+echo ".param trst=$(calc "1.75 * $tfb") fstart=$ftarget phase0=0 tstop=$(calc "200 * $tfb")" > runs/probe/probe.param
 run_deck probe probe.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_probe.cir"
 probe=runs/probe/probe.dat
 edge_of() { "$meas" edges "$probe" --col "v($1)" --vdd "$vdd" --count 1 --edge "$2" | awk '$1 == "edge_1_s" { print $3 }'; }
 hold_open=$(edge_of hold falling)
 pump_on=$(edge_of en_cp rising)
 last_step=$(edge_of bw1 falling)
+[ -n "$hold_open" ] && [ -n "$pump_on" ] && [ -n "$last_step" ] ||
+  fail "in the probe the hold never opened, the pump never came on or the steps did not end within 200 fb periods"
 "$meas" edges "$probe" --col 'v(fb)' --vdd "$vdd" --from "$(calc "1.75 * $tfb")" --count 20 > probe_edges.txt
 probe_first=$(awk '$1 == "edge_1_s" { print $3 }' probe_edges.txt)
 open_index=$(awk -v t="$(calc "$hold_open > $pump_on ? $hold_open : $pump_on")" \
@@ -181,7 +197,8 @@ echo "$open_index" > open_index.txt
 # Settling run. The first compare with the pump on, fb edge number open_index
 # after the reset, comes phase_start after a reference edge. The reset is
 # released a quarter fb period before edge 0, as in the probe, where fb is low. The run ends
-# settle_after past the last step, plus the 32 periods that are judged.
+# settle_after past the last step, plus the 32 periods that are judged. vtune and Cz start
+# at the lock point, so the loop starts with a phase error and no frequency error.
 settle_after=0.5e-6
 anchor=$(awk -v r="$tref0" -v p="$phase_start" -v k="$open_index" -v t="$tfb" \
   'BEGIN { q = 0; while (r + q * 10e-9 + p - (k + 0.25) * t < 1.5 * t) q++; printf "%.10g", r + q * 10e-9 + p }')
@@ -189,23 +206,23 @@ trst_settle=$(calc "$anchor - ($open_index + 0.25) * $tfb")
 settle_end=$(calc "$anchor - $open_index * $tfb + $last_step - $probe_first + $settle_after + 0.33e-6")
 new_run settle
 cp oscfit.spice logic/logic.spice runs/probe/ref.spice runs/settle/
-echo ".param trst=$trst_settle ctune=$ctune vstart=$vmid tstop=$settle_end tmax=100p" \
-  "phase0=$(calc "-$fstart * $anchor")" > runs/settle/settle.param
+echo ".param trst=$trst_settle ctune=$ctune vstart=$vlock tstop=$settle_end tmax=100p" \
+  "phase0=$(calc "-$ftarget * $anchor")" > runs/settle/settle.param
 launch settle settle.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_settle.cir"
 
-# Pass two: the reference clears the PFD's stale dn after R2, and then runs
-# from R3 with a small offset from fb. The offset takes the sign of fb's drift
-# against the reference, so the error grows and never passes through zero in the
-# ten periods. The pump comes on and the hold opens on fb's falling edge after
-# R1, where the PFD has stopped, so nothing conducts when they switch.
+# Pass two: one reference edge clears the dn that R0 raised, the pump comes on
+# and the hold opens on fb's falling edge after R0, with the PFD idle, and the
+# reference runs from R1 with a small offset from fb. The offset takes the sign
+# of fb's drift against the reference, so the error grows and never passes
+# through zero. The ten checked periods start at R2, 10 ns after the hold opened.
 # The pump charge is read from the filter voltages with Cz at 25 pF and Cp as the
 # measured tune port plus the 0.56 pF that the pump and array put on vtune (rz bench, typ).
 cp_total=$(calc "$ctune + 0.56e-12 + 30e-15")
-first=$(awk -v e="$(rise 4)" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf "%.10g", (p < 10e-9) ? e + o : e - o }')
+first=$(awk -v e="$(rise 3)" -v p="$period" -v o="$offset_cycles" 'BEGIN { printf "%.10g", (p < 10e-9) ? e + o : e - o }')
 ten=$(calc "$fb_fall + 0.2e-9")
 new_run cycles_b
 lock_band_sources "$band" band_in > runs/cycles_b/band.spice
-lock_reference "$first" 11 "$(calc "$(rise 3) + 2.5e-9")" > runs/cycles_b/ref.spice
+lock_reference "$(calc "$first - 10e-9")" 12 "$(calc "$(rise 1) + 2.5e-9")" > runs/cycles_b/ref.spice
 echo ".param trst=$trst ten=$ten tstop=$(calc "$first + 102e-9")" > runs/cycles_b/cycles_b.param
 launch cycles_b cycles_b.param "$root/blocks/pll.spice" "$root/benches/lock_cycles.cir"
 collect

@@ -8,8 +8,8 @@ Vpd pd 0 0
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
 * The pump is enabled, and the hold opened, on the fb falling edge after the
-* PFD has stopped (refmiss, second fb edge), because the dn pulse of the first
-* fb edge would pull vtune far below vmid.
+* first fb edge, once a single reference edge has cleared the dn that this edge
+* raised. Enabled any earlier, that dn would pull vtune far below vmid.
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
 Ren en_src en_cp 1k
 Vhold hold_src 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)

@@ -22,4 +22,5 @@ Cw_tn tn 0 15f
 * No initial kick on the tank: at the fast corner a 0.2 V kick stopped the run
 * with a time step too small on vtune. The oscillator starts from rounding alone.
 .option method=trap
+.options klu
 .save v(tp) v(tn) i(vtune)

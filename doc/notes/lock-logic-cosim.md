@@ -4,10 +4,12 @@ The settling run takes bw, en_cp, hold, n31 and band from dipra_ctrl itself.
 The bench builds the logic with Verilator at run time (`ngspice vlnggen`) into
 its own folder under build/, and ngspice runs it as a d_cosim instance. The
 logic starts from preset registers given as elaboration parameters: the
-3.00 GHz channel, cal_done set, the preset band stored for both channels and
-the step times t0 to t6 in fb cycles (`lock_step_times` in
-`benches/lock_stimulus.sh`). With cal_done set, the release of rst_n skips the
-band search and opens the hold in the wide state.
+3.00 GHz channel, cal_done set, the preset band stored for both channels,
+and the step times t0 to t6 at 20 fb cycles each (`lock_logic_build` and
+`lock_step_times` in `benches/lock_stimulus.sh`, reasons in
+`doc/notes/lock-step-times.md`). With cal_done
+set, the release of rst_n skips the band search and opens the hold in the wide
+state.
 
 ## Wiring
 
@@ -38,8 +40,9 @@ module showed that d_cosim lists each vector's bits most significant first.
 The logic counts fb cycles, so the bench first runs a short probe (the logic,
 the reference and the divider stand-in at a fixed frequency, no loop) to find
 the fb edge at which the pump is first on with the hold open, and when the
-last step comes. The settling run then sets the oscillator's starting phase so
-that this edge comes 0.7 ns after a reference edge, and ends 0.5 us after the
-last step plus the 32 judged periods. The bench checks in the settling run
+last step comes. The settling run then starts vtune and Cz at the lock point
+of the fitted curve, sets the oscillator's starting phase so that this edge
+comes 0.7 ns after a reference edge, and ends 0.5 us after the last step plus
+the 32 judged periods. The bench checks in the settling run
 itself that the hold opens in the fb period before that edge, that each bw bit
 falls once and never rises again, and that band and n31 hold the preset.

@@ -13,19 +13,24 @@ Whatever the switch let through while it opened was read as pump charge.
 
 The pump enable and the hold now change on an fb falling edge, as the logic
 does, and outside every checked period. The run goes as follows, with R0, R1,
-... the fb rising edges after the reset, found in pass one.
+... the fb rising edges after the reset and F0 the fall after R0, all found in
+pass one.
 
 | Time | Event |
 |---|---|
 | R0 | fb's first edge; with no reference the PFD raises dn, and the pump is still disabled |
-| R1 | fb finds dn high, so the PFD stops the pump and raises refmiss |
-| fb falls after R1, plus 0.2 ns | en_cp rises and the hold opens; nothing conducts |
-| R2 | fb again, the PFD stays stopped |
-| R2 + 2.5 ns | one reference edge clears the PFD; its reset pulse is the only charge before the checks |
-| R3 +- 0.2 ns | the reference runs from here; the first checked compare is at R3 |
+| R0 + 2.5 ns | one reference edge clears the PFD; its reset pulse comes while the pump is disabled |
+| F0 + 0.2 ns | en_cp rises and the hold opens; the PFD is idle, so nothing conducts |
+| R1 +- 0.2 ns | the reference runs from here, and the first compare with the pump on is at R1 |
+| R2 +- 0.2 ns | the first checked compare |
 
-The checked periods start 5 ns before R3, 2 ns after the clearing edge and
-about 10 ns after the hold opened. The run is one fb period longer than before.
+The checked periods start 5 ns before R2, about 10 ns after the hold opened.
+An earlier form stopped the PFD on its missing-reference flop at R1 and
+cleared it after R2, which cost two more fb periods of pass two on every
+block. Both forms rely on the PFD leaving its operating point idle or with dn
+raised. In pass two at slow (lock bench run of this change) Cz stayed within
+0.01 mV from the hold's opening to R1, so no stale pump output conducted
+there.
 
 ## Result
 
