@@ -24,11 +24,20 @@ Xm2 pa ry rx vss sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 Xrref_h rx rmid vss rhigh w=2u l=4.8u   $ 3.3 kOhm
 Xrref_p rmid rbot vss rppd w=1u l=12.5u   $ 3.3 kOhm
 Xpd_ref rbot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-Xpd_pa pa pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the reference gate at vdd
+Xpd_pg pg pdb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds the tail gate at vdd
 Cw_pa pa vss 20f   $ wire estimate
 
+* tail gate filter
+* The tail gate is filtered from the reference, because the pairs' capacitance turns tail current
+* noise straight into frequency noise. The 16 kHz corner costs 25 to 80 us after a pd release
+* while pg comes down from vdd. The pull-up sits on pg, so pd still cuts the tail within 0.35 us.
+* pg is a high-impedance node, so its pull-up is long to keep its leakage low.
+Xrfilt pa pg vss rhigh w=0.5u l=180u   $ about 0.5 MOhm
+Xcfilt pg vdd cap_cmim w=115u l=115u   $ 20 pF, to vdd so that Vsg holds under supply ripple
+Cw_pg pg vss 20f   $ wire estimate
+
 * tail
-Xtail ptail pa vdd vdd sg13_lv_pmos w=450u l=0.3u ng=90 as=87p ad=85.5p ps=494.8u pd=484.2u   $ 107 units, about 5.3 mA at typ, sized for start-up at ff with wcs passives, 1.14 V and 100 C
+Xtail ptail pg vdd vdd sg13_lv_pmos w=450u l=0.3u ng=90 as=87p ad=85.5p ps=494.8u pd=484.2u   $ 107 units, about 5.3 mA at typ, sized for start-up at ff with wcs passives, 1.14 V and 100 C
 Xctail ptail vss cap_cmim w=25u l=25u   $ about 0.95 pF, shunts tail noise at twice the carrier
 Cw_ptail ptail vss 20f   $ wire estimate
 
@@ -41,7 +50,7 @@ Cw_ptail ptail vss 20f   $ wire estimate
 * hot than cold.
 * The shift comes from the local reference and drops across rppd, so it holds with
 * temperature and supply.
-Xshift cm pa vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA
+Xshift cm pg vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 10 uA
 Xrs_p tp cm vss rppd w=0.5u l=57.75u   $ 30 kOhm
 Xrs_n tn cm vss rppd w=0.5u l=57.75u
 Xccm cm vss cap_cmim w=10u l=10u

@@ -22,22 +22,29 @@ its own reference, which moved the worst crossing to ff with wcs passives at 1.1
 
 ## Present core
 
-Loop gain of the present oscillator (own tail reference, two-section varactor), read by the
-method below from ad hoc AC runs of the schematic (runs `lg_vco_base_*` in build/work/vco2):
+Loop gain of the present oscillator (own tail reference, two-section varactor, NMOS gate shift
+on 30 kOhm, upper varactor gates near 0.87 V), read by the method below from ad hoc AC runs of
+the schematic (runs `lg_vco_base_*` in build/work/vco3):
 
 | Crossing | Band 0, 0.3 V | Band 0, 0.9 V | Band 8, 0.6 V | Band 15, 0.9 V |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 2.92 | 3.14 | 3.35 | 3.50 |
-| ss, 1.14 V, -40 C | 2.74 | 2.93 | 3.17 | 3.38 |
-| ss, 1.14 V, 100 C | 2.48 | 2.64 | 2.87 | 3.09 |
-| ff with wcs passives, 1.14 V, -40 C | 2.56 | 2.76 | 2.96 | 3.10 |
-| ff with wcs passives, 1.14 V, 100 C | 2.06 | 2.22 | 2.38 | 2.53 |
+| tt, 1.2 V, 27 C | 2.92 | 3.15 | 3.35 | 3.53 |
+| ss, 1.14 V, -40 C | 2.55 | 2.74 | 2.96 | 3.19 |
+| ss, 1.14 V, 100 C | 2.43 | 2.61 | 2.82 | 3.06 |
+| ff with wcs passives, 1.14 V, -40 C | 2.55 | 2.78 | 2.95 | 3.13 |
+| ff with wcs passives, 1.14 V, 100 C | 2.07 | 2.25 | 2.41 | 2.58 |
 
 Every crossing holds at least 2, but the worst one, band 0 at the low end of the window at ff
-with wcs passives, 1.14 V and 100 C, has only 3 % to spare. The estimate of about 2.3 from the
-envelope's growth rate was high. The reference's current is lowest there, so any change that
-lowers the tail current hot at that crossing must be checked against this figure. The first
-core's worst crossing, ss at 1.14 V and -40 C, now reads 2.74.
+with wcs passives, 1.14 V and 100 C, has only 4 % to spare. The reference's current is lowest
+there, so any change that lowers the tail current hot at that crossing must be checked against
+this figure. A copy with the tail gate filtered reads 2.06 there (see the note on the tail gate
+filter). With the gate shift still on 40 kOhm the ss crossing at 1.14 V and -40 C read 2.74, so
+the smaller shift took back some of the tail's headroom. The estimate of about 2.3 from the
+envelope's growth rate was high.
+
+The fix above describes the shift as it was then. It is now 30 kOhm, to narrow the spread of the
+band drift over temperature between the corners (see the note on band codes against temperature
+at the process corners). That gives 0.19 V at the DC point at typ, where Xshift carries 12.7 uA.
 
 ## How the loop gain is read
 

@@ -56,8 +56,16 @@ the NMOS pair lost 46 fF from cold to hot, so the sense resistors became rppd.
 
 ## Power
 
-The oscillator draws 5.56 mA at typ (6.7 mW), 5.07 mA at slow and 6.23 mA at fast in band 8
-(osc bench, schematic), against 4.64 mA (5.57 mW) at typ for the core with its tail on ivco and
-the 5 mW planned. The reference takes about 0.1 mA, the gate ladder 0.19 mA and the follower
-about 0.1 mA at mid window. The rest is the larger tail that the crossing at ff, wcs, 1.14 V
-and 100 C needs.
+The oscillator draws 5.54 mA at typ (6.6 mW), 5.03 mA at slow and 6.20 mA at fast in band 8
+(osc deck run by hand on a copy that differs from the block only in comments, runs `osc_vco_s2_*`
+in build/work/vco2), against the 5 mW planned. The reference takes about 0.1 mA, the gate ladder
+0.19 mA and the follower about 0.1 mA at mid window. The 100 uA that the bias block sends into
+Xref now only sets the start leak through Xstart. Feeding it from one 10 uA unit, with Xstart
+resized, has not been tried. The rest of the current is the larger tail that the crossing at
+ff, wcs, 1.14 V and 100 C needs.
+
+## Noise and headroom
+
+The tail gate still hangs straight on pa, so the reference's noise reaches the tail unfiltered.
+A filter for it is described in the note on the tail gate filter. At ss, 1.14 V and -40 C the
+tail and Xm4 run out of headroom (see the note on the tail squeezed by the cross-coupled pairs).

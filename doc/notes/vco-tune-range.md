@@ -9,7 +9,7 @@ beyond, and a flat curve there slows the loop down (see `doc/notes/hop-residual.
 | Section | Devices | Source and drain | Gates |
 |---|---|---|---|
 | lower | 64 um at 0.5 um a side, behind 2.4 pF | vtune | gbl, about 0.76 V at typ |
-| upper | 52 um at 0.5 um a side, behind 1.35 pF | vsf, a source follower of vtune | gbu, about 0.97 V at typ |
+| upper | 52 um at 0.5 um a side, behind 1.35 pF | vsf, a source follower of vtune | gbu, about 0.87 V at typ |
 
 The lower section's C-V step sits near 0.35 V of vtune and covers the low half of the range.
 The upper section's step has to sit near 0.9 V, which with its source and drain on vtune
@@ -46,7 +46,8 @@ slope across the window, and the worst case named is the worst of the bands and 
 | 3 | 54 / 42 um | 59 MHz/V across the window at ss, 1.14 V, 100 C, band 0, under the 65 planned |
 | 4 | 60 / 48 um, upper gates 0.97 V | 61 % (ff, 1.26 V, -40 C, band 0, lower edge), 66 to 68 MHz/V in band 0 |
 | 5 | 64 / 52 um, fixed capacitor 1.23 pF, tail 7 % up | osc bench: 59.2 % at typ, 63.3 % at slow, 42.8 % at fast (lower edge, every band) |
-| 6 | lower gates 40 mV down | osc bench figures below |
+| 6 | lower gates 40 mV down | 77.3 % at typ, 72.5 % at slow, 63.4 % at fast (osc bench) |
+| 7 | upper gates 0.09 V down, NMOS gate shift on 30 kOhm instead of 40 kOhm | osc bench figures below |
 
 The fixed capacitor went from 1.33 pF to 1.23 pF in step 5, because the larger varactor had
 moved every band down by about 50 MHz. The tail current rose in the same step for start-up
@@ -60,22 +61,22 @@ window.
 The osc bench prints `osc.edge_gain_min_pct`, the least edge share over the 16 bands, from
 two more tune levels (0 V and vdd) in each band's transient.
 
-Schematic figures from `signoff sim signoff/dipra.toml osc --corner CORNER`:
+Schematic figures of the present oscillator, from the osc deck run by hand at each corner's kit
+lines on a copy that differs from the block only in comments (runs `osc_vco_s2_*` in
+build/work/vco2):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| f_low_ghz | 2.816 | 2.770 | 2.850 |
-| f_high_ghz | 3.194 | 3.169 | 3.206 |
-| overlap_min_pct | 55.1 | 43.9 | 74.1 |
-| edge_gain_min_pct | 77.3 | 72.5 | 63.4 |
-| Tune gain across the window over the bands (MHz/V) | 58.8 to 72.4 | 61.8 to 78.2 | 57.2 to 69.5 |
-| ctune_ff | 420 | 410 | 443 |
-| amp_mv (band 8) | 820 | 778 | 864 |
-| idd_ma (band 8) | 5.56 | 5.07 | 6.23 |
+| f_low_ghz | 2.829 | 2.782 | 2.864 |
+| f_high_ghz | 3.216 | 3.189 | 3.230 |
+| overlap_min_pct | 72.7 | 59.1 | 91.5 |
+| edge_gain_min_pct | 63.6 | 63.8 | 61.0 |
+| Tune gain across the window over the bands (MHz/V) | 66.3 to 81.9 | 68.6 to 87.9 | 64.4 to 79.0 |
+| ctune_ff | 409 | 399 | 432 |
+| amp_mv (band 8) | 850 | 807 | 894 |
+| idd_ma (band 8) | 5.54 | 5.03 | 6.20 |
 
-The tune gain across the window is below the planned 65 MHz/V in the lower bands at every
-corner (bands 0 to 6 at typ, 0 to 2 at slow and 0 to 10 at fast).
+The tune gain across the window is below the planned 65 MHz/V only in band 0 at fast.
 
-The slope is not flat inside the window. In band 8 at typ it runs near 83 MHz/V in the lower
-half and near 47 MHz/V in the upper half, since the two steps overlap less there. The loop
-model takes the curve from its own fit.
+The slope is not flat inside the window, since the two steps overlap less in the upper half.
+The loop model takes the curve from its own fit.

@@ -29,7 +29,10 @@ varactor's length (Xdio, 20 um at 0.5 um). A ladder on a fixed fraction of vdd m
 gates by 0.82 of a supply change while mid window moves by half of it. With the diode at the
 bottom each tap is close to (vdd + Vgs)/2, so it moves with half the supply as mid window
 does, and with half of the diode's threshold drift. The lower gates sit near 0.76 V and the
-upper ones near 0.97 V at typ. The Thevenin resistance at the lower tap is about 1 kOhm, a
+upper ones near 0.87 V at typ. The edge gains alone placed the upper tap near 0.97 V. It was
+then moved 0.09 V down, which puts more tuning slope into the upper half of the window, because
+a band code stored at one temperature end must still reach its channel through that half at the
+other end (the bandtemp check at fast). The Thevenin resistance at the lower tap is about 1 kOhm, a
 little above the old divider's 600 Ohm, and the ladder draws about 0.19 mA. The upper
 section's feeds are 3 kOhm, which puts its gate pole near 40 MHz and takes less of the tank's
 conductance than 1.5 kOhm did.
