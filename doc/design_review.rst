@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design began, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. A second
 reading of the plan added four cases (R2-1 to R2-4). The first loop and the
-changed plan were then read again, which gave F1 to F12. The table keeps each
+changed plan were then read again, which gave F1 to F12. The oscillator's
+change to a two-section varactor and a tail on its own reference was read
+once more by a reviewer who saw only the requirements, the plan and the
+block, which gave O1 to O4. The table keeps each
 finding, the fix that the design carries, and the bench or run that covers
 it. A finding whose covering part is not built yet names that part, and the
 part stands in ``signoff/pending``.
@@ -152,18 +155,23 @@ part stands in ``signoff/pending``.
      - A case that keeps codes from one extreme and requires both channels
        inside the window at the other; overlap and varactor bias sized for
        it.
-     - ``bandtemp`` bench, ``margin_mv`` (row ``band_temperature``): -214
-       mV at typ, -107 at slow, -182 at fast, not met. The band moves 20 to
-       35 MHz between the two ends at a fixed code
-       (``doc/notes/bandtemp-drift.md``).
+     - ``bandtemp`` bench, ``margin_mv`` (row ``band_temperature``). It
+       missed at every corner (-214 mV at typ) while the tail followed the
+       bias block's ivco, because the pairs' capacitance follows the tail
+       current (``doc/notes/bandtemp-drift.md``). The tail now has its own
+       threshold reference; hand runs of the bench's method give 175.8,
+       21.4 and 58.3 mV (``doc/notes/vco-tail-filter.md``). Only one
+       diagonal of the temperature and supply corners is judged (pending row
+       ``bandtemp-other-diagonal``).
    * - F1
      - serious
      - The oscillator's start-up loop gain was about 1.2 at ss, 1.14 V and
        -40 C, with 44 mV across the tail; no start-up transient had run.
      - NMOS gates AC-coupled and biased 0.2 V above the tank's common mode,
-       tail 45 units, pairs 200 and 400 um, fixed capacitor 1.33 pF. Loop
-       gain 2.29 or more at every crossing (hand AC runs, schematic). Kvco
-       fell to 52 to 82 MHz/V (pending row ``vco-kvco``).
+       pairs 200 and 400 um. Loop gain 2.29 or more at every crossing then;
+       with the tail later on its own reference (107 units), 2.06 or more,
+       lowest at ff with wcs passives, 1.14 V and 100 C (hand AC runs,
+       schematic, ``doc/notes/vco-startup-gain.md``).
      - ``startup`` bench from rest with the prescaler dividing, rows
        ``osc_startup_amp``, ``osc_startup_time`` and ``osc_startup_divides``
        at -40 C and 100 C at every corner.
@@ -264,3 +272,37 @@ part stands in ``signoff/pending``.
        within 11 clocks (all 256 states enumerated).
      - ``divider`` bench row ``divider_wrong_state`` (about one fb period at
        every corner).
+   * - O1
+     - serious
+     - The tail gate hung straight on the reference diode's node, whose
+       noise the pairs' capacitance turns into frequency noise: an
+       estimated 3.3 ps rms of jitter from that path alone at typ.
+     - A 16 kHz rhigh and cap_cmim low-pass on the tail gate, with the pd
+       pull-up on the filtered node. The estimate falls to 0.57 ps at typ
+       and 1.38 ps at ss, 1.14 V, -40 C. The tail then takes 25 to 77 us
+       after a pd release (pending row ``vco-pd-wake``).
+     - ``.noise`` estimates in ``doc/notes/vco-tail-filter.md``; the jitter
+       bench is not built yet (pending row ``jitter``).
+   * - O2
+     - moderate
+     - At ss, 1.14 V, -40 C the tail and the reference's mirror leave
+       saturation, so the tail current rises 22 % and the band falls about
+       60 MHz from 1.14 V to 1.26 V.
+     - None yet. Widening the tail, its diode and the reference stack
+       restored the mirror but cost the band-temperature margin at typ
+       (``doc/notes/vco-headroom.md``).
+     - Pending row ``vco-headroom-ss``.
+   * - O3
+     - moderate
+     - The tune slope collapses below about 0.15 V of vtune (8 to 37 MHz/V
+       from 0 to 0.1 V), where a hop can drive the loop.
+     - None yet; a third varactor section biased from the ladder's diode was
+       proposed.
+     - The model bench measures the tune curves from 0 V to vdd, so
+       ``model.hop_us`` and ``model.pm_min_deg`` carry the slope as it is;
+       pending row ``vco-tune-bottom``.
+   * - O4
+     - minor
+     - The oscillator takes 6.6 mW at typ against its planned 5 mW.
+     - None yet.
+     - Pending row ``vco-power``.
