@@ -53,10 +53,14 @@ bias, PFD, pump and filter are transistors and the logic (`dipra_ctrl`, run
 through ngspice's d_cosim) drives bw, en_cp, hold, n31 and band, while the
 oscillator and divider are behavioural and fitted to the transistor
 oscillator at that corner, tune port included. The logic starts from preset
-registers (cal_done, the preset band, step times of 20 fb cycles each), opens
-the hold in the wide state with fb 0.68 ns late, and steps down to nominal.
-With the logic's reset step times in place of the 20-cycle ones the slow
-corner did not settle within the run (`doc/notes/lock-step-times.md`). The
+registers (cal_done, the preset band, step times of 20 fb cycles each), vtune
+and Cz start at the lock point of the fitted curve, the hold opens in the wide
+state with fb 0.7 ns late, and the loop steps down to nominal. The last
+0.45 us, which hold the judged periods, run at a tight reltol, because at the
+default the pump's edges wander by a picosecond or two from period to period.
+With the logic's reset step times the slow corner did not settle within the
+run, because the static phase error that the pump's net charge sets differs
+from state to state (`doc/notes/lock-step-times.md`). The
 ten-period run has every block on transistors, starts near lock with 0.2 ns
 of phase error in the nominal state, and drives the converter's clock load.
 The whole-transistor form of the lock run would take hours a corner
@@ -104,15 +108,15 @@ slow, 6 at fast). At slow and fast the agree bench's transistor step had not
 settled to 100 ppm by the end of its run (the model's settling time plus
 0.5 us), so the bench gave no figure there (`doc/notes/agree-bench.md`).
 
-Three findings hold the loop back, and each stands in `signoff/pending`. The
-oscillator is nearly flat outside its tune window (about 13 MHz/V below
-0.3 V against 80 MHz/V at mid window in band 6), so the hop from a lock point
-at one window edge to the other pins vtune near a rail and takes about 11 us
-(`doc/notes/hop-residual.md`); with the slope kept to both rails and half the
-wide state's net charge the model gives 3.9 us. The same flat ends cost phase
-margin at fast. And the band drifts 20 to 35 MHz between the two ends of
-temperature and supply at a fixed code, more than half the window covers
-(`doc/notes/bandtemp-drift.md`).
+The oscillator now keeps its tuning slope beyond the tune window, with a
+varactor in two sections whose C-V steps sit low and high in the range
+(`doc/notes/vco-tune-range.md`), and its tail runs from its own threshold
+reference through a 16 kHz filter rather than from the bias block's current,
+whose temperature drift moved the bands by about 60 MHz
+(`doc/notes/bandtemp-drift.md`, `doc/notes/vco-tail-filter.md`). That
+brought the hop time and the phase margin within their rows in the model. The
+agree rows are still open: the transistor loop slews faster early in the wide
+step than the model does (`doc/notes/agree-bench.md`).
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 
@@ -132,7 +136,7 @@ file (model figures).
 | bias | `blocks/bias.spice` | (vdd/2)/R reference on rhigh, 10 uA pump, 100 uA oscillator, 50 uA CML and buffer currents, vmid | 0.18 mW (0.31 mW with its sunk outputs) |
 | pfd | `blocks/pfd.spice` | tristate PFD of kit flip-flops, 175 ps reset delay, stop on a missing reference edge (refmiss) | 0.09 mW |
 | cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA, every leg biased and a disabled leg steered to the dummy node, class-AB replica amplifier with an 84 pF reservoir; Rz array of rhigh with transmission gates and dummies, R0 through an always-on copy of the switch; Cz of 25 pF; hold switch | about 9 mW nominal |
-| vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC with AC-coupled NMOS gates biased 0.2 V above the tank, sg13_lv_nmos varactors, 4-bit cap_cmim bank | 5.6 mW |
+| vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC with AC-coupled NMOS gates biased about 0.15 V above the tank, sg13_lv_nmos varactors in two sections (the upper one on a source follower of vtune) that tune from rail to rail, tail on its own threshold reference through a 16 kHz filter, 4-bit cap_cmim bank | 6.6 mW |
 | coil | `blocks/coil.spice` | pi model, 1 nH, Q of 10 at 3.05 GHz | |
 | presc | `blocks/presc.spice` | CML divide-by-2/3 with CMOS output | 2.25 mW |
 | swallow | `blocks/swallow.spice` | TSPC pulse-swallow counter, P = 15, self-starting ring, n31 at fb's falling edge with the swallowed cycle after the compare edge, band at fb's rising edge | 0.44 mW |
