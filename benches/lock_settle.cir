@@ -47,10 +47,10 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 .save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)
 + v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .tran 5p {tstop} 0 {tmax}
-* The last 0.45 us, which hold the judged periods, run at a tighter reltol. At the default
+* The last 1 us, which holds the judged periods, runs at a tighter reltol. At the default
 * the pump's up and down edges wander by 1 to 2 ps from period to period, numerical noise
 * of the order of the slow corner's whole frequency error there.
-.csparam tight_from={tstop-0.45u}
+.csparam tight_from={tstop-1u}
 .control
 stop when time > $&tight_from
 run

@@ -15,24 +15,27 @@ command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# tuning curves: f at the window ends and mid for every band
+# tuning curves: f at both rails, the window ends and mid for every band
 vdd=1.2
 gawk -v vdd=$vdd '
-  match($1, /^f_b([0-9]+)_v(lo|mid|hi)_mhz$/, part) && $2 == "=" {
-    volts = part[2] == "lo" ? 0.3 : part[2] == "mid" ? vdd / 2 : vdd - 0.3
-    f[part[1], volts] = $3; bands[part[1]] = 1; seen++
+  match($1, /^f_b([0-9]+)_v(0|lo|mid|hi|dd)_mhz$/, part) && $2 == "=" {
+    level = part[2]
+    volts = level == "0" ? 0 : level == "lo" ? 0.3 : level == "mid" ? vdd / 2 : level == "hi" ? vdd - 0.3 : vdd
+    f[part[1], volts] = $3; seen++
   }
   END {
-    if (seen != 48) exit 1
+    if (seen != 80) exit 1
+    split("0 0.3 " vdd / 2 " " vdd - 0.3 " " vdd, levels, " ")
     for (b = 0; b < 16; b++) {
-      printf "%d %.3f %s\n%d %.3f %s\n%d %.3f %s\n\n\n", b, 0.3, f[b, 0.3], b, vdd / 2, f[b, vdd / 2], b, vdd - 0.3, f[b, vdd - 0.3]
+      for (k = 1; k <= 5; k++) printf "%d %.3f %s\n", b, levels[k], f[b, levels[k] + 0]
+      printf "\n\n"
     }
-  }' "$osc_log" > "$work/tuning.dat" || { echo "plots: the osc log lacks the 48 tuning points" >&2; exit 1; }
+  }' "$osc_log" > "$work/tuning.dat" || { echo "plots: the osc log lacks the 80 tuning points" >&2; exit 1; }
 
 gnuplot <<PLOT
 set terminal pngcairo size 800,560 font ",11"
 set output "$out/tuning_typ.png"
-set title "Oscillator bands, typical corner (osc bench, schematic)"
+set title "Oscillator bands, typical corner (osc bench, schematic); dashed: channels over the tune window"
 set xlabel "vtune (V)"
 set ylabel "frequency (GHz)"
 set grid
@@ -60,7 +63,7 @@ step_arrows=$(awk '{ printf "set arrow from %s, graph 0 to %s, graph 1 nohead da
 gnuplot <<PLOT
 set terminal pngcairo size 800,640 font ",11"
 set output "$out/lock_typ.png"
-set multiplot layout 2,1 title "Lock from a 0.68 ns phase error, wide state stepped to nominal by the logic, typical corner\nsettling run (schematic): PFD, pump, filter and bias on transistors, oscillator and divider behavioural"
+set multiplot layout 2,1 title "Lock from a 0.7 ns phase error, wide state stepped to nominal by the logic, typical corner\nsettling run (schematic): PFD, pump, filter and bias on transistors, oscillator and divider behavioural"
 set grid
 set key off
 $step_arrows

@@ -56,7 +56,7 @@ oscillator at that corner, tune port included. The logic starts from preset
 registers (cal_done, the preset band, step times of 20 fb cycles each), vtune
 and Cz start at the lock point of the fitted curve, the hold opens in the wide
 state with fb 0.7 ns late, and the loop steps down to nominal. The last
-0.45 us, which hold the judged periods, run at a tight reltol, because at the
+1 us, which holds the judged periods, runs at a tight reltol, because at the
 default the pump's edges wander by a picosecond or two from period to period.
 With the logic's reset step times the slow corner did not settle within the
 run, because the static phase error that the pump's net charge sets differs

@@ -16,7 +16,7 @@ specification allows, so the lock bench uses the two-run form.
   Ending it 0.1 us after the last step (1.9 us) saved about a fifth of its
   time, but at slow the error was still drifting then, and the frequency
   error over the judged periods came to 11.4 ppm (lock bench run at slow,
-  latest oscillator), so the 0.5 us stays. Only the last 0.45 us run at
+  latest oscillator), so the 0.5 us stays. Only the last 1 us runs at
   reltol 1e-4 (`doc/notes/lock-step-times.md`); a whole run at that reltol
   would cost about twice as much.
 - Pass one of the ten-period run has no PFD and no pump, and stops at 28 ns,

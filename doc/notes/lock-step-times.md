@@ -19,7 +19,7 @@ follows that walk, and leaves most of it to the nominal state, whose slow
 response was still moving at the end of the run. The 20-cycle schedule gives
 the middle states more time.
 
-The last 0.45 us of the settling run, which hold the 32 judged periods, run
+The last 1 us of the settling run, which holds the 32 judged periods, runs
 at reltol 1e-4 (`benches/lock_settle.cir`). At the default the pump's up and
 down edges wander by 1 to 2 ps from period to period, a numerical noise that
 put several ppm on the slow corner's frequency error over 32 periods. In the
@@ -28,7 +28,10 @@ last two slow runs below, the whole run at the default read 4.02 ps and
 oscillator's bias also changed between the two (smaller NMOS gate shift,
 lower upper varactor tap), so the pair is not a clean comparison. The tightening
 itself moves the phase error by about 4 ps within 0.1 us of the switch,
-before the judged window opens.
+before the judged window opens. In the sign-off run with a 0.45 us tight
+tail that move was slower at fast, where the phase error still drifted from
+-33 to -40 ps through the judged periods and the frequency error read
+10.09 ppm, so the tight tail now starts 1 us before the end.
 
 ## Runs
 
@@ -52,6 +55,7 @@ one that stood in the tree at the end of these runs.
 | lock bench, 2.30 us | latest | lock point | reset | slow | 15.5 | 50.1 |
 | lock bench, 2.23 us | latest | lock point | 20 cycles a step | slow | 4.02 | 11.7 |
 | lock bench, 2.23 us, last 0.45 us at reltol 1e-4 | latest, lower upper tap | lock point | 20 cycles a step | slow | 0.96 | 1.58 |
+| sign-off run, last 0.45 us at reltol 1e-4 | tail filtered | lock point | 20 cycles a step | fast | 3.13 | 10.09 |
 
 ## Why the old oscillator failed at slow
 
