@@ -1,53 +1,50 @@
 # CI time
 
-The whole `.ci/run` of this revision, on a clean clone beside the shared
-folder, with an empty HOME and CI=true on an 8-core machine, took 30.6
-minutes of wall time and 206 CPU-minutes (user 204.8, system 1.3; from
-`/usr/bin/time` around the run, and the run's own `times` line). That is over
-the 200 CPU-minute budget, and on a 2-core machine the run would take about
-as long as CI's 120 minutes. The row `ci-cpu` in `signoff/pending` holds it.
-The run of the revision before, which differed only in the lock bench's
-step-time source, took 33.5 minutes and 233 CPU-minutes while other work
-shared the machine, so the figure moves by about 10 % with the load.
+The whole `.ci/run` of revision 8cddcd9, on a clean clone with an empty HOME
+and CI=true on an 8-core machine, took 40.8 minutes of wall time and 248
+CPU-minutes (user 246.2, system 2.0, from `/usr/bin/time` around the run and
+the run's own `times` line). That is well over the 200 CPU-minute budget, and
+on a 2-core machine the run would take over CI's 120 minutes. The row
+`ci-cpu` in `signoff/pending` holds it. The revision before this session's
+work took 206 CPU-minutes; this one added the model-row fault, tune curves to
+both rails in the model and agree benches, and a larger oscillator.
 
 The shares below were taken by sampling every process's CPU time once a
 second during the run and summing it by the run folder (bench and corner)
-that the process worked in. The samples add up to 203.6 CPU-minutes; the rest
+that the process worked in. The samples add up to 245 CPU-minutes; the rest
 is short processes that ended between samples. A fault's runs count with the
-bench that they rerun.
+bench that they rerun. Every core was busy for most of the run, which
+inflates CPU time against the same benches run alone (the lock bench took 23
+to 31 CPU-minutes a corner in single runs on a less loaded machine).
 
 | Bench | typ | slow | fast | All corners | Plan |
 |---|---|---|---|---|---|
-| lock | 31.0 | 29.5 | 35.0 | 95.4 | 90 |
-| agree | 10.4 | 9.7 | 10.4 | 30.5 | 21 |
-| divider | 6.6 | 6.4 | 6.6 | 19.5 | 18 with pump, pfdmiss and rz |
-| model | 5.1 | 5.6 | 6.6 | 17.3 | 12 |
-| osc | 4.3 | 4.0 | 4.3 | 12.6 | 12 |
-| pump | 4.3 | 4.2 | 4.0 | 12.5 | |
-| bandtemp | 1.4 | 1.4 | 1.3 | 4.0 | |
-| startup (-40 C and 100 C) | 1.2 | 1.2 | 1.3 | 3.8 | |
-| rz, with the rz fault's three runs | 1.2 | 1.2 | 1.2 | 3.6 | |
-| pfdmiss | 0.9 | 0.9 | 0.9 | 2.7 | |
-| build, unit tests, logic bench, logic fault | | | | 1.5 | 8 |
-
-The faults took 47 s of wall time. Every bench ran in its own folder with one
-ngspice thread a run; signoff ran as many runs at once as the machine has
-cores.
+| lock | 33.5 | 31.6 | 34.1 | 99.3 | 90 |
+| model, with the cz_unit_on_tune fault's three runs | 14.8 | 14.6 | 16.1 | 45.4 | 12 |
+| agree | 12.3 | 14.2 | 15.5 | 42.0 | 21 |
+| osc | 7.6 | 7.4 | 7.9 | 22.8 | 12 |
+| divider | 3.2 | 3.1 | 3.0 | 9.4 | 18 with pump, pfdmiss and rz |
+| pump | 3.2 | 3.3 | 3.1 | 9.6 |  |
+| rz, with the rz fault's three runs | 1.2 | 1.3 | 1.1 | 3.6 |  |
+| bandtemp | 1.4 | 1.2 | 1.1 | 3.7 |  |
+| startup (-40 C and 100 C) | 1.3 | 1.4 | 1.5 | 4.2 |  |
+| pfdmiss | 1.1 | 1.1 | 1.1 | 3.3 |  |
+| build, unit tests, logic bench, logic fault | | | | 1.7 | 8 |
 
 ## Where the time goes
 
-The lock bench is nearly half of it: the settling run (2.28 us of simulated
-time with the bias, PFD, pump and filter on transistors) and the ten periods
-with every block on transistors take about 15 and 12 CPU-minutes a corner
-(`doc/notes/lock-cpu-time.md`). The agree bench's transistor step costs
-about 5 CPU-minutes a simulated microsecond, and at slow and fast it runs to
-the model's settling time plus 0.5 us without settling. The divider bench
-grew from 2.3 to about 6.5 CPU-minutes a corner when it gained the hop and
-the wrong-state start, and the pump bench from 1.4 to about 4 when it gained
-the enable and net-charge cases, most of it in operating points with the PFD.
+The lock bench is 40 % of it: its settling run (bias, PFD, pump and filter on
+transistors) and the ten periods with every block on transistors take about
+15 and 12 CPU-minutes a corner (`doc/notes/lock-cpu-time.md`). The model
+bench is about 7 CPU-minutes a corner, and the model-row fault reruns it at
+every corner, so it counts twice. The agree bench's transistor step runs the
+model's settling time and more at about 0.35 CPU-seconds a simulated
+nanosecond. The osc bench grew from 4.3 to about 7.5 CPU-minutes a corner
+with the tune levels at both rails and the larger oscillator.
 
-The next revision must win back at least 10 CPU-minutes before any new bench
-or fault is added, and about 35 to leave room for the glitch, spur and jitter
-benches and the fault on a model row. The largest pieces within reach are the
-agree run's length at slow and fast, the model and pump benches' seven
-separate net-charge runs, and the divider bench's length.
+To come back under budget with the glitch, spur and jitter benches still to
+add, the next revision has to win back about 90 CPU-minutes. The pieces
+within reach are the model bench's tune curves (one transient per band that
+it reads, at 0.65 CPU-seconds a simulated nanosecond), a fault aimed at a
+cheaper model row, the agree step's length, and the lock bench's ten-period
+run.
