@@ -69,44 +69,46 @@ that has not been run to its end.
 
 | Figure (bench.name) | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.845 | 2.795 | 2.868 | osc bench |
-| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.229 | 3.203 | 3.220 | osc bench |
-| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 51.4 | 47.2 | 50.6 | osc bench |
-| Tune-port capacitance (`osc.ctune_ff`) | | 515 fF | 469 fF | 577 fF | osc bench |
-| Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 708, 764 | 589, 669 | 832, 898 | startup bench |
-| Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.49, 4.83 | 6.74, 6.38 | 3.39, 3.74 | startup bench |
-| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 678 | 678 | 677 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.84 | 1.70 | 0.11 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.47 | 5.29 | 0.04 | lock bench, settling run |
-| Tune port of the settling run's oscillator (`lock.ctune_ff`) | | 512 fF | 469 fF | 575 fF | lock bench, fit at the preset band |
+| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.829 | 2.784 | 2.861 | osc bench |
+| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.212 | 3.188 | 3.220 | osc bench |
+| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 59.4 | 49.4 | 73.9 | osc bench |
+| Tune-port capacitance (`osc.ctune_ff`) |  | 405 fF | 393 fF | 431 fF | osc bench |
+| Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.7 | 66.2 | 65.4 | osc bench |
+| Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
+| Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
+| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 676 | 661 | 673 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.13 | 2.23 | 0.41 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.65 | 7.19 | 1.31 | lock bench, settling run |
+| Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
-| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 23.8 | 19.4 | 30.1 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 10.96 | 9.07 | 11.74 | model bench, model, not met |
-| One-step hop (`model.hop_onestep_us`) | printed | 2.71 | 2.19 | 2.44 | model bench, model |
-| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 58.5 | 59.5 | 43.3 | model bench, model, not met at fast |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 37.8 | no figure | no figure | agree bench, not met |
-| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | 2.7 | no figure | no figure | agree bench |
+| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 25.0 | 20.6 | 30.8 | lock bench, ten periods on transistors (judged at typ) |
+| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 3.86 | 5.13 | 3.71 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 1.91 | 2.37 | 2.47 | model bench, model |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 59.4 | 60.8 | 55.9 | model bench, model |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 29.5 | 27.2 | 27.1 | agree bench, not met (lower bounds where the transistor trace had not settled) |
+| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, no figure where the transistor trace had not settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
 | Divide ratio, n31 low and high (`divider.ratio30`, `ratio31`) | 30, 31 | 30.000, 31.000 | 30.000, 31.000 | 30.000, 31.000 | divider bench |
-| First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.3 | 16.9 | 11.5 | divider bench |
+| First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.3 | 16.9 | 11.6 | divider bench |
 | fb periods to count right from a wrong ring state (`divider.wrong_state_periods`) | at most 3 (ours) | 1.00 | 1.01 | 0.98 | divider bench |
 | Missing reference stops the pump (`pfdmiss.miss_ok`) | 1 (ours) | 1 | 1 | 1 | pfdmiss bench |
 | Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.36 | pump bench |
 | Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 40.0 | 36.1 | 42.9 | pump bench |
 | Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.04 | 1.38 | 1.01 | pump bench |
 | Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.08 | 0.71 | 0.12 | pump bench |
+| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.33 | 4.40 | 2.39 | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.28 | 0.61 | 0.39 | rz bench |
-| Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) | | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
-| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | -214 | -107 | -182 | bandtemp bench, not met |
+| Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
+| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 175.8 | 21.4 | 58.3 | bandtemp bench |
 
 Rows marked "ours" are design checks that the project adds beside the
 specification's. The preset band of the lock bench is the one whose
-mid-window frequency is nearest 3.00 GHz at that corner (band 6 at typ, 8 at
-slow, 6 at fast). At slow and fast the agree bench's transistor step had not
-settled to 100 ppm by the end of its run (the model's settling time plus
-0.5 us), so the bench gave no figure there (`doc/notes/agree-bench.md`).
+mid-window frequency is nearest 3.00 GHz at that corner. The agree bench
+gives a settling error as a lower bound, and no peak error, where the
+transistor step had not settled to 100 ppm by the end of its run
+(`doc/notes/agree-bench.md`).
 
 The oscillator now keeps its tuning slope beyond the tune window, with a
 varactor in two sections whose C-V steps sit low and high in the range
@@ -125,9 +127,10 @@ step than the model does (`doc/notes/agree-bench.md`).
 ![Hop at typ, model](doc/plots/hop_typ.png)
 
 The tuning and lock plots are made by `doc/plots/plots.sh` from the osc and
-lock benches of this revision's sign-off run at typ (schematic). The hop plot is made by
-`make hop-plot` (`doc/plots/hop.sh`) from the logic bench's typ parameter
-file (model figures).
+lock benches of this revision's sign-off run at typ (schematic). The hop plot
+is made by `doc/plots/hop.sh` from the parameter file that the model bench
+wrote at typ in the same run (model figures on schematic block measurements);
+`make hop-plot` makes it from the logic bench's older typ file.
 
 ## Blocks
 
