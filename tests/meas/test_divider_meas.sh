@@ -67,14 +67,6 @@ EOF
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1)
 }
 
-value() { sed -n "s/^$2 = //p" "$work/$1.log" | tail -1; }
-near() {
-  local got
-  got=$(value "$1" "$2")
-  awk -v a="$got" -v w="$3" -v tol="$4" 'BEGIN { exit !(a != "" && a - w <= tol && w - a <= tol) }'
-  check "$1: $2 = $got, expected $3" $?
-}
-
 # The bench's sequence: a wrong-state start whose last bad period ends at 9.97 ns, then 10.000
 # and 10.002 ns (ratio30 30.003), the hop up presented at h0 and the hop down at h3, the reset
 # after h5 and fb back 2.02 ns after its release.

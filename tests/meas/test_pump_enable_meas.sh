@@ -94,14 +94,6 @@ deck() {
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1)
 }
 
-value() { sed -n "s/^$2 = //p" "$work/$1.log" | tail -1; }
-near() {
-  local got
-  got=$(value "$1" "$2")
-  awk -v a="$got" -v w="$3" -v tol="$4" 'BEGIN { exit !(a != "" && a - w <= tol && w - a <= tol) }'
-  check "$1: $2 = $got, expected $3" $?
-}
-
 # Ideal legs switch within their 50 ps ramps, so the worst enable time is 0.99 of a ramp.
 deck ideal ""
 check "ideal runs" $?

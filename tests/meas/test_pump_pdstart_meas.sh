@@ -26,14 +26,6 @@ deck() {
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1)
 }
 
-value() { sed -n "s/^$2 = //p" "$work/$1.log" | tail -1; }
-near() {
-  local got
-  got=$(value "$1" "$2")
-  awk -v a="$got" -v w="$3" -v tol="$4" 'BEGIN { exit !(a != "" && a - w <= tol && w - a <= tol) }'
-  check "$1: $2 = $got, expected $3" $?
-}
-
 # Currents in amperes, read as volts. From 98 uA at 2.1 us the current climbs to 100 uA at
 # 4.1 us, so it is within 1 % from 3.1 us, 3.0 us after the release at 0.1 us.
 deck undershoot "2.1u 98u 4.1u 100u 6u 100u"
