@@ -118,3 +118,32 @@ The transistor run's length follows the model's settling time (a quarter
 more and 0.15 us), so the bench stays over the 5 CPU-minutes of its target
 while the model settles in 0.8 us. The typ and slow runs shared the machine
 with a model bench run and other simulations.
+
+## Attempts
+
+The agree rows (settling and peak error within 20 %) are unmet after three
+recorded attempts, each a change to the model or the bench that the figures
+above judge:
+
+1. Net charge at zero phase error and the fb load mended (equal loads on
+   fb and the reference, net charge read at reltol 1e-4): the model's
+   constant drift and the 15 ps edge skew of the deck were gone, and the
+   transistor trace still had not settled in its run at typ (second row of
+   the table).
+2. Drain-node charge sharing in the model (`doc/notes/model-drain-sharing.md`):
+   settling error 24.3 / 8.2 / over 28.8 % and peak error 23.8 / 39.7 % / no
+   figure at typ / slow / fast on the oscillator before the last two changes.
+3. The pump's capacitance while a side conducts
+   (`doc/notes/agree-pump-capacitance.md`, branch `agree-conducting-cap`):
+   peak error 13.2 % at typ and 26.5 % at slow, settling error 1.0 % at slow
+   on that oscillator; on the present oscillator 21.3 % settling and 4.2 %
+   peak at fast, and lower bounds of 27.7 % and 27.1 % at typ and slow,
+   where the transistor traces had not settled.
+
+Best figures: settling error 1.0 % (slow, attempt 3, earlier oscillator);
+peak error 4.2 % (fast, attempt 3). On the main line the sign-off run of
+revision 5df0220 gave settling errors of 29.5 / 27.2 / 27.1 % (lower bounds)
+and no peak figure. What is still missing from the model is written at the
+end of `doc/notes/agree-pump-capacitance.md`: the first periods, where fb
+leads and dn pulls vtune into the lower rail, and the transistor loop's
+ringing near 0.8 V lock points.
