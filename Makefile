@@ -16,7 +16,7 @@ TEST_OBJECTS = $(OBJ)/tests/test_lockmeas.o
 # each part adds its own targets to ALL_PARTS and TEST_PARTS
 ALL_PARTS = meas
 TEST_PARTS = test-meas test-char
-include $(wildcard rtl/rules.mk model/rules.mk benches/bandtemp/rules.mk tests/meas/rules.mk)
+include $(wildcard rtl/rules.mk model/rules.mk benches/bandtemp/rules.mk tests/meas/rules.mk layout/rules.mk)
 
 all: $(ALL_PARTS)
 
@@ -46,6 +46,7 @@ $(OBJ)/tests/%.o: tests/meas/%.cpp
 # whole sign-off run, every bench at every corner
 signoff: all
 	signoff run signoff/dipra.toml
+	signoff run signoff/cpf.toml
 
 # loop at the design's numbers on ideal blocks (benches/loop_behav.sp)
 behav:

@@ -138,17 +138,16 @@ curve_spice() {
   echo ".csparam ctune_from_value=$from ctune_to_value=$to"
 }
 
-# seq_spice PERIODS LEAD_FROM LEAD_TO START_STATE [TIME STATE]...: sources of pump_seq.cir
+# seq_spice PERIODS LEAD_FROM LEAD_TO STEPS START_STATE [TIME STATE]...: sources of pump_seq.cir
 # Compare k comes at 5 + 10 k ns. From compare LEAD_FROM to LEAD_TO - 1 the reference edge is
-# 1 ns early. bw moves to STATE at TIME ns, which must be an fb falling edge (10 k ns). vtune
+# 1 ns early, and the last of them gives pfd_delay; with LEAD_TO of 0 no edge is early. bw moves
+# to STATE at TIME ns, which must be an fb falling edge (10 k ns). With STEPS of "steps", vtune
 # and Cz sit at vdd/2 until the last four periods, which start with a step 0.3 V down; the last
-# two start with a step to 0.3 V above vdd/2.
-# The early edges draw whole pulses from the dummy node, which then takes tens of ns to come back
-# to vtune and meanwhile shares charge at every compare edge. So no net charge is read after them,
-# and five or six periods at rest separate them from the steps, which read how the dummy node lags.
+# two start with a step to 0.3 V above vdd/2. That run also gives pfd_reset at compare 1, so it
+# must start with two periods at zero error. Otherwise vtune and Cz stay at vdd/2.
 seq_spice() {
-  local periods=$1 lead_from=$2 lead_to=$3 state=$4 k j m edge
-  shift 4
+  local periods=$1 lead_from=$2 lead_to=$3 steps=$4 state=$5 k j m edge
+  shift 5
   local moves=("$@")
   printf "Vref ref_src 0 pwl(0 0"
   for ((k = 0; k < periods; k++)); do
@@ -172,9 +171,15 @@ seq_spice() {
   middle=$(calc "$vdd / 2"); low=$(calc "$vdd / 2 - 0.3"); high=$(calc "$vdd / 2 + 0.3")
   down=$((10 * (periods - 4))); up=$((down + 20))
   for source in "Vset set" "Vcz xcpf.cz"; do
-    echo "$source 0 pwl(0 $middle ${down}n $middle $(calc "$down + 0.2")n $low ${up}n $low $(calc "$up + 0.2")n $high)"
+    if [ "$steps" = steps ]; then
+      echo "$source 0 pwl(0 $middle ${down}n $middle $(calc "$down + 0.2")n $low ${up}n $low $(calc "$up + 0.2")n $high)"
+    else
+      echo "$source 0 $middle"
+    fi
   done
-  echo ".csparam periods_value=$periods reset_compare_value=1 delay_compare_value=$((lead_to - 1))"
+  local reset_compare=-1 delay_compare=$((lead_to - 1))
+  [ "$steps" != steps ] || reset_compare=1
+  echo ".csparam periods_value=$periods reset_compare_value=$reset_compare delay_compare_value=$delay_compare"
 }
 
 # curve_levels FOLDER: the run's frequencies, checked
@@ -203,38 +208,54 @@ nearest() {
 # interpolates the others between them.
 run_deck ac osc_ac osc_ac.cir &
 ac_run=$!
+# The wide state's net charge, pfd_reset and the drain-node sharing come from a run of its own:
+# two periods at zero error from the operating point, then the two tune steps.
+# The early edges draw whole pulses from the dummy node, which then takes tens of ns to come back
+# to vtune, so the steps can't follow them in the same run. With six periods at rest between
+# them, the last rest period still read -68.6 fC against -30.2 fC at slow (sign-off run of
+# revision 5df0220), and the rest periods cost more than the steps. The sharing moved by 1 to 2 %
+# at typ and fast and 7 % at slow, and the model's figures by at most 0.01 us (model bench at
+# each corner, doc/notes/model-bench-cpu.md).
 prepare seq
+prepare share
+seq_spice 6 0 0 steps 6 > share/seq.spice
+run_deck share pump_share pump_seq.cir &
+share_run=$!
 if [ "$mode" = model ]; then
   prepare edge
   curve_spice 0 15 > edge/curve.spice
   run_deck edge osc_edge osc_curve.cir &
   edge_run=$!
-  # states 6 down to 0 as the sequencer steps, two periods each, then 0 to 6 with the reference
-  # 1 ns early for three periods, six at rest and the two tune steps
-  seq_spice 27 14 17 6 20 5 40 4 60 3 80 2 100 1 120 0 140 6 > seq/seq.spice
+  # one period in the wide state, then states 5 down to 0 as the sequencer steps, two periods
+  # each, then 0 to 6 with the reference 1 ns early for three periods
+  # One wide period before the first move in place of two moved state 5's charge by 0.7 fC and
+  # the others' by less than 0.01 fC (ad hoc run at typ), inside the 1 fC to which it repeats.
+  seq_spice 16 13 16 none 6 10 5 30 4 50 3 70 2 90 1 110 0 130 6 > seq/seq.spice
   run_deck seq pump_seq pump_seq.cir &
   seq_run=$!
-  side "$ac_run" "$edge_run" "$seq_run"
+  side "$ac_run" "$edge_run" "$seq_run" "$share_run"
 else
-  # the wide state alone, two periods at zero error, one with the early reference edge, five at
-  # rest and the two tune steps
-  seq_spice 12 2 3 6 > seq/seq.spice
+  # one period at zero error, then one with the early reference edge, which gave the same
+  # pfd_delay as after two periods at zero error (ad hoc run at typ)
+  seq_spice 2 1 2 none 6 > seq/seq.spice
   run_deck seq pump_seq pump_seq.cir &
   seq_run=$!
-  side "$ac_run" "$seq_run"
+  side "$ac_run" "$seq_run" "$share_run"
 fi
 read -r -a ac_freq <<< "$(field bands_ac ac/osc_ac.txt)"
 count_is 16 "${ac_freq[@]}"
 printf '%s\n' "${ac_freq[@]}" > small_signal.txt
 
 read -r -a charges <<< "$(field charges seq/pump_seq.txt)"
-pfd_reset=$(field pfd_reset seq/pump_seq.txt)
 pfd_delay=$(field pfd_delay seq/pump_seq.txt)
+read -r -a share_charges <<< "$(field charges share/pump_seq.txt)"
+pfd_reset=$(field pfd_reset share/pump_seq.txt)
 count_is 2 "$pfd_reset" "$pfd_delay"
+count_is 6 "${share_charges[@]}"
 
-# Charge sharing with the legs' drain nodes, from the two tune steps at the end of the run
+# Charge sharing with the legs' drain nodes, from the two tune steps
 # (`dipra_model sharefit`, model/cli.md)
-tail_charges=("${charges[@]: -4}")
+tail_charges=("${share_charges[@]: -4}")
 "$model" sharefit "${tail_charges[@]}" --delay "$pfd_delay" --step 0.3 --period 10e-9 > share.txt \
   || fail "the charges after the tune steps do not give the drain-node sharing: ${tail_charges[*]}"
 share_below=$(field "share_below =" share.txt)
@@ -244,7 +265,7 @@ count_is 3 "$share_below" "$share_above" "$dummy_tau"
 echo "# wide state: $(tr '\n' ' ' < share.txt)" >&2
 
 if [ "$mode" = model ]; then
-  count_is 27 "${charges[@]}"
+  count_is 16 "${charges[@]}"
   read -r -a edge_levels <<< "$(curve_levels edge)"
   count_is 19 "${edge_levels[@]}"
   read -r -a presc <<< "$(field presc edge/curve.txt)"
@@ -370,20 +391,21 @@ pump_rows() {
     END { if (bad) exit 1; for (s = first; s < 7; s++) print name, s row[s] }' "$2" || fail "garbled $2"
 }
 
-# Net charge and enable from the sequence run
+# Net charge and enable from the sequence run, the wide state's net charge from the step run
 # Each state's figure is its second period. Legs join only on the move from 0 to 6. The enable
 # time is that of the first compare edge after the move whose charge comes within 1 % of the
 # third period's (`dipra_model enablefit`).
 if [ "$mode" = model ]; then
   qnet=()
-  for s in 6 5 4 3 2 1 0; do qnet[$s]=${charges[$((2 * (6 - s) + 1))]}; done
-  "$model" enablefit "${charges[@]:14:3}" --period 10e-9 > enable.txt \
-    || fail "the wide state's charge after the move from 0 did not settle within 1 % (${charges[*]:14:3})"
+  for s in 5 4 3 2 1 0; do qnet[$s]=${charges[$((2 * (5 - s) + 2))]}; done
+  qnet[6]=${share_charges[1]}
+  "$model" enablefit "${charges[@]:13:3}" --period 10e-9 > enable.txt \
+    || fail "the wide state's charge after the move from 0 did not settle within 1 % (${charges[*]:13:3})"
   enable6=$(field "enable =" enable.txt)
   count_is 1 "$enable6"
 else
-  count_is 12 "${charges[@]}"
-  qnet=(0 0 0 0 0 0 "${charges[1]}")
+  count_is 2 "${charges[@]}"
+  qnet=(0 0 0 0 0 0 "${share_charges[1]}")
 fi
 
 # stepq needs the filter's whole capacitance, so it runs last

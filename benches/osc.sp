@@ -1,6 +1,8 @@
 osc: oscillator bands, tune gain and tune-port capacitance
 .param band=0 ramp=0
-.option method=trap
+* KLU halves the matrix factor and solve time, some 5 % of a run, and gave the same
+* frequencies to 0.01 MHz (ad hoc runs k_sparse and k_klu, build/work/cpu_osc).
+.option method=trap klu
 
 * supplies, the oscillator on its own
 Vdd vdd 0 {vdd}
@@ -25,14 +27,27 @@ Cw_b1 b1 0 30f
 Cw_b2 b2 0 30f
 Cw_b3 b3 0 30f
 
-* tune drive
-* In a band run vtune starts at 0 V and steps to 0.3 V, vdd/2, vdd-0.3 V and vdd, 4.9 ns
-* apart from 7.9 ns on. In the capacitance run it sits at 0.3 V and ramps over the window from
-* 6 ns to 12 ns instead.
+* tune schedule
+* In a band run vtune starts at 0 V and steps to 0.3 V, vdd/2, vdd-0.3 V and vdd. Each level
+* is measured from first + level*spacing, and its step comes wait earlier. longest is the
+* most a measurement may take, three periods at the slowest band and corner, and it must end
+* before the next step. first is a third of a nanosecond later than the old 6 ns, so that a
+* two-period window after the start sits where a four-period one did. Against the sign-off run
+* of revision 5df0220 this schedule moved no band frequency by more than 0.56 MHz, the overlap
+* and the edge gain by 0.69 points at most and the tune-port capacitance by 0.13 % (runs
+* H_typ, H_slow and H_fast, build/work/cpu_osc). In the capacitance run vtune sits at 0.3 V
+* and ramps over the window from 6 ns to 12 ns instead.
+.param first=6.33n spacing=4n wait=2.85n longest=1.15n
+.csparam first={first}
+.csparam spacing={spacing}
+.csparam longest={longest}
+.param step_1={first + spacing - wait} step_2={step_1 + spacing}
+.param step_3={step_2 + spacing} step_4={step_3 + spacing}
 .param tune_0={ramp > 0.5 ? 0.3 : 0} tune_1=0.3 tune_2={ramp > 0.5 ? 0.3 : vdd/2}
 .param tune_3={ramp > 0.5 ? 0.3 : vdd - 0.3} tune_4={ramp > 0.5 ? 0.3 : vdd}
-Vtune tunesrc 0 pwl(0 {tune_0} 7.9n {tune_0} 7.95n {tune_1} 12.8n {tune_1} 12.85n {tune_2}
-+ 17.7n {tune_2} 17.75n {tune_3} 22.6n {tune_3} 22.65n {tune_4})
+Vtune tunesrc 0 pwl(0 {tune_0} {step_1} {tune_0} {step_1 + 50p} {tune_1} {step_2} {tune_1}
++ {step_2 + 50p} {tune_2} {step_3} {tune_2} {step_3 + 50p} {tune_3} {step_4} {tune_3}
++ {step_4 + 50p} {tune_4})
 Vramp tunesrc2 tunesrc pwl(0 0 6n 0 12n {ramp*(vdd - 0.6)})
 Rtune tunesrc2 vtune 100
 
@@ -68,28 +83,41 @@ let ctune = 0
 set midband = 8
 
 * frequency at every band and tune level
-* Each window counts four periods, from 6 ns after the start or 3 ns after a tune step. The
-* varactor gates relax for several nanoseconds after a step, which leaves about 1 MHz of
-* error, and a longer wait would overrun the bench's time. 6 ps steps give 50 a period at the top band.
+* Each window counts two periods, from first or from wait after a tune step. Two periods
+* resolve the frequency to about 0.05 MHz and span a whole cycle of the prescaler. The
+* varactor gates and the other bias nodes of the tank relax for 10 ns and more after a step,
+* which no affordable wait covers. In band 7 at typ the stepped levels read 1.3 to 2.0 MHz
+* below their values 13 ns after the step, 0.1 to 0.3 MHz more than with the four periods
+* from 3 ns that the bench had before (ad hoc run relax_typ, build/work/cpu_osc). A shorter
+* wait moved the edge gain and the overlap at fast by more than a point (note "Osc bench:
+* run time", Shorter waits and windows). 6 ps steps give 50 a period at the top band.
+let stop = first + 4*spacing + longest
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam band = $k
   alterparam ramp = 0
   reset
-  tran 6p 27.5n 0 6p
+  tran 6p $&stop 0 6p
   let vd = v(tp) - v(tn)
   foreach l 0 1 2 3 4
-    let start = 6e-9 + $l*4.9e-9
+    let start = first + $l*spacing
+    let t0 = -1
     let t1 = -1
     let t2 = -1
     let vmax = 0
     let vmin = 0
-    meas tran t1 when vd=0 rise=1 td=$&start
-    meas tran t2 when vd=0 rise=5 td=$&start
+    meas tran t0 when vd=0 rise=1 td=$&start
     let f = 0
-    if t1 > 0 and t2 > t1 and t2 < start + 1.9e-9
+    if t0 > 0
+      * meas put a crossing 0.2 ps late when td fell in the time step just before it (run
+      * b11_fast), so both crossings are found again from 0.1 ns before the first.
+      let early = t0 - 0.1e-9
+      meas tran t1 when vd=0 rise=1 td=$&early
+      meas tran t2 when vd=0 rise=3 td=$&early
+    end
+    if t1 > 0 and t2 > t1 and t2 < start + longest
       meas tran vmax max vd from=$&t1 to=$&t2
       meas tran vmin min vd from=$&t1 to=$&t2
-      let f = 4/(t2 - t1)
+      let f = 2/(t2 - t1)
     end
     if vmax < 0.1 or vmin > -0.1 or f < 1e9 or f > 6e9
       echo "osc: no steady oscillation in band $k at tune level $l"

@@ -221,10 +221,4 @@ Xres7 dummy vss cap_cmim w=75u l=75u
 Xres8 dummy vss cap_cmim w=75u l=75u
 Xres9 dummy vss cap_cmim w=75u l=75u
 Xres10 dummy vss cap_cmim w=75u l=75u
-
-Cw_dummy dummy vss 30f $ wire estimate
-Cw_icp icp vss 20f $ wire estimate
-Cw_nbias nbias vss 20f $ wire estimate
-Cw_apbias apbias vss 20f $ wire estimate
-Cw_anbias anbias vss 20f $ wire estimate
 .ends cp

@@ -17,7 +17,4 @@ Xholdp vtune holdn vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 Xholdnd vtune holdn vtune vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of Xholdn
 Xholdpd vtune hold vtune vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of Xholdp
 
-Cw_vtune vtune vss 20f $ wire estimate
-Cw_cz cz vss 20f $ wire estimate
-
 .ends cpf

@@ -104,8 +104,10 @@ part stands in ``signoff/pending``.
        sides, phase-aligned switch halves; Cp total 1.0 pF.
      - ``rz`` bench prints the worst single step's charge toward vtune
        (``switch_q_fc``, -0.98 fC at typ); the model bench measures
-       ``step_q`` of every transition the sequencer makes. The glitch bench
-       over every transition is not built yet.
+       ``step_q`` of every transition the sequencer makes. The ``glitch``
+       bench covers every transition at 0.3 V, vmid and vdd - 0.3 V (row
+       ``step_glitch``) and misses 3 mV at every corner because of the
+       pump's replica amplifier (``doc/notes/cp-replica-tail-glitch.md``).
    * - DR10
      - serious
      - A class-A replica amplifier let the dummy node hit a rail in the
@@ -114,7 +116,9 @@ part stands in ``signoff/pending``.
        current, bias switched with bw, cap_cmim reservoir.
      - ``pump`` bench: ``dummy_dev_mv`` (row ``pump_dummy``, 40.0, 36.1 and
        42.9 mV at typ, slow and fast with an 84 pF reservoir) and
-       ``match_pct`` (row ``pump_match``, 0.35 % at typ).
+       ``match_pct`` (row ``pump_match``, 0.35 % at typ). Switching that
+       bias with bw puts the input pairs' gate charge on vtune at every step
+       (``glitch`` bench, pending row ``dipra:spec:step_glitch``).
    * - R2-1
      - serious
      - During the band search the pump is off but the PFD still compares
@@ -212,7 +216,8 @@ part stands in ``signoff/pending``.
        and dummies unchanged.
      - ``rz`` bench, row ``rz_tracking`` at every corner (0.28, 0.61,
        0.39 %); ``rz.switch_q_fc`` unchanged (-0.98, -0.80, -1.18 fC);
-       fault ``rz_swapped_branches``. The glitch bench is not built yet.
+       fault ``rz_swapped_branches``. The ``glitch`` bench runs; its misses come
+       from the pump, not the array.
    * - F6
      - serious
      - Equal up and down pulses left 78 fC a period in the wide state and

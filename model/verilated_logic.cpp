@@ -13,10 +13,20 @@ namespace dipra {
 
 namespace {
 
+// A context left at its default starts a pool of worker threads (seven on eight cores), and the
+// figures build thousands of contexts, one for each hop. The logic is Verilated single-threaded,
+// so one thread is all it uses, and the figures come out the same to the last digit.
+std::unique_ptr<VerilatedContext> singleThreadContext()
+{
+    auto context = std::make_unique<VerilatedContext>();
+    context->threads(1);
+    return context;
+}
+
 template <typename Model>
 class VerilatedLogic : public Logic {
 public:
-    VerilatedLogic() : context_(std::make_unique<VerilatedContext>()), model_(std::make_unique<Model>(context_.get()))
+    VerilatedLogic() : context_(singleThreadContext()), model_(std::make_unique<Model>(context_.get()))
     {
         LogicInputs start;
         start.rstN = false;

@@ -24,7 +24,9 @@ Cfb_pfd fb 0 10f
 .option method=trap
 .control
 set noaskquit
-tran 5p 4n 0 5p
+* The first fb edge came at 2.01, 2.20 and 1.88 ns at typ, slow and fast (sign-off run of
+* revision 5df0220), so the run stops at 3 ns rather than 4; a later edge fails the measure.
+tran 5p 3n 0 5p
 let half = v(vdd)[0]/2
 let fb_rise = -1
 meas tran fb_rise when v(fb)=$&half rise=1

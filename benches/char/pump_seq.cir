@@ -1,6 +1,7 @@
 * PFD and pump through the sequencer's states, charge into a held tune node at every compare edge
 * seq.spice sets the bw sources (moves on fb's falling edges), the reference with its early edges,
-* the tune level and the run's length (periods_value compares, one every 10 ns from 5 ns).
+* the tune level, the run's length (periods_value compares, one every 10 ns from 5 ns) and the
+* compares that give the PFD's timing.
 
 .csparam vdd_value={vdd}
 Vdd vdd 0 {vdd}
@@ -68,37 +69,48 @@ while k < periods_value
   let k = k + 1
 end
 
-* both-on time at the zero-error compare reset_compare_value
-let after = 4e-9 + reset_compare_value*10e-9
-let up_rise = -1
-let up_fall = -1
-let dn_rise = -1
-let dn_fall = -1
-meas tran up_rise when v(up)=$&half rise=1 td=$&after
-meas tran up_fall when v(up)=$&half fall=1 td=$&after
-meas tran dn_rise when v(dn)=$&half rise=1 td=$&after
-meas tran dn_fall when v(dn)=$&half fall=1 td=$&after
-let failed = failed + (up_rise < 0) + (up_fall < 0) + (dn_rise < 0) + (dn_fall < 0)
-let pfd_reset = max(up_fall - up_rise, dn_fall - dn_rise)
+* both-on time at the zero-error compare reset_compare_value, when it is 0 or more
+let pfd_reset = 1
+if reset_compare_value >= 0
+  let after = 4e-9 + reset_compare_value*10e-9
+  let up_rise = -1
+  let up_fall = -1
+  let dn_rise = -1
+  let dn_fall = -1
+  meas tran up_rise when v(up)=$&half rise=1 td=$&after
+  meas tran up_fall when v(up)=$&half fall=1 td=$&after
+  meas tran dn_rise when v(dn)=$&half rise=1 td=$&after
+  meas tran dn_fall when v(dn)=$&half fall=1 td=$&after
+  let failed = failed + (up_rise < 0) + (up_fall < 0) + (dn_rise < 0) + (dn_fall < 0)
+  let pfd_reset = max(up_fall - up_rise, dn_fall - dn_rise)
+end
 
-* the early reference edge of compare delay_compare_value to half the pump's peak current
-let after = 3e-9 + delay_compare_value*10e-9
-let until = after + 2.5e-9
-let ref_edge = -1
-meas tran ref_edge when v(ref)=$&half rise=1 td=$&after
-let peak = 0
-meas tran peak max into from=$&after to=$&until
-let half_current = peak/2
-let current_edge = -1
-meas tran current_edge when into=$&half_current rise=1 td=$&after
-let failed = failed + (ref_edge < 0) + (current_edge < 0) + (peak < 1e-3)
-let pfd_delay = current_edge - ref_edge
+* the early reference edge of compare delay_compare_value to half the pump's peak current,
+* when it is 0 or more
+let pfd_delay = 1
+if delay_compare_value >= 0
+  let after = 3e-9 + delay_compare_value*10e-9
+  let until = after + 2.5e-9
+  let ref_edge = -1
+  meas tran ref_edge when v(ref)=$&half rise=1 td=$&after
+  let peak = 0
+  meas tran peak max into from=$&after to=$&until
+  let half_current = peak/2
+  let current_edge = -1
+  meas tran current_edge when into=$&half_current rise=1 td=$&after
+  let failed = failed + (ref_edge < 0) + (current_edge < 0) + (peak < 1e-3)
+  let pfd_delay = current_edge - ref_edge
+end
 
 if failed > 0 or pfd_reset <= 0 or pfd_delay <= 0
   echo "pump_seq: $&failed measures failed"
   quit 1
 end
 echo "charges $&charges" > pump_seq.txt
-echo "pfd_reset $&pfd_reset" >> pump_seq.txt
-echo "pfd_delay $&pfd_delay" >> pump_seq.txt
+if reset_compare_value >= 0
+  echo "pfd_reset $&pfd_reset" >> pump_seq.txt
+end
+if delay_compare_value >= 0
+  echo "pfd_delay $&pfd_delay" >> pump_seq.txt
+end
 .endc

@@ -11,3 +11,19 @@ test-pump-enable-meas:
 
 test-pump-pdstart-meas:
 	bash tests/meas/test_pump_pdstart_meas.sh benches/pump_pdstart.ctl
+
+# known-answer tests of the glitch bench's measure
+TEST_PARTS += test-glitch-meas
+
+.PHONY: test-glitch-meas
+
+test-glitch-meas:
+	bash tests/meas/test_glitch_meas.sh benches/glitch.awk
+
+# known-answer tests of the spur bench's measure
+TEST_PARTS += test-spur-meas
+
+.PHONY: test-spur-meas
+
+test-spur-meas:
+	bash tests/meas/test_spur_meas.sh benches/spur_meas.ctl

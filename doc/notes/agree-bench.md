@@ -16,7 +16,8 @@ The bench measures only what the step uses, at its own corner:
 | `osc_ac` | small-signal resonance of the 16 bands at vdd/2 |
 | `osc_probe` | the band nearest 3.10 GHz in `osc_ac`, at vdd/2 in transient, which gives the large-signal offset there and so the band that stores 3.10 GHz |
 | `osc_bandN` | that band's tune curve from 0 V to vdd, tune port, prescaler delay |
-| `pump_seq` | wide-state net charge, PFD timing, and the drain-node sharing of `doc/notes/model-drain-sharing.md`, in the model bench's order (two periods at zero error, one with the reference 1 ns early, five at rest, the two tune steps) |
+| `pump_seq` | `pfd_delay`, from one period at zero error and one with the reference 1 ns early |
+| `pump_share` | wide-state net charge, `pfd_reset`, and the drain-node sharing of `doc/notes/model-drain-sharing.md`, from the model bench's run (two periods at zero error from the operating point, then the two tune steps) |
 | `pump_dc` | wide-state pump tables and cpf's own capacitance |
 | `rz_ac`, `div_swallow` | Rz and Cz, counter delay |
 

@@ -56,29 +56,147 @@ with 1.6 ps.
 ## Measured
 
 The bench prints the CPU time of each part (user plus system, single-threaded
-ngspice). The table gives the lock bench at each corner
-(`signoff sim signoff/dipra.toml lock --corner CORNER`, one after the other),
-in seconds, with the blocks as they stood at the time. Other simulations kept
-the machine's 8 cores loaded (load average 5 to 9) during every run, which
-inflates CPU time: the settling run's deck at typ took from 21 to 28 ms a
-time point between runs, the higher figure at a load average of 8 to 12.
+ngspice). The table gives the sign-off run of revision 5df0220, in which every
+bench shared the machine's 8 cores, and the same bench at typ run with
+`signoff sim signoff/dipra.toml lock --corner typ` while other simulations
+kept the load average between 3.5 and 11. All times are CPU-seconds unless
+marked, and every run is on the schematic.
 
-| Part | Devices on transistors | Simulated time | typ | slow | fast |
+| Part | Devices on transistors | Simulated time | typ, sign-off | slow, sign-off | fast, sign-off | typ, here |
+|---|---|---|---|---|---|---|
+| oscillator fit (9 or 10 runs) | oscillator, coil, bias, prescaler, buffer | 23 ns or 24.5 ns each | 172 | 210 | 208 | 189 |
+| logic build (Verilator) and probe | kit buffers | 2 us | 42 | 42 | 37 | 45 |
+| settling run | bias, PFD, pump and filter, kit buffers | 2.28 us | 1162 | 1129 | 1171 | 1057 |
+| ten periods, pass one | oscillator, dividers, buffer, bias (538 devices) | 28 ns | 83 | 80 | 103 | 81 |
+| ten periods, pass two | every block (1084 devices) | 126 ns | 687 | 649 | 791 | 647 |
+| whole bench, CPU-minutes | | | 35.7 | 35.1 | 38.4 | 33.8 |
+
+The settling run and pass two are 85 % of the bench. The settling run's tail
+at reltol 1e-4 holds 21 966 of its 39 550 time points at typ (sign-off run),
+and 79 of the 220 points a period there sit at the 100 ps cap. Pass two's
+time step sits at the 10 ps cap, which is 32 points a cycle at 3.1 GHz and
+already fewer than the 50 that frequency work asks for, so the cap can't grow,
+and the ten checked periods need 100 ns of it.
+
+The fit points that run seven at a time took 21.6 to 22.6 CPU-s each in the
+typ run above, against 14.7 and 15.9 CPU-s for the two band-search points that
+ran alone before them. That phase puts ten processes on the 8 cores (six fit
+points, the tune port, pass one and the logic's build), so running them fewer
+at a time would save some 50 CPU-s on an idle machine (an estimate from those
+two figures) but little in CI, where every core is busy anyway.
+
+## Tolerance of the tight tail
+
+The noise that the tight tail removes comes from the time step, not from the
+Newton tolerance. We checked this with the PFD, pump, filter and bias on
+transistors at typ in the nominal state and the loop open, fb from the same
+divider stand-in 40 ps ahead of the reference and vtune at the lock point. The
+net charge of each period was read from the filter voltages 8 ns after each
+reference edge. The table gives the mean of periods 5 to 15,
+the noise from period to period (rms of the differences over the square root
+of 2), and the cost of the 163.5 ns run. These were ad hoc runs with other
+simulations on the machine, so the CPU times carry the load average in
+parentheses, and the Newton iterations (ngspice's `rusage`) are the steadier
+measure.
+
+| Setting | Net charge, fC | Noise, fC | Time points | Newton iterations | CPU-s |
 |---|---|---|---|---|---|
-| oscillator fit (8 or 9 points and the tune port) | oscillator, coil, bias, prescaler, buffer | 23 ns or 24.5 ns each | 199 | 199 | 199 |
-| logic build (Verilator) and probe | kit buffers | 2 us | 33 | 37 | 34 |
-| settling run | bias, PFD, pump and filter, kit buffers | 2.3 us | 555 (1.9 us) | 763 | 820 |
-| ten periods, pass one | oscillator, dividers, buffer, bias (538 devices) | 28 ns | 78 | 63 | 86 |
-| ten periods, pass two | every block (1084 devices) | 126 ns | 509 | 550 | 693 |
-| whole bench, CPU-minutes | | | 23.0 | 27.0 | 30.7 |
-| whole bench, wall minutes | | | 11.9 | 15.9 | 17.0 |
+| default (reltol 1e-3, trtol 7) | -3.46 | 0.334 | 2157 | | 61 (4) |
+| reltol 1e-4, as the tail runs | -2.28 | 0.038 | 3608 | 16 419 | 110 (9), 115 (7) |
+| reltol 1e-5 | -2.09 | 0.013 | 6695 | | 167 (11) |
+| reltol 1e-4, trtol 70 | -3.39 | 0.388 | 2156 | | 50 (11) |
+| reltol 3e-4 | -2.24 | 0.077 | 2707 | | 68 (11) |
+| reltol 2e-4 | -2.64 | 0.096 | 3017 | 13 271 | 70 (12) |
+| trtol 1 | -2.49 | 0.031 | 3296 | 14 118 | 73 (10), 95 (13) |
+| trtol 2 | -2.98 | 0.097 | 2780 | 11 848 | 59 (9) |
+| chgtol 1e-16 | -2.93 | 0.193 | 4092 | | 111 (13) |
 
-The typ column is from the run that ended the settling run 0.1 us after the
-last step, so its settling run was 1.9 us long. The bench took 31.0, 29.5 and 35.0 CPU-minutes at typ, slow and fast before
-these changes (CI run of the revision before). Pass two is now the largest
-single part. Its time step sits at the 10 ps cap, which is 32 points a cycle
-at 3.1 GHz and already fewer than the 50 that frequency work asks for, so the
-cap can't grow, and the ten checked periods need 100 ns of it.
+A tight Newton tolerance with a loose step (reltol 1e-4, trtol 70) is as noisy
+as the default. Trtol 1 at the default reltol is as quiet as reltol 1e-4 with
+9 % fewer time points and 14 % fewer iterations, but its mean charge sits
+0.4 fC from the reltol 1e-5 run against 0.2 fC for reltol 1e-4. We did not try
+breakpoints at the divider stand-in's edges. The trtol 70 run puts the noise
+in the steps through the pump pulse rather than at the edges' Newton solution,
+so we expect little from them.
+
+In the deck, trtol has to change through xtrtol (`set xtrtol=1` before the
+resume), because ngspice sets trtol from xtrtol whenever an XSPICE device is
+present. We ran the settling run at slow with the sign-off run's own inputs
+and netlist (revision 5df0220) and the tail at trtol 1 in place of reltol 1e-4.
+Its phase error matched the sign-off run to every printed digit up to the
+switch and stayed within 0.34 ps of it after. The tail took 19 015 time points
+against 21 024, and the run took 975 CPU-s against 1129 (load average 6 to 11
+here, the whole CI run there). The judged figures moved, though.
+
+| Slow settling run, schematic | perr_start_ps | perr_pp_ps | ferr_ppm | CPU-s |
+|---|---|---|---|---|
+| sign-off run, tail at reltol 1e-4 | 661.4 | 2.23 | 7.19 | 1129 |
+| tail at trtol 1 | 661.4 | 2.50 | 8.07 | 975 |
+| tail at reltol 1e-5 | 661.4 | 3.47 | 11.21 | 1654 |
+
+The reltol 1e-5 run was meant as the reference for the other two, but it
+reads well apart from both (next section).
+
+The lock bench at typ with the trtol 1 tail read 676.49 ps, 1.01 ps, 3.27 ppm,
+no count or sign error and 24.98 mW, and its settling run took 1016 CPU-s
+against 1057 in the unchanged bench an hour earlier (load average 3.5 to 11
+in both). Its netlist already had the pump's and filter's wire estimates taken
+out, which moved perr_start_ps by 0.02 ps, so it is not a clean comparison.
+The frequency error at slow went over 8 ppm, which leaves too little of the
+margin to the 10 ppm limit, for a saving of 4 to 14 % of the settling run. The
+tail stays at reltol 1e-4.
+
+## Convergence of the slow corner's frequency error
+
+The slow corner's frequency error over the judged periods depends on the
+tail's tolerance by more than its margin. In the three slow settling runs
+above the phase error is the same up to the switch at 1.28 us. After it, the
+reltol 1e-5 run moves smoothly and keeps drifting to the end, from -38.6 ps to
+-42.1 ps over the judged periods, while the reltol 1e-4 and trtol 1 runs
+wobble by about 0.3 ps about a smaller drift.
+
+| Slow settling run | Tail time points | Phase error at 1.964 us, ps | at 2.274 us, ps | ferr_ppm |
+|---|---|---|---|---|
+| tail at reltol 1e-4 (sign-off run) | 21 024 | -39.14 | -41.37 | 7.19 |
+| tail at trtol 1 | 19 015 | -38.94 | -41.44 | 8.07 |
+| tail at reltol 1e-5 | 40 740 | -38.63 | -42.10 | 11.21 |
+
+At slow the loop is still settling from the last step at the end of the
+run, and the tighter tail shows more of that settling. We have not shown that
+reltol 1e-5 has converged either. Its switch from the default tolerance moves
+the pump's net charge by 1.4 fC against 1.2 fC for reltol 1e-4 (open-loop
+table above), and the loop takes that step in the same nominal state that
+the judged periods measure. A run whose tight tail starts well before the
+last step, or one that runs longer after it, would tell the two apart. Until
+then the 7.19 ppm of the sign-off run can't be taken as the slow corner's
+figure, and the 10 ppm row may be missed there.
+
+At typ the same reltol 1e-5 tail, on the sign-off run's inputs, read 0.88 ps
+and 2.83 ppm against 1.13 ps and 3.65 ppm, with the phase error about 2 ps
+further negative (-43.82 ps to -44.70 ps over the judged periods). It took
+41 417 tail points against 21 966 and 1502 CPU-s (load average 1.4 to 4.6).
+There the sign-off figures lie on the safe side.
+
+## Other places looked at
+
+None of these saves time without moving a figure or shortening a run below
+what its figure needs.
+
+- Fit points. In the sign-off runs vtune swings from -0.02 V to 1.26 V on the
+  pump's ripple in the wide state, and spends 29 to 44 ns in all outside 0.3 V
+  to vdd - 0.3 V. With the 0.15 V and vdd - 0.15 V points left out of the
+  table (the table held at its ends), the stand-in's phase over those swings
+  would differ by up to 0.19 cycles (62 ps) at slow, 0.09 cycles at typ and
+  0.06 cycles at fast, worked out from the runs' vtune. Both points stay.
+- Pass two's length. The checked periods need the reference edges up to
+  100 ns after the first checked one and the fb edge beside the last, so the
+  102 ns leaves 2 ns, under 1 % of the run.
+- The 0.5 us after the last step. In the sign-off runs the phase error still
+  drifts by 2.3 ps over the judged periods at slow (7.19 ppm), by 1.2 ps at typ
+  and by 0.4 ps at fast, so the run can't end sooner.
+- A larger time-step cap in the tail alone. The cap is the `.tran` card's, and
+  we found no way to change it between the two parts of one run. A second run
+  would have to start from the first one's state, which we did not try.
 
 The whole-transistor run stays a make target (`make lock-full`) that has not
 been run to its end. It stands in `signoff/pending` as `lock-full`.

@@ -56,6 +56,9 @@ form of the run put the steps right after the periods with the early
 reference edge, which draw whole pulses from the dummy node. At slow it read
 3.58 pF below in the model bench, after three such periods, against 2.44 pF
 in the agree bench, after one. Another put them 20 ns after a bw move from
-0 to 6 and read 3.59 pF below and 12.6 ns at typ. Both benches now give the
-steps six and five periods at rest after the early edges and after any bw
-move.
+0 to 6 and read 3.59 pF below and 12.6 ns at typ. Six periods at rest after
+the early edges were not enough at slow, where the last of them still read
+-68.6 fC against -30.2 fC at rest, so both benches now run the steps on
+their own, after two periods at zero error in the wide state from the
+operating point (`doc/notes/model-bench-cpu.md`). At slow that read 2.73 pF
+below against 2.57 pF after the rest periods.
