@@ -7,7 +7,8 @@ reading of the plan added four cases (R2-1 to R2-4). The first loop and the
 changed plan were then read again, which gave F1 to F12. The oscillator's
 change to a two-section varactor and a tail on its own reference was read
 once more by a reviewer who saw only the requirements, the plan and the
-block, which gave O1 to O4. The table keeps each
+block, which gave O1 to O4. The drawn pump and filter and the glitch bench
+gave L1 to L3. The table keeps each
 finding, the fix that the design carries, and the bench or run that covers
 it. A finding whose covering part is not built yet names that part, and the
 part stands in ``signoff/pending``.
@@ -311,3 +312,35 @@ part stands in ``signoff/pending``.
      - The oscillator takes 6.6 mW at typ against its planned 5 mW.
      - None yet.
      - Pending row ``vco-power``.
+   * - L1
+     - serious
+     - Every bw move switches the replica amplifier's tails, and the gate
+       charge of its input pairs, whose gates sit on vtune, lands there:
+       the glitch bench read 52.2, 58.1 and 42.3 mV at typ, slow and fast
+       against 3 mV (schematic).
+     - None yet. Holding the input pairs' tail current in every state was
+       tried on a copy of the pump (12.1, 16.2 and 9.6 mV, the rest from
+       the one-step move from 6 to 0), at an estimated 5.5 mW or more with
+       every tail on (``doc/notes/cp-replica-tail-glitch.md``).
+     - ``glitch`` bench, row ``step_glitch``; pending row
+       ``dipra:spec:step_glitch``.
+   * - L2
+     - serious
+     - The drawn pump's switch gate lines carry 220 to 390 fF of wiring, so
+       on the extracted pump the wide state's net charge at zero phase
+       error is +846 fC at typ against -22.9 fC on the schematic.
+     - Driver nodes on short jogs, input buffers at the driver rows and the
+       slow off sized on the drawn line gave -9.8 fC extracted; kept on the
+       branch ``cp-drivers-extracted`` until every bench runs the extracted
+       cpf, since the schematic then reads -342 fC
+       (``doc/notes/layout-cp.md``).
+     - Pending rows ``layout`` and ``cpf-wire-estimates``.
+   * - L3
+     - moderate
+     - The drawn cpf puts 1.46 pF on vtune against 0.47 pF on the
+       schematic, most of it along the pump's output line, on top of the
+       planned Cp of 1.0 pF.
+     - None yet; the output line's wiring fell from 1027 to 571 fF by
+       feeding it from the middle of the unit rows.
+     - ``rz`` bench on the extracted cpf (``cp_cpf_pf``, by hand); pending
+       rows ``layout-cp-out-wiring`` and ``cp-total``.

@@ -39,10 +39,11 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from schematic netlists (no block is drawn yet) in the
-sign-off run of this revision (`.ci/run` on a clean clone, which runs `make
-signoff`'s whole sign-off, every bench at the three corners), and the last
-column names the bench: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C
+All figures are from the sign-off run of revision 46a3ce9 (`.ci/run` on a
+clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
+at the three corners, and of signoff/cpf.toml). They come from schematic
+netlists except the row marked extracted layout, which is the glitch bench on
+the drawn cpf in signoff/cpf.toml. The last column names the bench: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C
 with high-R and high-C passives; fast is ff, 1.26 V, -40 C with low-R and
 low-C passives. Rows marked "model" are
 loop-model figures on block parameters that the model bench measured on the
@@ -69,24 +70,27 @@ that has not been run to its end.
 
 | Figure (bench.name) | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.829 | 2.784 | 2.861 | osc bench |
-| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.212 | 3.188 | 3.220 | osc bench |
-| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 59.4 | 49.4 | 73.9 | osc bench |
+| Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.829 | 2.784 | 2.860 | osc bench |
+| Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.211 | 3.188 | 3.220 | osc bench |
+| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 58.7 | 48.9 | 73.4 | osc bench |
 | Tune-port capacitance (`osc.ctune_ff`) |  | 405 fF | 393 fF | 431 fF | osc bench |
-| Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.7 | 66.2 | 65.4 | osc bench |
+| Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.0 | 66.0 | 64.8 | osc bench |
 | Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
 | Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
 | Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 676 | 661 | 673 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.13 | 2.23 | 0.41 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.65 | 7.19 | 1.31 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 0.92 | 1.94 | 0.29 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 2.70 | 6.26 | 0.93 | lock bench, settling run |
 | Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 25.0 | 20.6 | 30.8 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 3.86 | 5.13 | 3.71 | model bench, model |
-| One-step hop (`model.hop_onestep_us`) | printed | 1.91 | 2.37 | 2.47 | model bench, model |
-| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 59.4 | 60.8 | 55.9 | model bench, model |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 29.5 | 27.2 | 27.1 | agree bench, not met (lower bounds where the transistor trace had not settled) |
+| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 3.88 | 5.15 | 3.77 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 1.90 | 2.36 | 2.47 | model bench, model |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 59.5 | 61.0 | 55.9 | model bench, model |
+| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 52.2 | 58.1 | 42.3 | glitch bench, not met |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | 70.7 | 53.9 | 51.8 | glitch bench, extracted layout, not met |
+| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -82.9 | -77.9 | -85.8 | spur bench |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 29.6 | 27.5 | 26.7 | agree bench, not met (lower bounds where the transistor trace had not settled) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, no figure where the transistor trace had not settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
@@ -98,7 +102,7 @@ that has not been run to its end.
 | Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 40.0 | 36.1 | 42.9 | pump bench |
 | Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.04 | 1.38 | 1.01 | pump bench |
 | Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.08 | 0.71 | 0.12 | pump bench |
-| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.33 | 4.40 | 2.39 | pump bench |
+| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.34 | 4.40 | 2.39 | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.28 | 0.61 | 0.39 | rz bench |
 | Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
 | Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 175.8 | 21.4 | 58.3 | bandtemp bench |
@@ -149,6 +153,31 @@ wrote at typ in the same run (model figures on schematic block measurements);
 The block powers come from each block's own schematic runs at typ (its bench
 or the runs named in its notes in `doc/notes/`).
 
+## Layout
+
+cpf (pump, Rz array, Cz and hold switch) is the one drawn block. `make
+layout` draws it with KLayout from the kit's PCells and standard cells
+(`layout/cpf.py`, which calls `layout/cp.py` for the pump) into
+build/gds/cpf.gds, and `signoff run signoff/cpf.toml` checks it: DRC in the
+kit's deck, LVS against `blocks/cpf.spice`, extraction (capacitance only) and
+the glitch row on the extracted block. The pump's 64 leg units sit in two
+rows of 32 in a common-centroid order with the replica at the centre, each
+switch next to its own source or sink; the Rz branches, their switches and
+dummies sit together beside the pump's output, and Cz is four cap_cmim units
+(`doc/notes/layout-cp.md`, `doc/notes/layout-cpf.md`). The block is
+740.8 by 704.4 um (cpf.area_um2 = 521,833, extracted layout), set by the
+pump cell.
+
+![cpf layout](doc/plots/layout.png)
+
+The benches of signoff/dipra.toml still simulate cpf's schematic. On the
+extracted pump the wide state's net charge at zero phase error is +846 fC
+at typ against -22.9 fC on the schematic, because the drawn switch gate lines
+carry 220 to 390 fF that the drivers were not sized for, and the drawn cpf
+puts 1.46 pF on vtune against 0.47 pF on the schematic (hand runs on the
+extracted netlist). A driver fix is kept on the branch `cp-drivers-extracted`
+until every bench runs the extracted cpf (`signoff/pending`, row `layout`).
+
 ## Loop model
 
 The loop model (`model/`, `build/bin/dipra_model`) integrates the filter
@@ -166,9 +195,11 @@ closes the Verilated logic around the model in twelve self-checking cases.
 
 | What | Command |
 |---|---|
-| Build and run the whole sign-off (every bench at every corner) | `make signoff` |
+| Build and run the whole sign-off (every bench at every corner, and the drawn cpf) | `make signoff` |
 | Unit tests of the logic, the model and the measurement code | `make test` |
 | One bench at one corner | `signoff sim signoff/dipra.toml BENCH --corner typ` |
+| Draw cpf (build/gds/cpf.gds) | `make layout` |
+| DRC, LVS, extraction and the glitch row of the drawn cpf | `signoff run signoff/cpf.toml` |
 | Each block's shortest bench at the crossed corners | `make crossings` |
 | Hop plot from the model | `make hop-plot` |
 | Behavioural loop at the planned numbers | `make behav` |

@@ -1,5 +1,46 @@
 # CI time
 
+The whole `.ci/run` of revision 46a3ce9, on a clean clone with an empty HOME
+and CI=true on an 8-core machine, took 48.2 minutes of wall time and 261
+CPU-minutes (user 259.7, system 1.6, from `/usr/bin/time` around the run).
+It ran signoff/dipra.toml and, for the first time, signoff/cpf.toml (DRC,
+LVS, extraction, the glitch bench on the extracted cpf and the layout
+fault), and it added the spur and glitch benches to signoff/dipra.toml. The
+model, agree and osc benches were made cheaper in the same revision
+(`doc/notes/model-bench-cpu.md`, `doc/notes/vco-osc-bench-time.md`), which
+paid for about half of what the new benches cost. The run is still over the
+200 CPU-minute budget (pending row `ci-cpu`).
+
+Shares, sampled once a second by run folder as before (258 CPU-minutes in
+the samples); glitch holds both configurations, about 3 CPU-minutes a corner
+on the schematic and 9.5 on the extracted cpf:
+
+| Bench | typ | slow | fast | All corners | Plan |
+|---|---|---|---|---|---|
+| lock | 28.5 | 27.5 | 30.7 | 86.7 | 90 |
+| glitch, schematic and extracted | 12.4 | 12.5 | 12.5 | 37.4 | 12 |
+| model, with the cz_unit_on_tune fault's three runs | 12.0 | 11.4 | 11.7 | 35.2 | 12 |
+| agree | 9.6 | 11.0 | 12.9 | 33.5 | 21 |
+| spur, ten samples a corner | 5.2 | 5.9 | 5.9 | 17.0 | 12 |
+| osc | 4.9 | 4.8 | 5.1 | 14.7 | 12 |
+| pump | 2.8 | 2.7 | 2.5 | 7.9 | 18 with divider, pfdmiss and rz |
+| divider | 2.2 | 2.4 | 2.6 | 7.3 | |
+| startup (-40 C and 100 C) | 2.0 | 2.0 | 1.8 | 5.8 | |
+| bandtemp | 1.2 | 1.1 | 1.2 | 3.6 | |
+| rz, with the rz fault's three runs | 1.0 | 1.0 | 1.0 | 3.0 | |
+| pfdmiss | 0.8 | 0.8 | 0.6 | 2.3 | |
+| build, unit tests, logic bench, logic fault, DRC, LVS, extraction, layout fault | | | | 3.7 | 8 |
+
+The lock bench took less than in the run before (86.7 against 109.1
+CPU-minutes) with the same bench; the machine was less loaded in its last
+quarter hour, when the lock runs were the only ones left. What is left to win
+back is listed with the benches' own rows in `signoff/pending` (`lock-cpu`,
+`model-cpu`, `agree`, `osc-cpu`) and in their notes. The glitch bench on the
+extracted cpf is the largest new item: the extracted netlist holds about
+7,400 capacitors, and KLU already took it from 976 to 600 CPU-seconds at typ.
+
+## Revision 5df0220
+
 The whole `.ci/run` of revision 5df0220, on a clean clone with an empty HOME
 and CI=true on an 8-core machine, took 43.0 minutes of wall time and 262
 CPU-minutes (user 259.8, system 1.9, from `/usr/bin/time` around the run).
