@@ -3,14 +3,16 @@
 set -uo pipefail
 source "$(dirname "$0")/deck_test_common.sh" test_spur_meas "${1:-benches/spur_meas.ctl}"
 
+# settings FROM PERIODS FREF [KVCO]: the measure's inputs, five harmonics, no gain line without KVCO
+settings() {
+  printf 'let spur_from = %s\nlet spur_periods = %s\nlet spur_harmonics = 5\nlet spur_fref = %s' "$1" "$2" "$3"
+  [ -z "${4:-}" ] || printf '\nlet spur_kvco = %s' "$4"
+}
+
 # deck NAME SOURCE [SETTINGS]: the tune node from SOURCE, 4 periods from 3.7 ns at 70 MHz/V
 deck() {
   local name=$1 source=$2
-  local settings=${3:-"let spur_from = 3.7e-9
-let spur_periods = 4
-let spur_harmonics = 5
-let spur_fref = 100e6
-let spur_kvco = 70e6"}
+  local settings=${3:-"$(settings 3.7e-9 4 100e6 70e6)"}
   cat > "$work/$name.sp" << EOF
 spur measurement test $name
 $source
@@ -71,30 +73,11 @@ near drift ripple_uv_h1 2000 10
 fails() { deck "$@"; [ $? != 0 ]; check "$1 fails" $?; }
 fails no_tune_node "Bt tune 0 v=0.6 + 2e-3*sin(2*pi*1e8*time)"
 fails flat "Vt vtune 0 0.6"
-fails no_gain "$(ripple 2e-3 0 0)" "let spur_from = 3.7e-9
-let spur_periods = 4
-let spur_harmonics = 5
-let spur_fref = 100e6"
-fails past_end "$(ripple 2e-3 0 0)" "let spur_from = 15e-9
-let spur_periods = 4
-let spur_harmonics = 5
-let spur_fref = 100e6
-let spur_kvco = 70e6"
-fails part_period "$(ripple 2e-3 0 0)" "let spur_from = 3.7e-9
-let spur_periods = 2.5
-let spur_harmonics = 5
-let spur_fref = 100e6
-let spur_kvco = 70e6"
-fails negative_gain "$(ripple 2e-3 0 0)" "let spur_from = 3.7e-9
-let spur_periods = 4
-let spur_harmonics = 5
-let spur_fref = 100e6
-let spur_kvco = -70e6"
-fails garbled_rate "$(ripple 2e-3 0 0)" "let spur_from = 3.7e-9
-let spur_periods = 4
-let spur_harmonics = 5
-let spur_fref = 1OOe6
-let spur_kvco = 70e6"
+fails no_gain "$(ripple 2e-3 0 0)" "$(settings 3.7e-9 4 100e6)"
+fails past_end "$(ripple 2e-3 0 0)" "$(settings 15e-9 4 100e6 70e6)"
+fails part_period "$(ripple 2e-3 0 0)" "$(settings 3.7e-9 2.5 100e6 70e6)"
+fails negative_gain "$(ripple 2e-3 0 0)" "$(settings 3.7e-9 4 100e6 -70e6)"
+fails garbled_rate "$(ripple 2e-3 0 0)" "$(settings 3.7e-9 4 1OOe6 70e6)"
 
 echo "test_spur_meas: $passed passed, $failed failed"
 [ "$failed" = 0 ]
