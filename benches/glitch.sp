@@ -5,7 +5,6 @@ glitch: tune-node excursion at every bandwidth step, cpf with its oscillator loa
 
 .param level=0
 .param vtune_start={level == 0 ? 0.3 : (level == 1 ? vdd/2 : vdd - 0.3)}
-.param e=50p
 
 * corner values, told apart by the supply
 .param corner={vdd < 1.17 ? 1 : (vdd > 1.23 ? 2 : 0)}
@@ -14,25 +13,24 @@ glitch: tune-node excursion at every bandwidth step, cpf with its oscillator loa
 * slow and fast (model bench, pump_seq run, schematic)
 .param reset={corner == 1 ? 0.54n : (corner == 2 ? 0.28n : 0.39n)}
 
-* Static offset by state, level and corner: up rises ds ahead of dn (dn leads where ds is
-* negative), as in lock the reference leads or lags fb until the state's net charge is near
-* zero. ds is minus the net charge of a period with equal pulses over the state's nominal
-* current (100 uA times 2^s), from hand runs of this circuit with vtune held at each level
-* (third period in each state, schematic cpf). With vtune free the wide states still gain tens
-* of fC a period, and the measurement removes that drift.
-.param d0={corner == 1 ? (level == 0 ? 28.8p : (level == 1 ? 26.2p : 25.8p)) : (corner == 2 ? (level == 0 ? 8.1p : (level == 1 ? 9.6p : 11.5p)) : (level == 0 ? 15.6p : (level == 1 ? 17.7p : 26.1p)))}
-.param d1={corner == 1 ? (level == 0 ? 28.2p : (level == 1 ? 25.3p : 26.4p)) : (corner == 2 ? (level == 0 ? 8.3p : (level == 1 ? 9.4p : 11.8p)) : (level == 0 ? 15.5p : (level == 1 ? 17.3p : 27.1p)))}
-.param d2={corner == 1 ? (level == 0 ? 28.6p : (level == 1 ? 30.3p : 34.8p)) : (corner == 2 ? (level == 0 ? 9.9p : (level == 1 ? 12.4p : 22.6p)) : (level == 0 ? 14.7p : (level == 1 ? 19.7p : 28.8p)))}
-.param d3={corner == 1 ? (level == 0 ? 28.5p : (level == 1 ? 32.7p : 45.9p)) : (corner == 2 ? (level == 0 ? 9.5p : (level == 1 ? 15.9p : 29.8p)) : (level == 0 ? 17.2p : (level == 1 ? 22.3p : 36.2p)))}
-.param d4={corner == 1 ? (level == 0 ? 11.5p : (level == 1 ? 17.6p : 34.9p)) : (corner == 2 ? (level == 0 ? 1.1p : (level == 1 ? 10.8p : 29.9p)) : (level == 0 ? 6.5p : (level == 1 ? 13.0p : 32.7p)))}
-.param d5={corner == 1 ? (level == 0 ? -1.0p : (level == 1 ? 9.0p : 24.3p)) : (corner == 2 ? (level == 0 ? -4.2p : (level == 1 ? 6.3p : 26.8p)) : (level == 0 ? -2.3p : (level == 1 ? 6.9p : 28.4p)))}
-.param d6={corner == 1 ? (level == 0 ? -7.0p : (level == 1 ? 5.0p : 23.1p)) : (corner == 2 ? (level == 0 ? -8.0p : (level == 1 ? 4.3p : 24.5p)) : (level == 0 ? -6.2p : (level == 1 ? 3.9p : 24.9p)))}
-
 * oscillator tune port
 * The osc bench measured 405.4, 393.0 and 430.7 fF at typ, slow and fast (sign-off run of
 * revision 5df0220, schematic). Each side is chosen so that the kit's cap_cmim gives that value
 * at its own corner (1.5 fF/um2 scaled by 1.0, 1.1 and 0.9, plus 40 aF/um of edge).
 .param port_side={corner == 1 ? 15.38u : (corner == 2 ? 17.80u : 16.39u)}
+
+* filter charge
+* The trim reads the filter's charge as charge_cz times v(cz) plus charge_cp times v(vtune).
+* charge_cz is Cz's four 64.5 um cap_cmim units by the same rule, and charge_cp the loop's
+* planned Cp. An error in either
+* scales the charge figures and moves no trim point.
+.param charge_cz={4*(1.5e-3*(corner == 1 ? 1.1 : (corner == 2 ? 0.9 : 1.0))*64.5*64.5 + 40e-6*4*64.5)*1e-12}
+.param charge_cp=1.0p
+
+.csparam supply={vdd}
+.csparam pulse_width={reset}
+.csparam charge_cz={charge_cz}
+.csparam charge_cp={charge_cp}
 
 * KLU: on the extracted cpf, with its thousands of coupling capacitors, Sparse took 976 CPU-s
 * at typ and KLU 600 CPU-s for the same figure to the last digit.
@@ -60,16 +58,15 @@ Xen en_cp en_in vdd 0 sg13g2_buf_1
 Vhold hold_in 0 0
 Xhold hold hold_in vdd 0 sg13g2_buf_1
 
-* bandwidth code
-* bw moves 5 ns after a compare edge, on fb's falling edge, through two kit inverters. After
-* five compare edges in the wide state the code falls to 0 at once, steps up to 6, steps down
-* to 0 and hops to 6, holding each state for two compare edges.
-Vbw1 bw1_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 67n 0 {67n+e} {vdd} 287n {vdd} {287n+e} 0 307n 0 {307n+e} {vdd})
-Vbw2 bw2_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 87n 0 {87n+e} {vdd} 267n {vdd} {267n+e} 0 307n 0 {307n+e} {vdd})
-Vbw3 bw3_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 107n 0 {107n+e} {vdd} 247n {vdd} {247n+e} 0 307n 0 {307n+e} {vdd})
-Vbw4 bw4_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 127n 0 {127n+e} {vdd} 227n {vdd} {227n+e} 0 307n 0 {307n+e} {vdd})
-Vbw5 bw5_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 147n 0 {147n+e} {vdd} 207n {vdd} {207n+e} 0 307n 0 {307n+e} {vdd})
-Vbw6 bw6_in 0 pwl(0 {vdd} 47n {vdd} {47n+e} 0 167n 0 {167n+e} {vdd} 187n {vdd} {187n+e} 0 307n 0 {307n+e} {vdd})
+* bandwidth code, wide at the start
+* The control section steps these sources 5 ns after a compare edge, as fb's falling edge
+* does, and each bit reaches cpf through two kit inverters.
+Vbw1 bw1_in 0 {vdd}
+Vbw2 bw2_in 0 {vdd}
+Vbw3 bw3_in 0 {vdd}
+Vbw4 bw4_in 0 {vdd}
+Vbw5 bw5_in 0 {vdd}
+Vbw6 bw6_in 0 {vdd}
 Xbw_first1 bw1_n bw1_in vdd 0 sg13g2_inv_1
 Xbw_out1 bw1 bw1_n vdd 0 sg13g2_inv_1
 Cw_bw1 bw1 0 10f $ wire estimate
@@ -90,147 +87,30 @@ Xbw_out6 bw6 bw6_n vdd 0 sg13g2_inv_1
 Cw_bw6 bw6 0 10f $ wire estimate
 
 * steering pulses
-* Every 10 ns from 2 ns, through an inv_2 and the PFD's own inv_4 output stage. The later pair
-* switches at the compare edge, the other ds earlier, and all four end after the reset pulse.
-Vup up_in 0 pwl(0 0 {2n-max(d6,0)-e/2} 0 {2n-max(d6,0)+e/2} {vdd} {2n+reset-e/2} {vdd}
-+ {2n+reset+e/2} 0 {12n-max(d6,0)-e/2} 0 {12n-max(d6,0)+e/2} {vdd} {12n+reset-e/2} {vdd}
-+ {12n+reset+e/2} 0 {22n-max(d6,0)-e/2} 0 {22n-max(d6,0)+e/2} {vdd} {22n+reset-e/2} {vdd}
-+ {22n+reset+e/2} 0 {32n-max(d6,0)-e/2} 0 {32n-max(d6,0)+e/2} {vdd} {32n+reset-e/2} {vdd}
-+ {32n+reset+e/2} 0 {42n-max(d6,0)-e/2} 0 {42n-max(d6,0)+e/2} {vdd} {42n+reset-e/2} {vdd}
-+ {42n+reset+e/2} 0 {52n-max(d0,0)-e/2} 0 {52n-max(d0,0)+e/2} {vdd} {52n+reset-e/2} {vdd}
-+ {52n+reset+e/2} 0 {62n-max(d0,0)-e/2} 0 {62n-max(d0,0)+e/2} {vdd} {62n+reset-e/2} {vdd}
-+ {62n+reset+e/2} 0 {72n-max(d1,0)-e/2} 0 {72n-max(d1,0)+e/2} {vdd} {72n+reset-e/2} {vdd}
-+ {72n+reset+e/2} 0 {82n-max(d1,0)-e/2} 0 {82n-max(d1,0)+e/2} {vdd} {82n+reset-e/2} {vdd}
-+ {82n+reset+e/2} 0 {92n-max(d2,0)-e/2} 0 {92n-max(d2,0)+e/2} {vdd} {92n+reset-e/2} {vdd}
-+ {92n+reset+e/2} 0 {102n-max(d2,0)-e/2} 0 {102n-max(d2,0)+e/2} {vdd} {102n+reset-e/2} {vdd}
-+ {102n+reset+e/2} 0 {112n-max(d3,0)-e/2} 0 {112n-max(d3,0)+e/2} {vdd} {112n+reset-e/2} {vdd}
-+ {112n+reset+e/2} 0 {122n-max(d3,0)-e/2} 0 {122n-max(d3,0)+e/2} {vdd} {122n+reset-e/2} {vdd}
-+ {122n+reset+e/2} 0 {132n-max(d4,0)-e/2} 0 {132n-max(d4,0)+e/2} {vdd} {132n+reset-e/2} {vdd}
-+ {132n+reset+e/2} 0 {142n-max(d4,0)-e/2} 0 {142n-max(d4,0)+e/2} {vdd} {142n+reset-e/2} {vdd}
-+ {142n+reset+e/2} 0 {152n-max(d5,0)-e/2} 0 {152n-max(d5,0)+e/2} {vdd} {152n+reset-e/2} {vdd}
-+ {152n+reset+e/2} 0 {162n-max(d5,0)-e/2} 0 {162n-max(d5,0)+e/2} {vdd} {162n+reset-e/2} {vdd}
-+ {162n+reset+e/2} 0 {172n-max(d6,0)-e/2} 0 {172n-max(d6,0)+e/2} {vdd} {172n+reset-e/2} {vdd}
-+ {172n+reset+e/2} 0 {182n-max(d6,0)-e/2} 0 {182n-max(d6,0)+e/2} {vdd} {182n+reset-e/2} {vdd}
-+ {182n+reset+e/2} 0 {192n-max(d5,0)-e/2} 0 {192n-max(d5,0)+e/2} {vdd} {192n+reset-e/2} {vdd}
-+ {192n+reset+e/2} 0 {202n-max(d5,0)-e/2} 0 {202n-max(d5,0)+e/2} {vdd} {202n+reset-e/2} {vdd}
-+ {202n+reset+e/2} 0 {212n-max(d4,0)-e/2} 0 {212n-max(d4,0)+e/2} {vdd} {212n+reset-e/2} {vdd}
-+ {212n+reset+e/2} 0 {222n-max(d4,0)-e/2} 0 {222n-max(d4,0)+e/2} {vdd} {222n+reset-e/2} {vdd}
-+ {222n+reset+e/2} 0 {232n-max(d3,0)-e/2} 0 {232n-max(d3,0)+e/2} {vdd} {232n+reset-e/2} {vdd}
-+ {232n+reset+e/2} 0 {242n-max(d3,0)-e/2} 0 {242n-max(d3,0)+e/2} {vdd} {242n+reset-e/2} {vdd}
-+ {242n+reset+e/2} 0 {252n-max(d2,0)-e/2} 0 {252n-max(d2,0)+e/2} {vdd} {252n+reset-e/2} {vdd}
-+ {252n+reset+e/2} 0 {262n-max(d2,0)-e/2} 0 {262n-max(d2,0)+e/2} {vdd} {262n+reset-e/2} {vdd}
-+ {262n+reset+e/2} 0 {272n-max(d1,0)-e/2} 0 {272n-max(d1,0)+e/2} {vdd} {272n+reset-e/2} {vdd}
-+ {272n+reset+e/2} 0 {282n-max(d1,0)-e/2} 0 {282n-max(d1,0)+e/2} {vdd} {282n+reset-e/2} {vdd}
-+ {282n+reset+e/2} 0 {292n-max(d0,0)-e/2} 0 {292n-max(d0,0)+e/2} {vdd} {292n+reset-e/2} {vdd}
-+ {292n+reset+e/2} 0 {302n-max(d0,0)-e/2} 0 {302n-max(d0,0)+e/2} {vdd} {302n+reset-e/2} {vdd}
-+ {302n+reset+e/2} 0)
-Vupb upb_in 0 pwl(0 {vdd} {2n-max(d6,0)-e/2} {vdd} {2n-max(d6,0)+e/2} 0 {2n+reset-e/2} 0
-+ {2n+reset+e/2} {vdd} {12n-max(d6,0)-e/2} {vdd} {12n-max(d6,0)+e/2} 0 {12n+reset-e/2} 0
-+ {12n+reset+e/2} {vdd} {22n-max(d6,0)-e/2} {vdd} {22n-max(d6,0)+e/2} 0 {22n+reset-e/2} 0
-+ {22n+reset+e/2} {vdd} {32n-max(d6,0)-e/2} {vdd} {32n-max(d6,0)+e/2} 0 {32n+reset-e/2} 0
-+ {32n+reset+e/2} {vdd} {42n-max(d6,0)-e/2} {vdd} {42n-max(d6,0)+e/2} 0 {42n+reset-e/2} 0
-+ {42n+reset+e/2} {vdd} {52n-max(d0,0)-e/2} {vdd} {52n-max(d0,0)+e/2} 0 {52n+reset-e/2} 0
-+ {52n+reset+e/2} {vdd} {62n-max(d0,0)-e/2} {vdd} {62n-max(d0,0)+e/2} 0 {62n+reset-e/2} 0
-+ {62n+reset+e/2} {vdd} {72n-max(d1,0)-e/2} {vdd} {72n-max(d1,0)+e/2} 0 {72n+reset-e/2} 0
-+ {72n+reset+e/2} {vdd} {82n-max(d1,0)-e/2} {vdd} {82n-max(d1,0)+e/2} 0 {82n+reset-e/2} 0
-+ {82n+reset+e/2} {vdd} {92n-max(d2,0)-e/2} {vdd} {92n-max(d2,0)+e/2} 0 {92n+reset-e/2} 0
-+ {92n+reset+e/2} {vdd} {102n-max(d2,0)-e/2} {vdd} {102n-max(d2,0)+e/2} 0 {102n+reset-e/2} 0
-+ {102n+reset+e/2} {vdd} {112n-max(d3,0)-e/2} {vdd} {112n-max(d3,0)+e/2} 0 {112n+reset-e/2} 0
-+ {112n+reset+e/2} {vdd} {122n-max(d3,0)-e/2} {vdd} {122n-max(d3,0)+e/2} 0 {122n+reset-e/2} 0
-+ {122n+reset+e/2} {vdd} {132n-max(d4,0)-e/2} {vdd} {132n-max(d4,0)+e/2} 0 {132n+reset-e/2} 0
-+ {132n+reset+e/2} {vdd} {142n-max(d4,0)-e/2} {vdd} {142n-max(d4,0)+e/2} 0 {142n+reset-e/2} 0
-+ {142n+reset+e/2} {vdd} {152n-max(d5,0)-e/2} {vdd} {152n-max(d5,0)+e/2} 0 {152n+reset-e/2} 0
-+ {152n+reset+e/2} {vdd} {162n-max(d5,0)-e/2} {vdd} {162n-max(d5,0)+e/2} 0 {162n+reset-e/2} 0
-+ {162n+reset+e/2} {vdd} {172n-max(d6,0)-e/2} {vdd} {172n-max(d6,0)+e/2} 0 {172n+reset-e/2} 0
-+ {172n+reset+e/2} {vdd} {182n-max(d6,0)-e/2} {vdd} {182n-max(d6,0)+e/2} 0 {182n+reset-e/2} 0
-+ {182n+reset+e/2} {vdd} {192n-max(d5,0)-e/2} {vdd} {192n-max(d5,0)+e/2} 0 {192n+reset-e/2} 0
-+ {192n+reset+e/2} {vdd} {202n-max(d5,0)-e/2} {vdd} {202n-max(d5,0)+e/2} 0 {202n+reset-e/2} 0
-+ {202n+reset+e/2} {vdd} {212n-max(d4,0)-e/2} {vdd} {212n-max(d4,0)+e/2} 0 {212n+reset-e/2} 0
-+ {212n+reset+e/2} {vdd} {222n-max(d4,0)-e/2} {vdd} {222n-max(d4,0)+e/2} 0 {222n+reset-e/2} 0
-+ {222n+reset+e/2} {vdd} {232n-max(d3,0)-e/2} {vdd} {232n-max(d3,0)+e/2} 0 {232n+reset-e/2} 0
-+ {232n+reset+e/2} {vdd} {242n-max(d3,0)-e/2} {vdd} {242n-max(d3,0)+e/2} 0 {242n+reset-e/2} 0
-+ {242n+reset+e/2} {vdd} {252n-max(d2,0)-e/2} {vdd} {252n-max(d2,0)+e/2} 0 {252n+reset-e/2} 0
-+ {252n+reset+e/2} {vdd} {262n-max(d2,0)-e/2} {vdd} {262n-max(d2,0)+e/2} 0 {262n+reset-e/2} 0
-+ {262n+reset+e/2} {vdd} {272n-max(d1,0)-e/2} {vdd} {272n-max(d1,0)+e/2} 0 {272n+reset-e/2} 0
-+ {272n+reset+e/2} {vdd} {282n-max(d1,0)-e/2} {vdd} {282n-max(d1,0)+e/2} 0 {282n+reset-e/2} 0
-+ {282n+reset+e/2} {vdd} {292n-max(d0,0)-e/2} {vdd} {292n-max(d0,0)+e/2} 0 {292n+reset-e/2} 0
-+ {292n+reset+e/2} {vdd} {302n-max(d0,0)-e/2} {vdd} {302n-max(d0,0)+e/2} 0 {302n+reset-e/2} 0
-+ {302n+reset+e/2} {vdd})
-Vdn dn_in 0 pwl(0 0 {2n-max(-d6,0)-e/2} 0 {2n-max(-d6,0)+e/2} {vdd} {2n+reset-e/2} {vdd}
-+ {2n+reset+e/2} 0 {12n-max(-d6,0)-e/2} 0 {12n-max(-d6,0)+e/2} {vdd} {12n+reset-e/2} {vdd}
-+ {12n+reset+e/2} 0 {22n-max(-d6,0)-e/2} 0 {22n-max(-d6,0)+e/2} {vdd} {22n+reset-e/2} {vdd}
-+ {22n+reset+e/2} 0 {32n-max(-d6,0)-e/2} 0 {32n-max(-d6,0)+e/2} {vdd} {32n+reset-e/2} {vdd}
-+ {32n+reset+e/2} 0 {42n-max(-d6,0)-e/2} 0 {42n-max(-d6,0)+e/2} {vdd} {42n+reset-e/2} {vdd}
-+ {42n+reset+e/2} 0 {52n-max(-d0,0)-e/2} 0 {52n-max(-d0,0)+e/2} {vdd} {52n+reset-e/2} {vdd}
-+ {52n+reset+e/2} 0 {62n-max(-d0,0)-e/2} 0 {62n-max(-d0,0)+e/2} {vdd} {62n+reset-e/2} {vdd}
-+ {62n+reset+e/2} 0 {72n-max(-d1,0)-e/2} 0 {72n-max(-d1,0)+e/2} {vdd} {72n+reset-e/2} {vdd}
-+ {72n+reset+e/2} 0 {82n-max(-d1,0)-e/2} 0 {82n-max(-d1,0)+e/2} {vdd} {82n+reset-e/2} {vdd}
-+ {82n+reset+e/2} 0 {92n-max(-d2,0)-e/2} 0 {92n-max(-d2,0)+e/2} {vdd} {92n+reset-e/2} {vdd}
-+ {92n+reset+e/2} 0 {102n-max(-d2,0)-e/2} 0 {102n-max(-d2,0)+e/2} {vdd} {102n+reset-e/2} {vdd}
-+ {102n+reset+e/2} 0 {112n-max(-d3,0)-e/2} 0 {112n-max(-d3,0)+e/2} {vdd} {112n+reset-e/2} {vdd}
-+ {112n+reset+e/2} 0 {122n-max(-d3,0)-e/2} 0 {122n-max(-d3,0)+e/2} {vdd} {122n+reset-e/2} {vdd}
-+ {122n+reset+e/2} 0 {132n-max(-d4,0)-e/2} 0 {132n-max(-d4,0)+e/2} {vdd} {132n+reset-e/2} {vdd}
-+ {132n+reset+e/2} 0 {142n-max(-d4,0)-e/2} 0 {142n-max(-d4,0)+e/2} {vdd} {142n+reset-e/2} {vdd}
-+ {142n+reset+e/2} 0 {152n-max(-d5,0)-e/2} 0 {152n-max(-d5,0)+e/2} {vdd} {152n+reset-e/2} {vdd}
-+ {152n+reset+e/2} 0 {162n-max(-d5,0)-e/2} 0 {162n-max(-d5,0)+e/2} {vdd} {162n+reset-e/2} {vdd}
-+ {162n+reset+e/2} 0 {172n-max(-d6,0)-e/2} 0 {172n-max(-d6,0)+e/2} {vdd} {172n+reset-e/2} {vdd}
-+ {172n+reset+e/2} 0 {182n-max(-d6,0)-e/2} 0 {182n-max(-d6,0)+e/2} {vdd} {182n+reset-e/2} {vdd}
-+ {182n+reset+e/2} 0 {192n-max(-d5,0)-e/2} 0 {192n-max(-d5,0)+e/2} {vdd} {192n+reset-e/2} {vdd}
-+ {192n+reset+e/2} 0 {202n-max(-d5,0)-e/2} 0 {202n-max(-d5,0)+e/2} {vdd} {202n+reset-e/2} {vdd}
-+ {202n+reset+e/2} 0 {212n-max(-d4,0)-e/2} 0 {212n-max(-d4,0)+e/2} {vdd} {212n+reset-e/2} {vdd}
-+ {212n+reset+e/2} 0 {222n-max(-d4,0)-e/2} 0 {222n-max(-d4,0)+e/2} {vdd} {222n+reset-e/2} {vdd}
-+ {222n+reset+e/2} 0 {232n-max(-d3,0)-e/2} 0 {232n-max(-d3,0)+e/2} {vdd} {232n+reset-e/2} {vdd}
-+ {232n+reset+e/2} 0 {242n-max(-d3,0)-e/2} 0 {242n-max(-d3,0)+e/2} {vdd} {242n+reset-e/2} {vdd}
-+ {242n+reset+e/2} 0 {252n-max(-d2,0)-e/2} 0 {252n-max(-d2,0)+e/2} {vdd} {252n+reset-e/2} {vdd}
-+ {252n+reset+e/2} 0 {262n-max(-d2,0)-e/2} 0 {262n-max(-d2,0)+e/2} {vdd} {262n+reset-e/2} {vdd}
-+ {262n+reset+e/2} 0 {272n-max(-d1,0)-e/2} 0 {272n-max(-d1,0)+e/2} {vdd} {272n+reset-e/2} {vdd}
-+ {272n+reset+e/2} 0 {282n-max(-d1,0)-e/2} 0 {282n-max(-d1,0)+e/2} {vdd} {282n+reset-e/2} {vdd}
-+ {282n+reset+e/2} 0 {292n-max(-d0,0)-e/2} 0 {292n-max(-d0,0)+e/2} {vdd} {292n+reset-e/2} {vdd}
-+ {292n+reset+e/2} 0 {302n-max(-d0,0)-e/2} 0 {302n-max(-d0,0)+e/2} {vdd} {302n+reset-e/2} {vdd}
-+ {302n+reset+e/2} 0)
-Vdnb dnb_in 0 pwl(0 {vdd} {2n-max(-d6,0)-e/2} {vdd} {2n-max(-d6,0)+e/2} 0 {2n+reset-e/2} 0
-+ {2n+reset+e/2} {vdd} {12n-max(-d6,0)-e/2} {vdd} {12n-max(-d6,0)+e/2} 0 {12n+reset-e/2} 0
-+ {12n+reset+e/2} {vdd} {22n-max(-d6,0)-e/2} {vdd} {22n-max(-d6,0)+e/2} 0 {22n+reset-e/2} 0
-+ {22n+reset+e/2} {vdd} {32n-max(-d6,0)-e/2} {vdd} {32n-max(-d6,0)+e/2} 0 {32n+reset-e/2} 0
-+ {32n+reset+e/2} {vdd} {42n-max(-d6,0)-e/2} {vdd} {42n-max(-d6,0)+e/2} 0 {42n+reset-e/2} 0
-+ {42n+reset+e/2} {vdd} {52n-max(-d0,0)-e/2} {vdd} {52n-max(-d0,0)+e/2} 0 {52n+reset-e/2} 0
-+ {52n+reset+e/2} {vdd} {62n-max(-d0,0)-e/2} {vdd} {62n-max(-d0,0)+e/2} 0 {62n+reset-e/2} 0
-+ {62n+reset+e/2} {vdd} {72n-max(-d1,0)-e/2} {vdd} {72n-max(-d1,0)+e/2} 0 {72n+reset-e/2} 0
-+ {72n+reset+e/2} {vdd} {82n-max(-d1,0)-e/2} {vdd} {82n-max(-d1,0)+e/2} 0 {82n+reset-e/2} 0
-+ {82n+reset+e/2} {vdd} {92n-max(-d2,0)-e/2} {vdd} {92n-max(-d2,0)+e/2} 0 {92n+reset-e/2} 0
-+ {92n+reset+e/2} {vdd} {102n-max(-d2,0)-e/2} {vdd} {102n-max(-d2,0)+e/2} 0 {102n+reset-e/2} 0
-+ {102n+reset+e/2} {vdd} {112n-max(-d3,0)-e/2} {vdd} {112n-max(-d3,0)+e/2} 0 {112n+reset-e/2} 0
-+ {112n+reset+e/2} {vdd} {122n-max(-d3,0)-e/2} {vdd} {122n-max(-d3,0)+e/2} 0 {122n+reset-e/2} 0
-+ {122n+reset+e/2} {vdd} {132n-max(-d4,0)-e/2} {vdd} {132n-max(-d4,0)+e/2} 0 {132n+reset-e/2} 0
-+ {132n+reset+e/2} {vdd} {142n-max(-d4,0)-e/2} {vdd} {142n-max(-d4,0)+e/2} 0 {142n+reset-e/2} 0
-+ {142n+reset+e/2} {vdd} {152n-max(-d5,0)-e/2} {vdd} {152n-max(-d5,0)+e/2} 0 {152n+reset-e/2} 0
-+ {152n+reset+e/2} {vdd} {162n-max(-d5,0)-e/2} {vdd} {162n-max(-d5,0)+e/2} 0 {162n+reset-e/2} 0
-+ {162n+reset+e/2} {vdd} {172n-max(-d6,0)-e/2} {vdd} {172n-max(-d6,0)+e/2} 0 {172n+reset-e/2} 0
-+ {172n+reset+e/2} {vdd} {182n-max(-d6,0)-e/2} {vdd} {182n-max(-d6,0)+e/2} 0 {182n+reset-e/2} 0
-+ {182n+reset+e/2} {vdd} {192n-max(-d5,0)-e/2} {vdd} {192n-max(-d5,0)+e/2} 0 {192n+reset-e/2} 0
-+ {192n+reset+e/2} {vdd} {202n-max(-d5,0)-e/2} {vdd} {202n-max(-d5,0)+e/2} 0 {202n+reset-e/2} 0
-+ {202n+reset+e/2} {vdd} {212n-max(-d4,0)-e/2} {vdd} {212n-max(-d4,0)+e/2} 0 {212n+reset-e/2} 0
-+ {212n+reset+e/2} {vdd} {222n-max(-d4,0)-e/2} {vdd} {222n-max(-d4,0)+e/2} 0 {222n+reset-e/2} 0
-+ {222n+reset+e/2} {vdd} {232n-max(-d3,0)-e/2} {vdd} {232n-max(-d3,0)+e/2} 0 {232n+reset-e/2} 0
-+ {232n+reset+e/2} {vdd} {242n-max(-d3,0)-e/2} {vdd} {242n-max(-d3,0)+e/2} 0 {242n+reset-e/2} 0
-+ {242n+reset+e/2} {vdd} {252n-max(-d2,0)-e/2} {vdd} {252n-max(-d2,0)+e/2} 0 {252n+reset-e/2} 0
-+ {252n+reset+e/2} {vdd} {262n-max(-d2,0)-e/2} {vdd} {262n-max(-d2,0)+e/2} 0 {262n+reset-e/2} 0
-+ {262n+reset+e/2} {vdd} {272n-max(-d1,0)-e/2} {vdd} {272n-max(-d1,0)+e/2} 0 {272n+reset-e/2} 0
-+ {272n+reset+e/2} {vdd} {282n-max(-d1,0)-e/2} {vdd} {282n-max(-d1,0)+e/2} 0 {282n+reset-e/2} 0
-+ {282n+reset+e/2} {vdd} {292n-max(-d0,0)-e/2} {vdd} {292n-max(-d0,0)+e/2} 0 {292n+reset-e/2} 0
-+ {292n+reset+e/2} {vdd} {302n-max(-d0,0)-e/2} {vdd} {302n-max(-d0,0)+e/2} 0 {302n+reset-e/2} 0
-+ {302n+reset+e/2} {vdd})
-
-Xup_first up_n up_in vdd 0 sg13g2_inv_2
+* The control section steps these sources at each edge. A 25 ps RC gives each step an edge
+* before the inv_2 and the PFD's own inv_4 output stage.
+Vup up_in 0 0
+Vupb upb_in 0 {vdd}
+Vdn dn_in 0 0
+Vdnb dnb_in 0 {vdd}
+Rup_edge up_in up_edge 1k
+Cup_edge up_edge 0 25f
+Rupb_edge upb_in upb_edge 1k
+Cupb_edge upb_edge 0 25f
+Rdn_edge dn_in dn_edge 1k
+Cdn_edge dn_edge 0 25f
+Rdnb_edge dnb_in dnb_edge 1k
+Cdnb_edge dnb_edge 0 25f
+Xup_first up_n up_edge vdd 0 sg13g2_inv_2
 Xup_out up up_n vdd 0 sg13g2_inv_4
 Cw_up up 0 10f $ wire estimate
-Xupb_first upb_n upb_in vdd 0 sg13g2_inv_2
+Xupb_first upb_n upb_edge vdd 0 sg13g2_inv_2
 Xupb_out upb upb_n vdd 0 sg13g2_inv_4
 Cw_upb upb 0 10f $ wire estimate
-Xdn_first dn_n dn_in vdd 0 sg13g2_inv_2
+Xdn_first dn_n dn_edge vdd 0 sg13g2_inv_2
 Xdn_out dn dn_n vdd 0 sg13g2_inv_4
 Cw_dn dn 0 10f $ wire estimate
-Xdnb_first dnb_n dnb_in vdd 0 sg13g2_inv_2
+Xdnb_first dnb_n dnb_edge vdd 0 sg13g2_inv_2
 Xdnb_out dnb dnb_n vdd 0 sg13g2_inv_4
 Cw_dnb dnb 0 10f $ wire estimate
 
@@ -242,32 +122,236 @@ Cw_vtune vtune 0 30f $ wire estimate
 * The tune node starts at its level. Cz's node follows it through Rz in the operating point.
 .ic v(vtune)={vtune_start}
 
-* The glitch of a move is the largest excursion of vtune from the move to 0.1 ns before the
-* next compare edge, against the same phase one period earlier, less the drift. The drift is
-* that period-to-period difference over the 2 ns before the move, carried on as a decay to a
-* constant where it shrinks geometrically and as a fitted line otherwise, so the old state's
-* ripple, its net charge and what is left of earlier moves drop out. The first pulses of the
-* new state are not in the figure. glitch.awk prints the worst over every move and
-* level as peak_mv, with peak_case = 100 level + 10 from + to (level 1 at 0.3 V, 2 at vmid,
-* 3 at vdd - 0.3 V), so 106 is the hop at 0.3 V.
+* One transient per tune level walks the sequencer's moves: the one-step from 6 to 0, single
+* steps up to 6 and down to 0, and the hop from 0 to 6. Every 10 ns up and dn are both on for
+* the PFD's reset pulse, with one of them leading by the state's offset.
+*
+* Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge
+* of the period just ended is the pump's net charge at a free tune node. The first period of a
+* state, which holds the move, is not used, nor any period in which vtune less Cz's node
+* moved 1 mV or more, while the filter still relaxes from the move.
+* A reading is the mean of two periods at one offset, or a single period over 4 fC, and a
+* reading of 1 fC or more moves the offset by 0.8 of a secant step (the first on a slope of 70 %
+* of the state's current). Readings of single periods at the window's ends in the wide state
+* scatter by about 2 fC, so the trim works on the mean of two. A state starts from its offset
+* at this level's last visit, else from the state before after a single step, else from zero.
+*
+* Hold: a state moves on once its last two pulses had the same offset, their periods carried
+* under 2 fC on average and vtune at the stop moved under 0.3 mV since the one before, which is
+* the old state settled on its periodic trajectory. A state that has not settled after 20
+* pulses moves anyway, and glitch.awk then fails on its drift.
+*
+* glitch_schedule.txt lists every pulse and move for glitch.awk, and glitch_levelN.txt holds
+* time, vtune, Cz's node and the replica amplifier's ntail and ptail at the simulator's points.
 .control
 set noaskquit
+set wr_singlescale
+set width=200
 
-* schedule for glitch.awk
-echo "first_compare 2e-9" > glitch_schedule.txt
-echo "period 10e-9" >> glitch_schedule.txt
-echo "move_phase 5e-9" >> glitch_schedule.txt
-echo "first_move 4" >> glitch_schedule.txt
-echo "periods_per_state 2" >> glitch_schedule.txt
-echo "states 6 0 1 2 3 4 5 6 5 4 3 2 1 0 6" >> glitch_schedule.txt
+let period = 10e-9
+let first_compare = 2e-9
+let move_phase = 5e-9
+echo "period $&period" > glitch_schedule.txt
+echo "move_phase $&move_phase" >> glitch_schedule.txt
+echo "cz $&charge_cz" >> glitch_schedule.txt
+echo "cp $&charge_cp" >> glitch_schedule.txt
 
-* one run per tune level, written on a 10 ps grid
 foreach lev 0 1 2
   alterparam level = $lev
   reset
-  tran 10p 312n 0 100p
-  linearize v(vtune)
-  wrdata glitch_level{$lev}.txt v(vtune)
+  delete all
+
+  * start: wide state, pump idle, stopped just before the first compare edge
+  stop when time = 1e-9
+  tran 10p 3u 0 200p
+
+  compose sequence values 6 0 1 2 3 4 5 6 5 4 3 2 1 0 6
+  let move = 0
+  let moves = length(sequence) - 1
+  let state = sequence[0]
+  let offset_of = vector(7) * 0
+  let known = vector(7) * 0
+  let slope_of = 0.7e11 * 2 ^ vector(7)
+  let offset = 0
+  let offset_before = 0
+  let have_reading = 0
+  let reading_offset = 0
+  let reading_charge = 0
+  let charge_last = 0
+  let charge_before = 0
+  let charge_period = 0
+  let vtune_before = 0
+  let residue_before = 0
+  let pulse = 0
+  let compare = first_compare
+  let done = 0
+  let level_number = $lev + 1
+
+  while done = 0
+    let pulse = pulse + 1
+    echo "pulse $&level_number $&compare $&state $&offset" >> glitch_schedule.txt
+
+    * edges: the leading side first, both off after the reset pulse
+    let lead = compare - abs(offset)
+    if offset > 0
+      stop when time = $&lead
+      resume
+      alter vup dc = $&supply
+      alter vupb dc = 0
+      stop when time = $&compare
+      resume
+      alter vdn dc = $&supply
+      alter vdnb dc = 0
+    else
+      if offset < 0
+        stop when time = $&lead
+        resume
+        alter vdn dc = $&supply
+        alter vdnb dc = 0
+        stop when time = $&compare
+        resume
+        alter vup dc = $&supply
+        alter vupb dc = 0
+      else
+        stop when time = $&compare
+        resume
+        alter vup dc = $&supply
+        alter vupb dc = 0
+        alter vdn dc = $&supply
+        alter vdnb dc = 0
+      end
+    end
+    let falling = compare + pulse_width
+    stop when time = $&falling
+    resume
+    alter vup dc = 0
+    alter vupb dc = $&supply
+    alter vdn dc = 0
+    alter vdnb dc = $&supply
+
+    * charge of the period that this stop ends
+    let sample_time = compare + move_phase
+    stop when time = $&sample_time
+    resume
+    let last = length(time) - 1
+    let vtune_now = v(vtune)[last]
+    let residue_now = vtune_now - v(xdut.cz)[last]
+    let charge_now = charge_cz * v(xdut.cz)[last] + charge_cp * vtune_now
+    let charge_period = (charge_now - charge_before) / 1e-15
+    let vtune_step = vtune_now - vtune_before
+    let residue_step = residue_now - residue_before
+    let charge_before = charge_now
+    let vtune_before = vtune_now
+    let residue_before = residue_now
+    let compare = compare + period
+
+    * the last hop's first period, then the run ends
+    if move = moves
+      let done = 1
+    end
+
+    if done = 0
+      * a reading: two periods at one offset, or one period far off
+      let reading = 0
+      let mean = charge_period
+      if pulse >= 2
+        if abs(charge_period) > 4
+          let reading = 1
+        end
+        if pulse >= 3
+          if offset = offset_before
+            let mean = (charge_period + charge_last) / 2
+            let reading = 1
+          end
+        end
+      end
+      if abs(residue_step) > 1e-3
+        let reading = 0
+      end
+
+      let settled = 0
+      if pulse >= 3
+        if offset = offset_before
+          if abs(mean) < 2
+            if abs(vtune_step) < 0.3e-3
+              let settled = 1
+            end
+          end
+        end
+      end
+      if pulse >= 20
+        if settled = 0
+          echo "glitch: level $&level_number state $&state has not settled: $&mean fC, $&vtune_step V"
+          let settled = 1
+        end
+      end
+
+      let charge_last = charge_period
+      let offset_before = offset
+      if settled = 1
+        * move to the next state at this stop
+        echo "trim: level $&level_number state $&state offset $&offset s drift $&mean fC after $&pulse pulses"
+        let offset_of[$&state] = offset
+        let known[$&state] = 1
+        let move = move + 1
+        let previous = state
+        let state = sequence[$&move]
+        echo "move $&level_number $&sample_time $&previous $&state" >> glitch_schedule.txt
+        let bit = supply * (state >= 1)
+        alter vbw1 dc = $&bit
+        let bit = supply * (state >= 2)
+        alter vbw2 dc = $&bit
+        let bit = supply * (state >= 3)
+        alter vbw3 dc = $&bit
+        let bit = supply * (state >= 4)
+        alter vbw4 dc = $&bit
+        let bit = supply * (state >= 5)
+        alter vbw5 dc = $&bit
+        let bit = supply * (state >= 6)
+        alter vbw6 dc = $&bit
+        if abs(state - previous) > 1
+          let offset = 0
+        end
+        if known[$&state] = 1
+          let offset = offset_of[$&state]
+        end
+        let offset_before = offset
+        let have_reading = 0
+        let pulse = 0
+      else
+        * damped secant step, the slope from this reading and the one before
+        if reading = 1
+          if abs(mean) >= 1
+            if have_reading = 1
+              let change = offset - reading_offset
+              if abs(change) > 0.05e-12
+                let measured = (mean - reading_charge) / change
+                let nominal = 1e11 * 2 ^ state
+                if measured > 0.05 * nominal
+                  if measured < 2 * nominal
+                    let slope_of[$&state] = measured
+                  end
+                end
+              end
+            end
+            let reading_offset = offset
+            let reading_charge = mean
+            let have_reading = 1
+            let step = -0.8 * mean / slope_of[$&state]
+            if step > 60e-12
+              let step = 60e-12
+            end
+            if step < -60e-12
+              let step = -60e-12
+            end
+            let offset = offset + step
+          end
+        end
+      end
+    end
+  end
+
+  wrdata glitch_level{$lev}.txt v(vtune) v(xdut.cz) v(xdut.xpump.ntail) v(xdut.xpump.ptail)
 end
 .endc
 .end

@@ -1,134 +1,134 @@
 #!/usr/bin/env bash
-# known-answer tests of benches/glitch.awk on synthetic tune-node traces
+# known-answer tests of benches/glitch.awk on synthetic runs (tests/cases/glitch/synthetic.awk)
 set -uo pipefail
 source "$(dirname "$0")/deck_test_common.sh" test_glitch_meas "${1:-benches/glitch.awk}"
+generator=$(realpath "$(dirname "$0")/../cases/glitch/synthetic.awk")
 
-# The schedule has the bench's timing: compare edges every 10 ns from 2 ns, and bw moves 5 ns
-# after compare 2, 4, 6 and so on.
-schedule() {
-  {
-    echo "first_compare 2e-9"
-    echo "period 10e-9"
-    echo "move_phase 5e-9"
-    echo "first_move 2"
-    echo "periods_per_state 2"
-    echo "states $1"
-  } > "$work/$2"
+# The deck's sequence has 14 moves: 6-0, 0-1 ... 5-6, 6-5 ... 1-0, 0-6.
+zeros="0 0 0 0 0 0 0 0 0 0 0 0 0 0"
+extras="3 -7 0.5 12 -2 4 9 -11 6 1 -3 8 2 -5"
+ntails="25 -3 4 6 -8 10 12 -30 5 -2 3 1 -4 40"
+ptails="-12 2 -3 5 7 -9 11 13 -6 4 -2 1 3 -15"
+
+# run NAME [-v option=value ...] -- LEVEL_OPTIONS...: a schedule and one trace a level
+# Each level's options are one quoted word of -v settings.
+header() {
+  printf 'period 1e-08\nmove_phase 5e-09\ncz 2.5e-11\ncp 1e-12\n' > "$work/$1"
 }
-
-# trace STATES GLITCHES DRIFT END FILE [BEND] [EXCESS]: a synthetic vtune on a 10 ps grid
-# Each compare edge adds a ripple of the state that holds there, 40 mV per state step with a
-# sign that alternates by state, rising in 0.2 ns and then decaying as exp(-t/3 ns) less a line
-# that brings it to zero at the next edge, so that no straight line removes it. On top: a
-# level of 0.6 V and a drift of DRIFT mV/ns plus BEND mV/ns2 times t squared, which only the
-# fitted line removes. The first pulse after each move adds EXCESS mV more, decaying as
-# exp(-t/3 ns) over the periods after it, which only the fitted decay removes. Move m (GLITCHES
-# in mV, one per move) rises linearly to its glitch in 1 ns, falls to a quarter of it by 3 ns
-# after the move and stays there.
-trace() {
-  awk -v states="$1" -v glitches="$2" -v drift="$3" -v end="$4" -v bend="${6:-0}" -v excess="${7:-0}" 'BEGIN {
-    ns = split(states, state, " ")
-    split(glitches, glitch, " ")
-    tail = exp(-10 / 3)
-    for (step = 0; step * 0.01 <= end + 1e-9; step++) {
-      t = step * 0.01
-      v = 600 + drift * t + bend * t * t
-      if (t >= 2) {
-        k = int((t - 2) / 10 + 1e-9)
-        phase = t - 2 - 10 * k
-        moved = int((k - 1) / 2)
-        if (moved > ns - 1) moved = ns - 1
-        s = state[moved + 1]
-        size = 40 * (s + 1) * ((s % 2) ? -1 : 1)
-        if (phase < 0.2) v += size * phase / 0.2
-        else v += size * (exp(-(phase - 0.2) / 3) - tail * (phase - 0.2) / 9.8)
-      }
-      for (m = 1; m < ns; m++) {
-        first_pulse = 2 + 10 * (3 + 2 * (m - 1))
-        if (t > first_pulse) v += excess * exp(-(t - first_pulse) / 3)
-        from = 2 + 10 * (2 + 2 * (m - 1)) + 5
-        d = t - from
-        if (d <= 0) continue
-        if (d <= 1) v += glitch[m] * d
-        else if (d <= 3) v += glitch[m] * (1 - 0.375 * (d - 1))
-        else v += glitch[m] / 4
-      }
-      printf "%.6e %.9e\n", t * 1e-9, v * 1e-3
-    }
-  }' > "$work/$5"
+level() {
+  local schedule=$1 number=$2 trace=$3
+  shift 3
+  awk -f "$generator" -v level="$number" -v schedule="$work/$schedule" "$@" > "$work/$trace"
 }
-
-run() {
+measure() {
   local name=$1
   shift
   (cd "$work" && awk -f "$piece" "$@" > "$name.log" 2>&1)
 }
 
-# three levels, worst at the middle level and negative, larger moves before and after it
-states="6 5 0 6"
-schedule "$states" schedule.txt
-trace "$states" "1.5 -0.8 2.2" 0.3 72 low.txt
-trace "$states" "0.4 -4.7 3.9" -0.5 72 middle.txt 0.01
-trace "$states" "-2.0 1.0 0.6" 0 72 high.txt
-run middle_worst schedule.txt low.txt middle.txt high.txt
-check "middle_worst runs" $?
+# no glitch: a drift of 1.5 fC a period and a residue that relaxes with the new state's time
+# constant after each move (4.3 mV at 6 to 0, 2.7 mV of excursion against the old trajectory)
+header quiet.txt
+for number in 1 2 3; do
+  level quiet.txt $number quiet$number.txt -v glitches="$zeros" -v extras="$extras" -v ntails="$ntails" -v ptails="$ptails" -v drift=1.5
+done
+measure quiet quiet.txt quiet1.txt quiet2.txt quiet3.txt
+check "quiet runs" $?
+near quiet peak_mv 0 0.02
+near quiet glitch_mv_160 0 0.02
+near quiet glitch_mv_206 0 0.02
+near quiet drift_fc_level2_state6 1.5 0.02
+near quiet drift_fc_level3_state0 1.5 0.02
+near quiet qfirst_fc_160 3 0.05
+near quiet qfirst_fc_201 -7 0.05
+near quiet qfirst_fc_365 -11 0.05
+near quiet qfirst_fc_306 -5 0.05
+near quiet ntail_mv_160 25 0.05
+near quiet ntail_mv_206 40 0.05
+near quiet ptail_mv_265 13 0.05
+near quiet ntail_mv 40 0.05
+near quiet ptail_mv 15 0.05
+
+# glitches of known size and sign, worst at the middle level and negative, larger ones before
+# and after it in time
+header levels.txt
+level levels.txt 1 low.txt -v glitches="1.5 -0.8 2.2 0.3 0 0 0 0 0 0 0 0 0 -1.1" -v drift=0.4
+level levels.txt 2 middle.txt -v glitches="0.4 -1.0 3.9 0.2 0.1 -4.7 0.3 0 0 2.5 0 0 0 1.0" -v drift=-0.6
+level levels.txt 3 high.txt -v glitches="-2.0 1.0 0.6 0 0 0 0 0 0 0 0 0 0 0.9"
+measure middle_worst levels.txt low.txt middle.txt high.txt
 near middle_worst peak_mv 4.7 0.02
 near middle_worst peak_signed_mv -4.7 0.02
-near middle_worst peak_case 250 0
+near middle_worst peak_case 245 0
 near middle_worst peak_mv_level1 2.2 0.02
 near middle_worst peak_mv_level3 2.0 0.02
+near middle_worst glitch_mv_112 2.2 0.02
+near middle_worst glitch_mv_360 -2.0 0.02
+near middle_worst glitch_mv_106 -1.1 0.02
 
-# the same traces in the other order of levels, so the worst comes last
-run last_worst schedule.txt high.txt low.txt middle.txt
+# the same runs in the other order of levels, so that the worst comes last
+measure last_worst levels.txt high.txt low.txt middle.txt
 near last_worst peak_mv 4.7 0.02
-near last_worst peak_case 350 0
+near last_worst peak_case 345 0
+near last_worst peak_mv_level2 2.2 0.02
 
-# the worst move first in its level, then later in it
-trace "$states" "3.1 -0.2 1.0" 0.2 72 early.txt
-trace "$states" "0.3 0.5 -2.9" 0.2 72 late.txt
-run early_worst schedule.txt early.txt late.txt low.txt
+# the worst move first in its level, and last in it
+header order.txt
+level order.txt 1 early.txt -v glitches="3.1 -0.2 1.0 0 0 0 0 0 0 0 0 0 0 0.5"
+level order.txt 2 late.txt -v glitches="0.3 0.5 0 0 0 0 0 0 0 0 0 0 0 -2.9"
+level order.txt 3 other.txt -v glitches="$zeros"
+measure early_worst order.txt early.txt late.txt other.txt
 near early_worst peak_mv 3.1 0.02
 near early_worst peak_signed_mv 3.1 0.02
-near early_worst peak_case 165 0
-run late_worst schedule.txt late.txt low.txt early.txt
+near early_worst peak_case 160 0
+near early_worst peak_mv_level2 2.9 0.02
+measure late_worst order.txt late.txt other.txt early.txt
 near late_worst peak_mv 3.1 0.02
-near late_worst peak_case 365 0
-near late_worst peak_mv_level1 2.9 0.02
-
-# first pulses that carry more charge than the second, with no glitch and then with one
-excess_states="6 5 6 5 6"
-schedule "$excess_states" schedule5.txt
-trace "$excess_states" "0 0 0 0" 0.1 92 excess.txt 0 30
-run excess schedule5.txt excess.txt excess.txt excess.txt
-near excess peak_mv 0 0.05
-trace "$excess_states" "0 0 -1.2 0" 0.1 92 excess_glitch.txt 0 -25
-run excess_glitch schedule5.txt excess.txt excess_glitch.txt excess.txt
-near excess_glitch peak_mv 1.2 0.05
-near excess_glitch peak_case 265 0
-
-# no glitch at all: the ripple and the drift must cancel
-trace "$states" "0 0 0" 0.7 72 quiet.txt -0.02
-run quiet schedule.txt quiet.txt quiet.txt quiet.txt
-near quiet peak_mv 0 0.01
+near late_worst peak_case 360 0
+near late_worst glitch_mv_106 -2.9 0.02
 
 # inputs that must fail
-run missing_trace schedule.txt low.txt middle.txt
+measure missing_trace quiet.txt quiet1.txt quiet2.txt
 check "missing trace fails" $((! $?))
-run missing_file schedule.txt low.txt middle.txt absent.txt
+measure absent_file quiet.txt quiet1.txt quiet2.txt absent.txt
 check "absent file fails" $((! $?))
-trace "$states" "1 1 1" 0 69 short.txt
-run short_trace schedule.txt low.txt short.txt high.txt
+head -n 13000 "$work/quiet3.txt" > "$work/short.txt"
+measure short_trace quiet.txt quiet1.txt quiet2.txt short.txt
 check "short trace fails" $((! $?))
-sed '200s/.*/2.0e-09 0.6 garbage/' "$work/low.txt" > "$work/garbled.txt"
-run garbled schedule.txt garbled.txt middle.txt high.txt
-check "garbled line fails" $((! $?))
-sed '300d' "$work/low.txt" | awk 'NR == 400 { print prev } { prev = $0; print }' > "$work/backwards.txt"
-run backwards schedule.txt backwards.txt middle.txt high.txt
+sed '200s/.*/2.0e-09 0.6 garbage 0.5 0.7/' "$work/quiet1.txt" > "$work/garbled.txt"
+measure garbled quiet.txt garbled.txt quiet2.txt quiet3.txt
+check "garbled trace line fails" $((! $?))
+sed '300s/ [^ ]*$//' "$work/quiet1.txt" > "$work/column.txt"
+measure column quiet.txt column.txt quiet2.txt quiet3.txt
+check "missing column fails" $((! $?))
+sed '300d' "$work/quiet1.txt" | awk 'NR == 400 { print prev } { prev = $0; print }' > "$work/backwards.txt"
+measure backwards quiet.txt backwards.txt quiet2.txt quiet3.txt
 check "time going back fails" $((! $?))
-grep -v period "$work/schedule.txt" > "$work/no_period.txt"
-run no_period no_period.txt low.txt middle.txt high.txt
+grep -v period "$work/quiet.txt" > "$work/no_period.txt"
+measure no_period no_period.txt quiet1.txt quiet2.txt quiet3.txt
 check "schedule without period fails" $((! $?))
-for name in garbled backwards no_period missing_trace short_trace; do
+sed '0,/^move 2 /s/^move 2 \([^ ]*\) \([0-6]\) \([0-6]\)$/move 2 \1 \2 \2/' "$work/quiet.txt" > "$work/same_state.txt"
+measure same_state same_state.txt quiet1.txt quiet2.txt quiet3.txt
+check "move to the same state fails" $((! $?))
+
+# a state the deck left untrimmed, unsettled, or with its offset changed before the move
+header drift.txt
+level drift.txt 1 drift1.txt -v glitches="$zeros"
+level drift.txt 2 drift2.txt -v glitches="$zeros" -v drift=2.4
+level drift.txt 3 drift3.txt -v glitches="$zeros"
+measure drift drift.txt drift1.txt drift2.txt drift3.txt
+check "drift over 2 fC fails" $((! $?))
+header kick.txt
+level kick.txt 1 kick1.txt -v glitches="$zeros"
+level kick.txt 2 kick2.txt -v glitches="$zeros" -v kick=3 -v kick_move=5
+level kick.txt 3 kick3.txt -v glitches="$zeros"
+measure kick kick.txt kick1.txt kick2.txt kick3.txt
+check "unsettled state fails" $((! $?))
+awk '{ line[NR] = $0 } /^move 3 / && !found { found = NR }
+  END { split(line[found - 1], f, " "); line[found - 1] = f[1] " " f[2] " " f[3] " " f[4] " " f[5] + 1e-12
+        for (i = 1; i <= NR; i++) print line[i] }' "$work/quiet.txt" > "$work/offset_change.txt"
+measure offset_change offset_change.txt quiet1.txt quiet2.txt quiet3.txt
+check "offset changed before a move fails" $((! $?))
+for name in missing_trace short_trace garbled column backwards no_period same_state drift kick offset_change; do
   grep -q "peak_mv =" "$work/$name.log" && check "$name printed a figure" 1
 done
 
