@@ -131,15 +131,16 @@ Cw_vtune vtune 0 30f $ wire estimate
 * state, which holds the move, is not used, nor any period in which vtune less Cz's node
 * moved 1 mV or more, while the filter still relaxes from the move.
 * A reading is the mean of two periods at one offset, or a single period over 4 fC, and a
-* reading of 1 fC or more moves the offset by 0.8 of a secant step (the first on a slope of 70 %
-* of the state's current). Readings of single periods at the window's ends in the wide state
+* reading of 1 fC or more moves the offset by a secant step (the first on a slope of 70 % of
+* the state's current, and later ones on the last pair of readings that differ by over 2 fC). Readings of single periods at the window's ends in the wide state
 * scatter by about 2 fC, so the trim works on the mean of two. A state starts from its offset
 * at this level's last visit, else from the state before after a single step, else from zero.
 *
 * Hold: a state moves on once its last two pulses had the same offset, their periods carried
 * under 2 fC on average and vtune at the stop moved under 0.3 mV since the one before, which is
 * the old state settled on its periodic trajectory. A state that has not settled after 20
-* pulses moves anyway, and glitch.awk then fails on its drift.
+* pulses keeps its offset for one more and then moves, and glitch.awk fails on its drift or
+* its step.
 *
 * glitch_schedule.txt lists every pulse and move for glitch.awk, and glitch_levelN.txt holds
 * time, vtune, Cz's node and the replica amplifier's ntail and ptail at the simulator's points.
@@ -163,7 +164,7 @@ foreach lev 0 1 2
 
   * start: wide state, pump idle, stopped just before the first compare edge
   stop when time = 1e-9
-  tran 10p 3u 0 200p
+  tran 10p 3u 0 500p
 
   compose sequence values 6 0 1 2 3 4 5 6 5 4 3 2 1 0 6
   let move = 0
@@ -281,9 +282,12 @@ foreach lev 0 1 2
       end
       if pulse >= 20
         if settled = 0
-          echo "glitch: level $&level_number state $&state has not settled: $&mean fC, $&vtune_step V"
-          let settled = 1
+          if offset = offset_before
+            echo "glitch: level $&level_number state $&state has not settled: $&mean fC, $&vtune_step V"
+            let settled = 1
+          end
         end
+        let reading = 0
       end
 
       let charge_last = charge_period
@@ -319,13 +323,17 @@ foreach lev 0 1 2
         let have_reading = 0
         let pulse = 0
       else
-        * damped secant step, the slope from this reading and the one before
+        * secant step, the slope from this reading and the one before
         if reading = 1
           if abs(mean) >= 1
             if have_reading = 1
               let change = offset - reading_offset
-              if abs(change) > 0.05e-12
-                let measured = (mean - reading_charge) / change
+              let difference = mean - reading_charge
+              if abs(difference) > 2
+                if abs(change) < 0.05e-12
+                  let change = 0.05e-12
+                end
+                let measured = difference / change
                 let nominal = 1e11 * 2 ^ state
                 if measured > 0.05 * nominal
                   if measured < 2 * nominal
@@ -337,12 +345,12 @@ foreach lev 0 1 2
             let reading_offset = offset
             let reading_charge = mean
             let have_reading = 1
-            let step = -0.8 * mean / slope_of[$&state]
-            if step > 60e-12
-              let step = 60e-12
+            let step = -mean / slope_of[$&state]
+            if step > 100e-12
+              let step = 100e-12
             end
-            if step < -60e-12
-              let step = -60e-12
+            if step < -100e-12
+              let step = -100e-12
             end
             let offset = offset + step
           end

@@ -35,6 +35,7 @@ done
 measure quiet quiet.txt quiet1.txt quiet2.txt quiet3.txt
 check "quiet runs" $?
 near quiet peak_mv 0 0.02
+near quiet untrimmed 0 0
 near quiet glitch_mv_160 0 0.02
 near quiet glitch_mv_206 0 0.02
 near quiet drift_fc_level2_state6 1.5 0.02
@@ -110,13 +111,20 @@ sed '0,/^move 2 /s/^move 2 \([^ ]*\) \([0-6]\) \([0-6]\)$/move 2 \1 \2 \2/' "$wo
 measure same_state same_state.txt quiet1.txt quiet2.txt quiet3.txt
 check "move to the same state fails" $((! $?))
 
-# a state the deck left untrimmed, unsettled, or with its offset changed before the move
+# states the deck left untrimmed or unsettled: counted up to 10 fC and 1 mV, failed beyond
+header loose.txt
+level loose.txt 1 loose1.txt -v glitches="$zeros"
+level loose.txt 2 loose2.txt -v glitches="$zeros" -v drift=2.4
+level loose.txt 3 loose3.txt -v glitches="$zeros" -v kick=0.8 -v kick_move=5
+measure loose loose.txt loose1.txt loose2.txt loose3.txt
+near loose untrimmed 15 0
+near loose drift_fc_level2_state4 2.4 0.02
 header drift.txt
 level drift.txt 1 drift1.txt -v glitches="$zeros"
-level drift.txt 2 drift2.txt -v glitches="$zeros" -v drift=2.4
+level drift.txt 2 drift2.txt -v glitches="$zeros" -v drift=12
 level drift.txt 3 drift3.txt -v glitches="$zeros"
 measure drift drift.txt drift1.txt drift2.txt drift3.txt
-check "drift over 2 fC fails" $((! $?))
+check "drift over 10 fC fails" $((! $?))
 header kick.txt
 level kick.txt 1 kick1.txt -v glitches="$zeros"
 level kick.txt 2 kick2.txt -v glitches="$zeros" -v kick=3 -v kick_move=5

@@ -7,95 +7,116 @@ schematic cpf in `signoff/dipra.toml` and the drawn one in `signoff/cpf.toml`. I
 
 ## Stimulus
 
-The pump runs as it does in lock. Every 10 ns up and dn are both on for the PFD's reset pulse
-(0.39, 0.54 and 0.28 ns at typ, slow and fast, the model bench's `pfd_reset`), driven from PWL
-sources through an inv_2 and the PFD's own inv_4 output stage. One of the pair leads by the
-static offset that makes the net charge of the present state small, as the reference leads or
-lags fb in lock. The offset is minus the net charge of a period with equal pulses over the
-state's nominal current (100 uA times 2^s), found in hand runs of the same circuit with vtune
-held at each level (third period in each state, schematic). The deck keeps it as a table by
-corner, level and state. With equal pulses the held node took -1.6 fC (state 0) to +39.8 fC
-(state 6) at 0.3 V, -1.8 to -24.9 fC at vmid and -2.6 to -159.5 fC at vdd - 0.3 V (typ), so at
-the top of the window the wide state needs up to lead by 25 ps.
-
-With vtune free the wide states still gain charge. Steady runs of five periods in one state
-(typ, hand runs) gave +69 fC a period in state 6 at vmid with no offset and +153 fC with up
-20 ps ahead, and at 0.3 V and vdd - 0.3 V the charge moved by less than 1 fC per ps of offset
-against the 6.4 fC/ps of the wide-state current. Within each pulse vtune swings about 100 mV
-down and then up, so the currents are not those of the held node. No offset within tens of ps
-nulls that charge, and the measurement removes it as drift. The pump's net charge at a free
-tune node has not been looked at beyond this.
-
-The bw bits come from PWL sources through two kit inverters each and move 5 ns after a compare
-edge, which is fb's falling edge, so no leg or array switch moves while the pump conducts.
-en_cp is high and hold is low, each from a kit buffer. icp is sunk by a copy of the bias cell's
-10 uA unit mirror (2u/4u), and vmid comes through 20 kOhm, the bias cell's divider seen from
-vmid. vtune is loaded by a cap_cmim of the oscillator's tune-port capacitance (405.4, 393.0 and
-430.7 fF at typ, slow and fast, osc bench of the sign-off run of revision 5df0220, schematic),
-sized so that the kit's model gives that value at each corner, and by the top level's 30 fF
-wire estimate. vtune starts at its level by `.ic`, and Cz's node follows it through Rz in the
-operating point.
+The pump pulses as it does in lock. Every 10 ns up and dn are both on for the PFD's reset pulse
+(0.39, 0.54 and 0.28 ns at typ, slow and fast, the model bench's `pfd_reset`), and one of them
+leads by the state's offset, as the reference leads or lags fb in lock until the state's net
+charge is zero. Each edge is a step of a bench source at an exact time, through a 25 ps RC, an
+inv_2 and the PFD's own inv_4 output stage. The bw bits step 5 ns after a compare edge, which
+is fb's falling edge, through two kit inverters each, so no leg or array switch moves while
+the pump conducts. en_cp is high and hold is low, each from a kit buffer. icp is sunk by a copy
+of the bias cell's 10 uA unit mirror (2u/4u), and vmid comes through 20 kOhm, the bias cell's
+divider seen from vmid. vtune is loaded by a cap_cmim of the oscillator's tune-port capacitance
+(405.4, 393.0 and 430.7 fF at typ, slow and fast, osc bench of the sign-off run of revision
+5df0220, schematic), sized so that the kit's model gives that value at each corner, and by the
+top level's 30 fF wire estimate. vtune starts at its level by `.ic`, and Cz's node follows it
+through Rz in the operating point.
 
 One transient per tune level (0.3 V, vmid and vdd - 0.3 V) walks through every transition that
-the sequencer makes. After five compare edges in the wide state the code falls to 0 at once
-(the one-step schedule), steps up to 6 one bit at a time, steps down to 0 and hops from 0 to 6.
-Each state holds for two compare edges.
+the sequencer makes: from the wide state the one-step to 0, single steps up to 6, single steps
+down to 0, and the hop from 0 to 6. The edges and the moves come from the deck's control
+section, which stops the transient 5 ns after every compare edge and decides the next offset
+and whether the state moves.
+
+## Trim and hold
+
+At each stop the deck reads the filter's charge, Cz times v(cz) plus Cp times v(vtune), with
+Cz from its four cap_cmim units at the corner and Cp at its planned 1.0 pF. The change over a
+period is the pump's net charge at a free tune node, including whatever the pulse's swing of
+vtune does to the currents. The offset is trimmed on it in the run, so no table of offsets has
+to follow the pump.
+
+| Rule | Value |
+|---|---|
+| Periods not read | the first of each state (it holds the move), and any in which vtune less Cz's node moved 1 mV or more |
+| Reading | mean of two periods at one offset, or one period over 4 fC |
+| Trim step | a secant step for a reading of 1 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6) |
+| Settled | last two pulses at one offset, their mean charge under 2 fC, vtune at the stop within 0.3 mV of the stop before |
+| Limit | 20 pulses, then the offset is kept for one more pulse and the state moves |
+
+A state starts from its offset at the level's last visit, else from the state before after a
+single step, else from zero. Single periods scatter by about 2 fC in the wide state at the
+window's ends, partly the simulator's (the model bench needed reltol 1e-4 for its net charge,
+`doc/notes/char-pump-qnet.md`), which is why a reading takes two periods. The offsets that the
+trim finds at a free node are far from those of a held node in the wide state: about -100,
+-25 and -180 ps at 0.3 V, vmid and vdd - 0.3 V at typ, where the held-node table of the
+earlier form had -6.2, +3.9 and +24.9 ps.
 
 ## Measurement
 
-The glitch of a move is the largest excursion of vtune from the move to 0.1 ns before the next
-compare edge, against the same phase one period earlier, with the drift removed. The difference
-to the period before takes out the old state's ripple, which is tens of mV in the wide state.
-The drift is read from that difference over the 2 ns before the move. When it shrinks
-geometrically over that span (samples at 1.9, 1.0 and 0.1 ns before the move), it is carried on
-as a decay to a constant, because the filter relaxes that way between pulses and a straight line
-would run away in the wide state (Rz times Cp is about 3 ns there). Otherwise a fitted line is
-carried on. The figure is the worst over the 14 moves and three levels.
+`benches/glitch.awk` reads the deck's schedule (every pulse with its offset, every move) and
+one trace a level (vtune, Cz's node, ntail and ptail at the simulator's points). For each
+move it checks that the old state's last two pulses had one offset, and counts in `untrimmed`
+the moves whose old state carried 2 fC a period or more on average over those two periods or
+whose vtune moved 0.3 mV or more in the last one. Beyond 10 fC or 1 mV it fails, because the
+old trajectory no longer holds. Below that the drift is removed as such, while a state still
+moving leaves an error (0.26 mV for a 0.45 mV step at a time constant of 8.5 ns in the tests).
 
-The first pulses of the new state are not in the figure, because its ripple sits in the same
-window and differs from one period to the next by more than the limit. The extra charge that
-those first pulses carry is not measured here. The model bench reads about 10 fC more in the
-first period after a move in states 3 to 5, and the model does not take it.
+The glitch of a move is vtune's deviation from the old state's periodic trajectory, from the
+move to 0.1 ns before the next compare edge. The trajectory is vtune one period earlier, plus
+the drift, which is the mean period-to-period difference over the 2 ns before the move. One
+more term follows from the filter. Right after a move vtune still sits some mV above or below
+Cz's node, and that residue now relaxes with the new state's time constant instead of the old
+one. After the one-step from 6 to 0 it relaxes eight times more slowly, and the old bench booked
+that as glitch. The measure takes the residue at the move (times Cz/(Cz+Cp), since Cz's node
+takes the rest) and swaps its decay from the old state's time constant to the new one's. Each
+state's time constant comes from its residue before a move at that level, from three samples
+2.9 ns apart in total that must decay geometrically within 30 %. A state whose residue does
+not, or is under 0.2 mV, has no time constant, and its moves are not corrected. That happens
+in most of states 1 to 5, where the residue at the move is about 2 mV or less.
 
-`benches/glitch.awk` does the measurement on the traces that the deck writes, and prints
-`peak_mv`, `peak_signed_mv`, the worst of each level (`peak_mv_level1` to `peak_mv_level3`)
-and `peak_case`, which is 100 times the level plus 10 times the old state plus the new one.
-For example 260 is the one-step from 6 to 0 at vmid and 106 is the hop at 0.3 V, where all
-six array gates switch at once at the bottom of the window. With
-`-v verbose=1` it prints every move. Its known-answer tests (`make test-glitch-meas`) use
-synthetic traces with a ripple that no straight line removes, a curved drift, first pulses that
-carry more charge than the second, and glitches of known size and sign in both orders of level
-and move. A missing trace or file, a garbled line, a time that goes back, a trace that ends
-early or a schedule without its period must fail.
+For each move it also prints, with the move's code (100 times the level, 1 at 0.3 V, 2 at vmid
+and 3 at vdd - 0.3 V, plus 10 times the old state plus the new one, so 260 is the one-step at
+vmid):
+
+| Figure | Meaning |
+|---|---|
+| `glitch_mv_CODE` | signed glitch |
+| `qfirst_fc_CODE` | charge of the new state's first period (from the move to the stop after its first pulse) less a settled period of the new state at the same offset |
+| `ntail_mv_CODE`, `ptail_mv_CODE` | largest excursion of xpump's ntail and ptail against their own previous period, over the same window |
+| `drift_fc_levelL_stateS` | mean charge a period of the state's last two periods before its moves, the worst over its visits |
+
+`peak_mv` is the worst glitch over the 14 moves and three levels, with `peak_signed_mv`,
+`peak_case` (the move's code), `peak_mv_level1` to `peak_mv_level3` and the worst tail
+excursions `ntail_mv` and `ptail_mv`. `-v verbose=1` prints a line per move with the residue
+and both time constants.
+
+The known-answer tests (`make test-glitch-meas`) run the measure on synthetic runs made by
+`tests/cases/glitch/synthetic.awk`: a drift of 1.5 fC a period with a residue of 4.3 mV that
+changes its time constant from 3 to 24 ns at the one-step (2.7 mV of excursion uncorrected)
+must read under 0.02 mV; glitches of known size and sign, the worst first or last among the
+levels and among the moves, must read within 0.02 mV with the right case; first-period
+charges, tail bumps and the drift must read within 0.05 fC or mV, with an offset error on the
+new state's first two pulses that the settled period at the same offset removes. A drift of
+2.4 fC and a 0.45 mV step must be counted in `untrimmed`. A missing or short trace, a garbled or
+missing column, a time that goes back, a schedule without its period, a move to its own state,
+a drift over 10 fC, a step over 1 mV and an offset changed in the last period before a move
+must fail.
 
 ## Figures
 
-| Corner | `glitch.peak_mv` | `peak_case` | Hop 0 to 6 at 0.3 V, vmid, vdd - 0.3 V | One-step 6 to 0 at the same levels | CPU time |
-|---|---|---|---|---|---|
-| typ | 52.2 mV | 260 | -32.5, -41.7, -32.5 mV | +13.9, +52.2, +37.5 mV | 169 s |
-| slow | 58.1 mV | 260 | -30.8, -38.2, -31.0 mV | +24.2, +58.1, +43.0 mV | 162 s |
-| fast | 42.3 mV | 206 | -33.3, -42.3, -29.4 mV | -21.6, +28.9, +32.8 mV | 182 s |
-
-These are schematic figures from `signoff sim signoff/dipra.toml glitch` at each corner on
-this revision, and the row is not met. The single steps gave 1.4 to 32 mV over the corners,
-with legs joining pulling vtune down at every level and legs leaving mostly pushing it up at
-vmid and above. The cause is in the pump, not the array (the note on the replica amplifier's
-switched tails). CPU time is user plus system time of the whole `signoff sim` call, on a
-machine shared with other runs. A second typ run, after the pump's wire estimates were taken
-out for its layout, gave the same figure in 177 s.
+FIGURES
 
 ## Drawn cpf
 
-In `signoff/cpf.toml` the bench ran out of its 10 minutes at typ. The extracted cpf (7385
-capacitors) takes about 5.5 times the schematic's time, so a hand run of the same generated
-deck took 976 CPU-seconds. It gave 70.7 mV, the one-step from 6 to 0 at 0.3 V, with the hop
-at -5.8, +8.5 and -1.6 mV at the three levels (typ, extracted, the layout as it stood during
-this work). Its period-to-period differences before some moves reach 176 mV, so the drift
-removal carries much of that figure.
+DRAWN
 
-## Limits
+## Earlier form
 
-Each state holds for two compare edges, against 6 to 40 fb cycles in the sequencer, so the
-old state has not settled when it is left. The one-step from 6 to 0 starts from the first wide
-state, after five compare edges, to give it the most settled start that the run allows. The
-deck writes one trace of about 1 MB per level into the run folder.
+The first form of the bench held each state for two compare edges and ran the pump open-loop
+with offsets from a table by corner, level and state, which hand runs had fitted with vtune
+held at each level. At a free tune node the wide state then gained 58 to 112 fC a period (typ,
+hand runs), and the measure fitted that drift before each move and carried it on, as a line or
+as a decay. After the one-step from 6 to 0 the residue's slower decay was booked as glitch.
+It gave 52.2, 58.1 and 42.3 mV at typ, slow and fast (sign-off run of revision 46a3ce9,
+schematic), the one-step at vmid at typ and slow. The present form reads 42.7 mV for that move
+at typ in a hand run of the vmid level, so about 10 mV of the old figure was the bench's own.
