@@ -128,13 +128,15 @@ Cw_vtune vtune 0 30f $ wire estimate
 *
 * Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge
 * of the period just ended is the pump's net charge at a free tune node. The first period of a
-* state, which holds the move, is not used, nor any period in which vtune less Cz's node
-* moved 1 mV or more, while the filter still relaxes from the move.
+* state, which holds the move, is not used, nor any period under 4 fC in which vtune less Cz's
+* node moved 1 mV or more, while the filter still relaxes from the move.
 * A reading is the mean of two periods at one offset, or a single period over 4 fC, and a
-* reading of 1 fC or more moves the offset by a secant step (the first on a slope of 70 % of
-* the state's current, and later ones on the last pair of readings that differ by over 2 fC). Readings of single periods at the window's ends in the wide state
+* reading of 1.5 fC or more moves the offset by a secant step (the first on a slope of 70 % of
+* the state's current, and later ones on the last pair of readings that differ by over 2 fC).
+* In states 1 and 2 the slope at a free node reached five times the state's current at typ. Readings of single periods at the window's ends in the wide state
 * scatter by about 2 fC, so the trim works on the mean of two. A state starts from its offset
 * at this level's last visit, else from the state before after a single step, else from zero.
+* Offsets are kept on a 0.1 ps grid within 500 ps.
 *
 * Hold: a state moves on once its last two pulses had the same offset, their periods carried
 * under 2 fC on average and vtune at the stop moved under 0.3 mV since the one before, which is
@@ -193,9 +195,15 @@ foreach lev 0 1 2
     echo "pulse $&level_number $&compare $&state $&offset" >> glitch_schedule.txt
 
     * edges: the leading side first, both off after the reset pulse
-    let lead = compare - abs(offset)
+    * A stop time passes through the control section's numbers with six digits, which would
+    * round the leading edge to 1 ps, or 10 ps after 1 us. Its time is therefore written as the
+    * whole ns before the compare edge and the femtoseconds after it.
+    let lead_whole = floor(compare / 1e-9 + 0.5) - 1
+    let lead_part = 1e6 - floor(abs(offset) / 1e-15 + 0.5)
+    set lead_whole_text = "$&lead_whole"
+    set lead_part_text = "$&lead_part"
     if offset > 0
-      stop when time = $&lead
+      stop when time = {$lead_whole_text}.{$lead_part_text}e-9
       resume
       alter vup dc = $&supply
       alter vupb dc = 0
@@ -205,7 +213,7 @@ foreach lev 0 1 2
       alter vdnb dc = 0
     else
       if offset < 0
-        stop when time = $&lead
+        stop when time = {$lead_whole_text}.{$lead_part_text}e-9
         resume
         alter vdn dc = $&supply
         alter vdnb dc = 0
@@ -267,7 +275,9 @@ foreach lev 0 1 2
         end
       end
       if abs(residue_step) > 1e-3
-        let reading = 0
+        if abs(charge_period) <= 4
+          let reading = 0
+        end
       end
 
       let settled = 0
@@ -325,7 +335,7 @@ foreach lev 0 1 2
       else
         * secant step, the slope from this reading and the one before
         if reading = 1
-          if abs(mean) >= 1
+          if abs(mean) >= 1.5
             if have_reading = 1
               let change = offset - reading_offset
               let difference = mean - reading_charge
@@ -336,7 +346,7 @@ foreach lev 0 1 2
                 let measured = difference / change
                 let nominal = 1e11 * 2 ^ state
                 if measured > 0.05 * nominal
-                  if measured < 2 * nominal
+                  if measured < 10 * nominal
                     let slope_of[$&state] = measured
                   end
                 end
@@ -352,7 +362,13 @@ foreach lev 0 1 2
             if step < -100e-12
               let step = -100e-12
             end
-            let offset = offset + step
+            let offset = 1e-13 * floor((offset + step) / 1e-13 + 0.5)
+            if offset > 500e-12
+              let offset = 500e-12
+            end
+            if offset < -500e-12
+              let offset = -500e-12
+            end
           end
         end
       end

@@ -39,7 +39,7 @@ to follow the pump.
 |---|---|
 | Periods not read | the first of each state (it holds the move), and any in which vtune less Cz's node moved 1 mV or more |
 | Reading | mean of two periods at one offset, or one period over 4 fC |
-| Trim step | a secant step for a reading of 1 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6) |
+| Trim step | a secant step for a reading of 1.5 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6), later ones on the last two readings that differ by over 2 fC, with slopes from 0.05 to 10 times the state's current |
 | Settled | last two pulses at one offset, their mean charge under 2 fC, vtune at the stop within 0.3 mV of the stop before |
 | Limit | 20 pulses, then the offset is kept for one more pulse and the state moves |
 
