@@ -330,10 +330,9 @@ part stands in ``signoff/pending``.
        on the extracted pump the wide state's net charge at zero phase
        error is +846 fC at typ against -22.9 fC on the schematic.
      - Driver nodes on short jogs, input buffers at the driver rows and the
-       slow off sized on the drawn line gave -9.8 fC extracted; kept on the
-       branch ``cp-drivers-extracted`` until every bench runs the extracted
-       cpf, since the schematic then reads -342 fC
-       (``doc/notes/layout-cp.md``).
+       slow off sized on the drawn line gave -9.8 fC extracted; not landed,
+       since the schematic then read -342 fC and the model bench failed on
+       it (``doc/notes/layout-cp.md``); superseded by F15.
      - Pending rows ``layout`` and ``cpf-wire-estimates``.
    * - L3
      - moderate

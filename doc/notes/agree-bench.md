@@ -135,7 +135,7 @@ above judge:
    settling error 24.3 / 8.2 / over 28.8 % and peak error 23.8 / 39.7 % / no
    figure at typ / slow / fast on the oscillator before the last two changes.
 3. The pump's capacitance while a side conducts
-   (`doc/notes/agree-pump-capacitance.md`, branch `agree-conducting-cap`):
+   (`doc/notes/agree-pump-capacitance.md`, tried and not landed):
    peak error 13.2 % at typ and 26.5 % at slow, settling error 1.0 % at slow
    on that oscillator; on the present oscillator 21.3 % settling and 4.2 %
    peak at fast, and lower bounds of 27.7 % and 27.1 % at typ and slow,

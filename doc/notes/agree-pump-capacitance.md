@@ -1,10 +1,9 @@
 # Agree bench: the pump's capacitance while a side conducts
 
 The change that this note describes (the `pump_cap` deck, `dipra_model capfit`, the
-`pump_cup` and `pump_cdn` rows and their use in the model) is kept on the branch
-`agree-conducting-cap` and is not in the main line: the model bench does not measure the
-new rows, so on the main line the agree bench would judge a different model from the one
-that gives the hop and margin rows. It is the third recorded attempt on the agree rows
+`pump_cup` and `pump_cdn` rows and their use in the model) was tried and not landed, so it
+is not in the project: the model bench did not measure the new rows, so the agree bench
+would have judged a different model from the one that gives the hop and margin rows. It is the third recorded attempt on the agree rows
 (`doc/notes/agree-bench.md`, Attempts).
 
 ## Failure

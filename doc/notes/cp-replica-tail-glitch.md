@@ -44,3 +44,11 @@ an estimate from the sizes, not simulated), so 5.5 mW or more against the 35 mW 
 row (25.0 mW at typ in the lock bench). A form that
 keeps the input pairs' tails fixed and switches only the output mirrors with bw would cost less.
 The wide-state ripple left at the move sets what remains for the one-step.
+
+## Second attempt, not landed
+
+A copy of the pump kept the input pairs' tails fixed and switched only the class-AB output
+stage with each leg. The glitch bench on it gave 24.3, 16.5 and 10.4 mV at typ, slow and fast
+(schematic, hand runs of the bench's deck), still set by the one-step from 6 to 0. At fast the
+pump current rang by 0.87 % after a pd release, so the change was not landed and is not in the
+project.

@@ -145,8 +145,7 @@ the driver nodes' trips to the spine and by the load that the driver rows' input
 on the PFD. A fix (driver nodes joined on Metal4 jogs, an inverter per input line at the
 spine end of the driver rows, the source side's slow off sized on the drawn line) gave
 -9.8 fC in the wide state at typ on the extracted pump and kept every state within 42 fC at
-typ, slow and fast. It is kept on the branch `cp-drivers-extracted` and not in this
-revision, because the schematic, which lacks the drawn lines, then reads -342 fC in the wide
+typ, slow and fast. It was not landed, and the change is not in the project,
+because the schematic, which lacks the drawn lines, then reads -342 fC in the wide
 state, and with that the model bench's sharing fit failed at typ and the hop took 6.24 us at
-slow. It lands together with the extracted cpf in every bench. The branch's note
-"Pump net charge on the extracted drawing" has the runs and figures.
+slow. The drawn drivers must be done again with the extracted cpf in every bench.
