@@ -51,6 +51,18 @@ trim finds at a free node are far from those of a held node in the wide state: a
 -25 and -180 ps at 0.3 V, vmid and vdd - 0.3 V at typ, where the held-node table of the
 earlier form had -6.2, +3.9 and +24.9 ps.
 
+### Rounded stop times
+
+The first runs of this form put the leading edge at a stop time written as `$&lead`, which the
+control section prints with six significant digits whatever numdgt says. That rounded every
+offset to 1 ps, and to 10 ps after 1 us, so in the wide state the trim stepped by 5 to 60 fC
+and hunted, and at fast one state ran to -196 ps and stopped reading. An offset under the last
+digit also put a stop in the past once, after which the run went to its end in one step. The
+deck now writes the leading edge's time as the whole ns before the compare edge and the
+femtoseconds after it (`stop when time = 1211.982700e-9`), which a hand run confirmed to the
+femtosecond, and keeps offsets on a 0.1 ps grid. The compare edges, pulse ends and stops fall
+on times that six digits hold exactly.
+
 ## Measurement
 
 `benches/glitch.awk` reads the deck's schedule (every pulse with its offset, every move) and
@@ -104,11 +116,42 @@ must fail.
 
 ## Figures
 
-FIGURES
+| Corner | `glitch.peak_mv` | `peak_case` | One-step 6 to 0 at 0.3 V, vmid, vdd - 0.3 V | Hop 0 to 6 at the same levels | Worst single step | `untrimmed` | CPU time |
+|---|---|---|---|---|---|---|---|
+| typ | 42.3 mV | 206 | -15.0, +40.4, +25.7 mV | -33.0, -42.3, -29.2 mV | -27.6 mV, 5 to 6 at vmid | 0 | 430 s |
+| slow | 60.7 mV | 156 | +50.7, +43.7, +36.0 mV | +34.2, -39.4, -26.5 mV | -60.7 mV, 5 to 6 at 0.3 V | 2 | 487 s |
+| fast | 43.2 mV | 206 | -25.9, +21.8, +23.6 mV | -33.5, -43.2, -28.7 mV | -33.8 mV, 5 to 6 at vmid | 0 | 325 s |
+
+These are schematic figures from `signoff sim signoff/dipra.toml glitch` at each corner on
+revision 14bc1da, and the row is not met. CPU time is the user time of the whole call, on a
+machine shared with other runs. The cause is still the replica amplifier's switched tails
+(`doc/notes/cp-replica-tail-glitch.md`): ntail moved by up to 284, 298 and 250 mV and ptail
+by up to 145, 115 and 160 mV at typ, slow and fast, most at the hop and the one-step. At slow
+two holds reached the pulse limit (the wide state at 0.3 V with 3.0 fC a period, and state 0
+at vdd - 0.3 V with a 0.36 mV step), so that corner's figure carries a small error of its own.
+
+The first new-state period carried -43 to +32 fC beyond a settled one at typ (-27 to +56 fC at
+slow, -60 to +27 fC at fast), the largest at the hop and the one-step at vdd - 0.3 V. The drift
+left before a move was at most 2.0, 3.0 and 1.9 fC a period. The trim put the wide state's
+offset at -104 to -92, -28 to -27 and -178 to -174 ps at 0.3 V, vmid and vdd - 0.3 V at typ,
+-428 to -416, -22 to -21 and -183 to -180 ps at slow, and -42 to -41, -37 to -34 and -171 ps
+at fast (dn leading), so at the window's ends the wide state's free-node charge is far from
+what a held node gives. A level took 93 to 114 pulses at typ, 104 to 131 at slow and 80 to 81 at
+fast. The wide state at the window's ends and the nominal state after the one-step, whose
+glitch of tens of mV relaxes at 21 to 28 ns, took 12 to 20 pulses each, and the second visit
+of a state mostly 3 to 5.
+
+The bench takes 5.4 to 8.1 CPU-minutes a corner against the 3 planned. Most of it is the
+holds that this pump's glitches and free-node charge make long. On a pump whose moves stay
+within a few mV the nominal states would settle in three or four pulses.
 
 ## Drawn cpf
 
-DRAWN
+The earlier form of the bench read 70.7, 53.9 and 51.8 mV on the extracted cpf in
+`signoff/cpf.toml` (sign-off run of revision 46a3ce9, extracted layout). The extracted cpf has
+about 7400 capacitors and runs 4 to 6 times slower than the schematic, so the bench's time
+there is 60 minutes. Signoff maps the probed nets to the extracted netlist's names
+(`xdut.xpump_ntail`, `xdut.cz`). CPF_RESULT
 
 ## Earlier form
 
