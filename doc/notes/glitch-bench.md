@@ -151,7 +151,7 @@ The earlier form of the bench read 70.7, 53.9 and 51.8 mV on the extracted cpf i
 `signoff/cpf.toml` (sign-off run of revision 46a3ce9, extracted layout). The extracted cpf has
 about 7400 capacitors and runs 4 to 6 times slower than the schematic, so the bench's time
 there is 60 minutes. Signoff maps the probed nets to the extracted netlist's names
-(`xdut.xpump_ntail`, `xdut.cz`). CPF_RESULT
+(`xdut.xpump_ntail`, `xdut.cz`). The present form has not been run there yet.
 
 ## Earlier form
 
