@@ -129,20 +129,20 @@ Cw_vtune vtune 0 30f $ wire estimate
 * Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge
 * of the period just ended is the pump's net charge at a free tune node. The first period of a
 * state, which holds the move, is not used, nor any period under 4 fC in which vtune less Cz's
-* node moved 1 mV or more, while the filter still relaxes from the move.
-* A reading is the mean of two periods at one offset, or a single period over 4 fC, and a
-* reading of 1.5 fC or more moves the offset by a secant step (the first on a slope of 70 % of
-* the state's current, and later ones on the last pair of readings that differ by over 2 fC).
-* In states 1 and 2 the slope at a free node reached five times the state's current at typ. Readings of single periods at the window's ends in the wide state
-* scatter by about 2 fC, so the trim works on the mean of two. A state starts from its offset
-* at this level's last visit, else from the state before after a single step, else from zero.
-* Offsets are kept on a 0.1 ps grid within 500 ps.
+* node moved 1 mV or more, while the filter still relaxes from the move. A reading is the mean
+* of two periods at one offset, or a single period over 4 fC, and a reading of 1.5 fC or more
+* moves the offset by a secant step. The first step takes a slope of 70 % of the state's
+* current, later ones the last two readings that differ by over 2 fC. Single periods scatter by
+* about 2 fC in the wide state at the window's ends, hence the mean of two, and in states 1 and
+* 2 the slope at a free node reached five times the state's current at typ. A state starts from
+* its offset at this level's last visit, else from the state before after a single step, else
+* from zero. Offsets are kept on a 0.1 ps grid within 500 ps.
 *
 * Hold: a state moves on once its last two pulses had the same offset, their periods carried
 * under 2 fC on average and vtune at the stop moved under 0.3 mV since the one before, which is
 * the old state settled on its periodic trajectory. A state that has not settled after 20
-* pulses keeps its offset for one more and then moves, and glitch.awk fails on its drift or
-* its step.
+* pulses keeps its offset for one more and then moves, and glitch.awk counts it as untrimmed,
+* or fails beyond 10 fC or 1 mV.
 *
 * glitch_schedule.txt lists every pulse and move for glitch.awk, and glitch_levelN.txt holds
 * time, vtune, Cz's node and the replica amplifier's ntail and ptail at the simulator's points.
