@@ -50,10 +50,10 @@ Xm5 ndum a4 vdd vdd cp_pmos w={1.2u*k} ng=1
 Xm6 ndum a4 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1
 .ends cp_drive
 
-* one leg of n units with its share of the replica amplifier bias
+* one leg of n units with its segment of the replica amplifier's output
 * The sources stay biased whatever bw says. Switching a leg at its source gate took hundreds
 * of ns and pulled the gate lines of the legs already on.
-.subckt cp_leg vdd vss out dummy pbias nbias apbias anbias en enb pon pdum non ndum ntail ptail na nb pa pb n=1
+.subckt cp_leg vdd vss out dummy pbias nbias en enb pon pdum non ndum na nx pa py n=1
 
 * current sources
 Xsrc ps pbias vdd vdd cp_pmos w={40u*n} l=0.5u ng={4*n} $ 100 uA a unit at 0.15 V saturation
@@ -65,19 +65,23 @@ Xpd dummy pdum ps vdd cp_pmos w={4u*n} ng={2*n}
 Xno out non ns vss cp_nmos w={2u*n} ng={2*n} $ 25 mV at 100 uA with out at 0.3
 Xnd2 dummy ndum ns vss cp_nmos w={2u*n} ng={2*n}
 
-* amplifier bias gates, switched on their own lines
-Xpp pg enb apbias vdd cp_pmos w={1u*max(1, n/8)} ng=1 $ passes DC only
-Xpu pg en vdd vdd cp_pmos w=0.5u
-Xnp ng en anbias vss cp_nmos w={1u*max(1, n/8)} ng=1
-Xnd ng enb vss vss cp_nmos w=0.5u
+* output segment gates
+* A disabled leg parks its segment's gates at the rails. The amplifier's input stage never
+* sees bw, so no charge of its input pairs reaches out at a move.
+Xga gna enb na vdd cp_pmos w={1u*max(1, n/8)} ng=1
+Xgao gna en vdd vdd cp_pmos w=0.5u ng=1
+Xgy gpy enb py vdd cp_pmos w={1u*max(1, n/8)} ng=1
+Xgyo gpy en vdd vdd cp_pmos w=0.5u ng=1
+Xgp gpa en pa vss cp_nmos w={1u*max(1, n/8)} ng=1
+Xgpo gpa enb vss vss cp_nmos w=0.5u ng=1
+Xgx gnx en nx vss cp_nmos w={1u*max(1, n/8)} ng=1
+Xgxo gnx enb vss vss cp_nmos w=0.5u ng=1
 
-* amplifier bias, 36 % of the leg current, references near 40 % of each tail
-Xtn ntail ng vss vss cp_nmos w={3.6u*n} l=0.5u ng={n}
-Xtp ptail pg vdd vdd cp_pmos w={14.4u*n} l=0.5u ng={2*n}
-Xra na pg vdd vdd cp_pmos w={5.2u*n} l=0.5u ng={n}
-Xrb nb pg vdd vdd cp_pmos w={5.2u*n} l=0.5u ng={n}
-Xrc pa ng vss vss cp_nmos w={1.6u*n} l=0.5u ng={n}
-Xrd pb ng vss vss cp_nmos w={1.6u*n} l=0.5u ng={n}
+* output segment, a 64th of the full output a unit
+Xoa dummy gna vdd vdd cp_pmos w={1.5625u*n} ng={max(1, n/4)}
+Xoy dummy gpy vdd vdd cp_pmos w={1.5625u*n} ng={max(1, n/4)}
+Xop dummy gpa vss vss cp_nmos w={0.625u*n} ng={max(1, n/8)}
+Xox dummy gnx vss vss cp_nmos w={0.625u*n} ng={max(1, n/8)}
 .ends cp_leg
 
 .subckt cp vdd vss up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp icp out
@@ -130,13 +134,11 @@ Xcicp2 icp vss cap_cmim w=75u l=75u
 Xcicp3 icp vss cap_cmim w=75u l=75u
 Xcicp4 icp vss cap_cmim w=75u l=75u
 
-* amplifier bias lines
-* The amplifier's tails switch with bw on lines of their own, so the charge that a joining tail
-* takes never reaches the gates of the pump sources.
-Xac anbias icp vdd vdd cp_pmos w=160u l=0.5u ng=16 $ 400 uA, four unit sources
-Xad anbias anbias vss vss cp_nmos w=40u l=0.5u ng=8 $ four unit sinks
-Xae apbias anbias vss vss cp_nmos w=40u l=0.5u ng=8
-Xaf apbias apbias vdd vdd cp_pmos w=160u l=0.5u ng=16
+* amplifier bias lines, fixed
+Xac anbias icp vdd vdd cp_pmos w=40u l=0.5u ng=4 $ 105 uA
+Xad anbias anbias vss vss cp_nmos w=10u l=0.5u ng=2
+Xae apbias anbias vss vss cp_nmos w=10u l=0.5u ng=2
+Xaf apbias apbias vdd vdd cp_pmos w=40u l=0.5u ng=4
 
 * steering drivers
 Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
@@ -148,13 +150,13 @@ Xdr5 vdd vss up upb dn dnb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
 Xdr6 vdd vss up upb dn dnb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
 
 * legs
-Xl0 vdd vss out dummy icp nbias apbias anbias en0 enb0 pon0 pdum0 non0 ndum0 ntail ptail na nb pa pb cp_leg n=1
-Xl1 vdd vss out dummy icp nbias apbias anbias en1 enb1 pon1 pdum1 non1 ndum1 ntail ptail na nb pa pb cp_leg n=1
-Xl2 vdd vss out dummy icp nbias apbias anbias en2 enb2 pon2 pdum2 non2 ndum2 ntail ptail na nb pa pb cp_leg n=2
-Xl3 vdd vss out dummy icp nbias apbias anbias en3 enb3 pon3 pdum3 non3 ndum3 ntail ptail na nb pa pb cp_leg n=4
-Xl4 vdd vss out dummy icp nbias apbias anbias en4 enb4 pon4 pdum4 non4 ndum4 ntail ptail na nb pa pb cp_leg n=8
-Xl5 vdd vss out dummy icp nbias apbias anbias en5 enb5 pon5 pdum5 non5 ndum5 ntail ptail na nb pa pb cp_leg n=16
-Xl6 vdd vss out dummy icp nbias apbias anbias en6 enb6 pon6 pdum6 non6 ndum6 ntail ptail na nb pa pb cp_leg n=32
+Xl0 vdd vss out dummy icp nbias en0 enb0 pon0 pdum0 non0 ndum0 na nx pa py cp_leg n=1
+Xl1 vdd vss out dummy icp nbias en1 enb1 pon1 pdum1 non1 ndum1 na nx pa py cp_leg n=1
+Xl2 vdd vss out dummy icp nbias en2 enb2 pon2 pdum2 non2 ndum2 na nx pa py cp_leg n=2
+Xl3 vdd vss out dummy icp nbias en3 enb3 pon3 pdum3 non3 ndum3 na nx pa py cp_leg n=4
+Xl4 vdd vss out dummy icp nbias en4 enb4 pon4 pdum4 non4 ndum4 na nx pa py cp_leg n=8
+Xl5 vdd vss out dummy icp nbias en5 enb5 pon5 pdum5 non5 ndum5 na nx pa py cp_leg n=16
+Xl6 vdd vss out dummy icp nbias en6 enb6 pon6 pdum6 non6 ndum6 na nx pa py cp_leg n=32
 
 * matching replica, half a unit with the unit's finger widths
 * The sink bias comes from this loop, not from a diode, because the sink current moves 10 % to 25 % over the tune window.
@@ -186,31 +188,50 @@ Xm7l nbias m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
 Xm8l m8 m8 vss vss cp_nmos w=0.5u l=0.5u ng=1
 Xcnb nbias vss cap_cmim w=60u l=60u $ 5.4 pF, dominant pole of the matching loop, and it holds nbias when the sink drains jump
 
-* replica amplifier, NMOS cell: pull-up direct, pull-down through a mirror
-Xa1 na out ntail vss cp_nmos w=80u ng=16 $ low Vgs keeps the cell alive down to mid window
-Xa2 nb dummy ntail vss cp_nmos w=80u ng=16
-Xa3 na na vdd vdd cp_pmos w=10u ng=2 $ a tenth of the output device
+* replica amplifier input stage, fixed
+* Its tails never follow bw, so the gate charge of the pairs on out is the same in every state.
+* Each diode carries the pair current less a reference of 120 uA, about 40 uA at balance.
+Xtn ntail anbias vss vss cp_nmos w=30u l=0.5u ng=6 $ 315 uA
+Xtp ptail apbias vdd vdd cp_pmos w=120u l=0.5u ng=12 $ 315 uA
+Xra na apbias vdd vdd cp_pmos w=45u l=0.5u ng=6 $ 118 uA
+Xrb nb apbias vdd vdd cp_pmos w=45u l=0.5u ng=6
+Xrc pa anbias vss vss cp_nmos w=11.5u l=0.5u ng=2 $ 121 uA
+Xrd pb anbias vss vss cp_nmos w=11.5u l=0.5u ng=2
+
+* input gate resistors
+* Without them the trapezoidal rule kept an undamped alternation of 0.8 uA in the pairs' gate
+* current on out at 10 ns steps, which the pump bench's power-down case read as a ringing pump
+* current at the fast corner.
+Xrsense out sense vss rhigh w=1u l=1.25u $ 2 kOhm
+Xrdsense dummy dsense vss rhigh w=1u l=1.25u
+
+* NMOS cell: pull-up direct, pull-down through a mirror
+Xa1 na sense ntail vss cp_nmos w=80u ng=16 $ low Vgs keeps the cell alive down to mid window
+Xa2 nb dsense ntail vss cp_nmos w=80u ng=16
+Xa3 na na vdd vdd cp_pmos w=10u ng=2
 Xa4 nb nb vdd vdd cp_pmos w=10u ng=2
 Xa5 nx nb vdd vdd cp_pmos w=10u ng=2
 Xa6 nx nx vss vss cp_nmos w=4u ng=2
 
-* replica amplifier, PMOS cell: pull-down direct, pull-up through a mirror
-Xb1 pa out ptail vdd cp_pmos w=160u ng=32 $ low Vgs keeps the cell alive up to mid window
-Xb2 pb dummy ptail vdd cp_pmos w=160u ng=32
-Xb3 pa pa vss vss cp_nmos w=4u ng=2 $ a tenth of the output device
+* PMOS cell: pull-down direct, pull-up through a mirror
+Xb1 pa sense ptail vdd cp_pmos w=160u ng=32 $ low Vgs keeps the cell alive up to mid window
+Xb2 pb dsense ptail vdd cp_pmos w=160u ng=32
+Xb3 pa pa vss vss cp_nmos w=4u ng=2
 Xb4 pb pb vss vss cp_nmos w=4u ng=2
 Xb5 py pb vss vss cp_nmos w=4u ng=2
 Xb6 py py vdd vdd cp_pmos w=10u ng=2
 
-* class AB output, ten times each diode
-Xo1 dummy na vdd vdd cp_pmos w=100u ng=20 $ sized for the 6.4 mA wide-state leg
-Xo2 dummy py vdd vdd cp_pmos w=100u ng=20
-Xo3 dummy pa vss vss cp_nmos w=40u ng=8
-Xo4 dummy nx vss vss cp_nmos w=40u ng=8
+* class AB output, always-on part
+* An eighth of the full output stays on in every state, so the dummy node still follows out in
+* the nominal state while the disabled legs' sources and sinks meet there.
+Xo1 dummy na vdd vdd cp_pmos w=12.5u ng=2
+Xo2 dummy py vdd vdd cp_pmos w=12.5u ng=2
+Xo3 dummy pa vss vss cp_nmos w=5u ng=1
+Xo4 dummy nx vss vss cp_nmos w=5u ng=1
 
-* dummy reservoir, ten 8.4 pF units
-* The amplifier needs about a nanosecond to answer, so the reservoir alone must carry a 0.5 ns
-* wide-state pulse (3.2 pC) within 50 mV. Eight units left no margin at the fast corner.
+* dummy reservoir, twelve 8.4 pF units
+* The amplifier answers a 0.5 ns wide-state pulse (3.2 pC) only after it, so the reservoir
+* carries the pulse within 50 mV. Ten units gave 56.7 mV at the fast corner.
 Xres1 dummy vss cap_cmim w=75u l=75u
 Xres2 dummy vss cap_cmim w=75u l=75u
 Xres3 dummy vss cap_cmim w=75u l=75u
@@ -221,4 +242,6 @@ Xres7 dummy vss cap_cmim w=75u l=75u
 Xres8 dummy vss cap_cmim w=75u l=75u
 Xres9 dummy vss cap_cmim w=75u l=75u
 Xres10 dummy vss cap_cmim w=75u l=75u
+Xres11 dummy vss cap_cmim w=75u l=75u
+Xres12 dummy vss cap_cmim w=75u l=75u
 .ends cp
