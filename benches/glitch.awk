@@ -38,12 +38,13 @@ function residue(level, x,    m, sum) {
 
 BEGIN {
   if (levels == "") levels = 3
-  # The window closes this long before the next compare edge, ahead of the earliest steering edge.
+  # The window closes this long before the earliest steering edge.
   guard = 0.1e-9
   # drift read over the last 2 ns before a move
   span = 2e-9
-  # time constant read from the residue 2.9 ns apart, clear of the pulse before
-  early = 2.9e-9
+  # time constant read from the residue over the last 1.3 ns before a move, where it decays as it
+  # will at the move
+  early = 1.2e-9
   late = 0.1e-9
   # trim and settling that the deck aims at, per period, and what the measure can stand
   # A drift the measure removes as such. A larger one means the trim has failed, and a state
@@ -149,8 +150,16 @@ END {
   for (level = 1; level <= levels; level++) level_worst[level] = -1
   for (m = 0; m < moves; m++) {
     level = move_level[m]
+    # The window closes before the new state's first pulse starts and before the time one period
+    # after the old state's last pulse started, whichever lead is larger.
     from = move_time[m]
-    to = pulse_time[first_pulse[m]] - guard
+    lead = pulse_offset[first_pulse[m]] < 0 ? -pulse_offset[first_pulse[m]] : pulse_offset[first_pulse[m]]
+    if (first_pulse[m] > 0 && pulse_level[first_pulse[m] - 1] == level) {
+      old_lead = pulse_offset[first_pulse[m] - 1] < 0 ? -pulse_offset[first_pulse[m] - 1] : pulse_offset[first_pulse[m] - 1]
+      if (old_lead > lead) lead = old_lead
+    }
+    to = pulse_time[first_pulse[m]] - lead - guard
+    if (to - from < 1e-9) fail("move " m " of level " level " leaves under 1 ns before the next pulse")
     code = 100 * level + 10 * move_from[m] + move_to[m]
 
     # the old state, trimmed and settled: its last two pulses at one offset, their mean charge

@@ -87,6 +87,16 @@ near late_worst peak_mv 3.1 0.02
 near late_worst peak_case 360 0
 near late_worst glitch_mv_106 -2.9 0.02
 
+# new states whose first two pulses lead by 400 ps, so the window must close before them
+header lead.txt
+level lead.txt 1 lead1.txt -v glitches="$zeros" -v offset_error=400
+level lead.txt 2 lead2.txt -v glitches="0 0 0 0 0 0 0 0 0 0 0 0 0 1.3" -v offset_error=-400 -v extras="$extras"
+level lead.txt 3 lead3.txt -v glitches="$zeros" -v offset_error=400
+measure lead lead.txt lead1.txt lead2.txt lead3.txt
+near lead peak_mv 1.3 0.02
+near lead peak_case 206 0
+near lead qfirst_fc_201 -7 0.05
+
 # inputs that must fail
 measure missing_trace quiet.txt quiet1.txt quiet2.txt
 check "missing trace fails" $((! $?))

@@ -8,7 +8,8 @@
 # the state's time constant (24 ns / 2^(s/2)); after a move the residue left relaxes with the new
 # state's. The charge drifts by drift fC a period. Move m puts glitch[m] mV on vtune alone,
 # rising in 1 ns and gone 4 ns after the move, and bumps ntail and ptail by their lists' mV.
-# The first two pulses after a move have offset_error ps, the rest none. kick_move adds kick
+# The first two pulses after a move have offset_error ps, the rest none, and a pulse's residue
+# starts to move when its leading side does. kick_move adds kick
 # mV to the residue of the last pulse before that move, which leaves that state unsettled.
 #
 # Options (-v): states, glitches, extras, ntails, ptails (one a move), drift, slope, residue,
@@ -44,6 +45,7 @@ BEGIN {
       time_of[k] = 2 + 10 * k
       state_of[k] = state[h]
       offset_of[k] = (h > 1 && h < holds && j <= 2) ? offset_error : 0
+      start_of[k] = time_of[k] - (offset_of[k] < 0 ? -offset_of[k] : offset_of[k]) / 1000
       charge_of[k] = slope * offset_of[k] + ((h > 1 && j == 1) ? extra[h - 1] : 0)
       kick_of[k] = (h == kick_move && j == n) ? kick : 0
       printf "pulse %d %.6e %d %.6e\n", level, time_of[k] * 1e-9, state_of[k], offset_of[k] * 1e-12 >> schedule
@@ -66,7 +68,7 @@ BEGIN {
   for (step = 0; step * 0.01 <= end_time + 1e-9; step++) {
     t = step * 0.01
     while (charged < pulses && t >= time_of[charged] + 0.3 - 1e-9) charge += charge_of[charged++]
-    while (latest + 1 < pulses && t >= time_of[latest + 1] - 1e-9) { latest++; before = r }
+    while (latest + 1 < pulses && t >= start_of[latest + 1] - 1e-9) { latest++; before = r }
     g = 0
     ripple = 0
     bump_n = 0
@@ -77,7 +79,7 @@ BEGIN {
       tau = 24 / 2 ^ (s / 2)
       height = residue + kick_of[k]
       if (t < time_of[k] + 0.5) {
-        r = before + (height - before) * (t - time_of[k]) / 0.5
+        r = before + (height - before) * (t - start_of[k]) / (time_of[k] + 0.5 - start_of[k])
       } else if ((k in move_after) && t >= move_at[move_after[k]]) {
         m = move_after[k]
         new_tau = 24 / 2 ^ (state[m + 1] / 2)

@@ -81,10 +81,12 @@ Cz's node, and that residue now relaxes with the new state's time constant inste
 one. After the one-step from 6 to 0 it relaxes eight times more slowly, and the old bench booked
 that as glitch. The measure takes the residue at the move (times Cz/(Cz+Cp), since Cz's node
 takes the rest) and swaps its decay from the old state's time constant to the new one's. Each
-state's time constant comes from its residue before a move at that level, from three samples
-2.9 ns apart in total that must decay geometrically within 30 %. A state whose residue does
-not, or is under 0.2 mV, has no time constant, and its moves are not corrected. That happens
-in most of states 1 to 5, where the residue at the move is about 2 mV or less.
+state's time constant comes from its residue over the last 1.3 ns before a move at that
+level, from three samples 1.2 ns apart in total that must decay geometrically within 30 %. The
+residue there decays as it will at the move, while earlier it falls faster (from 14 to 3 mV
+over the last 3 ns in the wide state at 0.3 V at typ). A state whose residue does not decay
+geometrically, or is under 0.2 mV, has no time constant, and its moves are not corrected. That
+happens in most of states 1 to 5, where the residue at the move is about 2 mV or less.
 
 For each move it also prints, with the move's code (100 times the level, 1 at 0.3 V, 2 at vmid
 and 3 at vdd - 0.3 V, plus 10 times the old state plus the new one, so 260 is the one-step at
@@ -118,32 +120,44 @@ must fail.
 
 | Corner | `glitch.peak_mv` | `peak_case` | One-step 6 to 0 at 0.3 V, vmid, vdd - 0.3 V | Hop 0 to 6 at the same levels | Worst single step | `untrimmed` | CPU time |
 |---|---|---|---|---|---|---|---|
-| typ | 42.3 mV | 206 | -15.0, +40.4, +25.7 mV | -33.0, -42.3, -29.2 mV | -27.6 mV, 5 to 6 at vmid | 0 | 430 s |
-| slow | 60.7 mV | 156 | +50.7, +43.7, +36.0 mV | +34.2, -39.4, -26.5 mV | -60.7 mV, 5 to 6 at 0.3 V | 2 | 487 s |
-| fast | 43.2 mV | 206 | -25.9, +21.8, +23.6 mV | -33.5, -43.2, -28.7 mV | -33.8 mV, 5 to 6 at vmid | 0 | 325 s |
+| typ | 6.35 mV | 160 | -6.3, -3.0, -4.2 mV | -2.8, -0.7, +2.5 mV | -1.6 mV, 6 to 5 at 0.3 V | 1 | 423 s |
+| slow | 5.54 mV | 160 | -5.5, +1.8, +5.4 mV | -2.6, -1.1, +2.1 mV | -2.0 mV, 6 to 5 at vdd - 0.3 V | 1 | 397 s |
+| fast | 5.96 mV | 360 | -3.7, -2.7, -6.0 mV | -2.5, -1.1, +2.8 mV | -1.5 mV, 6 to 5 at 0.3 V | 0 | 303 s |
 
-These are schematic figures from `signoff sim signoff/dipra.toml glitch` at each corner on
-revision 14bc1da, and the row is not met. CPU time is the user time of the whole call, on a
-machine shared with other runs. The cause is still the replica amplifier's switched tails
-(`doc/notes/cp-replica-tail-glitch.md`): ntail moved by up to 284, 298 and 250 mV and ptail
-by up to 145, 115 and 160 mV at typ, slow and fast, most at the hop and the one-step. At slow
-two holds reached the pulse limit (the wide state at 0.3 V with 3.0 fC a period, and state 0
-at vdd - 0.3 V with a 0.36 mV step), so that corner's figure carries a small error of its own.
+These are schematic figures on the rebuilt pump (one always-on input stage, bw switching only
+the class-AB output), from `signoff sim signoff/dipra.toml glitch` at each corner on revision
+6c27a01, with the traces measured again by the measure of this note's revision (the window's
+close before a leading edge and the local time constant below). The row is not met, and the
+one-step from the wide state is all that misses. At the move vtune less Cz's node falls by
+about 6 mV within 0.5 ns at 0.3 V at typ, well before the residue could relax, so this is
+charge that the move itself puts on vtune, not the slower decay of the residue. Every single
+step stays within 2.0 mV and the hop within 2.8 mV. The tails moved by at most 10.3, 8.1 and
+11.1 mV (ntail) and 6.7, 5.4 and 7.7 mV (ptail) at typ, slow and fast. The first new-state
+period carried -3.9 to +2.0 fC beyond a settled one at typ (-6.4 to +1.8 at slow, -4.0 to +1.5
+at fast), the most at the step from 4 to 5 at vmid. The drift left before a move was at most
+1.9, 3.8 and 1.9 fC a period, and at typ and slow the wide state at 0.3 V reached the pulse
+limit once. CPU time is the user time of the whole call, on a machine shared with other runs.
 
-The first new-state period carried -43 to +32 fC beyond a settled one at typ (-27 to +56 fC at
-slow, -60 to +27 fC at fast), the largest at the hop and the one-step at vdd - 0.3 V. The drift
-left before a move was at most 2.0, 3.0 and 1.9 fC a period. The trim put the wide state's
-offset at -104 to -92, -28 to -27 and -178 to -174 ps at 0.3 V, vmid and vdd - 0.3 V at typ,
--428 to -416, -22 to -21 and -183 to -180 ps at slow, and -42 to -41, -37 to -34 and -171 ps
-at fast (dn leading), so at the window's ends the wide state's free-node charge is far from
-what a held node gives. A level took 93 to 114 pulses at typ, 104 to 131 at slow and 80 to 81 at
-fast. The wide state at the window's ends and the nominal state after the one-step, whose
-glitch of tens of mV relaxes at 21 to 28 ns, took 12 to 20 pulses each, and the second visit
-of a state mostly 3 to 5.
+On the pump before its rebuild (revision 14bc1da, traces measured again in the same way) the
+bench gave 42.2, 43.4 and 43.0 mV at typ, slow and fast, the hop at vmid at typ and fast and
+the one-step at vmid at slow, with ntail moving by up to 297 mV. It took 430, 487 and 325
+CPU-seconds, and the trim put the wide state's offset at -104 to -92, -28 to -27 and -178 to
+-174 ps at 0.3 V, vmid and vdd - 0.3 V at typ, and at -428 to -416 ps at 0.3 V at slow (dn
+leading), far from the few ps of a held node.
 
-The bench takes 5.4 to 8.1 CPU-minutes a corner against the 3 planned. Most of it is the
-holds that this pump's glitches and free-node charge make long. On a pump whose moves stay
-within a few mV the nominal states would settle in three or four pulses.
+On the rebuilt pump a level took 64 to 107 pulses, at about 1.4 CPU-seconds a pulse. Most of
+them go to first visits, where the trim starts from a guess: the wide state at the start took
+7 to 21 pulses, states 4 and 5 up to 16 and state 0 after the one-step up to 16, while a second
+visit mostly took 3. The bench takes 5 to 7 CPU-minutes a corner against the 3 planned (5 to 8
+on the earlier pump, whose glitches of tens of mV also lengthened the nominal holds).
+
+### Window against a leading edge
+
+The first measurements closed each window 0.1 ns before the next compare edge. At slow, 0.3 V,
+the wide state's dn leads by 419 ps on the rebuilt pump, so the reference period held the start
+of the old state's next pulse, and the moves into and out of the wide state read -45 to -49 mV.
+The window now closes 0.1 ns before the earlier of the new state's first edge and the edge one
+period after the old state's last, and a known-answer case with a 400 ps lead covers it.
 
 ## Drawn cpf
 
@@ -161,5 +175,6 @@ held at each level. At a free tune node the wide state then gained 58 to 112 fC 
 hand runs), and the measure fitted that drift before each move and carried it on, as a line or
 as a decay. After the one-step from 6 to 0 the residue's slower decay was booked as glitch.
 It gave 52.2, 58.1 and 42.3 mV at typ, slow and fast (sign-off run of revision 46a3ce9,
-schematic), the one-step at vmid at typ and slow. The present form reads 42.7 mV for that move
-at typ in a hand run of the vmid level, so about 10 mV of the old figure was the bench's own.
+schematic), the one-step at vmid at typ and slow. The present form reads +40.2 and +43.4 mV
+for that move at typ and slow on the same pump, so about 12 mV of the old figure at typ was the
+bench's own.
