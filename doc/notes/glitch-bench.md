@@ -136,7 +136,8 @@ step stays within 2.0 mV and the hop within 2.8 mV. The tails moved by at most 1
 period carried -3.9 to +2.0 fC beyond a settled one at typ (-6.4 to +1.8 at slow, -4.0 to +1.5
 at fast), the most at the step from 4 to 5 at vmid. The drift left before a move was at most
 1.9, 3.8 and 1.9 fC a period, and at typ and slow the wide state at 0.3 V reached the pulse
-limit once. CPU time is the user time of the whole call, on a machine shared with other runs.
+limit once. The wide state's offset came to -138 to -134, -48 to -46 and -187 to -183 ps at
+0.3 V, vmid and vdd - 0.3 V at typ and to -419 ps at 0.3 V at slow (dn leading). CPU time is the user time of the whole call, on a machine shared with other runs.
 
 On the pump before its rebuild (revision 14bc1da, traces measured again in the same way) the
 bench gave 42.2, 43.4 and 43.0 mV at typ, slow and fast, the hop at vmid at typ and fast and
