@@ -47,9 +47,9 @@ A state starts from its offset at the level's last visit, else from the state be
 single step, else from zero. Single periods scatter by about 2 fC in the wide state at the
 window's ends, partly the simulator's (the model bench needed reltol 1e-4 for its net charge,
 `doc/notes/char-pump-qnet.md`), which is why a reading takes two periods. The offsets that the
-trim finds at a free node are far from those of a held node in the wide state: about -100,
--25 and -180 ps at 0.3 V, vmid and vdd - 0.3 V at typ, where the held-node table of the
-earlier form had -6.2, +3.9 and +24.9 ps.
+trim finds at a free node are far from those of a held node in the wide state: about -136,
+-47 and -185 ps at 0.3 V, vmid and vdd - 0.3 V at typ on the rebuilt pump, where the held-node
+table of the earlier form had -6.2, +3.9 and +24.9 ps on the pump before it.
 
 ### Rounded stop times
 
