@@ -37,7 +37,7 @@ to follow the pump.
 
 | Rule | Value |
 |---|---|
-| Periods not read | the first of each state (it holds the move), and any in which vtune less Cz's node moved 1 mV or more |
+| Periods not read | the first of each state (it holds the move), and any under 4 fC in which vtune less Cz's node moved 1 mV or more |
 | Reading | mean of two periods at one offset, or one period over 4 fC |
 | Trim step | a secant step for a reading of 1.5 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6), later ones on the last two readings that differ by over 2 fC, with slopes from 0.05 to 10 times the state's current |
 | Settled | last two pulses at one offset, their mean charge under 2 fC, vtune at the stop within 0.3 mV of the stop before |
@@ -74,7 +74,8 @@ old trajectory no longer holds. Below that the drift is removed as such, while a
 moving leaves an error (0.26 mV for a 0.45 mV step at a time constant of 8.5 ns in the tests).
 
 The glitch of a move is vtune's deviation from the old state's periodic trajectory, from the
-move to 0.1 ns before the next compare edge. The trajectory is vtune one period earlier, plus
+move to 0.1 ns before the next pulse's leading edge, or before the edge one period after the
+old state's last pulse started if that leads more. The trajectory is vtune one period earlier, plus
 the drift, which is the mean period-to-period difference over the 2 ns before the move. One
 more term follows from the filter. Right after a move vtune still sits some mV above or below
 Cz's node, and that residue now relaxes with the new state's time constant instead of the old
@@ -126,8 +127,8 @@ must fail.
 
 These are schematic figures on the rebuilt pump (one always-on input stage, bw switching only
 the class-AB output), from `signoff sim signoff/dipra.toml glitch` at each corner on revision
-6c27a01, with the traces measured again by the measure of this note's revision (the window's
-close before a leading edge and the local time constant below). The row is not met, and the
+6c27a01, with the traces measured again by the measure of this note's revision, which closes
+the window before a leading edge (below) and reads the time constant near the move. The row is not met, and the
 one-step from the wide state is all that misses. At the move vtune less Cz's node falls by
 about 6 mV within 0.5 ns at 0.3 V at typ, well before the residue could relax, so this is
 charge that the move itself puts on vtune, not the slower decay of the residue. Every single
@@ -137,7 +138,8 @@ period carried -3.9 to +2.0 fC beyond a settled one at typ (-6.4 to +1.8 at slow
 at fast), the most at the step from 4 to 5 at vmid. The drift left before a move was at most
 1.9, 3.8 and 1.9 fC a period, and at typ and slow the wide state at 0.3 V reached the pulse
 limit once. The wide state's offset came to -138 to -134, -48 to -46 and -187 to -183 ps at
-0.3 V, vmid and vdd - 0.3 V at typ and to -419 ps at 0.3 V at slow (dn leading). CPU time is the user time of the whole call, on a machine shared with other runs.
+0.3 V, vmid and vdd - 0.3 V at typ and to -419 ps at 0.3 V at slow (dn leading). CPU time is
+the user time of the whole call, on a machine shared with other runs.
 
 On the pump before its rebuild (revision 14bc1da, traces measured again in the same way) the
 bench gave 42.2, 43.4 and 43.0 mV at typ, slow and fast, the hop at vmid at typ and fast and
