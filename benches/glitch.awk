@@ -47,7 +47,7 @@ BEGIN {
   early = 1.2e-9
   late = 0.1e-9
   # trim and settling that the deck aims at, per period, and what the measure can stand
-  # A drift the measure removes as such. A larger one means the trim has failed, and a state
+  # A small drift is removed as such. A larger one means that the trim has failed, and a state
   # still moving breaks the old trajectory.
   drift_limit = 2
   settle_limit = 0.3e-3
