@@ -168,6 +168,15 @@ foreach lev 0 1 2
   stop when time = 1e-9
   tran 10p 3u 0 500p
 
+  * An extracted cpf whose nets lost their schematic names would otherwise run to its end on
+  * errors.
+  let probed = 0
+  let probed = length(v(xdut.cz)) + length(v(xdut.xpump.ntail)) + length(v(xdut.xpump.ptail))
+  if probed = 0
+    echo "glitch: cpf has no net cz, xpump.ntail or xpump.ptail to probe"
+    quit 1
+  end
+
   compose sequence values 6 0 1 2 3 4 5 6 5 4 3 2 1 0 6
   let move = 0
   let moves = length(sequence) - 1
