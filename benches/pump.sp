@@ -1,7 +1,11 @@
-pump bench: cp in its cpf block, DC currents, wide-state pulses, leg enables, net charge and the start after power-down
+pump bench: cp in its cpf block, DC currents, wide-state pulses, leg enables, net charge, gain at a free tune node and the start after power-down
 
-.param vsel=1 bwv=0 udc=0 ddc=0 steps=0 edges=0 phase=0 climb=0 pdrun=0
+.param vsel=1 bwv=0 udc=0 ddc=0 steps=0 edges=0 phase=0 climb=0 pdrun=0 freerun=0 taurun=0
+.param e=50p
 .param vo={vsel == 0 ? 0.3 : (vsel == 1 ? vdd/2 : vdd-0.3)}
+
+* corner, told apart by the supply
+.param corner={vdd < 1.17 ? 1 : (vdd > 1.23 ? 2 : 0)}
 
 * supply
 Vdd vdd 0 {vdd}
@@ -9,8 +13,10 @@ Vdd vdd 0 {vdd}
 * Every operating point here ends in gmin stepping, so the plain Newton attempt before it is skipped.
 .option method=trap noopiter
 
-* The power-down run has its own circuit at the end, and all of this stays out of it.
+* The power-down run and the free-node run have circuits of their own, and all of this stays out
+* of them.
 .if (pdrun == 0)
+.if (freerun == 0)
 
 * reference and enable
 Ibias icp 0 10u
@@ -19,7 +25,6 @@ Ven en_cp 0 {vdd}
 * bw, 50 ps edges through 1 kOhm
 * With steps = 1 the legs join one at a time every 30 ns from 10 ns, leave one at a time from
 * 190 ns, then all join at 370 ns and all leave at 400 ns.
-.param e=50p
 Vb1 b1p b1c pwl(0 0 10n 0 {10n+e} {steps*vdd} 340n {steps*vdd} {340n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
 Vb2 b2p b2c pwl(0 0 40n 0 {40n+e} {steps*vdd} 310n {steps*vdd} {310n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
 Vb3 b3p b3c pwl(0 0 70n 0 {70n+e} {steps*vdd} 280n {steps*vdd} {280n+e} 0 370n 0 {370n+e} {steps*vdd} 400n {steps*vdd} {400n+e} 0)
@@ -96,7 +101,11 @@ Vset set_low 0 {vo}
 Vsweep set set_low 0
 Rset set hold 1
 Chold hold 0 1n
+.if (taurun == 1)
+Vq hold out pwl(0 0 5n 0 {5n+e} -5m)
+.else
 Vq hold out 0
+.endif
 
 * the pump inside its cpf block, filter hold switch open
 Vhold_off hold_switch 0 0
@@ -107,6 +116,36 @@ Xdut vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold_switch vmid icp out 
 .nodeset v(xpfd.xup_flop.net5)=0 v(xpfd.xup_flop.net2)={vdd} v(xpfd.xup_flop.net1)={vdd}
 .nodeset v(xpfd.xdn_flop.net5)=0 v(xpfd.xdn_flop.net2)={vdd} v(xpfd.xdn_flop.net1)={vdd}
 .nodeset v(xpfd.xmiss_flop.net5)=0 v(xpfd.xmiss_flop.net2)={vdd} v(xpfd.xmiss_flop.net1)={vdd}
+
+.else
+
+* free tune node, wide state, one cpf at each tune level
+* up and dn both conduct for the PFD's reset pulse every 10 ns from 2 ns, from kit cells as the
+* glitch bench drives them. Up leads dn by offset_a for the first periods_a compare edges, then
+* by offset_b.
+.param offset_a=0 offset_b=20p periods_a=6 periods_b=6
+* PFD reset pulse, 0.39, 0.54 and 0.28 ns at typ, slow and fast (model bench, pump_seq run,
+* schematic)
+.param reset={corner == 1 ? 0.54n : (corner == 2 ? 0.28n : 0.39n)}
+Vup_a up_a 0 pulse(0 {vdd} {2n-max(offset_a,0)-e/2} {e} {e} {reset+max(offset_a,0)-e} 10n {periods_a})
+Vup_b up_in up_a pulse(0 {vdd} {2n+periods_a*10n-max(offset_b,0)-e/2} {e} {e} {reset+max(offset_b,0)-e} 10n)
+Vupb_a upb_a 0 pulse({vdd} 0 {2n-max(offset_a,0)-e/2} {e} {e} {reset+max(offset_a,0)-e} 10n {periods_a})
+Vupb_b upb_in upb_a pulse(0 {-vdd} {2n+periods_a*10n-max(offset_b,0)-e/2} {e} {e} {reset+max(offset_b,0)-e} 10n)
+Vdn_a dn_a 0 pulse(0 {vdd} {2n-max(-offset_a,0)-e/2} {e} {e} {reset+max(-offset_a,0)-e} 10n {periods_a})
+Vdn_b dn_in dn_a pulse(0 {vdd} {2n+periods_a*10n-max(-offset_b,0)-e/2} {e} {e} {reset+max(-offset_b,0)-e} 10n)
+Vdnb_a dnb_a 0 pulse({vdd} 0 {2n-max(-offset_a,0)-e/2} {e} {e} {reset+max(-offset_a,0)-e} 10n {periods_a})
+Vdnb_b dnb_in dnb_a pulse(0 {-vdd} {2n+periods_a*10n-max(-offset_b,0)-e/2} {e} {e} {reset+max(-offset_b,0)-e} 10n)
+Ven en_cp 0 {vdd}
+Vhold_off hold_switch 0 0
+Vmid vmid 0 {vdd/2}
+Xfree1 vdd up_in upb_in dn_in dnb_in en_cp hold_switch vmid tune1 free_node
+Xfree2 vdd up_in upb_in dn_in dnb_in en_cp hold_switch vmid tune2 free_node
+Xfree3 vdd up_in upb_in dn_in dnb_in en_cp hold_switch vmid tune3 free_node
+
+* Each tune node starts at its level, and Cz's node follows it through Rz in the operating point.
+.ic v(tune1)=0.3 v(tune2)={vdd/2} v(tune3)={vdd-0.3}
+
+.endif
 
 .else
 
@@ -135,6 +174,32 @@ Xpd_dut vdd 0 pd_up pd_upb pd_dn pd_dnb pd_bw pd_bw pd_bw pd_bw pd_bw pd_bw pd_e
 + pd_vmid pd_icp pd_out cpf
 
 .endif
+
+* one cpf with a free tune node, loaded as in the loop
+* The oscillator's tune port is a cap_cmim that the kit's model makes 405.4, 393.0 and 430.7 fF
+* at typ, slow and fast (osc bench of the sign-off run of revision 5df0220, schematic), sized as
+* in the glitch bench. Vfilter carries the current into it and the wire estimate.
+.param port_side={corner == 1 ? 15.38u : (corner == 2 ? 17.80u : 16.39u)}
+.subckt free_node vdd up_in upb_in dn_in dnb_in en hold vmid tune
+Ibias icp 0 10u
+Xup_first up_n up_in vdd 0 sg13g2_inv_2
+Xup_out up up_n vdd 0 sg13g2_inv_4
+Cw_up up 0 10f $ wire estimate
+Xupb_first upb_n upb_in vdd 0 sg13g2_inv_2
+Xupb_out upb upb_n vdd 0 sg13g2_inv_4
+Cw_upb upb 0 10f $ wire estimate
+Xdn_first dn_n dn_in vdd 0 sg13g2_inv_2
+Xdn_out dn dn_n vdd 0 sg13g2_inv_4
+Cw_dn dn 0 10f $ wire estimate
+Xdnb_first dnb_n dnb_in vdd 0 sg13g2_inv_2
+Xdnb_out dnb dnb_n vdd 0 sg13g2_inv_4
+Cw_dnb dnb 0 10f $ wire estimate
+Xdut vdd 0 up upb dn dnb en en en en en en en hold vmid icp tune cpf
+Vfilter tune port 0
+Xport port 0 cap_cmim w={port_side} l={port_side}
+Cw_port port 0 30f $ wire estimate
+.ends free_node
+
 .csparam vdd_value={vdd}
 
 .control
@@ -286,22 +351,73 @@ alterparam vsel = 1
 alterparam bwv = 0
 alterparam climb = 1
 reset
+* At the default reltol up and dn rose up to 10 ps apart on identical paths, and the net charges
+* moved by about 5 fC with the time step. At 1e-4 they agree within 1 fC from 12.5 to 100 ps.
+option reltol=1e-4
 save i(vq)
-tran 25p 136n
+tran 50p 136n
+option reltol=1e-3
 let into_out = -i(vq)
-foreach state 0 1 2 3 4 5 6
-  let t0 = 6n + 20n * $state
-  let t1 = t0 + 10n
-  let charge = 1e99
-  meas tran charge integ into_out from=$&t0 to=$&t1
-  if abs(charge) > 1e90
-    set failed = 1
-  end
-  let charge_fc = charge * 1e15
-  set qnet{$state} = $&charge_fc
-end
+.endc
 
+* net charge of each state and the largest
+.include $ROOT/benches/pump_qnet.ctl
+
+.control
+* charge per ps of phase offset at a free tune node, wide state, three tune levels at once
+* Four periods at each offset let the tune node reach its periodic state, and the next two are
+* counted. Cz's four units and Vfilter carry all the charge that reaches the filter, except
+* what the switch junctions on vtune and Cz's node take, about 1 % of it.
+alterparam phase = 0
+alterparam climb = 0
+alterparam freerun = 1
+reset
+save i(v.xfree1.vfilter) i(v.xfree2.vfilter) i(v.xfree3.vfilter)
++ @c.xfree1.xdut.xcaps.xcz1.c1[i] @c.xfree1.xdut.xcaps.xcz2.c1[i]
++ @c.xfree1.xdut.xcaps.xcz3.c1[i] @c.xfree1.xdut.xcaps.xcz4.c1[i]
++ @c.xfree2.xdut.xcaps.xcz1.c1[i] @c.xfree2.xdut.xcaps.xcz2.c1[i]
++ @c.xfree2.xdut.xcaps.xcz3.c1[i] @c.xfree2.xdut.xcaps.xcz4.c1[i]
++ @c.xfree3.xdut.xcaps.xcz1.c1[i] @c.xfree3.xdut.xcaps.xcz2.c1[i]
++ @c.xfree3.xdut.xcaps.xcz3.c1[i] @c.xfree3.xdut.xcaps.xcz4.c1[i]
+tran 10p 122n 0 100p
+foreach level 1 2 3
+  let gain_current{$level} = i(v.xfree{$level}.vfilter)
+  foreach unit 1 2 3 4
+    let gain_current{$level} = gain_current{$level} + @c.xfree{$level}.xdut.xcaps.xcz{$unit}.c1[i]
+  end
+end
+let gain_first = 2n
+let gain_period = 10n
+let gain_periods_a = 6
+let gain_periods_b = 6
+let gain_settle = 4
+let gain_offset_a = 0
+let gain_offset_b = 20p
+let gain_nominal = 6.4m
+.endc
+
+.include $ROOT/benches/pump_gain.ctl
+
+.control
+* dummy node's time constant, wide state, no pulses, vtune stepped up 5 mV at 5 ns
+alterparam freerun = 0
+alterparam taurun = 1
+alterparam bwv = 6
+alterparam vsel = 1
+reset
+save v(xdut.xpump.dummy) v(out)
+tran 50p 85n 0 0.5n
+let tau_dummy = v(xdut.xpump.dummy)
+let tau_out = v(out)
+let tau_step = 5n
+let tau_end = 85n
+.endc
+
+.include $ROOT/benches/pump_tau.ctl
+
+.control
 * pump current after a power-down release
+alterparam taurun = 0
 alterparam pdrun = 1
 alterparam phase = 0
 alterparam climb = 0
@@ -349,6 +465,16 @@ echo "qnet3_fc = $qnet3"
 echo "qnet4_fc = $qnet4"
 echo "qnet5_fc = $qnet5"
 echo "qnet6_fc = $qnet6"
+echo "qnet_max_fc = $qnet_max"
+echo "gain_fc_per_ps_level1 = $gain_level1"
+echo "gain_fc_per_ps_level2 = $gain_level2"
+echo "gain_fc_per_ps_level3 = $gain_level3"
+echo "gain_pct = $gain_pct"
+echo "qfree_fc_level1 = $qzero_level1"
+echo "qfree_fc_level2 = $qzero_level2"
+echo "qfree_fc_level3 = $qzero_level3"
+echo "gain_unsettled_fc = $gain_unsettled"
+echo "dummy_tau_ns = $dummy_tau_ns"
 echo "pd_start_us = $pd_start_us"
 .endc
 

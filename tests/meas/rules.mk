@@ -1,7 +1,9 @@
 # known-answer tests of the divider and pump benches' control-language measures
 TEST_PARTS += test-divider-meas test-pump-enable-meas test-pump-pdstart-meas
+TEST_PARTS += test-pump-qnet-meas test-pump-gain-meas test-pump-tau-meas
 
 .PHONY: test-divider-meas test-pump-enable-meas test-pump-pdstart-meas
+.PHONY: test-pump-qnet-meas test-pump-gain-meas test-pump-tau-meas
 
 test-divider-meas:
 	bash tests/meas/test_divider_meas.sh benches/divider_meas.ctl
@@ -11,6 +13,15 @@ test-pump-enable-meas:
 
 test-pump-pdstart-meas:
 	bash tests/meas/test_pump_pdstart_meas.sh benches/pump_pdstart.ctl
+
+test-pump-qnet-meas:
+	bash tests/meas/test_pump_qnet_meas.sh benches/pump_qnet.ctl
+
+test-pump-gain-meas:
+	bash tests/meas/test_pump_gain_meas.sh benches/pump_gain.ctl
+
+test-pump-tau-meas:
+	bash tests/meas/test_pump_tau_meas.sh benches/pump_tau.ctl
 
 # known-answer tests of the glitch bench's measure
 TEST_PARTS += test-glitch-meas
