@@ -123,7 +123,7 @@ Xdut vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold_switch vmid icp out 
 * up and dn both conduct for the PFD's reset pulse every 10 ns from 2 ns, from kit cells as the
 * glitch bench drives them. Up leads dn by offset_a for the first periods_a compare edges, then
 * by offset_b.
-.param offset_a=0 offset_b=20p periods_a=6 periods_b=6
+.param offset_a=0 offset_b=20p periods_a=5 periods_b=5
 * PFD reset pulse, 0.39, 0.54 and 0.28 ns at typ, slow and fast (model bench, pump_seq run,
 * schematic)
 .param reset={corner == 1 ? 0.54n : (corner == 2 ? 0.28n : 0.39n)}
@@ -365,7 +365,7 @@ let into_out = -i(vq)
 
 .control
 * charge per ps of phase offset at a free tune node, wide state, three tune levels at once
-* Four periods at each offset let the tune node reach its periodic state, and the next two are
+* Three periods at each offset let the tune node reach its periodic state, and the next two are
 * counted. Cz's four units and Vfilter carry all the charge that reaches the filter, except
 * what the switch junctions on vtune and Cz's node take, about 1 % of it.
 alterparam phase = 0
@@ -379,18 +379,18 @@ save i(v.xfree1.vfilter) i(v.xfree2.vfilter) i(v.xfree3.vfilter)
 + @c.xfree2.xdut.xcaps.xcz3.c1[i] @c.xfree2.xdut.xcaps.xcz4.c1[i]
 + @c.xfree3.xdut.xcaps.xcz1.c1[i] @c.xfree3.xdut.xcaps.xcz2.c1[i]
 + @c.xfree3.xdut.xcaps.xcz3.c1[i] @c.xfree3.xdut.xcaps.xcz4.c1[i]
-tran 10p 122n 0 100p
+tran 10p 102n 0 100p
+* One expression for each level, so that a unit missing from the netlist leaves no partial sum.
 foreach level 1 2 3
-  let gain_current{$level} = i(v.xfree{$level}.vfilter)
-  foreach unit 1 2 3 4
-    let gain_current{$level} = gain_current{$level} + @c.xfree{$level}.xdut.xcaps.xcz{$unit}.c1[i]
-  end
+  let gain_current{$level} = i(v.xfree{$level}.vfilter) + @c.xfree{$level}.xdut.xcaps.xcz1.c1[i]
+  + + @c.xfree{$level}.xdut.xcaps.xcz2.c1[i] + @c.xfree{$level}.xdut.xcaps.xcz3.c1[i]
+  + + @c.xfree{$level}.xdut.xcaps.xcz4.c1[i]
 end
 let gain_first = 2n
 let gain_period = 10n
-let gain_periods_a = 6
-let gain_periods_b = 6
-let gain_settle = 4
+let gain_periods_a = 5
+let gain_periods_b = 5
+let gain_settle = 3
 let gain_offset_a = 0
 let gain_offset_b = 20p
 let gain_nominal = 6.4m
@@ -400,17 +400,18 @@ let gain_nominal = 6.4m
 
 .control
 * dummy node's time constant, wide state, no pulses, vtune stepped up 5 mV at 5 ns
+* The run is long because at slow the dummy node took about 110 ns to come within 1/e.
 alterparam freerun = 0
 alterparam taurun = 1
 alterparam bwv = 6
 alterparam vsel = 1
 reset
 save v(xdut.xpump.dummy) v(out)
-tran 50p 85n 0 0.5n
+tran 50p 305n 0 1n
 let tau_dummy = v(xdut.xpump.dummy)
 let tau_out = v(out)
 let tau_step = 5n
-let tau_end = 85n
+let tau_end = 305n
 .endc
 
 .include $ROOT/benches/pump_tau.ctl
