@@ -45,13 +45,17 @@ foreach level 1 2 3
     let t1 = t0 + gain_period * count
     let t2 = t0 + gain_period
     let t3 = t1 - gain_period
+    let overrun = t1 - run_end
+    if t1 > run_end
+      let t1 = run_end
+    end
     let whole = 1e99
     let early = 1e99
     let late = 1e99
     meas tran whole integ gain_current{$level} from=$&t0 to=$&t1
     meas tran early integ gain_current{$level} from=$&t0 to=$&t2
     meas tran late integ gain_current{$level} from=$&t3 to=$&t1
-    if abs(whole) > 1e90 or abs(early) > 1e90 or abs(late) > 1e90 or t1 > run_end + 1p
+    if abs(whole) > 1e90 or abs(early) > 1e90 or abs(late) > 1e90 or overrun > 1p
       set failed = 1
       let whole = 0
       let early = 0

@@ -9,9 +9,13 @@ let run_end = time[length(time) - 1]
 foreach state 0 1 2 3 4 5 6
   let t0 = 6n + 20n * $state
   let t1 = t0 + 10n
+  let late = t1 - run_end
+  if t1 > run_end
+    let t1 = run_end
+  end
   let charge = 1e99
   meas tran charge integ into_out from=$&t0 to=$&t1
-  if abs(charge) > 1e90 or t1 > run_end + 1p
+  if abs(charge) > 1e90 or late > 1p
     set failed = 1
   end
   let charge_fc = charge * 1e15

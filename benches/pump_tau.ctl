@@ -12,14 +12,18 @@ if tau_end > run_end + 1p
   echo "pump: the step run ended early"
   set failed = 1
 end
-let tau_tail = tau_end - 1n
+let tau_stop = tau_end
+if tau_stop > run_end
+  let tau_stop = run_end
+end
+let tau_tail = tau_stop - 1n
 let tau_offset = 1e99
 let tau_out_before = 1e99
 let tau_out_after = 1e99
 let tau_gap = tau_dummy - tau_out
 meas tran tau_offset avg tau_gap from=$&tau_ahead to=$&tau_step
 meas tran tau_out_before avg tau_out from=$&tau_ahead to=$&tau_step
-meas tran tau_out_after avg tau_out from=$&tau_tail to=$&tau_end
+meas tran tau_out_after avg tau_out from=$&tau_tail to=$&tau_stop
 if abs(tau_offset) > 1e90 or abs(tau_out_before) > 1e90 or abs(tau_out_after) > 1e90
   set failed = 1
   let tau_out_after = 1
@@ -33,13 +37,13 @@ if abs(tau_size) < 1m
 end
 let tau_excess = abs(tau_gap - tau_offset) / abs(tau_size) - exp(-1)
 let tau_left = 1
-meas tran tau_left max tau_excess from=$&tau_tail to=$&tau_end
+meas tran tau_left max tau_excess from=$&tau_tail to=$&tau_stop
 if tau_left >= 0
   echo "pump: the dummy node did not follow the output step"
   set failed = 1
 end
 let tau_settled = -1
-meas tran tau_settled when tau_excess=0 cross=last from=$&tau_step to=$&tau_end
+meas tran tau_settled when tau_excess=0 cross=last from=$&tau_step to=$&tau_stop
 if tau_settled <= tau_step
   set failed = 1
 end

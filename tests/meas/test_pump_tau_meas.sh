@@ -31,9 +31,9 @@ traces() {
   }'
 }
 
-# deck NAME LAG [STOP] [SKIP] [SIZE]
+# deck NAME LAG [STOP] [SKIP] [SIZE] [END]: the measure is told that the run ends at END
 deck() {
-  local name=$1 lag=$2 stop=${3:-85} skip=${4:-} size=${5:-0.005}
+  local name=$1 lag=$2 stop=${3:-85} skip=${4:-} size=${5:-0.005} end=${6:-85}
   traces "$lag" "$stop" "$size" > "$work/$name.dummy" 2> "$work/$name.out"
   {
     echo "pump dummy time constant measurement test $name"
@@ -44,7 +44,7 @@ deck() {
     [ "$skip" = dummy ] || echo "let tau_dummy = v(dummy_node)"
     echo "let tau_out = v(out_node)"
     echo "let tau_step = 5n"
-    echo "let tau_end = 85n"
+    echo "let tau_end = ${end}n"
     echo "set failed = 0"
     echo ".endc"
     echo ".include $piece"
@@ -65,6 +65,11 @@ near fast dummy_tau_ns 2.0 0.02
 deck slow exp20
 near slow failed 0 0
 near slow dummy_tau_ns 20.0 0.05
+
+# a run as long as the bench's
+deck long exp20 305 "" 0.005 305
+near long failed 0 0
+near long dummy_tau_ns 20.0 0.05
 
 # A lag that rings is judged at its last excursion beyond 1/e: exp(-t/6) |cos(2 pi t/10)|
 # last equals 1/e near 5.59 ns, on the swing after the first zero.
