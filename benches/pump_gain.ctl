@@ -10,6 +10,7 @@
 set gain_pct = 1e99
 set gain_unsettled = 0
 * A window past the end of the run reads short instead of failing, so the end is checked.
+* Times go into meas rounded to seven digits, so the last window stops 1 ps inside the run.
 let run_end = 0
 let run_end = time[length(time) - 1]
 * A missing setting leaves gain_usable at 0.
@@ -46,8 +47,8 @@ foreach level 1 2 3
     let t2 = t0 + gain_period
     let t3 = t1 - gain_period
     let overrun = t1 - run_end
-    if t1 > run_end
-      let t1 = run_end
+    if t1 > run_end - 1p
+      let t1 = run_end - 1p
     end
     let whole = 1e99
     let early = 1e99

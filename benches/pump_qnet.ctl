@@ -4,14 +4,15 @@
 * State s is counted over the 10 ns from 6 + 20 s ns, its second period after bw moved.
 set qnet_max = 0
 * A window past the end of the run reads short instead of failing, so the end is checked.
+* Times go into meas rounded to seven digits, so the last window stops 1 ps inside the run.
 let run_end = 0
 let run_end = time[length(time) - 1]
 foreach state 0 1 2 3 4 5 6
   let t0 = 6n + 20n * $state
   let t1 = t0 + 10n
   let late = t1 - run_end
-  if t1 > run_end
-    let t1 = run_end
+  if t1 > run_end - 1p
+    let t1 = run_end - 1p
   end
   let charge = 1e99
   meas tran charge integ into_out from=$&t0 to=$&t1

@@ -12,9 +12,10 @@ if tau_end > run_end + 1p
   echo "pump: the step run ended early"
   set failed = 1
 end
+* Times go into meas rounded to seven digits, so the last window stops 1 ps inside the run.
 let tau_stop = tau_end
-if tau_stop > run_end
-  let tau_stop = run_end
+if tau_stop > run_end - 1p
+  let tau_stop = run_end - 1p
 end
 let tau_tail = tau_stop - 1n
 let tau_offset = 1e99
