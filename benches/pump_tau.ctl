@@ -4,7 +4,7 @@
 .control
 * The dummy node's lag behind the output is read against its offset over the 2 ns before the
 * step, as a share of the step. The time constant runs from the step to the last moment that
-* the lag is more than 1/e, and the lag must stay under 1/e over the last ns of the run.
+* the lag is more than 1/e, and the lag must stay under 1/e over the last 10 ns of the run.
 let tau_ahead = tau_step - 2n
 let run_end = 0
 let run_end = time[length(time) - 1]
@@ -17,7 +17,7 @@ let tau_stop = tau_end
 if tau_stop > run_end - 1p
   let tau_stop = run_end - 1p
 end
-let tau_tail = tau_stop - 1n
+let tau_tail = tau_stop - 10n
 let tau_offset = 1e99
 let tau_out_before = 1e99
 let tau_out_after = 1e99
