@@ -80,11 +80,82 @@ for a firm margin over 100 ps.
 
 ## Figures on today's pump
 
-FIGURES
+The pump before its rebuild gave the figures below (schematic,
+`signoff sim signoff/dipra.toml pump` at each corner on revision 43ca4c9).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| `gain_pct` | 4.96 | 6.92 | 0.44 |
+| `gain_fc_per_ps_level1` (0.3 V) | 1.28 | 1.81 | 0.65 |
+| `gain_fc_per_ps_level2` (vdd/2) | 4.06 | 3.32 | 2.33 |
+| `gain_fc_per_ps_level3` (vdd - 0.3 V) | 0.32 | 0.44 | 0.03 |
+| `qfree_fc_level1` to `level3` | 52.9, 65.6, 107.5 | 71.1, 63.9, 111.9 | 36.1, 74.8, 104.7 |
+| `gain_unsettled_fc` | 3.6 | 7.3 | 2.6 |
+| `dummy_tau_ns` | 20.5 | 105.7 | 1.14 |
+| `qnet_max_fc` (state) | 25.6 (6) | 40.1 (6) | 16.1 (5) |
+
+The gain row is far from met at every corner, and the window ends are worst,
+as the design review found. The pump's own note on its charge per ps at a free
+tune node reads 0.85, 3.44 and 0.26 fC/ps at typ for the same pump with a hand
+deck that takes the difference between -20 and +20 ps, where this bench takes
+0 and +20 ps. The net-charge row is met at typ and fast and missed at slow,
+where states 5 and 6 read -33.1 and -40.1 fC. At the new tolerance the net
+charges moved by up to 6.4 fC from the old bench's figures (state 6 at fast,
+-22.5 to -16.1 fC; -22.9 to -25.6 fC at typ). The step was checked at typ
+only.
+
+The dummy node's time constant spreads from 1.1 ns at fast to 106 ns at slow.
+At fast it follows the step within 3 ns and then drifts by 0.15 mV over the
+next 20 ns. At slow it barely moves for 10 ns and then creeps in (hand run of
+the step alone, 400 ns). A 5 mV step is small against the class-AB output's
+crossover, which is a likely reason for that spread, but it has not been
+checked.
+
+On the rebuilt pump (one always-on input stage, bw switching only the class-AB
+output segments, twelve reservoir units) the figures are these (schematic,
+`signoff sim signoff/dipra.toml pump` at each corner on revision ba61097, the
+merge of that pump into this bench).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| `gain_pct` | 3.84 | 5.84 | 1.31 |
+| `gain_fc_per_ps_level1` (0.3 V) | 1.14 | 1.66 | 0.49 |
+| `gain_fc_per_ps_level2` (vdd/2) | 2.01 | 2.39 | 1.63 |
+| `gain_fc_per_ps_level3` (vdd - 0.3 V) | 0.25 | 0.37 | 0.08 |
+| `qfree_fc_level1` to `level3` | 59.2, 84.9, 101.5 | 74.0, 75.3, 101.7 | 38.9, 83.4, 98.2 |
+| `gain_unsettled_fc` | 2.7 | 4.2 | 1.2 |
+| `dummy_tau_ns` | 3.67 | 6.37 | 2.85 |
+| `qnet_max_fc` (state 6) | 36.3 | 44.9 | 35.6 |
+
+The dummy node now comes within 1/e in 3 to 6 ns, near its 2 ns target, but
+the gain stays under 6 % of nominal, which agrees with the pump's own note on
+its charge per ps at a free tune node: a faster dummy node does not mend the
+gain. The largest net charge rose to 36 to 45 fC, so that row is now missed at
+every corner. At fast, a hand run of the net-charge run at 25 ps steps read
+-35.27 fC in state 6 against the bench's -35.57 fC at 50 ps, and every state
+within 0.4 fC.
 
 ## CPU time
 
-CPUTIME
+CPU time is the user time of the whole `signoff sim` call, on a machine
+shared with other runs (load 9 to 18 on 8 cores), so it carries about 20 % of
+spread.
+
+| Deck | typ | slow | fast |
+|---|---|---|---|
+| old bench, revision e76c295 | 186 s (load about 5), 191 s | | |
+| this bench, revision 43ca4c9 | 315 s | 345 s | 332 s |
+| this bench on the rebuilt pump, revision ba61097 | 358 s | 342 s | 372 s |
+
+The 191 s and 315 s at typ ran side by side (the old deck by hand on the same
+netlist), so the new runs add about 2.1 CPU-minutes a corner, more than the
+1.5 aimed for. Most of it is the free-node run: 76 s for three copies and six
+periods an offset in a hand run at typ (load 9), and 24 s for one copy alone, so
+one run a level would cost the same. Five periods an offset are kept. Steps of
+up to 200 ps instead of 100 ps cut that run by 12 % and moved the gains by up
+to 0.03 fC/ps, and were not taken. The step run costs about 10 s, and the
+net-charge run at reltol 1e-4 and 50 ps steps costs about what the old one did
+at 25 ps.
 
 ## Tests
 
