@@ -39,11 +39,12 @@ two are averaged. The gain is the difference of the two offsets' charges over
 counted. They carry a few hundred fF against the filter's 26 pF, so the gain
 reads about 1 % low.
 
-On today's pump the tune node does not reach a periodic state in three
-periods, because the dummy node lags by tens of ns, and `gain_unsettled_fc`
-shows it. In a longer hand run at vmid and typ (single copy, 15 periods at
-each offset, up leading by 30 ps) the charge a period climbed from 58 to
+`gain_unsettled_fc` shows how far the tune node is from its periodic state.
+On the pump before its rebuild the dummy node lagged by tens of ns, and in a
+longer hand run at vmid and typ (one copy, 15 periods at each offset, up
+leading by 30 ps, revision e76c295) the charge a period climbed from 58 to
 80 fC over the first 15 periods and fell from 160 to 145 fC over the next 15.
+On the rebuilt pump the two counted periods still differ by 1.2 to 4.2 fC.
 
 ## Dummy node's time constant
 
@@ -51,10 +52,12 @@ The held tune node steps up 5 mV in 50 ps at 5 ns, with the pump in state 6
 and no pulses. The dummy node's lag behind vtune is read against its offset
 over the 2 ns before the step, as a share of the step, and the time constant
 runs from the step to the last moment that the lag is more than 1/e. The lag
-must be under 1/e over the last ns of the 300 ns run, or the bench fails. At
-slow the dummy node barely moves for 10 ns and then creeps in, so an 80 ns
-run was too short there (lag still 0.5 of the step at its end). The target
-for the mended pump is about 2 ns.
+must be under 1/e over the last 10 ns of the 305 ns run, or the bench fails.
+On the pump before its rebuild the dummy node at slow barely moved for 10 ns
+and then crept in, so an 85 ns run was too short there (lag still 0.5 of the
+step at its end). The settled test reads the last 10 ns, not the last ns,
+because at the run's 1 ns steps a 1 ns window can hold a single point, which
+`meas ... avg` refuses. The design asks for about 2 ns.
 
 ## Net charge at zero phase error
 
@@ -64,7 +67,7 @@ At the default reltol up and dn rose up to 10 ps apart on identical paths, and
 the charges moved about 5 fC with the time step. At 1e-4 they moved by 1 fC
 at most from 12.5 to 100 ps steps:
 
-| Run (typ, schematic, hand runs of the net-charge run alone) | qnet0 | qnet3 | qnet5 | qnet6 | CPU time |
+| Run (typ, schematic, pump before its rebuild, hand runs of the net-charge run alone, revision e76c295) | qnet0 | qnet3 | qnet5 | qnet6 | CPU time |
 |---|---|---|---|---|---|
 | reltol 1e-3, steps up to 25 ps (the old bench) | -1.4 | -14.6 | -12.9 | -22.9 | 72 s |
 | reltol 1e-3, 12.5 ps | -1.9 | | | -27.9 | 133 s |
@@ -78,7 +81,7 @@ CPU times were taken on a shared machine (load 6 to 9) and carry about 20 %
 of spread, so 50 ps is kept for being the cheapest of the converged rows, not
 for a firm margin over 100 ps.
 
-## Figures on today's pump
+## Figures
 
 The pump before its rebuild gave the figures below (schematic,
 `signoff sim signoff/dipra.toml pump` at each corner on revision 43ca4c9).
@@ -101,13 +104,13 @@ deck that takes the difference between -20 and +20 ps, where this bench takes
 0 and +20 ps. The net-charge row is met at typ and fast and missed at slow,
 where states 5 and 6 read -33.1 and -40.1 fC. At the new tolerance the net
 charges moved by up to 6.4 fC from the old bench's figures (state 6 at fast,
--22.5 to -16.1 fC; -22.9 to -25.6 fC at typ). The step was checked at typ
-only.
+-22.5 to -16.1 fC; -22.9 to -25.6 fC at typ). The time step was checked at
+typ on this pump and at fast on the rebuilt one (below).
 
 The dummy node's time constant spreads from 1.1 ns at fast to 106 ns at slow.
 At fast it follows the step within 3 ns and then drifts by 0.15 mV over the
 next 20 ns. At slow it barely moves for 10 ns and then creeps in (hand run of
-the step alone, 400 ns). A 5 mV step is small against the class-AB output's
+the step alone, 405 ns). A 5 mV step is small against the class-AB output's
 crossover, which is a likely reason for that spread, but it has not been
 checked.
 
