@@ -168,7 +168,18 @@ The earlier form of the bench read 70.7, 53.9 and 51.8 mV on the extracted cpf i
 `signoff/cpf.toml` (sign-off run of revision 46a3ce9, extracted layout). The extracted cpf has
 about 7400 capacitors and runs 4 to 6 times slower than the schematic, so the bench's time
 there is 60 minutes. Signoff maps the probed nets to the extracted netlist's names
-(`xdut.xpump_ntail`, `xdut.cz`). The present form has not been run there yet.
+(`xdut.xpump_ntail`, `xdut.cz`) only while LVS matches. After the pump's rebuild the drawn pump
+no longer matches blocks/cp.spice, the extracted nets lose their names, and the deck quits at
+its first stop rather than run on errors.
+
+The present form ran once in `signoff/cpf.toml` at typ, on the layout as drawn and on a copy of
+this revision with the pump before its rebuild, which that layout matches. It took 1850
+CPU-seconds (3.7 CPU-seconds a pulse, against 1.4 on the schematic) and gave no figure: the
+wide state at 0.3 V still carried -27.7 fC a period after 20 pulses, and at vmid the trim left
+-164 fC, so the measure failed as it should. With its two failure limits lifted by hand the
+same traces read 11.4 mV, the one-step at vdd - 0.3 V, with the one-step at 6.8 to 11.4 mV,
+the hop at 1.1 to 1.6 mV, single steps within 2.6 mV and eight untrimmed moves. That reading is
+not a figure of the bench, because the untrimmed wide states break the old trajectory.
 
 ## Earlier form
 
