@@ -174,12 +174,13 @@ its first stop rather than run on errors.
 
 The present form ran once in `signoff/cpf.toml` at typ, on the layout as drawn and on a copy of
 revision 1a9fd9f with the pump before its rebuild, which that layout matches. It took 1850
-CPU-seconds (407 pulses, 4.5 CPU-seconds a pulse against 1.4 on the schematic) and gave no figure: the
-wide state at 0.3 V still carried -27.7 fC a period after 20 pulses, and at vmid the trim left
--164 fC, so the measure failed as it should. With its two failure limits lifted by hand the
-same traces read 11.4 mV, the one-step at vdd - 0.3 V, with the one-step at 6.8 to 11.4 mV,
-the hop at 1.1 to 1.6 mV, single steps within 2.6 mV and eight untrimmed moves. That reading is
-not a figure of the bench, because the untrimmed wide states break the old trajectory.
+CPU-seconds (407 pulses, 4.5 CPU-seconds a pulse against 1.4 on the schematic) and gave no
+figure: the wide state at 0.3 V still carried -27.7 fC a period after 20 pulses, and at vmid
+the trim left -164 fC, so the measure failed as it should. With its two failure limits lifted
+by hand the same traces read 11.4 mV, the one-step at vdd - 0.3 V, with the one-step at 6.8 to
+11.4 mV, the hop at 1.1 to 1.6 mV, single steps within 2.6 mV and eight untrimmed moves. That
+reading is not a figure of the bench, because the untrimmed wide states break the old
+trajectory.
 
 ## Earlier form
 
