@@ -3,6 +3,9 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
+#include <memory>
+#include <tuple>
 #include <sstream>
 
 #include "harness.hpp"
@@ -92,23 +95,72 @@ void forceResidual(Params& params, int from, bool upward)
     placeLockPoint(params, newBand, 1 - from, upward ? high : low);
 }
 
-std::vector<Schedule> scheduleSpread(const Schedule& nominal)
+std::vector<FigureCase> figureCases()
 {
-    std::vector<Schedule> schedules;
-    const double factors[3] = {0.85, 1.0, 1.15};
-    for (int index = 0; index < 2187; ++index) {
-        Schedule schedule = nominal;
-        int code = index;
-        for (int i = 0; i < 7; ++i) {
-            schedule.steps[i] = int(std::lround(nominal.steps[i] * factors[code % 3]));
-            code /= 3;
+    std::vector<FigureCase> cases;
+    for (int from : {0, 1}) {
+        for (int index = 0; index < 2187; ++index) {
+            FigureCase hop;
+            hop.from = from;
+            int code = index;
+            for (int i = 0; i < 7; ++i) {
+                hop.spread[i] = code % 3 - 1;
+                code /= 3;
+            }
+            cases.push_back(hop);
         }
-        schedules.push_back(schedule);
     }
-    return schedules;
+    for (int from : {0, 1}) {
+        for (int residual : {+1, -1}) {
+            FigureCase hop;
+            hop.from = from;
+            hop.residual = residual;
+            cases.push_back(hop);
+        }
+    }
+    return cases;
 }
 
-int printFigures(const Params& params, std::ostream& out)
+Schedule caseSchedule(const FigureCase& hop, const std::array<int, 7>& nominal, bool oneStep)
+{
+    const double factors[3] = {0.85, 1.0, 1.15};
+    Schedule schedule = nominalSchedule(nominal);
+    for (int i = 0; i < 7; ++i) schedule.steps[i] = int(std::lround(nominal[i] * factors[hop.spread[i] + 1]));
+    if (!oneStep) return schedule;
+    Schedule single = oneStepSchedule(nominal);
+    single.steps[0] = schedule.steps[0] + schedule.steps[1];
+    return single;
+}
+
+std::string describeCase(const FigureCase& hop, const Schedule& schedule)
+{
+    std::string what = direction(hop.from);
+    if (hop.residual) {
+        what += std::string(", vtune residual forced ") +
+                (hop.residual > 0 ? "0.3 V to vdd - 0.3 V" : "vdd - 0.3 V to 0.3 V");
+    }
+    return what + (schedule.oneStep ? ", one step, " : ", ") + describe(schedule);
+}
+
+HopFigures hopFigures(const std::array<int, 7>& nominal, const CaseRun& run)
+{
+    HopFigures figures;
+    for (const FigureCase& hop : figureCases()) {
+        ++figures.cases;
+        for (bool oneStep : {false, true}) {
+            Schedule schedule = caseSchedule(hop, nominal, oneStep);
+            double hopUs = run(hop, schedule);
+            std::string what = describeCase(hop, schedule);
+            Worst& part = oneStep ? (hop.residual ? figures.oneStepForced : figures.oneStepSpread)
+                                  : (hop.residual ? figures.steppedForced : figures.steppedSpread);
+            part.offer(hopUs, what);
+            (oneStep ? figures.oneStep : figures.stepped).offer(hopUs, what);
+        }
+    }
+    return figures;
+}
+
+int printFigures(const Params& params, std::ostream& out, const std::array<int, 7>& nominal)
 {
     int band3000 = nearestBand(params, 0), band3100 = nearestBand(params, 1);
     int unsettled = 0;
@@ -128,37 +180,29 @@ int printFigures(const Params& params, std::ostream& out)
         }
     };
 
-    // stepped schedule, every spread of step times, both ways
-    Worst stepped, oneStep;
-    for (int from : {0, 1}) {
-        HopRunner runner(params, band3000, band3100, from);
-        for (const Schedule& schedule : scheduleSpread(nominalSchedule())) {
-            HopResult result = runner.run(schedule, false);
-            std::string what = std::string(direction(from)) + ", " + describe(schedule);
-            check(result, what);
-            stepped.offer(result.hopUs, what);
+    // One locked start a direction and forced residual, kept for every hop
+    // from it. The one-step schedule repeats schedules across the spread of
+    // t2..t6, so each distinct hop runs once.
+    std::map<std::pair<int, int>, Params> forced;
+    std::map<std::pair<int, int>, std::unique_ptr<HopRunner>> runners;
+    std::map<std::tuple<int, int, bool, std::array<int, 7>>, double> done;
+    auto run = [&](const FigureCase& hop, const Schedule& schedule) {
+        auto key = std::make_tuple(hop.from, hop.residual, schedule.oneStep, schedule.steps);
+        auto found = done.find(key);
+        if (found != done.end()) return found->second;
+        auto start = std::make_pair(hop.from, hop.residual);
+        auto& runner = runners[start];
+        if (!runner) {
+            Params& used = forced.emplace(start, params).first->second;
+            if (hop.residual) forceResidual(used, hop.from, hop.residual > 0);
+            runner = std::make_unique<HopRunner>(used, band3000, band3100, hop.from);
         }
-        HopResult result = runner.run(oneStepSchedule(), false);
-        std::string what = std::string(direction(from)) + ", one step, " + describe(oneStepSchedule());
-        check(result, what);
-        oneStep.offer(result.hopUs, what);
-    }
-
-    // worst residual forced both ways, old lock point at one window edge and
-    // new one at the other
-    Worst residual;
-    for (int from : {0, 1}) {
-        for (bool upward : {true, false}) {
-            Params forced = params;
-            forceResidual(forced, from, upward);
-            HopResult result = runHop(forced, HopCase{band3000, band3100, from, nominalSchedule()}, false);
-            std::ostringstream what;
-            what << direction(from) << ", vtune residual forced " << (upward ? "0.3 V to vdd - 0.3 V" : "vdd - 0.3 V to 0.3 V")
-                 << ", nominal " << describe(nominalSchedule());
-            check(result, what.str());
-            residual.offer(result.hopUs, what.str());
-        }
-    }
+        HopResult result = runner->run(schedule, false);
+        check(result, describeCase(hop, schedule));
+        done.emplace(key, result.hopUs);
+        return result.hopUs;
+    };
+    HopFigures figures = hopFigures(nominal, run);
 
     MarginCase margin = worstMargin(marginCases(params));
 
@@ -168,21 +212,25 @@ int printFigures(const Params& params, std::ostream& out)
     }
     if (breaches) out << "# " << breaches << " hop(s) saw the logic break the timing contract (logic bench)\n";
     if (pumping) out << "# " << pumping << " hop(s) moved bw while the pump conducted\n";
-    Worst overall = stepped;
-    overall.offer(residual.hopUs, residual.what);
     char line[200];
-    std::snprintf(line, sizeof line, "hop_us = %.3f\nhop_onestep_us = %.3f\npm_min_deg = %.2f\n", overall.hopUs,
-                  oneStep.hopUs, margin.margin.degrees);
+    std::snprintf(line, sizeof line, "hop_us = %.3f\nhop_onestep_us = %.3f\npm_min_deg = %.2f\n",
+                  figures.stepped.hopUs, figures.oneStep.hopUs, margin.margin.degrees);
     out << line;
     out << "# bands " << band3000 << " (3.00 GHz) and " << band3100 << " (3.10 GHz), nearest at vdd/2\n";
     std::snprintf(line, sizeof line, "# corner %s, cp %.3f pF with a tune port of %.3f pF, cz %.2f pF\n",
                   params.corner.c_str(), params.cp * 1e12, params.ctune * 1e12, params.cz * 1e12);
     out << line;
-    out << "# hop_us set by " << overall.what << "\n";
-    std::snprintf(line, sizeof line, "# worst of 4374 spread hops %.3f us, of the forced residuals %.3f us\n",
-                  stepped.hopUs, residual.hopUs);
+    out << "# nominal step times (t0..t6)";
+    for (int steps : nominal) out << ' ' << steps;
+    out << " fb cycles, " << figures.cases << " cases for each schedule, " << done.size() << " distinct hops\n";
+    out << "# hop_us set by " << figures.stepped.what << "\n";
+    std::snprintf(line, sizeof line, "# stepped: worst spread hop %.3f us, worst forced residual %.3f us\n",
+                  figures.steppedSpread.hopUs, figures.steppedForced.hopUs);
     out << line;
-    out << "# hop_onestep_us set by " << oneStep.what << "\n";
+    out << "# hop_onestep_us set by " << figures.oneStep.what << "\n";
+    std::snprintf(line, sizeof line, "# one step: worst spread hop %.3f us, worst forced residual %.3f us\n",
+                  figures.oneStepSpread.hopUs, figures.oneStepForced.hopUs);
+    out << line;
     std::snprintf(line, sizeof line, "# pm_min_deg set by state %d, band %d, %s, vtune %.3f V, crossover %.3f MHz\n",
                   margin.state, margin.band,
                   margin.channel ? (margin.channel == 31 ? "3.10 GHz lock point" : "3.00 GHz lock point")

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -29,14 +30,40 @@ struct Worst {
 
 Schedule nominalSchedule(const std::array<int, 7>& steps = nominalSteps);
 Schedule oneStepSchedule(const std::array<int, 7>& steps = nominalSteps);
-std::vector<Schedule> scheduleSpread(const Schedule& nominal);
 int nearestBand(const Params& params, int channel);
 
 // Moves the rows of the two hop bands so that the old channel locks at one
 // window edge and the new one at the other (upward: 0.3 V to vdd - 0.3 V).
 void forceResidual(Params& params, int from, bool upward);
 
-int printFigures(const Params& params, std::ostream& out);
+// One hop of the figures: direction, forced residual (0 none, +1 upward, -1
+// downward) and the spread of each step time (-1, 0, +1 for -15 %, 0, +15 %).
+struct FigureCase {
+    int from = 0;
+    int residual = 0;
+    std::array<int, 7> spread{};
+};
+
+// every spread of t0..t6 both ways, then the four forced residuals at nominal times
+std::vector<FigureCase> figureCases();
+
+// The stepped schedule spreads each time. The one-step schedule has only its
+// wide time, t0 + t1 of the stepped one, and takes the same spread of those two.
+Schedule caseSchedule(const FigureCase& hop, const std::array<int, 7>& nominal, bool oneStep);
+
+struct HopFigures {
+    Worst stepped, steppedSpread, steppedForced;
+    Worst oneStep, oneStepSpread, oneStepForced;
+    int cases = 0;
+};
+
+// Both schedules over the one case list; run gives a hop's time in us.
+using CaseRun = std::function<double(const FigureCase& hop, const Schedule& schedule)>;
+HopFigures hopFigures(const std::array<int, 7>& nominal, const CaseRun& run);
+
+std::string describeCase(const FigureCase& hop, const Schedule& schedule);
+
+int printFigures(const Params& params, std::ostream& out, const std::array<int, 7>& nominal = nominalSteps);
 int traceHop(const Params& params, const std::string& schedule, int to, const std::string& tracePath,
              const std::array<int, 7>& steps, std::ostream& out, int band3000 = -1, int band3100 = -1);
 

@@ -148,11 +148,32 @@ int marginCommand(int argc, char** argv)
     return 0;
 }
 
+// seven fb cycle counts, comma separated
+std::array<int, 7> stepsOption(const std::string& text)
+{
+    std::array<int, 7> steps{};
+    std::istringstream list(text);
+    std::string item;
+    int count = 0;
+    while (std::getline(list, item, ',')) {
+        char* end = nullptr;
+        long value = std::strtol(item.c_str(), &end, 10);
+        if (item.empty() || *end || value < 1 || value > 4095 || count >= 7) {
+            throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+        }
+        steps[count++] = int(value);
+    }
+    if (count != 7) throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+    return steps;
+}
+
 int figuresCommand(int argc, char** argv)
 {
-    if (argc != 3) throw UsageError("figures needs PARAMS");
+    if (argc < 3) throw UsageError("figures needs PARAMS");
     Params params = loadParams(argv[2]);
-    return printFigures(params, std::cout);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"steps"});
+    return printFigures(params, std::cout, given.count("steps") ? stepsOption(given["steps"]) : nominalSteps);
 }
 
 int hopCommand(int argc, char** argv)
@@ -161,21 +182,7 @@ int hopCommand(int argc, char** argv)
     Params params = loadParams(argv[2]);
     auto given = options(argc, argv, 3);
     checkKnown(given, {"schedule", "trace", "to", "steps", "residual"});
-    std::array<int, 7> steps = nominalSteps;
-    if (given.count("steps")) {
-        std::istringstream list(given["steps"]);
-        std::string item;
-        int count = 0;
-        while (std::getline(list, item, ',')) {
-            char* end = nullptr;
-            long value = std::strtol(item.c_str(), &end, 10);
-            if (item.empty() || *end || value < 1 || value > 4095 || count >= 7) {
-                throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
-            }
-            steps[count++] = int(value);
-        }
-        if (count != 7) throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
-    }
+    std::array<int, 7> steps = given.count("steps") ? stepsOption(given["steps"]) : nominalSteps;
     int band3000 = nearestBand(params, 0), band3100 = nearestBand(params, 1);
     if (given.count("residual")) {
         const std::string& way = given["residual"];
@@ -190,7 +197,7 @@ int hopCommand(int argc, char** argv)
 
 void usage()
 {
-    std::cerr << "usage: dipra_model figures PARAMS\n"
+    std::cerr << "usage: dipra_model figures PARAMS [--steps T0,..,T6]\n"
                  "       dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE\n"
                  "       dipra_model stepfig TRACE --target HZ\n"
                  "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T\n"

@@ -335,6 +335,50 @@ void testWorstHop()
     check(backward.hopUs == 4.5 && backward.what == "b", "worst hop: earlier and longer");
 }
 
+// Both figures walk the one case list: every spread both ways and the four forced residuals.
+void testFigureCases()
+{
+    const std::array<int, 7> nominal = {40, 40, 6, 8, 11, 15, 22};
+    std::vector<FigureCase> cases = figureCases();
+    check(cases.size() == 2 * 2187 + 4, "figure cases: 4374 spread hops and 4 forced", std::to_string(cases.size()));
+
+    std::vector<std::tuple<int, int, std::array<int, 7>>> seen[2];
+    FigureCase firstSpread = cases.front(), lastForced = cases.back();
+    auto run = [&](const FigureCase& hop, const Schedule& schedule) {
+        seen[schedule.oneStep].push_back({hop.from, hop.residual, hop.spread});
+        if (!schedule.oneStep) {
+            if (hop.residual == lastForced.residual && hop.from == lastForced.from) return 3.0;
+            return hop.residual ? 1.2 : 1.0;
+        }
+        if (hop.residual == 1 && hop.from == 0) return 4.0;
+        if (!hop.residual && hop.from == firstSpread.from && hop.spread == firstSpread.spread) return 2.5;
+        return hop.residual ? 1.7 : 1.5;
+    };
+    HopFigures figures = hopFigures(nominal, run);
+    check(seen[0] == seen[1] && seen[0].size() == cases.size(), "figure cases: both schedules see the same cases");
+    int forced = 0;
+    for (const auto& item : seen[1]) forced += std::get<1>(item) != 0;
+    check(forced == 4, "figure cases: the one-step schedule takes the forced residuals", std::to_string(forced));
+    check(figures.stepped.hopUs == 3.0 && figures.steppedForced.hopUs == 3.0 && figures.steppedSpread.hopUs == 1.0,
+          "figure cases: stepped worst from the last case, a forced one");
+    check(figures.oneStep.hopUs == 4.0 && figures.oneStepForced.hopUs == 4.0 && figures.oneStepSpread.hopUs == 2.5,
+          "figure cases: one-step worst forced, its spread worst from the first case");
+    check(figures.oneStep.what.find("one step") != std::string::npos &&
+              figures.oneStep.what.find("forced") != std::string::npos,
+          "figure cases: the one-step worst names its case", figures.oneStep.what);
+
+    FigureCase spread;
+    spread.spread = {-1, 1, 1, -1, 0, 1, -1};
+    Schedule stepped = caseSchedule(spread, nominal, false);
+    Schedule single = caseSchedule(spread, nominal, true);
+    check(!stepped.oneStep && stepped.steps == std::array<int, 7>{34, 46, 7, 7, 11, 17, 19},
+          "figure cases: stepped times spread each at -15, 0 or +15 %");
+    check(single.oneStep && single.steps[0] == 34 + 46, "figure cases: one-step wide time from the spread t0 and t1",
+          std::to_string(single.steps[0]));
+    spread.spread = {1, -1, 0, 0, 0, 0, 0};
+    check(caseSchedule(spread, nominal, true).steps[0] == 46 + 34, "figure cases: one-step spread, other order");
+}
+
 void testPlanMargin()
 {
     // planned numbers give 67 deg nominal and 60 deg wide before sampling
@@ -950,7 +994,7 @@ int main(int argc, char** argv)
         {"params good", testParamsGood},     {"params bad", testParamsBad},
         {"step charge", testStepCharge},     {"margin gsm", testMarginGsm},
         {"margin sampled", testMarginSampled}, {"worst margin", testWorstMargin},
-        {"worst hop", testWorstHop},         {"plan margin", testPlanMargin},
+        {"worst hop", testWorstHop},         {"figure cases", testFigureCases},         {"plan margin", testPlanMargin},
         {"flat band", testFlatBandFails},
         {"divider timing", testDividerTiming}, {"divider count", testDividerCount},
         {"reset", testResetStopsDivider},    {"pump pulse", testPumpPulseIntoCp},

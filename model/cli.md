@@ -9,35 +9,45 @@ line, and lines starting with `#` say which case set a worst.
 ## figures
 
 ```
-build/bin/dipra_model figures PARAMS
+build/bin/dipra_model figures PARAMS [--steps T0,..,T6]
 ```
 
 Prints `hop_us`, `hop_onestep_us` and `pm_min_deg`. It takes under a
-CPU-minute (about 40 s on the typ file of the model bench).
+CPU-minute (about 20 s on the typ file of the model bench). `--steps` takes
+another nominal schedule in place of the logic's reset values, which is how
+candidate schedules are compared.
 
 | Figure | What it is |
 |---|---|
-| `hop_us` | worst hop, 3.0 to 3.1 GHz and back, from the end of the channel write to the end of the last reference period whose mean frequency is more than 1 ppm off the new channel, over each of t0..t6 at -15 %, 0 and +15 % of its nominal value (2187 schedules each way) and the forced tune-voltage residuals (both ways, both directions) with the nominal step times |
-| `hop_onestep_us` | the same hop with the one-step schedule (wide straight to nominal) and nominal times, worst of both directions |
+| `hop_us` | worst hop with the stepped schedule, 3.0 to 3.1 GHz and back, from the end of the channel write to the end of the last reference period whose mean frequency is more than 1 ppm off the new channel, over each of t0..t6 at -15 %, 0 and +15 % of its nominal value (2187 schedules each way) and the forced tune-voltage residuals (both ways, both directions) with the nominal step times |
+| `hop_onestep_us` | worst hop with the one-step schedule (wide straight to nominal) over the same 4378 cases |
 | `pm_min_deg` | least phase margin of the sampled loop over the seven pump states and sixteen bands |
 
-The hops run the Verilated logic. For each direction it starts once from
-rst_n. The two band codes (the bands nearest each channel at vdd/2, as the
-search picks them), cal_done and the nominal step times are written over SPI
-while the search holds vtune, and a write of the channel register starts the
-loop on the old channel. Once the loop sits within 0.1 ppm for 0.5 us, its
-state and the logic's (saved through Verilator) are kept. Every hop then
-starts from a copy of that state, writes the step times that differ from the
-nominal ones and the schedule mode over SPI, and writes the channel register.
-The hop's record window covers the whole schedule and 2 us more, and grows
-1 us at a time until its last 0.5 us sits within 0.1 ppm, so a late step or
-glitch is never cut off. A hop that does not settle within 30 us of its
-write fails the command. The forced residuals move the two bands' rows so
-that the old channel locks at one window edge and the new one at the other.
-The one-step schedule leaves the wide state after t0 + t1, where the stepped
-schedule starts stepping. A `#` line also counts hops in which bw moved while
-the pump conducted (a phase error reaching past fb's falling edge) and hops in
-which the logic moved a pin off its edge.
+Both hop figures walk one list of cases. The one-step schedule has a single
+time, the wide state's, which is t0 + t1 of the stepped schedule, so in each
+case it takes t0 and t1 with that case's spread and leaves the wide state
+when the stepped schedule of the same case starts stepping. The spread of t2
+to t6 does not reach it, so it repeats the same hop for many cases, and each
+distinct hop is run once. The forced residuals run both schedules at nominal
+times. `#` lines give the worst spread hop and the worst forced hop of each
+schedule and the case that set each figure.
+
+The hops run the Verilated logic. For each direction and forced residual it
+starts once from rst_n. The two band codes (the bands nearest each channel
+at vdd/2, as the search picks them), cal_done and the reset step times are
+written over SPI while the search holds vtune, and a write of the channel
+register starts the loop on the old channel. Once the loop sits within
+0.1 ppm for 0.5 us, its state and the logic's (saved through Verilator) are
+kept. Every hop then starts from a copy of that state, writes the step times
+that differ from the reset values and the schedule mode over SPI, and writes
+the channel register. The hop's record window covers the whole schedule and
+2 us more, and grows 1 us at a time until its last 0.5 us sits within
+0.1 ppm, so a late step or glitch is never cut off. A hop that does not
+settle within 30 us of its write fails the command. The forced residuals
+move the two bands' rows so that the old channel locks at one window edge
+and the new one at the other. A `#` line also counts hops in which bw moved
+while the pump conducted (a phase error reaching past fb's falling edge) and
+hops in which the logic moved a pin off its edge.
 
 ## step
 
