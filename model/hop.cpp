@@ -1,5 +1,6 @@
 #include "hop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -237,6 +238,95 @@ int printFigures(const Params& params, std::ostream& out, const std::array<int, 
                                  : "mid window (reaches neither channel)",
                   margin.vtune, margin.margin.crossoverHz / 1e6);
     out << line;
+    return 0;
+}
+
+double lockPoint(const Params& params, int band, int channel)
+{
+    double target = channel * params.fref;
+    double low = 0, high = params.vdd;
+    double fLow = params.frequency(band, low) - target, fHigh = params.frequency(band, high) - target;
+    if (fLow * fHigh > 0) {
+        throw std::runtime_error("band " + std::to_string(band) + " does not reach " + std::to_string(channel) +
+                                 " times fref between 0 and vdd");
+    }
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        double fMiddle = params.frequency(band, middle) - target;
+        if ((fMiddle > 0) == (fHigh > 0)) {
+            high = middle;
+            fHigh = fMiddle;
+        } else {
+            low = middle;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
+RuleCase ruleSteps(const Params& params, int from, int residual, int hold)
+{
+    int band3000 = nearestBand(params, 0), band3100 = nearestBand(params, 1);
+    Params used = params;
+    if (residual) forceResidual(used, from, residual > 0);
+    HopRunner runner(used, band3000, band3100, from);
+
+    RuleCase rule;
+    rule.from = from;
+    rule.residual = residual;
+    std::array<int, 7> steps;
+    steps.fill(1);
+    for (int state = wideState; state >= 1; --state) {
+        int index = state == wideState ? 0 : 7 - state;
+        steps[index] = hold;
+        if (state == wideState) steps[1] = 1;
+        HopResult result = runner.run(Schedule{steps, false}, true);
+        std::vector<StateSample> samples;
+        for (const auto& record : result.records) {
+            if (record.t > result.writeTime) samples.push_back({record.t, record.vtuneMean, record.state, record.stateStart});
+        }
+        double cycles = firstCrossingCycles(samples, state, 1 / params.fref);
+        rule.cycles[state] = cycles;
+        int whole = std::max(1, int(std::lround(cycles)));
+        if (state == wideState) {
+            whole = std::max(2, whole);
+            steps[0] = whole - whole / 2;
+            steps[1] = whole / 2;
+        } else {
+            steps[index] = whole;
+        }
+    }
+    rule.steps = steps;
+    return rule;
+}
+
+int printRule(const Params& params, std::ostream& out, int hold)
+{
+    std::array<int, 7> ordinary{}, all{};
+    char line[200];
+    for (int residual : {0, +1, -1}) {
+        for (int from : {0, 1}) {
+            RuleCase rule = ruleSteps(params, from, residual, hold);
+            std::string what = direction(from);
+            if (residual) what += residual > 0 ? ", residual forced upward" : ", residual forced downward";
+            std::snprintf(line, sizeof line, "# %s: crossings %.1f %.1f %.1f %.1f %.1f %.1f fb cycles in states 6..1\n",
+                          what.c_str(), rule.cycles[6], rule.cycles[5], rule.cycles[4], rule.cycles[3], rule.cycles[2],
+                          rule.cycles[1]);
+            out << line << "# " << what << ": steps";
+            for (int i = 0; i < 7; ++i) {
+                out << (i ? "," : " ") << rule.steps[i];
+                all[i] = std::max(all[i], rule.steps[i]);
+                if (!residual) ordinary[i] = std::max(ordinary[i], rule.steps[i]);
+            }
+            out << "\n";
+        }
+    }
+    auto list = [](const std::array<int, 7>& steps) {
+        std::string text;
+        for (int i = 0; i < 7; ++i) text += (i ? "," : "") + std::to_string(steps[i]);
+        return text;
+    };
+    out << "rule_steps = " << list(ordinary) << "\n";
+    out << "rule_steps_forced = " << list(all) << "\n";
     return 0;
 }
 

@@ -64,6 +64,22 @@ HopFigures hopFigures(const std::array<int, 7>& nominal, const CaseRun& run);
 std::string describeCase(const FigureCase& hop, const Schedule& schedule);
 
 int printFigures(const Params& params, std::ostream& out, const std::array<int, 7>& nominal = nominalSteps);
+// tune voltage at which the band's row meets the channel (30 or 31), 0 to vdd
+double lockPoint(const Params& params, int band, int channel);
+
+// Step times by the rule of the source paper: each state is left at the first
+// zero crossing of vtune's deviation from its final value after the move into
+// it. The states are found in turn, 6 down to 1, each hop holding the state
+// under test for hold fb cycles. The wide time is split evenly into t0 and t1.
+struct RuleCase {
+    int from = 0;
+    int residual = 0;
+    std::array<double, 7> cycles{};  // by state, 1..6
+    std::array<int, 7> steps{};      // t0..t6
+};
+RuleCase ruleSteps(const Params& params, int from, int residual, int hold = 1000);
+int printRule(const Params& params, std::ostream& out, int hold = 1000);
+
 int traceHop(const Params& params, const std::string& schedule, int to, const std::string& tracePath,
              const std::array<int, 7>& steps, std::ostream& out, int band3000 = -1, int band3100 = -1);
 

@@ -174,6 +174,7 @@ bool Loop::advance(double target)
         v_ = std::clamp(v_, 0.0, p_->vdd);
         vz_ = std::clamp(vz_, 0.0, p_->vdd);
         time_ = last ? target : t0 + h;
+        vtuneArea_ += 0.5 * (v0 + v_) * (time_ - t0);
         vd_ = p_->dummyTau > 0 ? vd_ + (v_ - vd_) * (1 - std::exp(-h / p_->dummyTau)) : v_;
 
         if (!dividerRunning_ || phase_ < nextTarget_) continue;
@@ -195,6 +196,7 @@ bool Loop::advance(double target)
         nextTarget_ += nextIsCompare_ ? compareToReload + swallow_ : reloadToCompare;
         nextIsCompare_ = !nextIsCompare_;
         if (edge < time_) {
+            vtuneArea_ -= 0.5 * (v0 + v_) * (time_ - t0);
             time_ = t0;
             v_ = v0;
             vz_ = vz0;
@@ -236,8 +238,10 @@ void Loop::handle(const Event& event)
         }
         break;
     case Kind::Period: {
-        PeriodRecord record{time_, (phase_ - periodStartPhase_) / periodLength_, v_, state_, band_};
+        PeriodRecord record{time_, (phase_ - periodStartPhase_) / periodLength_, v_, state_, band_,
+                            vtuneArea_ / periodLength_, stateStart_};
         periodStartPhase_ = phase_;
+        vtuneArea_ = 0;
         push(time_ + periodLength_, Kind::Period);
         if (onPeriod) onPeriod(record);
         break;
@@ -364,6 +368,7 @@ void Loop::changeState(int state)
         rampTau_ = 0;
     }
     state_ = state;
+    stateStart_ = time_;
 }
 
 // A leg's drain node rests near the dummy node, and when its out switch closes it shares its

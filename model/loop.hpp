@@ -17,6 +17,8 @@ struct PeriodRecord {
     double vtune;
     int state;
     int band;
+    double vtuneMean = 0;   // over the period
+    double stateStart = 0;  // time of the move into the present state
 };
 
 // breaches of the timing contract seen at the logic's pins
@@ -136,6 +138,7 @@ private:
     double phase_ = 0;
     double periodStartPhase_ = 0;
     double periodLength_ = 0;
+    double vtuneArea_ = 0;  // integral of vtune over the present period
 
     // oscillator band and its transient
     int band_ = 0;
@@ -144,6 +147,7 @@ private:
 
     // pump state and the ramp of joining legs
     int state_ = 0;
+    double stateStart_ = 0;
     double rampFrom_ = 1;
     double rampTime_ = 0;
     double rampTau_ = 0;

@@ -176,6 +176,21 @@ int figuresCommand(int argc, char** argv)
     return printFigures(params, std::cout, given.count("steps") ? stepsOption(given["steps"]) : nominalSteps);
 }
 
+int ruleCommand(int argc, char** argv)
+{
+    if (argc < 3) throw UsageError("rule needs PARAMS");
+    Params params = loadParams(argv[2]);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"hold"});
+    int hold = 1000;
+    if (given.count("hold")) {
+        double value = numberOption(given, "hold");
+        if (value != std::floor(value) || value < 10 || value > 4095) throw UsageError("--hold takes 10 to 4095 fb cycles");
+        hold = int(value);
+    }
+    return printRule(params, std::cout, hold);
+}
+
 int hopCommand(int argc, char** argv)
 {
     if (argc < 3) throw UsageError("hop needs PARAMS");
@@ -203,6 +218,7 @@ void usage()
                  "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T\n"
                  "       dipra_model enablefit Q1 ... Qn --period T\n"
                  "       dipra_model margin PARAMS\n"
+                 "       dipra_model rule PARAMS [--hold CYCLES]\n"
                  "       dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6]\n"
                  "                          [--residual up|down] [--trace FILE]\n";
 }
@@ -224,6 +240,7 @@ int main(int argc, char** argv)
         if (command == "sharefit") return sharefitCommand(argc, argv);
         if (command == "enablefit") return enablefitCommand(argc, argv);
         if (command == "hop") return hopCommand(argc, argv);
+        if (command == "rule") return ruleCommand(argc, argv);
         usage();
         return 2;
     } catch (const UsageError& error) {

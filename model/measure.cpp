@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -98,6 +99,53 @@ double enableTime(const std::vector<double>& charges, double period)
         if (std::fabs(charges[k] - last) < 0.01 * std::fabs(last)) return (k + 0.5) * period;
     }
     throw MeasureError("enable time: no charge within 1 % of the last one");
+}
+
+double firstCrossingCycles(const std::vector<StateSample>& samples, int state, double period, int tail)
+{
+    if (!(period > 0)) throw MeasureError("the period must be positive");
+    if (tail < 2) throw MeasureError("the final value needs at least two periods");
+    size_t first = 0;
+    while (first < samples.size() && samples[first].state != state) ++first;
+    if (first == samples.size()) throw MeasureError("state " + std::to_string(state) + " is never entered");
+    double entry = samples[first].stateStart;
+
+    // whole periods of the state only
+    std::vector<StateSample> whole;
+    for (size_t i = first; i < samples.size() && samples[i].state == state; ++i) {
+        if (i > first && !(samples[i].t > samples[i - 1].t)) throw MeasureError("the sample times do not rise");
+        if (samples[i].t - period >= entry - 1e-6 * period) whole.push_back(samples[i]);
+    }
+    if (whole.size() < size_t(tail) + 2) {
+        throw MeasureError("state " + std::to_string(state) + " lasts too few whole periods for its final value");
+    }
+
+    double final = 0, low = whole.back().vtune, high = low, largest = 0;
+    for (size_t i = whole.size() - tail; i < whole.size(); ++i) {
+        final += whole[i].vtune / tail;
+        low = std::min(low, whole[i].vtune);
+        high = std::max(high, whole[i].vtune);
+    }
+    for (auto& sample : whole) {
+        sample.vtune -= final;
+        largest = std::max(largest, std::fabs(sample.vtune));
+    }
+    if (high - low > 1e-3 * largest) {
+        throw MeasureError("state " + std::to_string(state) + " has not settled by the end of its samples");
+    }
+
+    if (whole.front().vtune == 0) return (whole.front().t - 0.5 * period - entry) / period;
+    bool below = whole.front().vtune < 0;
+    // A crossing among the periods that set the final value is the estimate's own.
+    for (size_t i = 1; i < whole.size() - tail; ++i) {
+        const StateSample& a = whole[i - 1];
+        const StateSample& b = whole[i];
+        if (b.vtune != 0 && (b.vtune < 0) == below) continue;
+        double centreA = a.t - 0.5 * period, centreB = b.t - 0.5 * period;
+        double crossing = centreA + (centreB - centreA) * a.vtune / (a.vtune - b.vtune);
+        return (crossing - entry) / period;
+    }
+    throw MeasureError("the deviation does not cross zero in state " + std::to_string(state));
 }
 
 }  // namespace dipra

@@ -44,4 +44,20 @@ ShareFigures shareFigures(const std::vector<double>& charges, double delay, doub
 // charge is within 1 % of the last one's
 double enableTime(const std::vector<double>& charges, double period);
 
+// One reference period of a hop: its end, the mean tune voltage over it, the
+// pump state and the time of the move into that state.
+struct StateSample {
+    double t;
+    double vtune;
+    int state;
+    double stateStart;
+};
+
+// Cycles of the given period from the move into the state to the first zero
+// crossing of vtune's deviation from its final value, read between the centres
+// of the state's whole periods. The final value is the mean of the state's last
+// tail whole periods, which must have settled to a thousandth of the largest
+// deviation. The state must be entered, settle and cross before those periods.
+double firstCrossingCycles(const std::vector<StateSample>& samples, int state, double period, int tail = 20);
+
 }  // namespace dipra

@@ -823,6 +823,65 @@ void testStepFigures()
     check(threw, "stepfig: a trace that ends outside the tolerance fails");
 }
 
+// first zero crossing of vtune's deviation after the move into a state
+
+std::vector<StateSample> ringing(double entry, double crossingCycles, double amplitude, double decay, double final)
+{
+    const double period = 10e-9;
+    double omega = pi / 2 / (crossingCycles * period);
+    std::vector<StateSample> samples;
+    for (double t = 10e-9; t < entry + 1e-12; t += period) samples.push_back({t, 0.5, 5, 0});
+    for (double t = samples.back().t + period; t < entry + 1.5e-6; t += period) {
+        double centre = t - period / 2 - entry;
+        samples.push_back({t, final + amplitude * std::exp(-centre / decay) * std::cos(omega * centre), 4, entry});
+    }
+    // the period that holds the move carries both states and is left out
+    for (auto& sample : samples) {
+        if (sample.state == 4) {
+            sample.vtune = 2.0;
+            break;
+        }
+    }
+    return samples;
+}
+
+void expectCrossingError(const std::string& name, const std::vector<StateSample>& samples, int state)
+{
+    bool threw = false;
+    try {
+        firstCrossingCycles(samples, state, 10e-9);
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    check(threw, name);
+}
+
+void testFirstCrossing()
+{
+    // move at 45 ns, so the first whole period of state 4 ends at 60 ns
+    auto above = ringing(45e-9, 12.3, 0.05, 150e-9, 0.77);
+    checkNear("crossing: from above, 12.3 cycles", firstCrossingCycles(above, 4, 10e-9), 12.3, 0.01);
+    auto below = ringing(45e-9, 4.6, -0.2, 100e-9, 0.35);
+    checkNear("crossing: from below, 4.6 cycles", firstCrossingCycles(below, 4, 10e-9), 4.6, 0.01);
+
+    // a state that creeps to its final value without crossing
+    auto creeping = above;
+    for (auto& sample : creeping) {
+        if (sample.state == 4) sample.vtune = 0.77 + 0.05 * std::exp(-(sample.t - 45e-9) / 150e-9);
+    }
+    expectCrossingError("crossing: no crossing fails", creeping, 4);
+    expectCrossingError("crossing: a state never entered fails", above, 3);
+    auto drifting = above;
+    for (auto& sample : drifting) sample.vtune += 0.01 * sample.t / 1e-6;
+    expectCrossingError("crossing: a state that has not settled fails", drifting, 4);
+    auto shortState = above;
+    shortState.resize(shortState.size() - 140);
+    expectCrossingError("crossing: too few periods for the final value fails", shortState, 4);
+    auto backwards = above;
+    std::swap(backwards[60].t, backwards[61].t);
+    expectCrossingError("crossing: times that do not rise fail", backwards, 4);
+}
+
 // running the binary
 
 struct Run {
@@ -887,6 +946,20 @@ void testCommandLine()
           "cli: stepfig of the step trace gives the step's figures");
     check(runBinary("step " + plan + " --band 16 --n-from 30 --n-to 31 --vtune 0.3 --trace " + folder + "/x").status != 0,
           "cli: band out of range fails");
+
+    Run rule = runBinary("rule " + plan);
+    std::string steps;
+    for (std::istringstream lines(rule.output); std::getline(lines, steps);) {
+        if (steps.rfind("rule_steps_forced = ", 0) == 0) break;
+    }
+    int values = 0;
+    for (char c : steps) values += c == ',';
+    check(rule.status == 0 && values == 6 && rule.output.find("rule_steps = ") != std::string::npos,
+          "cli: rule prints two schedules of seven times", rule.output);
+    check(runBinary("rule " + folder + "/missing.params").status != 0, "cli: rule without its parameter file fails");
+    check(runBinary("rule " + plan + " --hold 5").status != 0, "cli: rule with too short a hold fails");
+    Run steady = runBinary("figures " + plan + " --steps 40,40,6,8");
+    check(steady.status != 0, "cli: figures with four step times fails");
 }
 
 // drain-node sharing and enable time from a bench's per-period charges
@@ -1001,7 +1074,7 @@ int main(int argc, char** argv)
         {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
         {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
         {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"qnet grid", testQnetGrid}, {"pump share", testPumpShare}, {"pump enable", testPumpEnable},
-        {"step figures", testStepFigures}, {"share figures", testShareFigures},   {"command line", testCommandLine},
+        {"step figures", testStepFigures}, {"first crossing", testFirstCrossing}, {"share figures", testShareFigures},   {"command line", testCommandLine},
         {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
     };
     for (auto& [name, test] : tests) {

@@ -96,6 +96,31 @@ has one line a reference period: time from the channel write in us, error in
 ppm, vtune, pump state and oscillator band. `doc/plots/hop.sh` draws
 `doc/plots/hop_typ.png` from two such traces.
 
+## rule
+
+```
+build/bin/dipra_model rule PARAMS [--hold CYCLES]
+```
+
+Finds step times by the rule of "Fast-Switching Adaptive Bandwidth Frequency
+Synthesizer using a Loop Filter with Switched Zero-Resistor Array" (section
+III): each state is left at the first zero crossing of vtune's deviation from
+its final value after the move into it. It runs six cases, the two ordinary
+hops and the four forced residuals of `figures`, and in each case finds the
+states in turn from 6 down to 1. Each hop holds the state under test for
+`--hold` fb cycles (1000 unless given), after the times already found. The
+deviation is the mean of vtune over each reference period less the mean of
+the state's last 20 periods, which must have settled to a thousandth of the
+largest deviation, and the crossing is read between period centres, in fb
+cycles from the move. A crossing among those last 20 periods does not count.
+The wide state's time is split evenly into t0 and t1.
+
+Each case prints its crossings and its step times as `#` lines, and then
+`rule_steps` (the longest time of each state over the two ordinary hops) and
+`rule_steps_forced` (over all six cases), each as seven comma-separated fb
+cycle counts that `figures --steps` takes. A state that does not cross before
+it settles fails the command.
+
 ## sharefit and enablefit
 
 ```
