@@ -12,13 +12,13 @@ module dipra_ctrl #(
     parameter int RESET_LOCK_WINDOW = 128,
     parameter int RESET_LOCK_TOLERANCE = 2,
     parameter int RESET_LOSS_WINDOW = 16,
-    parameter int RESET_T0 = 40,
-    parameter int RESET_T1 = 40,
-    parameter int RESET_T2 = 6,
-    parameter int RESET_T3 = 8,
-    parameter int RESET_T4 = 11,
-    parameter int RESET_T5 = 15,
-    parameter int RESET_T6 = 22
+    parameter int RESET_T0 = 56,
+    parameter int RESET_T1 = 15,
+    parameter int RESET_T2 = 65,
+    parameter int RESET_T3 = 1,
+    parameter int RESET_T4 = 15,
+    parameter int RESET_T5 = 18,
+    parameter int RESET_T6 = 19
 ) (
     input  logic       fb,
     input  logic       rst_n,

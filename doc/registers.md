@@ -80,19 +80,19 @@ the last column.
 | 0x0a | lock_window | 7:0 | RW | RESET_LOCK_WINDOW = 128 | lock window in reference toggle periods of 4 reference cycles (0 means 256) |
 | 0x0b | lock_tolerance | 7:0 | RW | RESET_LOCK_TOLERANCE = 2 | largest fb count error in a locked window |
 | 0x0c | loss_window | 7:0 | RW | RESET_LOSS_WINDOW = 16 | fb cycles without a reference toggle edge, with refmiss high, that set ref_lost (values under 4 act as 4) |
-| 0x10 | t0_low | 7:0 | RW | RESET_T0 = 40 | t0 bits 7:0, time in the wide state before the schedule starts |
+| 0x10 | t0_low | 7:0 | RW | RESET_T0 = 56 | t0 bits 7:0, time in the wide state before the schedule starts |
 | 0x11 | t0_high | 3:0 | RW | 0 | t0 bits 11:8 |
-| 0x12 | t1_low | 7:0 | RW | RESET_T1 = 40 | t1 bits 7:0 |
+| 0x12 | t1_low | 7:0 | RW | RESET_T1 = 15 | t1 bits 7:0 |
 | 0x13 | t1_high | 3:0 | RW | 0 | t1 bits 11:8 |
-| 0x14 | t2_low | 7:0 | RW | RESET_T2 = 6 | t2 bits 7:0 |
+| 0x14 | t2_low | 7:0 | RW | RESET_T2 = 65 | t2 bits 7:0 |
 | 0x15 | t2_high | 3:0 | RW | 0 | t2 bits 11:8 |
-| 0x16 | t3_low | 7:0 | RW | RESET_T3 = 8 | t3 bits 7:0 |
+| 0x16 | t3_low | 7:0 | RW | RESET_T3 = 1 | t3 bits 7:0 |
 | 0x17 | t3_high | 3:0 | RW | 0 | t3 bits 11:8 |
-| 0x18 | t4_low | 7:0 | RW | RESET_T4 = 11 | t4 bits 7:0 |
+| 0x18 | t4_low | 7:0 | RW | RESET_T4 = 15 | t4 bits 7:0 |
 | 0x19 | t4_high | 3:0 | RW | 0 | t4 bits 11:8 |
-| 0x1a | t5_low | 7:0 | RW | RESET_T5 = 15 | t5 bits 7:0 |
+| 0x1a | t5_low | 7:0 | RW | RESET_T5 = 18 | t5 bits 7:0 |
 | 0x1b | t5_high | 3:0 | RW | 0 | t5 bits 11:8 |
-| 0x1c | t6_low | 7:0 | RW | RESET_T6 = 22 | t6 bits 7:0 |
+| 0x1c | t6_low | 7:0 | RW | RESET_T6 = 19 | t6 bits 7:0 |
 | 0x1d | t6_high | 3:0 | RW | 0 | t6 bits 11:8 |
 
 The reset value of a time parameter fills both bytes of its pair (up to
