@@ -11,9 +11,9 @@ numbers (100 uA times 2^S, 80 MHz/V, N = 30, Cz = 25 pF) gave 54, 76, 108,
 On the planned numbers (`tests/cases/model/plan_typ.params`, model figures)
 the worst of the 4374 spread hops was 1.72 us and the forced residuals
 1.51 us. On the parameter files that the model bench wrote from the
-schematic, though, the one-step schedule settled first over the same cases
-at every corner (4.19 against 3.88 us at typ with the forced cases in both,
-5.52 against 5.15 us at slow, where the stepped figure came from a forced
-hop), and the lock bench's settling run missed its rows at slow with these
-times (`doc/notes/lock-step-times.md`). The schedule was replaced by the one
+schematic, the stepped figure was set by the forced hops (3.88, 5.15 and
+3.77 us at typ, slow and fast, against 4.19, 5.52 and 4.09 us for the
+one-step schedule over the same cases), 5.15 us at slow being close to the
+6 us row, and the lock bench's settling run missed its rows at slow with
+these times (`doc/notes/lock-step-times.md`). The schedule was replaced by the one
 in `doc/notes/hop-step-times.md`, which starts from the source paper's rule.
