@@ -138,16 +138,14 @@ curve_spice() {
   echo ".csparam ctune_from_value=$from ctune_to_value=$to"
 }
 
-# seq_spice PERIODS LEAD_FROM LEAD_TO STEPS START_STATE [TIME STATE]...: sources of pump_seq.cir
+# seq_spice PERIODS LEAD_FROM LEAD_TO START_STATE [TIME STATE]...: sources of pump_seq.cir
 # Compare k comes at 5 + 10 k ns. From compare LEAD_FROM to LEAD_TO - 1 the reference edge is
-# 1 ns early, and the last of them gives pfd_delay; with LEAD_TO of 0 no edge is early. bw moves
-# to STATE at TIME ns, which must be an fb falling edge (10 k ns). With STEPS of "steps", vtune
-# and Cz sit at vdd/2 until the last four periods, which start with a step 0.3 V down; the last
-# two start with a step to 0.3 V above vdd/2. That run also gives pfd_reset at compare 1, so it
-# must start with two periods at zero error. Otherwise vtune and Cz stay at vdd/2.
+# 1 ns early, and the last of them gives pfd_delay. bw moves to STATE at TIME ns, which must be
+# an fb falling edge (10 k ns). vtune and Cz stay at vdd/2. The run must start with two periods at
+# zero error, since compare 1 gives pfd_reset.
 seq_spice() {
-  local periods=$1 lead_from=$2 lead_to=$3 steps=$4 state=$5 k j m edge
-  shift 5
+  local periods=$1 lead_from=$2 lead_to=$3 state=$4 k j m edge
+  shift 4
   local moves=("$@")
   printf "Vref ref_src 0 pwl(0 0"
   for ((k = 0; k < periods; k++)); do
@@ -167,19 +165,68 @@ seq_spice() {
     done
     echo ")"
   done
-  local middle low high down up
+  for source in "Vset set" "Vcz xcpf.cz"; do echo "$source 0 $(calc "$vdd / 2")"; done
+  echo ".csparam periods_value=$periods reset_compare_value=1 delay_compare_value=$((lead_to - 1))"
+}
+
+# free_spice RESET OFFSETS...: sources of pump_free.cir, states 6 down to 0, three compares each
+# Compare k is at 10 + 10 k ns. Of each state's three, the first is at zero offset, in the second
+# up is early by the state's offset and in the third dn is. bw moves 5 ns after the third.
+free_spice() {
+  local reset=$1; shift
+  local offsets=("$@")
+  echo ".csparam periods_value=21"
+  awk -v reset="$reset" -v vdd="$vdd" -v list="${offsets[*]}" 'BEGIN {
+    split(list, offset, " ")
+    e = 0.05e-9
+    split("up upb dn dnb", name, " ")
+    for (n = 1; n <= 4; n++) {
+      low = (name[n] ~ /b$/) ? vdd : 0; high = vdd - low
+      line = sprintf("V%s %s_in 0 pwl(0 %s", name[n], name[n], low)
+      for (k = 0; k < 21; k++) {
+        d = offset[int(k / 3) + 1]; d = (k % 3 == 0) ? 0 : (k % 3 == 1 ? d : -d)
+        if (name[n] ~ /^dn/) d = -d
+        compare = 10e-9 + 10e-9 * k
+        rise = compare - (d > 0 ? d : 0); fall = compare + reset
+        line = line sprintf(" %.6e %s %.6e %s %.6e %s %.6e %s", rise - e / 2, low, rise + e / 2, high, fall - e / 2, high, fall + e / 2, low)
+      }
+      print line ")"
+    }
+    for (j = 1; j <= 6; j++) {
+      line = sprintf("Vbw%d bw%d_src 0 pwl(0 %s", j, j, vdd)
+      state = 6
+      for (m = 0; m < 6; m++) {
+        move = 10e-9 + 10e-9 * (3 * m + 2) + 5e-9
+        old = (state >= j) ? vdd : 0; state--; new = (state >= j) ? vdd : 0
+        line = line sprintf(" %.6e %s %.6e %s", move, old, move + e, new)
+      }
+      print line ")"
+    }
+  }'
+}
+
+# sharing_spice STATE RESET: sources of pump_sharing.cir, one state held at zero offset
+sharing_spice() {
+  local state=$1 reset=$2 j middle low high
+  awk -v reset="$reset" -v vdd="$vdd" 'BEGIN {
+    e = 0.05e-9
+    split("up upb dn dnb", name, " ")
+    for (n = 1; n <= 4; n++) {
+      low = (name[n] ~ /b$/) ? vdd : 0; high = vdd - low
+      line = sprintf("V%s %s_in 0 pwl(0 %s", name[n], name[n], low)
+      for (k = 0; k < 6; k++) {
+        compare = 5e-9 + 10e-9 * k
+        line = line sprintf(" %.6e %s %.6e %s %.6e %s %.6e %s", compare - e / 2, low, compare + e / 2, high,
+          compare + reset - e / 2, high, compare + reset + e / 2, low)
+      }
+      print line ")"
+    }
+  }'
+  for j in 1 2 3 4 5 6; do echo "Vbw$j bw$j 0 $( ((state >= j)) && echo "{vdd}" || echo 0)"; done
   middle=$(calc "$vdd / 2"); low=$(calc "$vdd / 2 - 0.3"); high=$(calc "$vdd / 2 + 0.3")
-  down=$((10 * (periods - 4))); up=$((down + 20))
   for source in "Vset set" "Vcz xcpf.cz"; do
-    if [ "$steps" = steps ]; then
-      echo "$source 0 pwl(0 $middle ${down}n $middle $(calc "$down + 0.2")n $low ${up}n $low $(calc "$up + 0.2")n $high)"
-    else
-      echo "$source 0 $middle"
-    fi
+    echo "$source 0 pwl(0 $middle 20n $middle 20.2n $low 40n $low 40.2n $high)"
   done
-  local reset_compare=-1 delay_compare=$((lead_to - 1))
-  [ "$steps" != steps ] || reset_compare=1
-  echo ".csparam periods_value=$periods reset_compare_value=$reset_compare delay_compare_value=$delay_compare"
 }
 
 # curve_levels FOLDER: the run's frequencies, checked
@@ -208,39 +255,28 @@ nearest() {
 # interpolates the others between them.
 run_deck ac osc_ac osc_ac.cir &
 ac_run=$!
-# The wide state's net charge, pfd_reset and the drain-node sharing come from a run of its own:
-# two periods at zero error from the operating point, then the two tune steps.
-# The early edges draw whole pulses from the dummy node, which then takes tens of ns to come back
-# to vtune, so the steps can't follow them in the same run. With six periods at rest between
-# them, the last rest period still read -68.6 fC against -30.2 fC at slow (sign-off run of
-# revision 5df0220), and the rest periods cost more than the steps. The sharing moved by 1 to 2 %
-# at typ and fast and 7 % at slow, and the model's figures by at most 0.01 us (model bench at
-# each corner, doc/notes/model-bench-cpu.md).
+# Net charge, pfd_reset and pfd_delay come from one run of the PFD and pump. Two periods at zero
+# error in the wide state from the operating point give the wide state's net charge and
+# pfd_reset, and the periods with the early reference edge come last, because they draw whole
+# pulses from the dummy node, which then takes tens of ns to come back to vtune.
 prepare seq
-prepare share
-seq_spice 6 0 0 steps 6 > share/seq.spice
-run_deck share pump_share pump_seq.cir &
-share_run=$!
 if [ "$mode" = model ]; then
   prepare edge
   curve_spice 0 15 > edge/curve.spice
   run_deck edge osc_edge osc_curve.cir &
   edge_run=$!
-  # one period in the wide state, then states 5 down to 0 as the sequencer steps, two periods
+  # two periods in the wide state, then states 5 down to 0 as the sequencer steps, two periods
   # each, then 0 to 6 with the reference 1 ns early for three periods
-  # One wide period before the first move in place of two moved state 5's charge by 0.7 fC and
-  # the others' by less than 0.01 fC (ad hoc run at typ), inside the 1 fC to which it repeats.
-  seq_spice 16 13 16 none 6 10 5 30 4 50 3 70 2 90 1 110 0 130 6 > seq/seq.spice
+  seq_spice 17 14 17 6 20 5 40 4 60 3 80 2 100 1 120 0 140 6 > seq/seq.spice
   run_deck seq pump_seq pump_seq.cir &
   seq_run=$!
-  side "$ac_run" "$edge_run" "$seq_run" "$share_run"
+  side "$ac_run" "$edge_run" "$seq_run"
 else
-  # one period at zero error, then one with the early reference edge, which gave the same
-  # pfd_delay as after two periods at zero error (ad hoc run at typ)
-  seq_spice 2 1 2 none 6 > seq/seq.spice
+  # two periods at zero error, then one with the early reference edge
+  seq_spice 3 2 3 6 > seq/seq.spice
   run_deck seq pump_seq pump_seq.cir &
   seq_run=$!
-  side "$ac_run" "$seq_run" "$share_run"
+  side "$ac_run" "$seq_run"
 fi
 read -r -a ac_freq <<< "$(field bands_ac ac/osc_ac.txt)"
 count_is 16 "${ac_freq[@]}"
@@ -248,24 +284,37 @@ printf '%s\n' "${ac_freq[@]}" > small_signal.txt
 
 read -r -a charges <<< "$(field charges seq/pump_seq.txt)"
 pfd_delay=$(field pfd_delay seq/pump_seq.txt)
-read -r -a share_charges <<< "$(field charges share/pump_seq.txt)"
-pfd_reset=$(field pfd_reset share/pump_seq.txt)
+pfd_reset=$(field pfd_reset seq/pump_seq.txt)
 count_is 2 "$pfd_reset" "$pfd_delay"
-count_is 6 "${share_charges[@]}"
 
-# Charge sharing with the legs' drain nodes, from the two tune steps
-# (`dipra_model sharefit`, model/cli.md)
-tail_charges=("${share_charges[@]: -4}")
-"$model" sharefit "${tail_charges[@]}" --delay "$pfd_delay" --step 0.3 --period 10e-9 > share.txt \
-  || fail "the charges after the tune steps do not give the drain-node sharing: ${tail_charges[*]}"
-share_below=$(field "share_below =" share.txt)
-share_above=$(field "share_above =" share.txt)
-dummy_tau=$(field "dummy_tau =" share.txt)
-count_is 3 "$share_below" "$share_above" "$dummy_tau"
-echo "# wide state: $(tr '\n' ' ' < share.txt)" >&2
+# Drain-node sharing, one run a state from its operating point (pump_sharing.cir and
+# `dipra_model sharefit`, model/cli.md). The pulses come from the drivers' own sources, about
+# 50 ps ahead of the out switches, rather than through the PFD. The second period at rest holds
+# the state's own net charge, which is taken out of the four after the tune steps. Under
+# share_floor a charge is noise, so four such charges mean no sharing in that state.
+share_floor=2e-15
+declare -A share_below share_above share_tau
+sharing_run() {
+  prepare "share$1"
+  sharing_spice "$1" "$pfd_reset" > "share$1/sharing.spice"
+  run_deck "share$1" "pump_sharing$1" pump_sharing.cir
+}
+sharing_read() {
+  local s=$1 values
+  read -r -a values <<< "$(field charges "share$s/pump_sharing.txt")"
+  count_is 6 "${values[@]}"
+  "$model" sharefit "${values[@]: -4}" --delay 50e-12 --step 0.3 --period 10e-9 --rest "${values[1]}" \
+    --floor "$share_floor" > "share$s.txt" \
+    || fail "the charges after the tune steps in state $s do not give its sharing: ${values[*]}"
+  share_below[$s]=$(field "share_below =" "share$s.txt")
+  share_above[$s]=$(field "share_above =" "share$s.txt")
+  share_tau[$s]=$(field "dummy_tau =" "share$s.txt")
+  count_is 3 "${share_below[$s]}" "${share_above[$s]}" "${share_tau[$s]}"
+  echo "# state $s: $(tr '\n' ' ' < "share$s.txt")" >&2
+}
 
 if [ "$mode" = model ]; then
-  count_is 16 "${charges[@]}"
+  count_is 17 "${charges[@]}"
   read -r -a edge_levels <<< "$(curve_levels edge)"
   count_is 19 "${edge_levels[@]}"
   read -r -a presc <<< "$(field presc edge/curve.txt)"
@@ -319,7 +368,10 @@ prepare dc
 [ "$mode" = model ] || sed -i 's/^dc vgrid 0 12 1 vstate 0 6 1$/dc vgrid 0 12 1 vstate 6 6 1/' dc/pump_dc.cir
 run_deck dc pump_dc pump_dc.cir &
 pids+=($!)
+sharing_run 6 &
+pids+=($!)
 side "${pids[@]}"
+sharing_read 6
 
 read -r -a swallow <<< "$(field swallow swallow/swallow.txt)"
 count_is 3 "${swallow[@]}"
@@ -397,19 +449,31 @@ pump_rows() {
 # third period's (`dipra_model enablefit`).
 if [ "$mode" = model ]; then
   qnet=()
-  for s in 5 4 3 2 1 0; do qnet[$s]=${charges[$((2 * (5 - s) + 2))]}; done
-  qnet[6]=${share_charges[1]}
-  "$model" enablefit "${charges[@]:13:3}" --period 10e-9 > enable.txt \
-    || fail "the wide state's charge after the move from 0 did not settle within 1 % (${charges[*]:13:3})"
+  for s in 6 5 4 3 2 1 0; do qnet[$s]=${charges[$((2 * (6 - s) + 1))]}; done
+  "$model" enablefit "${charges[@]:14:3}" --period 10e-9 > enable.txt \
+    || fail "the wide state's charge after the move from 0 did not settle within 1 % (${charges[*]:14:3})"
   enable6=$(field "enable =" enable.txt)
   count_is 1 "$enable6"
 else
-  count_is 2 "${charges[@]}"
-  qnet=(0 0 0 0 0 0 "${share_charges[1]}")
+  count_is 3 "${charges[@]}"
+  qnet=(0 0 0 0 0 0 "${charges[1]}")
 fi
 
-# stepq needs the filter's whole capacitance, so it runs last
+# stepq needs the filter's whole capacitance, so it runs last, beside the free-node run
 if [ "$mode" = model ]; then
+  # 10 ps of offset in the wide state and the square root of 2 more a state below, so each
+  # state's pulses move vtune by about the same, 50 to 70 mV in the wide state at the three corners
+  free_offsets=()
+  for s in 6 5 4 3 2 1 0; do free_offsets+=("$(calc "10e-12 * 2^((6 - $s) / 2)")"); done
+  prepare free
+  {
+    echo ".param ctune=$ctune"
+    echo ".csparam cz_value=$cz cp_value=$cp_total"
+    free_spice "$pfd_reset" "${free_offsets[@]}"
+  } > free/free.spice
+  run_deck free pump_free pump_free.cir &
+  free_run=$!
+
   sequence=(6 5 4 3 2 1 0 6 0)
   {
     echo ".param ctune=$ctune"
@@ -428,10 +492,34 @@ if [ "$mode" = model ]; then
   } > stepq.spice
   prepare stepq
   mv stepq.spice stepq/
-  run_deck stepq pump_stepq pump_stepq.cir
+  run_deck stepq pump_stepq pump_stepq.cir &
+  stepq_run=$!
+  # states 5 to 0 one after the other
+  ( for s in 5 4 3 2 1 0; do sharing_run "$s"; done ) &
+  side "$free_run" "$stepq_run" $!
   read -r -a stepq <<< "$(field stepq stepq/pump_stepq.txt)"
   count_is 9 "${stepq[@]}"
+  read -r -a free_charges <<< "$(field charges free/pump_free.txt)"
+  count_is 21 "${free_charges[@]}"
+  "$model" gainfit "${free_charges[@]}" --offsets "$(IFS=,; echo "${free_offsets[*]}")" > gain.txt \
+    || fail "the free-node charges do not give a gain in every state: ${free_charges[*]}"
+  declare -A pump_gain
+  for s in 0 1 2 3 4 5 6; do
+    pump_gain[$s]=$(field "gain $s" gain.txt)
+    count_is 1 "${pump_gain[$s]}"
+  done
+
+  for s in 5 4 3 2 1 0; do sharing_read "$s"; done
+else
+  for s in 0 1 2 3 4 5; do share_below[$s]=0; share_above[$s]=0; share_tau[$s]=0; done
 fi
+
+# The dummy node's time constant from the widest state with any sharing; none at all leaves the
+# pump_share and dummy_tau lines out.
+dummy_tau=0
+for s in 6 5 4 3 2 1 0; do
+  if awk -v t="${share_tau[$s]}" 'BEGIN { exit !(t > 0) }'; then dummy_tau=${share_tau[$s]}; break; fi
+done
 
 # Parameter file
 {
@@ -455,6 +543,8 @@ fi
     moves=("0 6" "6 5" "5 4" "4 3" "3 2" "2 1" "1 0")
     for k in 0 1 2 3 4 5 6; do echo "step_q ${moves[$k]} ${stepq[$k]}"; done
     echo "step_q 6 0 ${stepq[8]}"
+    echo "# Charge per second of phase offset at a free tune node (pump_free), which the margin takes."
+    for s in 0 1 2 3 4 5 6; do echo "pump_gain $s ${pump_gain[$s]}"; done
   else
     echo "# The wide-state step stays in state 6, so only that state's pump tables and net charge are"
     echo "# measured. The other states' tables, net charge, enable times and the bw-move charges are"
@@ -467,11 +557,18 @@ fi
     for s in 0 1 2 3 4 5 6; do echo "pump_enable $s 0"; done
     for move in "0 6" "6 5" "5 4" "4 3" "3 2" "2 1" "1 0" "6 0"; do echo "step_q $move 0"; done
   fi
-  echo "# Sharing with the legs' drain nodes is measured in the wide state alone; the other states"
-  echo "# are written as 0."
-  for s in 0 1 2 3 4 5; do echo "pump_share $s 0 0"; done
-  echo "pump_share 6 $share_below $share_above"
-  echo "dummy_tau $dummy_tau"
+  if [ "$dummy_tau" != 0 ]; then
+    if [ "$mode" = model ]; then
+      echo "# Sharing with the legs' drain nodes in every state, 0 where none was measured."
+    else
+      echo "# Sharing with the legs' drain nodes is measured in the wide state alone; the other states"
+      echo "# are written as 0."
+    fi
+    for s in 0 1 2 3 4 5 6; do echo "pump_share $s ${share_below[$s]} ${share_above[$s]}"; done
+    echo "dummy_tau $dummy_tau"
+  else
+    echo "# No state shares its drain nodes' charge with vtune measurably, so no pump_share lines."
+  fi
   echo "osc_v ${grid[*]}"
   echo "$osc_rows" | sed 's/^/osc_f /'
   echo "band_settle ${band_settle:-0}"
@@ -489,6 +586,10 @@ echo "band31 = $band31"
 echo "qnet6_fc = $(calc "${qnet[6]} * 1e15")"
 
 if [ "$mode" = model ]; then
+  # the wide state's free-node gain against the mean of its up and dn currents at vdd/2
+  dc6=$(awk '$1 == "pump_up" && $2 == 6 { up = $9 } $1 == "pump_dn" && $2 == 6 { dn = $9 } END { print (up + dn) / 2 }' params.txt)
+  echo "free_gain6_pct = $(calc "100 * ${pump_gain[6]} / $dc6")"
+  echo "share6_below_pf = $(calc "${share_below[6]} * 1e12")"
   echo "kvco_min_mhz_per_v = ${kvco% *}"
   echo "kvco_max_mhz_per_v = ${kvco#* }"
   echo "# measured bands ${measured[*]}; 3.00 GHz in band $band30 and 3.10 GHz in band $band31 at vdd/2" >&2

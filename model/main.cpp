@@ -116,11 +116,12 @@ int sharefitCommand(int argc, char** argv)
     auto charges = numbers(argc, argv, next);
     if (charges.size() != 4) throw UsageError("sharefit needs four charges");
     auto given = options(argc, argv, next);
-    checkKnown(given, {"delay", "step", "period"});
+    checkKnown(given, {"delay", "step", "period", "rest", "floor"});
     ShareFigures figures = shareFigures(charges, numberOption(given, "delay"), numberOption(given, "step"),
-                                        numberOption(given, "period"));
-    std::printf("share_below = %.4e\nshare_above = %.4e\ndummy_tau = %.4e\ndummy_tau_up = %.4e\n", figures.below,
-                figures.above, figures.tau, figures.tauUp);
+                                        numberOption(given, "period"), given.count("rest") ? numberOption(given, "rest") : 0,
+                                        given.count("floor") ? numberOption(given, "floor") : 0);
+    std::printf("share_below = %.4e\nshare_above = %.4e\ndummy_tau = %.4e\ndummy_tau_up = %.4e\nshare_none = %d\n",
+                figures.below, figures.above, figures.tau, figures.tauUp, figures.none ? 1 : 0);
     return 0;
 }
 
@@ -131,6 +132,28 @@ int enablefitCommand(int argc, char** argv)
     auto given = options(argc, argv, next);
     checkKnown(given, {"period"});
     std::printf("enable = %.4e\n", enableTime(charges, numberOption(given, "period")));
+    return 0;
+}
+
+int gainfitCommand(int argc, char** argv)
+{
+    int next = 2;
+    auto charges = numbers(argc, argv, next);
+    auto given = options(argc, argv, next);
+    checkKnown(given, {"offsets"});
+    if (!given.count("offsets")) throw UsageError("--offsets is missing");
+    std::vector<double> offsets;
+    std::istringstream list(given["offsets"]);
+    for (std::string item; std::getline(list, item, ',');) {
+        char* end = nullptr;
+        double value = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end || !std::isfinite(value)) throw UsageError("--offsets '" + item + "' is not a number");
+        offsets.push_back(value);
+    }
+    FreeGain figures = freeGain(charges, offsets);
+    for (int state = 0; state < 7; ++state) {
+        std::printf("gain %d %.5e\nrest %d %.5e\n", state, figures.gain[state], state, figures.rest[state]);
+    }
     return 0;
 }
 
@@ -215,8 +238,9 @@ void usage()
     std::cerr << "usage: dipra_model figures PARAMS [--steps T0,..,T6]\n"
                  "       dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE\n"
                  "       dipra_model stepfig TRACE --target HZ\n"
-                 "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T\n"
+                 "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T [--rest Q] [--floor Q]\n"
                  "       dipra_model enablefit Q1 ... Qn --period T\n"
+                 "       dipra_model gainfit Q1 ... Q21 --offsets D6,..,D0\n"
                  "       dipra_model margin PARAMS\n"
                  "       dipra_model rule PARAMS [--hold CYCLES]\n"
                  "       dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6]\n"
@@ -239,6 +263,7 @@ int main(int argc, char** argv)
         if (command == "margin") return marginCommand(argc, argv);
         if (command == "sharefit") return sharefitCommand(argc, argv);
         if (command == "enablefit") return enablefitCommand(argc, argv);
+        if (command == "gainfit") return gainfitCommand(argc, argv);
         if (command == "hop") return hopCommand(argc, argv);
         if (command == "rule") return ruleCommand(argc, argv);
         usage();

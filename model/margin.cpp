@@ -111,7 +111,9 @@ std::vector<MarginCase> marginCases(const Params& params)
                                          std::to_string(vtune) + " V, so its loop has no margin to give");
             }
             for (int state = 0; state < stateCount; ++state) {
-                double icp = 0.5 * (params.upCurrent(state, params.vdd / 2) + params.dnCurrent(state, params.vdd / 2));
+                double icp = params.pumpGain[state] > 0
+                                 ? params.pumpGain[state]
+                                 : 0.5 * (params.upCurrent(state, params.vdd / 2) + params.dnCurrent(state, params.vdd / 2));
                 LoopGain gain{icp, kvco, double(channel ? channel : 30), params.rz[state], params.cz, params.cp,
                               params.fref, params.pfdDelay + params.divDelay};
                 cases.push_back(MarginCase{state, band, channel, vtune, phaseMargin(gain)});

@@ -72,11 +72,18 @@ std::vector<TracePoint> readTrace(const std::string& path)
     return trace;
 }
 
-ShareFigures shareFigures(const std::vector<double>& charges, double delay, double step, double period)
+ShareFigures shareFigures(const std::vector<double>& charges, double delay, double step, double period,
+                          double rest, double floor)
 {
     if (charges.size() != 4) throw MeasureError("sharing takes four charges");
     if (!(step > 0 && period > 0 && delay >= 0 && delay < period / 2)) throw MeasureError("sharing: bad step, period or delay");
-    double q1 = charges[0], q2 = charges[1], q3 = charges[2], q4 = charges[3];
+    if (!(floor >= 0)) throw MeasureError("sharing: the floor must not be negative");
+    double q1 = charges[0] - rest, q2 = charges[1] - rest, q3 = charges[2] - rest, q4 = charges[3] - rest;
+    if (std::fabs(q1) < floor && std::fabs(q2) < floor && std::fabs(q3) < floor && std::fabs(q4) < floor) {
+        ShareFigures none;
+        none.none = true;
+        return none;
+    }
     if (!(q1 > q2 && q2 > 0 && q3 < q4 && q4 < 0)) {
         throw MeasureError("sharing: the charges after the steps do not decay towards zero with the right signs");
     }
@@ -99,6 +106,25 @@ double enableTime(const std::vector<double>& charges, double period)
         if (std::fabs(charges[k] - last) < 0.01 * std::fabs(last)) return (k + 0.5) * period;
     }
     throw MeasureError("enable time: no charge within 1 % of the last one");
+}
+
+FreeGain freeGain(const std::vector<double>& charges, const std::vector<double>& offsets)
+{
+    if (charges.size() != 21) throw MeasureError("the free-node gain takes 21 charges, three a state");
+    if (offsets.size() != 7) throw MeasureError("the free-node gain takes seven offsets, states 6 down to 0");
+    FreeGain result;
+    for (int k = 0; k < 7; ++k) {
+        int state = 6 - k;
+        if (!(offsets[k] > 0)) throw MeasureError("the offsets must be positive");
+        double early = charges[3 * k + 1], late = charges[3 * k + 2];
+        double gain = (early - late) / (2 * offsets[k]);
+        if (!(gain > 0)) {
+            throw MeasureError("state " + std::to_string(state) + " gains no charge with up early against dn early");
+        }
+        result.gain[state] = gain;
+        result.rest[state] = charges[3 * k];
+    }
+    return result;
 }
 
 double firstCrossingCycles(const std::vector<StateSample>& samples, int state, double period, int tail)

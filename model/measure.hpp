@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -32,17 +33,30 @@ std::vector<TracePoint> readTrace(const std::string& path);
 // Drain-node sharing from the charges of the two periods after a tune step of -step and the two
 // after a step of +2 step two periods later, with vtune held: the dummy node follows vtune with
 // tau, and the switches close delay after each compare edge, period / 2 after the step.
+// The charge of a period at rest is taken from each first. When every charge is then under floor
+// in size, no sharing remains: the figures are 0 and none is set.
 struct ShareFigures {
-    double below;  // capacitance with vtune below the dummy node
-    double above;
-    double tau;    // from the step down
-    double tauUp;  // from the step up, a check
+    double below = 0;  // capacitance with vtune below the dummy node
+    double above = 0;
+    double tau = 0;    // from the step down
+    double tauUp = 0;  // from the step up, a check
+    bool none = false;
 };
-ShareFigures shareFigures(const std::vector<double>& charges, double delay, double step, double period);
+ShareFigures shareFigures(const std::vector<double>& charges, double delay, double step, double period,
+                          double rest = 0, double floor = 0);
 
 // time from a bw move on fb's falling edge to the first of the following compare edges whose
 // charge is within 1 % of the last one's
 double enableTime(const std::vector<double>& charges, double period);
+
+// Each state's charge per second of phase offset at a free tune node, from three periods a
+// state in the run's order (states 6 down to 0): zero offset, up early by the state's offset,
+// dn early by it. rest is the charge of the period at zero offset. Both by state.
+struct FreeGain {
+    std::array<double, 7> gain{};
+    std::array<double, 7> rest{};
+};
+FreeGain freeGain(const std::vector<double>& charges, const std::vector<double>& offsets);
 
 // One reference period of a hop: its end, the mean tune voltage over it, the
 // pump state and the time of the move into that state.

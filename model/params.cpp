@@ -134,7 +134,8 @@ Params parseParams(const std::string& text, const std::string& source)
         {"pump_qnet", stateCount}, {"pump_enable", stateCount}, {"step_q", 8}, {"osc_v", 1},
         {"osc_f", bandCount}, {"band_settle", 1}, {"pfd_delay", 1}, {"pfd_reset", 1}, {"div_delay", 1}};
     // keywords that may be left out
-    const std::map<std::string, int> optional = {{"qnet_v", 1}, {"pump_share", stateCount}, {"dummy_tau", 1}};
+    const std::map<std::string, int> optional = {{"qnet_v", 1}, {"pump_share", stateCount}, {"dummy_tau", 1},
+                                                  {"pump_gain", stateCount}};
 
     std::vector<Line> lines;
     std::istringstream input(text);
@@ -255,6 +256,11 @@ Params parseParams(const std::string& text, const std::string& source)
             once(line, key + " " + line.fields[1]);
             params.shareBelow[state] = notNegative(line, 2);
             params.shareAbove[state] = notNegative(line, 3);
+        } else if (key == "pump_gain") {
+            need(line, 3);
+            int state = index(line, 1, stateCount, source);
+            once(line, key + " " + line.fields[1]);
+            params.pumpGain[state] = positive(line, 2);
         } else if (key == "dummy_tau") {
             need(line, 2);
             params.dummyTau = positive(line, 1);

@@ -51,6 +51,10 @@ struct Params {
     std::array<double, stateCount> shareAbove{};
     double dummyTau = 0;
 
+    // charge per second of phase offset that each state delivers at a free tune node, all 0
+    // when the file gives none
+    std::array<double, stateCount> pumpGain{};
+
     // spacing of an evenly spaced grid, 0 otherwise
     double pumpStep = 0;
     double oscStep = 0;

@@ -993,6 +993,31 @@ void testShareFigures()
         }
     }
 
+    // the same charges on a rest charge, with and without taking it out, and under a floor
+    {
+        double below = 0.4e-12, above = 0.6e-12, tau = 20e-9, rest = -12e-15;
+        double first = std::exp(-(5e-9 + delay) / tau), second = std::exp(-(15e-9 + delay) / tau);
+        double lag = 0.6 - 0.3 * std::exp(-20e-9 / tau);
+        std::vector<double> charges = {below * step * first + rest, below * step * second + rest,
+                                       -above * lag * first + rest, -above * lag * second + rest};
+        ShareFigures figures = shareFigures(charges, delay, step, period, rest, 2e-15);
+        checkNear("sharefit: rest charge taken out, below", figures.below, below, 1e-9);
+        checkNear("sharefit: rest charge taken out, above", figures.above, above, 1e-9);
+        check(!figures.none, "sharefit: sharing above the floor is kept");
+        ShareFigures kept = shareFigures(charges, delay, step, period);
+        check(!near(kept.below, below, 0.05), "sharefit: the rest charge moves the figures when left in");
+        ShareFigures small = shareFigures({1.5e-15 + rest, 1e-15 + rest, -1.8e-15 + rest, -1.2e-15 + rest}, delay, step,
+                                          period, rest, 2e-15);
+        check(small.none && small.below == 0 && small.above == 0, "sharefit: charges under the floor give none");
+        bool threw = false;
+        try {
+            shareFigures({1e-15 + rest, 3e-15 + rest, -1.8e-15 + rest, -1.2e-15 + rest}, delay, step, period, rest, 2e-15);
+        } catch (const MeasureError&) {
+            threw = true;
+        }
+        check(threw, "sharefit: rising charges over the floor fail");
+    }
+
     checkNear("enablefit: first compare edge", enableTime({1.005e-12, 1.02e-12, 1e-12}, 10e-9), 5e-9, 1e-12);
     checkNear("enablefit: second compare edge", enableTime({1.02e-12, 0.995e-12, 1e-12}, 10e-9), 15e-9, 1e-12);
     checkNear("enablefit: negative charges", enableTime({-1.02e-12, -1.005e-12, -1e-12}, 10e-9), 15e-9, 1e-12);
@@ -1009,6 +1034,9 @@ void testShareFigures()
     Run fit = runBinary("sharefit 4e-13 3e-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9");
     check(fit.status == 0 && near(figure(fit.output, "dummy_tau"), 10e-9 / std::log(4.0 / 3.0), 1e-3),
           "cli: sharefit prints its figures", fit.output);
+    Run none = runBinary("sharefit 1e-16 0 -1e-16 0 --delay 0.65e-9 --step 0.3 --period 10e-9 --rest 1e-15 --floor 2e-15");
+    check(none.status == 0 && figure(none.output, "share_none") == 1 && figure(none.output, "share_below") == 0,
+          "cli: sharefit under its floor prints none", none.output);
     check(runBinary("sharefit 4e-13 3e-13 -8e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
           "cli: sharefit with three charges fails");
     check(runBinary("sharefit 4e-13 3x-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
@@ -1016,6 +1044,96 @@ void testShareFigures()
     Run enable = runBinary("enablefit 6.37e-12 6.33e-12 6.32e-12 --period 10e-9");
     check(enable.status == 0 && near(figure(enable.output, "enable"), 5e-9, 1e-3), "cli: enablefit prints its figure",
           enable.output);
+}
+
+// free-node gain from the per-period charges
+
+void testFreeGain()
+{
+    std::vector<double> offsets, charges;
+    const double gains[7] = {0.1e-3, 0.18e-3, 0.37e-3, 0.7e-3, 1.2e-3, 1.6e-3, 2.0e-3};  // by state
+    for (int k = 0; k < 7; ++k) {
+        int state = 6 - k;
+        double offset = 10e-12 * std::pow(2.0, k / 2.0);
+        double rest = (state % 2 ? 1 : -1) * 5e-15 * (state + 1);
+        offsets.push_back(offset);
+        // a drift that carries on through the state's three periods
+        charges.insert(charges.end(), {rest, rest + gains[state] * offset + 1e-15, rest - gains[state] * offset + 1e-15});
+    }
+    FreeGain figures = freeGain(charges, offsets);
+    bool right = true, restRight = true;
+    for (int state = 0; state < 7; ++state) {
+        right = right && near(figures.gain[state], gains[state], 1e-9);
+        restRight = restRight && near(figures.rest[state], (state % 2 ? 1 : -1) * 5e-15 * (state + 1), 1e-9);
+    }
+    check(right, "gainfit: each state's gain, states 6 down to 0 in the run's order");
+    check(restRight, "gainfit: each state's charge at zero offset");
+
+    auto fails = [&](const std::vector<double>& badCharges, const std::vector<double>& badOffsets) {
+        try {
+            freeGain(badCharges, badOffsets);
+        } catch (const MeasureError&) {
+            return true;
+        }
+        return false;
+    };
+    auto swapped = charges;
+    std::swap(swapped[4], swapped[5]);
+    check(fails(swapped, offsets), "gainfit: dn early giving more charge than up early fails");
+    check(fails(std::vector<double>(charges.begin(), charges.end() - 1), offsets), "gainfit: a missing charge fails");
+    check(fails(charges, std::vector<double>(offsets.begin(), offsets.end() - 1)), "gainfit: a missing offset fails");
+    auto zero = offsets;
+    zero[3] = 0;
+    check(fails(charges, zero), "gainfit: a zero offset fails");
+
+    std::ostringstream arguments;
+    arguments << "gainfit";
+    for (double charge : charges) arguments << ' ' << charge;
+    arguments << " --offsets ";
+    for (int k = 0; k < 7; ++k) arguments << (k ? "," : "") << offsets[k];
+    Run run = runBinary(arguments.str());
+    auto printed = [&](const std::string& name) {
+        auto at = run.output.find(name + " ");
+        return at == std::string::npos ? NAN : std::atof(run.output.c_str() + at + name.size() + 1);
+    };
+    check(run.status == 0 && near(printed("gain 6"), 2.0e-3, 1e-4) && near(printed("gain 0"), 0.1e-3, 1e-4),
+          "cli: gainfit prints each state's gain", run.output);
+    check(runBinary("gainfit 1e-15 2e-15 --offsets 1e-12").status != 0, "cli: gainfit with too few charges fails");
+    std::string garbled = arguments.str();
+    garbled.replace(garbled.find("e-15"), 4, "x-15");
+    check(runBinary(garbled).status != 0, "cli: gainfit with a garbled charge fails");
+
+    // the margin takes the free-node gain in place of the tables where the file gives it
+    Params plan = loadParams(cases + "/plan_typ.params");
+    MarginCase tables = worstMargin(marginCases(plan));
+    Params third = plan;
+    for (int state = 0; state < 7; ++state) {
+        third.pumpGain[state] = (0.5 * (plan.upCurrent(state, 0.6) + plan.dnCurrent(state, 0.6))) / 3;
+    }
+    MarginCase lower = worstMargin(marginCases(third));
+    LoopGain direct{third.pumpGain[tables.state], plan.frequencySlope(tables.band, tables.vtune),
+                    double(tables.channel ? tables.channel : 30), plan.rz[tables.state], plan.cz, plan.cp, plan.fref,
+                    plan.pfdDelay + plan.divDelay};
+    double expected = phaseMargin(direct).degrees;
+    bool found = false;
+    for (const auto& item : marginCases(third)) {
+        if (item.state == tables.state && item.band == tables.band && item.channel == tables.channel) {
+            found = std::fabs(item.margin.degrees - expected) < 1e-9;
+        }
+    }
+    check(found, "margin: a third of the gain from pump_gain gives the margin of a third of the current");
+    check(lower.margin.degrees < tables.margin.degrees, "margin: less free-node gain, less margin",
+          show(lower.margin.degrees) + " against " + show(tables.margin.degrees));
+
+    std::string good = paramText(Table{});
+    std::string withGain = good;
+    for (int state = 0; state < 7; ++state) withGain += "pump_gain " + std::to_string(state) + " 1e-4\n";
+    check(parseParams(withGain, "case").pumpGain[3] == 1e-4, "params: pump_gain read");
+    int total = 0;
+    for (char c : withGain) total += c == '\n';
+    expectParamError("params: a missing pump_gain state", replaceLine(withGain, "pump_gain 4 ", ""), total - 1);
+    expectParamError("params: a negative pump_gain", replaceLine(withGain, "pump_gain 2 ", "pump_gain 2 -1e-4"),
+                     lineOf(withGain, "pump_gain 2 "));
 }
 
 // the logic closed around the loop
@@ -1074,7 +1192,7 @@ int main(int argc, char** argv)
         {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
         {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
         {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"qnet grid", testQnetGrid}, {"pump share", testPumpShare}, {"pump enable", testPumpEnable},
-        {"step figures", testStepFigures}, {"first crossing", testFirstCrossing}, {"share figures", testShareFigures},   {"command line", testCommandLine},
+        {"step figures", testStepFigures}, {"first crossing", testFirstCrossing}, {"free gain", testFreeGain}, {"share figures", testShareFigures},   {"command line", testCommandLine},
         {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
     };
     for (auto& [name, test] : tests) {

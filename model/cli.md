@@ -121,22 +121,36 @@ Each case prints its crossings and its step times as `#` lines, and then
 cycle counts that `figures --steps` takes. A state that does not cross before
 it settles fails the command.
 
-## sharefit and enablefit
+## sharefit, enablefit and gainfit
 
 ```
-build/bin/dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T
+build/bin/dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T [--rest Q] [--floor Q]
 build/bin/dipra_model enablefit Q1 ... Qn --period T
+build/bin/dipra_model gainfit Q1 ... Q21 --offsets D6,D5,D4,D3,D2,D1,D0
 ```
 
-These read the model and agree benches' per-period charges into a held
-tune node. `sharefit` takes the charges of the two periods after a step of
+These read the model and agree benches' per-period charges. `sharefit`
+takes the charges into a held tune node of the two periods after a step of
 vtune by -V on fb's falling edge and of the two after a step by +2V two
-periods later, and prints `share_below`, `share_above` and `dummy_tau` (the
-`pump_share` and `dummy_tau` of `model/params.md`), and `dummy_tau_up` from
-the second step as a check. The out switches are taken to close `--delay`
-after each compare edge, half a period after the step. It fails unless the
-first pair is positive and falling and the second negative and rising
-towards zero. `enablefit` takes the charges of the compare edges after a bw
-move on fb's falling edge and prints `enable`, the time from the move to the
-first compare edge whose charge is within 1 % of the last one. It fails when
-none is.
+periods later, less the charge of a period at rest (`--rest`, 0 unless
+given), and prints `share_below`, `share_above` and `dummy_tau` (the
+`pump_share` and `dummy_tau` of `model/params.md`), `dummy_tau_up` from the
+second step as a check, and `share_none`. The out switches are taken to
+close `--delay` after each compare edge, half a period after the step. When
+all four charges, less the rest, are smaller than `--floor`, no sharing
+remains: the figures are 0 and `share_none` is 1. Otherwise it fails unless
+the first pair is positive and falling and the second negative and rising
+towards zero.
+
+`enablefit` takes the charges into a held tune node of the compare edges
+after a bw move on fb's falling edge and prints `enable`, the time from the
+move to the first compare edge whose charge is within 1 % of the last one.
+It fails when none is.
+
+`gainfit` takes the 21 charges of the free-node run (`benches/char/pump_free.cir`),
+three a state from state 6 down to 0: a period at zero offset, one with up
+early by the state's offset and one with dn early by it. It prints
+`gain S G`, the charge per second of offset that state S delivers,
+(Q(up early) - Q(dn early)) / (2 D), and `rest S Q`, the charge of the
+period at zero offset, for S = 0..6. It fails unless there are 21 charges and
+seven positive offsets and every state's gain is positive.

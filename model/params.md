@@ -33,6 +33,7 @@ when a row has the wrong count of values.
 | `step_q A B Q` | 8 | charge into vtune when bw moves from state A to state B, signed |
 | `pump_share S CB CA` | 0 or 7 | capacitance of state S's switched drain nodes that shares with vtune when an out switch closes, with vtune below (CB) and above (CA) the dummy node |
 | `dummy_tau T` | 0 or 1 | time constant with which the pump's dummy node follows vtune; given with `pump_share` and only then |
+| `pump_gain S G` | 0 or 7 | charge per second of phase offset that state S delivers at a free tune node, positive |
 | `osc_v V0 ... Vm` | 1 | vtune grid of the oscillator table, ascending, at least 2 points |
 | `osc_f BAND F0 ... Fm` | 16 | oscillator frequency of band 0..15 on the osc_v grid |
 | `band_settle T` | 1 | time constant of the oscillator's frequency transient after a band change |
@@ -130,7 +131,11 @@ compare edge comes 14 oscillator cycles later.
 
 For the phase margin the model takes Kvco of each band as the slope of its
 `osc_f` row at its lock point (where the band reaches 3.00 or 3.10 GHz inside
-the tune window of 0.3 V to vdd - 0.3 V, otherwise mid window), Icp(S) as the
-mean of `pump_up` and `pump_dn` at vdd/2, and `pfd_delay` plus `div_delay` as
-a pure delay. A band that reaches neither channel is taken at N = 30, the
+the tune window of 0.3 V to vdd - 0.3 V, otherwise mid window), Icp(S) as
+`pump_gain S` where the file gives it and otherwise as the mean of `pump_up`
+and `pump_dn` at vdd/2, and `pfd_delay` plus `div_delay` as a pure delay.
+`pump_gain` is what the pump delivers when each pulse moves vtune, with the
+drain nodes sharing their charge, so the margin sees the gain of the pump as
+it is built rather than that of its legs' DC currents. The hops still take
+the tables and the sharing lines. A band that reaches neither channel is taken at N = 30, the
 higher loop gain of the two.
