@@ -32,7 +32,7 @@ fail() { echo "$mode: $*" >&2; exit 1; }
 # Each run has a folder of its own, so runs side by side never share an output file.
 prepare() {
   mkdir -p "$1"
-  cp .spiceinit "$root"/benches/char/*.cir "$1/"
+  cp .spiceinit "$root"/benches/char/*.cir "$root"/benches/char/*.ctl "$1/"
 }
 
 # run_deck FOLDER NAME BODY [EXTRA]: title, corner, blocks, optional extra include, body
@@ -225,7 +225,7 @@ sharing_spice() {
   for j in 1 2 3 4 5 6; do echo "Vbw$j bw$j 0 $( ((state >= j)) && echo "{vdd}" || echo 0)"; done
   middle=$(calc "$vdd / 2"); low=$(calc "$vdd / 2 - 0.3"); high=$(calc "$vdd / 2 + 0.3")
   for source in "Vset set" "Vcz xcpf.cz"; do
-    echo "$source 0 pwl(0 $middle 20n $middle 20.2n $low 40n $low 40.2n $high)"
+    echo "$source 0 pwl(0 $middle 10n $middle 10.2n $low 30n $low 30.2n $high)"
   done
 }
 
@@ -289,8 +289,8 @@ count_is 2 "$pfd_reset" "$pfd_delay"
 
 # Drain-node sharing, one run a state from its operating point (pump_sharing.cir and
 # `dipra_model sharefit`, model/cli.md). The pulses come from the drivers' own sources, about
-# 50 ps ahead of the out switches, rather than through the PFD. The second period at rest holds
-# the state's own net charge, which is taken out of the four after the tune steps. Under
+# 50 ps ahead of the out switches, rather than through the PFD. The period at rest holds the
+# state's own net charge, which is taken out of the four after the tune steps. Under
 # share_floor a charge is noise, so four such charges mean no sharing in that state.
 share_floor=2e-15
 declare -A share_below share_above share_tau
@@ -302,8 +302,8 @@ sharing_run() {
 sharing_read() {
   local s=$1 values
   read -r -a values <<< "$(field charges "share$s/pump_sharing.txt")"
-  count_is 6 "${values[@]}"
-  "$model" sharefit "${values[@]: -4}" --delay 50e-12 --step 0.3 --period 10e-9 --rest "${values[1]}" \
+  count_is 5 "${values[@]}"
+  "$model" sharefit "${values[@]: -4}" --delay 50e-12 --step 0.3 --period 10e-9 --rest "${values[0]}" \
     --floor "$share_floor" > "share$s.txt" \
     || fail "the charges after the tune steps in state $s do not give its sharing: ${values[*]}"
   share_below[$s]=$(field "share_below =" "share$s.txt")

@@ -80,6 +80,14 @@ $(BIN)/test_model: $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(VERILATED_LIBRARIES)
 test-model: $(BIN)/test_model $(BIN)/dipra_model
 	$(BIN)/test_model $(BIN)/dipra_model tests/cases/model
 
+# known-answer tests of the model bench's free-node charge measure
+TEST_PARTS += test-free-meas
+
+.PHONY: test-free-meas
+
+test-free-meas:
+	bash tests/model/test_free_meas.sh benches/char/pump_free.ctl
+
 -include $(MODEL_OBJECTS:.o=.d) $(OBJ)/model/main.d $(OBJ)/model/bench/logic_bench.d $(MODEL_TEST_OBJECTS:.o=.d)
 
 # hop plot for the docs (doc/plots/hop.sh), not part of the build

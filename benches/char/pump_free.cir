@@ -49,24 +49,5 @@ let tstop = 10e-9*periods_value + 5e-9
 tran 10p $&tstop 0 0.1n
 let charge = cz_value*v(xcpf.cz) + cp_value*v(vtune)
 
-* charge from 3 ns before each compare edge to 4.5 ns after it, clear of the bw moves
-let charges = vector(periods_value)*0
-let k = 0
-let failed = 0
-while k < periods_value
-  let from = 7e-9 + k*10e-9
-  let to = from + 7.5e-9
-  let q_from = 1
-  let q_to = 1
-  meas tran q_from find charge at=$&from
-  meas tran q_to find charge at=$&to
-  let failed = failed + (abs(q_from) > 0.5) + (abs(q_to) > 0.5)
-  let charges[k] = q_to - q_from
-  let k = k + 1
-end
-if failed > 0
-  echo "pump_free: $&failed measures failed"
-  quit 1
-end
-echo "charges $&charges" > pump_free.txt
 .endc
+.include pump_free.ctl

@@ -81,7 +81,7 @@ if reset_compare_value >= 0
   meas tran up_fall when v(up)=$&half fall=1 td=$&after
   meas tran dn_rise when v(dn)=$&half rise=1 td=$&after
   meas tran dn_fall when v(dn)=$&half fall=1 td=$&after
-  let failed = failed + (up_rise < 0) + (up_fall < 0) + (dn_rise < 0) + (dn_fall < 0)
+  let failed = failed + (up_rise lt 0) + (up_fall lt 0) + (dn_rise lt 0) + (dn_fall lt 0)
   let pfd_reset = max(up_fall - up_rise, dn_fall - dn_rise)
 end
 
@@ -98,7 +98,7 @@ if delay_compare_value >= 0
   let half_current = peak/2
   let current_edge = -1
   meas tran current_edge when into=$&half_current rise=1 td=$&after
-  let failed = failed + (ref_edge < 0) + (current_edge < 0) + (peak < 1e-3)
+  let failed = failed + (ref_edge lt 0) + (current_edge lt 0) + (peak lt 1e-3)
   let pfd_delay = current_edge - ref_edge
 end
 

@@ -1,8 +1,8 @@
 * Drain-node charge sharing of one state, charge into a held tune node at every compare edge
 * sharing.spice sets the up, upb, dn and dnb sources (both pulses pfd_reset long at zero offset
 * from compare k at 5 + 10 k ns), the bw levels and the tune steps: vtune and Cz's node sit at
-* vdd/2 for two periods, step 0.3 V down on the falling edge at 20 ns and to 0.3 V above vdd/2
-* at 40 ns.
+* vdd/2 for one period, step 0.3 V down on the falling edge at 10 ns and to 0.3 V above vdd/2
+* at 30 ns. A second period at rest left every charge within 0.2 fC (state 5, typ).
 
 .csparam vdd_value={vdd}
 Vdd vdd 0 {vdd}
@@ -37,18 +37,21 @@ Vprobe set vtune 0
 .option method=trap
 .control
 set noaskquit
-tran 10p 61n 0 0.1n
+tran 10p 51n 0 0.1n
 let into = -i(vprobe)
 
 * charge from 3 ns before each compare edge to 4.5 ns after it
-let charges = vector(6)*0
+* A failed meas keeps the value of the last one that worked, so a window past the end of the run
+* is caught by its time.
+let charges = vector(5)*0
 let failed = 0
-foreach k 0 1 2 3 4 5
+let run_end = time[length(time) - 1]
+foreach k 0 1 2 3 4
   let from = 2e-9 + $k*10e-9
   let to = from + 7.5e-9
   let charge = 1
   meas tran charge integ into from=$&from to=$&to
-  let failed = failed + (abs(charge) > 1e-9)
+  let failed = failed + (abs(charge) gt 1e-9) + (to gt run_end)
   let charges[$k] = charge
 end
 if failed > 0

@@ -34,8 +34,11 @@ Cw_vtune vtune 0 30f
 set noaskquit
 tran 10p 300n 0 1n
 let charge = cz_value*v(xcpf.cz) + cp_value*v(vtune)
+* A failed meas keeps the value of the last one that worked, so a window past the end of the run
+* is caught by its time.
 let stepq = vector(9)*0
 let failed = 0
+let run_end = time[length(time) - 1]
 foreach k 0 1 2 3 4 5 6 7 8
   let edge = 20e-9 + $k*30e-9
   let early = edge - 9e-9
@@ -50,7 +53,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   * leakage taken from the 8 ns before the move
   let drift = (q_before - q_early)/8e-9
   let stepq[$k] = q_after - q_before - drift*26e-9
-  let failed = failed + (abs(q_early) > 0.5) + (abs(q_before) > 0.5) + (abs(q_after) > 0.5)
+  let failed = failed + (abs(q_early) gt 0.5) + (abs(q_before) gt 0.5) + (abs(q_after) gt 0.5) + (after gt run_end)
 end
 if failed > 0
   echo "pump_stepq: $&failed measures failed"

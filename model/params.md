@@ -112,7 +112,10 @@ shares charge with Cp, so vtune moves by CS / 2 / (Cp + CS / 2) of its
 distance from the dummy node, with CB or CA as vtune sits below or above it.
 The dummy node follows vtune with the time constant `dummy_tau`. At lock the
 two sit together and nothing is shared, so this matters only where vtune
-moves far within a few tens of ns, as in the wide state's slewing.
+moves far within a few tens of ns, as in the wide state's slewing. The model
+bench measures every state and writes 0 for a state that shares nothing
+measurable, and leaves out the lines (and `dummy_tau`) when no state
+shares.
 
 A band change puts the old band's frequency offset on the oscillator and lets
 it decay with the time constant `band_settle`. The PFD adds `pfd_delay` to

@@ -15,8 +15,9 @@ ngspice thread each.
 | `osc_ac` | oscillator, coil, bias, prescaler, buffer | small-signal resonance of the 16 bands at vdd/2 |
 | `osc_edge` | the same | tune curves of bands 0 and 15 from 0 V to vdd, `band_settle` from a band change 0 to 15 at vdd/2 |
 | `osc_bandN` | the same | tune curve of band N from 0 V to vdd, for the bands nearest 3.00 and 3.10 GHz; the 3.10 GHz band's run also gives the tune-port capacitance and the prescaler delay |
-| `pump_seq` | bias, PFD, cpf | `pump_qnet` of states 0 to 5, `pump_enable` of the wide state, `pfd_delay` |
-| `pump_share` | bias, PFD, cpf | `pump_qnet` of the wide state, `pfd_reset`, `pump_share 6`, `dummy_tau` |
+| `pump_seq` | bias, PFD, cpf | `pump_qnet` of every state, `pump_enable` of the wide state, `pfd_delay`, `pfd_reset` |
+| `pump_sharingS` | bias, cpf, kit-cell pulse drivers | `pump_share S` of state S (one run a state), `dummy_tau` |
+| `pump_free` | bias, cpf, kit-cell pulse drivers | `pump_gain` of every state, the charge per ps of offset at a free tune node |
 | `div_swallow` | swallow counter | counter delay from its clock to fb |
 | `rz_ac` | rzarray, lfcaps | `rz` of the seven states and `cz` at vdd/2 |
 | `pump_dc` | bias, cpf | `pump_up` and `pump_dn` on a 13-point grid from 0 to vdd, cpf's own capacitance at 100 MHz |
@@ -44,38 +45,51 @@ The pump reference comes from the bias cell, so the tables follow the
 resistor corner. A leg pressed against a rail can read a few nA of the wrong
 sign, which is written as 0. A larger negative value fails the bench.
 
-Net charge, enable time, PFD timing and drain-node sharing. Two runs drive
-the PFD from the reference and fb through the same kit buffer into the same
-20 fF, with vtune held by a source and Cz's inner node held at the same
-level, so that the filter carries no current. In `pump_seq` bw starts in the
-wide state for one period and then steps down as the sequencer does at zero
-phase error, one state every two periods on fb's falling edge. A state's
-`pump_qnet` is the charge into vtune over its second period, from 3 ns before
-the compare edge to 4.5 ns after it, which leaves out the bw moves. Then bw
-moves from 0 to 6 with the reference 1 ns early for three periods.
-`pump_enable 6` is the time from the move to the first compare edge whose
-charge is within 1 % of the third's (`dipra_model enablefit`), and
-`pfd_delay` runs from the third early reference edge to half the pump's peak
-current. `pump_share` stays in the wide state. Its second period at zero
-error gives the wide state's `pump_qnet`, and `pfd_reset` is the longer of
-the up and dn widths at its second compare edge. Then vtune and Cz step
-0.3 V down and, 20 ns later, to 0.3 V above vdd/2. The charges of the two
-periods after each step give `pump_share 6` and `dummy_tau`
-(`dipra_model sharefit`, `doc/notes/model-drain-sharing.md`).
+Net charge, enable time and PFD timing. `pump_seq` drives the PFD from the
+reference and fb through the same kit buffer into the same 20 fF, with vtune
+held by a source and Cz's inner node held at the same level, so that the
+filter carries no current. bw starts in the wide state for two periods and
+then steps down as the sequencer does at zero phase error, one state every
+two periods on fb's falling edge. A state's `pump_qnet` is the charge into
+vtune over its second period, from 3 ns before the compare edge to 4.5 ns
+after it, which leaves out the bw moves, and `pfd_reset` is the longer of
+the up and dn widths at the second compare edge. Then bw moves from 0 to 6
+with the reference 1 ns early for three periods. `pump_enable 6` is the time
+from the move to the first compare edge whose charge is within 1 % of the
+third's (`dipra_model enablefit`), and `pfd_delay` runs from the third early
+reference edge to half the pump's peak current. The early edges come last
+because each draws a whole pulse from the dummy node, which then takes tens
+of ns to come back to vtune while it shares charge at every compare edge. A
+form of the run that read the wide state's net charge 25 ns after the early
+edges gave -45.6 fC against -33.0 fC before them (typ). The run uses a
+reltol of 1e-4, for the reason in `doc/notes/char-pump-qnet.md`. The other
+states' enable times are written as 0, since the sequencer joins legs only
+on its move from 0 to 6 and the model uses the time only where legs join.
 
-The split is there because of the dummy node. An early reference edge draws a
-whole pulse from it, and a bw move switches the amplifier's tails, and the
-dummy node then takes tens of ns to come back to vtune while it shares charge
-at every compare edge. So no net charge is read after the early edges, and
-the steps run from the operating point. A form of the run that read the wide
-state's net charge 25 ns after the early edges gave -45.6 fC against -33.0 fC
-before them (typ), and one that put the steps six periods after the early
-edges still read -68.6 fC in the last of those periods at slow, against
--30.2 fC at rest (`doc/notes/model-bench-cpu.md`). Both runs use a reltol of
-1e-4, for the reason in `doc/notes/char-pump-qnet.md`. The other states' enable times and
-sharing are written as 0. The sequencer joins legs only on its move from 0
-to 6, and the model uses the time only where legs join. The sharing of the
-other states is not measured.
+Drain-node sharing. Each state has a run of its own from the operating point
+(`pump_sharing.cir`), with vtune and Cz's node held as above. up and dn come
+from PWL sources through an inv_2 and an inv_4, the PFD's own output stage,
+both on for `pfd_reset` at every compare edge. After one period at rest,
+vtune and Cz step 0.3 V down and, 20 ns later, to 0.3 V above vdd/2, and the
+charges of the two periods after each step, less the state's own net charge
+(the period at rest), give `pump_share S` (`dipra_model sharefit`,
+`doc/notes/model-drain-sharing.md`). A state whose four charges all stay
+under 2 fC shares nothing and is written as 0. `dummy_tau` comes from the
+widest state with any sharing. The runs for states 5 to 0 go one after the
+other beside the last runs of the bench.
+
+Free-node gain. `pump_free.cir` drives the pump with the same kit-cell
+drivers, but vtune is free, loaded by a capacitor of the measured tune port
+and the 30 fF of wire, and Cz sits behind Rz as in the loop. Each state from
+6 down to 0 gets three compare edges: one at zero offset, one with up early
+by the state's offset and one with dn early by it, and bw moves on fb's
+falling edge after the third. The offset is 10 ps in the wide state and
+grows by the square root of 2 a state below (80 ps in state 0), so every
+state's pulse moves vtune by a similar few tens of mV. A period's charge is
+the change of Cz v(cz) + Cp v(vtune) from 3 ns before its compare edge to
+4.5 ns after it, with Cp the bench's `cp`, and the state's `pump_gain` is the
+difference of the two offset periods over twice the offset (`dipra_model
+gainfit`, `doc/notes/model-free-gain.md`).
 
 Switch charge. The filter floats with the tune port as a capacitor of the
 measured value, the pump idle and vtune at vdd/2. Each move's charge is the
@@ -150,4 +164,7 @@ to 0.7 MHz and the tune port by 5 % at typ in an ad hoc run), a reltol of
 place of two (the first period after a move carries about 10 fC more in
 states 3 to 5, `doc/notes/char-pump-qnet.md`).
 
-The net-charge run has since become two runs of 16 and 6 periods; `doc/notes/model-bench-cpu.md` has the CPU time of that form.
+The net-charge run has since become one run of 17 periods beside seven
+short sharing runs and the free-node run. `doc/notes/model-bench-cpu.md`
+has the CPU time of each form, and `doc/notes/model-free-gain.md` the
+figures of the present one.

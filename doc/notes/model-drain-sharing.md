@@ -42,14 +42,11 @@ state's `pump_share`, taken below or above the dummy node as vtune sits
 (`model/params.md`). The unit test `pump share` checks the pull-back with
 both capacitances, a slow and a following dummy node, and the file's checks.
 
-The model and agree benches read the wide state's values from two steps at
-the end of the net-charge run. vtune and Cz's node step 0.3 V down from vdd/2
-and, 20 ns later, to 0.3 V above it, and the charge of the two periods after
-each step gives the capacitance below and above the dummy node and the time
-constant (`dipra_model sharefit`, with its known-answer test `share
-figures`). At typ the agree bench read 1.97 pF below, 3.10 pF above and
-22.9 ns (16.9 ns from the step up). The other states are not measured and
-are written as 0, so the model takes the effect in the wide state only.
+The model and agree benches read the values from two steps of the held tune
+node. vtune and Cz's node step 0.3 V down from vdd/2 and, 20 ns later, to
+0.3 V above it, and the charge of the two periods after each step gives the
+capacitance below and above the dummy node and the time constant
+(`dipra_model sharefit`, with its known-answer test `share figures`).
 
 The reading depends on where the dummy node stands before the steps. A first
 form of the run put the steps right after the periods with the early
@@ -58,7 +55,37 @@ reference edge, which draw whole pulses from the dummy node. At slow it read
 in the agree bench, after one. Another put them 20 ns after a bw move from
 0 to 6 and read 3.59 pF below and 12.6 ns at typ. Six periods at rest after
 the early edges were not enough at slow, where the last of them still read
--68.6 fC against -30.2 fC at rest, so both benches now run the steps on
-their own, after two periods at zero error in the wide state from the
-operating point (`doc/notes/model-bench-cpu.md`). At slow that read 2.73 pF
-below against 2.57 pF after the rest periods.
+-68.6 fC against -30.2 fC at rest. So the PFD-driven steps ran on their own, after two
+periods at zero error from the operating point.
+
+## Every state
+
+The first form measured the wide state alone and wrote the other states as
+0. The model bench now gives every state a run of its own
+(`benches/char/pump_sharing.cir`), with the pulses from PWL sources through
+the PFD's output stage of kit inverters rather than through the PFD, so the
+runs need no tight tolerance, and the agree bench runs the same deck in the
+wide state. The state's own net charge at zero error (a period at rest
+before the steps) is taken out of the four charges before the fit. Without
+the PFD one period at rest is enough: a second one left every charge of
+state 5 within 0.2 fC (typ, hand runs). In the wide state at
+typ that was -33 fC against +466 fC in the first period after the step down,
+so leaving it in had put about 7 % less capacitance below. A state whose
+four charges stay under 2 fC after that is written as sharing nothing.
+
+Model bench at typ on the netlists of revision e76c295 (schematic), in pF
+below and above the dummy node, and the dummy node's time constant from the
+step down:
+
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| below | 0.139 | 0.165 | 0.211 | 0.360 | 0.750 | 1.359 | 2.204 |
+| above | 0.173 | 0.186 | 0.240 | 0.452 | 0.962 | 1.762 | 3.100 |
+| tau (ns) | 14.9 | 18.2 | 21.1 | 22.6 | 18.0 | 19.1 | 23.0 |
+
+The first PFD-driven form read 1.98 and 3.05 pF in the wide state on the
+same netlists. Even the nominal state shares 0.14 pF against a Cp of
+1.03 pF, because every leg's drain nodes sit at the dummy node while they
+are steered there. With every state in the model the worst hop at typ went
+from 3.08 to 3.69 us (a spread hop from 3.10 to 3.00 GHz), with the reset
+step times of `doc/notes/hop-step-times.md`.
