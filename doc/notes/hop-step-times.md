@@ -85,6 +85,39 @@ schedule settles within 2.5 us, while the stepped schedule is still stepping
 at 1.89 us and then settles within 3.5 us. The forced hops, where the one
 step leaves a large residual to the slow nominal state, set both figures.
 
+## Again on the merged pump
+
+After the pump with the fixed input stage (revision 6dc41d9) and with the
+model bench's sharing of every state and free-node gain, the choice was made
+again on the parameter files that the model bench wrote at each corner of
+revision 1d9c0bf (schematic, model figures). The rule's forced cases still
+agree on the first two states (22.5 to 33.0 cycles wide, 51.8 to 74.7 in
+state 5), but states 4 to 1 now creep to their final value in some of them
+and cross only after 100 to 750 cycles. The same search as above, started
+from the reset values, found nothing better than 0.02 us, so the reset
+values stand. In us over the 4378 cases:
+
+| t0..t6 | Corner | hop_us | worst spread | worst forced | hop_onestep_us | one-step spread | one-step forced |
+|---|---|---|---|---|---|---|---|
+| 56, 15, 65, 1, 15, 18, 19 (reset values) | typ | 3.44 | 3.44 | 3.07 | 4.53 | 2.95 | 4.53 |
+| 56, 15, 65, 1, 15, 18, 19 (reset values) | slow | 3.48 | 2.97 | 3.48 | 5.57 | 2.08 | 5.57 |
+| 56, 15, 65, 1, 15, 18, 19 (reset values) | fast | 3.47 | 3.39 | 3.47 | 4.93 | 2.41 | 4.93 |
+| 17, 16, 75, 2, 10, 13, 13 (rule, forced cases) | typ | 3.75 | 2.41 | 3.75 | 4.01 | 3.13 | 4.01 |
+| 17, 16, 75, 2, 10, 13, 13 (rule, forced cases) | slow | 4.81 | 2.93 | 4.81 | 4.64 | 2.63 | 4.64 |
+| 17, 16, 75, 2, 10, 13, 13 (rule, forced cases) | fast | 2.94 | 2.94 | 2.54 | 4.13 | 2.90 | 4.13 |
+| 40, 40, 6, 8, 11, 15, 22 (first choice) | typ | 3.92 | 2.82 | 3.92 | 4.53 | 2.95 | 4.53 |
+| 40, 40, 6, 8, 11, 15, 22 (first choice) | slow | 5.35 | 2.74 | 5.35 | 5.60 | 2.15 | 5.60 |
+| 40, 40, 6, 8, 11, 15, 22 (first choice) | fast | 4.17 | 2.83 | 4.17 | 4.93 | 2.45 | 4.93 |
+
+The one-step schedule's best wide time on these files is again about 31
+cycles, with 4.51 us worst over the forced and ordinary hops at the three
+corners. So the stepped hop with the reset values settles first over the
+case list at every corner, by 1.1 to 2.1 us against the one-step at the same
+wide time. As before, the one-step settles first in the ordinary hops. Note
+that on this pump the margin row fails in the wide state (41.6 deg at typ,
+35.1 deg at fast, `doc/notes/model-free-gain.md`), while the hops still run
+on the DC tables, so these hop figures are the model's, not yet the pump's.
+
 The reset schedule is 47 cycles longer than the one before, which lengthens
 any transistor run that must reach the nominal state, such as the lock
 bench's settling run, by about 0.5 us.

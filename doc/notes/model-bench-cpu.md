@@ -155,3 +155,40 @@ cost a simulated ns is the only lever left there. The deck
 (`benches/agree_step.cir`) was not changed here, and its 100 ps step cap is
 the one at which the lock bench's settling run found that larger caps moved
 the result (`doc/notes/lock-cpu-time.md`).
+
+## Free-node gain and sharing in every state
+
+The margin now takes each state's gain at a free tune node and the model
+takes the drain-node sharing of every state (`doc/notes/model-free-gain.md`,
+`doc/notes/model-drain-sharing.md`), which adds runs to the model bench. To
+pay for part of them, the PFD-driven sharing run (`pump_share`, six periods
+at reltol 1e-4, about 42 CPU-s at typ) is gone. Its two periods at zero
+error, which gave the wide state's net charge and `pfd_reset`, are now the
+first two of `pump_seq` (17 periods in place of 16), and the wide state's
+sharing comes from the same short PWL-driven run as every other state's. In
+the agree bench that run takes the place of `pump_share` too, and its
+`pump_seq` holds two periods at zero error and one with the early edge. On
+the same netlists the net charges and both PFD times came out as before to
+within 0.01 fC and to the last digit (typ). The figures command runs each
+distinct hop once, and the reset step times repeat many (state 4's single
+cycle does not spread), so it takes about 8 CPU-s in place of 20.
+
+CPU-seconds of the ngspice runs at typ, model bench (`signoff sim`, load
+average 8 to 11 from other runs, so about a quarter above the same runs on a
+quiet machine; the runs that did the same work took 260 CPU-s against
+203):
+
+| Run | Before | After |
+|---|---|---|
+| `pump_seq` | 103 | 133 |
+| `pump_share` | 40 | |
+| `pump_sharing6` to `pump_sharing0` | | 19, 19, 15, 12, 9, 12, 11 (six periods each) |
+| `pump_free` | | 43 |
+| the other runs | 233 | 294 |
+| all ngspice runs | 376 | 564 |
+
+Normalised to the quiet machine, the bench grows by about 90 CPU-s a
+corner. The sharing runs have since dropped their second period at rest,
+which moved no charge by more than 0.2 fC. A free-node run without its
+zero-offset period after each move (14 periods in place of 21) would save
+about a third of that run, but it read states 5 and 4 5.5 % and 16 % low.

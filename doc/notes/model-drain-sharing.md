@@ -89,3 +89,16 @@ same netlists. Even the nominal state shares 0.14 pF against a Cp of
 are steered there. With every state in the model the worst hop at typ went
 from 3.08 to 3.69 us (a spread hop from 3.10 to 3.00 GHz), with the reset
 step times of `doc/notes/hop-step-times.md`.
+
+The pump with the fixed input stage (revision 6dc41d9) shares more in the
+upper states. Model bench on the netlists of revision 1d9c0bf (schematic),
+pF below and above the dummy node:
+
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| typ | 0.121, 0.129 | 0.151, 0.165 | 0.207, 0.244 | 0.389, 0.480 | 0.885, 1.094 | 2.034, 2.362 | 4.579, 5.071 |
+| fast | 0.170, 0.189 | 0.187, 0.214 | 0.245, 0.295 | 0.424, 0.532 | 0.972, 1.201 | 2.267, 2.665 | 4.942, 5.991 |
+
+`dummy_tau` read 15.2 ns at typ, 27.1 ns at slow and 9.3 ns at fast, so the
+dummy node still follows vtune far slower than the 2 ns that the
+architecture asks, and no state's sharing falls under the 2 fC floor.

@@ -61,3 +61,31 @@ of state 4 with the DC tables, so on this pump the loop is not widened
 eightfold. `pm_min_deg` reads 46.09 deg at typ and 55.87 deg at slow, both
 set by the wide state. The zero-offset periods put +57 fC (state 6) and
 +8 fC (state 5) on the free node at typ, and -3 to -20 fC in states 0 to 4.
+
+## On the pump with the fixed input stage
+
+The pump of revision 6dc41d9 (one always-on input stage for the replica
+amplifier, twelve reservoir units) delivers less at a free node, and its
+switched drain nodes share more: 4.58 pF below and 5.07 pF above the dummy
+node in the wide state at typ against 2.20 and 3.10 pF before, with a dummy
+node time constant of 15.2 ns. Model bench on the netlists of revision
+1d9c0bf (schematic), gain against the DC mean in mA, and least margin of
+each state with the free-node gain (and with the DC tables):
+
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| typ, mA | 0.080 / 0.099 | 0.161 / 0.199 | 0.305 / 0.397 | 0.566 / 0.795 | 0.984 / 1.590 | 1.393 / 3.179 | 1.476 / 6.358 |
+| slow, mA | 0.062 / 0.087 | 0.127 / 0.174 | 0.245 / 0.347 | 0.497 / 0.694 | 0.870 / 1.388 | 1.199 / 2.777 | 1.294 / 5.553 |
+| typ, deg | 62.9 (65.0) | 62.8 (64.8) | 62.0 (64.6) | 60.8 (64.2) | 58.5 (63.5) | 52.8 (62.3) | 41.6 (59.5) |
+| slow, deg | 65.5 (67.5) | 65.7 (67.3) | 65.2 (66.9) | 64.9 (66.2) | 63.3 (65.2) | 58.2 (63.6) | 47.8 (60.9) |
+
+At fast the wide state gave 1.744 against 7.846 mA (22 %) and state 0
+0.101 against 0.123 mA. The wide state delivers 22 to 23 % of its DC current
+at every corner, and
+`pm_min_deg` reads 41.6 deg at typ and 35.14 deg at fast, under the 45 deg
+of the row, and 47.75 deg at slow, each set by the wide state at a crossover
+near 2 MHz.
+That agrees with the review's estimate of 38 to 49 deg for a pump at 16 to
+30 % of its gain. The margin row now fails where the pump fails, which is
+what the change is for. The pump's own note on its free-node gain
+(`doc/notes/cp-free-node-gain.md`) gives the causes.
