@@ -443,7 +443,7 @@ pump_rows() {
     END { if (bad) exit 1; for (s = first; s < 7; s++) print name, s row[s] }' "$2" || fail "garbled $2"
 }
 
-# Net charge and enable from the sequence run, the wide state's net charge from the step run
+# Net charge and enable from the sequence run
 # Each state's figure is its second period. Legs join only on the move from 0 to 6. The enable
 # time is that of the first compare edge after the move whose charge comes within 1 % of the
 # third period's (`dipra_model enablefit`).

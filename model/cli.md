@@ -13,7 +13,7 @@ build/bin/dipra_model figures PARAMS [--steps T0,..,T6]
 ```
 
 Prints `hop_us`, `hop_onestep_us` and `pm_min_deg`. It takes under a
-CPU-minute (about 20 s on the typ file of the model bench). `--steps` takes
+CPU-minute (about 10 s on the typ file of the model bench). `--steps` takes
 another nominal schedule in place of the logic's reset values, which is how
 candidate schedules are compared.
 
