@@ -16,8 +16,9 @@ edge. There is one source for them, the parameters RESET_T0 to RESET_T6 of
 `build/model/nominal_steps.hpp`, which sets the loop model's `nominalSteps`,
 and `tests/cases/logic/make_params.sh` reads them for the logic bench's
 preset contents. So the model's nominal schedule and the product's reset
-values can't drift apart. The lock bench is meant to read them from the RTL
-as well (see "Frequency error and settling" in the architecture).
+values can't drift apart. The lock bench should read them from the RTL as
+well ("Dipra architecture", section "Frequency error and settling"), but it
+still presets 20 cycles a step (`doc/notes/lock-step-times.md`).
 
 ## The rule
 
