@@ -116,11 +116,12 @@ int sharefitCommand(int argc, char** argv)
     auto charges = numbers(argc, argv, next);
     if (charges.size() != 4) throw UsageError("sharefit needs four charges");
     auto given = options(argc, argv, next);
-    checkKnown(given, {"delay", "step", "period"});
+    checkKnown(given, {"delay", "step", "period", "rest", "floor"});
     ShareFigures figures = shareFigures(charges, numberOption(given, "delay"), numberOption(given, "step"),
-                                        numberOption(given, "period"));
-    std::printf("share_below = %.4e\nshare_above = %.4e\ndummy_tau = %.4e\ndummy_tau_up = %.4e\n", figures.below,
-                figures.above, figures.tau, figures.tauUp);
+                                        numberOption(given, "period"), given.count("rest") ? numberOption(given, "rest") : 0,
+                                        given.count("floor") ? numberOption(given, "floor") : 0);
+    std::printf("share_below = %.4e\nshare_above = %.4e\ndummy_tau = %.4e\ndummy_tau_up = %.4e\nshare_none = %d\n",
+                figures.below, figures.above, figures.tau, figures.tauUp, figures.none ? 1 : 0);
     return 0;
 }
 
@@ -131,6 +132,28 @@ int enablefitCommand(int argc, char** argv)
     auto given = options(argc, argv, next);
     checkKnown(given, {"period"});
     std::printf("enable = %.4e\n", enableTime(charges, numberOption(given, "period")));
+    return 0;
+}
+
+int gainfitCommand(int argc, char** argv)
+{
+    int next = 2;
+    auto charges = numbers(argc, argv, next);
+    auto given = options(argc, argv, next);
+    checkKnown(given, {"offsets"});
+    if (!given.count("offsets")) throw UsageError("--offsets is missing");
+    std::vector<double> offsets;
+    std::istringstream list(given["offsets"]);
+    for (std::string item; std::getline(list, item, ',');) {
+        char* end = nullptr;
+        double value = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end || !std::isfinite(value)) throw UsageError("--offsets '" + item + "' is not a number");
+        offsets.push_back(value);
+    }
+    FreeGain figures = freeGain(charges, offsets);
+    for (int state = 0; state < 7; ++state) {
+        std::printf("gain %d %.5e\nrest %d %.5e\n", state, figures.gain[state], state, figures.rest[state]);
+    }
     return 0;
 }
 
@@ -148,11 +171,47 @@ int marginCommand(int argc, char** argv)
     return 0;
 }
 
+// seven fb cycle counts, comma separated
+std::array<int, 7> stepsOption(const std::string& text)
+{
+    std::array<int, 7> steps{};
+    std::istringstream list(text);
+    std::string item;
+    int count = 0;
+    while (std::getline(list, item, ',')) {
+        char* end = nullptr;
+        long value = std::strtol(item.c_str(), &end, 10);
+        if (item.empty() || *end || value < 1 || value > 4095 || count >= 7) {
+            throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+        }
+        steps[count++] = int(value);
+    }
+    if (count != 7) throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
+    return steps;
+}
+
 int figuresCommand(int argc, char** argv)
 {
-    if (argc != 3) throw UsageError("figures needs PARAMS");
+    if (argc < 3) throw UsageError("figures needs PARAMS");
     Params params = loadParams(argv[2]);
-    return printFigures(params, std::cout);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"steps"});
+    return printFigures(params, std::cout, given.count("steps") ? stepsOption(given["steps"]) : nominalSteps);
+}
+
+int ruleCommand(int argc, char** argv)
+{
+    if (argc < 3) throw UsageError("rule needs PARAMS");
+    Params params = loadParams(argv[2]);
+    auto given = options(argc, argv, 3);
+    checkKnown(given, {"hold"});
+    int hold = 1000;
+    if (given.count("hold")) {
+        double value = numberOption(given, "hold");
+        if (value != std::floor(value) || value < 10 || value > 4095) throw UsageError("--hold takes 10 to 4095 fb cycles");
+        hold = int(value);
+    }
+    return printRule(params, std::cout, hold);
 }
 
 int hopCommand(int argc, char** argv)
@@ -161,21 +220,7 @@ int hopCommand(int argc, char** argv)
     Params params = loadParams(argv[2]);
     auto given = options(argc, argv, 3);
     checkKnown(given, {"schedule", "trace", "to", "steps", "residual"});
-    std::array<int, 7> steps = nominalSteps;
-    if (given.count("steps")) {
-        std::istringstream list(given["steps"]);
-        std::string item;
-        int count = 0;
-        while (std::getline(list, item, ',')) {
-            char* end = nullptr;
-            long value = std::strtol(item.c_str(), &end, 10);
-            if (item.empty() || *end || value < 1 || value > 4095 || count >= 7) {
-                throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
-            }
-            steps[count++] = int(value);
-        }
-        if (count != 7) throw UsageError("--steps takes seven fb cycle counts from 1 to 4095, comma separated");
-    }
+    std::array<int, 7> steps = given.count("steps") ? stepsOption(given["steps"]) : nominalSteps;
     int band3000 = nearestBand(params, 0), band3100 = nearestBand(params, 1);
     if (given.count("residual")) {
         const std::string& way = given["residual"];
@@ -190,12 +235,14 @@ int hopCommand(int argc, char** argv)
 
 void usage()
 {
-    std::cerr << "usage: dipra_model figures PARAMS\n"
+    std::cerr << "usage: dipra_model figures PARAMS [--steps T0,..,T6]\n"
                  "       dipra_model step PARAMS --band B --n-from 30 --n-to 31 --vtune V --trace FILE\n"
                  "       dipra_model stepfig TRACE --target HZ\n"
-                 "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T\n"
+                 "       dipra_model sharefit Q1 Q2 Q3 Q4 --delay T --step V --period T [--rest Q] [--floor Q]\n"
                  "       dipra_model enablefit Q1 ... Qn --period T\n"
+                 "       dipra_model gainfit Q1 ... Q21 --offsets D6,..,D0\n"
                  "       dipra_model margin PARAMS\n"
+                 "       dipra_model rule PARAMS [--hold CYCLES]\n"
                  "       dipra_model hop PARAMS [--schedule stepped|onestep] [--to 30|31] [--steps T0,..,T6]\n"
                  "                          [--residual up|down] [--trace FILE]\n";
 }
@@ -216,7 +263,9 @@ int main(int argc, char** argv)
         if (command == "margin") return marginCommand(argc, argv);
         if (command == "sharefit") return sharefitCommand(argc, argv);
         if (command == "enablefit") return enablefitCommand(argc, argv);
+        if (command == "gainfit") return gainfitCommand(argc, argv);
         if (command == "hop") return hopCommand(argc, argv);
+        if (command == "rule") return ruleCommand(argc, argv);
         usage();
         return 2;
     } catch (const UsageError& error) {
