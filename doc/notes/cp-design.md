@@ -50,7 +50,10 @@ longer switch, so they are sized for their current only.
 
 The steering drivers are the ones of the previous pump: each leg has its own driver gated by
 its enable, each switch turns on fast and off slowly so that a pair never opens both at once,
-and an always-on pass gate delays each enb to meet en.
+and an always-on pass gate delays each enb to meet en. One make-before-break cell for both sides with local
+final drivers was tried and kept the net charge at zero phase error within 30 fC in every state
+at every corner, but it missed the enable disturbance row at slow; the note on steering driver
+timing has its figures.
 
 ## Figures
 

@@ -17,6 +17,7 @@ over periods 3 to 5, and the gain is the difference between +20 and -20 ps over 
 | same, 25 pF reservoir | 0.77, 12 % | 2.41, 38 % | 0.21, 3 % | gain_res3_typ |
 | same, sources at half width and length | 0.41, 6 % | 1.59, 25 % | 0.22, 3 % | gain_cd1_typ |
 | same, ideal sources with the drain capacitance kept | 1.61, 25 % | 3.42, 54 % | 0.26, 4 % | gain_ideal_typ |
+| fixed input stage, 101 pF, one make-before-break cell and local drivers | 0.16, 3 % | 1.24, 19 % | 0.20, 3 % | gain_f15b_typ |
 
 All rows are typ, schematic, hand runs of the gain deck. The last row replaces each leg's
 source and sink by an ideal current source with a linear capacitor of the device's drain
@@ -48,7 +49,10 @@ typ) show them.
 
 ## Status
 
-Not fixed. The first step is the driver timing (equal edges on both sides from one
-make-before-break cell), which takes out most of the ripple and so the compliance loss at the
-window ends. A smaller switched drain node needs the sources' drains kept away from out, for
-example by a cascode, which the 0.3 V of headroom at vdd - 0.3 V leaves little room for.
+Not fixed. The driver attempt of the note on steering driver timing cut the jump at the end of
+each pulse from +140 to +40 mV, but the sink still closed 28 ps before the source, and the
+gain at vmid fell to 19 %, so equal edges alone are not enough and the deck's three periods a
+case may also be too few for a figure this sensitive. The gain deck has no known-answer test
+and is not a bench. A smaller switched drain node needs the sources' drains kept away from
+out, for example by a cascode, which the 0.3 V of headroom at vdd - 0.3 V leaves little room
+for.
