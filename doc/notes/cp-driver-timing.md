@@ -2,10 +2,10 @@
 
 ## Failure
 
-The drawn pump carried +846 fC a period at zero phase error in the wide state against
--22.9 fC on the schematic (see "Pump layout (cp)"), because each leg's
-driver made the make-before-break overlap with deliberately weak slow-off devices, whose edges
-moved with the 220 to 390 fF of wiring on the switch gate lines.
+The drawn pump carried +846 fC a period at zero phase error in the wide state against -22.9 fC
+on the schematic (see "Pump layout (cp)"), because each leg's driver made the make-before-break
+overlap with deliberately weak slow-off devices, whose edges moved with the 220 to 390 fF of
+wiring on the switch gate lines.
 
 ## Attempt
 
@@ -43,9 +43,9 @@ each sized for the source's gate line and its wiring, are the next step and have
 
 The first form of the enable cell made the out switches join two inverter delays before the
 dummy switches leave. At slow the legs already on then moved 1.01 % (pump bench, run
-pump-f15b-slow) against the 1 % row, and four delays gave 1.13 % (run pump-f15e-slow). During
-the gap the changing leg's source drain sits between its two switches and kicks icp through the
-source's gate-drain capacitance. Both enables from the same edge within a gate delay gave 1.07 %
+pump-f15b-slow) against the 1 % row, and four delays gave 1.13 % (run pump-f15e-slow). We
+expected the changing leg's source drain, which sits between its two switches during the gap,
+to kick icp through the source's gate-drain capacitance. Both enables from the same edge within a gate delay gave 1.07 %
 (run pump-f15g-slow), so the gap is not the cause. A fifth 8.4 pF unit on icp did not lower it
 either (1.07 %, run pump-f15h-slow), and the slow power-down case then no longer settled
 within the bench's 6 us. The worst move is 1 ns after leg 6 leaves (the edges at 190 and
