@@ -45,14 +45,14 @@ The first form of the enable cell made the out switches join two inverter delays
 dummy switches leave. At slow the legs already on then moved 1.01 % (pump bench, run
 pump-f15b-slow) against the 1 % row, and four delays gave 1.13 % (run pump-f15e-slow). We
 expected the changing leg's source drain, which sits between its two switches during the gap,
-to kick icp through the source's gate-drain capacitance. Both enables from the same edge within a gate delay gave 1.07 %
-(run pump-f15g-slow), so the gap is not the cause. A fifth 8.4 pF unit on icp did not lower it
-either (1.07 %, run pump-f15h-slow), and the slow power-down case then no longer settled
-within the bench's 6 us. The worst move is 1 ns after leg 6 leaves (the edges at 190 and
-400 ns of the enable case), too soon for icp's slow recovery, so the kick is a fast one. We
-suspect the sink side: the leaving leg's sink drains go from out to the dummy node, which the
-28 ps between the two sides' edges jolts, and they kick nbias through the sinks' gate-drain
-capacitance. That has not been checked.
+to kick icp through the source's gate-drain capacitance. Both enables from the same edge within
+a gate delay gave 1.07 % (run pump-f15g-slow), so the gap is not the cause. A fifth 8.4 pF unit
+on icp did not lower it either (1.07 %, run pump-f15h-slow), and the slow power-down case then
+no longer settled within the bench's 6 us. The worst move is 1 ns after leg 6 leaves (the edges
+at 190 and 400 ns of the enable case), too soon for icp's slow recovery, so the kick is a fast
+one. We suspect the sink side: the leaving leg's sink drains go from out to the dummy node,
+which the 28 ps between the two sides' edges jolts, and they kick nbias through the sinks'
+gate-drain capacitance. That has not been checked.
 
 ## Status
 
