@@ -70,12 +70,13 @@ Schematic, `signoff sim signoff/dipra.toml pump` and `glitch` at each corner.
 | pump.qnet6_fc | | -33.8 | -43.9 | -41.4 | -22.9 at typ |
 | glitch.peak_mv | 3 mV | 15.6 | 14.2 | 14.6 | 52.2, 58.1, 42.3 |
 | rz.track_err_pct | 5 % | 0.28 | 0.61 | 0.39 | |
+| spur.ref_spur, worst of ten mismatch samples | -42 dBc | -81.1 | | | |
 
 The runs are pump-f13e-typ, -slow and -fast, glitch-f13e-typ, -slow and -fast and rz-f13e-typ,
--slow and -fast (build/signoff in the worktree). The spur bench was not run on this pump. The
-"before" column is the sign-off run of revision 46a3ce9 and, at typ, our own run pump-base-typ
-of the unchanged pump. The glitch worst case is the one-step from 6 to 0 at vmid at typ and
-fast (peak_case 260) and at vdd - 0.3 V at slow (360). The net charge at zero phase error in
-states 0 to 6 at typ is -1.4, -4.7, -8.9, -18.5, -24.7, -30.0 and -33.8 fC. The wide state is
-over the 30 fC of the new row pump.qnet_max_fc at every corner, and at slow states 4 and 5 are
-as well (see the drivers).
+-slow and -fast (build/signoff in the worktree). The spur bench ran at typ only (run
+spur-f13e-typ). The "before" column is the sign-off run of revision 46a3ce9 and, at typ, our
+own run pump-base-typ of the unchanged pump. The glitch worst case is the one-step from 6 to 0
+at vmid at typ and fast (peak_case 260) and at vdd - 0.3 V at slow (360). The net charge at
+zero phase error in states 0 to 6 at typ is -1.4, -4.7, -8.9, -18.5, -24.7, -30.0 and -33.8 fC.
+The wide state is over the 30 fC of the new row pump.qnet_max_fc at every corner, and at slow
+states 4 and 5 are as well (see the drivers).
