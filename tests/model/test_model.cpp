@@ -335,6 +335,50 @@ void testWorstHop()
     check(backward.hopUs == 4.5 && backward.what == "b", "worst hop: earlier and longer");
 }
 
+// Both figures walk the one case list: every spread both ways and the four forced residuals.
+void testFigureCases()
+{
+    const std::array<int, 7> nominal = {40, 40, 6, 8, 11, 15, 22};
+    std::vector<FigureCase> cases = figureCases();
+    check(cases.size() == 2 * 2187 + 4, "figure cases: 4374 spread hops and 4 forced", std::to_string(cases.size()));
+
+    std::vector<std::tuple<int, int, std::array<int, 7>>> seen[2];
+    FigureCase firstSpread = cases.front(), lastForced = cases.back();
+    auto run = [&](const FigureCase& hop, const Schedule& schedule) {
+        seen[schedule.oneStep].push_back({hop.from, hop.residual, hop.spread});
+        if (!schedule.oneStep) {
+            if (hop.residual == lastForced.residual && hop.from == lastForced.from) return 3.0;
+            return hop.residual ? 1.2 : 1.0;
+        }
+        if (hop.residual == 1 && hop.from == 0) return 4.0;
+        if (!hop.residual && hop.from == firstSpread.from && hop.spread == firstSpread.spread) return 2.5;
+        return hop.residual ? 1.7 : 1.5;
+    };
+    HopFigures figures = hopFigures(nominal, run);
+    check(seen[0] == seen[1] && seen[0].size() == cases.size(), "figure cases: both schedules see the same cases");
+    int forced = 0;
+    for (const auto& item : seen[1]) forced += std::get<1>(item) != 0;
+    check(forced == 4, "figure cases: the one-step schedule takes the forced residuals", std::to_string(forced));
+    check(figures.stepped.hopUs == 3.0 && figures.steppedForced.hopUs == 3.0 && figures.steppedSpread.hopUs == 1.0,
+          "figure cases: stepped worst from the last case, a forced one");
+    check(figures.oneStep.hopUs == 4.0 && figures.oneStepForced.hopUs == 4.0 && figures.oneStepSpread.hopUs == 2.5,
+          "figure cases: one-step worst forced, its spread worst from the first case");
+    check(figures.oneStep.what.find("one step") != std::string::npos &&
+              figures.oneStep.what.find("forced") != std::string::npos,
+          "figure cases: the one-step worst names its case", figures.oneStep.what);
+
+    FigureCase spread;
+    spread.spread = {-1, 1, 1, -1, 0, 1, -1};
+    Schedule stepped = caseSchedule(spread, nominal, false);
+    Schedule single = caseSchedule(spread, nominal, true);
+    check(!stepped.oneStep && stepped.steps == std::array<int, 7>{34, 46, 7, 7, 11, 17, 19},
+          "figure cases: stepped times spread each at -15, 0 or +15 %");
+    check(single.oneStep && single.steps[0] == 34 + 46, "figure cases: one-step wide time from the spread t0 and t1",
+          std::to_string(single.steps[0]));
+    spread.spread = {1, -1, 0, 0, 0, 0, 0};
+    check(caseSchedule(spread, nominal, true).steps[0] == 46 + 34, "figure cases: one-step spread, other order");
+}
+
 void testPlanMargin()
 {
     // planned numbers give 67 deg nominal and 60 deg wide before sampling
@@ -779,6 +823,65 @@ void testStepFigures()
     check(threw, "stepfig: a trace that ends outside the tolerance fails");
 }
 
+// first zero crossing of vtune's deviation after the move into a state
+
+std::vector<StateSample> ringing(double entry, double crossingCycles, double amplitude, double decay, double final)
+{
+    const double period = 10e-9;
+    double omega = pi / 2 / (crossingCycles * period);
+    std::vector<StateSample> samples;
+    for (double t = 10e-9; t < entry + 1e-12; t += period) samples.push_back({t, 0.5, 5, 0});
+    for (double t = samples.back().t + period; t < entry + 1.5e-6; t += period) {
+        double centre = t - period / 2 - entry;
+        samples.push_back({t, final + amplitude * std::exp(-centre / decay) * std::cos(omega * centre), 4, entry});
+    }
+    // the period that holds the move carries both states and is left out
+    for (auto& sample : samples) {
+        if (sample.state == 4) {
+            sample.vtune = 2.0;
+            break;
+        }
+    }
+    return samples;
+}
+
+void expectCrossingError(const std::string& name, const std::vector<StateSample>& samples, int state)
+{
+    bool threw = false;
+    try {
+        firstCrossingCycles(samples, state, 10e-9);
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    check(threw, name);
+}
+
+void testFirstCrossing()
+{
+    // move at 45 ns, so the first whole period of state 4 ends at 60 ns
+    auto above = ringing(45e-9, 12.3, 0.05, 150e-9, 0.77);
+    checkNear("crossing: from above, 12.3 cycles", firstCrossingCycles(above, 4, 10e-9), 12.3, 0.01);
+    auto below = ringing(45e-9, 4.6, -0.2, 100e-9, 0.35);
+    checkNear("crossing: from below, 4.6 cycles", firstCrossingCycles(below, 4, 10e-9), 4.6, 0.01);
+
+    // a state that creeps to its final value without crossing
+    auto creeping = above;
+    for (auto& sample : creeping) {
+        if (sample.state == 4) sample.vtune = 0.77 + 0.05 * std::exp(-(sample.t - 45e-9) / 150e-9);
+    }
+    expectCrossingError("crossing: no crossing fails", creeping, 4);
+    expectCrossingError("crossing: a state never entered fails", above, 3);
+    auto drifting = above;
+    for (auto& sample : drifting) sample.vtune += 0.01 * sample.t / 1e-6;
+    expectCrossingError("crossing: a state that has not settled fails", drifting, 4);
+    auto shortState = above;
+    shortState.resize(shortState.size() - 140);
+    expectCrossingError("crossing: too few periods for the final value fails", shortState, 4);
+    auto backwards = above;
+    std::swap(backwards[60].t, backwards[61].t);
+    expectCrossingError("crossing: times that do not rise fail", backwards, 4);
+}
+
 // running the binary
 
 struct Run {
@@ -843,6 +946,20 @@ void testCommandLine()
           "cli: stepfig of the step trace gives the step's figures");
     check(runBinary("step " + plan + " --band 16 --n-from 30 --n-to 31 --vtune 0.3 --trace " + folder + "/x").status != 0,
           "cli: band out of range fails");
+
+    Run rule = runBinary("rule " + plan);
+    std::string steps;
+    for (std::istringstream lines(rule.output); std::getline(lines, steps);) {
+        if (steps.rfind("rule_steps_forced = ", 0) == 0) break;
+    }
+    int values = 0;
+    for (char c : steps) values += c == ',';
+    check(rule.status == 0 && values == 6 && rule.output.find("rule_steps = ") != std::string::npos,
+          "cli: rule prints two schedules of seven times", rule.output);
+    check(runBinary("rule " + folder + "/missing.params").status != 0, "cli: rule without its parameter file fails");
+    check(runBinary("rule " + plan + " --hold 5").status != 0, "cli: rule with too short a hold fails");
+    Run steady = runBinary("figures " + plan + " --steps 40,40,6,8");
+    check(steady.status != 0, "cli: figures with four step times fails");
 }
 
 // drain-node sharing and enable time from a bench's per-period charges
@@ -876,6 +993,31 @@ void testShareFigures()
         }
     }
 
+    // the same charges on a rest charge, with and without taking it out, and under a floor
+    {
+        double below = 0.4e-12, above = 0.6e-12, tau = 20e-9, rest = -12e-15;
+        double first = std::exp(-(5e-9 + delay) / tau), second = std::exp(-(15e-9 + delay) / tau);
+        double lag = 0.6 - 0.3 * std::exp(-20e-9 / tau);
+        std::vector<double> charges = {below * step * first + rest, below * step * second + rest,
+                                       -above * lag * first + rest, -above * lag * second + rest};
+        ShareFigures figures = shareFigures(charges, delay, step, period, rest, 2e-15);
+        checkNear("sharefit: rest charge taken out, below", figures.below, below, 1e-9);
+        checkNear("sharefit: rest charge taken out, above", figures.above, above, 1e-9);
+        check(!figures.none, "sharefit: sharing above the floor is kept");
+        ShareFigures kept = shareFigures(charges, delay, step, period);
+        check(!near(kept.below, below, 0.05), "sharefit: the rest charge moves the figures when left in");
+        ShareFigures small = shareFigures({1.5e-15 + rest, 1e-15 + rest, -1.8e-15 + rest, -1.2e-15 + rest}, delay, step,
+                                          period, rest, 2e-15);
+        check(small.none && small.below == 0 && small.above == 0, "sharefit: charges under the floor give none");
+        bool threw = false;
+        try {
+            shareFigures({1e-15 + rest, 3e-15 + rest, -1.8e-15 + rest, -1.2e-15 + rest}, delay, step, period, rest, 2e-15);
+        } catch (const MeasureError&) {
+            threw = true;
+        }
+        check(threw, "sharefit: rising charges over the floor fail");
+    }
+
     checkNear("enablefit: first compare edge", enableTime({1.005e-12, 1.02e-12, 1e-12}, 10e-9), 5e-9, 1e-12);
     checkNear("enablefit: second compare edge", enableTime({1.02e-12, 0.995e-12, 1e-12}, 10e-9), 15e-9, 1e-12);
     checkNear("enablefit: negative charges", enableTime({-1.02e-12, -1.005e-12, -1e-12}, 10e-9), 15e-9, 1e-12);
@@ -892,6 +1034,9 @@ void testShareFigures()
     Run fit = runBinary("sharefit 4e-13 3e-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9");
     check(fit.status == 0 && near(figure(fit.output, "dummy_tau"), 10e-9 / std::log(4.0 / 3.0), 1e-3),
           "cli: sharefit prints its figures", fit.output);
+    Run none = runBinary("sharefit 1e-16 0 -1e-16 0 --delay 0.65e-9 --step 0.3 --period 10e-9 --rest 1e-15 --floor 2e-15");
+    check(none.status == 0 && figure(none.output, "share_none") == 1 && figure(none.output, "share_below") == 0,
+          "cli: sharefit under its floor prints none", none.output);
     check(runBinary("sharefit 4e-13 3e-13 -8e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
           "cli: sharefit with three charges fails");
     check(runBinary("sharefit 4e-13 3x-13 -8e-13 -6e-13 --delay 0.65e-9 --step 0.3 --period 10e-9").status != 0,
@@ -899,6 +1044,96 @@ void testShareFigures()
     Run enable = runBinary("enablefit 6.37e-12 6.33e-12 6.32e-12 --period 10e-9");
     check(enable.status == 0 && near(figure(enable.output, "enable"), 5e-9, 1e-3), "cli: enablefit prints its figure",
           enable.output);
+}
+
+// free-node gain from the per-period charges
+
+void testFreeGain()
+{
+    std::vector<double> offsets, charges;
+    const double gains[7] = {0.1e-3, 0.18e-3, 0.37e-3, 0.7e-3, 1.2e-3, 1.6e-3, 2.0e-3};  // by state
+    for (int k = 0; k < 7; ++k) {
+        int state = 6 - k;
+        double offset = 10e-12 * std::pow(2.0, k / 2.0);
+        double rest = (state % 2 ? 1 : -1) * 5e-15 * (state + 1);
+        offsets.push_back(offset);
+        // a drift that carries on through the state's three periods
+        charges.insert(charges.end(), {rest, rest + gains[state] * offset + 1e-15, rest - gains[state] * offset + 1e-15});
+    }
+    FreeGain figures = freeGain(charges, offsets);
+    bool right = true, restRight = true;
+    for (int state = 0; state < 7; ++state) {
+        right = right && near(figures.gain[state], gains[state], 1e-9);
+        restRight = restRight && near(figures.rest[state], (state % 2 ? 1 : -1) * 5e-15 * (state + 1), 1e-9);
+    }
+    check(right, "gainfit: each state's gain, states 6 down to 0 in the run's order");
+    check(restRight, "gainfit: each state's charge at zero offset");
+
+    auto fails = [&](const std::vector<double>& badCharges, const std::vector<double>& badOffsets) {
+        try {
+            freeGain(badCharges, badOffsets);
+        } catch (const MeasureError&) {
+            return true;
+        }
+        return false;
+    };
+    auto swapped = charges;
+    std::swap(swapped[4], swapped[5]);
+    check(fails(swapped, offsets), "gainfit: dn early giving more charge than up early fails");
+    check(fails(std::vector<double>(charges.begin(), charges.end() - 1), offsets), "gainfit: a missing charge fails");
+    check(fails(charges, std::vector<double>(offsets.begin(), offsets.end() - 1)), "gainfit: a missing offset fails");
+    auto zero = offsets;
+    zero[3] = 0;
+    check(fails(charges, zero), "gainfit: a zero offset fails");
+
+    std::ostringstream arguments;
+    arguments << "gainfit";
+    for (double charge : charges) arguments << ' ' << charge;
+    arguments << " --offsets ";
+    for (int k = 0; k < 7; ++k) arguments << (k ? "," : "") << offsets[k];
+    Run run = runBinary(arguments.str());
+    auto printed = [&](const std::string& name) {
+        auto at = run.output.find(name + " ");
+        return at == std::string::npos ? NAN : std::atof(run.output.c_str() + at + name.size() + 1);
+    };
+    check(run.status == 0 && near(printed("gain 6"), 2.0e-3, 1e-4) && near(printed("gain 0"), 0.1e-3, 1e-4),
+          "cli: gainfit prints each state's gain", run.output);
+    check(runBinary("gainfit 1e-15 2e-15 --offsets 1e-12").status != 0, "cli: gainfit with too few charges fails");
+    std::string garbled = arguments.str();
+    garbled.replace(garbled.find("e-15"), 4, "x-15");
+    check(runBinary(garbled).status != 0, "cli: gainfit with a garbled charge fails");
+
+    // the margin takes the free-node gain in place of the tables where the file gives it
+    Params plan = loadParams(cases + "/plan_typ.params");
+    MarginCase tables = worstMargin(marginCases(plan));
+    Params third = plan;
+    for (int state = 0; state < 7; ++state) {
+        third.pumpGain[state] = (0.5 * (plan.upCurrent(state, 0.6) + plan.dnCurrent(state, 0.6))) / 3;
+    }
+    MarginCase lower = worstMargin(marginCases(third));
+    LoopGain direct{third.pumpGain[tables.state], plan.frequencySlope(tables.band, tables.vtune),
+                    double(tables.channel ? tables.channel : 30), plan.rz[tables.state], plan.cz, plan.cp, plan.fref,
+                    plan.pfdDelay + plan.divDelay};
+    double expected = phaseMargin(direct).degrees;
+    bool found = false;
+    for (const auto& item : marginCases(third)) {
+        if (item.state == tables.state && item.band == tables.band && item.channel == tables.channel) {
+            found = std::fabs(item.margin.degrees - expected) < 1e-9;
+        }
+    }
+    check(found, "margin: a third of the gain from pump_gain gives the margin of a third of the current");
+    check(lower.margin.degrees < tables.margin.degrees, "margin: less free-node gain, less margin",
+          show(lower.margin.degrees) + " against " + show(tables.margin.degrees));
+
+    std::string good = paramText(Table{});
+    std::string withGain = good;
+    for (int state = 0; state < 7; ++state) withGain += "pump_gain " + std::to_string(state) + " 1e-4\n";
+    check(parseParams(withGain, "case").pumpGain[3] == 1e-4, "params: pump_gain read");
+    int total = 0;
+    for (char c : withGain) total += c == '\n';
+    expectParamError("params: a missing pump_gain state", replaceLine(withGain, "pump_gain 4 ", ""), total - 1);
+    expectParamError("params: a negative pump_gain", replaceLine(withGain, "pump_gain 2 ", "pump_gain 2 -1e-4"),
+                     lineOf(withGain, "pump_gain 2 "));
 }
 
 // the logic closed around the loop
@@ -950,14 +1185,14 @@ int main(int argc, char** argv)
         {"params good", testParamsGood},     {"params bad", testParamsBad},
         {"step charge", testStepCharge},     {"margin gsm", testMarginGsm},
         {"margin sampled", testMarginSampled}, {"worst margin", testWorstMargin},
-        {"worst hop", testWorstHop},         {"plan margin", testPlanMargin},
+        {"worst hop", testWorstHop},         {"figure cases", testFigureCases},         {"plan margin", testPlanMargin},
         {"flat band", testFlatBandFails},
         {"divider timing", testDividerTiming}, {"divider count", testDividerCount},
         {"reset", testResetStopsDivider},    {"pump pulse", testPumpPulseIntoCp},
         {"filter step", testFilterStepResponse}, {"discharge", testChargeDischarge},
         {"clipped pulse", testClippedPulse}, {"reference miss", testReferenceMiss},
         {"refmiss on extra edges", testRefmissOnExtraEdges}, {"both on at a rail", testBothOnAtRail}, {"qnet", testQnet}, {"qnet grid", testQnetGrid}, {"pump share", testPumpShare}, {"pump enable", testPumpEnable},
-        {"step figures", testStepFigures}, {"share figures", testShareFigures},   {"command line", testCommandLine},
+        {"step figures", testStepFigures}, {"first crossing", testFirstCrossing}, {"free gain", testFreeGain}, {"share figures", testShareFigures},   {"command line", testCommandLine},
         {"hop with logic", testHopWithLogic}, {"hop from saved state", testHopFromSavedState},
     };
     for (auto& [name, test] : tests) {

@@ -50,7 +50,10 @@ longer switch, so they are sized for their current only.
 
 The steering drivers are the ones of the previous pump: each leg has its own driver gated by
 its enable, each switch turns on fast and off slowly so that a pair never opens both at once,
-and an always-on pass gate delays each enb to meet en.
+and an always-on pass gate delays each enb to meet en. One make-before-break cell for both sides with local
+final drivers was tried and kept the net charge at zero phase error within 30 fC in every state
+at every corner, but it missed the enable disturbance row at slow; the note on steering driver
+timing has its figures.
 
 ## Figures
 
@@ -65,11 +68,15 @@ Schematic, `signoff sim signoff/dipra.toml pump` and `glitch` at each corner.
 | pump.pd_start_us | 5 us | 3.18 | 4.29 | 2.28 | 3.34, 4.40, 2.39 |
 | pump.iq_ua_s0 | | 7296 | 7075 | 7460 | 7497, 7355, 7633 |
 | pump.qnet6_fc | | -33.8 | -43.9 | -41.4 | -22.9 at typ |
-| glitch.peak_mv | 3 mV | 15.6 | | | 52.2, 58.1, 42.3 |
+| glitch.peak_mv | 3 mV | 15.6 | 14.2 | 14.6 | 52.2, 58.1, 42.3 |
+| rz.track_err_pct | 5 % | 0.28 | 0.61 | 0.39 | |
+| spur.ref_spur, worst of ten mismatch samples | -42 dBc | -81.1 | | | |
 
-The runs are pump-f13e-typ, -slow and -fast and glitch-f13e-typ (build/signoff in the
-worktree). The "before" column is the sign-off run of revision 46a3ce9 and, at typ, our own
-run pump-base-typ of the unchanged pump. The glitch worst case is now the one-step from 6 to 0
-at vmid (peak_case 260), 5.1 mV at 0.3 V and 10.6 mV at vdd - 0.3 V. The net charge at zero
-phase error in states 0 to 6 at typ is -1.4, -4.7, -8.9, -18.5, -24.7, -30.0 and -33.8 fC; the
-states 5 and 6 are over the 30 fC of the new row pump.qnet_max_fc (see the drivers).
+The runs are pump-f13e-typ, -slow and -fast, glitch-f13e-typ, -slow and -fast and rz-f13e-typ,
+-slow and -fast (build/signoff in the worktree). The spur bench ran at typ only (run
+spur-f13e-typ). The "before" column is the sign-off run of revision 46a3ce9 and, at typ, our
+own run pump-base-typ of the unchanged pump. The glitch worst case is the one-step from 6 to 0
+at vmid at typ and fast (peak_case 260) and at vdd - 0.3 V at slow (360). The net charge at
+zero phase error in states 0 to 6 at typ is -1.4, -4.7, -8.9, -18.5, -24.7, -30.0 and -33.8 fC.
+The wide state is over the 30 fC of the new row pump.qnet_max_fc at every corner, and at slow
+states 4 and 5 are as well (see the drivers).
