@@ -8,7 +8,8 @@ changed plan were then read again, which gave F1 to F12. The oscillator's
 change to a two-section varactor and a tail on its own reference was read
 once more by a reviewer who saw only the requirements, the plan and the
 block, which gave O1 to O4. The drawn pump and filter and the glitch bench
-gave L1 to L3. The table keeps each
+gave L1 to L3. The drawn block, the pump and the model were then read again
+together, which gave F13 to F19. The table keeps each
 finding, the fix that the design carries, and the bench or run that covers
 it. A finding whose covering part is not built yet names that part, and the
 part stands in ``signoff/pending``.
@@ -318,10 +319,7 @@ part stands in ``signoff/pending``.
        charge of its input pairs, whose gates sit on vtune, lands there:
        the glitch bench read 52.2, 58.1 and 42.3 mV at typ, slow and fast
        against 3 mV (schematic).
-     - None yet. Holding the input pairs' tail current in every state was
-       tried on a copy of the pump (12.1, 16.2 and 9.6 mV, the rest from
-       the one-step move from 6 to 0), at an estimated 5.5 mW or more with
-       every tail on (``doc/notes/cp-replica-tail-glitch.md``).
+     - The amplifier's input stage no longer follows bw (F13).
      - ``glitch`` bench, row ``step_glitch``; pending row
        ``dipra:spec:step_glitch``.
    * - L2
@@ -343,3 +341,87 @@ part stands in ``signoff/pending``.
        feeding it from the middle of the unit rows.
      - ``rz`` bench on the extracted cpf (``cp_cpf_pf``, by hand); pending
        rows ``layout-cp-out-wiring`` and ``cp-total``.
+   * - F13
+     - serious
+     - The replica amplifier's input pairs have their gates on vtune and
+       their tails switched with bw, so their gate charge lands on vtune at
+       every step: the glitch bench read 42 to 58 mV on the schematic.
+     - One always-on input stage on fixed 315 uA tails; bw switches only
+       the class-AB output, one segment a leg, whose gates park at their off
+       rail (``doc/notes/cp-design.md``). The glitch fell to 6.35, 5.54 and
+       5.96 mV at typ, slow and fast; the one-step move from 6 to 0 is the
+       only move still over 3 mV.
+     - ``glitch`` bench, row ``step_glitch``, which prints the tail nodes'
+       excursion at each move (at most 11.1 mV on ntail); pending row
+       ``dipra:spec:step_glitch``.
+   * - F14
+     - serious
+     - At a free tune node the wide state delivers a small share of its
+       6.4 fC per ps of phase offset, so the model's margin and hop rows
+       rest on a gain that the pump does not give.
+     - Not fixed. The dummy node now follows vtune within 2.9 to 6.4 ns,
+       and that changed nothing: the two sides switch 30 to 40 ps apart, the
+       resulting ripple of about 100 mV within each pulse takes the pump out
+       of compliance at the window ends, and at vmid the switched drain
+       capacitance and the sources' output conductance take the rest
+       (``doc/notes/cp-free-node-gain.md``). The model's margin now takes
+       each state's gain at a free node, which brings ``phase_margin`` below
+       45 deg at typ and fast.
+     - ``pump`` bench row ``pump_gain`` (pending row
+       ``dipra:spec:pump_gain``); ``model`` bench ``pm_min_deg`` (pending
+       row ``dipra:spec:phase_margin``); ``agree`` bench, fourth attempt.
+   * - F15
+     - serious
+     - The drivers' timing hangs on the switch gate lines, so the drawn
+       pump's wide state carries +846 fC a period at zero phase error.
+     - One make-before-break cell with a final driver local to each leg
+       kept every state within 30 fC on the schematic, but moved the legs
+       already on by up to 1.13 % at slow and moved the wide state's charge
+       by 78 fC with 400 fF on leg 6's gate lines; not landed
+       (``doc/notes/cp-driver-timing.md``).
+     - ``pump`` bench row ``pump_qnet_max``; pending row
+       ``dipra:spec:pump_qnet_max``.
+   * - F16
+     - serious
+     - The glitch bench trimmed its offsets at a held node and left each
+       state after two compare edges, so part of its worst case was its own
+       drift.
+     - Each state's offset is trimmed at a free tune node in the run until
+       its drift is under 2 fC a period, each state is held until it has
+       settled, and a glitch is read against the old state's trajectory
+       with the new time constant's decay taken out. About 12 mV of the old
+       52.2 mV at typ came from the bench.
+     - ``glitch`` bench; ``tests/meas/test_glitch_meas.sh`` (drift with a
+       change of time constant reads no glitch, glitches of known size and
+       sign in both orders).
+   * - F17
+     - serious
+     - The lock bench preset 20 fb cycles a step while the product reset
+       to another schedule, and the model's one-step figure was taken over
+       two hops only.
+     - One schedule: RESET_T0 to RESET_T6 (56, 15, 65, 1, 15, 18, 19) feed
+       the model's nominal schedule and the logic bench's preset, and the
+       lock bench runs the logic on them. The values come from the source
+       paper's zero-crossing rule and a search over the three corners
+       (``doc/notes/hop-step-times.md``). ``hop_onestep_us`` walks the same
+       4378 cases as ``hop_us``.
+     - ``model`` bench (``hop_us`` against ``hop_onestep_us``); ``lock``
+       bench; model unit test ``figure cases``.
+   * - F18
+     - serious
+     - The extracted cpf runs 4 to 6 times slower and must go into every
+       bench, with CI held under 200 CPU-minutes.
+     - Belongs to the drawn-block work: the pump was rebuilt on the
+       schematic first, and the drawing (``layout/cp.py``) is of the
+       previous pump until it is drawn again.
+     - ``doc/notes/ci-time.md``; pending rows ``layout``, ``cpf:lvs`` and
+       ``ci-cpu``.
+   * - F19
+     - moderate
+     - Every leg stays biased with a disabled leg's current sent to the
+       dummy node, about 9 mW in the nominal state.
+     - Not fixed. The fixed input stage's bias lines were cut to 105 uA;
+       cutting a disabled leg in its drain path was not tried, because the
+       drain's move at an enable would kick icp by an estimated 17 mV for
+       leg 6.
+     - ``lock`` bench ``power_mw`` at typ; pending row ``pump-power``.
