@@ -243,24 +243,12 @@ int printFigures(const Params& params, std::ostream& out, const std::array<int, 
 
 double lockPoint(const Params& params, int band, int channel)
 {
-    double target = channel * params.fref;
-    double low = 0, high = params.vdd;
-    double fLow = params.frequency(band, low) - target, fHigh = params.frequency(band, high) - target;
-    if (fLow * fHigh > 0) {
+    double vtune;
+    if (!params.tuneFor(band, channel * params.fref, 0, params.vdd, vtune)) {
         throw std::runtime_error("band " + std::to_string(band) + " does not reach " + std::to_string(channel) +
                                  " times fref between 0 and vdd");
     }
-    for (int i = 0; i < 60; ++i) {
-        double middle = 0.5 * (low + high);
-        double fMiddle = params.frequency(band, middle) - target;
-        if ((fMiddle > 0) == (fHigh > 0)) {
-            high = middle;
-            fHigh = fMiddle;
-        } else {
-            low = middle;
-        }
-    }
-    return 0.5 * (low + high);
+    return vtune;
 }
 
 RuleCase ruleSteps(const Params& params, int from, int residual, int hold)

@@ -83,24 +83,13 @@ std::vector<MarginCase> marginCases(const Params& params)
     const double windowLow = 0.3, windowHigh = params.vdd - 0.3;
     std::vector<MarginCase> cases;
     for (int band = 0; band < bandCount; ++band) {
-        // lock points inside the tune window, by bisection on the band's row
+        // lock points inside the tune window
         std::vector<std::pair<int, double>> points;
         for (int channel : {30, 31}) {
-            double target = channel * params.fref;
-            double low = windowLow, high = windowHigh;
-            double fLow = params.frequency(band, low) - target, fHigh = params.frequency(band, high) - target;
-            if (fLow * fHigh > 0) continue;
-            for (int i = 0; i < 60; ++i) {
-                double middle = 0.5 * (low + high);
-                double fMiddle = params.frequency(band, middle) - target;
-                if ((fMiddle > 0) == (fHigh > 0)) {
-                    high = middle;
-                    fHigh = fMiddle;
-                } else {
-                    low = middle;
-                }
+            double vtune;
+            if (params.tuneFor(band, channel * params.fref, windowLow, windowHigh, vtune)) {
+                points.push_back({channel, vtune});
             }
-            points.push_back({channel, 0.5 * (low + high)});
         }
         if (points.empty()) points.push_back({0, params.vdd / 2});
 

@@ -61,6 +61,24 @@ double Params::frequency(int band, double vtune) const
 }
 
 // slope of the segment that holds vtune, or the mean of both sides at a grid point
+bool Params::tuneFor(int band, double target, double low, double high, double& vtune) const
+{
+    double fLow = frequency(band, low) - target, fHigh = frequency(band, high) - target;
+    if (fLow * fHigh > 0) return false;
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        double fMiddle = frequency(band, middle) - target;
+        if ((fMiddle > 0) == (fHigh > 0)) {
+            high = middle;
+            fHigh = fMiddle;
+        } else {
+            low = middle;
+        }
+    }
+    vtune = 0.5 * (low + high);
+    return true;
+}
+
 double Params::frequencySlope(int band, double vtune) const
 {
     const auto& f = oscF[band];

@@ -66,6 +66,8 @@ struct Params {
     double imbalanceAtGrid(int state, double vtune) const;
     double frequency(int band, double vtune) const;
     double frequencySlope(int band, double vtune) const;
+    // vtune between low and high where the band reaches target, by bisection; false if it doesn't
+    bool tuneFor(int band, double target, double low, double high, double& vtune) const;
     double stepCharge(int from, int to) const;
 };
 
