@@ -142,13 +142,13 @@ wrote at typ in the same run (model figures on schematic block measurements);
 |---|---|---|---|
 | bias | `blocks/bias.spice` | (vdd/2)/R reference on rhigh, 10 uA pump, 100 uA oscillator, 50 uA CML and buffer currents, vmid | 0.18 mW (0.31 mW with its sunk outputs) |
 | pfd | `blocks/pfd.spice` | tristate PFD of kit flip-flops, 175 ps reset delay, stop on a missing reference edge (refmiss) | 0.09 mW |
-| cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA, every leg biased and a disabled leg steered to the dummy node, class-AB replica amplifier with an 84 pF reservoir; Rz array of rhigh with transmission gates and dummies, R0 through an always-on copy of the switch; Cz of 25 pF; hold switch | about 9 mW nominal |
+| cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA, every leg biased and a disabled leg steered to the dummy node; replica amplifier with one always-on input stage and a class-AB output in one segment a leg, 101 pF reservoir; Rz array of rhigh with transmission gates and dummies, R0 through an always-on copy of the switch; Cz of 25 pF; hold switch | about 9 mW nominal |
 | vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC with AC-coupled NMOS gates biased about 0.15 V above the tank, sg13_lv_nmos varactors in two sections (the upper one on a source follower of vtune) that tune from rail to rail, tail on its own threshold reference through a 16 kHz filter, 4-bit cap_cmim bank | 6.6 mW |
 | coil | `blocks/coil.spice` | pi model, 1 nH, Q of 10 at 3.05 GHz | |
 | presc | `blocks/presc.spice` | CML divide-by-2/3 with CMOS output | 2.25 mW |
 | swallow | `blocks/swallow.spice` | TSPC pulse-swallow counter, P = 15, self-starting ring, n31 at fb's falling edge with the swallowed cycle after the compare edge, band at fb's rising edge | 0.44 mW |
 | outbuf | `blocks/outbuf.spice` | CML buffer, CML-to-CMOS, drivers into 300 fF a side | 6.4 mW at 3.1 GHz |
-| logic | `rtl/*.sv` | start-up sequencer and band search, lock and reference-loss detect, bandwidth-step sequencer (t0..t6 of 40, 40, 6, 8, 11, 15, 22 fb cycles at reset), SPI registers | |
+| logic | `rtl/*.sv` | start-up sequencer and band search, lock and reference-loss detect, bandwidth-step sequencer (t0..t6 of 56, 15, 65, 1, 15, 18, 19 fb cycles at reset), SPI registers | |
 
 The block powers come from each block's own schematic runs at typ (its bench
 or the runs named in its notes in `doc/notes/`).
@@ -170,13 +170,15 @@ pump cell.
 
 ![cpf layout](doc/plots/layout.png)
 
-The benches of signoff/dipra.toml still simulate cpf's schematic. On the
-extracted pump the wide state's net charge at zero phase error is +846 fC
-at typ against -22.9 fC on the schematic, because the drawn switch gate lines
-carry 220 to 390 fF that the drivers were not sized for, and the drawn cpf
-puts 1.46 pF on vtune against 0.47 pF on the schematic (hand runs on the
-extracted netlist). A driver fix is kept on the branch `cp-drivers-extracted`
-until every bench runs the extracted cpf (`signoff/pending`, row `layout`).
+The drawing is of the pump before its rebuild (the fixed input stage of the
+replica amplifier, `doc/notes/cp-design.md`), so LVS of signoff/cpf.toml
+fails until the pump is drawn again, and the benches of signoff/dipra.toml
+simulate cpf's schematic (`signoff/pending`, rows `cpf:lvs` and `layout`).
+On the drawn previous pump the wide state's net charge at zero phase error
+was +846 fC at typ against -22.9 fC on its schematic, because the drawn
+switch gate lines carry 220 to 390 fF that the drivers were not sized for,
+and the drawn cpf put 1.46 pF on vtune against 0.47 pF on the schematic
+(hand runs on the extracted netlist, `doc/notes/layout-cp.md`).
 
 ## Loop model
 
@@ -185,7 +187,11 @@ between PFD events with the measured up and down pump currents against vtune
 and the measured f(band, vtune), so the wide state's slewing and clipping are
 in it. It adds the measured step charge and leg enable time at each bw move,
 the oscillator's transient at each band change, and the pump's net charge at
-zero phase error every reference period. Its divider follows the hop timing
+zero phase error every reference period. The drain-node charge sharing is
+measured in every state. The phase margin takes each state's pump gain from
+the charge per ps of phase offset that the pump delivers at a free tune node
+(`doc/notes/model-free-gain.md`), while the hops still integrate the DC
+tables (pending row `model-hop-free-gain`). Its divider follows the hop timing
 above and stops while rst_n is low. `model/params.md` and `model/cli.md` give
 the parameter file and command line, and `doc/notes/hop-step-times.md` the
 nominal step times. The logic bench (`doc/notes/model-logic-bench.md`)
