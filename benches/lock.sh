@@ -51,9 +51,14 @@ run_deck() {
   fi
 }
 
-# runs side by side: start them with launch, then collect them all
+# Runs side by side: start them with launch, then collect them all. At most
+# two run at once, so that three corners side by side stay within the cores.
+jobs_at_once=2
 pids=()
-launch() { run_deck "$@" & pids+=($!); }
+launch() {
+  while (( $(jobs -rp | wc -l) >= jobs_at_once )); do wait -n || true; done
+  run_deck "$@" & pids+=($!)
+}
 collect() {
   local pid failed=0
   for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
@@ -69,6 +74,12 @@ cpu_seconds() {
       fail "unreadable CPU time for $name"
   done
   echo "$total"
+}
+
+# analysis CPU seconds of the settling run before and after its switch to the tight reltol
+settle_split() {
+  awk '/^Total analysis time/ { t[++n] = $NF } END { if (n < 2) exit 1; printf "%.0f before the switch, %.0f after", t[1], t[n] - t[1] }' \
+    runs/settle/run.log || fail "no analysis time in the settling run"
 }
 
 band_code() { lock_band_sources "$1" band; }
@@ -136,6 +147,7 @@ lock_band_sources "$band" band_in > runs/cycles_a/band.spice
 echo ".param trst=$trst tstop=28e-9" > runs/cycles_a/cycles_a.param
 launch cycles_a cycles_a.param "$root/benches/lock_cycles_a.cir"
 
+while (( $(jobs -rp | wc -l) >= jobs_at_once )); do wait -n || true; done
 ( /usr/bin/time -f '%U %S' -o logic.cpu bash -c "root='$root'; source '$root/benches/lock_stimulus.sh'; lock_logic_build '$PWD/logic' $band" ) &
 pids+=($!)
 collect
@@ -172,13 +184,14 @@ fb_fall=$(awk '$1 == "edge_1_s" { print $3 }' falling.txt)
 period=$(calc "$(rise 3) - $(rise 2)")
 awk -v p="$period" 'BEGIN { exit !(p > 9.5e-9 && p < 10.5e-9) }' || fail "fb period $period s in the first pass"
 
-# logic probe: in which fb cycle the hold opens, when the steps come
+# Logic probe: in which fb cycle the hold opens, and when the steps come. It
+# stops one fb period after the last step, or after 1000 fb periods.
 tref0=3.5e-9
 tfb=$(calc "$ndiv / $ftarget")
 new_run probe
 cp logic/logic.spice runs/probe/
 lock_reference_running "$tref0" > runs/probe/ref.spice
-echo ".param trst=$(calc "1.75 * $tfb") fstart=$ftarget phase0=0 tstop=$(calc "200 * $tfb")" > runs/probe/probe.param
+echo ".param trst=$(calc "1.75 * $tfb") fstart=$ftarget phase0=0 tstop=$(calc "1000 * $tfb")" > runs/probe/probe.param
 run_deck probe probe.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_probe.cir"
 probe=runs/probe/probe.dat
 edge_of() { "$meas" edges "$probe" --col "v($1)" --vdd "$vdd" --count 1 --edge "$2" | awk '$1 == "edge_1_s" { print $3 }'; }
@@ -186,7 +199,25 @@ hold_open=$(edge_of hold falling)
 pump_on=$(edge_of en_cp rising)
 last_step=$(edge_of bw1 falling)
 [ -n "$hold_open" ] && [ -n "$pump_on" ] && [ -n "$last_step" ] ||
-  fail "in the probe the hold never opened, the pump never came on or the steps did not end within 200 fb periods"
+  fail "in the probe the hold never opened, the pump never came on or the steps did not end within 1000 fb periods"
+
+# The step times are the logic's own. It prints its step registers when the
+# pump comes on, and the probe's steps must come that many fb cycles apart
+# (the first after t0 + t1).
+# ngspice's progress lines share the log line with it, so the line is matched anywhere.
+printed=$(grep -o 'lock_ctrl step times [0-9 ]*' runs/probe/run.log |
+  awk '{ print $4, $5, $6, $7, $8, $9, $10; n++ } END { if (n != 1) exit 1 }') ||
+  fail "the logic did not print its step times once in the probe"
+read -r -a step_times <<< "$printed"
+(( ${#step_times[@]} == 7 )) || fail "the logic printed ${#step_times[@]} step times, not 7"
+"$meas" steps "$probe" --clock 'v(fb)' --start 'v(en_cp)' --steps 'v(bw6),v(bw5),v(bw4),v(bw3),v(bw2),v(bw1)' \
+  --vdd "$vdd" > probe_steps.txt || fail "no step times in the probe"
+expected=("$(( step_times[0] + step_times[1] ))" "${step_times[@]:2}")
+for k in 1 2 3 4 5 6; do
+  measured=$(awk -v k="$k" '$1 == "step_" k "_cycles" { print $3 }' probe_steps.txt)
+  [ "$measured" = "${expected[$((k - 1))]}" ] ||
+    fail "step $k of the probe came after ${measured:-no} fb cycles, the logic's registers give ${expected[$((k - 1))]}"
+done
 "$meas" edges "$probe" --col 'v(fb)' --vdd "$vdd" --from "$(calc "1.75 * $tfb")" --count 20 > probe_edges.txt
 probe_first=$(awk '$1 == "edge_1_s" { print $3 }' probe_edges.txt)
 open_index=$(awk -v t="$(calc "$hold_open > $pump_on ? $hold_open : $pump_on")" \
@@ -206,7 +237,8 @@ trst_settle=$(calc "$anchor - ($open_index + 0.25) * $tfb")
 settle_end=$(calc "$anchor - $open_index * $tfb + $last_step - $probe_first + $settle_after + 0.33e-6")
 new_run settle
 cp oscfit.spice logic/logic.spice runs/probe/ref.spice runs/settle/
-echo ".param trst=$trst_settle ctune=$ctune vstart=$vlock tstop=$settle_end tmax=100p" \
+tight_from=$(calc "$settle_end - 1e-6")
+echo ".param trst=$trst_settle ctune=$ctune vstart=$vlock tstop=$settle_end tmax=100p tight_from=$tight_from" \
   "phase0=$(calc "-$ftarget * $anchor")" > runs/settle/settle.param
 launch settle settle.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_settle.cir"
 
@@ -266,11 +298,13 @@ logic_cpu=$(awk 'NF == 2 { print $1 + $2; ok = 1 } END { if (!ok) exit 1 }' logi
 {
   echo "lock: CPU seconds, oscillator fit ($(( ${#fit_runs[@]} + 1 )) runs) $(cpu_seconds "${fit_runs[@]}" ctune)"
   echo "lock: CPU seconds, logic build $logic_cpu, probe $(cpu_seconds probe)"
-  echo "lock: CPU seconds, settling run $(cpu_seconds settle)"
+  echo "lock: CPU seconds, settling run $(cpu_seconds settle), of which analysis $(settle_split)"
   echo "lock: CPU seconds, ten periods pass one $(cpu_seconds cycles_a), pass two $(cpu_seconds cycles_b)"
 } | tee cpu.txt >&2
 
 # figures, each named by its run
+echo "step times t0 to t6 (fb cycles), the logic's reset values, read from its registers and timed in the probe:"
+for k in 0 1 2 3 4 5 6; do echo "t${k}_cycles = ${step_times[$k]}"; done
 echo "oscillator fit of band $band on transistors, taken as the osc bench takes it:"
 awk -v c="$ctune" 'BEGIN { printf "ctune_ff = %.4g\n", c * 1e15 }'
 echo "settling run (PFD, pump, filter and bias on transistors, logic through d_cosim; oscillator and divider behavioural, fitted at this corner, band $band):"

@@ -5,14 +5,7 @@ module lock_ctrl #(
     parameter int RESET_CHANNEL = 0,
     parameter int RESET_CAL_DONE = 1,
     parameter int RESET_BAND_3000 = 0,
-    parameter int RESET_BAND_3100 = 0,
-    parameter int RESET_T0 = 20,
-    parameter int RESET_T1 = 20,
-    parameter int RESET_T2 = 20,
-    parameter int RESET_T3 = 20,
-    parameter int RESET_T4 = 20,
-    parameter int RESET_T5 = 20,
-    parameter int RESET_T6 = 20
+    parameter int RESET_BAND_3100 = 0
 ) (
     input  logic [6:0]  pins_in,
     output logic [13:0] pins_out
@@ -26,14 +19,21 @@ module lock_ctrl #(
     assign {fb, rst_n, ref_clk, refmiss, spi_sclk, spi_cs_n, spi_mosi} = pins_in;
     assign pins_out = {spi_miso, en_cp, hold, n31, band, bw};
 
+    // The step times keep the logic's own reset values.
     dipra_ctrl #(
         .RESET_CHANNEL(RESET_CHANNEL), .RESET_CAL_DONE(RESET_CAL_DONE),
-        .RESET_BAND_3000(RESET_BAND_3000), .RESET_BAND_3100(RESET_BAND_3100),
-        .RESET_T0(RESET_T0), .RESET_T1(RESET_T1), .RESET_T2(RESET_T2), .RESET_T3(RESET_T3),
-        .RESET_T4(RESET_T4), .RESET_T5(RESET_T5), .RESET_T6(RESET_T6)
+        .RESET_BAND_3000(RESET_BAND_3000), .RESET_BAND_3100(RESET_BAND_3100)
     ) ctrl (
         .fb, .rst_n, .ref_clk, .refmiss, .spi_sclk, .spi_cs_n, .spi_mosi,
         .spi_miso, .en_cp, .hold, .n31, .band, .bw
     );
+
+    // The bench reads the step times from this line of the ngspice log. They
+    // are the step registers as the logic holds them when it starts the
+    // schedule and turns the pump on.
+    always @(posedge en_cp)
+        $display("lock_ctrl step times %0d %0d %0d %0d %0d %0d %0d",
+                 ctrl.step_time[0], ctrl.step_time[1], ctrl.step_time[2], ctrl.step_time[3],
+                 ctrl.step_time[4], ctrl.step_time[5], ctrl.step_time[6]);
 
 endmodule

@@ -1,6 +1,7 @@
 * Logic probe: the settling run's reference, reset and divider stand-in, with
 * the oscillator held at its start frequency and no loop. It tells in which fb
-* cycle the logic opens the hold and when it steps.
+* cycle the logic opens the hold and when it steps, and it ends one fb period
+* after the last step (bw1 falls) or at tstop.
 
 Vdd vdd 0 {vdd}
 * rst_n falls at 0.2 ns: the Verilated logic takes its asynchronous reset at
@@ -22,8 +23,18 @@ Cw_fb fb 0 40f
 .ic v(phase)={phase0}
 .option method=trap
 .tran 10p {tstop} 0 1n
+.csparam half_vdd={vdd/2}
+.csparam tfb={ndiv/fstart}
+.csparam probe_end={tstop}
 .control
+stop when v(en_cp) > $&half_vdd when v(bw1) < $&half_vdd
 run
+if time[length(time) - 1] < $&probe_end
+  let tend = time[length(time) - 1] + $&tfb
+  delete all
+  stop when time > $&tend
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 wrdata probe.dat v(fb) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)

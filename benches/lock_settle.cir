@@ -47,16 +47,18 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 .save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)
 + v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .tran 5p {tstop} 0 {tmax}
-* The last 1 us, which holds the judged periods, runs at a tighter reltol. At the default
-* the pump's up and down edges wander by 1 to 2 ps from period to period, numerical noise
-* of the order of the slow corner's whole frequency error there.
-.csparam tight_from={tstop-1u}
+* From tight_from on, which holds the judged periods, the run takes a tighter reltol. At
+* the default the pump's up and down edges wander by 1 to 2 ps from period to period,
+* numerical noise of the order of the slow corner's whole frequency error there.
+.csparam tight_from={tight_from}
 .control
 stop when time > $&tight_from
 run
+rusage time
 option reltol=1e-4
 delete all
 resume
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1)

@@ -46,19 +46,13 @@ lock_reference() {
   echo ")"
 }
 
-# Step times of the preset, in fb cycles (t0 to t6). The first step comes t0 + t1
-# after the hold opens, then one every t2 .. t6. These are not the logic's reset
-# values (40, 40, 6, 8, 11, 15, 22): with those the slow corner was still 15 ps and
-# 49 ppm off at the end of this run (doc/notes/lock-step-times.md).
-lock_step_times=(20 20 20 20 20 20 20)
-
 # Builds dipra_ctrl with its preset registers into FOLDER/lock_ctrl.so and
 # writes FOLDER/logic.spice with the d_cosim model. The preset is the 3.00 GHz
-# channel with cal_done set and BAND stored for it.
+# channel with cal_done set and BAND stored for it. The step times are not
+# preset, so the logic runs its own reset schedule.
 lock_logic_build() {
-  local folder=$1 band=$2 k
+  local folder=$1 band=$2
   local settings=(-GRESET_CHANNEL=0 -GRESET_CAL_DONE=1 -GRESET_BAND_3000="$band" -GRESET_BAND_3100="$band")
-  for k in 0 1 2 3 4 5 6; do settings+=("-GRESET_T$k=${lock_step_times[$k]}"); done
   rm -rf "$folder"
   mkdir -p "$folder"
   # vlnggen names its library after the first .v file and we give it none, so it writes ".so".

@@ -23,7 +23,8 @@ const char* usage =
     "                  --cz-farad C --cp-farad C --idd COL --n N --fref HZ --vdd V\n"
     "                  [--from SECONDS] [--periods 10] [--threshold V] [--average 2e-9]\n"
     "  lockmeas edges FILE --col COL --vdd V [--from SECONDS] [--count 2] [--threshold V]\n"
-    "                 [--edge rising|falling]\n";
+    "                 [--edge rising|falling]\n"
+    "  lockmeas steps FILE --clock COL --start COL --steps COL,COL,... --vdd V [--threshold V]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -413,6 +414,64 @@ Figures measureEdges(const std::string& path, const Options& options)
     return figures;
 }
 
+// steps
+
+std::vector<double> fallingEdges(const std::vector<double>& time, std::vector<double> value, double threshold)
+{
+    for (double& level : value)
+        level = -level;
+    return risingEdges(time, value, -threshold);
+}
+
+std::vector<std::string> commaList(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::istringstream words(text);
+    std::string item;
+    while (std::getline(words, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    if (items.empty())
+        throw UsageError("option --steps needs at least one column");
+    return items;
+}
+
+// Clock cycles from the start signal's first rise to the first fall of each
+// step signal, and from each step to the next. The logic moves its outputs
+// just after a falling clock edge, so each interval holds a whole number of
+// falling clock edges.
+Figures measureSteps(const std::string& path, const Options& options)
+{
+    double threshold = options.number("threshold", options.positive("vdd") / 2);
+    std::string clockName = options.text("clock");
+    std::string startName = options.text("start");
+    std::vector<std::string> stepNames = commaList(options.text("steps"));
+    std::vector<std::string> wanted{clockName, startName};
+    wanted.insert(wanted.end(), stepNames.begin(), stepNames.end());
+
+    Waveforms waves = readTable(path, wanted);
+    std::vector<double> clockFalls = fallingEdges(waves.time, waves.signal(clockName), threshold);
+    std::vector<double> starts = risingEdges(waves.time, waves.signal(startName), threshold);
+    if (starts.empty())
+        throw MeasureError(startName + " never rises");
+
+    Figures figures;
+    double previous = starts.front();
+    for (size_t k = 0; k < stepNames.size(); ++k) {
+        std::vector<double> falls = edgesAfter(fallingEdges(waves.time, waves.signal(stepNames[k]), threshold), previous);
+        if (falls.empty())
+            throw MeasureError(stepNames[k] + " never falls after " + seconds(previous));
+        double step = falls.front();
+        long cycles = std::count_if(clockFalls.begin(), clockFalls.end(),
+                                    [previous, step](double t) { return t > previous && t < step; });
+        if (cycles < 1)
+            throw MeasureError(stepNames[k] + " falls within the clock cycle of the step before it");
+        figures.add("step_" + std::to_string(k + 1) + "_cycles", cycles);
+        previous = step;
+    }
+    return figures;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -438,6 +497,9 @@ int main(int argc, char** argv)
         } else if (command == "edges") {
             Options options(argc, argv, {"col", "vdd", "from", "count", "threshold", "edge"});
             figures = measureEdges(path, options);
+        } else if (command == "steps") {
+            Options options(argc, argv, {"clock", "start", "steps", "vdd", "threshold"});
+            figures = measureSteps(path, options);
         } else {
             throw UsageError("unknown command '" + command + "'");
         }

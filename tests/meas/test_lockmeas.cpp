@@ -642,6 +642,49 @@ void edgeCases()
     expectFailure("edges missing --col", "edges " + quoted(path) + " --vdd 1.2");
 }
 
+// steps cases
+
+// A logic output that is high from 0.2 ns and falls 0.3 ns after the falling
+// clock edge that ends cycle CYCLE, or rises there when RISING is set.
+std::function<double(double)> logicOutput(const std::vector<double>& clock, long cycle, bool rising)
+{
+    double edge = clock[cycle] + 0.4 * period + 0.3e-9;
+    return [edge, rising](double t) {
+        double ramp = std::clamp((t - edge) / slew + 0.5, 0.0, 1.0);
+        double start = std::clamp((t - 0.2e-9) / slew, 0.0, 1.0);
+        return rising ? vdd * ramp : vdd * start * (1.0 - ramp);
+    };
+}
+
+void stepCases()
+{
+    std::vector<double> clock = refEdges(60);
+    double end = clock.back() + 0.8 * period;
+    std::vector<Column> columns{{"v(fb)", [clock](double t) { return clockLevel(clock, 0.4 * period, t); }},
+                                {"v(en_cp)", logicOutput(clock, 3, true)},
+                                {"v(bw3)", logicOutput(clock, 3 + 20, false)},
+                                {"v(bw2)", logicOutput(clock, 3 + 20 + 6, false)},
+                                {"v(bw1)", logicOutput(clock, 3 + 20 + 6 + 11, false)},
+                                {"v(late)", logicOutput(clock, 70, false)},
+                                {"v(idle)", [](double) { return 0.0; }}};
+    std::string path = writeTable("steps.txt", columns, end);
+    std::string base = "steps " + quoted(path) + " --clock 'v(fb)' --start 'v(en_cp)' --vdd 1.2";
+    std::set<std::string> names{"step_1_cycles", "step_2_cycles", "step_3_cycles"};
+    expectFigures("steps of 20, 6 and 11 cycles", base + " --steps 'v(bw3),v(bw2),v(bw1)'",
+                  {{"step_1_cycles", {20, 0}}, {"step_2_cycles", {6, 0}}, {"step_3_cycles", {11, 0}}}, names);
+    expectFigures("one step of 37 cycles", base + " --steps 'v(bw1)'", {{"step_1_cycles", {37, 0}}},
+                  {"step_1_cycles"});
+    expectFailure("steps in the wrong order", base + " --steps 'v(bw2),v(bw3),v(bw1)'");
+    expectFailure("a step that never falls", base + " --steps 'v(bw3),v(late)'");
+    expectFailure("a start that never rises",
+                  "steps " + quoted(path) + " --clock 'v(fb)' --start 'v(idle)' --vdd 1.2 --steps 'v(bw2)'");
+    expectFailure("steps missing column", base + " --steps 'v(bw3),v(bw9)'");
+    expectFailure("steps with an empty list", base + " --steps ','");
+    expectFailure("steps missing --steps", base);
+    expectFailure("steps missing --clock",
+                  "steps " + quoted(path) + " --start 'v(en_cp)' --vdd 1.2 --steps 'v(bw1)'");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -671,6 +714,7 @@ int main(int argc, char** argv)
     failureCases();
     edgeCases();
     phaseEdgeCases();
+    stepCases();
 
     std::string cleanup = "rm -rf " + quoted(folder);
     if (std::system(cleanup.c_str()) != 0)
