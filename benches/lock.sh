@@ -88,7 +88,7 @@ band_code() { lock_band_sources "$1" band; }
 fit_frequency() {
   local name=$1
   [ -s "runs/$name/fit.txt" ] || fail "no oscillator measurement in $name"
-  awk '$1 == "fit" && $2 > 0 && $3 > $2 { printf "%.9e\n", 30 / ($3 - $2); ok = 1 } END { if (!ok) exit 1 }' \
+  awk '$1 == "fit" && NF == 4 && $2 > 0 && $3 > 0 && $4 > $3 { printf "%.9e\n", $2 / ($4 - $3); ok = 1 } END { if (!ok) exit 1 }' \
     "runs/$name/fit.txt" || fail "oscillator did not run in $name"
 }
 
@@ -281,8 +281,8 @@ awk -v b="$band" -v h="$(calc "$vdd / 2")" -v from="$trst_settle" '
   NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
   $1 >= from {
     code = 0
-    for (k = 0; k < 4; k++) if ($col["v(band_in" k ")"] > h) code += 2 ^ k
-    if (code != b || $col["v(n31)"] > h) { bad = 1; exit }
+    for (k = 0; k < 4; k++) if ($col["v(band" k "_l)"] > h) code += 2 ^ k
+    if (code != b || $col["v(n31_l)"] > h) { bad = 1; exit }
   }
   END { exit bad }' "$settle_data" || fail "the logic's band or n31 left the preset in the settling run"
 

@@ -10,6 +10,18 @@ Vpd pd 0 0
 Vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 {trst} 0 {trst+50p} {vdd})
 Rrst rst_src rst_n 1k
 
+* n31 and band from the logic, as lock_logic.cir takes the other outputs
+Xlogic_n31 n31 n31_l vdd 0 sg13g2_buf_1
+Xlogic_band0 band_in0 band0_l vdd 0 sg13g2_buf_1
+Xlogic_band1 band_in1 band1_l vdd 0 sg13g2_buf_1
+Xlogic_band2 band_in2 band2_l vdd 0 sg13g2_buf_1
+Xlogic_band3 band_in3 band3_l vdd 0 sg13g2_buf_1
+Cw_n31 n31 0 30f
+Cw_band_in0 band_in0 0 30f
+Cw_band_in1 band_in1 0 30f
+Cw_band_in2 band_in2 0 30f
+Cw_band_in3 band_in3 0 30f
+
 * reference, 50 ps edges through a kit buffer
 .include ref.spice
 Xref_buf ref ref_src vdd 0 sg13g2_buf_4

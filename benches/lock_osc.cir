@@ -19,8 +19,9 @@ Cload_n clkn 0 300f
 Cw_tp tp 0 15f
 Cw_tn tn 0 15f
 
-* No initial kick on the tank: at the fast corner a 0.2 V kick stopped the run
-* with a time step too small on vtune. The oscillator starts from rounding alone.
+* No initial condition on the tank: at the fast corner a 0.2 V kick set by .ic
+* stopped the run with a time step too small on vtune. The fit and tune-port
+* decks start the tank with a 0.1 pC current pulse on tp instead.
 .option method=trap
 .options klu
 .save v(tp) v(tn) i(vtune)

@@ -37,6 +37,6 @@ if time[length(time) - 1] < $&probe_end
 end
 set wr_singlescale
 set wr_vecnames
-wrdata probe.dat v(fb) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)
+wrdata probe.dat v(fb) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l) v(band2_l) v(band3_l)
 + v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .endc

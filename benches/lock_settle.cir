@@ -1,6 +1,6 @@
 * Settling run body: bias, PFD and pump-and-filter as transistors,
 * oscillator and divider behavioural, fitted to the oscillator at this corner.
-* The logic (lock_logic.cir) drives bw, en_cp, hold, n31 and band.
+* The logic (lock_logic.cir) drives bw, en_cp and hold.
 
 * supplies and reset
 Vdd vdd 0 {vdd}
@@ -44,7 +44,7 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 .ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={phase0}
 .option method=trap
 .options klu
-.save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1) v(band_in2) v(band_in3)
+.save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l) v(band2_l) v(band3_l)
 + v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .tran 5p {tstop} 0 {tmax}
 * From tight_from on, which holds the judged periods, the run takes a tighter reltol. At
@@ -61,6 +61,6 @@ resume
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31) v(band_in0) v(band_in1)
-+ v(band_in2) v(band_in3) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
+wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l)
++ v(band2_l) v(band3_l) v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .endc
