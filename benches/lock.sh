@@ -76,10 +76,10 @@ cpu_seconds() {
   echo "$total"
 }
 
-# analysis CPU seconds of the settling run before and after its switch to the tight reltol
+# time points of the settling run before and after its switch to the tight reltol
 settle_split() {
-  awk '/^Total analysis time/ { t[++n] = $NF } END { if (n < 2) exit 1; printf "%.0f before the switch, %.0f after", t[1], t[n] - t[1] }' \
-    runs/settle/run.log || fail "no analysis time in the settling run"
+  awk '/^Accepted timepoints/ { t[++n] = $NF } END { if (n != 2) exit 1; printf "%d time points before the switch, %d after", t[1], t[2] - t[1] }' \
+    runs/settle/run.log || fail "no time point count in the settling run"
 }
 
 band_code() { lock_band_sources "$1" band; }
@@ -296,9 +296,9 @@ for figure in count_err sign_err power_mw; do grep -q "^$figure = " cycles.txt |
 # CPU time of each part
 logic_cpu=$(awk 'NF == 2 { print $1 + $2; ok = 1 } END { if (!ok) exit 1 }' logic.cpu) || fail "no CPU time for the logic build"
 {
-  echo "lock: CPU seconds, oscillator fit ($(( ${#fit_runs[@]} + 1 )) runs) $(cpu_seconds "${fit_runs[@]}" ctune)"
+  echo "lock: CPU seconds, oscillator fit (${#fit_runs[@]} runs) $(cpu_seconds "${fit_runs[@]}"), tune port $(cpu_seconds ctune)"
   echo "lock: CPU seconds, logic build $logic_cpu, probe $(cpu_seconds probe)"
-  echo "lock: CPU seconds, settling run $(cpu_seconds settle), of which analysis $(settle_split)"
+  echo "lock: CPU seconds, settling run $(cpu_seconds settle), $(settle_split)"
   echo "lock: CPU seconds, ten periods pass one $(cpu_seconds cycles_a), pass two $(cpu_seconds cycles_b)"
 } | tee cpu.txt >&2
 
@@ -313,4 +313,6 @@ echo "ten periods with every block on transistors, started near lock, nominal st
 sed -n 's/^\(count_err\|sign_err\|power_mw\) = /\1 = /p' cycles.txt
 }
 
-main "$@"
+# exit on the same line, so that bash never reads past it when the file is
+# replaced while it runs
+main "$@"; exit

@@ -54,11 +54,11 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 .control
 stop when time > $&tight_from
 run
-rusage time
+rusage accept
 option reltol=1e-4
 delete all
 resume
-rusage time
+rusage accept
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l)
