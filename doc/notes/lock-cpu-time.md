@@ -24,16 +24,35 @@ specification allows, so the lock bench uses the two-run form.
 - Pass two clears the PFD with one reference edge right after R0
   (`doc/notes/lock-sign-hold.md`), so its checked periods start at R2 and it
   runs 126 ns where it ran 136 ns.
-- Each oscillator fit point counts 30 cycles from the 30th and stops at 23 ns
-  (60 cycles from the 20th in 30 ns before). Over the same tank at typ the
-  frequency from cycles 30 to 60 was 23 ppm above the one from cycles 20 to
-  80, because the tank is still settling.
+- Each oscillator fit point starts the tank with a 0.1 pC current pulse on
+  tp, as the tune-port run does, and times cycles 20 to 40, so it stops at
+  15 ns. Without the pulse it timed cycles 30 to 60 and stopped at 23 ns,
+  because the tank started from rounding and was still settling. In hand
+  runs at typ (band 7, on the inputs of the lock bench at revision 17b8bb8)
+  the frequency over each window against cycles 80 to 110 read:
+
+  | Window | Kick | 0.15 V | 0.6 V |
+  |---|---|---|---|
+  | cycles 30 to 60 (before) | none | +14.8 ppm | -17.9 ppm |
+  | cycles 20 to 40 | none | +100.9 ppm | +62.2 ppm |
+  | cycles 20 to 40 (now) | 0.1 pC | +28.0 ppm | -15.5 ppm |
+
+  The kicked short window is as close as the old one. Back to back at
+  0.6 V (load average 12) the new point took 16.5 CPU-s against 23.1.
 - The fit decks use KLU. A fit point at typ took 15.9 s with KLU against
   20.3 s with Sparse, and the two frequencies agreed within 6 ppm (the
   start-up from rounding came 0.33 ns earlier with KLU).
 - The band search's mid-window points are reused in the oscillator table, and
   the table points, the tune-port run, pass one and the logic's build run side
-  by side, one thread each. The settling run and pass two run side by side.
+  by side, one thread each, at most two at a time (`jobs_at_once` in
+  `benches/lock.sh`). The settling run and pass two run side by side. The
+  phase before put ten processes on the cores at once, and in a typ run of
+  revision 5df0220 the fit points took 21.6 to 22.6 CPU-s each there against
+  14.7 and 15.9 CPU-s for the two band-search points that ran alone before
+  them.
+- n31 and band drive no block in the settling run and the probe, so their five
+  kit buffers are left out there (20 of about 640 devices in the settling
+  run), and the bench reads them at the logic's bridges.
 - The transistor runs use KLU. On the settling run's first 0.3 us it took
   95 s against 121 s for Sparse (ad hoc runs at typ), and the phase error of
   the two agreed within 0.1 ps over the first ten periods.
@@ -56,34 +75,58 @@ with 1.6 ps.
 ## Measured
 
 The bench prints the CPU time of each part (user plus system, single-threaded
-ngspice). The table gives the sign-off run of revision 5df0220, in which every
-bench shared the machine's 8 cores, and the same bench at typ run with
-`signoff sim signoff/dipra.toml lock --corner typ` while other simulations
-kept the load average between 3.5 and 11. All times are CPU-seconds unless
-marked, and every run is on the schematic.
+ngspice) and the settling run's time points before and after the switch to
+the tight reltol. The table gives `signoff sim signoff/dipra.toml lock --corner C
+-j 2` runs, each corner beside the others on a machine that other work kept at
+a load average of 7 to 17 on its 8 cores, so every figure carries some of that
+load. Revision 17b8bb8 has the fit points of 23 ns without a kick and up to
+ten processes at once, and revision f372fb6 this revision's fit and at most
+two (its fast run was stopped in the settling run). All times are CPU-seconds unless marked, and every run is on the
+schematic with the reset schedule.
 
-| Part | Devices on transistors | Simulated time | typ, sign-off | slow, sign-off | fast, sign-off | typ, here |
-|---|---|---|---|---|---|---|
-| oscillator fit (9 or 10 runs) | oscillator, coil, bias, prescaler, buffer | 23 ns or 24.5 ns each | 172 | 210 | 208 | 189 |
-| logic build (Verilator) and probe | kit buffers | 2 us | 42 | 42 | 37 | 45 |
-| settling run | bias, PFD, pump and filter, kit buffers | 2.28 us | 1162 | 1129 | 1171 | 1057 |
-| ten periods, pass one | oscillator, dividers, buffer, bias (538 devices) | 28 ns | 83 | 80 | 103 | 81 |
-| ten periods, pass two | every block (1084 devices) | 126 ns | 687 | 649 | 791 | 647 |
-| whole bench, CPU-minutes | | | 35.7 | 35.1 | 38.4 | 33.8 |
+| Part | Devices on transistors | Simulated time | typ, 17b8bb8 | slow, 17b8bb8 | fast, f372fb6 |
+|---|---|---|---|---|---|
+| oscillator fit (8 or 9 runs) | oscillator, coil, bias, prescaler, buffer | 23 ns each (15 ns in f372fb6) | 151.2 | 162.6 | 124.0 |
+| tune port | the same | 24.5 ns | 20.9 | 18.2 | 21.5 |
+| logic build (Verilator) | | | 11.9 | 11.3 | 14.2 |
+| probe | kit buffers and the logic | 1.47 us | 11.3 | 11.1 | 12.4 |
+| settling run | bias, PFD, pump and filter, kit buffers | 2.30 us | 1127.2 | 1151.0 | |
+| ten periods, pass one | oscillator, dividers, buffer, bias (538 devices) | 28 ns | 65.5 | 50.7 | 94.4 |
+| ten periods, pass two | every block (1084 devices) | 126 ns | 605.7 | 577.7 | |
+| whole `signoff sim`, CPU-minutes | | | 33.4 | 33.2 | |
 
-The settling run and pass two are 85 % of the bench. The settling run's tail
-at reltol 1e-4 holds 21 966 of its 39 550 time points at typ (sign-off run),
-and 79 of the 220 points a period there sit at the 100 ps cap. Pass two's
-time step sits at the 10 ps cap, which is 32 points a cycle at 3.1 GHz and
-already fewer than the 50 that frequency work asks for, so the cap can't grow,
-and the ten checked periods need 100 ns of it.
+The settling run and pass two are about 85 % of the bench. At typ the
+settling run's first 1.3 us (hold opening, wide state and states 5 to 1 at the
+default reltol) took 18 064 time points and its last 1 us at reltol 1e-4
+21 957, and the tail's points cost more Newton iterations each, so the tail is
+about two thirds of the run. Pass two's time step sits at the 10 ps cap,
+which is 32 points a cycle at 3.1 GHz and already fewer than the 50 that
+frequency work asks for, so the cap can't grow, and the ten checked periods
+need 100 ns of it.
 
-The fit points that run seven at a time took 21.6 to 22.6 CPU-s each in the
-typ run above, against 14.7 and 15.9 CPU-s for the two band-search points that
-ran alone before them. That phase puts ten processes on the 8 cores (six fit
-points, the tune port, pass one and the logic's build), so running them fewer
-at a time would save some 50 CPU-s on an idle machine (an estimate from those
-two figures) but little in CI, where every core is busy anyway.
+## Against the 20-minute aim
+
+Twenty CPU-minutes a corner is 1200 CPU-s. The fit, the tune port, the
+logic's build, the probe and pass one take about 250 CPU-s together, which
+leaves about 950 CPU-s for the settling run and pass two against the 1700 or
+so that they take. Neither can lose that much on the runs it is judged on
+today:
+
+- Pass two is ten checked periods of 10 ns on all 1084 devices at the 10 ps
+  cap, and its 24 ns lead-in is the time to R2, which the pump's enable needs
+  (R0 comes 2 ns after the reset's release, the checked periods start at R2).
+- The settling run is the reset schedule's 142 cycles after the hold opens,
+  0.5 us of settling and the 32 judged periods. At slow the phase error still
+  drifts by about 7 ps through the judged periods with 0.5 us
+  (`doc/notes/lock-step-times.md`), so the run can't be shorter.
+
+What would reach 20 minutes changes the numerics of a judged run, and each
+needs a convergence check first: a larger time-step cap in the settling run
+(its quiet 79 points a period in the tail, section above, but the wide state's
+path moved with the cap), a tail at a looser reltol (3e-4 cost 38 % less in
+the open-loop table below, with twice the noise), or a second settling run
+that starts from the first one's state at the last step and runs the tail
+alone. None of these was tried here.
 
 ## Tolerance of the tight tail
 
@@ -194,6 +237,13 @@ what its figure needs.
 - The 0.5 us after the last step. In the sign-off runs the phase error still
   drifts by 2.3 ps over the judged periods at slow (7.19 ppm), by 1.2 ps at typ
   and by 0.4 ps at fast, so the run can't end sooner.
+- Pass two's lead-in. Starting the checked periods at R1 would save 10 ns
+  (8 % of pass two), but R1 comes 4.7 ns after the pump's enable at typ
+  (enable at 9.85 ns, R1 at 14.54 ns), inside the pump's turn-on.
+- The tight tail from the last step on instead of the last 1 us. That is
+  0.17 us less at reltol 1e-4, about 3 % of the settling run by its time
+  points, and it would put the tolerance's own move of the phase error into
+  the nominal state alone, as the 0.45 us tail did at fast. Not tried.
 - A larger time-step cap in the tail alone. The cap is the `.tran` card's, and
   we found no way to change it between the two parts of one run. A second run
   would have to start from the first one's state, which we did not try.

@@ -1,23 +1,73 @@
 # Step times in the lock run
 
-The settling run presets the logic's step times (t0 to t6) to 20 fb cycles
-each (`lock_step_times` in `benches/lock_stimulus.sh`), not to the reset
-values of 40, 40, 6, 8, 11, 15 and 22 that the loop model chose
-(`doc/notes/hop-step-times.md`). The step times are registers, so this is a
-preset like the channel and the band. The model covers the reset schedule
-with its own hop runs. The wide state and states 5 to 1 take 20 cycles each,
-and the nominal state starts 140 cycles after the hold opens.
+The settling run uses the logic's own step times. The bench builds dipra_ctrl
+with preset registers for the channel, cal_done and the band only, so the step
+registers t0 to t6 keep the reset values of `rtl/dipra_ctrl.sv` (today 40,
+40, 6, 8, 11, 15 and 22 fb cycles). Nothing in the bench holds the values
+themselves. The wrapper `benches/lock_ctrl.sv` prints the step registers when
+the logic turns the pump on, and the probe times each step in fb cycles
+(`lockmeas steps`, falling fb edges from en_cp's rise to bw6's fall and from
+each bw fall to the next). The bench fails unless the probe's steps come
+after t0 + t1, t2, t3, t4, t5 and t6 cycles as printed, and it prints the
+seven values as t0_cycles to t6_cycles.
 
-With the reset schedule the slow corner missed both settling rows in the lock
-bench on this revision's oscillator (15.5 ps and 50.1 ppm, table below). The
-pump's net charge at zero phase error differs by state (at slow, from the
-model bench: -30 fC in state 6, -37, -30, -27, -14 and -6 fC in states 5 to 1
-and -3 fC in state 0), so the static phase error that each state settles to
-walks from about -5 ps in the wide state to about -35 ps in states 3 and 2.
-The reset schedule passes states 5 to 1 in 62 cycles, faster than the loop
-follows that walk, and leaves most of it to the nominal state, whose slow
-response was still moving at the end of the run. The 20-cycle schedule gives
-the middle states more time.
+| Part | fb cycles |
+|---|---|
+| wide state (t0 + t1) | 80 |
+| states 5 to 1 (t2 to t6) | 62 |
+| hold opening to the nominal state | 142 |
+
+The run's length follows the schedule. The probe stops one fb period after
+the last step, and the settling run ends 0.5 us after that step plus the 32
+judged periods (2.30 us with the reset values). A schedule that ends later
+makes the run longer by the same time, and the tight-reltol tail stays the
+last 1 us.
+
+## The reset schedule at the three corners
+
+Lock bench runs with the logic's reset values (schematic, `signoff sim
+signoff/dipra.toml lock --corner C`). Revision 17b8bb8 has the pump before
+its rebuild.
+
+| Run | Corner | perr_start_ps | perr_pp_ps | ferr_ppm | count_err | sign_err | power_mw |
+|---|---|---|---|---|---|---|---|
+| revision 17b8bb8 | typ | 676.5 | 1.19 | 3.85 | 0 | 0 | 24.98 |
+| revision 17b8bb8 | slow | 661.4 | 6.55 | 21.13 | 0 | 0 | 20.62 |
+
+Limits: perr_start_ps at least 500, perr_pp_ps at most 10, ferr_ppm at most
+10, count_err and sign_err 0, power_mw at most 35 at typ. The fast corner,
+started at revision f372fb6 (the same bench with the shorter fit points), was
+stopped before its end when the rebuilt pump came in.
+
+## Why slow misses
+
+At slow the loop has not settled when the judged periods begin. The phase
+error in the nominal state (revision 17b8bb8) walks from -22 ps at 1.65 us
+to -37 ps at the end of the run, and its rate falls only slowly, from about
+27 ps/us (27 ppm) at 1.8 us to 21 ppm over the judged periods, a decay time
+of about 1.2 us. At typ the same walk is 1.3 ps over the judged periods
+(3.85 ppm). The walk is the one described under the earlier runs below: each
+state settles to the static phase error that its own net charge at zero
+phase error sets, states 5 to 1 pass in 62 cycles, and the nominal state, the
+slowest, is left with most of the move. By the decay above, the slow corner
+would need about 0.9 us more after the last step to come under 10 ppm with
+this pump, which we did not run. The cure belongs to the pump (net charge
+close to zero in every state, so the states' static errors agree) and to the
+schedule (step times chosen on that pump), not to the bench.
+
+## Earlier runs with a preset schedule
+
+Until this revision the bench preset t0 to t6 to 20 fb cycles each, because
+with the reset values the slow corner had missed both settling rows (15.5 ps
+and 50.1 ppm on the oscillator of that time). The pump's net charge at zero
+phase error differs by state (at slow, from the model bench: -30 fC in state
+6, -37, -30, -27, -14 and -6 fC in states 5 to 1 and -3 fC in state 0), so
+the static phase error that each state settles to walks from about -5 ps in
+the wide state to about -35 ps in states 3 and 2. The reset schedule passes
+states 5 to 1 in 62 cycles, faster than the loop follows that walk, and
+leaves most of it to the nominal state, whose slow response is still moving
+at the end of the run. The 20-cycle schedule gave the middle states more
+time.
 
 The last 1 us of the settling run, which holds the 32 judged periods, runs
 at reltol 1e-4 (`benches/lock_settle.cir`). At the default the pump's up and
@@ -33,7 +83,7 @@ tail that move was slower at fast, where the phase error still drifted from
 -33 to -40 ps through the judged periods and the frequency error read
 10.09 ppm, so the tight tail now starts 1 us before the end.
 
-## Runs
+### Runs
 
 Settling runs (schematic), fb 0.7 ns late at the first compare with the pump
 on. The old oscillator is the one with the flat ends outside 0.3 V to
@@ -57,7 +107,7 @@ one that stood in the tree at the end of these runs.
 | lock bench, 2.23 us, last 0.45 us at reltol 1e-4 | latest, lower upper tap | lock point | 20 cycles a step | slow | 0.96 | 1.58 |
 | sign-off run, last 0.45 us at reltol 1e-4 | tail filtered | lock point | 20 cycles a step | fast | 3.13 | 10.09 |
 
-## Why the old oscillator failed at slow
+### Why the old oscillator failed at slow
 
 With fb late the oscillator has to speed up, and band 8 of the old oscillator
 was nearly flat above its lock point at slow (3.0047 GHz at 0.69 V, 3.0041 GHz
@@ -73,7 +123,7 @@ The new oscillator's band 9 keeps about 55 MHz/V above the lock point at
 slow, so the overshoot is over by 0.8 us and the reset schedule settled
 before its last step in the run with the oscillator as it stood then.
 
-## Shorter schedules
+### Shorter schedules
 
 A shorter schedule would shorten the run, but the one we tried (the reset
 values halved after a 60-cycle wide state) stepped down while the loop was
