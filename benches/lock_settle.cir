@@ -55,10 +55,16 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 stop when time > $&tight_from
 run
 rusage accept
-option reltol=1e-4
-delete all
-resume
-rusage accept
+* A run that ended before the switch (time step too small) must not be resumed,
+* which would start it again from zero.
+if time[length(time) - 1] > $&tight_from
+  option reltol=1e-4
+  delete all
+  resume
+  rusage accept
+else
+  echo "Error: the settling run ended before the switch to the tight reltol"
+end
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l)

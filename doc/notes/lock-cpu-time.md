@@ -80,20 +80,28 @@ the tight reltol. The table gives `signoff sim signoff/dipra.toml lock --corner 
 -j 2` runs, each corner beside the others on a machine that other work kept at
 a load average of 7 to 17 on its 8 cores, so every figure carries some of that
 load. Revision 17b8bb8 has the fit points of 23 ns without a kick and up to
-ten processes at once, and revision f372fb6 this revision's fit and at most
-two (its fast run was stopped in the settling run). All times are CPU-seconds unless marked, and every run is on the
+ten processes at once. Revision f372fb6 has this revision's fit and at most
+two (its fast run was stopped in the settling run), and revision cae1bec the
+same bench with the rebuilt pump. The shorter fit points took 21 to 23 % off
+the fit at typ and slow, about 35 CPU-s a corner. All times are CPU-seconds unless marked, and every run is on the
 schematic with the reset schedule.
 
-| Part | Devices on transistors | Simulated time | typ, 17b8bb8 | slow, 17b8bb8 | fast, f372fb6 |
-|---|---|---|---|---|---|
-| oscillator fit (8 or 9 runs) | oscillator, coil, bias, prescaler, buffer | 23 ns each (15 ns in f372fb6) | 151.2 | 162.6 | 124.0 |
-| tune port | the same | 24.5 ns | 20.9 | 18.2 | 21.5 |
-| logic build (Verilator) | | | 11.9 | 11.3 | 14.2 |
-| probe | kit buffers and the logic | 1.47 us | 11.3 | 11.1 | 12.4 |
-| settling run | bias, PFD, pump and filter, kit buffers | 2.30 us | 1127.2 | 1151.0 | |
-| ten periods, pass one | oscillator, dividers, buffer, bias (538 devices) | 28 ns | 65.5 | 50.7 | 94.4 |
-| ten periods, pass two | every block (1084 devices) | 126 ns | 605.7 | 577.7 | |
-| whole `signoff sim`, CPU-minutes | | | 33.4 | 33.2 | |
+| Part | Simulated time | typ, 17b8bb8 | slow, 17b8bb8 | fast, f372fb6 | typ, cae1bec | slow, cae1bec | fast, cae1bec |
+|---|---|---|---|---|---|---|---|
+| oscillator fit (8 or 9 runs) | 23 ns each, 15 ns from f372fb6 on | 151.2 | 162.6 | 124.6 | 117.2 | 128.5 | FIT_F |
+| tune port | 24.5 ns | 20.9 | 18.2 | 21.5 | 25.5 | 23.3 | TUNE_F |
+| logic build (Verilator) | | 11.9 | 11.3 | 14.2 | 17.1 | 16.5 | LOGIC_F |
+| probe | 1.47 us | 11.3 | 11.1 | 12.4 | 12.7 | 14.3 | PROBE_F |
+| settling run | 2.30 us | 1127.2 | 1151.0 | | 1136.8 | 1099.8 | SETTLE_F |
+| ten periods, pass one | 28 ns | 65.5 | 50.7 | 94.4 | 81.6 | 80.4 | A_F |
+| ten periods, pass two | 126 ns | 605.7 | 577.7 | | 682.8 | 630.2 | B_F |
+| whole `signoff sim`, CPU-minutes | | 33.4 | 33.2 | | 34.7 | 33.4 | TOTAL_F |
+
+The settling run holds the bias, PFD, pump and filter and the kit buffers on
+transistors, pass one the oscillator, dividers, buffer and bias (538
+devices), pass two every block (1084 devices before the pump's rebuild), and
+the fit and tune-port runs the oscillator with its coil, bias, prescaler and
+buffer.
 
 The settling run and pass two are about 85 % of the bench. At typ the
 settling run's first 1.3 us (hold opening, wide state and states 5 to 1 at the
@@ -108,8 +116,8 @@ need 100 ns of it.
 
 Twenty CPU-minutes a corner is 1200 CPU-s. The fit, the tune port, the
 logic's build, the probe and pass one take about 250 CPU-s together, which
-leaves about 950 CPU-s for the settling run and pass two against the 1700 or
-so that they take. Neither can lose that much on the runs it is judged on
+leaves about 950 CPU-s for the settling run and pass two against the 1700
+to 1800 that they take. Neither can lose that much on the runs it is judged on
 today:
 
 - Pass two is ten checked periods of 10 ns on all 1084 devices at the 10 ps

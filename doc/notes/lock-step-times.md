@@ -27,12 +27,16 @@ last 1 us.
 
 Lock bench runs with the logic's reset values (schematic, `signoff sim
 signoff/dipra.toml lock --corner C`). Revision 17b8bb8 has the pump before
-its rebuild.
+its rebuild, revision cae1bec the rebuilt pump (one always-on input stage
+for the replica amplifier) with this revision's bench.
 
 | Run | Corner | perr_start_ps | perr_pp_ps | ferr_ppm | count_err | sign_err | power_mw |
 |---|---|---|---|---|---|---|---|
 | revision 17b8bb8 | typ | 676.5 | 1.19 | 3.85 | 0 | 0 | 24.98 |
 | revision 17b8bb8 | slow | 661.4 | 6.55 | 21.13 | 0 | 0 | 20.62 |
+| revision cae1bec | typ | 674.6 | 0.87 | 2.82 | 0 | 0 | 24.75 |
+| revision cae1bec | slow | 660.0 | 10.79 | 34.80 | 0 | 0 | 20.38 |
+| revision cae1bec | fast | FAST_ROW |
 
 Limits: perr_start_ps at least 500, perr_pp_ps at most 10, ferr_ppm at most
 10, count_err and sign_err 0, power_mw at most 35 at typ. The fast corner,
@@ -41,17 +45,23 @@ stopped before its end when the rebuilt pump came in.
 
 ## Why slow misses
 
-At slow the loop has not settled when the judged periods begin. The phase
-error in the nominal state (revision 17b8bb8) walks from -22 ps at 1.65 us
-to -37 ps at the end of the run, and its rate falls only slowly, from about
-27 ps/us (27 ppm) at 1.8 us to 21 ppm over the judged periods, a decay time
-of about 1.2 us. At typ the same walk is 1.3 ps over the judged periods
-(3.85 ppm). The walk is the one described under the earlier runs below: each
+At slow the loop has not settled when the judged periods begin. With the
+pump before its rebuild (revision 17b8bb8) the phase error in the nominal
+state walks from -22 ps at 1.65 us to -37 ps at the end of the run, and its
+rate falls only slowly, from about 27 ps/us (27 ppm) at 1.8 us to 21 ppm over
+the judged periods, a decay time of about 1.2 us. At typ the same walk is
+1.3 ps over the judged periods (3.85 ppm). The rebuilt pump (revision
+cae1bec) makes the walk longer at slow: the phase error is still rising
+through states 2 and 1, peaks at -6 ps at 1.65 us, early in the nominal
+state, and then walks down to -28 ps at the end at 42 falling to 34 ppm, a
+decay time of about 2 us, so the judged periods read 34.8 ppm and 10.8 ps
+peak to peak. The walk is the one described under the earlier runs below: each
 state settles to the static phase error that its own net charge at zero
 phase error sets, states 5 to 1 pass in 62 cycles, and the nominal state, the
 slowest, is left with most of the move. By the decay above, the slow corner
 would need about 0.9 us more after the last step to come under 10 ppm with
-this pump, which we did not run. The cure belongs to the pump (net charge
+the pump before its rebuild, and about 2.5 us more with the rebuilt one,
+which we did not run. The cure belongs to the pump (net charge
 close to zero in every state, so the states' static errors agree) and to the
 schedule (step times chosen on that pump), not to the bench.
 
