@@ -88,14 +88,19 @@ schematic with the reset schedule.
 
 | Part | Simulated time | typ, 17b8bb8 | slow, 17b8bb8 | fast, f372fb6 | typ, cae1bec | slow, cae1bec | fast, cae1bec |
 |---|---|---|---|---|---|---|---|
-| oscillator fit (8 or 9 runs) | 23 ns each, 15 ns from f372fb6 on | 151.2 | 162.6 | 124.6 | 117.2 | 128.5 | FIT_F |
-| tune port | 24.5 ns | 20.9 | 18.2 | 21.5 | 25.5 | 23.3 | TUNE_F |
-| logic build (Verilator) | | 11.9 | 11.3 | 14.2 | 17.1 | 16.5 | LOGIC_F |
-| probe | 1.47 us | 11.3 | 11.1 | 12.4 | 12.7 | 14.3 | PROBE_F |
-| settling run | 2.30 us | 1127.2 | 1151.0 | | 1136.8 | 1099.8 | SETTLE_F |
-| ten periods, pass one | 28 ns | 65.5 | 50.7 | 94.4 | 81.6 | 80.4 | A_F |
-| ten periods, pass two | 126 ns | 605.7 | 577.7 | | 682.8 | 630.2 | B_F |
-| whole `signoff sim`, CPU-minutes | | 33.4 | 33.2 | | 34.7 | 33.4 | TOTAL_F |
+| oscillator fit (8 or 9 runs) | 23 ns each, 15 ns from f372fb6 on | 151.2 | 162.6 | 124.6 | 117.2 | 128.5 | 151.2 |
+| tune port | 24.5 ns | 20.9 | 18.2 | 21.5 | 25.5 | 23.3 | 29.2 |
+| logic build (Verilator) | | 11.9 | 11.3 | 14.2 | 17.1 | 16.5 | 15.1 |
+| probe | 1.47 us | 11.3 | 11.1 | 12.4 | 12.7 | 14.3 | 12.1 |
+| settling run | 2.30 us | 1127.2 | 1151.0 | | 1136.8 | 1099.8 | 1645, stopped |
+| ten periods, pass one | 28 ns | 65.5 | 50.7 | 94.4 | 81.6 | 80.4 | 106.5 |
+| ten periods, pass two | 126 ns | 605.7 | 577.7 | | 682.8 | 630.2 | 762.9 |
+| whole `signoff sim`, CPU-minutes | | 33.4 | 33.2 | | 34.7 | 33.4 | 45.5 |
+
+The fast settling run of revision cae1bec stopped with a time step too small
+at 0.383 us, and ngspice then resumed it from time zero up to its end, which
+the bench now prevents (`doc/notes/lock-fast-timestep.md`), so its CPU time
+holds both attempts.
 
 The settling run holds the bias, PFD, pump and filter and the kit buffers on
 transistors, pass one the oscillator, dividers, buffer and bias (538

@@ -36,12 +36,19 @@ for the replica amplifier) with this revision's bench.
 | revision 17b8bb8 | slow | 661.4 | 6.55 | 21.13 | 0 | 0 | 20.62 |
 | revision cae1bec | typ | 674.6 | 0.87 | 2.82 | 0 | 0 | 24.75 |
 | revision cae1bec | slow | 660.0 | 10.79 | 34.80 | 0 | 0 | 20.38 |
-| revision cae1bec | fast | FAST_ROW |
 
 Limits: perr_start_ps at least 500, perr_pp_ps at most 10, ferr_ppm at most
 10, count_err and sign_err 0, power_mw at most 35 at typ. The fast corner,
 started at revision f372fb6 (the same bench with the shorter fit points), was
-stopped before its end when the rebuilt pump came in.
+stopped before its end when the rebuilt pump came in, and at revision cae1bec
+its settling run stopped with a time step too small in the wide state
+(`doc/notes/lock-fast-timestep.md`), so fast has no figures with the reset
+schedule yet.
+
+The reset values have since been rechosen (56, 15, 65, 1, 15, 18 and 19, 189
+cycles to the nominal state). The bench reads them as it reads any others,
+and its settling run grows by 0.47 us, but it has not been run with them
+here.
 
 ## Why slow misses
 
