@@ -212,7 +212,10 @@ read -r -a step_times <<< "$printed"
 (( ${#step_times[@]} == 7 )) || fail "the logic printed ${#step_times[@]} step times, not 7"
 "$meas" steps "$probe" --clock 'v(fb)' --start 'v(en_cp)' --steps 'v(bw6),v(bw5),v(bw4),v(bw3),v(bw2),v(bw1)' \
   --vdd "$vdd" > probe_steps.txt || fail "no step times in the probe"
-expected=("$(( step_times[0] + step_times[1] ))" "${step_times[@]:2}")
+# The logic takes a step time of 0 as 1.
+cycles=()
+for k in 0 1 2 3 4 5 6; do cycles+=("$(( step_times[k] > 0 ? step_times[k] : 1 ))"); done
+expected=("$(( cycles[0] + cycles[1] ))" "${cycles[@]:2}")
 for k in 1 2 3 4 5 6; do
   measured=$(awk -v k="$k" '$1 == "step_" k "_cycles" { print $3 }' probe_steps.txt)
   [ "$measured" = "${expected[$((k - 1))]}" ] ||

@@ -6,8 +6,8 @@ with "Timestep too small" (time step 1.25e-22 s, cause unrecorded). That is
 in the wide state, where each pump pulse swings vtune by several hundred
 millivolts and dn pulls it close to ground (0.011 V at 0.3738 us and 0.017 V
 at 0.3837 us, against 0.8 V between pulses). The same bench at typ and slow
-on the same pump, and at fast on the pump before its rebuild in earlier
-revisions, ran to the end.
+on the same pump ran to the end, and at fast on the pump before its rebuild
+(revision f372fb6, stopped by hand at 1.44 us) it ran well past this point.
 
 The pass-two run at fast (every block on transistors, nominal state) did
 finish on this pump, so the stop is tied to the wide state's large pulses
