@@ -130,8 +130,8 @@ today:
   (R0 comes 2 ns after the reset's release, the checked periods start at R2).
 - The settling run is the reset schedule's 142 cycles after the hold opens,
   0.5 us of settling and the 32 judged periods. The rechosen reset values
-  take 189 cycles, which adds 0.47 us at the default reltol, about 150 to
-  200 CPU-s by the rate of the first 1.3 us. At slow the phase error still
+  take 189 cycles, which adds 0.47 us at the default reltol, about 150
+  CPU-s by the rate of the first 1.3 us. At slow the phase error still
   drifts by about 7 ps through the judged periods with 0.5 us
   (`doc/notes/lock-step-times.md`), so the run can't be shorter.
 
