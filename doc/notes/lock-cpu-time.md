@@ -97,6 +97,11 @@ schematic with the reset schedule.
 | ten periods, pass two | 126 ns | 605.7 | 577.7 | | 682.8 | 630.2 | 762.9 |
 | whole `signoff sim`, CPU-minutes | | 33.4 | 33.2 | | 34.7 | 33.4 | 45.5 |
 
+With the rechosen reset values (revision 60c3117, load average 5 to 7) the
+bench took 36.4 CPU-minutes at typ and 35.9 at slow, the settling run 1268
+and 1273 CPU-s of it (24 570 time points before the switch at typ, 21 901
+after) and pass two 658 and 628.
+
 The fast settling run of revision cae1bec stopped with a time step too small
 at 0.383 us, and ngspice then resumed it from time zero up to its end, which
 the bench now prevents (`doc/notes/lock-fast-timestep.md`), so its CPU time

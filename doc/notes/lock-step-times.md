@@ -36,6 +36,8 @@ for the replica amplifier) with this revision's bench.
 | revision 17b8bb8 | slow | 661.4 | 6.55 | 21.13 | 0 | 0 | 20.62 |
 | revision cae1bec | typ | 674.6 | 0.87 | 2.82 | 0 | 0 | 24.75 |
 | revision cae1bec | slow | 660.0 | 10.79 | 34.80 | 0 | 0 | 20.38 |
+| revision 60c3117, rechosen values | typ | 674.6 | 1.60 | 5.17 | 0 | 0 | 24.75 |
+| revision 60c3117, rechosen values | slow | 660.0 | 1.05 | 3.40 | 0 | 0 | 20.38 |
 
 Limits: perr_start_ps at least 500, perr_pp_ps at most 10, ferr_ppm at most
 10, count_err and sign_err 0, power_mw at most 35 at typ. The fast corner,
@@ -47,8 +49,9 @@ schedule yet.
 
 The reset values have since been rechosen (56, 15, 65, 1, 15, 18 and 19, 189
 cycles to the nominal state). The bench reads them as it reads any others,
-and its settling run grows by 0.47 us, but it has not been run with them
-here. A hand run of the bench's probe deck on the merged logic (typ inputs of
+and its settling run grows by 0.47 us (2.77 us). With them on the rebuilt
+pump (revision 60c3117, last two rows of the table) typ and slow meet every
+lock row, and the fast corner was not run. A hand run of the bench's probe deck on the merged logic (typ inputs of
 revision cae1bec) printed 56, 15, 65, 1, 15, 18 and 19 and timed the steps
 at 71, 65, 1, 15, 18 and 19 fb cycles, as the bench requires.
 
