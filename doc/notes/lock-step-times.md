@@ -55,7 +55,7 @@ lock row, and the fast corner was not run. A hand run of the bench's probe deck 
 revision cae1bec) printed 56, 15, 65, 1, 15, 18 and 19 and timed the steps
 at 71, 65, 1, 15, 18 and 19 fb cycles, as the bench requires.
 
-## Why slow misses
+## Why slow missed with the earlier values
 
 At slow the loop has not settled when the judged periods begin. With the
 pump before its rebuild (revision 17b8bb8) the phase error in the nominal
