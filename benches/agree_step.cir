@@ -60,31 +60,14 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 * The step starts at the compare edge tref0 + 25 ps, locked: the oscillator edge that makes
 * that fb edge came div_delay earlier.
 .ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={fstart*(div_delay - tref0 - 25p)}
-.option method=trap
-.save v(phase) v(residual) v(vtune) v(fb) v(ref)
-.tran 5p {tstop} 0 100p
-.control
-run
 
-* mean frequency over each reference period less 3.10 GHz, timed from the compare edge
-let periods = floor((tstop_value - tref0_value - 25e-12)/10e-9)
-let k = 0
-let before = 0
-let at = tref0_value + 25e-12
-meas tran before find v(residual) at=$&at
-echo "# t_s f_hz_less_target" > agree_residual.txt
-while k < periods
-  let k = k + 1
-  let at = tref0_value + 25e-12 + k*10e-9
-  let after = -1e30
-  meas tran after find v(residual) at=$&at
-  if after < -1e29
-    echo "agree: phase not found at $&at"
-    quit 1
-  end
-  let t_end = k*10e-9
-  let offset = (after - before)/10e-9
-  echo "$&t_end $&offset" >> agree_residual.txt
-  let before = after
-end
-.endc
+* At the default reltol the PFD's up and dn edges wander by 1 to 2 ps from period to period,
+* 6 to 13 fC in the wide state, which kept the trace 100 to 330 ppm noisy where it should settle.
+* KLU pays back part of the tighter tolerance.
+.option method=trap reltol=1e-4
+.options klu
+.save v(phase) v(residual) v(vtune) v(fb) v(ref)
+.tran 5p {tstop} 0 500p
+
+* per-period trace and the end of the run
+.include agree_trace.ctl

@@ -515,8 +515,10 @@ echo "# 3.10 GHz lock point in band $band31 at $lock31 V; the step starts at $vs
 model_settle=$(sed -n 's/^settle_us = //p' model_step.txt)
 [ -n "$model_settle" ] || fail "the model printed no settle_us"
 
-# The transistor run covers a quarter more than the model's settling and 0.15 us, at most 3 us:
-# a transistor loop that settles later than that misses the 20 % row anyway.
+# A transistor loop that settles more than a quarter later than the model misses the 20 % row,
+# so its run ends at the first period out of tolerance after that (agree_trace.ctl). Otherwise it
+# ends once its trace has stayed within 100 ppm for 0.15 us, at the latest a quarter more than the
+# model's settling and 0.15 us, at most 3 us.
 span=$(awk -v s="$model_settle" 'BEGIN { t = 1.25 * s + 0.15; print (t > 3) ? 3 : t }')
 tref0=3.5e-9
 tstop=$(calc "$tref0 + 25e-12 + ($span * 1e-6) + 1e-10")
@@ -525,7 +527,7 @@ fstart=$(grep "^osc_f $band31 " params.txt | awk -v grid="${grid[*]}" -v x="$vst
       print $(k + 2) + ($(k + 3) - $(k + 2)) * (x - v[k]) / (v[k + 1] - v[k]); exit } }')
 {
   echo ".param vstart=$vstart fstart=$fstart ctune=$ctune div_delay=$div_delay tref0=$tref0 tstop=$tstop"
-  echo ".csparam tstop_value=$tstop tref0_value=$tref0"
+  echo ".csparam tstop_value=$tstop tref0_value=$tref0 fail_from_value=$(calc "1.25 * $model_settle * 1e-6")"
 } > step.param
 grep "^osc_f $band31 " params.txt | awk -v grid="${grid[*]}" '
   { n = split(grid, v, " "); table = ""
@@ -534,7 +536,29 @@ grep "^osc_f $band31 " params.txt | awk -v grid="${grid[*]}" '
 prepare step
 cp oscfit.spice step.param step/
 echo "# agree run: band $band31, tune port $ctune F, div_delay $div_delay s, $span us" >&2
-run_deck step agree_step "$root/benches/agree_step.cir" "$here/step/step.param"
+# The deck pauses on purpose to read its trace (stop, then resume), which ngspice also reports as
+# an interrupt, so run_deck's check would refuse it.
+(
+  cd step
+  {
+    echo "Dipra agree bench, agree_step"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".param vdd=$vdd fref=$fref"
+    echo ".include $here/step/step.param"
+    echo ".include $root/benches/agree_step.cir"
+    echo ".end"
+  } > agree_step.sp
+  start=$SECONDS TIMEFORMAT='%U %S'
+  cpu=$( { time ngspice -b agree_step.sp > agree_step.log 2>&1; } 2>&1 ) \
+    || { tail -20 agree_step.log >&2; fail "ngspice failed in agree_step"; }
+  if grep -qE 'Timestep too small|doAnalyses: TRAN' agree_step.log ||
+    (( $(grep -c 'simulation interrupted' agree_step.log) > $(grep -c 'condition met: stop' agree_step.log) )); then
+    tail -20 agree_step.log >&2; fail "agree_step did not finish"
+  fi
+  echo "# agree_step: $((SECONDS - start)) s, $(echo "$cpu" | awk '{ printf "%.0f", $1 + $2 }') CPU-s," \
+    "$(sed -n 's/^agree: .*run ended at //p' agree_step.log)" >&2
+)
 awk 'NF == 2 && $1 !~ /^#/ { printf "%s %.6f\n", $1, 3.1e9 + $2; n++ } END { if (n < 2) exit 1 }' step/agree_residual.txt \
   > agree_trace.txt || fail "no per-period trace from the transistor run"
 

@@ -27,3 +27,11 @@ TEST_PARTS += test-spur-meas
 
 test-spur-meas:
 	bash tests/meas/test_spur_meas.sh benches/spur_meas.ctl
+
+# known-answer tests of the agree bench's per-period trace and its end of run
+TEST_PARTS += test-agree-trace-meas
+
+.PHONY: test-agree-trace-meas
+
+test-agree-trace-meas:
+	bash tests/meas/test_agree_trace_meas.sh benches/agree_trace.ctl
