@@ -67,7 +67,7 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 .option method=trap reltol=1e-4
 .options klu
 .save v(phase) v(residual) v(vtune) v(fb) v(ref)
-.tran 5p {tstop} 0 500p
+.tran 5p {tstop} 0 100p
 
 * per-period trace and the end of the run
 .include agree_trace.ctl

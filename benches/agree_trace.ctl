@@ -23,6 +23,11 @@ else
   let ended = 1
 end
 run
+let now = time[length(time) - 1]
+if now < check and now < tstop_value - 1e-12
+  echo "agree: the run stopped at $&now s, before its pause"
+  quit 1
+end
 let before = -1e30
 meas tran before find v(residual) at=$&first
 if before < -1e29
@@ -68,6 +73,11 @@ while settled = 0
       let ended = 1
     end
     resume
+    let now = time[length(time) - 1]
+    if now < check and now < tstop_value - 1e-12
+      echo "agree: the run stopped at $&now s, before its pause"
+      quit 1
+    end
   end
 end
 let span_us = k*period*1e6
