@@ -1,6 +1,8 @@
 * Agree step's trace: mean frequency over each reference period less 3.10 GHz, from v(residual),
 * timed from the compare edge tref0 + 25 ps, into agree_residual.txt
-* The run pauses every 50 ns to read the periods that it has finished. It ends once the trace
+* The run pauses every 50 ns to read the periods that it has finished. A stop time goes into the
+* stop command with six digits, so the pause can come up to 5 ps early, and the check that the
+* run has not stopped short allows 0.1 ns for that. It ends once the trace
 * has stayed within 100 ppm for 0.15 us, or at the first period out of tolerance after
 * fail_from_value (seconds from the first compare edge), which already settles too late for the
 * row, and at the latest at tstop.
@@ -24,7 +26,7 @@ else
 end
 run
 let now = time[length(time) - 1]
-if now < check and now < tstop_value - 1e-12
+if now < check - 1e-10 and now < tstop_value - 1e-10
   echo "agree: the run stopped at $&now s, before its pause"
   quit 1
 end
@@ -74,7 +76,7 @@ while settled = 0
     end
     resume
     let now = time[length(time) - 1]
-    if now < check and now < tstop_value - 1e-12
+    if now < check - 1e-10 and now < tstop_value - 1e-10
       echo "agree: the run stopped at $&now s, before its pause"
       quit 1
     end

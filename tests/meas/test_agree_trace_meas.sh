@@ -7,16 +7,21 @@ cases=$(realpath "$(dirname "$0")/../cases/agree")
 # deck NAME CASE TSTOP [FAIL_FROM [NODE]]: the residual phase of tests/cases/agree/CASE.txt as a
 # PWL on NODE
 # Each case line is a run of periods and their offset from 3.10 GHz in Hz. The phase is 0 up to
-# the first compare edge at 3.525 ns and grows by offset times 10 ns over each period.
+# the first compare edge at 3.5249 ns and grows by offset times 10 ns over each period. Past 1 us
+# that edge puts the pauses 4.9 ps after a six-digit stop time.
 deck() {
   local name=$1 case=$2 tstop=$3 fail_from=${4:-1} node=${5:-residual}
   local pwl
   pwl=$(awk '!/^#/ && NF == 2 { for (k = 0; k < $1; k++) { t += 10e-9; phase += $2 * 10e-9
-      printf " %.6e %.9g", 3.525e-9 + t, phase } }' "$cases/$case.txt")
+      printf " %.8e %.9g", 3.5249e-9 + t, phase } }' "$cases/$case.txt")
+  # time points 2 ps before every period's end, where a pause that comes early can stop
+  local early
+  early=$(awk 'BEGIN { for (k = 1; k <= 300; k++) printf " %.8e %d", 3.5249e-9 + k * 10e-9 - 2e-12, k % 2 }')
   {
     echo "agree trace measurement test $name"
-    echo "Vphase $node 0 pwl(0 0 3.525e-9 0$pwl)"
-    echo ".csparam tref0_value=3.5e-9 tstop_value=$tstop fail_from_value=$fail_from"
+    echo "Vphase $node 0 pwl(0 0 3.5249e-9 0$pwl)"
+    echo "Vearly early 0 pwl(0 0$early)"
+    echo ".csparam tref0_value=3.4999e-9 tstop_value=$tstop fail_from_value=$fail_from"
     echo ".tran 1n $tstop 0 1n"
     echo ".include $piece"
     echo ".end"
@@ -56,6 +61,11 @@ deck never_settles never_settles 0.3036e-6
 is "never_settles: status" "$(cat "$work/never_settles.status")" 0 0
 is "never_settles: periods" "$(periods never_settles)" 30 0
 is "never_settles: period 2" "$(offset never_settles 2)" -4e5 1
+
+# Past 1 us a pause comes a few ps early, which is no failure: 125 periods
+deck long_run never_settles_long 1.2536e-6
+is "long_run: status" "$(cat "$work/long_run.status")" 0 0
+is "long_run: periods" "$(periods long_run)" 125 0
 
 # With periods out of tolerance after 0.125 us deciding the row, the run ends at the first pause
 # after it (0.15 us), with period 13 the first out after 0.125 us.

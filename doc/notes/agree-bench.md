@@ -50,12 +50,57 @@ The trace is the oscillator's mean frequency over each reference period,
 read from the stand-in's phase at the compare edges. Both traces go through
 the model's own `dipra_model stepfig`, so the settling time (last period more
 than 100 ppm off 3.10 GHz) and the peak error after the first crossing come
-from one measurement. The run lasts a quarter more than the model's
-settling time and 0.15 us, at most 3 us, because a transistor loop that
-settles later misses the 20 % row anyway. When the transistor trace has not
-settled by its end, the bench prints the settling error that the end of the
-run gives, which is a lower bound, says so in its log, and prints no peak
-error.
+from one measurement.
+
+The run pauses every 50 ns to read the periods that it has finished
+(`benches/agree_trace.ctl`) and ends as soon as the row is decided:
+
+| The run ends | because |
+|---|---|
+| once the trace has stayed within 100 ppm for 15 periods (0.15 us) | the loop has settled, and both figures are final |
+| at the first period more than 100 ppm off after a quarter more than the model's settling time | a loop that settles that late misses the 20 % row anyway |
+| at a quarter more than the model's settling time and 0.15 us, at most 3 us | that is the latest it can settle and still be seen to hold |
+
+When the transistor trace has not settled by its end, the bench prints the
+settling error that the end of the run gives, which is a lower bound, says so
+in its log, and prints no peak error. A run that ends at a period out of
+tolerance after the model's settling time plus a quarter gives a lower bound
+of at least 20 %. A run that stops before its next pause (a time-step failure,
+for example) fails the bench, because ngspice's `resume` would start the
+transient again from the operating point.
+
+## Tolerance
+
+The transistor run uses a reltol of 1e-4 with KLU. At the default of 1e-3
+the PFD's up and dn edges came about 10 ps apart although both paths are the
+same, and the gap jumped by 1 to 2 ps from period to period, which in the
+wide state is 6 to 13 fC a period on vtune (`doc/notes/char-pump-qnet.md`).
+That put 100 to 330 ppm of wander on the transistor trace, about the size of
+the tolerance that decides the settling time.
+
+We compared settings on the bench's own deck and parameter file at typ
+(ad hoc runs on the pump before its rebuild, schematic, revision 7268966,
+load average 12 to 18 on 8 cores):
+
+| Setting | First 0.30 us | First 0.45 us | 120 ns from the lock point |
+|---|---|---|---|
+| reltol 1e-3, Sparse, 100 ps cap (the old deck) | | 213 CPU-s, 7540 points | 75 CPU-s, 1956 points |
+| reltol 1e-4, KLU, 100 ps cap | 282 CPU-s, 12013 points | | |
+| reltol 1e-4, KLU, 200 ps cap | 243 CPU-s, 11160 points | | |
+| reltol 1e-4, KLU, 500 ps cap | 269 CPU-s, 10840 points | 320 CPU-s, 16140 points | 95 CPU-s, 3809 points |
+| trtol 1, KLU, 500 ps cap | | | 92 CPU-s, 3297 points |
+| reltol 3e-4, KLU, 500 ps cap | | | 76 CPU-s, 2258 points |
+
+Over the first 0.30 us the three step caps at 1e-4 gave the same trace within
+12 ppm, while the default reltol moved it by up to 258 ppm (the sixth period)
+and mostly by 10 to 100 ppm. The last column starts at the 3.10 GHz lock
+point, where the pump's drain nodes are not yet at rest, so the loop rings
+by about 3000 ppm. There trtol 1 left 256 ppm between two periods of its
+trace and that of reltol 1e-4, and reltol 3e-4 one period 650 ppm off.
+
+A whole step at 1e-4, KLU and the 500 ps cap stopped at 0.70 us with a time
+step too small (node hold). The deck keeps the 100 ps cap, with which no
+run has failed.
 
 ## Results
 
@@ -93,19 +138,10 @@ taken as two fixed capacitances against a dummy node that follows vtune with
 one time constant, which is a first-order picture of a class-AB amplifier
 driving an 84 pF reservoir.
 
-The bench's transistor run uses ngspice's default reltol of 1e-3. There the
-PFD's up and dn edges come about 10 ps apart although both paths are the
-same, and the gap jumps by 1 to 2 ps from period to period, which in the
-wide state is 6 to 13 fC a period on vtune (`doc/notes/char-pump-qnet.md`).
-In the earlier run of the table (band 13) that put 100 to 330 ppm of wander
-on the transistor trace from one period to the next, so it had not settled
-by the end of its 1.2 us, and the bench gave only a lower bound of 30 % on
-the settling error. The same step at a reltol of 1e-4 (ad hoc run of the
-bench's transistor deck and stand-ins at typ, 844 CPU-s) has no wander and
-settled at 1.17 us. The characterisation runs use 1e-4, but the bench's
-transistor step stays at the default, because at 1e-4 it costs about twice
-its 0.3 to 0.4 CPU-s a simulated ns. In this revision's typ run the wander
-stayed under 100 ppm after 1.03 us.
+Up to revision 7268966 the transistor run used the default reltol. In the
+earlier run of the table (band 13) its wander kept the trace from settling by
+the end of its 1.2 us, where the same step at 1e-4 settled at 1.17 us (ad hoc
+run, 844 CPU-s).
 
 ## CPU time
 
