@@ -113,9 +113,13 @@ figures beside transistor figures).
 | typ, net charge and fb load mended, before the sharing model | 11, 0.9 V | 0.40 us | over 0.65 us | 4513 ppm | not reached |
 | typ, sharing model, an earlier oscillator of this revision | 13, 0.3 V | 0.84 us | over 1.2 us | 3825 ppm | not reached |
 | the same transistor run at a reltol of 1e-4 (ad hoc) | 13, 0.3 V | 0.84 us | 1.17 us | 3825 ppm | 3210 ppm |
-| typ, this revision | 12, 0.3 V | 0.78 us | 1.03 us | 3026 ppm | 2444 ppm |
-| slow, this revision | 13, 0.3 V | 0.90 us | 0.98 us | 3159 ppm | 2262 ppm |
-| fast, this revision | 11, 0.3 V | 0.94 us | over 1.32 us | 3571 ppm | not reached |
+| typ, sharing model, oscillator before its last two changes | 12, 0.3 V | 0.78 us | 1.03 us | 3026 ppm | 2444 ppm |
+| slow, the same | 13, 0.3 V | 0.90 us | 0.98 us | 3159 ppm | 2262 ppm |
+| fast, the same | 11, 0.3 V | 0.94 us | over 1.32 us | 3571 ppm | not reached |
+| typ, pump before its rebuild, revision 7268966 | 11, 0.3 V | 0.88 us | over 1.25 us | 4211 ppm | not reached |
+| typ, rebuilt pump, reltol 1e-4, revision 47f7a5e | 11, 0.3 V | 1.25 us | over 1.57 us | 3997 ppm | not reached |
+| slow, the same | 12, 0.3 V | 1.45 us | over 1.82 us | 3511 ppm | not reached |
+| fast, the same | 10, 0.3 V | 1.79 us | over 1.94 us, stopped by the time limit | 2799 ppm | not reached |
 
 At typ the bench gives `settle_err_pct = 24.3` and `peak_err_pct = 23.8`, at
 slow 8.2 and 39.7, and at fast a lower bound of 28.8 on the settling error
@@ -128,8 +132,8 @@ Before it, the model's mean frequency fell from 7948 ppm to 2456 ppm over
 the first two periods where the transistors' fell to 6999 ppm, because the
 model lacked the charge that pulls vtune back towards the dummy node after
 each large pulse. With it the two traces keep together through the slew and
-the first crossing. They still part in the overshoot: at typ in this
-revision the transistor loop crosses 3.10 GHz at about 0.13 us and peaks at
+the first crossing. They still part in the overshoot: at typ on the
+oscillator before its last two changes the transistor loop crosses 3.10 GHz at about 0.13 us and peaks at
 2444 ppm near 0.30 us, while the model crosses at about 0.20 us and peaks at
 3026 ppm near 0.45 us. So on transistors the wide state still slews faster
 early in the step than in the model. We have not found which part of the
@@ -138,6 +142,37 @@ taken as two fixed capacitances against a dummy node that follows vtune with
 one time constant, which is a first-order picture of a class-AB amplifier
 driving an 84 pF reservoir.
 
+On the rebuilt pump (one always-on input stage for the replica amplifier,
+bw switching only its class-AB output segments, twelve reservoir units) the
+bench reads more sharing than before: 4.67 pF below and 5.28 pF above the
+dummy node with a time constant of 13.9 ns at typ (1.98 pF, 3.05 pF and
+23.2 ns on the pump before it), 4.47 pF, 5.05 pF and 24.9 ns at slow, and
+4.85 pF, 6.58 pF and 8.6 ns at fast. So the model slews more slowly than
+before and settles later, in 1.25, 1.45 and 1.79 us. The two traces still
+agree over the first 50 ns (typ: -9464 ppm in the model, -9447 ppm on
+transistors) and part in the next 50 ns, where the transistor loop climbs
+to -3685 ppm against the model's -6508 ppm. The transistor loop crosses
+3.10 GHz 50 to 80 ns earlier at every corner:
+
+| Corner | First crossing, model / transistors | Overshoot, model / transistors | Undershoot, model / transistors |
+|---|---|---|---|
+| typ | 290 / 210 ns | 3997 ppm at 0.68 us / 3727 ppm at 0.51 us | -1350 ppm at 0.86 us / -3095 ppm at 0.90 us |
+| slow | 350 / 280 ns | 3511 ppm at 0.88 us / 3478 ppm at 0.70 us | -1177 ppm at 1.09 us / -4527 ppm at 1.23 us |
+| fast | 320 / 270 ns | 2799 ppm at 0.75 us / 3744 ppm at 0.75 us | -1162 ppm at 1.15 us / -3818 ppm at 1.23 us |
+
+After its overshoot the model falls back within about 100 ns and then
+settles with little ringing, while the transistor loop swings nearly as far
+below 3.10 GHz as it went above it (at slow and fast further) and rings on:
+at typ its extremes are 3727, -3095, 1188 and -726 ppm at 0.51, 0.90, 1.21
+and 1.45 us. So near lock the transistor loop is far less damped than the
+model. That fits the pump bench's free-node gain on the rebuilt pump, 3.8 %
+of the nominal 6.4 fC/ps at typ (`doc/notes/pump-gain-bench.md`): the model
+takes the loop's gain from the DC pump tables, and near lock the transistor
+pump delivers only a small part of it. Since the transistor loop's largest
+error after the first crossing can only grow, the traces already put the
+peak error at over 22.4 % at slow and over 26.7 % at fast (the figures above,
+read off the bench's traces, not printed by the bench).
+
 Up to revision 7268966 the transistor run used the default reltol. In the
 earlier run of the table (band 13) its wander kept the trace from settling by
 the end of its 1.2 us, where the same step at 1e-4 settled at 1.17 us (ad hoc
@@ -145,20 +180,32 @@ run, 844 CPU-s).
 
 ## CPU time
 
-| Corner | Characterisation | Transistor step | Whole bench |
-|---|---|---|---|
-| typ | about 150 CPU-s | 371 CPU-s for 1.125 us | 9.1 min |
-| slow | 146 CPU-s | 394 CPU-s for 1.275 us | 9.0 min |
-| fast | 128 CPU-s | 495 CPU-s for 1.325 us | 10.4 min |
+The CPU time is the user and system time of the whole `signoff sim` call,
+on a machine shared with other runs.
 
-The transistor run's length follows the model's settling time (a quarter
-more and 0.15 us), so the bench stays over the 5 CPU-minutes of its target
-while the model settles in 0.8 us. The typ and slow runs shared the machine
-with a model bench run and other simulations.
+| Run | Load average | Characterisation | Transistor step | Whole bench |
+|---|---|---|---|---|
+| typ, pump before its rebuild, reltol 1e-3, revision 7268966 | 12 to 15 | 164 CPU-s | 590 CPU-s for 1.25 us | 12.5 min |
+| typ, the same at reltol 1e-4 with KLU and a 500 ps cap | 15 to 18 | about 160 CPU-s | 1280 CPU-s for the first 0.85 us | stopped |
+| typ, rebuilt pump, revision 47f7a5e | 4 to 7 | 107 CPU-s | 1284 CPU-s for 1.57 us | 23.2 min |
+| slow, the same | | 114 CPU-s | 1420 CPU-s for 1.82 us | 25.7 min |
+| fast, the same | | 107 CPU-s | about 1720 CPU-s for the first 1.94 us (wall time) | stopped at 30 min |
+
+The tight tolerance takes the step from 0.47 CPU-s a simulated ns (first
+row) to 0.78 to 0.82 on the rebuilt pump, about 380 time points and 1400
+Newton iterations a reference period (1.5 CPU-s a ns in the second row, at a
+heavier load). On the rebuilt pump the model also settles later, and the
+longest run grows with it.
+Ending the run once the row is decided saves the most where the loop settles
+early, and the rest of the run where it settles too late. Here it ended the
+typ and slow runs 0.14 us short of their longest, which is far from enough to
+bring the bench back to its 11 CPU-minutes a corner. At fast the longest run
+is 2.39 us, and the bench overran the 30 minutes that signoff/dipra.toml gives
+it, so the fast corner gives no figure until the step is cheaper or shorter.
 
 ## Attempts
 
-The agree rows (settling and peak error within 20 %) are unmet after three
+The agree rows (settling and peak error within 20 %) are unmet after four
 recorded attempts, each a change to the model or the bench that the figures
 above judge:
 
@@ -176,6 +223,16 @@ above judge:
    on that oscillator; on the present oscillator 21.3 % settling and 4.2 %
    peak at fast, and lower bounds of 27.7 % and 27.1 % at typ and slow,
    where the transistor traces had not settled.
+
+4. The rebuilt pump, with the transistor step at reltol 1e-4
+   (revision 47f7a5e): settling error over 20.4 and 20.3 % at typ
+   and slow (lower bounds, each run ended at the first period more than
+   100 ppm off after a quarter more than the model's settling); at fast the
+   sign-off tool stopped the bench at its 30-minute limit with the
+   transistor step at 1.94 us, still 103 ppm off and swinging,
+   no peak figure from the bench, and peak errors of over 22.4 % at slow and
+   26.7 % at fast from the traces. The transistor loop slews faster than
+   the model from 50 ns on and rings far longer near lock (above).
 
 Best figures: settling error 1.0 % (slow, attempt 3, earlier oscillator);
 peak error 4.2 % (fast, attempt 3). On the main line the sign-off run of
