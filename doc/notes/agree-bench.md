@@ -173,6 +173,11 @@ error after the first crossing can only grow, the traces already put the
 peak error at over 22.4 % at slow and over 26.7 % at fast (the figures above,
 read off the bench's traces, not printed by the bench).
 
+These figures were taken before the sharing fit began to take each state's
+own net charge out of the charges after the tune steps
+(`doc/notes/model-drain-sharing.md`), so the merged model reads other
+sharing values, and the agree bench has not been run on it yet.
+
 Up to revision 7268966 the transistor run used the default reltol. In the
 earlier run of the table (band 13) its wander kept the trace from settling by
 the end of its 1.2 us, where the same step at 1e-4 settled at 1.17 us (ad hoc
