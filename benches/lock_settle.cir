@@ -43,7 +43,9 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 * edges interpolate exactly; the buffered edges add the same delay on both sides.
 .ic v(vtune)={vstart} v(xcpf.cz)={vstart} v(phase)={phase0}
 .option method=trap
-.options klu
+* At fast on the rebuilt pump the wide state's pulses take vtune to about 10 mV, and the run
+* stopped there with a time step too small. A 1 TOhm shunt on every node carries it through.
+.options klu rshunt=1e12
 .save v(ref_src) v(fb) v(phase) v(vtune) v(hold) v(en_cp) v(n31_l) v(band0_l) v(band1_l) v(band2_l) v(band3_l)
 + v(bw1) v(bw2) v(bw3) v(bw4) v(bw5) v(bw6)
 .tran 5p {tstop} 0 {tmax}
