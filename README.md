@@ -54,14 +54,16 @@ bias, PFD, pump and filter are transistors and the logic (`dipra_ctrl`, run
 through ngspice's d_cosim) drives bw, en_cp, hold, n31 and band, while the
 oscillator and divider are behavioural and fitted to the transistor
 oscillator at that corner, tune port included. The logic starts from preset
-registers (cal_done, the preset band, step times of 20 fb cycles each), vtune
-and Cz start at the lock point of the fitted curve, the hold opens in the wide
-state with fb 0.7 ns late, and the loop steps down to nominal. The last
-1 us, which holds the judged periods, runs at a tight reltol, because at the
-default the pump's edges wander by a picosecond or two from period to period.
-With the logic's reset step times the slow corner did not settle within the
-run, because the static phase error that the pump's net charge sets differs
-from state to state (`doc/notes/lock-step-times.md`). The
+registers (cal_done, the preset band and the channel) and keeps its reset step
+times (56, 15, 65, 1, 15, 18 and 19 fb cycles), which the bench reads back
+from the logic and times in its probe run. vtune and Cz start at the lock
+point of the fitted curve, the hold opens in the wide state with fb 0.7 ns
+late, and the loop steps down to nominal. The last 1 us, which holds the
+judged periods, runs at a tight reltol, because at the default the pump's
+edges wander by a picosecond or two from period to period. With the earlier
+reset values (40, 40, 6, 8, 11, 15, 22) the slow corner did not settle within
+the run, because the static phase error that the pump's net charge sets
+differs from state to state (`doc/notes/lock-step-times.md`). The
 ten-period run has every block on transistors, starts near lock with 0.2 ns
 of phase error in the nominal state, and drives the converter's clock load.
 The whole-transistor form of the lock run would take hours a corner

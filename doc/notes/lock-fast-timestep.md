@@ -19,3 +19,13 @@ The control section used to resume a run that had stopped before the switch
 to the tight reltol, which started the analysis again from zero and cost a
 second run (1645 CPU-s in all). The deck now resumes only a run that reached
 the switch and otherwise prints an error, which the bench catches.
+
+## Fix
+
+With the reset values of revision 3194928 the fast settling run stopped at the
+same time, 0.3833 us (signoff sim at fast). Hand runs of the same deck to
+0.45 us then went through that point with any one of three changes: no KLU,
+gmin of 1e-10, or a 1 TOhm shunt from every node to ground (`rshunt`), while
+the unchanged deck stopped again at 0.3833 us. The settling run now carries
+the shunt, which draws at most 1.3 pA from a node and costs the least of the
+three.
