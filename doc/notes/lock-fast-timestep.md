@@ -29,3 +29,7 @@ gmin of 1e-10, or a 1 TOhm shunt from every node to ground (`rshunt`), while
 the unchanged deck stopped again at 0.3833 us. The settling run now carries
 the shunt, which draws at most 1.3 pA from a node and costs the least of the
 three.
+
+With the shunt the whole lock bench at fast (signoff sim, revision 4b02bce,
+schematic) read perr_pp 1.31 ps, ferr 4.24 ppm, perr_start 672 ps, count and
+sign 0, and 30.5 mW.
