@@ -39,7 +39,7 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from the sign-off run of revision 46a3ce9 (`.ci/run` on a
+All figures are from the sign-off run of revision 4b02bce (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
 netlists except the row marked extracted layout, which is the glitch bench on
@@ -79,19 +79,19 @@ that has not been run to its end.
 | Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.0 | 66.0 | 64.8 | osc bench |
 | Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
 | Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
-| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 676 | 661 | 673 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 0.92 | 1.94 | 0.29 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 2.70 | 6.26 | 0.93 | lock bench, settling run |
+| Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 675 | 660 | 672 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.19 | 1.38 | 1.31 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.85 | 4.46 | 4.24 | lock bench, settling run |
 | Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
-| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 25.0 | 20.6 | 30.8 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 schedules and the forced residual (`model.hop_us`) | at most 6 us | 3.88 | 5.15 | 3.77 | model bench, model |
-| One-step hop (`model.hop_onestep_us`) | printed | 1.90 | 2.36 | 2.47 | model bench, model |
-| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 59.5 | 61.0 | 55.9 | model bench, model |
-| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 52.2 | 58.1 | 42.3 | glitch bench, not met |
-| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | 70.7 | 53.9 | 51.8 | glitch bench, extracted layout, not met |
-| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -82.9 | -77.9 | -85.8 | spur bench |
+| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 24.7 | 20.4 | 30.5 | lock bench, ten periods on transistors (judged at typ) |
+| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.44 | 3.48 | 3.47 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 4.53 | 5.57 | 4.93 | model bench, model, same cases |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.6 | 47.8 | 35.1 | model bench, model with the free-node gain, not met at typ and fast |
+| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 6.35 | 5.54 | 5.96 | glitch bench, not met |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout; the drawing is of the previous pump, not met |
+| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.1 | -76.7 | -84.5 | spur bench |
 | Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 29.6 | 27.5 | 26.7 | agree bench, not met (lower bounds where the transistor trace had not settled) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, no figure where the transistor trace had not settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
@@ -100,11 +100,14 @@ that has not been run to its end.
 | First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.3 | 16.9 | 11.6 | divider bench |
 | fb periods to count right from a wrong ring state (`divider.wrong_state_periods`) | at most 3 (ours) | 1.00 | 1.01 | 0.98 | divider bench |
 | Missing reference stops the pump (`pfdmiss.miss_ok`) | 1 (ours) | 1 | 1 | 1 | pfdmiss bench |
-| Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.36 | pump bench |
-| Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 40.0 | 36.1 | 42.9 | pump bench |
-| Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.04 | 1.38 | 1.01 | pump bench |
-| Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.08 | 0.71 | 0.12 | pump bench |
-| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.34 | 4.40 | 2.39 | pump bench |
+| Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.34 | pump bench |
+| Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 41.2 | 36.5 | 44.7 | pump bench |
+| Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.07 | 1.42 | 0.93 | pump bench |
+| Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.07 | 0.79 | 0.04 | pump bench |
+| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.18 | 4.29 | 2.28 | pump bench |
+| Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 3.84 | 5.84 | 1.31 | pump bench, not met |
+| Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 36.3 | 44.9 | 35.6 | pump bench, not met |
+| Dummy node's time constant (`pump.dummy_tau_ns`) |  | 3.67 ns | 6.37 ns | 2.85 ns | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.28 | 0.61 | 0.39 | rz bench |
 | Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
 | Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 175.8 | 21.4 | 58.3 | bandtemp bench |
@@ -122,9 +125,18 @@ varactor in two sections whose C-V steps sit low and high in the range
 reference through a 16 kHz filter rather than from the bias block's current,
 whose temperature drift moved the bands by about 60 MHz
 (`doc/notes/bandtemp-drift.md`, `doc/notes/vco-tail-filter.md`). That
-brought the hop time and the phase margin within their rows in the model. The
-agree rows are still open: the transistor loop slews faster early in the wide
-step than the model does (`doc/notes/agree-bench.md`).
+brought the hop time within its row in the model.
+
+The pump's replica amplifier now has one always-on input stage, so a bw move
+no longer puts the input pairs' gate charge on vtune; that took the glitch
+from 42 to 58 mV down to 5.5 to 6.4 mV, with only the one-step move from 6 to
+0 still over 3 mV (`doc/notes/cp-design.md`, `doc/notes/glitch-bench.md`).
+At a free tune node the wide state still delivers only a few percent of its
+6.4 fC per ps of phase offset at the window ends, because its two sides
+switch 30 to 40 ps apart and the ripple takes the pump out of compliance
+(`doc/notes/cp-free-node-gain.md`). The margin now takes each state's gain at
+a free node, which is why `pm_min_deg` misses at typ and fast, and the agree
+rows stay open for the same cause (`doc/notes/agree-bench.md`).
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 
