@@ -92,8 +92,8 @@ that has not been run to its end.
 | Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 6.35 | 5.54 | 5.96 | glitch bench, not met |
 | Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout; the drawing is of the previous pump, not met |
 | Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.1 | -76.7 | -84.5 | spur bench |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 29.6 | 27.5 | 26.7 | agree bench, not met (lower bounds where the transistor trace had not settled) |
-| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, no figure where the transistor trace had not settled |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.5 | 20.2 | 20.2 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
+| Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
 | Divide ratio, n31 low and high (`divider.ratio30`, `ratio31`) | 30, 31 | 30.000, 31.000 | 30.000, 31.000 | 30.000, 31.000 | divider bench |
@@ -116,8 +116,8 @@ Rows marked "ours" are design checks that the project adds beside the
 specification's. The preset band of the lock bench is the one whose
 mid-window frequency is nearest 3.00 GHz at that corner. The agree bench
 gives a settling error as a lower bound, and no peak error, where the
-transistor step had not settled to 100 ppm by the end of its run
-(`doc/notes/agree-bench.md`).
+transistor step had not settled to 100 ppm by the end of its run; its
+transistor step runs at reltol 1e-4 (`doc/notes/agree-bench.md`).
 
 The oscillator now keeps its tuning slope beyond the tune window, with a
 varactor in two sections whose C-V steps sit low and high in the range
