@@ -1,5 +1,45 @@
 # CI time
 
+The whole `.ci/run` of revision 4b02bce, on a clean clone with an empty HOME
+and CI=true on an 8-core machine, took 61.5 minutes of wall time and 356
+CPU-minutes (user 353.8, system 2.3, from `/usr/bin/time` around the run),
+against the 200 CPU-minute budget (pending row `ci-cpu`). Both
+configurations ended SIGNOFF OPEN. For its first 18 minutes a lock bench run
+at fast shared the machine with it, so every share below carries some of
+that load.
+
+Shares, sampled once a second by run folder (351 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Before (revision 46a3ce9) |
+|---|---|---|---|---|---|
+| lock | 36.5 | 35.4 | 39.3 | 111.2 | 86.7 |
+| agree, transistor step at reltol 1e-4 | 24.1 | 26.3 | 33.1 | 83.5 | 33.5 |
+| model | 8.4 | 8.4 | 8.6 | 25.4 | 35.2 with its fault |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 22.6 | |
+| spur, ten samples a corner | 8.5 | 8.3 | 7.8 | 24.6 | 17.0 |
+| glitch, schematic | 6.4 | 6.4 | 4.7 | 17.5 | 37.4 with the extracted run |
+| pump | 6.0 | 5.8 | 6.1 | 17.9 | 7.9 |
+| osc | 5.8 | 5.7 | 5.9 | 17.4 | 14.7 |
+| divider | 3.0 | 3.1 | 3.3 | 9.4 | 7.3 |
+| bandtemp | 2.0 | 1.6 | 1.7 | 5.3 | 3.6 |
+| startup (-40 C and 100 C) | 1.6 | 1.6 | 1.6 | 4.8 | 5.8 |
+| pfdmiss | 0.9 | 0.9 | 0.7 | 2.5 | 2.3 |
+| rz, with the rz fault's three runs | 0.7 | 0.7 | 0.6 | 3.6 | 3.0 |
+| signoff/cpf.toml (DRC, LVS, extraction, the glitch bench stopping at once, layout fault) | | | | 2.6 | |
+| build, unit tests, logic bench, logic fault | | | | 2.6 | 3.7 |
+
+The lock bench grew because its settling run now follows the reset schedule
+(56, 15, 65, 1, 15, 18, 19), which reaches the nominal state 1.89 us after
+the hop against 1.42 us for the earlier values, and the agree bench doubled
+because its transistor step runs at reltol 1e-4 on a pump whose model settles
+later (1.24 to 1.74 us). The pump bench's free-node and dummy-node runs added
+about 3 CPU-minutes a corner. The glitch bench on the drawn cpf stops at once,
+because the drawing no longer matches the rebuilt pump, which saved about
+28 CPU-minutes there. On a 2-core machine this run would take about three
+hours, over CI's 120 minutes.
+
+## Revision 46a3ce9
+
 The whole `.ci/run` of revision 46a3ce9, on a clean clone with an empty HOME
 and CI=true on an 8-core machine, took 48.2 minutes of wall time and 261
 CPU-minutes (user 259.7, system 1.6, from `/usr/bin/time` around the run).
