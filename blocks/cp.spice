@@ -68,8 +68,8 @@ Xnd2 dummy ndum ns vss cp_nmos w={2u*n} ng={2*n}
 * output segment gates
 * A disabled leg parks its segment's gates at the rails. The amplifier's input stage never
 * sees bw, so no charge of its input pairs reaches out at a move.
-Xga gna enb na vdd cp_pmos w={1u*max(1, n/8)} ng=1
-Xgao gna en vdd vdd cp_pmos w=0.5u ng=1
+Xga gna enb na vdd cp_pmos w={1u*max(1, n/8)} ng=1 $ passes DC only, so small
+Xgao gna en vdd vdd cp_pmos w=0.5u ng=1 $ parks the gate off
 Xgy gpy enb py vdd cp_pmos w={1u*max(1, n/8)} ng=1
 Xgyo gpy en vdd vdd cp_pmos w=0.5u ng=1
 Xgp gpa en pa vss cp_nmos w={1u*max(1, n/8)} ng=1
@@ -78,9 +78,9 @@ Xgx gnx en nx vss cp_nmos w={1u*max(1, n/8)} ng=1
 Xgxo gnx enb vss vss cp_nmos w=0.5u ng=1
 
 * output segment, a 64th of the full output a unit
-Xoa dummy gna vdd vdd cp_pmos w={1.5625u*n} ng={max(1, n/4)}
+Xoa dummy gna vdd vdd cp_pmos w={1.5625u*n} ng={max(1, n/4)} $ 100u full output over 64 units
 Xoy dummy gpy vdd vdd cp_pmos w={1.5625u*n} ng={max(1, n/4)}
-Xop dummy gpa vss vss cp_nmos w={0.625u*n} ng={max(1, n/8)}
+Xop dummy gpa vss vss cp_nmos w={0.625u*n} ng={max(1, n/8)} $ 40u full output over 64 units
 Xox dummy gnx vss vss cp_nmos w={0.625u*n} ng={max(1, n/8)}
 .ends cp_leg
 
@@ -224,9 +224,9 @@ Xb6 py py vdd vdd cp_pmos w=10u ng=2
 * class AB output, always-on part
 * An eighth of the full output stays on in every state, so the dummy node still follows out in
 * the nominal state while the disabled legs' sources and sinks meet there.
-Xo1 dummy na vdd vdd cp_pmos w=12.5u ng=2
+Xo1 dummy na vdd vdd cp_pmos w=12.5u ng=2 $ an eighth of the 100u output
 Xo2 dummy py vdd vdd cp_pmos w=12.5u ng=2
-Xo3 dummy pa vss vss cp_nmos w=5u ng=1
+Xo3 dummy pa vss vss cp_nmos w=5u ng=1 $ an eighth of the 40u output
 Xo4 dummy nx vss vss cp_nmos w=5u ng=1
 
 * dummy reservoir, twelve 8.4 pF units
