@@ -80,13 +80,16 @@ $(BIN)/test_model: $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(VERILATED_LIBRARIES)
 test-model: $(BIN)/test_model $(BIN)/dipra_model
 	$(BIN)/test_model $(BIN)/dipra_model tests/cases/model
 
-# known-answer tests of the model bench's free-node charge measure
-TEST_PARTS += test-free-meas
+# known-answer tests of the model bench's free-node and sharing charge measures
+TEST_PARTS += test-free-meas test-sharing-meas
 
-.PHONY: test-free-meas
+.PHONY: test-free-meas test-sharing-meas
 
 test-free-meas:
 	bash tests/model/test_free_meas.sh benches/char/pump_free.ctl
+
+test-sharing-meas:
+	bash tests/model/test_sharing_meas.sh benches/char/pump_sharing.ctl
 
 -include $(MODEL_OBJECTS:.o=.d) $(OBJ)/model/main.d $(OBJ)/model/bench/logic_bench.d $(MODEL_TEST_OBJECTS:.o=.d)
 

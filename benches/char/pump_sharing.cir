@@ -34,29 +34,9 @@ Xcpf vdd 0 up upb dn dnb bw1 bw2 bw3 bw4 bw5 bw6 en_cp hold vmid icp vtune cpf
 * so the filter carries no current when the level steps.
 Vprobe set vtune 0
 
-.option method=trap
 .control
 set noaskquit
 tran 10p 51n 0 0.1n
 let into = -i(vprobe)
-
-* charge from 3 ns before each compare edge to 4.5 ns after it
-* A failed meas keeps the value of the last one that worked, so a window past the end of the run
-* is caught by its time.
-let charges = vector(5)*0
-let failed = 0
-let run_end = time[length(time) - 1]
-foreach k 0 1 2 3 4
-  let from = 2e-9 + $k*10e-9
-  let to = from + 7.5e-9
-  let charge = 1
-  meas tran charge integ into from=$&from to=$&to
-  let failed = failed + (abs(charge) gt 1e-9) + (to gt run_end)
-  let charges[$k] = charge
-end
-if failed > 0
-  echo "pump_sharing: $&failed measures failed"
-  quit 1
-end
-echo "charges $&charges" > pump_sharing.txt
 .endc
+.include pump_sharing.ctl
