@@ -169,29 +169,40 @@ seq_spice() {
   echo ".csparam periods_value=$periods reset_compare_value=1 delay_compare_value=$((lead_to - 1))"
 }
 
-# free_spice RESET OFFSETS...: sources of pump_free.cir, states 6 down to 0, three compares each
-# Compare k is at 10 + 10 k ns. Of each state's three, the first is at zero offset, in the second
-# up is early by the state's offset and in the third dn is. bw moves 5 ns after the third.
-free_spice() {
-  local reset=$1; shift
-  local offsets=("$@")
-  echo ".csparam periods_value=21"
-  awk -v reset="$reset" -v vdd="$vdd" -v list="${offsets[*]}" 'BEGIN {
+# pulse_spice RESET FIRST COUNT [OFFSET...]: the up, upb, dn and dnb sources, COUNT compares every
+# 10 ns from FIRST ns, both pulses RESET long. Compare k's offset puts up early by it when positive
+# and dn early when negative; compares without one have none.
+pulse_spice() {
+  local reset=$1 first=$2 count=$3; shift 3
+  awk -v reset="$reset" -v vdd="$vdd" -v first="$first" -v count="$count" -v list="$*" 'BEGIN {
     split(list, offset, " ")
     e = 0.05e-9
     split("up upb dn dnb", name, " ")
     for (n = 1; n <= 4; n++) {
       low = (name[n] ~ /b$/) ? vdd : 0; high = vdd - low
       line = sprintf("V%s %s_in 0 pwl(0 %s", name[n], name[n], low)
-      for (k = 0; k < 21; k++) {
-        d = offset[int(k / 3) + 1]; d = (k % 3 == 0) ? 0 : (k % 3 == 1 ? d : -d)
+      for (k = 0; k < count; k++) {
+        d = offset[k + 1] + 0
         if (name[n] ~ /^dn/) d = -d
-        compare = 10e-9 + 10e-9 * k
+        compare = first * 1e-9 + 10e-9 * k
         rise = compare - (d > 0 ? d : 0); fall = compare + reset
         line = line sprintf(" %.6e %s %.6e %s %.6e %s %.6e %s", rise - e / 2, low, rise + e / 2, high, fall - e / 2, high, fall + e / 2, low)
       }
       print line ")"
     }
+  }'
+}
+
+# free_spice RESET OFFSETS...: sources of pump_free.cir, states 6 down to 0, three compares each
+# Compare k is at 10 + 10 k ns. Of each state's three, the first is at zero offset, in the second
+# up is early by the state's offset and in the third dn is. bw moves 5 ns after the third.
+free_spice() {
+  local reset=$1 offset compares=(); shift
+  for offset in "$@"; do compares+=(0 "$offset" "-$offset"); done
+  echo ".csparam periods_value=21"
+  pulse_spice "$reset" 10 21 "${compares[@]}"
+  awk -v vdd="$vdd" 'BEGIN {
+    e = 0.05e-9
     for (j = 1; j <= 6; j++) {
       line = sprintf("Vbw%d bw%d_src 0 pwl(0 %s", j, j, vdd)
       state = 6
@@ -208,20 +219,7 @@ free_spice() {
 # sharing_spice STATE RESET: sources of pump_sharing.cir, one state held at zero offset
 sharing_spice() {
   local state=$1 reset=$2 j middle low high
-  awk -v reset="$reset" -v vdd="$vdd" 'BEGIN {
-    e = 0.05e-9
-    split("up upb dn dnb", name, " ")
-    for (n = 1; n <= 4; n++) {
-      low = (name[n] ~ /b$/) ? vdd : 0; high = vdd - low
-      line = sprintf("V%s %s_in 0 pwl(0 %s", name[n], name[n], low)
-      for (k = 0; k < 6; k++) {
-        compare = 5e-9 + 10e-9 * k
-        line = line sprintf(" %.6e %s %.6e %s %.6e %s %.6e %s", compare - e / 2, low, compare + e / 2, high,
-          compare + reset - e / 2, high, compare + reset + e / 2, low)
-      }
-      print line ")"
-    }
-  }'
+  pulse_spice "$reset" 5 6
   for j in 1 2 3 4 5 6; do echo "Vbw$j bw$j 0 $( ((state >= j)) && echo "{vdd}" || echo 0)"; done
   middle=$(calc "$vdd / 2"); low=$(calc "$vdd / 2 - 0.3"); high=$(calc "$vdd / 2 + 0.3")
   for source in "Vset set" "Vcz xcpf.cz"; do
