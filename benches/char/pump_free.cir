@@ -40,13 +40,13 @@ Ctune vtune 0 {ctune}
 Cw_vtune vtune 0 30f
 .ic v(vtune)={vdd/2} v(xcpf.cz)={vdd/2}
 
-* A 0.1 ns step cap read the gains within 2 % of a 5 ps cap at a thirteenth of the CPU time
-* (typ, hand runs).
+* A 0.1 ns step cap read the gains within 2 % of a 5 ps cap at a thirteenth of the CPU time, and
+* 0.25 ns within 0.1 % of 0.1 ns with 38 % fewer time points (typ, hand runs).
 .option method=trap
 .control
 set noaskquit
 let tstop = 10e-9*periods_value + 5e-9
-tran 10p $&tstop 0 0.1n
+tran 10p $&tstop 0 0.25n
 let charge = cz_value*v(xcpf.cz) + cp_value*v(vtune)
 
 .endc

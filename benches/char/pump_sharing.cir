@@ -36,7 +36,7 @@ Vprobe set vtune 0
 
 .control
 set noaskquit
-tran 10p 51n 0 0.1n
+tran 10p 50n 0 0.1n
 let into = -i(vprobe)
 .endc
 .include pump_sharing.ctl

@@ -2,8 +2,8 @@
 * The deck gives the current into the held node as the vector into. Compare k is at 5 + 10 k ns.
 
 * Gear, not trap: a capacitor with a small series resistance on the held node (cap_cmim has
-* 55 mOhm) rings from one time point to the next under trap after each tune step, and the
-* ringing put up to 95 fC into a window (state 3 at slow with 6.25 pF more on vtune).
+* 55 mOhm) rings from one time point to the next under trap after each tune step, which moved
+* a window's charge by up to 21 fC (state 3 at slow with 6.25 pF more on vtune).
 .option method=gear
 
 .control
