@@ -36,8 +36,8 @@ prepare() {
 }
 
 # run_deck FOLDER NAME BODY [EXTRA]: title, corner, blocks, optional extra include, body
-# Every run solves with KLU, which took 8 to 12 % off the pump and oscillator runs with the same
-# figures to five digits.
+# Every run solves with KLU, which took 7 to 12 % off the pump and band runs and moved no figure
+# beyond the solver's own tolerance.
 run_deck() {
   local folder=$1 name=$2 body=$3 extra=${4:-}
   [ -f "$folder/.spiceinit" ] || prepare "$folder"

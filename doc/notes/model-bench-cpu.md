@@ -192,3 +192,93 @@ corner. The sharing runs have since dropped their second period at rest,
 which moved no charge by more than 0.2 fC. A free-node run without its
 zero-offset period after each move (14 periods in place of 21) would save
 about a third of that run, but it read states 5 and 4 5.5 % and 16 % low.
+
+## Solver, free-node step cap and sharing length
+
+Three changes took about a tenth off the bench, with every figure the same
+or inside its convergence spread. Every characterisation run now solves
+with KLU (`.option klu` from `run_deck`), the free-node run caps its time
+step at 0.25 ns in place of 0.1 ns, and the sharing runs stop at 50 ns,
+just after their last window, in place of 51 ns.
+
+KLU took 7 to 12 % off the pump and band runs and nothing off `osc_edge`.
+In hand runs at typ it read band 11's levels and tune port the same to the
+last printed digit, the sequence run's net charges within 0.001 fC (the
+wide state's enable periods within 0.6 fC of 6.3 pC) with `pfd_delay`
+648.0 against 648.1 ps, the sharing of the wide state the same to six
+digits, and the pump tables within 0.04 %, which is the DC solution's own
+tolerance.
+
+The free-node run measures a voltage at the window ends, not an integral,
+so a coarser cap costs little there. At typ it read these gains in mA
+(hand runs, schematic, KLU, states 0 to 6):
+
+| Cap | 0 | 1 | 2 | 3 | 4 | 5 | 6 | Time points |
+|---|---|---|---|---|---|---|---|---|
+| 0.05 ns | 0.0800 | 0.1606 | 0.3053 | 0.5524 | 0.9838 | 1.3912 | 1.4790 | 4903 |
+| 0.1 ns | 0.0799 | 0.1607 | 0.3051 | 0.5660 | 0.9838 | 1.3934 | 1.4765 | 2933 |
+| 0.25 ns | 0.0799 | 0.1608 | 0.3050 | 0.5660 | 0.9840 | 1.3927 | 1.4765 | 1814 |
+| 0.5 ns | 0.0799 | 0.1607 | 0.3049 | 0.5659 | 0.9835 | 1.3916 | 1.4755 | 1459 |
+| 1 ns | 0.0799 | 0.1606 | 0.3049 | 0.5653 | 0.9818 | 1.3852 | 1.4745 | 1291 |
+
+At slow the measure scatters more. Against a 0.05 ns cap the 0.1 ns cap
+read the states 0.5 to 4.7 % off and the 0.25 ns cap 0.4 to 3.7 % off, and
+the wide state 2.4 % high with both (model bench, schematic, revision
+ed83e42 against 879b055, and hand runs of the same deck):
+
+| Cap | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| 0.05 ns | 0.0620 | 0.1227 | 0.2539 | 0.5013 | 0.8630 | 1.1452 | 1.2645 |
+| 0.1 ns | 0.0617 | 0.1271 | 0.2446 | 0.4967 | 0.8695 | 1.1989 | 1.2945 |
+| 0.25 ns | 0.0618 | 0.1273 | 0.2553 | 0.4969 | 0.8698 | 1.1759 | 1.2945 |
+
+So the 0.25 ns cap moves no gain by more than the 0.1 ns cap's own distance
+from a finer one, and `pm_min_deg`, which the wide state sets, did not
+move.
+
+### Results
+
+`signoff sim`, model bench, schematic, revision ed83e42 (before) against
+879b055 (after) on the same netlists, CPU-seconds of each ngspice run:
+
+| Run | typ before | typ after | slow before | slow after |
+|---|---|---|---|---|
+| `osc_edge` | 69 | 69 | 65 | 64 |
+| `osc_band7`, `osc_band11` (typ), `osc_band9`, `osc_band13` (slow) | 29, 29 | 26, 26 | 28, 28 | 23, 23 |
+| `pump_seq` | 79 | 70 | 80 | 65 |
+| `pump_free` | 31 | 22 | 24 | 17 |
+| `pump_sharing6` to `pump_sharing0` | 11, 12, 10, 9, 8, 8, 8 | 10, 10, 9, 10, 8, 8, 8 | 14, 10, 8, 8, 8, 7, 7 | 10, 8, 8, 7, 7, 6, 6 |
+| `pump_dc` | 25 | 20 | 18 | 18 |
+| `div_swallow`, `pump_stepq`, `osc_ac`, `rz_ac` | 7, 8, 9, 1 | 7, 8, 7, 1 | 8, 7, 6, 2 | 7, 6, 6, 1 |
+| all ngspice runs | 353 | 319 | 328 | 282 |
+| whole bench (user and system) | 365 | 329 | 336 | 292 |
+
+The typ pair ran side by side at a load average of about 9, and the slow
+pair overlapped for most of its length at 7 to 10. `hop_us`, `hop_onestep_us` and
+`pm_min_deg` came out the same at both corners (3.43 us, 4.53 us and
+41.6 deg at typ, 3.48 us, 5.57 us and 47.75 deg at slow), and so did every
+other printed figure but `qnet6_fc` at slow (-37.729 against -37.730 fC).
+
+### Tried and not kept
+
+| Change | Saved | Why not kept |
+|---|---|---|
+| reltol 3e-4 in `pump_seq`, with KLU (typ) | 57 % of the run | state 4's net charge moved by 1.4 fC and states 2 and 0 by 1.0 and 0.7 fC, against the 1 fC to which the charge repeats, `pfd_reset` by 1.9 ps and `pfd_delay` by 4.3 ps |
+| sharing runs at a 0.2 ns cap (states 0, 3 and 6, typ) | 30 % of the time points | state 0's capacitances came out 2.1 and 1.7 % off a 0.05 ns cap, against 0.2 and 0.4 % at 0.1 ns, since the charge is integrated from the probe current's samples |
+| node sets from `pump_dc`'s operating point in the sharing runs | none | the sharing run's operating point still went to gmin stepping (540 against 564 iterations) |
+| trap with `xmu` 0.45 in the sharing runs | | gear does the same without a damping factor to choose (`doc/notes/model-sharing-ringing.md`) |
+
+### Where the rest goes
+
+A pump run pays about 1 CPU-s to read its netlist and about 1.6 CPU-s for
+an operating point that needs gmin stepping, so the eleven pump runs spend
+about 30 CPU-s before their first time step. One ngspice session for several
+sharing states would save only the netlist reading, because every
+transient finds its own operating point from scratch. `pump_dc` spends
+most of its 20 CPU-s in about 14 rounds of gmin stepping, one at the
+operating point and one at most state changes of both sweeps, where the
+tune level jumps from vdd back to 0 V with a leg more switched on. A sweep
+that turns round at each state would avoid the jump, but the agree bench
+edits that sweep line to keep the wide state alone. The tune curves (121
+CPU-s) and the sequence run (70 CPU-s) are fixed by their step and
+tolerance, so the bench stays near 5 CPU-minutes a corner against its 4.

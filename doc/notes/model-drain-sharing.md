@@ -46,7 +46,9 @@ The model and agree benches read the values from two steps of the held tune
 node. vtune and Cz's node step 0.3 V down from vdd/2 and, 20 ns later, to
 0.3 V above it, and the charge of the two periods after each step gives the
 capacitance below and above the dummy node and the time constant
-(`dipra_model sharefit`, with its known-answer test `share figures`).
+(`dipra_model sharefit`, with its known-answer test `share figures`). The
+runs integrate with gear, because a capacitor on the held node rang under
+trap (`doc/notes/model-sharing-ringing.md`).
 
 The reading depends on where the dummy node stands before the steps. A first
 form of the run put the steps right after the periods with the early
