@@ -967,7 +967,7 @@ void testCommandLine()
 void testShareFigures()
 {
     double delay = 0.65e-9, step = 0.3, period = 10e-9;
-    for (auto [below, above, tau] : {std::tuple{2e-12, 3e-12, 20e-9}, {3e-12, 2e-12, 30e-9}}) {
+    for (auto [below, above, tau] : {std::tuple{2e-12, 3e-12, 20e-9}, {3e-12, 2e-12, 30e-9}, {0.4e-12, 0.5e-12, 60e-9}}) {
         double first = std::exp(-(5e-9 + delay) / tau), second = std::exp(-(15e-9 + delay) / tau);
         double lag = 0.6 - 0.3 * std::exp(-20e-9 / tau);
         std::vector<double> charges = {below * step * first, below * step * second, -above * lag * first,
@@ -1016,6 +1016,15 @@ void testShareFigures()
             threw = true;
         }
         check(threw, "sharefit: rising charges over the floor fail");
+
+        // state 3 at slow with a Cz unit on tune, under trap, where ringing turned the decay round
+        threw = false;
+        try {
+            shareFigures({69.8e-15, 70.8e-15, -179.8e-15, -179.3e-15}, delay, step, period, -25.1e-15, 2e-15);
+        } catch (const MeasureError&) {
+            threw = true;
+        }
+        check(threw, "sharefit: the charges of the ringing run fail");
     }
 
     checkNear("enablefit: first compare edge", enableTime({1.005e-12, 1.02e-12, 1e-12}, 10e-9), 5e-9, 1e-12);
