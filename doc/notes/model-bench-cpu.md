@@ -263,8 +263,8 @@ other printed figure but `qnet6_fc` at slow (-37.729 against -37.730 fC).
 
 | Change | Saved | Why not kept |
 |---|---|---|
-| reltol 3e-4 in `pump_seq`, with KLU (typ) | 57 % of the run | state 4's net charge moved by 1.4 fC and states 2 and 0 by 1.0 and 0.7 fC, against the 1 fC to which the charge repeats, `pfd_reset` by 1.9 ps and `pfd_delay` by 4.3 ps |
-| reltol 2e-4 in `pump_seq`, with KLU (typ) | about the same | the net charges moved by 0.2 to 1.1 fC (state 1 most) and `pfd_delay` by 1.8 ps, against the 1 fC and 1 ps to which they repeat at 1e-4 |
+| reltol 3e-4 in `pump_seq`, with KLU (typ) | about a fifth of the run (49 against 61 CPU-s) | state 4's net charge moved by 1.4 fC and states 2 and 0 by 1.0 and 0.7 fC, against the 1 fC to which the charge repeats, `pfd_reset` by 1.9 ps and `pfd_delay` by 4.3 ps |
+| reltol 2e-4 in `pump_seq`, with KLU (typ) | about a fifth of the run (48 against 61 CPU-s) | the net charges moved by 0.2 to 1.1 fC (state 1 most) and `pfd_delay` by 1.8 ps, against the 1 fC and 1 ps to which they repeat at 1e-4 |
 | `itl2` of 200 or 1000 in `pump_dc` (typ) | none | the sweeps still needed 12 rounds of gmin stepping, and 1000 took longer |
 | sharing runs at a 0.2 ns cap (states 0, 3 and 6, typ) | 30 % of the time points | state 0's capacitances came out 2.1 and 1.7 % off a 0.05 ns cap, against 0.2 and 0.4 % at 0.1 ns, since the charge is integrated from the probe current's samples |
 | node sets from `pump_dc`'s operating point in the sharing runs | none | the sharing run's operating point still went to gmin stepping (540 against 564 iterations) |
