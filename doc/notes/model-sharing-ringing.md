@@ -32,7 +32,9 @@ The sharing runs now integrate with gear (`benches/char/pump_sharing.ctl`,
 which holds the option beside the charge measure). On the failing deck gear
 read -25.7, 86.7, 69.3, -200.8 and -179.8 fC, which decay as the fit
 expects. A trap run with a damping factor (`xmu` 0.45) read the same
-charges within 0.7 fC, so what is left is the circuit and not the method.
+charges within 0.7 fC, so what is left is the circuit and not the method. Gear
+takes 4 to 13 % more time points in these runs (689 to 792 against 660 to
+701 in states 0, 3 and 6 at typ).
 
 The measure has known-answer tests (`tests/model/test_sharing_meas.sh`,
 `make test-sharing-meas`). A held node with the same steps gets known
