@@ -54,9 +54,25 @@ one. We suspect the sink side: the leaving leg's sink drains go from out to the 
 which the 28 ps between the two sides' edges jolts, and they kick nbias through the sinks'
 gate-drain capacitance. That has not been checked.
 
+## Second attempt, with saturated switches
+
+The saturated-steering pump (note on saturated steering) has one timing cell for both sides,
+with the up side's NOR gates sized against the dn side's NAND gates, and a local NOR or NAND and
+final inverter per switch. Its out switches reach half current within 6 ps of each other at both
+edges (typ, vtune held at vmid, hand run), so the 28 ps between the sides is gone. The net charge
+at zero phase error did not follow: 83.0, 228.8 and 27.7 fC in state 6 at typ, slow and fast
+(pump bench runs satsteer-v6-typ and -fast, and a hand run of the bench's net-charge case at slow),
+because the two sides' switch-over transients differ in shape and their pulse charges differ by
+3 to 6 % in every leg. The enable disturbance at slow did not vanish either (7.7 % in a hand
+run). With 400 fF on each of leg 6's four switch gate lines (hand run of the net-charge case,
+typ) the wide state's net charge moved from 83.0 to 645.0 fC, far more than the 78 fC of the
+first attempt. The final drivers were sized for the switch gates alone, and the cause of the
+larger move was not traced.
+
 ## Status
 
-The pump keeps its previous drivers, because the attempt missed the enable disturbance row at
-slow. With it every other row of the pump bench held at all three corners (runs pump-f15g-typ,
+The pump keeps its previous drivers. The first attempt missed the enable disturbance row at
+slow, and the second belongs to the saturated-steering pump, which was not landed. With the
+first attempt every other row of the pump bench held at all three corners (runs pump-f15g-typ,
 -slow and -fast): the match within 0.45 %, the dummy node within 46.3 mV, enables within
 1.12 ns and the start after power-down within 4.29 us.

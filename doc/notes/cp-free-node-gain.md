@@ -47,12 +47,27 @@ typ) show them.
   Ideal sources raised vmid from 38 to 54 %, and shorter sources, with half the drain
   capacitance but a lower output resistance, lowered it to 25 %.
 
+## Attempts
+
+1. The rebuilt pump (one fixed input stage, 101 pF reservoir, the dummy node within 3.7 ns)
+   gave 3.84, 5.84 and 1.31 % at typ, slow and fast (pump bench, revision ba61097). A faster
+   dummy node does not mend the gain, for the reason above.
+2. One make-before-break cell with local final drivers (note on steering driver timing) cut
+   the jump at the end of each pulse from +140 to +40 mV, but the sink still closed 28 ps
+   before the source, and the gain at vmid fell to 19 % in the gain deck (typ, run
+   gain_f15b_typ), so equal edges alone are not enough.
+3. Saturated steering (note on saturated steering): the switches became the sources'
+   cascodes with their on-levels on two bias lines, one timing cell drove every leg, and
+   sources and sinks doubled in width. The pump bench gave 56.1 % at typ and 30.2 % at fast
+   (4.72, 5.16 and 3.59 fC/ps at 0.3 V, vdd/2 and vdd - 0.3 V at typ), and 48.8 % at slow in
+   an earlier form of it. It was not landed, because it broke the enable disturbance, the
+   start after power-down and the net-charge rows. The gain stays short of 90 % because the
+   node between a source and its saturated switches still moves by about 90 mV in every pulse,
+   as the two switches hand over and as the gate charge reaches the bias lines, and because
+   at vdd - 0.3 V a 20 ps lead lifts vtune about 0.14 V within the pulse, where no source and
+   switch of the kit that we swept stay within 0.5 % of their current.
+
 ## Status
 
-Not fixed. The driver attempt of the note on steering driver timing cut the jump at the end of
-each pulse from +140 to +40 mV, but the sink still closed 28 ps before the source, and the
-gain at vmid fell to 19 %, so equal edges alone are not enough and the deck's three periods a
-case may also be too few for a figure this sensitive. The gain deck has no known-answer test
-and is not a bench. A smaller switched drain node needs the sources' drains kept away from
-out, for example by a cascode, which the 0.3 V of headroom at vdd - 0.3 V leaves little room
-for.
+Not fixed. The pump keeps its triode switches. The gain deck has no known-answer test and is
+not a bench; the figures of attempt 3 come from the pump bench.
