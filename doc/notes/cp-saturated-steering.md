@@ -153,7 +153,13 @@ overlap of two saturated switches does not give, and a source side flat within 0
 - pump_enable_disturb: 1.06 and 1.12 % at typ and fast (v6), 7.7 % at slow in a hand run of
   the bench's enable case and its measure on v6. The changing leg's ps and ns move while its
   switches hand over, and the kick reaches icp and nbias through the gate-drain capacitance of
-  the leg's sources and sinks, which are twice as wide as before.
+  the leg's sources and sinks, which are twice as wide as before. At slow the worst moves follow
+  the leaving edges on the source side (7.7 % when all legs leave, 4.9 % when leg 6 leaves,
+  same hand run). The buffer makes enb one gate ahead of en, so a leaving leg's source-side out
+  switch opens before its dummy switch closes, and ps rises toward vdd for that gate delay; a
+  joining leg's sink side does the same. An enable that joins the out switches early and leaves
+  them late, with a short overlap, was not tried at slow; with a four-delay overlap it moved the
+  legs already on by 3.4 % there.
 - pump_pd_start: the extra nbias capacitance that held the sink side's kick slowed the start
   after power-down beyond 6 us at slow.
 - pump_qnet_max, unmet on the present pump as well: 83.0, 228.8 and 27.7 fC at typ, slow and
