@@ -113,8 +113,11 @@ satsteer-v6-model-typ) stopped before the margin. Its PFD and pump run found tha
 charge a period after the move from state 0 did not settle within 1 % (6.244, 6.158 and
 6.096 pC in three periods). The bias lines take the gate charge of every closing switch, and in
 the wide state their diodes settle to it over tens of ns, so vbp creeps up, ps follows it and the
-sources lose Vsd period by period. No phase margin was measured on this pump, and slow and fast
-were not run.
+sources lose Vsd period by period. Hand reruns of that bench's PFD and pump deck on the same
+netlist confirm it: with vbp and vbn held by ideal sources (diagnostic) the three charges were
+6.356, 6.373 and 6.369 pC, within 0.3 %, while 160 uA diodes in place of 40 uA still gave 6.201,
+6.121 and 6.083 pC and raised the net charge at zero error to 238 fC. No phase margin was
+measured on this pump, and slow and fast were not run.
 
 ## Why the gain stays short of 90 %
 
