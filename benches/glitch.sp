@@ -60,29 +60,43 @@ Xhold hold hold_in vdd 0 sg13g2_buf_1
 
 * bandwidth code, wide at the start
 * The control section steps these sources 5 ns after a compare edge, as fb's falling edge
-* does, and each bit reaches cpf through two kit inverters.
+* does, and each bit reaches cpf through two kit inverters. Each step goes through a 25 ps RC
+* as the steering pulses do. Without it the simulator met the bare step at its last step size,
+* and at 0.3 V at typ the one-step from 6 to 0 read -6.3 mV against -4.3 mV with a 20 ps step cap.
 Vbw1 bw1_in 0 {vdd}
 Vbw2 bw2_in 0 {vdd}
 Vbw3 bw3_in 0 {vdd}
 Vbw4 bw4_in 0 {vdd}
 Vbw5 bw5_in 0 {vdd}
 Vbw6 bw6_in 0 {vdd}
-Xbw_first1 bw1_n bw1_in vdd 0 sg13g2_inv_1
+Rbw_edge1 bw1_in bw1_edge 1k
+Cbw_edge1 bw1_edge 0 25f
+Xbw_first1 bw1_n bw1_edge vdd 0 sg13g2_inv_1
 Xbw_out1 bw1 bw1_n vdd 0 sg13g2_inv_1
 Cw_bw1 bw1 0 10f $ wire estimate
-Xbw_first2 bw2_n bw2_in vdd 0 sg13g2_inv_1
+Rbw_edge2 bw2_in bw2_edge 1k
+Cbw_edge2 bw2_edge 0 25f
+Xbw_first2 bw2_n bw2_edge vdd 0 sg13g2_inv_1
 Xbw_out2 bw2 bw2_n vdd 0 sg13g2_inv_1
 Cw_bw2 bw2 0 10f $ wire estimate
-Xbw_first3 bw3_n bw3_in vdd 0 sg13g2_inv_1
+Rbw_edge3 bw3_in bw3_edge 1k
+Cbw_edge3 bw3_edge 0 25f
+Xbw_first3 bw3_n bw3_edge vdd 0 sg13g2_inv_1
 Xbw_out3 bw3 bw3_n vdd 0 sg13g2_inv_1
 Cw_bw3 bw3 0 10f $ wire estimate
-Xbw_first4 bw4_n bw4_in vdd 0 sg13g2_inv_1
+Rbw_edge4 bw4_in bw4_edge 1k
+Cbw_edge4 bw4_edge 0 25f
+Xbw_first4 bw4_n bw4_edge vdd 0 sg13g2_inv_1
 Xbw_out4 bw4 bw4_n vdd 0 sg13g2_inv_1
 Cw_bw4 bw4 0 10f $ wire estimate
-Xbw_first5 bw5_n bw5_in vdd 0 sg13g2_inv_1
+Rbw_edge5 bw5_in bw5_edge 1k
+Cbw_edge5 bw5_edge 0 25f
+Xbw_first5 bw5_n bw5_edge vdd 0 sg13g2_inv_1
 Xbw_out5 bw5 bw5_n vdd 0 sg13g2_inv_1
 Cw_bw5 bw5 0 10f $ wire estimate
-Xbw_first6 bw6_n bw6_in vdd 0 sg13g2_inv_1
+Rbw_edge6 bw6_in bw6_edge 1k
+Cbw_edge6 bw6_edge 0 25f
+Xbw_first6 bw6_n bw6_edge vdd 0 sg13g2_inv_1
 Xbw_out6 bw6 bw6_n vdd 0 sg13g2_inv_1
 Cw_bw6 bw6 0 10f $ wire estimate
 
