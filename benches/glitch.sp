@@ -140,16 +140,19 @@ Cw_vtune vtune 0 30f $ wire estimate
 * steps up to 6 and down to 0, and the hop from 0 to 6. Every 10 ns up and dn are both on for
 * the PFD's reset pulse, with one of them leading by the state's offset.
 *
-* Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge
-* of the period just ended is the pump's net charge at a free tune node. The first period of a
+* Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge of
+* the period just ended is the pump's net charge at a free tune node. The first period of a
 * state, which holds the move, is not used, nor any period under 4 fC in which vtune less Cz's
 * node moved 1 mV or more, while the filter still relaxes from the move. A reading is the mean
-* of two periods at one offset, or a single period over 4 fC, and a reading of 1.5 fC or more
-* moves the offset by a secant step. The first step takes a slope of 70 % of the state's
-* current, later ones the last two readings that differ by over 2 fC. Single periods scatter by
-* about 2 fC in the wide state at the window's ends, hence the mean of two, and in states 1 and
-* 2 the slope at a free node reached five times the state's current at typ. A state starts from
-* its offset at this level's last visit, else from the state before after a single step, else
+* of two periods at one offset, or a single period over 4 fC, and a reading of 2 fC or more
+* moves the offset by a secant step. A smaller one waits for vtune instead, because in states 0
+* to 2 each step restarts a settling of five to seven periods. The first step takes a slope of
+* 70 % of the state's current, later ones the last two readings that differ by over 2 fC. Single
+* periods scatter by about 2 fC in the wide state at the window's ends, hence the mean of two,
+* and in states 1 and 2 the slope at a free node reached five times the state's current at typ.
+* A state starts from its offset at this level's last visit. On a first visit after a single
+* step it starts from the state before plus the difference between the two at the level before,
+* after the one-step from its offset at the level before, and otherwise from the state before or
 * from zero. Offsets are kept on a 0.1 ps grid within 500 ps.
 *
 * Hold: a state moves on once its last two pulses had the same offset, their periods carried
@@ -172,6 +175,10 @@ echo "period $&period" > glitch_schedule.txt
 echo "move_phase $&move_phase" >> glitch_schedule.txt
 echo "cz $&charge_cz" >> glitch_schedule.txt
 echo "cp $&charge_cp" >> glitch_schedule.txt
+
+* each state's offset at the level before, for first visits
+let level_offset = vector(7) * 0
+let level_known = vector(7) * 0
 
 foreach lev 0 1 2
   alterparam level = $lev
@@ -349,6 +356,24 @@ foreach lev 0 1 2
         if abs(state - previous) > 1
           let offset = 0
         end
+        if known[$&state] = 0
+          if level_known[$&state] = 1
+            if abs(state - previous) > 1
+              let offset = level_offset[$&state]
+            else
+              if level_known[$&previous] = 1
+                let offset = offset + level_offset[$&state] - level_offset[$&previous]
+              end
+            end
+            let offset = 1e-13 * floor(offset / 1e-13 + 0.5)
+            if offset > 500e-12
+              let offset = 500e-12
+            end
+            if offset < -500e-12
+              let offset = -500e-12
+            end
+          end
+        end
         if known[$&state] = 1
           let offset = offset_of[$&state]
         end
@@ -358,7 +383,7 @@ foreach lev 0 1 2
       else
         * secant step, the slope from this reading and the one before
         if reading = 1
-          if abs(mean) >= 1.5
+          if abs(mean) >= 2
             if have_reading = 1
               let change = offset - reading_offset
               let difference = mean - reading_charge
@@ -399,6 +424,8 @@ foreach lev 0 1 2
   end
 
   wrdata glitch_level{$lev}.txt v(vtune) v(xdut.cz) v(xdut.xpump.ntail) v(xdut.xpump.ptail)
+  let level_offset = offset_of
+  let level_known = known
 end
 .endc
 .end
