@@ -146,6 +146,16 @@ END {
     tau[level, move_from[m]] = early / (first_decay + second_decay)
   }
 
+  # A state with no time constant at a level takes the mean of its own at the other levels.
+  # It has one where its residue decays geometrically, which a well settled state 0 at one level
+  # may not show, while the wide state's residue before the one-step there is 3 to 14 mV.
+  for (s = 0; s <= 6; s++) {
+    sum = 0
+    n = 0
+    for (level = 1; level <= levels; level++) if ((level, s) in tau) { sum += tau[level, s]; n++ }
+    for (level = 1; level <= levels; level++) if (!((level, s) in tau) && n > 0) { tau[level, s] = sum / n; borrowed[level, s] = 1 }
+  }
+
   worst = -1
   for (level = 1; level <= levels; level++) level_worst[level] = -1
   for (m = 0; m < moves; m++) {
@@ -227,8 +237,8 @@ END {
     extra = first_charge - settled_charge
 
     if (verbose) {
-      old_text = old_tau > 0 ? sprintf("%.2f", old_tau * 1e9) : "unknown"
-      new_text = new_tau > 0 ? sprintf("%.2f", new_tau * 1e9) : "unknown"
+      old_text = old_tau > 0 ? sprintf("%.2f%s", old_tau * 1e9, ((level, move_from[m]) in borrowed) ? " (other levels)" : "") : "unknown"
+      new_text = new_tau > 0 ? sprintf("%.2f%s", new_tau * 1e9, ((level, move_to[m]) in borrowed) ? " (other levels)" : "") : "unknown"
       printf "move %d, level %d, %d to %d: %.4f mV, drift %.3f fC, residue %.3f mV, time constants %s and %s ns, first period %+.2f fC, ntail %.2f mV, ptail %.2f mV\n", m, level, move_from[m], move_to[m], signed * 1e3, drift, start_residue * 1e3, old_text, new_text, extra, tail_n * 1e3, tail_p * 1e3
     }
     report = report sprintf("glitch_mv_%d = %.4f\nqfirst_fc_%d = %.3f\nntail_mv_%d = %.3f\nptail_mv_%d = %.3f\n", code, signed * 1e3, code, extra, code, tail_n * 1e3, code, tail_p * 1e3)

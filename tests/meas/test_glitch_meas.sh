@@ -97,6 +97,27 @@ near lead peak_mv 1.3 0.02
 near lead peak_case 206 0
 near lead qfirst_fc_201 -7 0.05
 
+# state 0 with no time constant at the middle level: the one-step there takes state 0's time
+# constant from the other two levels and reads no glitch
+header borrowed.txt
+level borrowed.txt 1 borrowed1.txt -v glitches="$zeros"
+level borrowed.txt 2 borrowed2.txt -v glitches="$zeros" -v small_state=0
+level borrowed.txt 3 borrowed3.txt -v glitches="$zeros"
+measure borrowed borrowed.txt borrowed1.txt borrowed2.txt borrowed3.txt
+near borrowed glitch_mv_260 0 0.02
+near borrowed peak_mv 0 0.02
+
+# with none at any level the one-step is not corrected and reads the residue's slower decay,
+# 4.46 mV times cz / (cz + cp) times exp(-t / 24 ns) - exp(-t / 3 ns) at the window's end
+# (t = 4.897 ns), 2.66 mV
+header unborrowed.txt
+for number in 1 2 3; do
+  level unborrowed.txt $number unborrowed$number.txt -v glitches="$zeros" -v small_state=0
+done
+measure unborrowed unborrowed.txt unborrowed1.txt unborrowed2.txt unborrowed3.txt
+near unborrowed glitch_mv_160 2.66 0.03
+near unborrowed glitch_mv_260 2.66 0.03
+
 # inputs that must fail
 measure missing_trace quiet.txt quiet1.txt quiet2.txt
 check "missing trace fails" $((! $?))

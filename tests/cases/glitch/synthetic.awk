@@ -11,9 +11,10 @@
 # The first two pulses after a move have offset_error ps, the rest none, and a pulse's residue
 # starts to move when its leading side does. kick_move adds kick
 # mV to the residue of the last pulse before that move, which leaves that state unsettled.
+# The pulses of small_state leave a 200th of the residue, too little for a time constant.
 #
 # Options (-v): states, glitches, extras, ntails, ptails (one a move), drift, slope, residue,
-# offset_error, hold (pulses a state), kick, kick_move.
+# offset_error, hold (pulses a state), kick, kick_move, small_state.
 
 function tri(x, rise, width) {
   if (x <= 0 || x >= width) return 0
@@ -28,6 +29,7 @@ BEGIN {
   if (offset_error == "") offset_error = 3
   if (hold == "") hold = 4
   if (kick_move == "") kick_move = -1
+  if (small_state == "") small_state = -1
   cz = 25e-12
   cp = 1e-12
   level_volts = 0.6
@@ -77,7 +79,7 @@ BEGIN {
       k = latest
       s = state_of[k]
       tau = 24 / 2 ^ (s / 2)
-      height = residue + kick_of[k]
+      height = (s == small_state ? residue / 200 : residue) + kick_of[k]
       if (t < time_of[k] + 0.5) {
         r = before + (height - before) * (t - start_of[k]) / (time_of[k] + 0.5 - start_of[k])
       } else if ((k in move_after) && t >= move_at[move_after[k]]) {
