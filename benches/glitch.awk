@@ -75,7 +75,12 @@ file == 1 {
   } else if ($1 == "move" && NF == 5) {
     if ($2 !~ /^[1-9]$/ || $4 !~ /^[0-6]$/ || $5 !~ /^[0-6]$/ || $4 == $5) fail("schedule line " FNR " is garbled: " $0)
     move_level[moves] = $2 + 0; move_time[moves] = $3 + 0; move_from[moves] = $4 + 0; move_to[moves] = $5 + 0
+    last_move[$2 + 0] = moves
     moves++
+  } else if ($1 == "switch" && NF == 3) {
+    # the delay from a move to its switching, for the level's last move
+    if ($2 !~ /^[1-9]$/ || !(($2 + 0) in last_move) || (last_move[$2 + 0] in switch_delay)) fail("schedule line " FNR " is garbled: " $0)
+    switch_delay[last_move[$2 + 0]] = $3 + 0
   } else {
     fail("schedule line " FNR " is garbled: " $0)
   }
@@ -170,6 +175,9 @@ END {
     }
     to = pulse_time[first_pulse[m]] - lead - guard
     if (to - from < 1e-9) fail("move " m " of level " level " leaves under 1 ns before the next pulse")
+    if (!(m in switch_delay)) fail("move " m " of level " level " has no switch time")
+    delay = switch_delay[m]
+    if (delay < 0 || delay > to - from) fail("move " m " of level " level " switches outside its window")
     code = 100 * level + 10 * move_from[m] + move_to[m]
 
     # the old state, trimmed and settled: its last two pulses at one offset, their mean charge
@@ -195,8 +203,8 @@ END {
     }
     offset = sum / n
 
-    # The residue at the move decays with the new state's time constant from here on, not the
-    # old, and Cz's node takes cp / (cz + cp) of the change.
+    # The residue decays with the new state's time constant once the array switches, not the
+    # old, and Cz's node takes cp / (cz + cp) of the change. Until then it follows the old one.
     old_tau = tau[level, move_from[m]]
     new_tau = tau[level, move_to[m]]
     start_residue = (value_at(level, 1, from) - value_at(level, 2, from)) * cz / (cz + cp)
@@ -207,7 +215,7 @@ END {
     for (x = from; x <= to + 1e-13; x += 1e-11) {
       since = x - from
       excursion = value_at(level, 1, x) - value_at(level, 1, x - period) - offset
-      if (corrected) excursion -= start_residue * (exp(-since / new_tau) - exp(-since / old_tau))
+      if (corrected && since > delay) excursion -= start_residue * exp(-delay / old_tau) * (exp(-(since - delay) / new_tau) - exp(-(since - delay) / old_tau))
       if (excursion > peak || -excursion > peak) { peak = excursion < 0 ? -excursion : excursion; signed = excursion }
       y = value_at(level, 3, x) - value_at(level, 3, x - period)
       if (y > tail_n || -y > tail_n) tail_n = y < 0 ? -y : y
@@ -239,7 +247,7 @@ END {
     if (verbose) {
       old_text = old_tau > 0 ? sprintf("%.2f%s", old_tau * 1e9, ((level, move_from[m]) in borrowed) ? " (other levels)" : "") : "unknown"
       new_text = new_tau > 0 ? sprintf("%.2f%s", new_tau * 1e9, ((level, move_to[m]) in borrowed) ? " (other levels)" : "") : "unknown"
-      printf "move %d, level %d, %d to %d: %.4f mV, drift %.3f fC, residue %.3f mV, time constants %s and %s ns, first period %+.2f fC, ntail %.2f mV, ptail %.2f mV\n", m, level, move_from[m], move_to[m], signed * 1e3, drift, start_residue * 1e3, old_text, new_text, extra, tail_n * 1e3, tail_p * 1e3
+      printf "move %d, level %d, %d to %d: %.4f mV, drift %.3f fC, residue %.3f mV, switch at %.0f ps, time constants %s and %s ns, first period %+.2f fC, ntail %.2f mV, ptail %.2f mV\n", m, level, move_from[m], move_to[m], signed * 1e3, drift, start_residue * 1e3, delay * 1e12, old_text, new_text, extra, tail_n * 1e3, tail_p * 1e3
     }
     report = report sprintf("glitch_mv_%d = %.4f\nqfirst_fc_%d = %.3f\nntail_mv_%d = %.3f\nptail_mv_%d = %.3f\n", code, signed * 1e3, code, extra, code, tail_n * 1e3, code, tail_p * 1e3)
     if (peak > level_worst[level]) level_worst[level] = peak

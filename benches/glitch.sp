@@ -161,6 +161,10 @@ Cw_vtune vtune 0 30f $ wire estimate
 * pulses keeps its offset for one more and then moves, and glitch.awk counts it as untrimmed,
 * or fails beyond 10 fC or 1 mV.
 *
+* Switch: at the stop after a move the deck finds when the on gate of the highest branch that the
+* move switches crossed vdd/2, and lists that delay after the move for glitch.awk, which swaps
+* the residue's time constant from there. It is about 0.2 ns at typ.
+*
 * glitch_schedule.txt lists every pulse and move for glitch.awk, and glitch_levelN.txt holds
 * time, vtune, Cz's node and the replica amplifier's ntail and ptail at the simulator's points.
 .control
@@ -197,6 +201,12 @@ foreach lev 0 1 2
     echo "glitch: cpf has no net cz, xpump.ntail or xpump.ptail to probe"
     quit 1
   end
+  let probed = 0
+  let probed = length(v(xdut.xzero.on1)) + length(v(xdut.xzero.on2)) + length(v(xdut.xzero.on3)) + length(v(xdut.xzero.on4)) + length(v(xdut.xzero.on5)) + length(v(xdut.xzero.on6))
+  if probed = 0
+    echo "glitch: cpf has no net xzero.on1 to xzero.on6 to probe"
+    quit 1
+  end
 
   compose sequence values 6 0 1 2 3 4 5 6 5 4 3 2 1 0 6
   let move = 0
@@ -219,6 +229,11 @@ foreach lev 0 1 2
   let compare = first_compare
   let done = 0
   let level_number = $lev + 1
+  let half_supply = supply / 2
+  let switch_pending = 0
+  let switch_from = 0
+  let switch_to = 0
+  let switch_branch = 6
 
   while done = 0
     let pulse = pulse + 1
@@ -284,6 +299,20 @@ foreach lev 0 1 2
     let residue_before = residue_now
     let compare = compare + period
 
+    * time of the move's switching, at the on gate of the highest branch that it moves
+    if switch_pending = 1
+      set branch_text = "$&switch_branch"
+      let switch_time = 0
+      meas tran switch_time when v(xdut.xzero.on{$branch_text})=$&half_supply cross=1 from=$&switch_from to=$&switch_to
+      let switch_delay = switch_time - switch_from
+      if switch_delay <= 0
+        echo "glitch: level $&level_number has no switch edge after the move at $&switch_from s"
+        quit 1
+      end
+      echo "switch $&level_number $&switch_delay" >> glitch_schedule.txt
+      let switch_pending = 0
+    end
+
     * the last hop's first period, then the run ends
     if move = moves
       let done = 1
@@ -341,6 +370,13 @@ foreach lev 0 1 2
         let previous = state
         let state = sequence[$&move]
         echo "move $&level_number $&sample_time $&previous $&state" >> glitch_schedule.txt
+        let switch_pending = 1
+        let switch_from = sample_time
+        let switch_to = sample_time + 4e-9
+        let switch_branch = state
+        if previous > state
+          let switch_branch = previous
+        end
         let bit = supply * (state >= 1)
         alter vbw1 dc = $&bit
         let bit = supply * (state >= 2)

@@ -118,6 +118,16 @@ measure unborrowed unborrowed.txt unborrowed1.txt unborrowed2.txt unborrowed3.tx
 near unborrowed glitch_mv_160 2.66 0.03
 near unborrowed glitch_mv_260 2.66 0.03
 
+# the array switching 0.3 ns after each move: the residue keeps its old time constant until
+# then, which the measure must follow to read no glitch
+header late.txt
+for number in 1 2 3; do
+  level late.txt $number late$number.txt -v glitches="$zeros" -v switch_delay=0.3
+done
+measure late late.txt late1.txt late2.txt late3.txt
+near late glitch_mv_160 0 0.02
+near late peak_mv 0 0.02
+
 # inputs that must fail
 measure missing_trace quiet.txt quiet1.txt quiet2.txt
 check "missing trace fails" $((! $?))
@@ -141,6 +151,18 @@ check "schedule without period fails" $((! $?))
 sed '0,/^move 2 /s/^move 2 \([^ ]*\) \([0-6]\) \([0-6]\)$/move 2 \1 \2 \2/' "$work/quiet.txt" > "$work/same_state.txt"
 measure same_state same_state.txt quiet1.txt quiet2.txt quiet3.txt
 check "move to the same state fails" $((! $?))
+awk '!/^switch 2 / || done++' "$work/quiet.txt" > "$work/no_switch.txt"
+measure no_switch no_switch.txt quiet1.txt quiet2.txt quiet3.txt
+check "move without a switch time fails" $((! $?))
+awk '/^switch 2 / && !done++ { print; print } !/^switch 2 / || done > 1' "$work/quiet.txt" > "$work/two_switches.txt"
+measure two_switches two_switches.txt quiet1.txt quiet2.txt quiet3.txt
+check "second switch time for a move fails" $((! $?))
+awk '/^switch 3 / && !done++ { $3 = "6e-09" } { print }' "$work/quiet.txt" > "$work/switch_late.txt"
+measure switch_late switch_late.txt quiet1.txt quiet2.txt quiet3.txt
+check "switch time after the window fails" $((! $?))
+awk '/^switch 1 / && !done++ { $3 = "-1e-10" } { print }' "$work/quiet.txt" > "$work/switch_early.txt"
+measure switch_early switch_early.txt quiet1.txt quiet2.txt quiet3.txt
+check "switch time before its move fails" $((! $?))
 
 # states the deck left untrimmed or unsettled: counted up to 10 fC and 1 mV, failed beyond
 header loose.txt
@@ -167,7 +189,7 @@ awk '{ line[NR] = $0 } /^move 3 / && !found { found = NR }
         for (i = 1; i <= NR; i++) print line[i] }' "$work/quiet.txt" > "$work/offset_change.txt"
 measure offset_change offset_change.txt quiet1.txt quiet2.txt quiet3.txt
 check "offset changed before a move fails" $((! $?))
-for name in missing_trace short_trace garbled column backwards no_period same_state drift kick offset_change; do
+for name in missing_trace short_trace garbled column backwards no_period same_state no_switch two_switches switch_late switch_early drift kick offset_change; do
   grep -q "peak_mv =" "$work/$name.log" && check "$name printed a figure" 1
 done
 

@@ -11,10 +11,12 @@
 # The first two pulses after a move have offset_error ps, the rest none, and a pulse's residue
 # starts to move when its leading side does. kick_move adds kick
 # mV to the residue of the last pulse before that move, which leaves that state unsettled.
-# The pulses of small_state leave a 200th of the residue, too little for a time constant.
+# The pulses of small_state leave a 200th of the residue, too little for a time constant. The
+# array switches switch_delay ns after each move, and the residue keeps the old state's time
+# constant until then.
 #
 # Options (-v): states, glitches, extras, ntails, ptails (one a move), drift, slope, residue,
-# offset_error, hold (pulses a state), kick, kick_move, small_state.
+# offset_error, hold (pulses a state), kick, kick_move, small_state, switch_delay.
 
 function tri(x, rise, width) {
   if (x <= 0 || x >= width) return 0
@@ -30,6 +32,7 @@ BEGIN {
   if (hold == "") hold = 4
   if (kick_move == "") kick_move = -1
   if (small_state == "") small_state = -1
+  if (switch_delay == "") switch_delay = 0
   cz = 25e-12
   cp = 1e-12
   level_volts = 0.6
@@ -58,6 +61,7 @@ BEGIN {
       move_at[h] = time_of[last] + 5
       move_after[last] = h
       printf "move %d %.6e %d %d\n", level, move_at[h] * 1e-9, state[h], state[h + 1] >> schedule
+      printf "switch %d %.6e\n", level, switch_delay * 1e-9 >> schedule
     }
   }
   pulses = k
@@ -82,10 +86,11 @@ BEGIN {
       height = (s == small_state ? residue / 200 : residue) + kick_of[k]
       if (t < time_of[k] + 0.5) {
         r = before + (height - before) * (t - start_of[k]) / (time_of[k] + 0.5 - start_of[k])
-      } else if ((k in move_after) && t >= move_at[move_after[k]]) {
+      } else if ((k in move_after) && t >= move_at[move_after[k]] + switch_delay) {
         m = move_after[k]
         new_tau = 24 / 2 ^ (state[m + 1] / 2)
-        r = height * exp(-(move_at[m] - time_of[k] - 0.5) / tau) * exp(-(t - move_at[m]) / new_tau)
+        switched = move_at[m] + switch_delay
+        r = height * exp(-(switched - time_of[k] - 0.5) / tau) * exp(-(t - switched) / new_tau)
       } else {
         r = height * exp(-(t - time_of[k] - 0.5) / tau)
       }
