@@ -12,8 +12,10 @@ The pump pulses as it does in lock. Every 10 ns up and dn are both on for the PF
 leads by the state's offset, as the reference leads or lags fb in lock until the state's net
 charge is zero. Each edge is a step of a bench source at an exact time, through a 25 ps RC, an
 inv_2 and the PFD's own inv_4 output stage. The bw bits step 5 ns after a compare edge, which
-is fb's falling edge, through two kit inverters each, so no leg or array switch moves while
-the pump conducts. en_cp is high and hold is low, each from a kit buffer. icp is sunk by a copy
+is fb's falling edge, through the same 25 ps RC and two kit inverters each, so no leg or array
+switch moves while the pump conducts. Without the RC the simulator met the bare step at its
+last step size, and the one-step from 6 to 0 read about 2 mV more at 0.3 V at typ (Charge of
+the one-step from the wide state, Where the charge comes from). en_cp is high and hold is low, each from a kit buffer. icp is sunk by a copy
 of the bias cell's 10 uA unit mirror (2u/4u), and vmid comes through 20 kOhm, the bias cell's
 divider seen from vmid. vtune is loaded by a cap_cmim of the oscillator's tune-port capacitance
 (405.4, 393.0 and 430.7 fF at typ, slow and fast, osc bench of the sign-off run of revision
@@ -39,12 +41,17 @@ to follow the pump.
 |---|---|
 | Periods not read | the first of each state (it holds the move), and any under 4 fC in which vtune less Cz's node moved 1 mV or more |
 | Reading | mean of two periods at one offset, or one period over 4 fC |
-| Trim step | a secant step for a reading of 1.5 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6), later ones on the last two readings that differ by over 2 fC, with slopes from 0.05 to 10 times the state's current |
+| Trim step | a secant step for a reading of 2 fC or more, at most 100 ps, the first on 70 % of the state's current (0.07 fC/ps in state 0, 4.5 fC/ps in state 6), later ones on the last two readings that differ by over 2 fC, with slopes from 0.05 to 10 times the state's current |
 | Settled | last two pulses at one offset, their mean charge under 2 fC, vtune at the stop within 0.3 mV of the stop before |
 | Limit | 20 pulses, then the offset is kept for one more pulse and the state moves |
 
-A state starts from its offset at the level's last visit, else from the state before after a
-single step, else from zero. Single periods scatter by about 2 fC in the wide state at the
+A state starts from its offset at the level's last visit. On a first visit after a single step
+it starts from the state before plus the difference between the two at the level before, and
+state 0 after the one-step starts from its offset at the level before. At the first level, and
+for the wide state at the start of each level, the state before or zero is all there is. A
+reading under the 2 fC of the hold rule waits for vtune instead of moving the offset, because in
+states 0 to 2 each step restarts a settling of five to seven periods, as the residue of the step
+relaxes at 25 ns. Single periods scatter by about 2 fC in the wide state at the
 window's ends, partly the simulator's (the model bench needed reltol 1e-4 for its net charge,
 `doc/notes/char-pump-qnet.md`), which is why a reading takes two periods. The offsets that the
 trim finds at a free node are far from those of a held node in the wide state: about -136,
@@ -81,13 +88,22 @@ more term follows from the filter. Right after a move vtune still sits some mV a
 Cz's node, and that residue now relaxes with the new state's time constant instead of the old
 one. After the one-step from 6 to 0 it relaxes eight times more slowly, and the old bench booked
 that as glitch. The measure takes the residue at the move (times Cz/(Cz+Cp), since Cz's node
-takes the rest) and swaps its decay from the old state's time constant to the new one's. Each
+takes the rest) and swaps its decay from the old state's time constant to the new one's when
+the array switches. The deck lists that time for every move, as a `switch` line after it in
+the schedule: at the stop after a move it finds when the on gate of the highest branch that the
+move switches crossed vdd/2, 0.19 to 0.24 ns after the move at typ and 0.25 to 0.32 ns at slow.
+Swapping at the move itself booked about 1.2 mV of the wide state's 11.4 mV residue at 0.3 V at
+slow as glitch. Each
 state's time constant comes from its residue over the last 1.3 ns before a move at that
 level, from three samples 1.2 ns apart in total that must decay geometrically within 30 %. The
 residue there decays as it will at the move, while earlier it falls faster (from 14 to 3 mV
 over the last 3 ns in the wide state at 0.3 V at typ). A state whose residue does not decay
-geometrically, or is under 0.2 mV, has no time constant, and its moves are not corrected. That
-happens in most of states 1 to 5, where the residue at the move is about 2 mV or less.
+geometrically, or is under 0.2 mV, has none at that level and takes the mean of its own at the
+other levels. A state 0 that settled well at vdd - 0.3 V showed no time constant there once,
+and the one-step read +4.97 mV at typ from the wide state's 10 mV residue, against -2.04 mV
+with the time constant of the other two levels (revision 50ffd95). A state with none at any
+level is not corrected. That happens in some of states 1 to 5, where the residue at the move is
+about 2 mV or less.
 
 For each move it also prints, with the move's code (100 times the level, 1 at 0.3 V, 2 at vmid
 and 3 at vdd - 0.3 V, plus 10 times the old state plus the new one, so 260 is the one-step at
@@ -112,47 +128,58 @@ must read under 0.02 mV; glitches of known size and sign, the worst first or las
 levels and among the moves, must read within 0.02 mV with the right case; first-period
 charges, tail bumps and the drift must read within 0.05 fC or mV, with an offset error on the
 new state's first two pulses that the settled period at the same offset removes. A drift of
-2.4 fC and a 0.45 mV step must be counted in `untrimmed`. A missing or short trace, a garbled or
+2.4 fC and a 0.45 mV step must be counted in `untrimmed`. State 0 with no time constant at the
+middle level must take the other levels' and read under 0.02 mV, and with none at any level the
+one-step must read its uncorrected 2.66 mV within 0.03 mV. A residue that keeps its old time
+constant until the array switches 0.3 ns after each move must read under 0.02 mV, and a move
+without a switch time, with two, or with one before the move or after its window must fail. A missing or short trace, a garbled or
 missing column, a time that goes back, a schedule without its period, a move to its own state,
 a drift over 10 fC, a step over 1 mV and an offset changed in the last period before a move
 must fail.
 
 ## Figures
 
-| Corner | `glitch.peak_mv` | `peak_case` | One-step 6 to 0 at 0.3 V, vmid, vdd - 0.3 V | Hop 0 to 6 at the same levels | Worst single step | `untrimmed` | CPU time |
-|---|---|---|---|---|---|---|---|
-| typ | 6.35 mV | 160 | -6.3, -3.0, -4.2 mV | -2.8, -0.7, +2.5 mV | -1.6 mV, 6 to 5 at 0.3 V | 1 | 423 s |
-| slow | 5.54 mV | 160 | -5.5, +1.8, +5.4 mV | -2.6, -1.1, +2.1 mV | -2.0 mV, 6 to 5 at vdd - 0.3 V | 1 | 397 s |
-| fast | 5.96 mV | 360 | -3.7, -2.7, -6.0 mV | -2.5, -1.1, +2.8 mV | -1.5 mV, 6 to 5 at 0.3 V | 0 | 303 s |
+| Corner | `glitch.peak_mv` | `peak_case` | One-step 6 to 0 at 0.3 V, vmid, vdd - 0.3 V | Hop 0 to 6 at the same levels | Worst single step | `untrimmed` |
+|---|---|---|---|---|---|---|
+| typ | 2.78 mV | 306 | -1.70, -0.77, -1.33 mV | -2.06, +1.02, +2.78 mV | +1.15 mV, 5 to 6 at vdd - 0.3 V | 0 |
+| slow | 2.51 mV | 306 | -2.02, -1.84, -1.59 mV | -1.98, +0.83, +2.51 mV | +1.16 mV, 5 to 6 at vdd - 0.3 V | 0 |
+| fast | 2.98 mV | 306 | -1.57, +0.74, -1.16 mV | -2.08, +0.82, +2.98 mV | +1.29 mV, 5 to 6 at vdd - 0.3 V | 0 |
 
 These are schematic figures on the rebuilt pump (one always-on input stage, bw switching only
-the class-AB output), from `signoff sim signoff/dipra.toml glitch` at each corner on revision
-6c27a01, with the traces measured again by the measure of this note's revision, which closes
-the window before a leading edge (below) and reads the time constant near the move. The row is not met, and the
-one-step from the wide state is all that misses. At the move vtune less Cz's node falls by
-about 6 mV within 0.5 ns at 0.3 V at typ, well before the residue could relax, so this is
-charge that the move itself puts on vtune, not the slower decay of the residue. Every single
-step stays within 2.0 mV and the hop within 2.8 mV. The tails moved by at most 10.3, 8.1 and
-11.1 mV (ntail) and 6.7, 5.4 and 7.7 mV (ptail) at typ, slow and fast. The first new-state
-period carried -3.9 to +2.0 fC beyond a settled one at typ (-6.4 to +1.8 at slow, -4.0 to +1.5
-at fast), the most at the step from 4 to 5 at vmid. The drift left before a move was at most
-1.9, 3.8 and 1.9 fC a period, and at typ and slow the wide state at 0.3 V reached the pulse
-limit once. The wide state's offset came to -138 to -134, -48 to -46 and -187 to -183 ps at
-0.3 V, vmid and vdd - 0.3 V at typ and to -419 ps at 0.3 V at slow (dn leading). CPU time is
-the user time of the whole call, on a machine shared with other runs.
+the class-AB output) and the array with tap capacitors, from `signoff sim signoff/dipra.toml
+glitch` at each corner on revision ca33199. The row is met at every corner, at fast by 0.02 mV.
+The worst move is now the hop from 0 to 6 at vdd - 0.3 V, the pump's first wide pulse after
+state 0, where ntail moves by 10.5, 8.2 and 11.1 mV at typ, slow and fast. The reading of one
+move also depends on where its trim ended within the hold rule. On the same array and bench the
+one-step at 0.3 V at typ read -2.89 mV with one rule for the trim's first steps and -3.72 mV
+with another (hand variants of revision 814c9b4), so a margin of a few tenths of a mV is not a
+firm one.
 
-On the pump before its rebuild (revision 14bc1da, traces measured again in the same way) the
-bench gave 42.2, 43.4 and 43.0 mV at typ, slow and fast, the hop at vmid at typ and fast and
-the one-step at vmid at slow, with ntail moving by up to 297 mV. It took 430, 487 and 325
-CPU-seconds, and the trim put the wide state's offset at -104 to -92, -28 to -27 and -178 to
--174 ps at 0.3 V, vmid and vdd - 0.3 V at typ, and at -428 to -416 ps at 0.3 V at slow (dn
-leading), far from the few ps of a held node.
+The tails moved by at most 10.5, 8.2 and 11.1 mV (ntail) and 6.3, 4.7 and 6.7 mV (ptail). The
+first new-state period carried -4.1 to +3.1 fC beyond a settled one at typ (-4.5 to +5.1 at
+slow, -3.9 to +2.5 at fast), and the drift left before a move was at most 1.96, 1.97 and
+1.84 fC a period. The wide state's offset came to -176, -49 to -46 and -184 to -179 ps at
+0.3 V, vmid and vdd - 0.3 V at typ, to -458 to -404 ps at 0.3 V at slow and to -57 to -55 ps
+at 0.3 V at fast (dn leading). At a fixed offset its charge a period still drifts by a few fC
+over ten periods, so where the trim stops within 2 fC varies by tens of ps.
 
-On the rebuilt pump a level took 64 to 107 pulses, at about 1.4 CPU-seconds a pulse. Most of
-them go to first visits, where the trim starts from a guess: the wide state at the start took
-7 to 21 pulses, states 4 and 5 up to 16 and state 0 after the one-step up to 16, while a second
-visit mostly took 3. The bench takes 5 to 7 CPU-minutes a corner against the 3 planned (5 to 8
-on the earlier pump, whose glitches of tens of mV also lengthened the nominal holds).
+Before the array's tap capacitors and the bw RC (revision 6c27a01, and again on revision
+07d0197) the bench gave 6.35, 5.54 and 5.96 mV, every corner at a one-step from the wide state
+(Charge of the one-step from the wide state). On the pump before its rebuild (revision 14bc1da,
+traces measured again in the same way) it gave 42.2, 43.4 and 43.0 mV at typ, slow and fast,
+the hop at vmid at typ and fast and the one-step at vmid at slow, with ntail moving by up to
+297 mV.
+
+### CPU time
+
+A level takes 67 to 97 pulses, 257, 265 and 214 in all at typ, slow and fast, against 295, 280
+and 213 on revision 07d0197. Each first visit of a state at the first level still starts from
+the state before, and the wide state at the start of each level from zero, which takes it 7 to
+19 pulses. In states 0 to 2 every trim step costs five to seven more periods of settling. Two
+runs side by side on the same machine, the old revision and the new, took 248 and 223
+CPU-seconds at typ (user time of the whole `signoff sim` call, revisions 07d0197 and ca33199).
+Alone, at other loads, the new revision took 209, 210 and 159 CPU-seconds at typ, slow and fast
+and the old one 311, 351 and 223. The bench stays over the 3 CPU-minutes planned at typ and slow.
 
 ### Window against a leading edge
 
@@ -172,7 +199,9 @@ there is 60 minutes. Signoff maps the probed nets to the extracted netlist's nam
 no longer matches blocks/cp.spice, the extracted nets lose their names, and the deck quits at
 its first stop rather than run on errors.
 
-The present form ran once in `signoff/cpf.toml` at typ, on the layout as drawn and on a copy of
+The deck also probes the array's on gates (`xdut.xzero.on1` to `on6`) for the switch times,
+and quits at its first stop when the extracted netlist lacks them. The present form ran once in
+`signoff/cpf.toml` at typ, on the layout as drawn and on a copy of
 revision 1a9fd9f with the pump before its rebuild, which that layout matches. It took 1850
 CPU-seconds (407 pulses, 4.5 CPU-seconds a pulse against 1.4 on the schematic) and gave no
 figure: the wide state at 0.3 V still carried -27.7 fC a period after 20 pulses, and at vmid

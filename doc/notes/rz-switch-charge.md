@@ -12,6 +12,11 @@ A known charge is injected in the same runs onto a separate held node, through 1
 
 ## Figures
 
+The array now opens its switches on a slower off edge and carries a capacitor from each tap to
+cz (Charge of the one-step from the wide state). With it the worst step carries +0.23, +0.32
+and +0.25 fC at typ, slow and fast (`signoff sim signoff/dipra.toml rz`, revision ffae6b0,
+schematic). The rest of this section is the array before that change.
+
 Every step pulls vtune down. At every corner the worst step is state 6 to 5 (branch 6 opening) at vdd - 0.3 V, and steps up stay under 0.25 fC.
 
 | Corner | rz.switch_q_fc | State 6 to 5 at 0.3 V | at vdd/2 |
