@@ -1,15 +1,14 @@
 # Charge of the one-step from the wide state
 
-At the one-step from state 6 to 0 all six branches of the zero-resistor array open at once
-and six pump legs leave together. The glitch bench read -6.3 mV for that move at 0.3 V at typ
-(schematic, revision 6c27a01), while every single step stayed within 2 mV. We found two
-causes. About 2 mV was the bench's own, a bare source step on the bw inputs that the simulator
-met at its last step size. The rest was the array, whose six switches together took 1.5 to
-3.8 fC off vtune and, while they moved, pulled their taps down by tens of mV. The pump's part
-is under 1 mV and gone within 2 ns. The array now carries a slower off edge, a narrower PMOS
-dummy on the tap and a small capacitor from each tap to cz, the bench steps bw through a
-25 ps RC, and its measure swaps the residue's time constant when the array switches rather than
-at the move.
+At the one-step from state 6 to 0 all six branches of the zero-resistor array open at once and
+six pump legs leave together. The glitch bench read -6.3 mV for that move at 0.3 V at typ
+(schematic, revision 6c27a01), while every single step stayed within 2 mV. We found two causes.
+About 2 mV was the bench's own, a bare source step on the bw inputs that the simulator met at
+its last step size. The rest was the array, whose six switches together took 1.5 to 3.8 fC off
+vtune and, while they moved, pulled their taps down by tens of mV. The pump's part is about 1
+mV and gone within 2 ns. The array now carries a slower off edge, a narrower PMOS dummy on the
+tap and a small capacitor from each tap to cz, the bench steps bw through a 25 ps RC, and its
+measure swaps the residue's time constant when the array switches rather than at the move.
 
 ## Where the charge comes from
 
@@ -17,8 +16,8 @@ We split the move in hand copies of cpf with separate bw inputs for the pump and
 zero-volt probe at the pump's out, at the array's tune pin and at each branch resistor. In the
 first set the pump is idle (up and dn off), vtune is free and starts at its level, and bw steps
 at 20 ns. Run by run with both parts moving, only the array or only the pump, the table gives
-vtune less Cz's node 0.5 ns after the move and the charge into vtune over the same 0.5 ns
-(hand runs, typ, schematic, revision 07d0197).
+vtune less Cz's node 0.5 ns after the move and the charge into vtune over the same 0.5 ns (hand
+runs, typ, schematic, revision 07d0197).
 
 | Level | Both | Array only | Pump only | Array's charge, both | Pump's charge, pump only |
 |---|---|---|---|---|---|
@@ -30,8 +29,8 @@ The parts add up. The pump's own part is a dip that is gone 2 ns after the move 
 +0.12 and +0.05 mV then). In the array-only runs the pump's out still delivers +1.1, +0.5 and
 +1.1 fC, but that is its drain capacitance following vtune down, not charge of its own. At
 0.3 V the six branches give -0.11, -0.21, -0.34, -0.43, -0.62 and -0.80 fC from branch 1 to 6,
-so each carries about its share of the switch width, and branch 6 alone matches the rz bench's
-single step from 6 to 5.
+so each carries about its share of the switch width, and branch 6 alone is close to the
+-0.66 fC that the rz bench's deck gave for the single step from 6 to 5 at 0.3 V.
 
 The second set runs the glitch deck itself on the same split cpf, with the moves cut to 6, 0
 and 1 at 0.3 V, so the wide state is trimmed and pulsing when it moves (hand runs, typ,
@@ -48,11 +47,11 @@ period earlier 0.5 ns after the move.
 
 With the bench's 500 ps step cap the two parts together gave 2 mV more than their sum, and the
 currents of the array and the pump alternated from step to step for a nanosecond after the
-move. A 20 ps cap removed both, and a 25 ps RC on each bw input, like the one the steering
-pulses already had, did the same at the bench's usual cost. The bench now has that RC.
+move. A 20 ps cap removed both, at four times the CPU time, and a 25 ps RC on each bw input,
+like the one the steering pulses already had, did the same. The bench now has that RC.
 
-So the pump is not the cause and we propose no change to it. Its part rides on the output
-segments that park at a move (ptail moves by 4 to 5 mV).
+So the pump is not the cause of the one-step's miss, and we propose no change to it for that
+move. Its part rides on the output segments that park at a move (ptail moves by 4 to 5 mV).
 
 ## The array's switches
 
@@ -74,19 +73,19 @@ one-step was -2.84, -1.49 and -3.14 fC at 0.3 V, vmid and vdd - 0.3 V at typ, -2
 | as landed: 0.25u, 0.43, tap capacitors | -0.68, +0.66, -0.14 fC | -0.21, -0.19, -0.08 fC |
 
 The sizes of the dummies shift every level about alike, while the off edge moves the window's
-ends more than vmid, so together they flatten the level spread. A slow copy of off on the
-NMOS dummies alone made it worse (-3.24 fC at 0.3 V), and one on the PMOS switches alone helped
+ends more than vmid, so together they flatten the level spread. A slow copy of off on the NMOS
+dummies alone made it worse (-3.24 fC at 0.3 V), and one on the PMOS switches alone helped
 little (-2.62 fC), so it is the slower edge of off on all its gates that helps.
 
 The net charge is not the whole story. In the glitch deck with the pass gate at 0.25u and the
-PMOS dummies at 0.4, vtune still fell by 2.2 mV within 0.4 ns at 0.3 V and came back within
-1.5 ns, because each tap dips by tens of mV while its switch and dummies move and the six
-resistors carry that dip to vtune. A cap_cmim from each tap to cz holds the moving charge. At
-0.5 ns with its resistor the one-step read -1.63 mV there, at 0.25 ns -1.72 mV, against -2.77 mV
-without them (PMOS dummies at 0.4) and -3.84 mV with the old array (hand runs of the first two moves at 0.3 V at typ,
-bw through the RC, all read with time constants of 2.6 and 24.5 ns). We kept 0.25 ns, which adds
-70 fF in all between vtune and cz through the open branches in state 0 and nothing in the wide
-state, where the switches short it.
+PMOS dummies at 0.4, vtune still fell by 2.2 mV within 0.4 ns at 0.3 V and came back within 1.5
+ns, because each tap dips by tens of mV while its switch and dummies move and the six resistors
+carry that dip to vtune. A cap_cmim from each tap to cz holds the moving charge. At 0.5 ns with
+its resistor the one-step read -1.63 mV there, at 0.25 ns -1.72 mV, against -2.77 mV without
+them (PMOS dummies at 0.4) and -3.84 mV with the old array (hand runs of the first two moves at
+0.3 V at typ, bw through the RC, all read with time constants of 2.6 and 24.5 ns). We kept 0.25
+ns, which adds 70 fF in all between vtune and cz through the open branches in state 0 and
+nothing in the wide state, where the switches short it.
 
 With the landed array, tune and cz held, the one-step carries -0.68, +0.66 and -0.14 fC at typ,
 -0.45, +0.77 and +0.10 fC at slow and -0.77, +0.50 and -0.39 fC at fast, the hop -0.06 to
@@ -99,9 +98,9 @@ With the landed array, tune and cz held, the one-step carries -0.68, +0.66 and -
 | fast | 0.40 % | +0.25 fC | 0.651 pF |
 
 These are from `signoff sim signoff/dipra.toml rz` on revision ffae6b0 (schematic). On revision
-07d0197 the same bench gave 0.28 %, -0.98 fC and 0.572 pF at typ, so the tap capacitors add
-63 fF to the Cp that the bench reads at 100 MHz in state 0. The rz fault patch was rebased on
-the new drive lines and reads 10.7 % at typ on revision ca33199.
+07d0197 the same bench gave 0.28 %, -0.98 fC and 0.572 pF at typ, so the tap capacitors add 63
+fF to the Cp that the bench reads at 100 MHz in state 0. The rz fault patch was rebased on the
+new drive lines and reads 10.7 % at typ on revision ca33199.
 
 ## Glitch bench
 
@@ -117,14 +116,21 @@ revision ca33199. Before, the same bench gave 6.35, 5.54 and 5.96 mV (runs of re
 vmid and vdd - 0.3 V reading -4.01, -2.27 and -4.53 mV, and revision 814c9b4 (the RC and the
 array without its tap capacitors) 2.89 mV.
 
-Two changes of the measure go with these figures (Glitch bench, Measurement). The residue's time
-constant now swaps when the array switches, 0.19 to 0.24 ns after the move at typ and 0.25 to
-0.32 ns at slow, and no longer at the move. At slow the wide state leaves 11.4 mV between vtune
-and Cz's node at the move at 0.3 V, and in the first 0.3 ns that residue still decays at 2.35 ns,
-so swapping at the move booked about 1.2 mV of its decay as glitch (-3.26 mV, against -2.02 mV
-now, on the same traces). And a state with no time constant at a level takes the mean of its
-own at the other levels, which at typ turned a +4.97 mV reading of the one-step at
-vdd - 0.3 V into -1.33 mV.
+Two changes of the measure go with these figures (Glitch bench, Measurement). The residue's
+time constant now swaps when the array switches, 0.19 to 0.24 ns after the move at typ and 0.25
+to 0.32 ns at slow, and no longer at the move. At slow the wide state leaves 11.4 mV between
+vtune and Cz's node at the move at 0.3 V, and in the first 0.3 ns that residue still decays at
+2.35 ns, so swapping at the move booked about 1.2 mV of its decay as glitch (-3.26 mV, against
+-2.02 mV now, on the same traces). And a state with no time constant at a level takes the mean
+of its own at the other levels, which at typ turned a +4.97 mV reading of the one-step at vdd -
+0.3 V into -2.04 mV, and -1.33 mV with the switch time as well.
 
-The worst move at every corner is now the hop at vdd - 0.3 V, the pump's first wide pulse after
-state 0 (ntail moves by 8 to 11 mV there), and the array's charge at the hop is under 0.25 fC.
+The worst move at every corner is now the hop at vdd - 0.3 V, and that is the pump's. We split
+it as above at fast, where it reads 2.98 mV, with the moves cut to 6, 0 and 6 at vdd - 0.3 V
+(hand runs on the array of revision ffae6b0). With only the pump's bw moving, vtune stood 2.39
+mV above the old trajectory 0.5 ns after the move and the pump's out had delivered +1.24 fC,
+while the array's charge with both moving was -0.20 fC by then. The legs joining at the hop
+move ntail by 8 to 11 mV in the bench, and the replica amplifier's input pairs have their gates
+on out through 2 kOhm, which is the likely path. A remedy belongs to the pump, for example a bw
+edge on the output segments' gates slow enough for the amplifier to follow, and has not been
+tried.
