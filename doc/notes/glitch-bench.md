@@ -175,11 +175,19 @@ the hop at vmid at typ and fast and the one-step at vmid at slow, with ntail mov
 A level takes 67 to 97 pulses, 257, 265 and 214 in all at typ, slow and fast, against 295, 280
 and 213 on revision 07d0197. Each first visit of a state at the first level still starts from
 the state before, and the wide state at the start of each level from zero, which takes it 7 to
-19 pulses. In states 0 to 2 every trim step costs five to seven more periods of settling. Two
-runs side by side on the same machine, the old revision and the new, took 248 and 223
-CPU-seconds at typ (user time of the whole `signoff sim` call, revisions 07d0197 and ca33199).
-Alone, at other loads, the new revision took 209, 210 and 159 CPU-seconds at typ, slow and fast
-and the old one 311, 351 and 223. The bench stays over the 3 CPU-minutes planned at typ and slow.
+19 pulses. In states 0 to 2 every trim step costs five to seven more periods of settling. Run
+side by side on the same machine, revision 07d0197 and revision ca33199 took 248 and 223
+CPU-seconds at typ, 218 and 220 at slow and 190 and 181 at fast (user time of the whole
+`signoff sim` call), so a pulse costs about the same and the saving is the pulses', 5 % on
+average. Alone, at other loads, the new revision took 209, 210 and 159 CPU-seconds and the old
+one 311, 351 and 223. The bench stays over the 3 CPU-minutes planned at typ and slow.
+
+At vdd - 0.3 V the wide state's first steps crawl by about 20 ps, because the secant slopes
+there (0.1 to 0.3 fC/ps) fall under the floor of 0.05 times the state's current, and after a
+large step its charge drifts by a few fC over the next periods at one offset, so single readings
+lead the trim astray. A floor of 0.02 saved those first steps in a trial run but let the noisy
+readings take larger wrong steps, and the wide state at 0.3 V at typ then took 21 pulses against
+14 (hand variant of revision 814c9b4), so it was not kept.
 
 ### Window against a leading edge
 
