@@ -187,7 +187,8 @@ there (0.1 to 0.3 fC/ps) fall under the floor of 0.05 times the state's current,
 large step its charge drifts by a few fC over the next periods at one offset, so single readings
 lead the trim astray. A floor of 0.02 saved those first steps in a trial run but let the noisy
 readings take larger wrong steps, and the wide state at 0.3 V at typ then took 21 pulses against
-14 (hand variant of revision 814c9b4), so it was not kept.
+14 (a `signoff sim` run of revision 814c9b4 with that floor and the first-visit rule), so it
+was not kept.
 
 ### Window against a leading edge
 
