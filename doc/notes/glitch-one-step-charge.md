@@ -102,6 +102,12 @@ These are from `signoff sim signoff/dipra.toml rz` on revision ffae6b0 (schemati
 fF to the Cp that the bench reads at 100 MHz in state 0. The rz fault patch was rebased on the
 new drive lines and reads 10.7 % at typ on revision ca33199.
 
+The model bench reads Cp in state 0, so it sees the tap capacitors too. Run side by side at
+typ, revision 07d0197 and this array gave cp_pf 1.028 and 1.090 pF, pm_min_deg 41.60 and 41.84,
+hop_us 3.44 and 3.39 and hop_onestep_us 4.53 and 4.50 (`signoff sim signoff/dipra.toml model`,
+schematic, revisions 07d0197 and a14ed79). In the wide state, which sets the margin, the closed
+switches short the capacitors, so the model's Cp is 62 fF high there. Slow and fast were not run.
+
 ## Glitch bench
 
 | Corner | `glitch.peak_mv` | `peak_case` | One-step 6 to 0 at 0.3 V, vmid, vdd - 0.3 V | Hop 0 to 6 |
