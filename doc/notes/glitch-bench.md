@@ -15,13 +15,13 @@ inv_2 and the PFD's own inv_4 output stage. The bw bits step 5 ns after a compar
 is fb's falling edge, through the same 25 ps RC and two kit inverters each, so no leg or array
 switch moves while the pump conducts. Without the RC the simulator met the bare step at its
 last step size, and the one-step from 6 to 0 read about 2 mV more at 0.3 V at typ (Charge of
-the one-step from the wide state, Where the charge comes from). en_cp is high and hold is low, each from a kit buffer. icp is sunk by a copy
-of the bias cell's 10 uA unit mirror (2u/4u), and vmid comes through 20 kOhm, the bias cell's
-divider seen from vmid. vtune is loaded by a cap_cmim of the oscillator's tune-port capacitance
-(405.4, 393.0 and 430.7 fF at typ, slow and fast, osc bench of the sign-off run of revision
-5df0220, schematic), sized so that the kit's model gives that value at each corner, and by the
-top level's 30 fF wire estimate. vtune starts at its level by `.ic`, and Cz's node follows it
-through Rz in the operating point.
+the one-step from the wide state, Where the charge comes from). en_cp is high and hold is low,
+each from a kit buffer. icp is sunk by a copy of the bias cell's 10 uA unit mirror (2u/4u), and
+vmid comes through 20 kOhm, the bias cell's divider seen from vmid. vtune is loaded by a
+cap_cmim of the oscillator's tune-port capacitance (405.4, 393.0 and 430.7 fF at typ, slow and
+fast, osc bench of the sign-off run of revision 5df0220, schematic), sized so that the kit's
+model gives that value at each corner, and by the top level's 30 fF wire estimate. vtune starts
+at its level by `.ic`, and Cz's node follows it through Rz in the operating point.
 
 One transient per tune level (0.3 V, vmid and vdd - 0.3 V) walks through every transition that
 the sequencer makes: from the wide state the one-step to 0, single steps up to 6, single steps
@@ -54,9 +54,10 @@ states 0 to 2 each step restarts a settling of five to seven periods, as the res
 relaxes at 25 ns. Single periods scatter by about 2 fC in the wide state at the
 window's ends, partly the simulator's (the model bench needed reltol 1e-4 for its net charge,
 `doc/notes/char-pump-qnet.md`), which is why a reading takes two periods. The offsets that the
-trim finds at a free node are far from those of a held node in the wide state: about -136,
--47 and -185 ps at 0.3 V, vmid and vdd - 0.3 V at typ on the rebuilt pump, where the held-node
-table of the earlier form had -6.2, +3.9 and +24.9 ps on the pump before it.
+trim finds at a free node are far from those of a held node in the wide state: about -176,
+-48 and -182 ps at 0.3 V, vmid and vdd - 0.3 V at typ on the rebuilt pump (revision ca33199),
+where the held-node table of the earlier form had -6.2, +3.9 and +24.9 ps on the pump before
+it.
 
 ### Rounded stop times
 
@@ -72,7 +73,8 @@ on times that six digits hold exactly.
 
 ## Measurement
 
-`benches/glitch.awk` reads the deck's schedule (every pulse with its offset, every move) and
+`benches/glitch.awk` reads the deck's schedule (every pulse with its offset, every move and its
+switch time) and
 one trace a level (vtune, Cz's node, ntail and ptail at the simulator's points). For each
 move it checks that the old state's last two pulses had one offset, and counts in `untrimmed`
 the moves whose old state carried 2 fC a period or more on average over those two periods or
@@ -82,28 +84,27 @@ moving leaves an error (0.26 mV for a 0.45 mV step at a time constant of 8.5 ns 
 
 The glitch of a move is vtune's deviation from the old state's periodic trajectory, from the
 move to 0.1 ns before the next pulse's leading edge, or before the edge one period after the
-old state's last pulse started if that leads more. The trajectory is vtune one period earlier, plus
-the drift, which is the mean period-to-period difference over the 2 ns before the move. One
-more term follows from the filter. Right after a move vtune still sits some mV above or below
-Cz's node, and that residue now relaxes with the new state's time constant instead of the old
-one. After the one-step from 6 to 0 it relaxes eight times more slowly, and the old bench booked
-that as glitch. The measure takes the residue at the move (times Cz/(Cz+Cp), since Cz's node
-takes the rest) and swaps its decay from the old state's time constant to the new one's when
-the array switches. The deck lists that time for every move, as a `switch` line after it in
-the schedule: at the stop after a move it finds when the on gate of the highest branch that the
-move switches crossed vdd/2, 0.19 to 0.24 ns after the move at typ and 0.25 to 0.32 ns at slow.
-Swapping at the move itself booked about 1.2 mV of the wide state's 11.4 mV residue at 0.3 V at
-slow as glitch. Each
-state's time constant comes from its residue over the last 1.3 ns before a move at that
-level, from three samples 1.2 ns apart in total that must decay geometrically within 30 %. The
-residue there decays as it will at the move, while earlier it falls faster (from 14 to 3 mV
-over the last 3 ns in the wide state at 0.3 V at typ). A state whose residue does not decay
-geometrically, or is under 0.2 mV, has none at that level and takes the mean of its own at the
-other levels. A state 0 that settled well at vdd - 0.3 V showed no time constant there once,
-and the one-step read +4.97 mV at typ from the wide state's 10 mV residue, against -2.04 mV
-with the time constant of the other two levels (revision 50ffd95). A state with none at any
-level is not corrected. That happens in some of states 1 to 5, where the residue at the move is
-about 2 mV or less.
+old state's last pulse started if that leads more. The trajectory is vtune one period earlier,
+plus the drift, which is the mean period-to-period difference over the 2 ns before the move.
+One more term follows from the filter. Right after a move vtune still sits some mV above or
+below Cz's node, and that residue now relaxes with the new state's time constant instead of the
+old one. After the one-step from 6 to 0 it relaxes eight times more slowly, and the old bench
+booked that as glitch. The measure takes the residue at the move (times Cz/(Cz+Cp), since Cz's
+node takes the rest) and swaps its decay from the old state's time constant to the new one's
+when the array switches. The deck lists that time for every move, as a `switch` line after it
+in the schedule: at the stop after a move it finds when the on gate of the highest branch that
+the move switches crossed vdd/2, 0.19 to 0.24 ns after the move at typ and 0.25 to 0.32 ns at
+slow. Swapping at the move itself booked about 1.2 mV of the wide state's 11.4 mV residue at
+0.3 V at slow as glitch. Each state's time constant comes from its residue over the last 1.3 ns
+before a move at that level, from three samples 1.2 ns apart in total that must decay
+geometrically within 30 %. The residue there decays as it will at the move, while earlier it
+falls faster (from 14 to 3 mV over the last 3 ns in the wide state at 0.3 V at typ). A state
+whose residue does not decay geometrically, or is under 0.2 mV, has none at that level and
+takes the mean of its own at the other levels. A state 0 that settled well at vdd - 0.3 V
+showed no time constant there once, and the one-step read +4.97 mV at typ from the wide state's
+10 mV residue, against -2.04 mV with the time constant of the other two levels (revision
+50ffd95). A state with none at any level is not corrected. That happens in some of states 1 to
+5, where the residue at the move is about 2 mV or less.
 
 For each move it also prints, with the move's code (100 times the level, 1 at 0.3 V, 2 at vmid
 and 3 at vdd - 0.3 V, plus 10 times the old state plus the new one, so 260 is the one-step at
@@ -125,17 +126,17 @@ The known-answer tests (`make test-glitch-meas`) run the measure on synthetic ru
 `tests/cases/glitch/synthetic.awk`: a drift of 1.5 fC a period with a residue of 4.3 mV that
 changes its time constant from 3 to 24 ns at the one-step (2.7 mV of excursion uncorrected)
 must read under 0.02 mV; glitches of known size and sign, the worst first or last among the
-levels and among the moves, must read within 0.02 mV with the right case; first-period
-charges, tail bumps and the drift must read within 0.05 fC or mV, with an offset error on the
-new state's first two pulses that the settled period at the same offset removes. A drift of
-2.4 fC and a 0.45 mV step must be counted in `untrimmed`. State 0 with no time constant at the
-middle level must take the other levels' and read under 0.02 mV, and with none at any level the
+levels and among the moves, must read within 0.02 mV with the right case; first-period charges,
+tail bumps and the drift must read within 0.05 fC or mV, with an offset error on the new
+state's first two pulses that the settled period at the same offset removes. A drift of 2.4 fC
+and a 0.45 mV step must be counted in `untrimmed`. State 0 with no time constant at the middle
+level must take the other levels' and read under 0.02 mV, and with none at any level the
 one-step must read its uncorrected 2.66 mV within 0.03 mV. A residue that keeps its old time
 constant until the array switches 0.3 ns after each move must read under 0.02 mV, and a move
-without a switch time, with two, or with one before the move or after its window must fail. A missing or short trace, a garbled or
-missing column, a time that goes back, a schedule without its period, a move to its own state,
-a drift over 10 fC, a step over 1 mV and an offset changed in the last period before a move
-must fail.
+without a switch time, with two, or with one before the move or after its window must fail. A
+missing or short trace, a garbled or missing column, a time that goes back, a schedule without
+its period, a move to its own state, a drift over 10 fC, a step over 1 mV and an offset changed
+in the last period before a move must fail.
 
 ## Figures
 
