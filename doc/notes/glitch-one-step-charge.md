@@ -102,11 +102,19 @@ These are from `signoff sim signoff/dipra.toml rz` on revision ffae6b0 (schemati
 fF to the Cp that the bench reads at 100 MHz in state 0. The rz fault patch was rebased on the
 new drive lines and reads 10.7 % at typ on revision ca33199.
 
-The model bench reads Cp in state 0, so it sees the tap capacitors too. Run side by side at
-typ, revision 07d0197 and this array gave cp_pf 1.028 and 1.090 pF, pm_min_deg 41.60 and 41.84,
-hop_us 3.44 and 3.39 and hop_onestep_us 4.53 and 4.50 (`signoff sim signoff/dipra.toml model`,
-schematic, revisions 07d0197 and a14ed79). In the wide state, which sets the margin, the closed
-switches short the capacitors, so the model's Cp is 62 fF high there. Slow and fast were not run.
+The model bench reads Cp in state 0, so it sees the tap capacitors too. Run side by side with
+revision 07d0197 (`signoff sim signoff/dipra.toml model`, schematic, this array on revision
+a14ed79), it gave the following.
+
+| Corner | cp_pf | pm_min_deg | hop_us | hop_onestep_us |
+|---|---|---|---|---|
+| typ, before | 1.028 pF | 41.60 | 3.44 us | 4.53 us |
+| typ, tap capacitors | 1.090 pF | 41.84 | 3.39 us | 4.50 us |
+| fast, before | 1.122 pF | 35.14 | 3.47 us | 4.93 us |
+| fast, tap capacitors | 1.179 pF | 35.30 | 3.42 us | 4.90 us |
+
+In the wide state, which sets the margin, the closed switches short the capacitors, so the
+model's Cp is about 60 fF high there.
 
 ## Glitch bench
 
