@@ -110,11 +110,14 @@ a14ed79), it gave the following.
 |---|---|---|---|---|
 | typ, before | 1.028 pF | 41.60 | 3.44 us | 4.53 us |
 | typ, tap capacitors | 1.090 pF | 41.84 | 3.39 us | 4.50 us |
+| slow, before | 1.045 pF | 47.75 | 3.48 us | 5.57 us |
+| slow, tap capacitors | 1.112 pF | 48.13 | 3.42 us | 5.54 us |
 | fast, before | 1.122 pF | 35.14 | 3.47 us | 4.93 us |
 | fast, tap capacitors | 1.179 pF | 35.30 | 3.42 us | 4.90 us |
 
 In the wide state, which sets the margin, the closed switches short the capacitors, so the
-model's Cp is about 60 fF high there.
+model's Cp is 57 to 67 fF high there, and its small gains in margin and hop time are the
+model's, not the array's.
 
 ## Glitch bench
 
