@@ -151,3 +151,6 @@ move ntail by 8 to 11 mV in the bench, and the replica amplifier's input pairs h
 on out through 2 kOhm, which is the likely path. A remedy belongs to the pump, for example a bw
 edge on the output segments' gates slow enough for the amplifier to follow, and has not been
 tried.
+
+Of the other benches that hold cpf, only rz and model were run on this array. The pump, lock,
+agree, spur and pfdmiss benches and the extracted cpf of `signoff/cpf.toml` were not.
