@@ -152,5 +152,9 @@ on out through 2 kOhm, which is the likely path. A remedy belongs to the pump, f
 edge on the output segments' gates slow enough for the amplifier to follow, and has not been
 tried.
 
-Of the other benches that hold cpf, only rz and model were run on this array. The pump, lock,
-agree, spur and pfdmiss benches and the extracted cpf of `signoff/cpf.toml` were not.
+Of the other benches that hold cpf, rz and model were run on this array at every corner and
+the pump bench at typ (revision 523a6b3, schematic). The pump bench's figures there are those
+of the sign-off run of revision 4b02bce to the last digit shown, except pump.gain_pct, 4.11
+against 3.84 %, and pump.qnet_max_fc, 36.5 against 36.3 fC. The lock, agree, spur and pfdmiss
+benches, the pump bench at slow and fast and the extracted cpf of `signoff/cpf.toml` were not
+run.
