@@ -155,6 +155,6 @@ tried.
 Of the other benches that hold cpf, rz and model were run on this array at every corner and
 the pump bench at typ (revision 523a6b3, schematic). The pump bench's figures there are those
 of the sign-off run of revision 4b02bce to the last digit shown, except pump.gain_pct, 4.11
-against 3.84 %, and pump.qnet_max_fc, 36.5 against 36.3 fC. The lock, agree, spur and pfdmiss
+against 3.84 %, and pump.qnet_max_fc, 36.5 against 36.3 fC. The lock, agree and spur
 benches, the pump bench at slow and fast and the extracted cpf of `signoff/cpf.toml` were not
 run.
