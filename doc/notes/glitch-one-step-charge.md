@@ -152,9 +152,12 @@ on out through 2 kOhm, which is the likely path. A remedy belongs to the pump, f
 edge on the output segments' gates slow enough for the amplifier to follow, and has not been
 tried.
 
-Of the other benches that hold cpf, rz and model were run on this array at every corner and
-the pump bench at typ (revision 523a6b3, schematic). The pump bench's figures there are those
-of the sign-off run of revision 4b02bce to the last digit shown, except pump.gain_pct, 4.11
-against 3.84 %, and pump.qnet_max_fc, 36.5 against 36.3 fC. The lock, agree and spur
-benches, the pump bench at slow and fast and the extracted cpf of `signoff/cpf.toml` were not
-run.
+Of the other benches that hold cpf, rz, model and pump were run on this array at every corner
+(revisions ffae6b0, a14ed79 and 523a6b3 to 7e5d803, schematic). Against the sign-off run of
+revision 4b02bce the pump bench moved only in the following figures, all within their rows
+or already open: pump.gain_pct 4.11 against 3.84 % at typ and 1.30 against 1.31 % at fast,
+pump.qnet_max_fc 36.5, 45.3 and 35.4 against 36.3, 44.9 and 35.6 fC at typ, slow and fast,
+pump.enable_ns 0.99 against 0.93 ns and pump.enable_disturb_pct 0.06 against 0.04 % at fast.
+The array switches with the legs in the enable case, and revisions between 4b02bce and 07d0197
+may account for part of these. The lock, agree and spur benches and the extracted cpf of
+`signoff/cpf.toml` were not run.
