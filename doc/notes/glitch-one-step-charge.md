@@ -158,6 +158,6 @@ revision 4b02bce the pump bench moved only in the following figures, all within 
 or already open: pump.gain_pct 4.11 against 3.84 % at typ and 1.30 against 1.31 % at fast,
 pump.qnet_max_fc 36.5, 45.3 and 35.4 against 36.3, 44.9 and 35.6 fC at typ, slow and fast,
 pump.enable_ns 0.99 against 0.93 ns and pump.enable_disturb_pct 0.06 against 0.04 % at fast.
-The array switches with the legs in the enable case, and revisions between 4b02bce and 07d0197
-may account for part of these. The lock, agree and spur benches and the extracted cpf of
+Only comments changed in the pump and its bench between those revisions, so these moves are
+the array's, which switches with the legs in the enable case and sits on the free tune node. The lock, agree and spur benches and the extracted cpf of
 `signoff/cpf.toml` were not run.
