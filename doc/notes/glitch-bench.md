@@ -149,12 +149,12 @@ in the last period before a move must fail.
 These are schematic figures on the rebuilt pump (one always-on input stage, bw switching only
 the class-AB output) and the array with tap capacitors, from `signoff sim signoff/dipra.toml
 glitch` at each corner on revision ca33199. The row is met at every corner, at fast by 0.02 mV.
-The worst move is now the hop from 0 to 6 at vdd - 0.3 V, the pump's first wide pulse after
-state 0, where ntail moves by 10.5, 8.2 and 11.1 mV at typ, slow and fast. The reading of one
-move also depends on where its trim ended within the hold rule. On the same array and bench the
-one-step at 0.3 V at typ read -2.89 mV with one rule for the trim's first steps and -3.72 mV
-with another (hand variants of revision 814c9b4), so a margin of a few tenths of a mV is not a
-firm one.
+The worst move is now the hop from 0 to 6 at vdd - 0.3 V, where the pump's legs join ahead of
+its first wide pulse and ntail moves by 10.5, 8.2 and 11.1 mV at typ, slow and fast. The
+reading of one move also depends on where its trim ended within the hold rule. On the same
+array and bench the one-step at 0.3 V at typ read -2.89 mV with one rule for the trim's first
+steps and -3.72 mV with another (hand variants of revision 814c9b4), so a margin of a few
+tenths of a mV is not a firm one.
 
 The tails moved by at most 10.5, 8.2 and 11.1 mV (ntail) and 6.3, 4.7 and 6.7 mV (ptail). The
 first new-state period carried -4.1 to +3.1 fC beyond a settled one at typ (-4.5 to +5.1 at
