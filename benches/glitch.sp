@@ -60,29 +60,43 @@ Xhold hold hold_in vdd 0 sg13g2_buf_1
 
 * bandwidth code, wide at the start
 * The control section steps these sources 5 ns after a compare edge, as fb's falling edge
-* does, and each bit reaches cpf through two kit inverters.
+* does, and each bit reaches cpf through two kit inverters. Each step goes through a 25 ps RC
+* as the steering pulses do. Without it the simulator met the bare step at its last step size,
+* and at 0.3 V at typ the one-step from 6 to 0 read -6.3 mV against -4.3 mV with a 20 ps step cap.
 Vbw1 bw1_in 0 {vdd}
 Vbw2 bw2_in 0 {vdd}
 Vbw3 bw3_in 0 {vdd}
 Vbw4 bw4_in 0 {vdd}
 Vbw5 bw5_in 0 {vdd}
 Vbw6 bw6_in 0 {vdd}
-Xbw_first1 bw1_n bw1_in vdd 0 sg13g2_inv_1
+Rbw_edge1 bw1_in bw1_edge 1k
+Cbw_edge1 bw1_edge 0 25f
+Xbw_first1 bw1_n bw1_edge vdd 0 sg13g2_inv_1
 Xbw_out1 bw1 bw1_n vdd 0 sg13g2_inv_1
 Cw_bw1 bw1 0 10f $ wire estimate
-Xbw_first2 bw2_n bw2_in vdd 0 sg13g2_inv_1
+Rbw_edge2 bw2_in bw2_edge 1k
+Cbw_edge2 bw2_edge 0 25f
+Xbw_first2 bw2_n bw2_edge vdd 0 sg13g2_inv_1
 Xbw_out2 bw2 bw2_n vdd 0 sg13g2_inv_1
 Cw_bw2 bw2 0 10f $ wire estimate
-Xbw_first3 bw3_n bw3_in vdd 0 sg13g2_inv_1
+Rbw_edge3 bw3_in bw3_edge 1k
+Cbw_edge3 bw3_edge 0 25f
+Xbw_first3 bw3_n bw3_edge vdd 0 sg13g2_inv_1
 Xbw_out3 bw3 bw3_n vdd 0 sg13g2_inv_1
 Cw_bw3 bw3 0 10f $ wire estimate
-Xbw_first4 bw4_n bw4_in vdd 0 sg13g2_inv_1
+Rbw_edge4 bw4_in bw4_edge 1k
+Cbw_edge4 bw4_edge 0 25f
+Xbw_first4 bw4_n bw4_edge vdd 0 sg13g2_inv_1
 Xbw_out4 bw4 bw4_n vdd 0 sg13g2_inv_1
 Cw_bw4 bw4 0 10f $ wire estimate
-Xbw_first5 bw5_n bw5_in vdd 0 sg13g2_inv_1
+Rbw_edge5 bw5_in bw5_edge 1k
+Cbw_edge5 bw5_edge 0 25f
+Xbw_first5 bw5_n bw5_edge vdd 0 sg13g2_inv_1
 Xbw_out5 bw5 bw5_n vdd 0 sg13g2_inv_1
 Cw_bw5 bw5 0 10f $ wire estimate
-Xbw_first6 bw6_n bw6_in vdd 0 sg13g2_inv_1
+Rbw_edge6 bw6_in bw6_edge 1k
+Cbw_edge6 bw6_edge 0 25f
+Xbw_first6 bw6_n bw6_edge vdd 0 sg13g2_inv_1
 Xbw_out6 bw6 bw6_n vdd 0 sg13g2_inv_1
 Cw_bw6 bw6 0 10f $ wire estimate
 
@@ -126,16 +140,19 @@ Cw_vtune vtune 0 30f $ wire estimate
 * steps up to 6 and down to 0, and the hop from 0 to 6. Every 10 ns up and dn are both on for
 * the PFD's reset pulse, with one of them leading by the state's offset.
 *
-* Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge
-* of the period just ended is the pump's net charge at a free tune node. The first period of a
+* Trim: 5 ns after each compare edge the run stops and reads the filter's charge. The charge of
+* the period just ended is the pump's net charge at a free tune node. The first period of a
 * state, which holds the move, is not used, nor any period under 4 fC in which vtune less Cz's
 * node moved 1 mV or more, while the filter still relaxes from the move. A reading is the mean
-* of two periods at one offset, or a single period over 4 fC, and a reading of 1.5 fC or more
-* moves the offset by a secant step. The first step takes a slope of 70 % of the state's
-* current, later ones the last two readings that differ by over 2 fC. Single periods scatter by
-* about 2 fC in the wide state at the window's ends, hence the mean of two, and in states 1 and
-* 2 the slope at a free node reached five times the state's current at typ. A state starts from
-* its offset at this level's last visit, else from the state before after a single step, else
+* of two periods at one offset, or a single period over 4 fC, and a reading of 2 fC or more
+* moves the offset by a secant step. A smaller one waits for vtune instead, because in states 0
+* to 2 each step restarts a settling of five to seven periods. The first step takes a slope of
+* 70 % of the state's current, later ones the last two readings that differ by over 2 fC. Single
+* periods scatter by about 2 fC in the wide state at the window's ends, hence the mean of two,
+* and in states 1 and 2 the slope at a free node reached five times the state's current at typ.
+* A state starts from its offset at this level's last visit. On a first visit after a single
+* step it starts from the state before plus the difference between the two at the level before,
+* after the one-step from its offset at the level before, and otherwise from the state before or
 * from zero. Offsets are kept on a 0.1 ps grid within 500 ps.
 *
 * Hold: a state moves on once its last two pulses had the same offset, their periods carried
@@ -143,6 +160,10 @@ Cw_vtune vtune 0 30f $ wire estimate
 * the old state settled on its periodic trajectory. A state that has not settled after 20
 * pulses keeps its offset for one more and then moves, and glitch.awk counts it as untrimmed,
 * or fails beyond 10 fC or 1 mV.
+*
+* Switch: at the stop after a move the deck finds when the on gate of the highest branch that the
+* move switches crossed vdd/2, and lists that delay after the move for glitch.awk, which swaps
+* the residue's time constant from there. It is about 0.2 ns at typ.
 *
 * glitch_schedule.txt lists every pulse and move for glitch.awk, and glitch_levelN.txt holds
 * time, vtune, Cz's node and the replica amplifier's ntail and ptail at the simulator's points.
@@ -159,6 +180,10 @@ echo "move_phase $&move_phase" >> glitch_schedule.txt
 echo "cz $&charge_cz" >> glitch_schedule.txt
 echo "cp $&charge_cp" >> glitch_schedule.txt
 
+* each state's offset at the level before, for first visits
+let level_offset = vector(7) * 0
+let level_known = vector(7) * 0
+
 foreach lev 0 1 2
   alterparam level = $lev
   reset
@@ -174,6 +199,12 @@ foreach lev 0 1 2
   let probed = length(v(xdut.cz)) + length(v(xdut.xpump.ntail)) + length(v(xdut.xpump.ptail))
   if probed = 0
     echo "glitch: cpf has no net cz, xpump.ntail or xpump.ptail to probe"
+    quit 1
+  end
+  let probed = 0
+  let probed = length(v(xdut.xzero.on1)) + length(v(xdut.xzero.on2)) + length(v(xdut.xzero.on3)) + length(v(xdut.xzero.on4)) + length(v(xdut.xzero.on5)) + length(v(xdut.xzero.on6))
+  if probed = 0
+    echo "glitch: cpf has no net xzero.on1 to xzero.on6 to probe"
     quit 1
   end
 
@@ -198,6 +229,11 @@ foreach lev 0 1 2
   let compare = first_compare
   let done = 0
   let level_number = $lev + 1
+  let half_supply = supply / 2
+  let switch_pending = 0
+  let switch_from = 0
+  let switch_to = 0
+  let switch_branch = 6
 
   while done = 0
     let pulse = pulse + 1
@@ -263,6 +299,20 @@ foreach lev 0 1 2
     let residue_before = residue_now
     let compare = compare + period
 
+    * time of the move's switching, at the on gate of the highest branch that it moves
+    if switch_pending = 1
+      set branch_text = "$&switch_branch"
+      let switch_time = 0
+      meas tran switch_time when v(xdut.xzero.on{$branch_text})=$&half_supply cross=1 from=$&switch_from to=$&switch_to
+      let switch_delay = switch_time - switch_from
+      if switch_delay <= 0
+        echo "glitch: level $&level_number has no switch edge after the move at $&switch_from s"
+        quit 1
+      end
+      echo "switch $&level_number $&switch_delay" >> glitch_schedule.txt
+      let switch_pending = 0
+    end
+
     * the last hop's first period, then the run ends
     if move = moves
       let done = 1
@@ -320,6 +370,13 @@ foreach lev 0 1 2
         let previous = state
         let state = sequence[$&move]
         echo "move $&level_number $&sample_time $&previous $&state" >> glitch_schedule.txt
+        let switch_pending = 1
+        let switch_from = sample_time
+        let switch_to = sample_time + 4e-9
+        let switch_branch = state
+        if previous > state
+          let switch_branch = previous
+        end
         let bit = supply * (state >= 1)
         alter vbw1 dc = $&bit
         let bit = supply * (state >= 2)
@@ -335,6 +392,24 @@ foreach lev 0 1 2
         if abs(state - previous) > 1
           let offset = 0
         end
+        if known[$&state] = 0
+          if level_known[$&state] = 1
+            if abs(state - previous) > 1
+              let offset = level_offset[$&state]
+            else
+              if level_known[$&previous] = 1
+                let offset = offset + level_offset[$&state] - level_offset[$&previous]
+              end
+            end
+            let offset = 1e-13 * floor(offset / 1e-13 + 0.5)
+            if offset > 500e-12
+              let offset = 500e-12
+            end
+            if offset < -500e-12
+              let offset = -500e-12
+            end
+          end
+        end
         if known[$&state] = 1
           let offset = offset_of[$&state]
         end
@@ -344,7 +419,7 @@ foreach lev 0 1 2
       else
         * secant step, the slope from this reading and the one before
         if reading = 1
-          if abs(mean) >= 1.5
+          if abs(mean) >= 2
             if have_reading = 1
               let change = offset - reading_offset
               let difference = mean - reading_charge
@@ -385,6 +460,8 @@ foreach lev 0 1 2
   end
 
   wrdata glitch_level{$lev}.txt v(vtune) v(xdut.cz) v(xdut.xpump.ntail) v(xdut.xpump.ptail)
+  let level_offset = offset_of
+  let level_known = known
 end
 .endc
 .end
