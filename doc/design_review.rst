@@ -348,25 +348,34 @@ part stands in ``signoff/pending``.
        every step: the glitch bench read 42 to 58 mV on the schematic.
      - One always-on input stage on fixed 315 uA tails; bw switches only
        the class-AB output, one segment a leg, whose gates park at their off
-       rail (``doc/notes/cp-design.md``). The glitch fell to 6.35, 5.54 and
-       5.96 mV at typ, slow and fast; the one-step move from 6 to 0 is the
-       only move still over 3 mV.
+       rail (``doc/notes/cp-design.md``). That left 6.35, 5.54 and 5.96 mV
+       at typ, slow and fast, all of it in the one-step from 6 to 0, whose
+       charge came mostly from the Rz array's six switches. Slower off
+       edges, 0.43-wide tap PMOS dummies and a small capacitor from each tap
+       to cz bring the row to 2.78, 2.51 and 2.98 mV on the schematic
+       (``doc/notes/glitch-one-step-charge.md``); the worst move is now the
+       hop at vdd - 0.3 V, where the pump's joining legs put about 1.2 fC on
+       vtune.
      - ``glitch`` bench, row ``step_glitch``, which prints the tail nodes'
-       excursion at each move (at most 11.1 mV on ntail); pending row
-       ``dipra:spec:step_glitch``.
+       excursion at each move; pending row ``glitch-margin`` (0.02 mV of
+       margin at fast) and ``cpf:spec:step_glitch`` for the drawn cpf.
    * - F14
      - serious
      - At a free tune node the wide state delivers a small share of its
        6.4 fC per ps of phase offset, so the model's margin and hop rows
        rest on a gain that the pump does not give.
-     - Not fixed. The dummy node now follows vtune within 2.9 to 6.4 ns,
-       and that changed nothing: the two sides switch 30 to 40 ps apart, the
+     - Not fixed after three recorded attempts. The dummy node now follows
+       vtune within 2.9 to 6.4 ns, and that changed nothing: the two sides switch 30 to 40 ps apart, the
        resulting ripple of about 100 mV within each pulse takes the pump out
        of compliance at the window ends, and at vmid the switched drain
        capacitance and the sources' output conductance take the rest
        (``doc/notes/cp-free-node-gain.md``). The model's margin now takes
        each state's gain at a free node, which brings ``phase_margin`` below
-       45 deg at typ and fast.
+       45 deg at typ and fast. The third attempt made the steering switches
+       the sources' cascodes on bias lines and reached 56 % at typ and 30 %
+       at fast, but broke the enable rows at slow and drifted the model
+       bench's charges through its bias lines, so it was not landed
+       (``doc/notes/cp-saturated-steering.md``).
      - ``pump`` bench row ``pump_gain`` (pending row
        ``dipra:spec:pump_gain``); ``model`` bench ``pm_min_deg`` (pending
        row ``dipra:spec:phase_margin``); ``agree`` bench, fourth attempt.
@@ -378,7 +387,9 @@ part stands in ``signoff/pending``.
        kept every state within 30 fC on the schematic, but moved the legs
        already on by up to 1.13 % at slow and moved the wide state's charge
        by 78 fC with 400 fF on leg 6's gate lines; not landed
-       (``doc/notes/cp-driver-timing.md``).
+       (``doc/notes/cp-driver-timing.md``). The same cell with the
+       saturated-steering pump brought both sides within 6 ps but left 83 fC
+       at typ; not landed either.
      - ``pump`` bench row ``pump_qnet_max``; pending row
        ``dipra:spec:pump_qnet_max``.
    * - F16
