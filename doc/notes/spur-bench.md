@@ -114,7 +114,9 @@ of the first three):
 | 1e-4 | 100 ps | 390.1 to 390.4 ps | 371.2 to 372.0 ps | 0.31 to 0.33 fC |
 
 The bench runs at reltol 1e-4 with a 250 ps largest step, which gives each
-harmonic up to the fifth at least eight points a cycle between pulses.
+harmonic up to the fifth at least eight points a cycle between pulses. Where
+the run time goes, and the settings tried to cut it, are in the note "Spur
+bench: run time".
 
 ## Results
 

@@ -140,3 +140,31 @@ The bench still takes 5 to 6 CPU-minutes a corner here, against the 4 planned fo
 is left is 16 fresh starts of 6.33 ns, 64 tune steps 4 ns apart and the 24.5 ns capacitance
 run. The wait after a step is set by the edge gain and the overlap at fast, and no cheaper
 schedule was found that keeps them within a point of the sign-off run.
+
+## Solver settings and an earlier first window
+
+We looked again for time in the band runs, with ad hoc decks made from the bench's deck as
+`signoff sim` wrote it for typ at revision 46a6562 (schematic), cut down to bands 1 and 11
+(build/spurosc/oscx in that tree). A band run has 3978 accepted and 7 rejected time points,
+every step at the 6 ps cap, and 3.27 Newton iterations a point. Matrix load is 88 % of the
+analysis time. The iterations do not follow the tolerances, so loosening them buys nothing:
+
+| Run | Change | Iterations in band 11 | CPU for both bands (s) |
+|---|---|---|---|
+| base | none | 12991 | 25.4 |
+| rt2 | reltol 2e-3 | 12664 | 26.3 |
+| at9 | abstol 1e-9 | 12403 | 22.9 |
+| vn4 | vntol 1e-4 | 12962 | 24.3 |
+| sv | only the five vectors the bench reads are saved | | 24.2 |
+
+The CPU times were taken on a machine loaded to 12 to 14 and scatter by about 10 %.
+
+A kick ten times larger (10 mA for 50 ps) starts the tank sooner, so we tried the first window
+earlier. From 4.83 ns (run k10, 1.5 ns earlier, 6 % less simulated time) the stepped levels
+moved by 0.05 MHz at most, but the 0 V level of band 11 read 0.19 MHz higher. From 3.33 ns
+(k10b) the 0 V level rose by 0.30 MHz in band 1 and 0.57 MHz in band 11. The 0 V level falls
+as the start settles, so an earlier window moves it away from its settled value, and at fast
+the edge gain moves by 4 to 5 points for each MHz of one level. Neither was taken.
+
+The bench is unchanged. Under `signoff sim` at typ it took 221 CPU-seconds (user time of the
+whole call, run spurosc-osc-old-typ, load 7 to 14). Slow and fast were not run this time.
