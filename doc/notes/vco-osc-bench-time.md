@@ -145,7 +145,7 @@ schedule was found that keeps them within a point of the sign-off run.
 
 We looked again for time in the band runs, with ad hoc decks made from the bench's deck as
 `signoff sim` wrote it for typ at revision 46a6562 (schematic), cut down to bands 1 and 11
-(build/spurosc/oscx in that tree). A band run has 3978 accepted and 7 rejected time points,
+(ad hoc runs under build/spurosc/oscx). A band run has 3978 accepted and 7 rejected time points,
 every step at the 6 ps cap, and 3.27 Newton iterations a point. Matrix load is 88 % of the
 analysis time. The iterations do not follow the tolerances, so loosening them buys nothing:
 
@@ -161,10 +161,14 @@ The CPU times were taken on a machine loaded to 12 to 14 and scatter by about 10
 
 A kick ten times larger (10 mA for 50 ps) starts the tank sooner, so we tried the first window
 earlier. From 4.83 ns (run k10, 1.5 ns earlier, 6 % less simulated time) the stepped levels
-moved by 0.05 MHz at most, but the 0 V level of band 11 read 0.19 MHz higher. From 3.33 ns
+moved by 0.1 MHz at most, but the 0 V level of band 11 read 0.19 MHz higher. From 3.33 ns
 (k10b) the 0 V level rose by 0.30 MHz in band 1 and 0.57 MHz in band 11. The 0 V level falls
 as the start settles, so an earlier window moves it away from its settled value, and at fast
 the edge gain moves by 4 to 5 points for each MHz of one level. Neither was taken.
 
-The bench is unchanged. Under `signoff sim` at typ it took 221 CPU-seconds (user time of the
-whole call, run spurosc-osc-old-typ, load 7 to 14). Slow and fast were not run this time.
+The bench is unchanged. Under `signoff sim` it took 221, 200 and 214 CPU-seconds at typ, slow
+and fast (user time of the whole call, runs spurosc-osc-old-typ, -slow and -fast at revision
+46a6562, loads of 7 to 14 for typ and 5 to 8 for the others), with the same figures as runs
+H_typ, H_slow and H_fast above. That is under the 4 CPU-minutes planned, against 5.7 to 5.9 in
+the CI run of revision 4b02bce under its full load, so the CPU time of this bench follows the
+load of the machine more than anything left in the deck.
