@@ -59,7 +59,7 @@ Every sample that settles in one run agrees to 0.15 dB, most to 0.01 dB. The who
 ## Scatter of the samples that run again
 
 To see how far seeds 4 and 7 move on their own, we ran the old deck with other step caps
-(ad hoc runs old_typ4_t240, old_typ4_t260 and old_slow7_t100 to old_slow7_t260, schematic):
+(ad hoc runs old_typ4_t240 to old_slow7_t260, schematic):
 
 | Sample | Cap (ps) | Figure (dBc) | Second pulse (fC) | Last shift (ps) | Left a period (fC) | Runs |
 |---|---|---|---|---|---|---|
@@ -67,6 +67,10 @@ To see how far seeds 4 and 7 move on their own, we ran the old deck with other s
 | seed 4, typ | 250 | -104.74 | -0.29 | 7.60 | -0.036 | 2 |
 | seed 4, typ | 260 | -105.84 | -0.30 | 7.59 | -0.018 | 2 |
 | seed 4, typ, KLU | 250 | -102.12 | -0.28 | 7.57 | -0.070 | 2 |
+| seed 7, typ | 240 | -82.59 | -0.47 | -38.4 | -0.099 | 3 |
+| seed 7, typ | 250 | -81.12 | -0.03 | -38.1 | 0.292 | 3 |
+| seed 7, typ | 260 | -80.30 | 0.34 | -36.6 | 0.503 | 3 |
+| seed 7, typ, KLU | 250 | -82.41 | -0.03 | -39.3 | -0.005 | 3 |
 | seed 7, slow | 100 | -75.61 | -0.82 | -52.3 | 0.054 | 2 |
 | seed 7, slow | 150 | -76.64 | -0.55 | -46.5 | -0.040 | 2 |
 | seed 7, slow | 240 | -76.47 | -0.30 | -51.6 | -0.261 | 3 |
@@ -79,11 +83,13 @@ periods (drift share 5 to 32 %), and KLU put it 2.3 dB above the other three. Se
 40 to 52 ps off the reference, where the ripple grows with the offset. Its first pulse at the
 nominal shift puts 3.9 fC on the filter at slow (2.9 fC at typ), the pulse after the first
 Newton step moves by up to 1.6 fC with the step cap, and the search ends anywhere from -41 to
--52 ps. Even the two runs that met the 0.1 fC mark (100 and 150 ps) are 6 ps and 1.0 dB apart.
-So seed 7, the worst sample at both corners, carries a spread of about 1 dB from the search.
+-52 ps at slow. Even the two runs that met the 0.1 fC mark there (100 and 150 ps) are 6 ps and
+1.0 dB apart. So seed 7, the worst sample at both corners, carries a spread of about 2.3 dB at
+typ and 1.1 dB at slow from the search, and KLU fell inside it at typ but 1.1 dB outside it at
+slow.
 When the third run still leaves more than 0.1 fC a period, the deck prints its figure all the
-same. That happened in the old deck at typ (0.29 fC) and in three of the six seed 7 runs at
-slow, KLU among them (0.73 fC, with a drift of 593 uV a period).
+same. That happened in all three old runs of seed 7 at typ (up to 0.50 fC) and in three of the
+six at slow, KLU among them (0.73 fC, with a drift of 593 uV a period).
 
 No change of solver, step or schedule can therefore be checked sample by sample against one
 old run while seed 7 is left this way. A search for the offset that ends within its mark in
