@@ -88,7 +88,7 @@ Newton step moves by up to 1.6 fC with the step cap, and the search ends anywher
 typ and 1.1 dB at slow from the search, and KLU fell inside it at typ but 1.1 dB outside it at
 slow.
 When the third run still leaves more than 0.1 fC a period, the deck prints its figure all the
-same. That happened in all three old runs of seed 7 at typ (up to 0.50 fC) and in three of the
+same. That happened in two of the three old runs of seed 7 at typ (up to 0.50 fC) and in three of the
 six at slow, KLU among them (0.73 fC, with a drift of 593 uV a period).
 
 No change of solver, step or schedule can therefore be checked sample by sample against one
