@@ -2,8 +2,8 @@
 
 The spur bench runs ten mismatch samples a corner, and each sample is its own ngspice run. At
 revision 46a6562 (schematic, run spurosc-spur-old-typ) a sample took 20 to 30 CPU-seconds,
-and the ten took 316 CPU-seconds at typ and 294 at slow (user time of the whole `signoff sim`
-call, load 7 to 14 on 8 cores; runs spurosc-spur-old-typ and spurosc-spur-old-slow), against
+and the ten took 316, 294 and 276 CPU-seconds at typ, slow and fast (user time of the whole
+`signoff sim` call, load 5 to 14 on 8 cores; runs spurosc-spur-old-typ, -slow and -fast), against
 the 4 CPU-minutes a corner planned. The deck is unchanged.
 
 ## Where the time goes
@@ -27,8 +27,8 @@ and not from Newton failures. A larger gmin factor (100) took more iterations fo
 operating point (456), not fewer.
 
 A sample that runs the second piece again pays for another operating point and three more
-periods, about 11 CPU-seconds. Five of the ten samples did so at typ (16 runs for ten samples)
-and two at slow (14 runs).
+periods, about 11 CPU-seconds. Five of the ten samples did so at typ (16 runs for ten samples),
+two at slow (14 runs) and four at fast (15 runs).
 
 ## KLU
 
@@ -88,8 +88,9 @@ Newton step moves by up to 1.6 fC with the step cap, and the search ends anywher
 typ and 1.1 dB at slow from the search, and KLU fell inside it at typ but 1.1 dB outside it at
 slow.
 When the third run still leaves more than 0.1 fC a period, the deck prints its figure all the
-same. That happened in two of the three old runs of seed 7 at typ (up to 0.50 fC) and in three of the
-six at slow, KLU among them (0.73 fC, with a drift of 593 uV a period).
+same. That happened in two of the three old runs of seed 7 at typ (up to 0.50 fC), in three
+of the six at slow, KLU among them (0.73 fC, with a drift of 593 uV a period), and at fast,
+where seed 7 is the worst sample too (0.25 fC, run spurosc-spur-old-fast).
 
 No change of solver, step or schedule can therefore be checked sample by sample against one
 old run while seed 7 is left this way. A search for the offset that ends within its mark in
