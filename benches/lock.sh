@@ -234,6 +234,7 @@ echo "$open_index" > open_index.txt
 # settle_after past the last step, plus the 32 periods that are judged. vtune and Cz start
 # at the lock point, so the loop starts with a phase error and no frequency error.
 settle_after=0.5e-6
+tight_reltol=3e-4
 anchor=$(awk -v r="$tref0" -v p="$phase_start" -v k="$open_index" -v t="$tfb" \
   'BEGIN { q = 0; while (r + q * 10e-9 + p - (k + 0.25) * t < 1.5 * t) q++; printf "%.10g", r + q * 10e-9 + p }')
 trst_settle=$(calc "$anchor - ($open_index + 0.25) * $tfb")
@@ -241,7 +242,7 @@ settle_end=$(calc "$anchor - $open_index * $tfb + $last_step - $probe_first + $s
 new_run settle
 cp oscfit.spice logic/logic.spice runs/probe/ref.spice runs/settle/
 tight_from=$(calc "$settle_end - 1e-6")
-echo ".param trst=$trst_settle ctune=$ctune vstart=$vlock tstop=$settle_end tmax=100p tight_from=$tight_from" \
+echo ".param trst=$trst_settle ctune=$ctune vstart=$vlock tstop=$settle_end tmax=100p tight_from=$tight_from tight_reltol=$tight_reltol" \
   "phase0=$(calc "-$ftarget * $anchor")" > runs/settle/settle.param
 launch settle settle.param logic.spice "$root/benches/lock_logic.cir" "$root/benches/lock_settle.cir"
 
