@@ -234,7 +234,7 @@ echo "$open_index" > open_index.txt
 # settle_after past the last step, plus the 32 periods that are judged. vtune and Cz start
 # at the lock point, so the loop starts with a phase error and no frequency error.
 settle_after=0.5e-6
-tight_reltol=3e-4
+tight_reltol=1e-4
 anchor=$(awk -v r="$tref0" -v p="$phase_start" -v k="$open_index" -v t="$tfb" \
   'BEGIN { q = 0; while (r + q * 10e-9 + p - (k + 0.25) * t < 1.5 * t) q++; printf "%.10g", r + q * 10e-9 + p }')
 trst_settle=$(calc "$anchor - ($open_index + 0.25) * $tfb")

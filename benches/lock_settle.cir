@@ -52,8 +52,8 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 * From tight_from on, which holds the judged periods, the run takes a tighter reltol. At
 * the default the pump's up and down edges wander by 1 to 2 ps from period to period,
 * numerical noise of the order of the slow corner's whole frequency error there.
-* tight_reltol is 3e-4 in the bench. Against a tail at 1e-5 it reads the judged figures
-* at least as closely as 1e-4 did, with about a fifth fewer time points ("CPU time of
+* tight_reltol is 1e-4 in the bench. A tail at 3e-4 took about a fifth fewer time points
+* but read the slow corner's frequency error 3.9 ppm below a tail at 1e-5 ("CPU time of
 * the lock runs", section "Tail at reltol 3e-4").
 .csparam tight_from={tight_from}
 .csparam tight_reltol={tight_reltol}
