@@ -17,8 +17,8 @@ specification allows, so the lock bench uses the two-run form.
   time, but at slow the error was still drifting then, and the frequency
   error over the judged periods came to 11.4 ppm (lock bench run at slow,
   latest oscillator), so the 0.5 us stays. Only the last 1 us runs at
-  reltol 1e-4 (`doc/notes/lock-step-times.md`); a whole run at that reltol
-  would cost about twice as much.
+  reltol 1e-4 (`tight_reltol` in the bench, `doc/notes/lock-step-times.md`);
+  a whole run at that reltol would cost about twice as much.
 - Pass one of the ten-period run has no PFD and no pump, and stops at 28 ns,
   just past the fb edges that pass two needs (R0 to R2 and the fall after R0).
 - Pass two clears the PFD with one reference edge right after R0
@@ -102,6 +102,23 @@ bench took 36.4 CPU-minutes at typ and 35.9 at slow, the settling run 1268
 and 1273 CPU-s of it (24 570 time points before the switch at typ, 21 901
 after) and pass two 658 and 628.
 
+Two more runs, with the bench's parts one at a time (a local override of
+`jobs_at_once`) and other work at a load average of 7 to 11, give the part
+times below. The slow run has the 3e-4 tail, which was not kept (section
+"Tail at reltol 3e-4").
+
+| Part | typ, 07d0197 | slow, d1079a4 (3e-4 tail) |
+|---|---|---|
+| oscillator fit | 93.4 (8 runs) | 81.9 (9 runs) |
+| tune port | 19.2 | 16.1 |
+| logic build | 13.3 | 13.5 |
+| probe | 13.1 | 10.4 |
+| settling run | 1200.4 | 673.8 |
+| ten periods, pass one | 76.2 | 55.6 |
+| ten periods, pass two | 604.6 | 385.9 |
+| whole `signoff sim`, CPU-minutes (user plus system) | 33.8 | 20.7 |
+| wall time, minutes | 36.6 | 15.9 |
+
 The fast settling run of revision cae1bec stopped with a time step too small
 at 0.383 us, and ngspice then resumed it from time zero up to its end, which
 the bench now prevents (`doc/notes/lock-fast-timestep.md`), so its CPU time
@@ -143,10 +160,10 @@ today:
 What would reach 20 minutes changes the numerics of a judged run, and each
 needs a convergence check first: a larger time-step cap in the settling run
 (its quiet 79 points a period in the tail, section above, but the wide state's
-path moved with the cap), a tail at a looser reltol (3e-4 cost 38 % less in
-the open-loop table below, with twice the noise), or a second settling run
+path moved with the cap), a tail at a looser reltol, or a second settling run
 that starts from the first one's state at the last step and runs the tail
-alone. None of these was tried here.
+alone. The looser tail was tried at 3e-4 and missed at slow (section "Tail at
+reltol 3e-4"). The other two were not tried.
 
 ## Tolerance of the tight tail
 
@@ -240,6 +257,67 @@ further negative (-43.82 ps to -44.70 ps over the judged periods). It took
 41 417 tail points against 21 966 and 1502 CPU-s (load average 1.4 to 4.6).
 There the sign-off figures lie on the safe side.
 
+On the rebuilt pump with the rechosen reset values, a reltol 1e-5 tail was run
+at all three corners (section "Tail at reltol 3e-4"). It read 2.83, 5.10 and
+1.78 ppm at typ, slow and fast against 3.85, 4.46 and 4.24 ppm for the bench's
+1e-4 tail, so the bench's figure is within 2.5 ppm of the reference at every
+corner and is 0.63 ppm low at slow. Both stay well under the 10 ppm limit
+there.
+
+## Tail at reltol 3e-4
+
+In the open-loop table above, reltol 3e-4 cost 38 % less than 1e-4 with twice
+the noise and about the same mean charge, so we ran the settling run's tail at
+3e-4 at all three corners. Each corner had three settling runs on the same
+inputs and netlist, with the tail at 1e-4 (the bench), at 3e-4 and at 1e-5 as
+the reference. Only the settling run was rerun, because nothing else in the
+bench changes with its tail. Up to the switch at 1.77 us the three runs of a
+corner agree to every printed digit.
+
+| Corner | Tail | Tail time points | perr_pp_ps | ferr_ppm | Mean phase error over the judged periods, ps |
+|---|---|---|---|---|---|
+| typ | 1e-4 | 21 881 | 1.19 | 3.85 | -41.65 |
+| typ | 3e-4 | 16 926 | 0.74 | 1.96 | -46.21 |
+| typ | 1e-5 | 41 359 | 0.88 | 2.83 | -44.13 |
+| slow | 1e-4 | 20 994 | 1.38 | 4.46 | -43.07 |
+| slow | 3e-4 | 15 918 | 0.43 | 1.17 | -46.41 |
+| slow | 1e-5 | 40 824 | 1.58 | 5.10 | -44.68 |
+| fast | 1e-4 | 22 445 | 1.31 | 4.24 | -38.24 |
+| fast | 3e-4 | 17 541 | 0.17 | 0.35 | -37.64 |
+| fast | 1e-5 | 41 860 | 0.55 | 1.78 | -40.36 |
+
+The inputs are those of three `signoff sim` runs of the lock bench, all on the
+schematic: at typ the bench of revision 07d0197 (its own settling run is the
+typ 1e-4 row), at slow the bench with the 3e-4 tail of revision d1079a4 (its
+own settling run is the slow 3e-4 row), and at fast the sign-off run of
+revision 9452cc6 (the fast 1e-4 row). The blocks of the three revisions
+differ in comments only. The other rows are hand runs of the settling deck
+on those inputs. The figures were read with `lockmeas settle` as the bench
+reads them, and it reproduced the bench's own figures for the three rows
+that the bench ran.
+
+The 3e-4 tail takes 22 to 24 % fewer time points than 1e-4. We give no CPU
+times here, because these runs went with up to three of them and other work
+on the machine (load average 7 to 11 on 8 cores), and the CPU times did not
+follow the work: the typ run at 1e-5 took 1147 CPU-s against 1200 for the
+1e-4 run with half its tail points. The settling run at 3e-4 took 752 CPU-s
+at typ and 674 at slow.
+
+At typ and fast the 3e-4 tail reads the judged figures closer to the
+reference than 1e-4 does (typ 0.14 ps and 0.87 ppm off, against 0.32 ps and
+1.02 ppm; fast 0.38 ps and 1.43 ppm, against 0.76 ps and 2.46 ppm). At slow it
+does not. There it reads 1.17 ppm against 5.10 ppm for the reference, 3.9 ppm
+low, while 1e-4 is 0.63 ppm off, and it reads perr_pp 1.15 ps low. The 3e-4
+tail also reads low at typ and fast, where 1e-4 reads high, so it is off on
+the side that hides a miss. The tail stays at 1e-4 (revision c18b6ba, with
+the value passed to the deck as `tight_reltol`).
+
+The mean phase error over the judged periods moves by 2 to 5 ps between the
+tolerances at every corner. It is the static error that the pump's net charge
+sets in the nominal state (section "Tolerance of the tight tail"), and the
+frequency error is its drift over the 31 judged periods, so 1 ps of drift
+there is 3.2 ppm.
+
 ## Other places looked at
 
 None of these saves time without moving a figure or shortening a run below
@@ -266,7 +344,13 @@ what its figure needs.
   the nominal state alone, as the 0.45 us tail did at fast. Not tried.
 - A larger time-step cap in the tail alone. The cap is the `.tran` card's, and
   we found no way to change it between the two parts of one run. A second run
-  would have to start from the first one's state, which we did not try.
+  would have to start from the first one's state, which we did not try. It
+  would save less than the quiet part suggests. In one tail period at fast
+  (2.50 to 2.51 us of the sign-off run of revision 9452cc6) 81 of the 226 time
+  points sit at the 100 ps cap, 98 fall in the 0.9 ns from the reference's
+  rising edge through the pump pulse, and 38 at the reference's and fb's
+  falling edges 5 ns later. A 400 ps cap would take out about 60 of the 226,
+  the cheapest ones.
 
 The whole-transistor run stays a make target (`make lock-full`) that has not
 been run to its end. It stands in `signoff/pending` as `lock-full`.
