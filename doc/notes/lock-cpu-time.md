@@ -268,23 +268,26 @@ there.
 
 In the open-loop table above, reltol 3e-4 cost 38 % less than 1e-4 with twice
 the noise and about the same mean charge, so we ran the settling run's tail at
-3e-4 at all three corners. Each corner had three settling runs on the same
-inputs and netlist, with the tail at 1e-4 (the bench), at 3e-4 and at 1e-5 as
-the reference. Only the settling run was rerun, because nothing else in the
-bench changes with its tail. Up to the switch at 1.77 us the three runs of a
-corner agree to every printed digit.
+3e-4 at all three corners. Each corner had four settling runs on the same
+inputs and netlist, with the tail at 1e-4 (the bench), at 3e-4, at the
+default reltol with trtol 1, and at 1e-5 as the reference. Only the settling
+run was rerun, because nothing else in the bench changes with its tail. Up to
+the switch at 1.77 us the four runs of a corner agree to every printed digit.
 
 | Corner | Tail | Tail time points | perr_pp_ps | ferr_ppm | Mean phase error over the judged periods, ps |
 |---|---|---|---|---|---|
 | typ | 1e-4 | 21 881 | 1.19 | 3.85 | -41.65 |
 | typ | 3e-4 | 16 926 | 0.74 | 1.96 | -46.21 |
 | typ | 1e-5 | 41 359 | 0.88 | 2.83 | -44.13 |
+| typ | trtol 1 | 19 927 | 0.63 | 2.05 | -42.13 |
 | slow | 1e-4 | 20 994 | 1.38 | 4.46 | -43.07 |
 | slow | 3e-4 | 15 918 | 0.43 | 1.17 | -46.41 |
 | slow | 1e-5 | 40 824 | 1.58 | 5.10 | -44.68 |
+| slow | trtol 1 | 19 095 | 1.16 | 3.75 | -43.49 |
 | fast | 1e-4 | 22 445 | 1.31 | 4.24 | -38.24 |
 | fast | 3e-4 | 17 541 | 0.17 | 0.35 | -37.64 |
 | fast | 1e-5 | 41 860 | 0.55 | 1.78 | -40.36 |
+| fast | trtol 1 | 20 509 | 0.35 | 0.16 | -37.97 |
 
 The inputs are those of three `signoff sim` runs of the lock bench, all on the
 schematic: at typ the bench of revision 07d0197 (its own settling run is the
@@ -299,8 +302,8 @@ that the bench ran.
 The 3e-4 tail takes 22 to 24 % fewer time points than 1e-4. We give no CPU
 times here, because these runs went with up to three of them and other work
 on the machine (load average 7 to 11 on 8 cores), and the CPU times did not
-follow the work: the typ run at 1e-5 took 1147 CPU-s against 1200 for the
-1e-4 run with half its tail points. The settling run at 3e-4 took 752 CPU-s
+follow the work: the typ run at 1e-5, with nearly twice the tail points,
+took 1147 CPU-s against 1200 for the 1e-4 run. The settling run at 3e-4 took 752 CPU-s
 at typ and 674 at slow.
 
 At typ and fast the 3e-4 tail reads the judged figures closer to the
@@ -311,6 +314,14 @@ low, while 1e-4 is 0.63 ppm off, and it reads perr_pp 1.15 ps low. The 3e-4
 tail also reads low at typ and fast, where 1e-4 reads high, so it is off on
 the side that hides a miss. The tail stays at 1e-4 (revision c18b6ba, with
 the value passed to the deck as `tight_reltol`).
+
+The trtol 1 tail (`set xtrtol=1` before the resume, in place of the reltol)
+took 8.6 to 9.0 % fewer tail time points than 1e-4. It came closer to the
+reference than 1e-4 at typ (0.78 ppm off) and fast (1.62 ppm), but at slow it
+read 3.75 ppm, 1.35 ppm below the reference against 0.63 ppm for 1e-4, and
+like 3e-4 it read low at every corner. For about 4 % of the settling run that
+is not worth the slow corner's margin, so it was not kept either. The
+settling runs with it took 749, 721 and 753 CPU-s at typ, slow and fast.
 
 The mean phase error over the judged periods moves by 2 to 5 ps between the
 tolerances at every corner. It is the static error that the pump's net charge
