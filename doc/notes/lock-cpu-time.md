@@ -162,8 +162,10 @@ needs a convergence check first: a larger time-step cap in the settling run
 (its quiet 79 points a period in the tail, section above, but the wide state's
 path moved with the cap), a tail at a looser reltol, or a second settling run
 that starts from the first one's state at the last step and runs the tail
-alone. The looser tail was tried at 3e-4 and missed at slow (section "Tail at
-reltol 3e-4"). The other two were not tried.
+alone. Looser tails were tried at reltol 3e-4 and at trtol 1, and both read
+the slow corner's frequency error further below a 1e-5 reference than the
+bench's tail does (section "Tail at reltol 3e-4"). The other two were not
+tried.
 
 ## Tolerance of the tight tail
 
