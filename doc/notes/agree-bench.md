@@ -52,14 +52,25 @@ the model's own `dipra_model stepfig`, so the settling time (last period more
 than 100 ppm off 3.10 GHz) and the peak error after the first crossing come
 from one measurement.
 
-The run pauses every 50 ns to read the periods that it has finished
-(`benches/agree_trace.ctl`) and ends as soon as the row is decided:
+The run pauses to read the periods that it has finished
+(`benches/agree_trace.ctl`) and ends as soon as the row is decided. It pauses
+only where a decision can first come: 15 periods after the last period out of
+tolerance, and at every period from a quarter more than the model's settling
+time on. Before this it paused every 50 ns, so a run went on for up to 50 ns
+after its row was decided.
 
 | The run ends | because |
 |---|---|
 | once the trace has stayed within 100 ppm for 15 periods (0.15 us) | the loop has settled, and both figures are final |
 | at the first period more than 100 ppm off after a quarter more than the model's settling time | a loop that settles that late misses the 20 % row anyway |
 | at a quarter more than the model's settling time and 0.15 us, at most 3 us | that is the latest it can settle and still be seen to hold |
+
+The piece checks its three inputs (tref0_value, tstop_value and
+fail_from_value) before the run. Without that check a deck that left one out
+ran to its end and returned 0, because ngspice's `let` reports an unknown
+vector and goes on, so the bench would have judged a run that ended by the
+wrong rule. Its tests now include both a missing and a negative
+fail_from_value, and each must fail.
 
 When the transistor trace has not settled by its end, the bench prints the
 settling error that the end of the run gives, which is a lower bound, says so
@@ -99,8 +110,10 @@ by about 3000 ppm. There trtol 1 left 256 ppm between two periods of its
 trace and that of reltol 1e-4, and reltol 3e-4 one period 650 ppm off.
 
 A whole step at 1e-4, KLU and the 500 ps cap stopped at 0.70 us with a time
-step too small (node hold). The deck keeps the 100 ps cap, with which no
-run has failed.
+step too small (node hold), so the deck went back to the 100 ps cap. It now
+runs at a 200 ps cap with abstol 1e-10 and vntol 1e-5, which leave the trace
+within the spread of a tighter reltol and take about a tenth off the step's
+Newton iterations (see CPU time below).
 
 ## Results
 
@@ -205,8 +218,107 @@ Ending the run once the row is decided saves the most where the loop settles
 early, and the rest of the run where it settles too late. Here it ended the
 typ and slow runs 0.14 us short of their longest, which is far from enough to
 bring the bench back to its 11 CPU-minutes a corner. At fast the longest run
-is 2.39 us, and the bench overran the 30 minutes that signoff/dipra.toml gives
-it, so the fast corner gives no figure until the step is cheaper or shorter.
+is 2.39 us, and the bench overran the 30 minutes that signoff/dipra.toml gave
+it then. With 60 minutes the CI run of revision 4b02bce finished it (33.1
+CPU-minutes, `doc/notes/ci-time.md`).
+
+### Where the time goes
+
+We profiled the step in hand runs of its own deck at typ (schematic, revision
+07d0197). ngspice's counters put 93 % of the transient's time in loading the
+matrix, that is in device evaluations, 3 % in factoring it and 1 % in
+solving. The oscillator and divider are B-sources in this deck, as they
+should be, so every device evaluation belongs to the blocks on transistors:
+
+| Block | PSP transistors |
+|---|---|
+| pump (cp) | 384 |
+| PFD | 170 |
+| Rz array | 74 |
+| bias | 20 |
+| hold switch and the two kit buffers | 14 |
+
+Each of them is evaluated at every Newton iteration whether it switches or
+not, so the step's cost goes with its Newton iterations, about 5.8 ms each at
+a load average of 10. Near lock a reference period takes about 280 accepted
+and 90 rejected time points at 3.7 iterations a point (150 ns from the
+3.10 GHz lock point, reltol 1e-4, 100 ps cap):
+
+| Part of the period, from the compare edge | Accepted points | What happens there |
+|---|---|---|
+| 0 to 1.5 ns | about 130 | the reference edge (a source breakpoint), the PFD's 0.39 ns reset pulse, the slow-off edges of the drivers in all seven legs |
+| 4.7 to 5.5 ns | about 45 | the falling edges of the reference and fb through the kit buffers into the PFD's flip-flops |
+| 9.75 to 10 ns | about 10 | fb's rising edge |
+| the remaining 7 ns | about 75 | nothing but the 100 ps step cap |
+
+So only the quiet part at the cap is cheap to cut. The rest is the PFD and
+pump switching, which is what the tight tolerance is for. The rejected points
+are rejected on their truncation error, since allowing 40 Newton iterations a
+point in place of 10 changed their number by nothing.
+
+### Settings compared
+
+We ran the same 150 ns from the lock point with other settings and compared
+each trace with the deck's (hand runs, typ, schematic, revision 07d0197, load
+average 8 to 12). At that load the CPU time moves by 20 % from run to run,
+so the Newton iterations are the measure.
+
+| Setting | Newton iterations | Points accepted / rejected | CPU-s | Largest trace difference |
+|---|---|---|---|---|
+| reltol 1e-4, KLU, 100 ps cap (the deck before) | 20507 | 4250 / 1304 | 112 | |
+| reltol 5e-5 | 25127 | 5171 / 1763 | 150 | 6 ppm |
+| trtol 20 | 15208 | 3151 / 767 | 79 | 75 ppm |
+| Gear integration | 26492 | 5515 / 1902 | 126 | 16 ppm |
+| 500 ps cap, rshunt 1e12 | 20056 | 3406 / 1324 | 98 | 219 ppm |
+| 200 ps cap | 19475 | 3715 / 1332 | 124 | 6 ppm |
+| abstol 1e-10, vntol 1e-5 | 19891 | 4257 / 1311 | 96 | 2 ppm |
+| 200 ps cap, abstol 1e-10, vntol 1e-5, itl4 40 | 18850 | 3706 / 1331 | 108 | 6 ppm |
+
+The deck now takes the 200 ps cap with abstol 1e-10 and vntol 1e-5. A floor
+of 100 pA and 10 uV is far under what the trace can see (10 uV on vtune is
+about 0.2 ppm). trtol 20 would save a quarter of the iterations, but it moved
+the trace by 75 ppm where a tighter reltol moved it by 6, and Gear and the
+500 ps cap were no better. The time step is set by truncation error in the
+switching, so with this reltol no setting of the step control cuts much more
+without moving the trace.
+
+Ending the run where the row is decided adds a little: the pauses no longer
+fall on a 50 ns grid, so a run that misses late now stops within a time step
+of the period that decides it (typ 1.5635 us against 1.6035 us, slow 1.8335
+against 1.8535).
+
+### Old and new side by side
+
+Each pair ran on the same netlists at the same corner (signoff sim, schematic,
+revision 07d0197 for both, the old deck from a copy of that revision). The
+whole call's CPU time is user plus system time.
+
+| Corner | Deck | Load average | Whole call | Transistor step | Newton iterations | Time points | settle_err_pct |
+|---|---|---|---|---|---|---|---|
+| typ | old | 10 to 12 | 1237 CPU-s | 1137 CPU-s to 1.60 us | 221560 | 59945 | 20.513 |
+| typ | new | 9 to 11 | 1185 CPU-s | 1023 CPU-s to 1.56 us | 198039 | 53533 | 20.513 |
+| slow | old | 8 to 11 | 1209 CPU-s | 1061 CPU-s to 1.85 us | 253764 | 67883 | 20.219 |
+| slow | new | 6 to 9 | 896 CPU-s | 813 CPU-s to 1.83 us | 229594 | 61957 | 20.219 |
+
+Every figure that the bench prints is the same in both decks at each corner,
+and the model's figures do not depend on the deck. The per-period traces
+differ by at most 9 ppm over the first 0.3 us and 18 ppm after it at typ,
+and by 12 and 47 ppm at slow (the 47 ppm at 1.29 us, where the trace swings
+through -3000 ppm by about 600 ppm a period). For the spread of the old deck
+itself we ran its step at typ with reltol 5e-5 (hand run on the same
+parameter file, 269070 Newton iterations, 935 CPU-s at a load average of 9 to
+11): it differs from the old deck by up to 10 ppm over the first 0.3 us and
+46 ppm after it, so the new deck stays within the old deck's own convergence
+spread. It also ends at the first period out of tolerance after 1.55 us,
+period 156, so it gives the same settle_err_pct. No reltol 5e-5 run was made
+at slow or fast.
+
+The new deck takes 10 % fewer Newton iterations at typ and slow. In CPU time
+that is about 100 CPU-s a corner, within the run-to-run noise of a shared
+machine, and the bench stays near 20 CPU-minutes a corner against the 7
+planned. The remaining cost is set by the tight reltol and by the length of
+the run, which the model's settling fixes: a quarter more than 1.24, 1.46
+and 1.79 us at typ, slow and fast.
 
 ## Attempts
 
