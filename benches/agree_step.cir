@@ -63,12 +63,12 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 
 * At the default reltol the PFD's up and dn edges wander by 1 to 2 ps from period to period,
 * 6 to 13 fC in the wide state, which kept the trace 100 to 330 ppm noisy where it should settle.
-* KLU pays back part of the tighter tolerance. The looser abstol and vntol and the 200 ps cap
-* save Newton iterations and quiet-time points and leave the trace within the spread of reltol 5e-5.
-.option method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5
+* KLU pays back part of the tighter tolerance. Keep the 100 ps cap: with 200 ps the fast corner
+* stopped with a time step too small, with a 1 TOhm shunt on every node as well.
+.option method=trap reltol=1e-4
 .options klu
 .save v(phase) v(residual) v(vtune) v(fb) v(ref)
-.tran 5p {tstop} 0 200p
+.tran 5p {tstop} 0 100p
 
 * per-period trace and the end of the run
 .include agree_trace.ctl
