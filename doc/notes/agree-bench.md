@@ -110,10 +110,11 @@ by about 3000 ppm. There trtol 1 left 256 ppm between two periods of its
 trace and that of reltol 1e-4, and reltol 3e-4 one period 650 ppm off.
 
 A whole step at 1e-4, KLU and the 500 ps cap stopped at 0.70 us with a time
-step too small (node hold), so the deck went back to the 100 ps cap. It now
-runs at a 200 ps cap with abstol 1e-10 and vntol 1e-5, which leave the trace
-within the spread of a tighter reltol and take about a tenth off the step's
-Newton iterations (see CPU time below).
+step too small (node hold), so the deck went back to the 100 ps cap. A 200 ps
+cap with abstol 1e-10 and vntol 1e-5 later kept the trace within the spread
+of a tighter reltol and took a tenth off the Newton iterations, but it
+stopped the fast corner the same way, so the deck keeps the 100 ps cap and
+the default abstol and vntol (see CPU time below).
 
 ## Results
 
@@ -249,7 +250,7 @@ and 90 rejected time points at 3.7 iterations a point (150 ns from the
 | 0 to 1.5 ns | about 130 | the reference edge (a source breakpoint), the PFD's 0.39 ns reset pulse, the slow-off edges of the drivers in all seven legs |
 | 4.7 to 5.5 ns | about 45 | the falling edges of the reference and fb through the kit buffers into the PFD's flip-flops |
 | 9.75 to 10 ns | about 10 | fb's rising edge |
-| the remaining 7 ns | about 75 | nothing but the 100 ps step cap |
+| the remaining 7 ns | about 70 | nothing but the 100 ps step cap |
 
 So only the quiet part at the cap is cheap to cut. The rest is the PFD and
 pump switching, which is what the tight tolerance is for. The rejected points
@@ -265,7 +266,7 @@ so the Newton iterations are the measure.
 
 | Setting | Newton iterations | Points accepted / rejected | CPU-s | Largest trace difference |
 |---|---|---|---|---|
-| reltol 1e-4, KLU, 100 ps cap (the deck before) | 20507 | 4250 / 1304 | 112 | |
+| reltol 1e-4, KLU, 100 ps cap (the deck) | 20507 | 4250 / 1304 | 112 | |
 | reltol 5e-5 | 25127 | 5171 / 1763 | 150 | 6 ppm |
 | trtol 20 | 15208 | 3151 / 767 | 79 | 75 ppm |
 | Gear integration | 26492 | 5515 / 1902 | 126 | 16 ppm |
@@ -274,52 +275,61 @@ so the Newton iterations are the measure.
 | abstol 1e-10, vntol 1e-5 | 19891 | 4257 / 1311 | 96 | 2 ppm |
 | 200 ps cap, abstol 1e-10, vntol 1e-5, itl4 40 | 18850 | 3706 / 1331 | 108 | 6 ppm |
 
-The deck now takes the 200 ps cap with abstol 1e-10 and vntol 1e-5. A floor
-of 100 pA and 10 uV is far under what the trace can see (10 uV on vtune is
-about 0.2 ppm). trtol 20 would save a quarter of the iterations, but it moved
-the trace by 75 ppm where a tighter reltol moved it by 6, and Gear and the
-500 ps cap were no better. The time step is set by truncation error in the
-switching, so with this reltol no setting of the step control cuts much more
-without moving the trace.
-
-Ending the run where the row is decided adds a little: the pauses no longer
-fall on a 50 ns grid, so a run that misses late now stops within a time step
-of the period that decides it (typ 1.5635 us against 1.6035 us, slow 1.8335
-against 1.8535).
+The 200 ps cap with abstol 1e-10 and vntol 1e-5 looked like the one setting
+that saves without moving the trace. A floor of 100 pA and 10 uV is far under
+what the trace can see (10 uV on vtune is about 0.2 ppm). trtol 20 would save
+a quarter of the iterations, but it moved the trace by 75 ppm where a tighter
+reltol moved it by 6, and Gear and the 500 ps cap were no better. The time
+step is set by truncation error in the switching, so with this reltol no
+setting of the step control cuts much more without moving the trace.
 
 ### Old and new side by side
 
 Each pair ran on the same netlists at the same corner (signoff sim, schematic,
-revision 07d0197 for both, the old deck from a copy of that revision). The
-whole call's CPU time is user plus system time.
+revision 07d0197 for all of them, the old deck from a copy of that revision).
+The whole call's CPU time is user plus system time. The 200 ps deck is the
+cap, abstol and vntol above with the new pauses. The deck kept is the old
+step with the new pauses.
 
 | Corner | Deck | Load average | Whole call | Transistor step | Newton iterations | Time points | settle_err_pct |
 |---|---|---|---|---|---|---|---|
 | typ | old | 10 to 12 | 1237 CPU-s | 1137 CPU-s to 1.60 us | 221560 | 59945 | 20.513 |
-| typ | new | 9 to 11 | 1185 CPU-s | 1023 CPU-s to 1.56 us | 198039 | 53533 | 20.513 |
+| typ | 200 ps | 9 to 11 | 1185 CPU-s | 1023 CPU-s to 1.56 us | 198039 | 53533 | 20.513 |
+| typ | 200 ps, rshunt 1e12 | 5 to 13 | 784 CPU-s | 703 CPU-s to 1.56 us | 198021 | 53480 | 20.513 |
+FINAL_TYP
 | slow | old | 8 to 11 | 1209 CPU-s | 1061 CPU-s to 1.85 us | 253764 | 67883 | 20.219 |
-| slow | new | 6 to 9 | 896 CPU-s | 813 CPU-s to 1.83 us | 229594 | 61957 | 20.219 |
+| slow | 200 ps | 6 to 9 | 896 CPU-s | 813 CPU-s to 1.83 us | 229594 | 61957 | 20.219 |
+| fast | old | 5 to 14 | 1342 CPU-s | 1264 CPU-s to 2.20 us | 340090 | 92033 | 20.183 |
+| fast | 200 ps | 7 to 12 | | stopped at 1.06 us, time step too small at node hold | | | none |
+| fast | 200 ps, rshunt 1e12 | 5 to 14 | 1245 CPU-s | stopped at 2.13 us, time step too small at node en_cp | | | none |
+FINAL_FAST
 
-Every figure that the bench prints is the same in both decks at each corner,
+Where the 200 ps deck finished, it printed the same figures as the old deck,
 and the model's figures do not depend on the deck. The per-period traces
 differ by at most 9 ppm over the first 0.3 us and 18 ppm after it at typ,
 and by 12 and 47 ppm at slow (the 47 ppm at 1.29 us, where the trace swings
-through -3000 ppm by about 600 ppm a period). For the spread of the old deck
-itself we ran its step at typ with reltol 5e-5 (hand run on the same
-parameter file, 269070 Newton iterations, 935 CPU-s at a load average of 9 to
-11): it differs from the old deck by up to 10 ppm over the first 0.3 us and
-46 ppm after it, so the new deck stays within the old deck's own convergence
-spread. It also ends at the first period out of tolerance after 1.55 us,
-period 156, so it gives the same settle_err_pct. No reltol 5e-5 run was made
-at slow or fast.
+through -3000 ppm by about 600 ppm a period); the shunt moved the typ trace by
+at most 7 ppm. For the spread of the old deck itself we ran its step at typ
+with reltol 5e-5 (hand run on the same parameter file, 269070 Newton
+iterations, 935 CPU-s at a load average of 9 to 11): it differs from the old
+deck by up to 10 ppm over the first 0.3 us and 46 ppm after it, so the 200 ps
+deck stayed within the old deck's own convergence spread. The reltol 5e-5 run
+also ends at the first period out of tolerance after 1.55 us, period 156, so
+it gives the same settle_err_pct. No reltol 5e-5 run was made at slow or
+fast.
 
-The new deck takes 10 % fewer Newton iterations at typ and slow. In CPU time
-that is about 100 CPU-s a corner, within the run-to-run noise of a shared
-machine, and the bench stays near 20 CPU-minutes a corner against the 7
-planned. The remaining cost is set by the tight reltol and by the length of
-the run, which the model's settling fixes: a quarter more than 1.24, 1.46
-and 1.79 us at typ, slow and fast.
+The 200 ps deck took 10 % fewer Newton iterations at typ and slow, but at fast
+it stopped with a time step too small at 1.06 us, and with a 1 TOhm shunt on
+every node (which carried the lock bench through the same failure) at 2.13
+us, 0.05 us before its row would have been decided. Its trace matched the old
+deck's within 12 ppm up to the first stop. A 500 ps cap had stopped the same
+way at typ (see Tolerance), so a cap above 100 ps is not safe on this pump,
+and the deck keeps the old step settings. Of the cut, only the pauses are
+kept, which leave the trace as it was (a run with them matched a run without
+pauses to the last printed digit) and end a late run within a time step of
+its deciding period in place of up to 50 ns after it.
 
+CPU_CLOSING
 ## Attempts
 
 The agree rows (settling and peak error within 20 %) are unmet after four
