@@ -296,13 +296,11 @@ step with the new pauses.
 | typ | old | 10 to 12 | 1237 CPU-s | 1137 CPU-s to 1.60 us | 221560 | 59945 | 20.513 |
 | typ | 200 ps | 9 to 11 | 1185 CPU-s | 1023 CPU-s to 1.56 us | 198039 | 53533 | 20.513 |
 | typ | 200 ps, rshunt 1e12 | 5 to 13 | 784 CPU-s | 703 CPU-s to 1.56 us | 198021 | 53480 | 20.513 |
-FINAL_TYP
 | slow | old | 8 to 11 | 1209 CPU-s | 1061 CPU-s to 1.85 us | 253764 | 67883 | 20.219 |
 | slow | 200 ps | 6 to 9 | 896 CPU-s | 813 CPU-s to 1.83 us | 229594 | 61957 | 20.219 |
 | fast | old | 5 to 14 | 1342 CPU-s | 1264 CPU-s to 2.20 us | 340090 | 92033 | 20.183 |
 | fast | 200 ps | 7 to 12 | | stopped at 1.06 us, time step too small at node hold | | | none |
 | fast | 200 ps, rshunt 1e12 | 5 to 14 | 1245 CPU-s | stopped at 2.13 us, time step too small at node en_cp | | | none |
-FINAL_FAST
 
 Where the 200 ps deck finished, it printed the same figures as the old deck,
 and the model's figures do not depend on the deck. The per-period traces
@@ -329,7 +327,12 @@ kept, which leave the trace as it was (a run with them matched a run without
 pauses to the last printed digit) and end a late run within a time step of
 its deciding period in place of up to 50 ns after it.
 
-CPU_CLOSING
+So the bench stays at about 20 CPU-minutes a corner against the 7 planned.
+Its cost is the tight reltol on 660 transistors and the length of the run,
+which the model's settling fixes: a quarter more than 1.24, 1.46 and 1.74 us
+at typ, slow and fast. A cheaper step would need a time step that the
+switching edges do not set, or fewer devices in the step, and neither is in
+reach of the bench's own settings.
 ## Attempts
 
 The agree rows (settling and peak error within 20 %) are unmet after four
