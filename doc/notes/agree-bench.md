@@ -296,11 +296,13 @@ step with the new pauses.
 | typ | old | 10 to 12 | 1237 CPU-s | 1137 CPU-s to 1.60 us | 221560 | 59945 | 20.513 |
 | typ | 200 ps | 9 to 11 | 1185 CPU-s | 1023 CPU-s to 1.56 us | 198039 | 53533 | 20.513 |
 | typ | 200 ps, rshunt 1e12 | 5 to 13 | 784 CPU-s | 703 CPU-s to 1.56 us | 198021 | 53480 | 20.513 |
+| typ | kept | 2 to 9 | 812 CPU-s | 720 CPU-s to 1.56 us | 216725 | 58634 | 20.513 |
 | slow | old | 8 to 11 | 1209 CPU-s | 1061 CPU-s to 1.85 us | 253764 | 67883 | 20.219 |
 | slow | 200 ps | 6 to 9 | 896 CPU-s | 813 CPU-s to 1.83 us | 229594 | 61957 | 20.219 |
 | fast | old | 5 to 14 | 1342 CPU-s | 1264 CPU-s to 2.20 us | 340090 | 92033 | 20.183 |
 | fast | 200 ps | 7 to 12 | | stopped at 1.06 us, time step too small at node hold | | | none |
 | fast | 200 ps, rshunt 1e12 | 5 to 14 | 1245 CPU-s | stopped at 2.13 us, time step too small at node en_cp | | | none |
+| fast | kept | 2 to 9 | 1173 CPU-s | 1078 CPU-s to 2.18 us | 336766 | 91115 | 20.183 |
 
 Where the 200 ps deck finished, it printed the same figures as the old deck,
 and the model's figures do not depend on the deck. The per-period traces
@@ -323,9 +325,18 @@ us, 0.05 us before its row would have been decided. Its trace matched the old
 deck's within 12 ppm up to the first stop. A 500 ps cap had stopped the same
 way at typ (see Tolerance), so a cap above 100 ps is not safe on this pump,
 and the deck keeps the old step settings. Of the cut, only the pauses are
-kept, which leave the trace as it was (a run with them matched a run without
-pauses to the last printed digit) and end a late run within a time step of
-its deciding period in place of up to 50 ns after it.
+kept. They end a late run within a time step of its deciding period in place
+of up to 50 ns after it, which took 2 % off the step's Newton iterations at
+typ and 1 % at fast. A pause at another time point moves ngspice's step
+sequence, so the kept deck's trace is not the old one to the digit: at typ it differs by
+at most 1.3 ppm over the first 0.3 us and 10 ppm after it, except at the
+period that ends at 0.96 us, 24 ppm. That period is the old deck's own
+outlier, since the reltol 5e-5 run differs from the old deck there by its
+largest amount, 46 ppm, and its neighbours change smoothly in the kept deck
+and the reltol 5e-5 run alike. At fast the two traces differ by at most
+4.8 ppm. So the kept deck too stays within the old deck's spread. Its lower
+CPU times in the table come from a lighter load, not from the deck: the
+iterations are the fair comparison.
 
 So the bench stays at about 20 CPU-minutes a corner against the 7 planned.
 Its cost is the tight reltol on 660 transistors and the length of the run,
@@ -333,6 +344,7 @@ which the model's settling fixes: a quarter more than 1.24, 1.46 and 1.74 us
 at typ, slow and fast. A cheaper step would need a time step that the
 switching edges do not set, or fewer devices in the step, and neither is in
 reach of the bench's own settings.
+
 ## Attempts
 
 The agree rows (settling and peak error within 20 %) are unmet after four
