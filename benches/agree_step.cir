@@ -63,7 +63,8 @@ Xfb_buf fb fb_src vdd 0 sg13g2_buf_4
 
 * At the default reltol the PFD's up and dn edges wander by 1 to 2 ps from period to period,
 * 6 to 13 fC in the wide state, which kept the trace 100 to 330 ppm noisy where it should settle.
-* KLU pays back part of the tighter tolerance.
+* KLU pays back part of the tighter tolerance. Keep the 100 ps cap: with 200 ps the fast corner
+* stopped with a time step too small, with a 1 TOhm shunt on every node as well.
 .option method=trap reltol=1e-4
 .options klu
 .save v(phase) v(residual) v(vtune) v(fb) v(ref)
