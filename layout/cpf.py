@@ -190,6 +190,42 @@ def rhigh(length, bottom_net, top_net):
     return device
 
 
+def mim(width, length, top_net, bottom_net):
+    # both plates leave downward on Metal3: the bottom plate by a Metal5 tab at its left, the
+    # top plate by a TopMetal1 tab and a Metal5 island at its right
+    cap = pcell("cmim", {"w": "%gu" % width, "l": "%gu" % length, "Calculate": "C"})
+    plate = um(cap.bbox())
+    cell = layout.create_cell("mim_%s" % top_net)
+    shift_x, shift_y = 1.5 - plate[0], 2.5 - plate[1]
+    cell.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(dbu(shift_x), dbu(shift_y))))
+    bottom = [b + shift for b, shift in zip(um(shapes_of(cap, "Metal5")[0]), (shift_x, shift_y) * 2)]
+    upper = [b + shift for b, shift in zip(um(shapes_of(cap, "TopMetal1")[0]), (shift_x, shift_y) * 2)]
+
+    box("Metal5", bottom[0] - 1.0, 0.5, bottom[0] + 0.5, bottom[1] + 0.5, cell)
+    bottom_x = bottom[0] - 0.5
+    for level in (3, 4):
+        box("Metal%d" % level, bottom_x - 0.2, 0.8, bottom_x + 0.2, 1.2, cell)
+        box("Via%d" % level, bottom_x - 0.095, 0.905, bottom_x + 0.095, 1.095, cell)
+    box("Metal5", bottom_x - 0.2, 0.8, bottom_x + 0.2, 1.2, cell)
+    box("Metal3", bottom_x - 0.15, 0.0, bottom_x + 0.15, 1.2, cell)
+
+    island_x = bottom[2] + 2.0
+    box("TopMetal1", upper[0], upper[1], island_x + 1.5, max(upper[3], upper[1] + 3.0), cell)
+    island_y = upper[1] + 1.5
+    box("Metal5", island_x - 1.0, island_y - 1.0, island_x + 1.0, island_y + 1.0, cell)
+    box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21, cell)
+    for level in (3, 4):
+        box("Metal%d" % level, island_x - 0.2, island_y - 0.2, island_x + 0.2, island_y + 0.2, cell)
+        box("Via%d" % level, island_x - 0.095, island_y - 0.095, island_x + 0.095, island_y + 0.095, cell)
+    box("Metal3", island_x - 0.15, 0.0, island_x + 0.15, island_y + 0.2, cell)
+
+    device = Device(cell, [
+        (bottom_net, "down", bottom_x, 0.0, "Metal3"),
+        (top_net, "down", island_x, 0.0, "Metal3"),
+    ], island_x + 1.5, max(bottom[3], upper[3], island_y + 1.0))
+    return device
+
+
 layout.read(STDCELL_GDS)
 inverter_cell = layout.cell("sg13g2_inv_1")
 
@@ -375,6 +411,8 @@ def from_schematic(name):
         return rhigh(microns(parameters["l"]), nets[0], nets[1])
     if model == "sg13g2_inv_1":
         return inverter(nets[0], nets[1])
+    if model == "cap_cmim":
+        return mim(microns(parameters["w"]), microns(parameters["l"]), nets[0], nets[1])
     raise RuntimeError("%s: no drawing for %s" % (name, model))
 
 
@@ -405,6 +443,9 @@ inverters.append(from_schematic("Xholdinv"))
 resistors = sorted((from_schematic("Xr%d" % j) for j in range(7)), key=lambda d: -d.length)
 resistors = ([rhigh(resistors[0].length, "vss", "vss")] + resistors
              + [rhigh(resistors[-1].length, "vss", "vss")])
+
+# tap capacitors in one row, smallest first
+tap_caps = [from_schematic("Xct%d" % j) for j in range(1, 7)]
 
 left_out = sorted(set(schematic) - placed)
 if left_out:
@@ -492,7 +533,8 @@ spine_slot = None
 if pump_cell is not None:
     rows_width = max([sum(d.width for d in devices) + 0.6 * len(devices)
                       for devices in (nmos_devices, nmos_drive_devices, pmos_cz_devices, pmos_vdd_devices)]
-                     + [1.44 * len(inverters) + 1.0, 2.0 * len(resistors)])
+                     + [1.44 * len(inverters) + 1.0, 2.0 * len(resistors),
+                        sum(d.width for d in tap_caps) + 2.0 * len(tap_caps)])
     pump_pin_x = [p[1] for p in pump_channel.pins if p[3] != "Metal1"]
     output_x = min(p[1] for p in pump_channel.pins if p[0] == "vtune")
     candidate = output_x - 1.5 - SPINE_ROOM
@@ -550,6 +592,17 @@ inv_above.order()
 inv_above.y0 = y_inv + 4.0 + 1.0
 channels.extend([inv_below, inv_above])
 y_top = inv_above.y0 + len(inv_above.tracks) * TRACK_PITCH + 1.0
+
+# tap capacitors over the inverters, plates down to one channel
+cap_below = Channel("tap_capacitors")
+cap_below.pins = [(p[0],) for d in tap_caps for p in d.pins]
+cap_below.order()
+cap_below.y0 = y_top
+y_caps = y_top + len(cap_below.tracks) * TRACK_PITCH + 1.0
+place_row("tap_capacitors", tap_caps, y_caps, X0, 2.0)
+cap_below.pins = row_pins(tap_caps, y_caps, "down")
+channels.append(cap_below)
+y_top = y_caps + max(d.height for d in tap_caps) + 1.0
 
 
 # Spine: one Metal3 line a net that leaves its channel, vss lines around vtune and cz
