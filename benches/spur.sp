@@ -119,6 +119,9 @@ let settle_periods = 1
 let spur_periods = 2
 let spur_harmonics = 5
 let tmax = 250e-12
+let search_aim = 0.05e-15
+let search_mark = 0.1e-15
+let search_runs = 8
 let kvco_mhz_per_v = kvco_value/1e6
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "vlock_v = $&vlock_value"
@@ -189,15 +192,23 @@ if abs(shift) > 0.2
 end
 
 * Second piece: from a new operating point at that shift, settled for one period and measured
-* over the periods after it. Where the measured periods still leave over 0.1 fC a period, the
-* piece runs again from a shift corrected by that charge, at most three times in all, the third
-* time on the secant of the first two. In seed 7 at slow the pulse before the last Newton step
-* followed one of 2.5 fC, and the measured periods were left 0.54 fC a period off. Over settled
-* periods the charge there moved about twice as fast with the shift as the up current says.
+* over the periods after it, run again from a corrected shift until the measured periods leave
+* less than search_aim a period. Until runs on both sides of zero charge are found, each step is
+* Newton on the secant of the last two runs (on the up current for the first, or where the secant
+* is out of range). Once zero is bracketed, the step is false position, kept a tenth of the
+* bracket inside either end so that the bracket shrinks every run.
+* The ripple follows the charge left. In seed 7 at typ the figure rose by 1.5 dB from a run left
+* at -0.10 fC a period to one left at 0.29 fC, with only the step cap changed. So the aim is half
+* the 0.1 fC mark, the run closest to zero is the one measured, and a sample whose best run
+* misses the mark fails.
 * Values that outlive a run are kept in variables, because each run's vectors go with its plot.
 set shift_now = "$&shift"
 set runs = 0
-while $runs < 3
+set have_low = 0
+set have_high = 0
+set best_q = 1
+set best_plot = none
+while $runs < $&search_runs
   alter vshift dc = $shift_now
   save v(vtune) v(xcpf.cz)
   let tstop = tref0_value + (settle_periods + spur_periods)*period
@@ -223,22 +234,66 @@ while $runs < 3
   let qnet_left = charge/spur_periods
   let run_count = $runs + 1
   set runs = "$&run_count"
-  if abs(qnet_left) < 0.1e-15
+  let run_shift_ps = ($shift_now)*1e3
+  let run_left_fc = qnet_left*1e15
+  echo "search_run_$runs: shift_ps = $&run_shift_ps qnet_left_fc = $&run_left_fc"
+  if abs(qnet_left) < abs($best_q)
+    set best_q = "$&qnet_left"
+    set best_plot = "$curplot"
+    set best_shift = "$shift_now"
+  end
+  if abs(qnet_left) < search_aim
     break
   end
-  if $runs < 3
+
+  * bracket of zero charge
+  if qnet_left > 0
+    set shift_high = "$shift_now"
+    set q_high = "$&qnet_left"
+    set have_high = 1
+  else
+    set shift_low = "$shift_now"
+    set q_low = "$&qnet_left"
+    set have_low = 1
+  end
+
+  * next shift
+  if $have_low > 0 and $have_high > 0
+    let shift_next = ($shift_low) - ($q_low)*(($shift_high) - ($shift_low))/(($q_high) - ($q_low))
+    let bracket_bottom = $shift_low
+    let bracket_top = $shift_high
+    if bracket_bottom > bracket_top
+      let bracket_bottom = $shift_high
+      let bracket_top = $shift_low
+    end
+    let bracket_margin = 0.1*(bracket_top - bracket_bottom)
+    if shift_next < bracket_bottom + bracket_margin
+      let shift_next = bracket_bottom + bracket_margin
+    end
+    if shift_next > bracket_top - bracket_margin
+      let shift_next = bracket_top - bracket_margin
+    end
+  else
     let slope = iup_value*1e-9
     if $runs > 1
-      let slope = (qnet_left - $q_before)/($shift_now - $shift_before)
+      let slope = (qnet_left - ($q_before))/(($shift_now) - ($shift_before))
       if slope < 0.5*iup_value*1e-9 or slope > 4*iup_value*1e-9
         let slope = iup_value*1e-9
       end
     end
-    let shift_next = $shift_now - qnet_left/slope
-    set q_before = "$&qnet_left"
-    set shift_before = "$shift_now"
-    set shift_now = "$&shift_next"
+    let shift_next = ($shift_now) - qnet_left/slope
   end
+  set q_before = "$&qnet_left"
+  set shift_before = "$shift_now"
+  set shift_now = "$&shift_next"
+end
+
+* best run, or no figure
+setplot $best_plot
+if abs(qnet_left) >= search_mark
+  let best_left_fc = qnet_left*1e15
+  echo "spur: the search left $&best_left_fc fC a period after $runs runs, over the 0.1 fC mark"
+  quit 1
 end
 
 * figures of the measured run
@@ -246,7 +301,7 @@ let spur_from = t_from
 let spur_fref = fref_value
 let spur_kvco = kvco_value
 let qnet_left_fc = qnet_left*1e15
-let shift_final_ps = $shift_now*1e3
+let shift_final_ps = ($best_shift)*1e3
 echo "qnet_left_fc = $&qnet_left_fc"
 echo "shift_final_ps = $&shift_final_ps"
 echo "second_piece_runs = $runs"
