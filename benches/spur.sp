@@ -202,6 +202,31 @@ end
 * the 0.1 fC mark, the run closest to zero is the one measured, and a sample whose best run
 * misses the mark fails.
 * Values that outlive a run are kept in variables, because each run's vectors go with its plot.
+
+* search inputs
+* A vector that was never set leaves its guard in place, and an expression on it would read as
+* false in the checks below, so each is copied over a failing value first.
+let search_iup = -1
+let search_cz = -1
+let search_cp = -1
+let search_aim_in = -1
+let search_mark_in = -1
+let search_runs_in = -1
+let search_iup = iup_value
+let search_cz = cz_value
+let search_cp = cp_value
+let search_aim_in = search_aim
+let search_mark_in = search_mark
+let search_runs_in = search_runs
+if search_iup <= 0 or search_cz <= 0 or search_cp <= 0
+  echo "spur: up current or filter weights missing"
+  quit 1
+end
+if search_aim_in <= 0 or search_mark_in < search_aim_in or search_runs_in < 1
+  echo "spur: search aim, mark or run count missing"
+  quit 1
+end
+
 set shift_now = "$&shift"
 set runs = 0
 set have_low = 0
@@ -209,6 +234,10 @@ set have_high = 0
 set best_q = 1
 set best_plot = none
 while $runs < $&search_runs
+  if abs($shift_now) > 0.2
+    echo "spur: the search went beyond 200 ps of offset"
+    quit 1
+  end
   alter vshift dc = $shift_now
   save v(vtune) v(xcpf.cz)
   let tstop = tref0_value + (settle_periods + spur_periods)*period
