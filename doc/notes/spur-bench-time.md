@@ -96,6 +96,16 @@ No change of solver, step or schedule can therefore be checked sample by sample 
 old run while seed 7 is left this way. A search for the offset that ends within its mark in
 every sample comes first, or else a sample that misses the mark has to fail.
 
+The search now brackets zero charge and runs the second piece up to eight times, aiming at
+0.05 fC a period, and a sample whose best run leaves 0.1 fC or more fails (note "Spur bench",
+section "Starting in lock"). At revision 5faab72 every sample met the aim at every corner, with
+21, 17 and 15 second-piece runs for the ten samples at typ, slow and fast and 312, 270 and 249
+CPU-seconds (runs spurfix-typ, -slow and -fast, schematic, three corners side by side at a
+load of about 3 to 6). Seed 7 at typ took six runs. Its figure at 100, 200 and 260 ps of step
+cap now spans 0.3 dB, but at the bench's own 250 ps it is still 1.2 to 1.5 dB higher (same
+note, section "Offset search and the step cap"), so a change that moves the time steps can
+still move that one sample by about as much.
+
 ## Attempts that did not hold
 
 One run per sample, with the measured periods following the two Newton pulses without a new

@@ -46,17 +46,31 @@ each pulse moves fb by the measured charge over the up current at vlock (one
 Newton step). The step after the second pulse is the one that counts,
 because the first pulse after an operating point is not typical. In seed 4
 at typ it put 0.11 fC more on the filter than the next pulse at the same
-shift. One step alone also left seed 7, which starts 2.2 fC off, 0.42 fC a
-period off, since its charge moved about a fifth faster with the shift than
-the up current says. The second piece starts from a new operating point at the
-final shift, settles for one period and is measured over the next two. Where
-the measured periods still leave more than 0.1 fC a period, the piece runs
-again from a shift corrected by that charge, at most three times in all, and
-the third time on the secant through the first two. Seed 7 at slow needs
-this: its measured periods were left 0.54 fC a period off after the first
-piece, and over settled periods its charge moved about twice as fast with the
-shift as the up current says, so a plain Newton step overshot to 0.35 fC the
-other way. The secant brought it to 0.10 fC.
+shift.
+
+The second piece starts from a new operating point at the shift the first
+piece found, settles for one period and is measured over the next two. It
+runs again from a corrected shift until the measured periods leave less than
+0.05 fC a period, at most eight times. Until runs have left charge of both
+signs, the correction is a Newton step on the secant through the last two
+runs, or on the up current for the first run and wherever the secant is
+below half or above four times the up current. Seed 7 needs the secant,
+because its charge moves up to twice as fast with the shift as the up
+current says. Once zero is bracketed, the next shift is the false position
+between the latest runs on either side, kept a tenth of the bracket inside
+its ends so that every run shrinks the bracket. The run that left the least
+charge is the one measured. If that run left 0.1 fC a period or more, the
+sample fails and prints no figure, and so does a sample whose shift leaves
+the 200 ps range or a deck without the up current, the filter weights, the
+aim or the mark.
+
+The aim is half the mark because the ripple follows the charge that is left.
+In seed 7 at typ the figure of the earlier search rose by 1.5 dB from a run
+left at -0.10 fC a period to one left at 0.29 fC, with only the step cap
+changed (note "Spur bench: run time", section "Scatter of the samples that
+run again"). The earlier search ran the second piece at most three times,
+with one Newton step and then one secant, and printed the figure whatever
+was left.
 
 The bench prints the net charge left a period over the measured periods
 (`qnet_left_fc`) and the drift of vtune over them. A linear drift of D a
@@ -96,6 +110,19 @@ the measure on sine ripples with known amplitudes at 100 and 200 MHz in both
 orders of size, a 1 ns pulse train on the simulator's uneven steps, a signed
 drift, and inputs that must fail (no tune node, a flat trace, a missing or
 negative gain, a garbled rate, a window past the run, part of a period).
+The same script runs the deck's own offset search, taken from the deck
+between its "Second piece" label and its end, on a stand-in circuit
+(`tests/cases/spur_search_circuit.sp`) whose pump puts a known charge on the
+tune node each period, linear in the shift with zero at -42 ps, plus an
+optional step of either sign at the zero:
+
+| Case | Stand-in | Expected |
+|---|---|---|
+| linear | 0.16 fC/ps, no step, start at -44 ps | passes after 3 runs at -42.0 ps, under 0.05 fC |
+| jump, both sides | step of 0.07 fC, start at -44 and -40 ps | passes after 8 runs, with the charge of the run that left the least, which in one case is not the last |
+| over the mark | step of 0.11 fC, and of 0.2 fC | fails with no figure |
+| falling | slope of the wrong sign | fails once the shift leaves 200 ps |
+| missing or garbled input | no up current, a garbled mark, no Cz node | fails with no figure |
 
 ## Time step and tolerance
 
@@ -120,38 +147,76 @@ bench: run time".
 
 ## Results
 
-Schematic, `signoff sim signoff/dipra.toml spur` with ten samples at each
-corner (seeds 1 to 10), with cp and cpf already without their wire estimates,
-which the drawn block replaces:
+Schematic, `signoff sim signoff/dipra.toml spur --corner C -j 1` at revision
+5faab72 with ten samples at each corner (seeds 1 to 10, runs spurfix-typ,
+spurfix-slow and spurfix-fast). The table gives the figure, the first
+harmonic, the drift share, the charge left a period in the measured run and
+the number of second-piece runs:
 
-| Seed | typ dBc | A1 (uV) | Drift (%) | slow dBc | A1 (uV) | Drift (%) | fast dBc | A1 (uV) | Drift (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | -85.2 | 179 | 5.4 | -80.5 | 234 | 2.1 | -89.0 | 124 | 4.1 |
-| 2 | -82.9 | 233 | 1.9 | -78.0 | 311 | 0.9 | -85.8 | 179 | 4.3 |
-| 3 | -89.5 | 109 | 1.8 | -88.6 | 92 | 11.2 | -91.3 | 95 | 2.1 |
-| 4 | -95.4 | 55 | 12.5 | -96.0 | 39 | 47.8 | -95.8 | 57 | 6.5 |
-| 5 | -89.3 | 111 | 10.6 | -88.3 | 96 | 3.5 | -92.4 | 84 | 4.4 |
-| 6 | -98.0 | 41 | 12.1 | -95.7 | 41 | 1.1 | -96.1 | 55 | 2.1 |
-| 7 | -83.8 | 211 | 6.3 | -77.9 | 316 | 2.0 | -86.5 | 165 | 7.2 |
-| 8 | -85.3 | 177 | 2.5 | -81.0 | 222 | 8.1 | -88.2 | 136 | 0.7 |
-| 9 | -86.6 | 153 | 8.8 | -82.8 | 179 | 1.9 | -90.1 | 109 | 3.2 |
-| 10 | -86.5 | 153 | 2.6 | -83.0 | 176 | 5.4 | -89.4 | 118 | 2.0 |
+| Seed | typ dBc | A1 (uV) | Drift (%) | Left (fC) | Runs | slow dBc | A1 (uV) | Drift (%) | Left (fC) | Runs | fast dBc | A1 (uV) | Drift (%) | Left (fC) | Runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -84.8 | 188 | 1.2 | -0.028 | 1 | -79.2 | 271 | 4.6 | 0.027 | 1 | -87.8 | 142 | 3.0 | 0.005 | 1 |
+| 2 | -85.2 | 179 | 1.4 | 0.002 | 2 | -80.1 | 246 | 2.2 | -0.041 | 2 | -88.3 | 135 | 2.2 | 0.007 | 1 |
+| 3 | -94.7 | 60 | 1.0 | -0.002 | 2 | -101.0 | 22 | 28.7 | 0.029 | 1 | -95.1 | 62 | 0.9 | 0.002 | 2 |
+| 4 | -108.7 | 12 | 48.2 | 0.039 | 2 | -87.4 | 106 | 7.3 | 0.043 | 2 | -106.0 | 17 | 12.0 | -0.004 | 2 |
+| 5 | -87.6 | 136 | 7.0 | 0.045 | 1 | -83.8 | 161 | 2.5 | -0.009 | 2 | -90.7 | 102 | 2.1 | 0.001 | 1 |
+| 6 | -88.3 | 126 | 5.6 | 0.029 | 1 | -86.9 | 113 | 5.8 | 0.014 | 1 | -90.4 | 105 | 1.7 | -0.010 | 2 |
+| 7 | -81.2 | 284 | 21.1 | 0.016 | 6 | -76.8 | 358 | 0.0 | 0.008 | 2 | -86.0 | 176 | 2.9 | 0.013 | 2 |
+| 8 | -89.2 | 114 | 3.6 | 0.015 | 2 | -88.1 | 97 | 5.2 | 0.011 | 3 | -91.6 | 91 | 8.0 | -0.047 | 2 |
+| 9 | -86.7 | 151 | 0.7 | -0.015 | 2 | -82.1 | 195 | 3.4 | 0.012 | 2 | -89.1 | 123 | 5.8 | 0.038 | 1 |
+| 10 | -89.9 | 105 | 1.5 | -0.007 | 2 | -86.5 | 118 | 1.3 | -0.012 | 1 | -91.7 | 90 | 6.7 | 0.049 | 1 |
 
+Every sample met the 0.05 fC aim, and none came near the eight-run limit.
 Every sample's worst harmonic is the first. The row holds at every corner
-with 35.9 dB to spare, and the stretch row of -45 dBc with 32.9 dB. The worst
-sample of each corner is -82.9, -77.9 and -85.8 dBc at typ, slow and fast.
-In the worst sample of each corner vtune dips 4.0 to 4.8 mV below its mean
-once a period, during the pump pulse, and the dip's area is that of about a
-quarter of a nanosecond at full depth. The first five harmonics then have
-about the same amplitude (233 to 238 uV in seed 2 at typ), and the 1/k in
-beta makes the first the worst. The drift share is at most 12.5 % in every
-sample but seed 4 at slow, where it is 48 % of a first harmonic of only
-39 uV. Counting the drift's whole D/pi on top of that harmonic would give
--92.6 dBc there. The second piece ran again in seed 7 at slow (three runs)
-and seed 6 at fast (two runs).
+with 34.8 dB to spare, and the stretch row of -45 dBc with 31.8 dB. The worst
+sample is seed 7 at every corner, -81.2, -76.8 and -86.0 dBc at typ, slow and
+fast. In it vtune dips once a period during the pump pulse (to 5.9 and
+6.6 mV below its mean at typ and slow), and the first five harmonics have
+about the same amplitude (277 to 290 uV at typ, 358 to 411 uV at slow), so
+the 1/k in beta makes the first the worst. The drift share is at most 12.0 % in
+every sample but three. Seed 4 at typ (48 % of a first harmonic of 12 uV)
+and seed 3 at slow (29 % of 22 uV) have so little ripple that the drift
+counts, and seed 7 at typ is the subject of the next section. Counting the
+drift's whole D/pi on top of the first harmonic would give -79.5 dBc in seed
+7 at typ. The slow figure of seed 7 reads a drift of exactly zero, with
+tune_first and tune_last equal in all printed digits, in the sign-off run and
+in a hand run of the same deck alike.
 
-The runs took 316, 392 and 339 CPU-seconds for the ten samples at typ, slow
-and fast, on a machine shared with other runs (a load of 5 to 14 on 8 cores).
+The runs took 312, 270 and 249 CPU-seconds for the ten samples at typ, slow
+and fast (user time of the whole `signoff sim` call, three corners side by
+side at a load of about 3 to 6 on 8 cores), with 21, 17 and 15 second-piece
+runs.
+
+## Offset search and the step cap
+
+Seed 7 at typ was run by hand with other step caps, on the deck that
+`signoff sim` writes with only `tmax` and the settling periods changed
+(schematic, revision 5faab72, or e14218d, which adds input checks only):
+
+| Cap (ps) | Settling periods | Runs | Last shift (ps) | Left (fC) | Drift (%) | Figure (dBc) | Run |
+|---|---|---|---|---|---|---|---|
+| 100 | 1 | 5 | -41.94 | -0.001 | 3.0 | -82.51 | hand, t7c100 |
+| 200 | 1 | 3 | -42.38 | 0.003 | 0.6 | -82.67 | hand, t7c200 |
+| 250 | 1 | 6 | -40.71 | 0.016 | 21.1 | -81.18 | spurfix-typ |
+| 260 | 1 | 2 | -42.48 | -0.044 | 4.2 | -82.37 | hand, t7c260 |
+| 100 | 3 | 3 | -42.07 | -0.019 | 2.4 | -82.86 | hand, t7c100s3 |
+| 250 | 2 | 3 | -40.74 | -0.048 | 10.1 | -81.96 | hand, t7c250s2 |
+| 250 | 3 | 4 | -40.99 | -0.030 | 16.2 | -81.53 | hand, t7c250s3 |
+
+The pair at 100 and 260 ps now agrees to 0.14 dB, where the earlier search
+gave 2.3 dB between step caps of 240 and 260 ps. The 250 ps cap of the bench
+is the odd one. Its charge crosses zero 1.2 to 1.8 ps later than at the other
+caps (about 0.2 fC a period at the slope of seed 7), and near there it is not
+monotonic in the shift: in the sign-off run -41.64 ps left -0.09 fC a period
+and -41.05 ps left -0.25 fC. Over the measured periods vtune drifts by 140
+to 190 uV a period over the measured periods although the net charge is
+within the aim. More settling periods did not remove that drift, so it is not
+the operating point's transient through Rz times Cp (about 26 ns). The figure
+of seed 7 at typ therefore still sits 1.2 to 1.5 dB above the other caps, and
+the slow and fast figures of seed 7 at other caps have not been run.
+
+Slow seed 7 at 250 ps by hand (s7c250) gave the sign-off run's figure
+exactly, -76.80 dBc after 2 runs.
 
 ## Not covered
 
