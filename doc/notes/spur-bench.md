@@ -190,7 +190,8 @@ runs.
 ## Offset search and the step cap
 
 Seed 7 at typ was run by hand with other step caps, on the deck that
-`signoff sim` writes with only `tmax` and the settling periods changed
+`signoff sim` writes with only `tmax`, the settling periods and, in two runs, the
+measured periods changed
 (schematic, revision 5faab72, or e14218d, which adds input checks only):
 
 | Cap (ps) | Settling periods | Runs | Last shift (ps) | Left (fC) | Drift (%) | Figure (dBc) | Run |
@@ -209,11 +210,28 @@ is the odd one. Its charge crosses zero 1.2 to 1.8 ps later than at the other
 caps (about 0.2 fC a period at the slope of seed 7), and near there it is not
 monotonic in the shift: in the sign-off run -41.64 ps left -0.09 fC a period
 and -41.05 ps left -0.25 fC. Over the measured periods vtune drifts by 140
-to 190 uV a period over the measured periods although the net charge is
-within the aim. More settling periods did not remove that drift, so it is not
-the operating point's transient through Rz times Cp (about 26 ns). The figure
-of seed 7 at typ therefore still sits 1.2 to 1.5 dB above the other caps, and
-the slow and fast figures of seed 7 at other caps have not been run.
+to 190 uV a period although the net charge is within the aim.
+
+To see where the drift comes from, the same deck was run with six measured
+periods in place of two, printing vtune less the Cz node 1 ns before each
+reference edge of the measured periods (hand runs t7c100p6 and t7c250p6):
+
+| Cap (ps) | Last shift (ps) | vtune less Cz at the seven edges (uV) | Figure (dBc) |
+|---|---|---|---|
+| 100 | -41.95 | -39, 39, -23, 9, -11, 62, 108 | -82.51 |
+| 250 | -40.58 | -671, -466, -199, -272, -41, 27, 10 | -81.81 |
+
+At 100 ps the node pair moves by under 0.1 fC's worth from period to period.
+At 250 ps the settling pulse leaves vtune 0.67 mV below Cz, about 0.7 fC on
+Cp, which then drains through Rz (Rz times Cp is about 26 ns) with steps of
+up to 0.27 mV between periods. So at this cap the charge of a single pulse
+varies by a few tenths of a femtocoulomb from one period to the next, which
+the 1 ps of pulse width that reltol 1e-4 holds (section "Time step and
+tolerance") allows. More settling periods only shortened the drift (82 and
+139 uV a period with two and three), and six measured periods brought the
+figure to within 0.7 dB of the 100 ps run. The figure of seed 7 at typ
+therefore still depends on the step cap by 1.2 to 1.5 dB, through the charge
+of single pulses, which the search for the mean charge cannot remove.
 
 Slow seed 7 at 250 ps by hand (s7c250) gave the sign-off run's figure
 exactly, -76.80 dBc after 2 runs.
