@@ -233,8 +233,29 @@ figure to within 0.7 dB of the 100 ps run. The figure of seed 7 at typ
 therefore still depends on the step cap by 1.2 to 1.5 dB, through the charge
 of single pulses, which the search for the mean charge cannot remove.
 
-Slow seed 7 at 250 ps by hand (s7c250) gave the sign-off run's figure
-exactly, -76.80 dBc after 2 runs.
+Seed 7 at slow and fast, at one setting of one settling period and two
+measured periods (hand runs s7c100, s7c260, f7c100 and f7c260, and the
+sign-off runs, schematic):
+
+| Corner | Cap (ps) | Runs | Last shift (ps) | Left (fC) | Drift (%) | Figure (dBc) | Run |
+|---|---|---|---|---|---|---|---|
+| slow | 100 | 8 | -49.82 | -0.076 | 2.4 | -76.89 | hand, s7c100 |
+| slow | 250 | 2 | -43.58 | 0.008 | 0.0 | -76.80 | spurfix-slow |
+| slow | 260 | 8 | | 0.244 | | fails | hand, s7c260 |
+| fast | 100 | 6 | -31.84 | 0.018 | 2.9 | -85.95 | hand, f7c100 |
+| fast | 250 | 2 | -31.43 | 0.013 | 2.9 | -85.96 | spurfix-fast |
+| fast | 260 | 3 | -32.22 | 0.003 | 2.1 | -85.99 | hand, f7c260 |
+
+At fast the three caps agree to 0.04 dB. At slow the zero of the charge moves
+by 6 ps between 100 and 250 ps of cap, yet the figures agree to 0.1 dB. At
+260 ps the slow sample fails, as it should: its charge jumps by about 1 fC
+between -48.3 ps (-0.64 fC a period) and -47.7 ps (0.33 fC), and no shift in
+between left less than 0.24 fC, so the search ends over the mark and the
+sample prints no figure. The earlier search printed a figure for the same
+sample at 260 ps (-75.60 dBc with 0.093 fC left, note "Spur bench: run
+time"). The 100 ps run at slow reached the eight-run limit between the aim and
+the mark, and its best run was the seventh, not the last. A run of the hand
+deck at 250 ps (s7c250) gave the sign-off run's figure exactly.
 
 ## Not covered
 
