@@ -186,6 +186,9 @@ The runs took 312, 270 and 249 CPU-seconds for the ten samples at typ, slow
 and fast (user time of the whole `signoff sim` call, three corners side by
 side at a load of about 3 to 6 on 8 cores), with 21, 17 and 15 second-piece
 runs.
+A repeat at revision 87c6b9c, which adds the search's input checks, gave
+every one of the thirty figures to the printed digit (runs spurfix-final-typ,
+-slow and -fast), in 352, 295 and 273 CPU-seconds.
 
 ## Offset search and the step cap
 
