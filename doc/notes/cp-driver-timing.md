@@ -69,10 +69,112 @@ typ) the wide state's net charge moved from 83.0 to 645.0 fC, far more than the 
 first attempt. The final drivers were sized for the switch gates alone, and the cause of the
 larger move was not traced.
 
+## Third attempt, equal final drivers and make-before-break enables
+
+This is the first attempt rebuilt on the triode pump, with two changes. Every figure in this
+section is from the schematic.
+
+### Drivers
+
+One cell (cp_timing) makes four lines for every leg from up, upb, dn and dnb. Each input is
+delayed by two kit inverters, and a kit NAND or NOR of the input and its delayed copy drives the
+line through an inv_16, because the seven legs hang about 90u of gate on each line.
+
+| Line | Made from | Switch | Window |
+|---|---|---|---|
+| pwinb | NAND of upb and its delayed copy | source side, out | from up rising to two delays after up falls |
+| pdoff | NAND of up and its delayed copy | source side, dummy | off from two delays after up rises to up falling |
+| nwin | NOR of dn and its delayed copy | sink side, out | from dn rising to two delays after dn falls |
+| ndoffb | NOR of dnb and its delayed copy | sink side, dummy | off from two delays after dn rises to dn falling |
+
+Each leg has a final driver for each of its four switch gates, a NAND or NOR of the line and one
+of the leg's enables followed by an inverter. Every final inverter has 4u of PMOS and 2u of
+NMOS a unit on both sides, sized for the source side's gate line and its wiring, so the sink
+side's drivers are now the same size as the source side's.
+
+### Enables
+
+Each leg now has its own enable cell (cp_enable), which gives its out switches and its dummy
+switches separate enables. A joining leg's out switches close two inverter delays before its
+dummy switches open, and a leaving leg's dummy switches close two delays before its out switches
+open. Each enable is a kit NAND or NOR of en (or enb) and its delayed copy, followed by an inv_4
+and an inv_16, because leg 6 hangs about 45u of final gates on each enable. Both enables of a
+side go through the same kind of gate.
+
+### Enable disturbance
+
+We first ran the new drivers with the leg enables of the present pump (en and enb, aligned by
+a pass gate) feeding the final gates directly. At slow the legs already on then moved 4.10 % (pump
+bench, run qnet-a3-slow). A hand run of the bench's enable case at slow on that
+netlist (run en-slow-a3), with nbias, icp and leg 6's source and sink drains probed, showed
+the cause. The 90u of final gates
+on en6 and enb6 made both edges about 0.9 ns long, so leg 6's handover happened 0.9 to 1.1 ns
+after bw moved, exactly where the bench starts to judge the legs already on. When leg 6 joined,
+its dummy switches opened about 50 ps before its out switches closed, so its source drains rose
+by 209 mV and its sink drains fell by 145 mV. That kicked icp by +4.0 mV and nbias by -3.2 mV,
+and the legs already on moved by 3.95 % on the source side and 2.73 % on the sink side at 1 ns
+after the edge. With all legs leaving, nbias moved by -10.2 mV. Both sides were kicked, not the
+sink side alone as we had suspected.
+
+With the enable cell above, the same hand run (run en-slow-b, before the trim below)
+shows leg 6's overlap at 0.7 to 0.8 ns after bw moves. During the overlap leg 6's drains move by about 80 mV
+toward out, because both switches of a side conduct, and icp and nbias move by at most 1.4 and
+2.4 mV. The legs already on then moved at most 0.01 % from 1 ns on. The first attempt's
+1.01 % at slow was probably the same handover landing at 1 ns, but that netlist is gone and
+this was not checked on it.
+
+### Net charge trim
+
+With equal final drivers the wide state carried +38.4 fC at typ (hand run q-typ-b of the
+bench's net-charge case), so the source side's charge was the larger. The pull-up of the
+source out switch's final NOR sets how late that switch closes, and it was trimmed from 1.2u to 1.1u a
+unit (0.8u gave -110.8 fC in state 6, hand run q-typ-c1). The sink side and the dummy switches
+keep 1.2u.
+
+### Figures
+
+Pump bench, `signoff sim signoff/dipra.toml pump`, runs qnet-c2-typ, -slow and -fast, the
+netlist as committed. The previous drivers' figures are from the pump bench on revision
+ba61097.
+
+| Figure | typ | slow | fast | previous drivers, typ / slow / fast |
+|---|---|---|---|---|
+| qnet_max_fc | 8.3 | 20.8 | 7.1 | 36.3 / 44.9 / 35.6 |
+| enable_disturb_pct | 0.017 | 0.014 | 0.026 | 0.07 / 0.79 / 0.04 |
+| enable_glitch_pct | 2.21 | 1.89 | 2.53 | no record |
+| enable_ns | 0.81 | 1.00 | 1.00 | no record |
+| match_pct | 0.35 | 0.44 | 0.34 | 0.35 / 0.44 / 0.34 |
+| dummy_dev_mv | 42.6 | 37.9 | 45.5 | 41.2 / 36.5 / 44.7 |
+| pd_start_us | 3.18 | 4.29 | 2.28 | 3.18 / 4.29 / 2.28 |
+| iq_ua_s0 | 7296 | 7076 | 7460 | 7296 / 7075 / 7460 |
+| gain_pct | -2.9 | -18.8 | -22.7 | 3.84 / 5.84 / 1.31 |
+
+Net charge of each state (fC):
+
+| State | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| typ | 0.0 | 0.1 | -0.1 | -1.1 | -2.9 | -4.0 | 8.3 |
+| slow | -0.5 | -0.9 | -2.7 | -5.6 | -11.7 | -20.8 | -18.9 |
+| fast | -0.2 | -0.5 | -0.7 | -1.9 | -4.6 | -7.1 | -4.4 |
+
+The gain at a free tune node fell from a few percent to below zero at every corner. The
+zero-offset charge at the free node (qfree) is now -20 to -178 fC a period, and the charge a ps
+of lead came out negative at vdd - 0.3 V at every corner and near zero or negative at 0.3 V.
+We did not trace this. The row is pending in any case, but this pump moves it further from
+its limit.
+
+### Gate line wiring
+
+A copy with 400 fF on each of leg 6's four switch gate lines (hand run of the bench's net-charge
+case at typ, run q-typ-c2-line400) moved the wide state's net charge from 8.3 to 14.5 fC, 6.2 fC
+against the 30 fC that the lines may move it, and states 0 to 5 by under 0.6 fC. The first
+attempt moved by 78 fC in the same test.
+
 ## Status
 
-The pump keeps its previous drivers. The first attempt missed the enable disturbance row at
-slow, and the second belongs to the saturated-steering pump, which was not landed. With the
-first attempt every other row of the pump bench held at all three corners (runs pump-f15g-typ,
--slow and -fast): the match within 0.45 %, the dummy node within 46.3 mV, enables within
-1.12 ns and the start after power-down within 4.29 us.
+The pump now has the drivers of the third attempt. On the schematic every row of the pump bench
+that the previous drivers met still holds at all three corners, and the net charge at zero
+phase error is within 30 fC in every state (runs qnet-c2-typ, -slow and -fast). The gain at a
+free tune node fell, as described above. The drawn cpf still holds the pump from before its
+rebuild, so none of this is checked on an extracted layout. Of the other benches that
+instantiate the pump, only the model and glitch benches were run on it, at typ (see below).
