@@ -15,88 +15,39 @@ Xm d g s b sg13_lv_nmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps
 Xm d g s b sg13_lv_pmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps={cp_ps(w,ng)} pd={cp_pd(w,ng)}
 .ends cp_pmos
 
-* make-before-break timing for every leg
-* Each side's out switch closes with its pulse and opens two inverter delays after it, and its
-* dummy switch opens two delays after the pulse starts and closes with its end. Every leg takes
-* these four lines, so the overlap is the same in every state.
-.subckt cp_timing vdd vss up upb dn dnb pwinb pdoff nwin ndoffb
-Xu1 up_h up vdd vss sg13g2_inv_1
-Xu2 up_d up_h vdd vss sg13g2_inv_1
-Xub1 upb_h upb vdd vss sg13g2_inv_1
-Xub2 upb_d upb_h vdd vss sg13g2_inv_1
-Xd1 dn_h dn vdd vss sg13g2_inv_1
-Xd2 dn_d dn_h vdd vss sg13g2_inv_1
-Xdb1 dnb_h dnb vdd vss sg13g2_inv_1
-Xdb2 dnb_d dnb_h vdd vss sg13g2_inv_1
+* steering gate drivers for n units of switches
+* A disabled leg keeps its dummy switches on, so its current flows to the dummy node. Each switch
+* turns on fast and off slowly, so a pair never opens both at once and the source drains never jump.
+.subckt cp_drive vdd vss up upb dn dnb en enb pon pdum non ndum n=1
+.param k={max(0.6, n/4)}
 
-* lines, low or high while the switch is on
-Xpw pwin upb upb_d vdd vss sg13g2_nand2_2
-Xpwb pwinb pwin vdd vss sg13g2_inv_16 $ about 90u of gate from the legs' final gates
-Xpd pdoffb up up_d vdd vss sg13g2_nand2_2
-Xpdb pdoff pdoffb vdd vss sg13g2_inv_16
-Xnw nwinb dn dn_d vdd vss sg13g2_nor2_2
-Xnwb nwin nwinb vdd vss sg13g2_inv_16
-Xnd ndoff dnb dnb_d vdd vss sg13g2_nor2_2
-Xndb ndoffb ndoff vdd vss sg13g2_inv_16
-.ends cp_timing
+* up side: out switch on while up and en, dummy switch on otherwise
+Xo1 a1 upb x1 vdd cp_pmos w={2u*k} ng=1 $ strong pull-up for a fast on
+Xo2 x1 enb vdd vdd cp_pmos w={2u*k} ng=1
+Xo3 a1 upb vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1 $ weak pull-down for a slow off
+Xo4 a1 enb vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1
+Xo5 pon a1 vdd vdd cp_pmos w={0.6u*k} ng=1 $ slow off, sized for zero net charge at zero phase error
+Xo6 pon a1 vss vss cp_nmos w={1.2u*k} ng=1 $ fast on, 4u of switch gate per unit
+Xd1 a2 up y2 vss cp_nmos w={0.3u*k} ng=1 $ weak pull-down for a slow off
+Xd2 y2 en vss vss cp_nmos w={0.3u*k} ng=1
+Xd3 a2 up vdd vdd cp_pmos w={1u*k} ng=1 $ strong pull-up for a fast on
+Xd4 a2 en vdd vdd cp_pmos w={1u*k} ng=1
+Xd5 pdum a2 vdd vdd cp_pmos w={0.4u*k} ng=1
+Xd6 pdum a2 vss vss cp_nmos w={1.2u*k} ng=1
 
-* final switch drivers, a gate of the line and the leg's enable, then an inverter
-* Both sides get the same inverter, sized for the source side's gate line and its wiring, so
-* that wiring delays the two sides' edges alike.
-.subckt cp_nand_drive vdd vss line en gate n=1
-Xp1 x line vdd vdd cp_pmos w={0.6u*n} ng={max(1, floor(n/8))}
-Xp2 x en vdd vdd cp_pmos w={0.6u*n} ng={max(1, floor(n/8))}
-Xn1 x line y vss cp_nmos w={0.8u*n} ng={max(1, floor(n/8))}
-Xn2 y en vss vss cp_nmos w={0.8u*n} ng={max(1, floor(n/8))}
-Xip gate x vdd vdd cp_pmos w={4u*n} ng={2*n} $ 4u of switch gate a unit plus wiring
-Xin gate x vss vss cp_nmos w={2u*n} ng={n}
-.ends cp_nand_drive
-
-.subckt cp_nor_drive vdd vss line enb gate n=1 pw=1.2u
-Xp1 x line z vdd cp_pmos w={pw*n} ng={max(1, floor(n/4))}
-Xp2 z enb vdd vdd cp_pmos w={pw*n} ng={max(1, floor(n/4))}
-Xn1 x line vss vss cp_nmos w={0.3u*n} ng=1
-Xn2 x enb vss vss cp_nmos w={0.3u*n} ng=1
-Xip gate x vdd vdd cp_pmos w={4u*n} ng={2*n}
-Xin gate x vss vss cp_nmos w={2u*n} ng={n}
-.ends cp_nor_drive
-
-* make-before-break enables for one leg
-* A joining leg's out switches close two inverter delays before its dummy switches open, and a
-* leaving leg's dummy switches close that much before its out switches open. Each side takes
-* both of its enables through the same kind of gate. The handover must end well inside the
-* first ns after bw moves, because the legs already on are judged from then on.
-.subckt cp_enable vdd vss en enb eno enbo end enbd
-Xa1 en_h en vdd vss sg13g2_inv_1
-Xa2 en_late en_h vdd vss sg13g2_inv_1
-Xb1 enb_h enb vdd vss sg13g2_inv_1
-Xb2 enb_late enb_h vdd vss sg13g2_inv_1
-
-* out switches, sink side and source side
-Xo1 eno_a enb enb_late vdd vss sg13g2_nand2_2
-Xo2 eno_b eno_a vdd vss sg13g2_inv_4
-Xo3 eno eno_b vdd vss sg13g2_inv_16 $ about 45u of final gates in leg 6
-Xob1 enbo_a en en_late vdd vss sg13g2_nor2_2
-Xob2 enbo_b enbo_a vdd vss sg13g2_inv_4
-Xob3 enbo enbo_b vdd vss sg13g2_inv_16
-
-* dummy switches, source side and sink side
-Xd1 end_a enb enb_late vdd vss sg13g2_nor2_2
-Xd2 end_b end_a vdd vss sg13g2_inv_4
-Xd3 end end_b vdd vss sg13g2_inv_16
-Xdb1 enbd_a en en_late vdd vss sg13g2_nand2_2
-Xdb2 enbd_b enbd_a vdd vss sg13g2_inv_4
-Xdb3 enbd enbd_b vdd vss sg13g2_inv_16
-.ends cp_enable
-
-* steering drivers for n units of switches
-* A disabled leg keeps its dummy switches on, so its current flows to the dummy node.
-.subckt cp_drive vdd vss pwinb pdoff nwin ndoffb en enb pon pdum non ndum n=1
-Xen vdd vss en enb eno enbo end enbd cp_enable
-Xpon vdd vss pwinb enbo pon cp_nor_drive n={n} pw=1.1u $ trimmed for zero net charge at zero phase error
-Xpdum vdd vss pdoff end pdum cp_nand_drive n={n}
-Xnon vdd vss nwin eno non cp_nand_drive n={n}
-Xndum vdd vss ndoffb enbd ndum cp_nor_drive n={n}
+* down side: out switch on while dn and en, dummy switch on otherwise
+Xn1 a3 dn y3 vss cp_nmos w={1.2u*k} ng=1 $ strong pull-down for a fast on
+Xn2 y3 en vss vss cp_nmos w={1.2u*k} ng=1
+Xn3 a3 dn vdd vdd cp_pmos w={0.3u*k} ng=1 $ weak pull-up for a slow off
+Xn4 a3 en vdd vdd cp_pmos w={0.3u*k} ng=1
+Xn5 non a3 vdd vdd cp_pmos w={1.2u*k} ng=1 $ fast on, 2u of switch gate per unit
+Xn6 non a3 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1 $ slow off
+Xm1 a4 dnb x4 vdd cp_pmos w={0.6u*k} ng=1 $ weak pull-up for a slow off
+Xm2 x4 enb vdd vdd cp_pmos w={0.6u*k} ng=1
+Xm3 a4 dnb vss vss cp_nmos w={0.6u*k} ng=1 $ strong pull-down for a fast on
+Xm4 a4 enb vss vss cp_nmos w={0.6u*k} ng=1
+Xm5 ndum a4 vdd vdd cp_pmos w={1.2u*k} ng=1
+Xm6 ndum a4 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1
 .ends cp_drive
 
 * one leg of n units with its segment of the replica amplifier's output
@@ -163,16 +114,16 @@ Xfp4 en4 enbe4 vdd vdd cp_pmos w=1u ng=1
 Xfn4 en4 enbe4 vss vss cp_nmos w=0.5u ng=1
 Xgn4 enbe4 vdd enb4 vss cp_nmos w=0.5u ng=1
 Xgp4 enbe4 vss enb4 vdd cp_pmos w=1u ng=1
-Xe5 enbe5 en_cp bw5 vdd vss sg13g2_nand2_2
-Xfp5 en5 enbe5 vdd vdd cp_pmos w=4u ng=1
-Xfn5 en5 enbe5 vss vss cp_nmos w=2u ng=1
-Xgn5 enbe5 vdd enb5 vss cp_nmos w=2u ng=1
-Xgp5 enbe5 vss enb5 vdd cp_pmos w=4u ng=1
-Xe6 enbe6 en_cp bw6 vdd vss sg13g2_nand2_2
-Xfp6 en6 enbe6 vdd vdd cp_pmos w=8u ng=2
-Xfn6 en6 enbe6 vss vss cp_nmos w=4u ng=1
-Xgn6 enbe6 vdd enb6 vss cp_nmos w=4u ng=1
-Xgp6 enbe6 vss enb6 vdd cp_pmos w=8u ng=2
+Xe5 enbe5 en_cp bw5 vdd vss sg13g2_nand2_1
+Xfp5 en5 enbe5 vdd vdd cp_pmos w=2u ng=1
+Xfn5 en5 enbe5 vss vss cp_nmos w=1.0u ng=1
+Xgn5 enbe5 vdd enb5 vss cp_nmos w=1.0u ng=1
+Xgp5 enbe5 vss enb5 vdd cp_pmos w=2u ng=1
+Xe6 enbe6 en_cp bw6 vdd vss sg13g2_nand2_1
+Xfp6 en6 enbe6 vdd vdd cp_pmos w=4u ng=1
+Xfn6 en6 enbe6 vss vss cp_nmos w=2.0u ng=1
+Xgn6 enbe6 vdd enb6 vss cp_nmos w=2.0u ng=1
+Xgp6 enbe6 vss enb6 vdd cp_pmos w=4u ng=1
 
 * reference mirror
 Xref icp icp vdd vdd cp_pmos w=3.8u l=0.5u ng=1 $ 10 uA, trimmed so a unit gives 100 uA at mid window
@@ -190,14 +141,13 @@ Xae apbias anbias vss vss cp_nmos w=10u l=0.5u ng=2
 Xaf apbias apbias vdd vdd cp_pmos w=40u l=0.5u ng=4
 
 * steering drivers
-Xtiming vdd vss up upb dn dnb pwinb pdoff nwin ndoffb cp_timing
-Xdr0 vdd vss pwinb pdoff nwin ndoffb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
-Xdr1 vdd vss pwinb pdoff nwin ndoffb en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
-Xdr2 vdd vss pwinb pdoff nwin ndoffb en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
-Xdr3 vdd vss pwinb pdoff nwin ndoffb en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
-Xdr4 vdd vss pwinb pdoff nwin ndoffb en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
-Xdr5 vdd vss pwinb pdoff nwin ndoffb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
-Xdr6 vdd vss pwinb pdoff nwin ndoffb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
+Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
+Xdr1 vdd vss up upb dn dnb en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
+Xdr2 vdd vss up upb dn dnb en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
+Xdr3 vdd vss up upb dn dnb en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
+Xdr4 vdd vss up upb dn dnb en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
+Xdr5 vdd vss up upb dn dnb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
+Xdr6 vdd vss up upb dn dnb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
 
 * legs
 Xl0 vdd vss out dummy icp nbias en0 enb0 pon0 pdum0 non0 ndum0 na nx pa py cp_leg n=1

@@ -37,7 +37,7 @@ pump-f15b-line400-typ) moved the wide state's net charge from -28.5 to +50.0 fC,
 the 30 fC that the lines may move it, while states 0 to 5 moved under 0.2 fC. The sink's final
 drivers are half the size of the source's, because its switches have half the gate, so the
 same wiring delays the sink's edges about twice as much. Equal final drivers on both sides,
-each sized for the source's gate line and its wiring, are the next step and have not been run.
+each sized for the source's gate line and its wiring, were the next step (third attempt, below).
 
 ## Enable gap
 
@@ -71,8 +71,8 @@ larger move was not traced.
 
 ## Third attempt, equal final drivers and make-before-break enables
 
-This is the first attempt rebuilt on the triode pump, with two changes. Every figure in this
-section is from the schematic.
+This is the first attempt rebuilt on the triode pump, with two changes. Its netlist is
+blocks/cp.spice at revision feb7420. Every figure in this section is from the schematic.
 
 ### Drivers
 
@@ -134,7 +134,7 @@ keep 1.2u.
 ### Figures
 
 Pump bench, `signoff sim signoff/dipra.toml pump`, runs qnet-c2-typ, -slow and -fast, the
-netlist as committed. The previous drivers' figures are from the pump bench on revision
+netlist of blocks/cp.spice at revision feb7420. The previous drivers' figures are from the pump bench on revision
 ba61097.
 
 | Figure | typ | slow | fast | previous drivers, typ / slow / fast |
@@ -170,11 +170,22 @@ case at typ, run q-typ-c2-line400) moved the wide state's net charge from 8.3 to
 against the 30 fC that the lines may move it, and states 0 to 5 by under 0.6 fC. The first
 attempt moved by 78 fC in the same test.
 
+### Other benches
+
+The model bench takes each state's pump gain at a free tune node, so the fall above reached the
+loop. At typ the wide state's gain in its table fell to 0.69 mA (1.48 mA with the previous drivers,
+note on the model's free-node gain), state 5 gave less than state 4 (0.54 against 0.66 mA), and the least phase margin fell to 29.8 and 41.5 deg at typ and slow
+(model bench runs qnet-c2-model-typ and -slow, schematic), against 41.6 and 47.75 deg with the
+previous drivers. At slow the hop took 4.16 us against the 4 us of hop_time_stretch (3.48 us
+before). The glitch bench at typ (run qnet-c2-glitch-typ) gave no figure, because the wide
+state at the third tune level still carried -25.9 fC a period when its trim ran out. Fast was not run on
+either bench, nor were the lock, agree and spur benches.
+
 ## Status
 
-The pump now has the drivers of the third attempt. On the schematic every row of the pump bench
-that the previous drivers met still holds at all three corners, and the net charge at zero
-phase error is within 30 fC in every state (runs qnet-c2-typ, -slow and -fast). The gain at a
-free tune node fell, as described above. The drawn cpf still holds the pump from before its
-rebuild, so none of this is checked on an extracted layout. Of the other benches that
-instantiate the pump, only the model and glitch benches were run on it, at typ (see below).
+The pump keeps its previous drivers. The third attempt met every row of the pump bench at all
+three corners, including the net charge at zero phase error, and it explained the enable
+disturbance of the first attempt, but its lower gain at a free tune node broke phase_margin and
+hop_time_stretch at slow, which the previous drivers meet. Why the make-before-break drivers
+lose free-node gain is the open question before this form can land. The drawn cpf still holds
+the pump from before its rebuild, so none of this is checked on an extracted layout.
