@@ -88,9 +88,9 @@ line through an inv_16, because the seven legs hang about 90u of gate on each li
 | ndoffb | NOR of dnb and its delayed copy | sink side, dummy | off from two delays after dn rises to dn falling |
 
 Each leg has a final driver for each of its four switch gates, a NAND or NOR of the line and one
-of the leg's enables followed by an inverter. Every final inverter has 4u of PMOS and 2u of
-NMOS a unit on both sides, sized for the source side's gate line and its wiring, so the sink
-side's drivers are now the same size as the source side's.
+of the leg's enables followed by an inverter. Every final inverter has 4u of PMOS and 2u of NMOS
+a unit on both sides, sized for the source side's gate line and its wiring, so the sink side's
+drivers are now the same size as the source side's.
 
 ### Enables
 
@@ -103,39 +103,38 @@ side go through the same kind of gate.
 
 ### Enable disturbance
 
-We first ran the new drivers with the leg enables of the present pump (en and enb, aligned by
-a pass gate) feeding the final gates directly. At slow the legs already on then moved 4.10 % (pump
-bench, run qnet-a3-slow). A hand run of the bench's enable case at slow on that
-netlist (run en-slow-a3), with nbias, icp and leg 6's source and sink drains probed, showed
-the cause. The 90u of final gates
-on en6 and enb6 made both edges about 0.9 ns long, so leg 6's handover happened 0.9 to 1.1 ns
-after bw moved, exactly where the bench starts to judge the legs already on. When leg 6 joined,
-its dummy switches opened about 50 ps before its out switches closed, so its source drains rose
-by 209 mV and its sink drains fell by 145 mV. That kicked icp by +4.0 mV and nbias by -3.2 mV,
-and the legs already on moved by 3.95 % on the source side and 2.73 % on the sink side at 1 ns
-after the edge. With all legs leaving, nbias moved by -10.2 mV. Both sides were kicked, not the
-sink side alone as we had suspected.
+We first ran the new drivers with the leg enables of the present pump (en and enb, aligned by a
+pass gate) feeding the final gates directly. At slow the legs already on then moved 4.10 % (pump
+bench, run qnet-a3-slow). A hand run of the bench's enable case at slow on that netlist (run
+en-slow-a3), with nbias, icp and leg 6's source and sink drains probed, showed the cause. The
+90u of final gates on en6 and enb6 made both edges about 0.9 ns long, so leg 6's handover
+happened 0.9 to 1.1 ns after bw moved, exactly where the bench starts to judge the legs already
+on. When leg 6 joined, its dummy switches opened about 50 ps before its out switches closed, so
+its source drains rose by 209 mV and its sink drains fell by 145 mV. That kicked icp by +4.0 mV
+and nbias by -3.2 mV, and the legs already on moved by 3.95 % on the source side and 2.73 % on
+the sink side at 1 ns after the edge. With all legs leaving, nbias moved by -10.2 mV. Both sides
+were kicked, not the sink side alone as we had suspected.
 
-With the enable cell above, the same hand run (run en-slow-b, before the trim below)
-shows leg 6's overlap at 0.7 to 0.8 ns after bw moves. During the overlap leg 6's drains move by about 80 mV
-toward out, because both switches of a side conduct, and icp and nbias move by at most 1.4 and
-2.4 mV. The legs already on then moved at most 0.01 % from 1 ns on. The first attempt's
-1.01 % at slow was probably the same handover landing at 1 ns, but that netlist is gone and
-this was not checked on it.
+With the enable cell above, the same hand run (run en-slow-b, before the trim below) shows leg
+6's overlap at 0.7 to 0.8 ns after bw moves. During the overlap leg 6's drains move by about 80
+mV toward out, because both switches of a side conduct, and icp and nbias move by at most 1.4
+and 2.4 mV. The legs already on then moved at most 0.01 % from 1 ns on. The first attempt's 1.01
+% at slow was probably the same handover landing at 1 ns, but that netlist is gone and this was
+not checked on it.
 
 ### Net charge trim
 
-With equal final drivers the wide state carried +38.4 fC at typ (hand run q-typ-b of the
-bench's net-charge case), so the source side's charge was the larger. The pull-up of the
-source out switch's final NOR sets how late that switch closes, and it was trimmed from 1.2u to 1.1u a
-unit (0.8u gave -110.8 fC in state 6, hand run q-typ-c1). The sink side and the dummy switches
-keep 1.2u.
+With equal final drivers the wide state carried +38.4 fC at typ (hand run q-typ-b of the bench's
+net-charge case), so the source side's charge was the larger. The pull-up of the source out
+switch's final NOR sets how late that switch closes, and it was trimmed from 1.2u to 1.1u a unit
+(0.8u gave -110.8 fC in state 6, hand run q-typ-c1). The sink side and the dummy switches keep
+1.2u.
 
 ### Figures
 
 Pump bench, `signoff sim signoff/dipra.toml pump`, runs qnet-c2-typ, -slow and -fast, the
-netlist of blocks/cp.spice at revision feb7420. The previous drivers' figures are from the pump bench on revision
-ba61097.
+netlist of blocks/cp.spice at revision feb7420. The previous drivers' figures are from the pump
+bench on revision ba61097.
 
 | Figure | typ | slow | fast | previous drivers, typ / slow / fast |
 |---|---|---|---|---|
@@ -159,9 +158,9 @@ Net charge of each state (fC):
 
 The gain at a free tune node fell from a few percent to below zero at every corner. The
 zero-offset charge at the free node (qfree) is now -20 to -178 fC a period, and the charge a ps
-of lead came out negative at vdd - 0.3 V at every corner and near zero or negative at 0.3 V.
-We did not trace this. The row is pending in any case, but this pump moves it further from
-its limit.
+of lead came out negative at vdd - 0.3 V at every corner and near zero or negative at 0.3 V. We
+did not trace this. The row is pending in any case, but this pump moves it further from its
+limit.
 
 ### Gate line wiring
 
@@ -173,13 +172,14 @@ attempt moved by 78 fC in the same test.
 ### Other benches
 
 The model bench takes each state's pump gain at a free tune node, so the fall above reached the
-loop. At typ the wide state's gain in its table fell to 0.69 mA (1.48 mA with the previous drivers,
-note on the model's free-node gain), state 5 gave less than state 4 (0.54 against 0.66 mA), and the least phase margin fell to 29.8 and 41.5 deg at typ and slow
-(model bench runs qnet-c2-model-typ and -slow, schematic), against 41.6 and 47.75 deg with the
-previous drivers. At slow the hop took 4.16 us against the 4 us of hop_time_stretch (3.48 us
-before). The glitch bench at typ (run qnet-c2-glitch-typ) gave no figure, because the wide
-state at the third tune level still carried -25.9 fC a period when its trim ran out. Fast was not run on
-either bench, nor were the lock, agree and spur benches.
+loop. At typ the wide state's gain in its table fell to 0.69 mA (1.48 mA with the previous
+drivers, note on the model's free-node gain), state 5 gave less than state 4 (0.54 against 0.66
+mA), and the least phase margin fell to 29.8 and 41.5 deg at typ and slow (model bench runs
+qnet-c2-model-typ and -slow, schematic), against 41.6 and 47.75 deg with the previous drivers.
+At slow the hop took 4.16 us against the 4 us of hop_time_stretch (3.48 us before). The glitch
+bench at typ (run qnet-c2-glitch-typ) gave no figure, because the wide state at the third tune
+level still carried -25.9 fC a period when its trim ran out. Fast was not run on either bench,
+nor were the lock, agree and spur benches.
 
 ## Status
 
