@@ -389,7 +389,11 @@ part stands in ``signoff/pending``.
        by 78 fC with 400 fF on leg 6's gate lines; not landed
        (``doc/notes/cp-driver-timing.md``). The same cell with the
        saturated-steering pump brought both sides within 6 ps but left 83 fC
-       at typ; not landed either.
+       at typ; not landed either. The third attempt (equal final drivers on
+       both sides, make-before-break leg enables) met the row at 8.3, 20.8
+       and 7.1 fC with every other pump row held and 6.2 fC of move for
+       400 fF, but turned the free-node gain negative, which took the margin
+       to 41.5 deg and the hop to 4.16 us at slow; not landed.
      - ``pump`` bench row ``pump_qnet_max``; pending row
        ``dipra:spec:pump_qnet_max``.
    * - F16
