@@ -39,7 +39,7 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from the sign-off run of revision 4b02bce (`.ci/run` on a
+All figures are from the sign-off run of revision 4674dad (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
 netlists except the row marked extracted layout, which is the glitch bench on
@@ -80,19 +80,19 @@ that has not been run to its end.
 | Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
 | Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
 | Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 675 | 660 | 672 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.19 | 1.38 | 1.31 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 3.85 | 4.46 | 4.24 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.44 | 1.03 | 1.30 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 4.61 | 3.33 | 4.20 | lock bench, settling run |
 | Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 24.7 | 20.4 | 30.5 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.44 | 3.48 | 3.47 | model bench, model |
-| One-step hop (`model.hop_onestep_us`) | printed | 4.53 | 5.57 | 4.93 | model bench, model, same cases |
-| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.6 | 47.8 | 35.1 | model bench, model with the free-node gain, not met at typ and fast |
-| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 6.35 | 5.54 | 5.96 | glitch bench, not met |
+| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.39 | 3.41 | 3.42 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.90 | model bench, model, same cases |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.8 | 48.1 | 35.3 | model bench, model with the free-node gain, not met at typ and fast |
+| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.78 | 2.51 | 2.98 | glitch bench; the hop from 0 to 6 at vdd - 0.3 V at every corner |
 | Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout; the drawing is of the previous pump, not met |
-| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.1 | -76.7 | -84.5 | spur bench |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.5 | 20.2 | 20.2 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
+| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.2 | -76.8 | -86.0 | spur bench |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.2 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
@@ -102,14 +102,14 @@ that has not been run to its end.
 | Missing reference stops the pump (`pfdmiss.miss_ok`) | 1 (ours) | 1 | 1 | 1 | pfdmiss bench |
 | Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.34 | pump bench |
 | Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 41.2 | 36.5 | 44.7 | pump bench |
-| Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.07 | 1.42 | 0.93 | pump bench |
-| Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.07 | 0.79 | 0.04 | pump bench |
+| Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.07 | 1.42 | 0.99 | pump bench |
+| Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.07 | 0.79 | 0.06 | pump bench |
 | Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.18 | 4.29 | 2.28 | pump bench |
-| Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 3.84 | 5.84 | 1.31 | pump bench, not met |
-| Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 36.3 | 44.9 | 35.6 | pump bench, not met |
+| Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 4.11 | 5.84 | 1.30 | pump bench, not met |
+| Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 36.5 | 45.3 | 35.4 | pump bench, not met |
 | Dummy node's time constant (`pump.dummy_tau_ns`) |  | 3.67 ns | 6.37 ns | 2.85 ns | pump bench |
-| Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.28 | 0.61 | 0.39 | rz bench |
-| Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | -0.98 fC | -0.80 fC | -1.18 fC | rz bench |
+| Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.30 | 0.63 | 0.40 | rz bench |
+| Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | +0.23 fC | +0.32 fC | +0.25 fC | rz bench |
 | Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 175.8 | 21.4 | 58.3 | bandtemp bench |
 
 Rows marked "ours" are design checks that the project adds beside the
@@ -129,14 +129,27 @@ brought the hop time within its row in the model.
 
 The pump's replica amplifier now has one always-on input stage, so a bw move
 no longer puts the input pairs' gate charge on vtune; that took the glitch
-from 42 to 58 mV down to 5.5 to 6.4 mV, with only the one-step move from 6 to
-0 still over 3 mV (`doc/notes/cp-design.md`, `doc/notes/glitch-bench.md`).
+from 42 to 58 mV down to 5.5 to 6.4 mV, all of it in the one-step move from 6
+to 0 (`doc/notes/cp-design.md`). Most of that move's charge came from the six
+Rz switches opening at once. Slower off edges, narrower PMOS dummies on the
+taps and a small capacitor from each tap to cz bring the row within 3 mV at
+every corner (`doc/notes/glitch-one-step-charge.md`). The worst move is now
+the hop at vdd - 0.3 V, where the pump's joining legs put about 1.2 fC on
+vtune, and the margin at fast is 0.02 mV. The tap capacitors raise Cp in the
+nominal state by about 60 fF, which moved the margin and hop rows by under
+0.4 deg and 0.06 us.
+
 At a free tune node the wide state still delivers only a few percent of its
-6.4 fC per ps of phase offset at the window ends, because its two sides
-switch 30 to 40 ps apart and the ripple takes the pump out of compliance
-(`doc/notes/cp-free-node-gain.md`). The margin now takes each state's gain at
-a free node, which is why `pm_min_deg` misses at typ and fast, and the agree
-rows stay open for the same cause (`doc/notes/agree-bench.md`).
+6.4 fC per ps of phase offset at the window ends (`doc/notes/cp-free-node-gain.md`).
+Three attempts are recorded. The third made the steering switches the
+sources' cascodes and reached 56 % at typ, but broke the enable rows at slow
+(`doc/notes/cp-saturated-steering.md`). The largest net charge at zero phase
+error has three attempts too: equal final drivers with make-before-break
+enables met it at 8 to 21 fC, but turned the free-node gain negative and took
+the margin and hop rows out at slow (`doc/notes/cp-driver-timing.md`). The
+margin takes each state's gain at a free node, which is why `pm_min_deg`
+misses at typ and fast, and the agree rows stay open for the same cause
+(`doc/notes/agree-bench.md`).
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 
@@ -177,9 +190,10 @@ kit's deck, LVS against `blocks/cpf.spice`, extraction (capacitance only) and
 the glitch row on the extracted block. The pump's 64 leg units sit in two
 rows of 32 in a common-centroid order with the replica at the centre, each
 switch next to its own source or sink; the Rz branches, their switches and
-dummies sit together beside the pump's output, and Cz is four cap_cmim units
+dummies sit together beside the pump's output, the taps' capacitors in a
+row above the array's inverters, and Cz is four cap_cmim units
 (`doc/notes/layout-cp.md`, `doc/notes/layout-cpf.md`). The block is
-740.8 by 704.4 um (cpf.area_um2 = 521,833, extracted layout), set by the
+740.8 by 721.2 um (cpf.area_um2 = 534,280, extracted layout), set by the
 pump cell.
 
 ![cpf layout](doc/plots/layout.png)
