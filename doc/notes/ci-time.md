@@ -1,5 +1,48 @@
 # CI time
 
+The whole `.ci/run` of revision 4674dad, on a clean clone with an empty HOME
+and CI=true on an 8-core machine, took 37.8 minutes of wall time and 211
+CPU-minutes (user 209.9, system 1.5, from `/usr/bin/time` around the run),
+against the 200 CPU-minute budget (pending row `ci-cpu`). Both
+configurations ended SIGNOFF OPEN. For its first 20 minutes a pump study
+ran its model and glitch benches beside it, two simulations at most; after that the
+machine was its own.
+
+Shares, sampled once a second by run folder (207 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Revision 4b02bce |
+|---|---|---|---|---|---|
+| lock | 21.0 | 20.1 | 22.3 | 63.4 | 111.2 |
+| agree, transistor step at reltol 1e-4 | 12.9 | 14.4 | 18.2 | 45.5 | 83.5 |
+| spur, ten samples a corner | 6.4 | 5.1 | 4.8 | 16.3 | 24.6 |
+| model | 5.4 | 5.2 | 5.6 | 16.2 | 25.4 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 13.4 | 22.6 |
+| osc | 4.0 | 3.9 | 4.2 | 12.1 | 17.4 |
+| glitch, schematic | 3.8 | 4.0 | 2.9 | 10.7 | 17.5 |
+| pump | 3.3 | 3.3 | 3.4 | 10.0 | 17.9 |
+| divider | 1.6 | 1.6 | 1.8 | 5.0 | 9.4 |
+| bandtemp | 1.1 | 1.1 | 1.3 | 3.5 | 5.3 |
+| startup (-40 C and 100 C) | 1.1 | 1.0 | 1.1 | 3.2 | 4.8 |
+| pfdmiss | 0.6 | 0.6 | 0.5 | 1.7 | 2.5 |
+| rz, with the rz fault's three runs | 0.4 | 0.3 | 0.4 | 2.2 | 3.6 |
+| signoff/cpf.toml (DRC, LVS, extraction, the glitch bench stopping at once, layout fault) | | | | 1.9 | 2.6 |
+| build, unit tests, logic bench, logic fault | | | | 1.7 | 2.6 |
+
+The lock and agree decks are the ones of revision 4b02bce but for a
+parameter and the agree bench's pause points, which took 1 to 2 % off its
+Newton iterations (`doc/notes/agree-bench.md`, CPU time). Most of the
+difference from that run is the machine's load: then another lock run shared
+it for 18 minutes and every core was busy to the end, and the same decks ran
+1.5 to 1.8 times longer in CPU time. Of the changes since, KLU and a coarser
+step cap in the model bench's free-node run took about a tenth off the model
+bench and its fault (`doc/notes/model-bench-cpu.md`), and the glitch bench's
+first visits now start from the level before (about 5 %,
+`doc/notes/glitch-bench.md`). The cuts tried on the lock, agree, spur and osc
+benches that moved a figure beyond its spread were not kept (their notes).
+On a 2-core machine this run would take about 106 minutes, close to CI's 120.
+
+## Revision 4b02bce
+
 The whole `.ci/run` of revision 4b02bce, on a clean clone with an empty HOME
 and CI=true on an 8-core machine, took 61.5 minutes of wall time and 356
 CPU-minutes (user 353.8, system 2.3, from `/usr/bin/time` around the run),
