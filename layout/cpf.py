@@ -64,24 +64,24 @@ def box(name, x0, y0, x1, y1, cell=None):
         pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
 
 
-def square(name, x, y, size):
+def square(name, x, y, size, cell=None):
     x, y = snap(x), snap(y)
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
 
-def pad(level, x, y):
+def pad(level, x, y, cell=None):
     # Metal2 pads lie along the tracks and Metal3 pads along the lines, to leave no notch
     x, y = snap(x), snap(y)
     half_x, half_y = {1: (0.155, 0.155), 2: (0.25, 0.15), 3: (0.15, 0.25)}.get(level, (0.2, 0.2))
-    box("Metal%d" % level, x - half_x, y - half_y, x + half_x, y + half_y)
+    box("Metal%d" % level, x - half_x, y - half_y, x + half_x, y + half_y, cell)
 
 
-def via(lower, upper, x, y, bare_bottom=False):
+def via(lower, upper, x, y, bare_bottom=False, cell=None):
     for level in range(lower, upper):
         if not (bare_bottom and level == lower):
-            pad(level, x, y)
-        square("Via%d" % level, x, y, 0.19)
-        pad(level + 1, x, y)
+            pad(level, x, y, cell)
+        square("Via%d" % level, x, y, 0.19, cell)
+        pad(level + 1, x, y, cell)
 
 
 def label(net, x0, y0, x1, y1):
@@ -203,21 +203,16 @@ def mim(width, length, top_net, bottom_net):
 
     box("Metal5", bottom[0] - 1.0, 0.5, bottom[0] + 0.5, bottom[1] + 0.5, cell)
     bottom_x = bottom[0] - 0.5
-    for level in (3, 4):
-        box("Metal%d" % level, bottom_x - 0.2, 0.8, bottom_x + 0.2, 1.2, cell)
-        box("Via%d" % level, bottom_x - 0.095, 0.905, bottom_x + 0.095, 1.095, cell)
-    box("Metal5", bottom_x - 0.2, 0.8, bottom_x + 0.2, 1.2, cell)
+    via(3, 5, bottom_x, 1.0, cell=cell)
     box("Metal3", bottom_x - 0.15, 0.0, bottom_x + 0.15, 1.2, cell)
 
     island_x = bottom[2] + 2.0
     box("TopMetal1", upper[0], upper[1], island_x + 1.5, max(upper[3], upper[1] + 3.0), cell)
     island_y = upper[1] + 1.5
     box("Metal5", island_x - 1.0, island_y - 1.0, island_x + 1.0, island_y + 1.0, cell)
-    box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21, cell)
-    for level in (3, 4):
-        box("Metal%d" % level, island_x - 0.2, island_y - 0.2, island_x + 0.2, island_y + 0.2, cell)
-        box("Via%d" % level, island_x - 0.095, island_y - 0.095, island_x + 0.095, island_y + 0.095, cell)
-    box("Metal3", island_x - 0.15, 0.0, island_x + 0.15, island_y + 0.2, cell)
+    square("TopVia1", island_x, island_y, 0.42, cell)
+    via(3, 5, island_x, island_y, cell=cell)
+    box("Metal3", island_x - 0.15, 0.0, island_x + 0.15, island_y + 0.25, cell)
 
     device = Device(cell, [
         (bottom_net, "down", bottom_x, 0.0, "Metal3"),
