@@ -131,8 +131,8 @@ The run of revision 8cddcd9 before it, which differed in the lock bench's
 tight-reltol tail (0.45 us there, 1 us here), took 40.8 minutes and 248
 CPU-minutes. That is well over the 200 CPU-minute budget, and
 on a 2-core machine the run would take over CI's 120 minutes. The row
-`ci-cpu` in `signoff/pending` holds it. The revision before this session's
-work took 206 CPU-minutes; this one added the model-row fault, tune curves to
+`ci-cpu` in `signoff/pending` holds it. The revision before these changes
+took 206 CPU-minutes; this one added the model-row fault, tune curves to
 both rails in the model and agree benches, and a larger oscillator.
 
 The shares below were taken by sampling every process's CPU time once a

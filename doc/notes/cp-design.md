@@ -73,7 +73,7 @@ Schematic, `signoff sim signoff/dipra.toml pump` and `glitch` at each corner.
 | spur.ref_spur, worst of ten mismatch samples | -42 dBc | -81.1 | | | |
 
 The runs are pump-f13e-typ, -slow and -fast, glitch-f13e-typ, -slow and -fast and rz-f13e-typ,
--slow and -fast (build/signoff in the worktree). The spur bench ran at typ only (run
+-slow and -fast (signoff sim runs, not committed). The spur bench ran at typ only (run
 spur-f13e-typ). The "before" column is the sign-off run of revision 46a3ce9 and, at typ, our
 own run pump-base-typ of the unchanged pump. The glitch worst case is the one-step from 6 to 0
 at vmid at typ and fast (peak_case 260) and at vdd - 0.3 V at slow (360). The net charge at

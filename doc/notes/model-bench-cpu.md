@@ -115,7 +115,7 @@ agree bench's settling errors are lower bounds, since the transistor trace
 had not settled at any corner, and the model's settling came out 0.01 us
 longer at typ, so the run was 0.0125 us longer.
 
-CPU time of the bench (user and system of `signoff sim`, other helpers'
+CPU time of the bench (user and system of `signoff sim`, other
 runs sharing the machine):
 
 | Run | Load average | typ | slow | fast |

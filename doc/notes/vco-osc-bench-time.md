@@ -26,7 +26,7 @@ before the window and at vdd after it. To keep the cost down the tune levels are
 apart, each measured over four periods from 3 ns after its step, and the run is 27.5 ns. The
 slope error of the shorter wait is about 1 MHz at a level, small against the 20 MHz or more
 between levels. With the two-section varactor the bench took 346, 291 and 360 CPU-seconds at typ, slow
-and fast under `signoff sim`, while other helpers' simulations shared the machine, against
+and fast under `signoff sim`, while other simulations shared the machine, against
 259, 246 and 307 s for the three-level bench on the old core.
 
 ## Shorter waits and windows
