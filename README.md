@@ -39,7 +39,7 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from the sign-off run of revision 4674dad (`.ci/run` on a
+All figures are from the sign-off run of revision d42905b (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
 netlists except the row marked extracted layout, which is the glitch bench on

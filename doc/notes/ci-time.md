@@ -1,5 +1,40 @@
 # CI time
 
+The whole `.ci/run` of revision d42905b, on a clean clone with an empty HOME
+and CI=true on an 8-core machine with nothing else running, took 33.8
+minutes of wall time and 197 CPU-minutes (user 195.7, system 1.4, from
+`/usr/bin/time` around the run), within the 200 CPU-minute budget by 3. Both
+configurations ended SIGNOFF OPEN, and every figure of signoff/dipra.toml
+equals that of revision 4674dad below: the only change between them is in
+the layout script, whose geometry only signoff/cpf.toml reads.
+
+Shares, sampled once a second by run folder (192 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Revision 4674dad |
+|---|---|---|---|---|---|
+| lock | 20.2 | 19.7 | 22.0 | 61.9 | 63.4 |
+| agree, transistor step at reltol 1e-4 | 12.3 | 14.0 | 18.0 | 44.3 | 45.5 |
+| spur, ten samples a corner | 5.2 | 4.6 | 3.9 | 13.7 | 16.3 |
+| model | 4.4 | 4.2 | 4.6 | 13.2 | 16.2 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 12.5 | 13.4 |
+| osc | 3.4 | 3.3 | 3.4 | 10.1 | 12.1 |
+| pump | 3.3 | 3.1 | 3.3 | 9.7 | 10.0 |
+| glitch, schematic | 3.1 | 3.2 | 2.5 | 8.8 | 10.7 |
+| divider | 1.8 | 1.6 | 1.9 | 5.3 | 5.0 |
+| bandtemp | 1.1 | 1.0 | 1.0 | 3.1 | 3.5 |
+| startup (-40 C and 100 C) | 1.1 | 1.1 | 1.1 | 3.3 | 3.2 |
+| pfdmiss | 0.5 | 0.5 | 0.6 | 1.6 | 1.7 |
+| rz, with the rz fault's three runs | 0.4 | 0.4 | 0.4 | 2.3 | 2.2 |
+| signoff/cpf.toml (DRC, LVS, extraction, the glitch bench stopping at once, layout fault) | | | | 1.8 | 1.9 |
+| build, unit tests, logic bench, logic fault | | | | 1.3 | 1.7 |
+
+The same benches took 211 CPU-minutes in the run of revision 4674dad, which
+shared the machine for its first 20 minutes, so the margin under the budget
+is within the spread that load alone gives (pending row `ci-cpu`). On a
+2-core machine this run would take about 99 minutes of CI's 120.
+
+## Revision 4674dad
+
 The whole `.ci/run` of revision 4674dad, on a clean clone with an empty HOME
 and CI=true on an 8-core machine, took 37.8 minutes of wall time and 211
 CPU-minutes (user 209.9, system 1.5, from `/usr/bin/time` around the run),
