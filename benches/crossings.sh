@@ -3,8 +3,8 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-corners="ss_cold_low,ff_hot_low,ss_bcs_passives,ff_wcs_passives"
-benches=${CROSSING_BENCHES:-"startup pump rz pfdmiss divider"}
+corners="ss_cold_low,ss_cold_wcs_passives,ff_hot_low,ss_bcs_passives,ff_wcs_passives"
+benches=${CROSSING_BENCHES:-"startup pump rz pfdmiss divider divider_top"}
 out=build/crossings
 mkdir -p "$out"
 

@@ -61,8 +61,9 @@ Xlogic_band0 band_in0 vdd vdd 0 sg13g2_inv_1
 
 * reset pin, asserted after the hop down
 * The reset is last because band reads 0 for the first period after it, and waiting that out
-* cost two more periods.
-Vrst rst_source 0 pwl(0 {vdd} 80.5n {vdd} 80.6n 0 81.5n 0 81.6n {vdd})
+* cost two more periods. It comes about 1.5 ns after the sixth edge from the hop, whose time
+* moves by up to a nanosecond with the start-up at each corner.
+Vrst rst_source 0 pwl(0 {vdd} 82n {vdd} 82.1n 0 83n 0 83.1n {vdd})
 Rrst rst_source rst_n 1k
 
 * wrong start state
@@ -103,10 +104,14 @@ Rrst rst_source rst_n 1k
 .ic v(band3)=0 v(xswallow.xlatch_band3.s)={vdd}
 .ic v(phase)=0
 
+* The operating point failed at ss, 1.14 V, -40 C, with gmin and source stepping both, until the
+* CML reference's gate had a starting guess.
+.nodeset v(xbias.pgate_cml)={vdd - 0.7}
+
 .option method=trap
 * 25 steps a cycle are enough here because the stand-in's frequency comes from its phase
 * integral, not from a tank. At typ no period moved by more than 0.12 ps against 6.67 ps steps.
-.tran 13.3p 85n
+.tran 13.3p 87n
 
 .control
 run
@@ -114,8 +119,8 @@ run
 * bench timing
 let t_request_up = 25.05e-9
 let t_request_down = 55.05e-9
-let t_assert = 80.55e-9
-let t_release = 81.55e-9
+let t_assert = 82.05e-9
+let t_release = 83.05e-9
 let period = 10e-9
 .endc
 

@@ -1,4 +1,4 @@
-* Dipra bias: rhigh-referenced currents and vmid
+* Dipra bias: rhigh-referenced currents, the rppd-referenced CML current and vmid
 .subckt bias vdd vss pd icp ivco icml ibuf vmid
 
 * Junction areas: one finger of width W has as=ad=W*0.34u and ps=pd=2*(W+0.34u).
@@ -38,8 +38,23 @@ Xrref sense vss vss rhigh w=1u l=40.5u   $ 60 kOhm sets the reference current
 Xpgate_off pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw_pgate pgate vss 20f   $ wire estimate
 
+* CML reference, 10 uA = (vdd/2)/R on rppd
+* The prescaler's loads are rppd, so its tails follow rppd to hold their swing. Taken from rhigh,
+* icml fell to 65 % at ss, 1.14 V, -40 C with high-R passives, and the divider stopped above 3.05 GHz.
+Xtail_cml tail_cml tailgate vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 4 uA tail
+Xin_sense_cml fold_cml sense_cml tail_cml vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   $ as the pump reference's pair
+Xin_ref_cml pgate_cml vref tail_cml vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+Xload_diode_cml fold_cml fold_cml vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload_cml pgate_cml fold_cml vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xref_cml sense_cml pgate_cml vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ 10 uA unit
+Xrref_cml sense_cml vss vss rppd w=1u l=232u   $ 60 kOhm, the prescaler loads' width
+Xpgate_cml_off pgate_cml pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xcomp_cml vdd pgate_cml vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u   $ two units of gate, 45 to 56 deg of margin at fast
+Cw_pgate_cml pgate_cml vss 20f   $ wire estimate
+Cw_sense_cml sense_cml vss 30f   $ wire estimate, the 232 um resistor to the pair
+
 * sourced outputs
-Xsrc_icml icml pgate vdd vdd sg13_lv_pmos w=40u l=4u ng=5 as=8.16p ad=8.16p ps=50.04u pd=50.04u   $ 5 units, 50 uA
+Xsrc_icml icml pgate_cml vdd vdd sg13_lv_pmos w=40u l=4u ng=5 as=8.16p ad=8.16p ps=50.04u pd=50.04u   $ 5 units, 50 uA
 Xsrc_ibuf ibuf pgate vdd vdd sg13_lv_pmos w=40u l=4u ng=5 as=8.16p ad=8.16p ps=50.04u pd=50.04u   $ 5 units, 50 uA
 
 * NMOS side

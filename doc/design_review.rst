@@ -440,3 +440,9 @@ part stands in ``signoff/pending``.
        drain's move at an enable would kick icp by an estimated 17 mV for
        leg 6.
      - ``lock`` bench ``power_mw`` at typ; pending row ``pump-power``.
+   * - P1
+     - serious
+     - icml on rhigh fell to 32 uA at ss, 1.14 V, -40 C, wcs; no fb
+       edge at 3.10 GHz.
+     - icml from an rppd reference, as the loads; 43 uA there.
+     - ``divider_top`` rows at slow, -40 C.

@@ -46,3 +46,11 @@ TEST_PARTS += test-agree-trace-meas
 
 test-agree-trace-meas:
 	bash tests/meas/test_agree_trace_meas.sh benches/agree_trace.ctl
+
+# known-answer tests of the divider_top bench's measure
+TEST_PARTS += test-divider-top-meas
+
+.PHONY: test-divider-top-meas
+
+test-divider-top-meas:
+	bash tests/meas/test_divider_top_meas.sh benches/divider_top_meas.ctl

@@ -75,8 +75,8 @@ set_bench_timing() {
   h0=29.972
   t_request_up=25.05
   t_request_down=55.05
-  t_assert=80.55
-  t_release=81.55
+  t_assert=82.05
+  t_release=83.05
 }
 sequence() {
   local errors=$1 h1 h3 h4
