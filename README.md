@@ -27,7 +27,7 @@ the bandwidth follows that square root.
             | loss detect, bandwidth-step sequencer, SPI registers          |
             +---------------------------------------------------------------+
               drives en_cp, hold, n31, band_in0..3, bw1..bw6; rst_n and pd are pins
-            bias: pump reference (vdd/2)/R, oscillator tail, CML and buffer currents, vmid
+            bias: pump and buffer references (vdd/2)/R on rhigh, CML reference on rppd, oscillator tail, vmid
 ```
 
 Every analog block is a hand-written ngspice subcircuit on the PDK's devices
@@ -39,7 +39,7 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from the sign-off run of revision d42905b (`.ci/run` on a
+All figures are from the sign-off run of revision 9a8104c (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
 netlists except the row marked extracted layout, which is the glitch bench on
@@ -74,43 +74,45 @@ that has not been run to its end.
 |---|---|---|---|---|---|
 | Lowest frequency, band 0 at 0.3 V (`osc.f_low_ghz`) | at most 3.00 GHz | 2.829 | 2.784 | 2.860 | osc bench |
 | Highest frequency, band 15 at vdd - 0.3 V (`osc.f_high_ghz`) | at least 3.10 GHz | 3.211 | 3.188 | 3.220 | osc bench |
-| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 58.7 | 48.9 | 73.4 | osc bench |
+| Least adjacent-band overlap (`osc.overlap_min_pct`) | at least 20 % | 58.9 | 48.6 | 73.9 | osc bench |
 | Tune-port capacitance (`osc.ctune_ff`) |  | 405 fF | 393 fF | 431 fF | osc bench |
-| Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.0 | 66.0 | 64.8 | osc bench |
+| Slope beyond the window, share of the slope inside (`osc.edge_gain_min_pct`) | at least 50 % (ours) | 66.5 | 65.9 | 64.4 | osc bench |
 | Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
 | Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
 | Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 675 | 660 | 672 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.44 | 1.03 | 1.30 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 4.61 | 3.33 | 4.20 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 1.25 | 1.08 | 1.48 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 4.04 | 3.48 | 4.77 | lock bench, settling run |
 | Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
-| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 24.7 | 20.4 | 30.5 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.39 | 3.41 | 3.42 | model bench, model |
-| One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.90 | model bench, model, same cases |
+| Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 24.8 | 20.3 | 30.5 | lock bench, ten periods on transistors (judged at typ) |
+| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.39 | 3.31 | 3.42 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.89 | model bench, model, same cases |
 | Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.8 | 48.1 | 35.3 | model bench, model with the free-node gain, not met at typ and fast |
 | Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.78 | 2.51 | 2.98 | glitch bench; the hop from 0 to 6 at vdd - 0.3 V at every corner |
 | Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout; the drawing is of the previous pump, not met |
-| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.2 | -76.8 | -86.0 | spur bench |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.2 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
+| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -83.4 | -79.4 | -86.9 | spur bench |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.3 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
 | Divide ratio, n31 low and high (`divider.ratio30`, `ratio31`) | 30, 31 | 30.000, 31.000 | 30.000, 31.000 | 30.000, 31.000 | divider bench |
-| First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.3 | 16.9 | 11.6 | divider bench |
-| fb periods to count right from a wrong ring state (`divider.wrong_state_periods`) | at most 3 (ours) | 1.00 | 1.01 | 0.98 | divider bench |
+| First-period error around a hop (`divider.hop_step_ps`) | under 20 ps (ours) | 14.2 | 16.2 | 11.7 | divider bench |
+| Tank cycles a period, n31 high, 3.10 GHz from a tank-like source, at -40 C (`divider_top.ratio_channel`) | 31 (ours) | | 31.000 | | divider_top bench, slow corner at -40 C only |
+| The same at 3.25 GHz, above the top of band 15 (`divider_top.ratio_top`) | 31 (ours) | | 31.000 | | divider_top bench, slow corner at -40 C only |
+| fb periods to count right from a wrong ring state (`divider.wrong_state_periods`) | at most 3 (ours) | 1.00 | 1.08 | 0.98 | divider bench |
 | Missing reference stops the pump (`pfdmiss.miss_ok`) | 1 (ours) | 1 | 1 | 1 | pfdmiss bench |
 | Pump up/down match (`pump.match_pct`) | at most 2 % (ours) | 0.35 | 0.44 | 0.34 | pump bench |
 | Dummy-node excursion, wide state (`pump.dummy_dev_mv`) | at most 50 mV (ours) | 41.2 | 36.5 | 44.7 | pump bench |
 | Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.07 | 1.42 | 0.99 | pump bench |
 | Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.07 | 0.79 | 0.06 | pump bench |
-| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.18 | 4.29 | 2.28 | pump bench |
+| Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.09 | 4.19 | 2.20 | pump bench |
 | Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 4.11 | 5.84 | 1.30 | pump bench, not met |
 | Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 36.5 | 45.3 | 35.4 | pump bench, not met |
 | Dummy node's time constant (`pump.dummy_tau_ns`) |  | 3.67 ns | 6.37 ns | 2.85 ns | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.30 | 0.63 | 0.40 | rz bench |
 | Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | +0.23 fC | +0.32 fC | +0.25 fC | rz bench |
-| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 175.8 | 21.4 | 58.3 | bandtemp bench |
+| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 178.0 | 22.0 | 58.3 | bandtemp bench |
 
 Rows marked "ours" are design checks that the project adds beside the
 specification's. The preset band of the lock bench is the one whose
@@ -126,6 +128,19 @@ reference through a 16 kHz filter rather than from the bias block's current,
 whose temperature drift moved the bands by about 60 MHz
 (`doc/notes/bandtemp-drift.md`, `doc/notes/vco-tail-filter.md`). That
 brought the hop time within its row in the model.
+
+The prescaler's CML current now comes from its own (vdd/2)/R reference on
+rppd, the resistor of its loads, so the latches keep their swing over
+passives and temperature. On the rhigh reference it fell to 32 uA at ss,
+1.14 V and -40 C with high-R passives, and the divider gave no fb edge above
+about 3.05 GHz with n31 high. The divider_top rows hold that case at the
+slow corner at -40 C, and the divider counts up to 3.35 GHz there in hand
+runs (`doc/notes/presc-cml-reference.md`). The spur bench's figures moved by
+0.9 to 2.6 dB against the run before with the pump unchanged; the new
+reference's devices are in its mismatch samples too, which most likely
+changed the other devices' draws (not checked). The output
+buffer, whose current stays on rhigh, does not switch at that condition
+(pending row `outbuf-cold`, `doc/notes/crossings.md`).
 
 The pump's replica amplifier now has one always-on input stage, so a bw move
 no longer puts the input pairs' gate charge on vtune; that took the glitch
@@ -167,7 +182,7 @@ wrote at typ in the same run (model figures on schematic block measurements);
 
 | Block | File | Function | Power at typ |
 |---|---|---|---|
-| bias | `blocks/bias.spice` | (vdd/2)/R reference on rhigh, 10 uA pump, 100 uA oscillator, 50 uA CML and buffer currents, vmid | 0.18 mW (0.31 mW with its sunk outputs) |
+| bias | `blocks/bias.spice` | (vdd/2)/R references, on rhigh for the 10 uA pump, 100 uA oscillator and 50 uA buffer currents and on rppd, the prescaler loads' resistor, for the 50 uA CML current; vmid | about 0.20 mW (0.18 mW measured before the CML reference's 14 uA were added, 0.31 mW then with its sunk outputs) |
 | pfd | `blocks/pfd.spice` | tristate PFD of kit flip-flops, 175 ps reset delay, stop on a missing reference edge (refmiss) | 0.09 mW |
 | cpf | `blocks/cpf.spice` with `cp`, `rzarray`, `lfcaps` | current-steering pump of 1, 1, 2, 4, 8, 16, 32 units of 100 uA, every leg biased and a disabled leg steered to the dummy node; replica amplifier with one always-on input stage and a class-AB output in one segment a leg, 101 pF reservoir; Rz array of rhigh with transmission gates and dummies, R0 through an always-on copy of the switch; Cz of 25 pF; hold switch | about 9 mW nominal |
 | vco | `blocks/vco.spice` | NMOS/PMOS cross-coupled LC with AC-coupled NMOS gates biased about 0.15 V above the tank, sg13_lv_nmos varactors in two sections (the upper one on a source follower of vtune) that tune from rail to rail, tail on its own threshold reference through a 16 kHz filter, 4-bit cap_cmim bank | 6.6 mW |

@@ -1,5 +1,46 @@
 # CI time
 
+The whole `.ci/run` of revision 9a8104c, on a clean clone with an empty HOME
+and CI=true on an 8-core machine with nothing else running, took 41.3
+minutes of wall time and 243 CPU-minutes (user 241.1, system 1.7, from
+`/usr/bin/time` around the run), over the 200 CPU-minute budget by 43. Both
+configurations ended SIGNOFF OPEN.
+
+Shares, sampled once a second by run folder (236 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Revision d42905b |
+|---|---|---|---|---|---|
+| lock | 24.2 | 24.0 | 26.3 | 74.5 | 61.9 |
+| agree, transistor step at reltol 1e-4 | 15.2 | 17.1 | 21.5 | 53.7 | 44.3 |
+| spur, ten samples a corner | 5.7 | 5.9 | 6.5 | 18.1 | 13.7 |
+| model | 5.6 | 5.3 | 5.8 | 16.7 | 13.2 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 14.9 | 12.5 |
+| osc | 4.2 | 4.1 | 4.5 | 12.9 | 10.1 |
+| pump | 3.8 | 3.7 | 4.1 | 11.5 | 9.7 |
+| glitch, schematic | 3.8 | 4.3 | 3.3 | 11.4 | 8.8 |
+| divider | 2.3 | 2.2 | 2.1 | 6.6 | 5.3 |
+| startup (-40 C and 100 C) | 1.2 | 1.2 | 1.3 | 3.7 | 3.3 |
+| bandtemp | 1.4 | 1.1 | 1.1 | 3.6 | 3.1 |
+| pfdmiss | 0.7 | 0.7 | 0.8 | 2.1 | 1.6 |
+| divider_top (slow at -40 C only) | | 1.4 | | 1.4 | |
+| rz, with the rz fault's run | 0.5 | 0.4 | 0.4 | 2.5 | 2.3 |
+| signoff/cpf.toml, build, unit tests, logic bench, logic fault | | | | 2.4 | 3.1 |
+
+This revision adds the divider_top bench (1.4 CPU-minutes) and 2 ns to the
+divider bench's run (about 2 %), and a 14 uA reference of nine transistors
+to the bias block, which every bench with the bias block carries. The rest
+of the rise is in benches whose decks and netlists this revision did not
+change in any way that bears on their time: the pfdmiss bench, which holds
+no bias block, took 2.1 CPU-minutes against 1.6, and the osc, pump and
+glitch benches 20 to 30 % more. The pfdmiss bench at typ alone on the idle
+machine took 34.8 CPU-seconds after the run, against 0.7 CPU-minutes in it,
+so this machine is slower than the one of the run of d42905b, and full
+load slows it by a further fifth. The budget is missed here either way
+(pending row `ci-cpu`). On a 2-core machine this run would take about 120
+minutes, CI's limit.
+
+## Revision d42905b
+
 The whole `.ci/run` of revision d42905b, on a clean clone with an empty HOME
 and CI=true on an 8-core machine with nothing else running, took 33.8
 minutes of wall time and 197 CPU-minutes (user 195.7, system 1.4, from
