@@ -49,7 +49,7 @@ Xload_cml pgate_cml fold_cml vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.6
 Xref_cml sense_cml pgate_cml vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ 10 uA unit
 Xrref_cml sense_cml vss vss rppd w=1u l=232u   $ 60 kOhm, the prescaler loads' width
 Xpgate_cml_off pgate_cml pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xcomp_cml vdd pgate_cml vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u   $ two units of gate, 45 to 56 deg of margin at fast
+Xcomp_cml vdd pgate_cml vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u   $ two units of gate, which take the margin at fast from 45 to 56 deg
 Cw_pgate_cml pgate_cml vss 20f   $ wire estimate
 Cw_sense_cml sense_cml vss 30f   $ wire estimate, the 232 um resistor to the pair
 
