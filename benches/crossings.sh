@@ -15,4 +15,14 @@ for bench in $benches; do
     > "$out/$bench.log" 2>&1 || status=1
   cat "$out/$bench.log"
 done
+
+# The divider_top rows set -40 C, so the hot crossings get a run at their own temperature too.
+case " $benches " in
+  *" divider_top "*)
+    echo "=== divider_top at 100 C"
+    signoff sim benches/crossings.toml divider_top --corner ff_hot_low,ss_bcs_passives --at temp=100 \
+      --out "$out/divider_top_hot" > "$out/divider_top_hot.log" 2>&1 || status=1
+    cat "$out/divider_top_hot.log"
+    ;;
+esac
 exit $status

@@ -20,7 +20,7 @@ The start-up bench sets its own temperature (-40 C and 100 C, signoff's `at`),
 so at each crossing it ran at both ends and the crossing's temperature does
 not apply to it. The divider_top rows set -40 C the same way, so that bench
 ran at -40 C at every crossing and again at 100 C at ff_hot_low and
-ss_bcs_passives (`--at temp=100`).
+ss_bcs_passives (`--at temp=100`, which `make crossings` adds).
 
 ## Results
 
