@@ -112,7 +112,7 @@ that has not been run to its end.
 | Dummy node's time constant (`pump.dummy_tau_ns`) |  | 3.67 ns | 6.37 ns | 2.85 ns | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.30 | 0.63 | 0.40 | rz bench |
 | Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | +0.23 fC | +0.32 fC | +0.25 fC | rz bench |
-| Codes from one temperature and supply end, least lock-point margin at the other (`bandtemp.margin_mv`) | at least 0 mV (ours) | 178.0 | 22.0 | 58.3 | bandtemp bench |
+| Codes chosen at -40 C and 1.26 V, least lock-point margin at 100 C and 1.14 V, and the reverse (`bandtemp.margin_mv`) | at least 0 mV (ours) | 178.0 | 22.0 | 58.3 | bandtemp bench |
 
 Rows marked "ours" are design checks that the project adds beside the
 specification's. The preset band of the lock bench is the one whose

@@ -117,6 +117,16 @@ of fb after rst_n rises.
 
 ## Start-up and band search
 
+After power-up or a release of pd, rst_n must be held low for at least
+120 us. The oscillator's tail takes its gate through a 16 kHz filter and
+reaches 99 % of its current 41, 75 and 119 us after a pd release (ff, bcs,
+1.26 V, 100 C; tt, 1.2 V, 27 C; ss, wcs, 1.14 V, -40 C; ad hoc transients
+of the oscillator and bias block, schematic, `doc/notes/vco-tail-filter.md`).
+The pairs' capacitance follows the tail current, so a search that starts
+earlier measures every band at the wrong frequency. Only the pd release was
+run. The filter's capacitor goes to vdd, so at power-up it carries the tail's
+gate up with the supply, and we expect the same wait.
+
 On the third rising edge of fb after rst_n rises the logic looks at cal_done.
 With cal_done clear it searches a band for each channel, first 3.00 GHz and
 then 3.10 GHz. The pump stays off and the hold switch stays closed, so the
@@ -142,6 +152,15 @@ channel. After a failed search it clears cal_done, sets cal_fail, and keeps
 the pump off and the hold switch closed until a calibrate command or a
 channel write.
 
+A stored band code keeps both channels inside the tune window between -40 C
+at 1.26 V and 100 C at 1.14 V, checked at those two ends only (bandtemp
+bench). Other moves of temperature or supply can take a channel out of the
+window. At the slow corner, for example, the 3.00 GHz code found at -40 C
+and 1.26 V reaches its channel at 100 C and 1.26 V only at 1.15 V of tune,
+beyond the window's 0.96 V (schematic,
+`doc/notes/bandtemp-fast-corner.md`). Send a calibrate command whenever the
+temperature or the supply has moved since the last search.
+
 ## Hops and the bandwidth steps
 
 A hop presents the channel's n31 and stored band together just after a
@@ -156,8 +175,8 @@ falls from 6 to 0 after t0. Each change lands on a falling edge of fb. A time
 of 0 acts as 1. The times should be written while no hop is running, because
 each time is written one byte at a time.
 
-With the reset values a hop reaches the nominal state 142 fb cycles
-(1.42 us) after the hop's falling edge.
+With the reset values a hop reaches the nominal state 189 fb cycles
+(1.89 us) after the hop's falling edge.
 
 ## Lock and reference loss
 

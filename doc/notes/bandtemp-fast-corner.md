@@ -134,3 +134,24 @@ Along that diagonal the temperature and supply terms add at typ and slow. Band 1
 reads 3094.2 MHz cold and 3072.2 MHz hot, and band 12 at slow 3091.3 MHz and 3058.8 MHz. On
 attempt 10 the same runs give -216.5 mV at typ and -280.9 mV at slow (fast was not run). The
 bench does not check this diagonal.
+
+## Temperature or supply alone
+
+The same script with one variable held, run with `signoff sim signoff/dipra.toml bandtemp
+--corner C` on copies of revision a742806 whose two conditions were changed (runs `bt_t126`,
+`bt_t114`, `bt_sm40` and `bt_s100`, schematic), gives these margins in mV. Each margin is the
+worse of codes chosen at the first end and locked at the second, and the reverse.
+
+| Move | typ | slow | fast |
+|---|---|---|---|
+| -40 C to 100 C at 1.26 V | 28.3 | -189.4 | 214.7 |
+| -40 C to 100 C at 1.14 V | -73.0 | -179.7 | 41.6 |
+| 1.26 V to 1.14 V at -40 C | -132.1 | 152.9 | -56.2 |
+| 1.26 V to 1.14 V at 100 C | 61.0 | -86.4 | 29.4 |
+
+Only the bench's own diagonal holds at every corner, because there the temperature and supply
+terms partly cancel. At slow the 3.00 GHz code chosen at -40 C and 1.26 V (band 8) reaches its
+channel at 100 C and 1.26 V only at 1149 mV of tune, against the window's 960 mV. At typ the
+3.10 GHz code chosen at -40 C and 1.14 V (band 10) needs 1092 mV at -40 C and 1.26 V. A stored
+code therefore can't follow the temperature and supply ranges, and the register map asks for a
+new search after either has moved.

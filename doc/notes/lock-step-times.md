@@ -2,8 +2,8 @@
 
 The settling run uses the logic's own step times. The bench builds dipra_ctrl
 with preset registers for the channel, cal_done and the band only, so the step
-registers t0 to t6 keep the reset values of `rtl/dipra_ctrl.sv` (today 40,
-40, 6, 8, 11, 15 and 22 fb cycles). Nothing in the bench holds the values
+registers t0 to t6 keep the reset values of `rtl/dipra_ctrl.sv` (56, 15,
+65, 1, 15, 18 and 19 fb cycles). Nothing in the bench holds the values
 themselves. The wrapper `benches/lock_ctrl.sv` prints the step registers when
 the logic turns the pump on, and the probe times each step in fb cycles
 (`lockmeas steps`, falling fb edges from en_cp's rise to bw6's fall and from
@@ -13,13 +13,13 @@ seven values as t0_cycles to t6_cycles.
 
 | Part | fb cycles |
 |---|---|
-| wide state (t0 + t1) | 80 |
-| states 5 to 1 (t2 to t6) | 62 |
-| hold opening to the nominal state | 142 |
+| wide state (t0 + t1) | 71 |
+| states 5 to 1 (t2 to t6) | 118 |
+| hold opening to the nominal state | 189 |
 
 The run's length follows the schedule. The probe stops one fb period after
 the last step, and the settling run ends 0.5 us after that step plus the 32
-judged periods (2.30 us with the reset values). A schedule that ends later
+judged periods (2.77 us with the reset values). A schedule that ends later
 makes the run longer by the same time, and the tight-reltol tail stays the
 last 1 us.
 
@@ -44,12 +44,12 @@ Limits: perr_start_ps at least 500, perr_pp_ps at most 10, ferr_ppm at most
 started at revision f372fb6 (the same bench with the shorter fit points), was
 stopped before its end when the rebuilt pump came in, and at revision cae1bec
 its settling run stopped with a time step too small in the wide state
-(`doc/notes/lock-fast-timestep.md`), so fast has no figures with the reset
-schedule yet.
+(`doc/notes/lock-fast-timestep.md`), so fast has no figures in this table.
+The sign-off runs since give it figures (README, results).
 
-The reset values have since been rechosen (56, 15, 65, 1, 15, 18 and 19, 189
-cycles to the nominal state). The bench reads them as it reads any others,
-and its settling run grows by 0.47 us (2.77 us). With them on the rebuilt
+Revisions 17b8bb8 and cae1bec ran the earlier reset values (40, 40, 6, 8,
+11, 15 and 22, 142 cycles to the nominal state, a settling run of 2.30 us).
+Revision 60c3117 runs the present ones. With them on the rebuilt
 pump (revision 60c3117, last two rows of the table) typ and slow meet every
 lock row, and the fast corner was not run. A hand run of the bench's probe deck on the merged logic (typ inputs of
 revision cae1bec) printed 56, 15, 65, 1, 15, 18 and 19 and timed the steps
