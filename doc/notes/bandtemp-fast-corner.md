@@ -140,7 +140,7 @@ bench does not check this diagonal.
 The same script with one variable held, run with `signoff sim signoff/dipra.toml bandtemp
 --corner C` on copies of revision a742806 whose two conditions were changed (runs `bt_t126`,
 `bt_t114`, `bt_sm40` and `bt_s100`, schematic), gives these margins in mV. Each margin is the
-worse of codes chosen at the first end and locked at the second, and the reverse.
+least over both channels, with codes chosen at either end and locked at the other.
 
 | Move | typ | slow | fast |
 |---|---|---|---|
