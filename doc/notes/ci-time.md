@@ -1,5 +1,39 @@
 # CI time
 
+The whole `.ci/run` of revision 1913a66, on a clean clone with an empty HOME
+and CI=true on an 8-core machine with nothing else running, took 42.3
+minutes of wall time and 243 CPU-minutes (user 241.8, system 1.7, from
+`/usr/bin/time` around the run), over the 200 CPU-minute budget by 43. Both
+configurations ended SIGNOFF OPEN, with 35 of 46 spec items passed in
+signoff/dipra.toml as at revision 9a8104c. The revision changes documents and
+the pending list only.
+
+Shares, sampled once a second by run folder (237 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Revision 9a8104c |
+|---|---|---|---|---|---|
+| lock | 25.3 | 24.6 | 27.0 | 76.9 | 74.5 |
+| agree, transistor step at reltol 1e-4 | 15.5 | 16.9 | 22.5 | 54.9 | 53.7 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 16.6 | 14.9 |
+| spur, ten samples a corner | 5.1 | 5.1 | 5.7 | 15.8 | 18.1 |
+| model | 5.2 | 5.1 | 5.3 | 15.6 | 16.7 |
+| osc | 3.9 | 4.0 | 4.1 | 12.1 | 12.9 |
+| pump | 3.9 | 3.9 | 3.9 | 11.7 | 11.5 |
+| glitch, schematic | 3.5 | 3.7 | 2.9 | 10.1 | 11.4 |
+| divider | 2.3 | 2.4 | 2.2 | 6.9 | 6.6 |
+| startup (-40 C and 100 C) | 1.4 | 1.1 | 1.2 | 3.7 | 3.7 |
+| bandtemp | 1.2 | 1.1 | 1.3 | 3.6 | 3.6 |
+| pfdmiss | 0.6 | 0.6 | 0.6 | 1.7 | 2.1 |
+| divider_top (slow at -40 C only) | | 1.5 | | 1.5 | 1.4 |
+| rz, with the rz fault's run | 0.5 | 0.4 | 0.4 | 2.7 | 2.5 |
+| signoff/cpf.toml, build, unit tests, logic bench, logic fault | | | | 2.7 | 2.4 |
+
+The benches move by up to 2.3 CPU-minutes each way against the run of
+9a8104c with the same decks and netlists, so we take that as the spread of
+this machine under full load. The budget is still missed (pending row `ci-cpu`).
+
+## Revision 9a8104c
+
 The whole `.ci/run` of revision 9a8104c, on a clean clone with an empty HOME
 and CI=true on an 8-core machine with nothing else running, took 41.3
 minutes of wall time and 243 CPU-minutes (user 241.1, system 1.7, from
