@@ -1,7 +1,8 @@
 # CI time
 
 The whole `.ci/run` of revision 1913a66, on a clean clone with an empty HOME
-and CI=true on an 8-core machine with nothing else running, took 42.3
+and CI unset (signoff reads CI only to refuse --record, which the run does
+not use) on an 8-core machine with nothing else running, took 42.3
 minutes of wall time and 243 CPU-minutes (user 241.8, system 1.7, from
 `/usr/bin/time` around the run), over the 200 CPU-minute budget by 43. Both
 configurations ended SIGNOFF OPEN, with 35 of 46 spec items passed in
