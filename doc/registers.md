@@ -152,12 +152,12 @@ channel. After a failed search it clears cal_done, sets cal_fail, and keeps
 the pump off and the hold switch closed until a calibrate command or a
 channel write.
 
-A stored band code keeps both channels inside the tune window between -40 C
-at 1.26 V and 100 C at 1.14 V, checked at those two ends only (bandtemp
-bench). Other moves of temperature or supply can take a channel out of the
-window. At the slow corner, for example, the 3.00 GHz code found at -40 C
-and 1.26 V reaches its channel at 100 C and 1.26 V only at 1.15 V of tune,
-beyond the window's 0.96 V (schematic,
+The bandtemp bench shows that band codes stored at -40 C and 1.26 V keep
+both channels inside the tune window at 100 C and 1.14 V, and the reverse.
+No other move is covered, and other moves of temperature or supply can take
+a channel out of the window. At the slow corner, for example, the 3.00 GHz
+code found at -40 C and 1.26 V reaches its channel at 100 C and 1.26 V only
+at 1.15 V of tune, beyond the window's 0.96 V (run bt_t126, schematic,
 `doc/notes/bandtemp-fast-corner.md`). Send a calibrate command whenever the
 temperature or the supply has moved since the last search.
 

@@ -152,7 +152,7 @@ today:
   (R0 comes 2 ns after the reset's release, the checked periods start at R2).
 - The settling run is the reset schedule's 189 cycles after the hold opens,
   0.5 us of settling and the 32 judged periods. The earlier reset values
-  took 142 cycles; the present ones add 0.47 us at the default reltol, about
+  took 142 cycles, and the present ones add 0.47 us at the default reltol, about
   150 CPU-s by the rate of the first 1.3 us. At slow the phase error still
   drifts by about 7 ps through the judged periods with 0.5 us
   (`doc/notes/lock-step-times.md`), so the run can't be shorter.
