@@ -9,7 +9,8 @@ change to a two-section varactor and a tail on its own reference was read
 once more by a reviewer who saw only the requirements, the plan and the
 block, which gave O1 to O4. The drawn pump and filter and the glitch bench
 gave L1 to L3. The drawn block, the pump and the model were then read again
-together, which gave F13 to F19. The table keeps each
+together, which gave F13 to F19. P1 came from the divider at the slow and
+cold crossing, and L4 from drawing the rebuilt pump. The table keeps each
 finding, the fix that the design carries, and the bench or run that covers
 it. A finding whose covering part is not built yet names that part, and the
 part stands in ``signoff/pending``.
@@ -426,11 +427,11 @@ part stands in ``signoff/pending``.
      - serious
      - The extracted cpf runs 4 to 6 times slower and must go into every
        bench, with CI held under 200 CPU-minutes.
-     - Belongs to the drawn-block work: the pump was rebuilt on the
-       schematic first, and the drawing (``layout/cp.py``) is of the
-       previous pump until it is drawn again.
-     - ``doc/notes/ci-time.md``; pending rows ``layout``, ``cpf:lvs`` and
-       ``ci-cpu``.
+     - Belongs to the drawn-block work: the pump is drawn as its schematic
+       now is, but signoff/dipra.toml still simulates the schematic cpf,
+       and the lock bench's settling run took about four times as long on
+       the extracted cpf.
+     - ``doc/notes/ci-time.md``; pending rows ``layout`` and ``ci-cpu``.
    * - F19
      - moderate
      - Every leg stays biased with a disabled leg's current sent to the
@@ -446,3 +447,10 @@ part stands in ``signoff/pending``.
        edge at 3.10 GHz.
      - icml from an rppd reference, as the loads; 43 uA there.
      - ``divider_top`` rows at slow, -40 C.
+   * - L4
+     - serious
+     - Drawn pump no longer matched its schematic; its lines leave a dead
+       zone at zero phase error.
+     - Pump redrawn by the same script (LVS match); drivers not resized.
+     - signoff/cpf.toml LVS and ``switch_well_tie_on_vdd``; pending row
+       ``layout``.

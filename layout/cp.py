@@ -241,35 +241,37 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
 
     slots = unit_slots()
 
-    # amplifier bias units, NMOS, and each leg's bias gates
-    for r, order in enumerate(slots):
-        row = new('n')
-        for k in order:
-            row.mos('ntail', 'ng%d' % k, 'vss', 3.6, 0.5)
-            row.mos('pa', 'ng%d' % k, 'vss', 1.6, 0.5)
-            row.mos('pb', 'ng%d' % k, 'vss', 1.6, 0.5)
-        if r == 0:
-            for k, n in enumerate(LEGS):
-                row.mos('ng%d' % k, 'en%d' % k, 'anbias', max(1, n / 8))
-                row.mos('ng%d' % k, 'enb%d' % k, 'vss', 0.5)
-        close(row)
-    for r, order in enumerate(slots):
-        row = new('p')
-        for k in order:
-            row.mos('ptail', 'pg%d' % k, 'vdd', 14.4, 0.5, ng=2)
-            row.mos('na', 'pg%d' % k, 'vdd', 5.2, 0.5)
-            row.mos('nb', 'pg%d' % k, 'vdd', 5.2, 0.5)
-        if r == 0:
-            for k, n in enumerate(LEGS):
-                row.mos('pg%d' % k, 'enb%d' % k, 'apbias', max(1, n / 8))
-                row.mos('pg%d' % k, 'en%d' % k, 'vdd', 0.5)
-        close(row)
+    # output segments of the replica amplifier, one a leg, with the gates that park them
+    row = new('n')
+    for k, n in enumerate(LEGS):
+        e, eb = 'en%d' % k, 'enb%d' % k
+        row.mos('gpa%d' % k, e, 'pa', max(1, n / 8))
+        row.mos('gpa%d' % k, eb, 'vss', 0.5)
+        row.mos('gnx%d' % k, e, 'nx', max(1, n / 8))
+        row.mos('gnx%d' % k, eb, 'vss', 0.5)
+        row.mos('dummy', 'gpa%d' % k, 'vss', 0.625 * n, ng=max(1, n // 8))
+        row.mos('dummy', 'gnx%d' % k, 'vss', 0.625 * n, ng=max(1, n // 8))
+    close(row)
+    row = new('p')
+    for k, n in enumerate(LEGS):
+        e, eb = 'en%d' % k, 'enb%d' % k
+        row.mos('gna%d' % k, eb, 'na', max(1, n / 8))
+        row.mos('gna%d' % k, e, 'vdd', 0.5)
+        row.mos('gpy%d' % k, eb, 'py', max(1, n / 8))
+        row.mos('gpy%d' % k, e, 'vdd', 0.5)
+        # 1.5625 um a unit, drawn 1.565 um for one unit, on the 5 nm grid
+        w = round(1.5625 * n / 0.005) * 0.005
+        row.mos('dummy', 'gna%d' % k, 'vdd', w, ng=max(1, n // 4))
+        row.mos('dummy', 'gpy%d' % k, 'vdd', w, ng=max(1, n // 4))
+    close(row)
 
-    # bias mirrors, matching amplifier and replica amplifier
+    # bias lines, matching amplifier, replica amplifier input stage and always-on output
     row = new('n')
     row.res('rep', 'repc', 1.0, 13.4)
-    row.mos('anbias', 'anbias', 'vss', 40.0, 0.5, ng=8)
-    row.mos('apbias', 'anbias', 'vss', 40.0, 0.5, ng=8)
+    row.res('out', 'sense', 1.0, 1.25)
+    row.res('dummy', 'dsense', 1.0, 1.25)
+    row.mos('anbias', 'anbias', 'vss', 10.0, 0.5, ng=2)
+    row.mos('apbias', 'anbias', 'vss', 10.0, 0.5, ng=2)
     row.mos('mbias', 'mbias', 'vss', 0.2, 0.5)
     row.mos('mtn', 'mbias', 'vss', 0.2, 0.5)
     row.mos('m5', 'out', 'mtn', 4.0, 0.5)
@@ -278,19 +280,22 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
     row.mos('nbias', 'm9', 'vss', 0.5, 0.5)
     row.mos('nbias', 'm8', 'vss', 0.5, 0.5)
     row.mos('m8', 'm8', 'vss', 0.5, 0.5)
-    row.mos('na', 'out', 'ntail', 80.0, ng=16)
-    row.mos('nb', 'dummy', 'ntail', 80.0, ng=16)
+    row.mos('ntail', 'anbias', 'vss', 30.0, 0.5, ng=6)
+    row.mos('pa', 'anbias', 'vss', 11.5, 0.5, ng=2)
+    row.mos('pb', 'anbias', 'vss', 11.5, 0.5, ng=2)
+    row.mos('na', 'sense', 'ntail', 80.0, ng=16)
+    row.mos('nb', 'dsense', 'ntail', 80.0, ng=16)
     row.mos('nx', 'nx', 'vss', 4.0, ng=2)
     row.mos('pa', 'pa', 'vss', 4.0, ng=2)
     row.mos('pb', 'pb', 'vss', 4.0, ng=2)
     row.mos('py', 'pb', 'vss', 4.0, ng=2)
-    row.mos('dummy', 'pa', 'vss', 40.0, ng=8)
-    row.mos('dummy', 'nx', 'vss', 40.0, ng=8)
+    row.mos('dummy', 'pa', 'vss', 5.0)
+    row.mos('dummy', 'nx', 'vss', 5.0)
     close(row)
     row = new('p')
     row.mos('icp', 'icp', 'vdd', 3.8, 0.5)
-    row.mos('anbias', 'icp', 'vdd', 160.0, 0.5, ng=16)
-    row.mos('apbias', 'apbias', 'vdd', 160.0, 0.5, ng=16)
+    row.mos('anbias', 'icp', 'vdd', 40.0, 0.5, ng=4)
+    row.mos('apbias', 'apbias', 'vdd', 40.0, 0.5, ng=4)
     row.mos('mtp', 'icp', 'vdd', 0.8, 0.5)
     row.mos('mbias', 'icp', 'vdd', 0.8, 0.5)
     row.mos('m5', 'm5', 'vdd', 1.0, 0.5)
@@ -299,14 +304,17 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
     row.mos('m9', 'm5', 'vdd', 1.0, 0.5)
     row.mos('nbias', 'out', 'mtp', 8.0, 0.5)
     row.mos('m8', 'rep', 'mtp', 8.0, 0.5)
+    row.mos('ptail', 'apbias', 'vdd', 120.0, 0.5, ng=12)
+    row.mos('na', 'apbias', 'vdd', 45.0, 0.5, ng=6)
+    row.mos('nb', 'apbias', 'vdd', 45.0, 0.5, ng=6)
     row.mos('na', 'na', 'vdd', 10.0, ng=2)
     row.mos('nb', 'nb', 'vdd', 10.0, ng=2)
     row.mos('nx', 'nb', 'vdd', 10.0, ng=2)
-    row.mos('pa', 'out', 'ptail', 160.0, ng=32)
-    row.mos('pb', 'dummy', 'ptail', 160.0, ng=32)
+    row.mos('pa', 'sense', 'ptail', 160.0, ng=32)
+    row.mos('pb', 'dsense', 'ptail', 160.0, ng=32)
     row.mos('py', 'py', 'vdd', 10.0, ng=2)
-    row.mos('dummy', 'na', 'vdd', 100.0, ng=20)
-    row.mos('dummy', 'py', 'vdd', 100.0, ng=20)
+    row.mos('dummy', 'na', 'vdd', 12.5, ng=2)
+    row.mos('dummy', 'py', 'vdd', 12.5, ng=2)
     close(row)
     # drivers
     row = new('n')
@@ -611,7 +619,7 @@ def guard_rings(dr, right, top):
 
 def draw_bank(dr, x, y):
     pitch = 80.0
-    columns = [('icp', 4, 75.0), ('dummy', 5, 75.0), ('dummy', 5, 75.0), ('nbias', 1, 60.0)]
+    columns = [('icp', 4, 75.0), ('dummy', 6, 75.0), ('dummy', 6, 75.0), ('nbias', 1, 60.0)]
     drops = []
     vss = []
     cx = x
@@ -634,7 +642,8 @@ def draw_bank(dr, x, y):
         dr.via_array('v4', xv - 1.5, yv - 4.0, xv + 1.5, yv)
     vss = [(xv, yv - 3.0) for xv, yv in vss]
 
-    return {'drops': drops, 'vss': vss, 'right': plane_right, 'top': y + 4 * pitch + 76.0}
+    tallest = max(count for _, count, _ in columns)
+    return {'drops': drops, 'vss': vss, 'right': plane_right, 'top': y + (tallest - 1) * pitch + 76.0}
 
 
 def draw_crep(dr, x_out, y, x_repc):

@@ -90,7 +90,7 @@ that has not been run to its end.
 | One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.89 | model bench, model, same cases |
 | Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.8 | 48.1 | 35.3 | model bench, model with the free-node gain, not met at typ and fast |
 | Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.78 | 2.51 | 2.98 | glitch bench; the hop from 0 to 6 at vdd - 0.3 V at every corner |
-| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout; the drawing is of the previous pump, not met |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of this drawing (see Layout); not met: the trim at a free tune node does not converge on the drawn pump |
 | Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -83.4 | -79.4 | -86.9 | spur bench |
 | Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.3 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
@@ -208,20 +208,24 @@ switch next to its own source or sink; the Rz branches, their switches and
 dummies sit together beside the pump's output, the taps' capacitors in a
 row above the array's inverters, and Cz is four cap_cmim units
 (`doc/notes/layout-cp.md`, `doc/notes/layout-cpf.md`). The block is
-740.8 by 721.2 um (cpf.area_um2 = 534,280, extracted layout), set by the
-pump cell.
+732.4 by 706.6 um (cpf.area_um2 = 517,550, extracted layout), set by the
+pump cell, and its extraction holds 20,509 fF of wiring (cpf.wiring_fF).
 
 ![cpf layout](doc/plots/layout.png)
 
-The drawing is of the pump before its rebuild (the fixed input stage of the
-replica amplifier, `doc/notes/cp-design.md`), so LVS of signoff/cpf.toml
-fails until the pump is drawn again, and the benches of signoff/dipra.toml
-simulate cpf's schematic (`signoff/pending`, rows `cpf:lvs` and `layout`).
-On the drawn previous pump the wide state's net charge at zero phase error
-was +846 fC at typ against -22.9 fC on its schematic, because the drawn
-switch gate lines carry 220 to 390 fF that the drivers were not sized for,
-and the drawn cpf put 1.46 pF on vtune against 0.47 pF on the schematic
-(hand runs on the extracted netlist, `doc/notes/layout-cp.md`).
+The drawing matches blocks/cpf.spice (DRC clean, LVS match with 513 devices
+and 222 nets), but the benches of signoff/dipra.toml still simulate cpf's
+schematic (`signoff/pending`, row `layout`), and the drawn pump does not
+yet work as its schematic does. Its switch gate lines carry 181 to 400 fF of
+wiring each and its input lines 245 to 309 fF, which the drivers and the PFD
+were not sized for: at zero phase error the PFD's pulses reach the extracted
+pump at 0.58 V and legs 0 to 5 do not conduct, a dead zone (pump deck by
+hand, extracted layout, typ). The glitch bench on the extracted cpf gives
+no figure at any corner for that reason. The lock bench at typ on the
+extracted cpf still reads perr_pp 0.98 ps, ferr 3.17 ppm, no count error
+and no wrong pump sign (run lockx, extracted layout). Input buffers and a
+floor on the drivers' size, tried on copies, moved the schematic glitch at
+fast over 3 mV (`doc/notes/layout-cp.md`).
 
 ## Loop model
 

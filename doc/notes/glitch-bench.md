@@ -201,25 +201,26 @@ period after the old state's last, and a known-answer case with a 400 ps lead co
 
 ## Drawn cpf
 
-The earlier form of the bench read 70.7, 53.9 and 51.8 mV on the extracted cpf in
-`signoff/cpf.toml` (sign-off run of revision 46a3ce9, extracted layout). The extracted cpf has
-about 7400 capacitors and runs 4 to 6 times slower than the schematic, so the bench's time
-there is 60 minutes. Signoff maps the probed nets to the extracted netlist's names
-(`xdut.xpump_ntail`, `xdut.cz`) only while LVS matches. After the pump's rebuild the drawn pump
-no longer matches blocks/cp.spice, the extracted nets lose their names, and the deck quits at
-its first stop rather than run on errors.
+The extracted cpf has about 7,300 capacitors and runs 4 to 6 times slower than the
+schematic, so the bench's time there is 60 minutes. Signoff maps the probed nets to the
+extracted netlist's names (`xdut.xpump_ntail`, `xdut.xzero_on1`, `xdut.cz`) while LVS
+matches, which it does again since the pump was drawn anew.
 
-The deck also probes the array's on gates (`xdut.xzero.on1` to `on6`) for the switch times,
-and quits at its first stop when the extracted netlist lacks them. The present form ran once in
-`signoff/cpf.toml` at typ, on the layout as drawn and on a copy of
-revision 1a9fd9f with the pump before its rebuild, which that layout matches. It took 1850
-CPU-seconds (407 pulses, 4.5 CPU-seconds a pulse against 1.4 on the schematic) and gave no
-figure: the wide state at 0.3 V still carried -27.7 fC a period after 20 pulses, and at vmid
-the trim left -164 fC, so the measure failed as it should. With its two failure limits lifted
-by hand the same traces read 11.4 mV, the one-step at vdd - 0.3 V, with the one-step at 6.8 to
-11.4 mV, the hop at 1.1 to 1.6 mV, single steps within 2.6 mV and eight untrimmed moves. That
-reading is not a figure of the bench, because the untrimmed wide states break the old
-trajectory.
+On that drawing the bench gives no figure at any corner (signoff run of signoff/cpf.toml,
+extracted layout, 1715 s of wall time with the three corners side by side). The post
+stops at the first state whose trim did not converge, the wide state at 0.3 V:
+
+| Corner | Drift after 21 pulses, wide state, 0.3 V | Offset there | Nominal-state offset, 0.3 V / vmid / vdd - 0.3 V |
+|---|---|---|---|
+| typ | 244.9 fC a period | -121 ps | -379, -79, -79 ps |
+| slow | 148.8 fC | -147 ps | -500, -452, -452 ps |
+| fast | -22.8 fC | -68 ps | +77, -208, -179 ps |
+
+The schematic's trim settles the nominal state at +31 ps at every level (typ, same
+revision). The offsets on the drawn pump, up to the trim's limit of 500 ps at slow, come
+from its dead zone: at zero phase error legs 0 to 5 do not conduct, because the PFD's
+pulses and the small legs' drivers do not swing the drawn lines within a reset pulse
+(doc/notes/layout-cp.md, Extracted pump). The bench is right to fail there.
 
 ## Earlier form
 

@@ -21,16 +21,15 @@ Rows from the bottom:
 |---|---|
 | 1 | enable gates: one sg13g2_inv_1, six sg13g2_nand2_1 |
 | 2, 3 | enable inverters and pass gates, NMOS then PMOS |
-| 4, 5 | NMOS amplifier bias units (Xtn, Xrc, Xrd of each unit) and each leg's Xnp, Xnd |
-| 6, 7 | PMOS amplifier bias units (Xtp, Xra, Xrb) and each leg's Xpp, Xpu |
-| 8, 9 | rhigh, bias mirrors, matching amplifier, replica amplifier and class AB output, NMOS then PMOS |
-| 10, 11 | steering drivers of the seven legs, NMOS then PMOS |
-| 12, 13 | sink units, each Xno, Xsnk, Xnd2; replica sink in the middle of row 12 |
-| 14, 15 | source units, each Xpo, Xsrc, Xpd; replica source in the middle of row 14 |
+| 4, 5 | each leg's output segment of the replica amplifier (Xop, Xox, then Xoa, Xoy) with the pass and parking devices of its gates, NMOS then PMOS |
+| 6, 7 | rhigh (the replica's 20 kOhm and the two 2 kOhm gate resistors), bias lines, matching amplifier, the replica amplifier's fixed input stage and its always-on output, NMOS then PMOS |
+| 8, 9 | steering drivers of the seven legs, NMOS then PMOS |
+| 10, 11 | sink units, each Xno, Xsnk, Xnd2; replica sink in the middle of row 10 |
+| 12, 13 | source units, each Xpo, Xsrc, Xpd; replica source in the middle of row 12 |
 
 The drivers sit just below the unit rows, so the switch gate lines cross no other rows,
 and the unit rows are at the top, next to the out pin. The cap bank is to the right of the spine:
-a column of the four icp units, two columns of five reservoir units and the nbias cap,
+a column of the four icp units, two columns of six reservoir units and the nbias cap,
 each column joined on TopMetal1 and fed from a Metal3 line along the bottom. Their bottom
 plates are Metal5 plates per column, bridged, on vss. The replica coupling cap sits over
 the core directly on the out vertical.
@@ -60,54 +59,122 @@ capacitance only, so the IR drop in these lines does not show in any bench.
 ## Results
 
 All from one run of the pump cell alone (`signoff run --only drc,lvs,pex` on a
-configuration of kind analog with cp as its one cell, extracted layout):
+configuration of kind analog with cp as its one cell and blocks/cp.spice as its
+schematic, extracted layout):
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors (density and antenna rules not run) |
-| LVS | match, 395 devices and 177 nets after merging |
-| Area (cp.area_um2) | 372,594 um², 732.63 by 508.57 um |
-| Wiring (cp.wiring_fF) | 19,663 fF |
+| LVS | match, 417 devices and 193 nets after merging |
+| Area (cp.area_um2) | 357,770 um², 724.23 by 494.00 um |
+| Wiring (cp.wiring_fF) | 18,488 fF |
 
 Summed from the capacitors of the extracted netlist that touch each net, coupling
-included, out carries 571 fF of wiring, and the switch gate lines of leg 6 carry 391 fF
-(pon6) and 344 fF (non6). The drivers were sized on the devices alone. The out wiring
-adds to Cp, which has no cap_cmim left to trim.
+included, out carries 564 fF of wiring, which adds to Cp. The switch gate lines carry
+180 to 400 fF each, and their wiring hardly follows the leg's size, because every line
+runs from the driver rows along a channel to the spine, up the spine and along a unit
+row's channel:
 
-LVS refuses ideal elements, so the five wire estimates (Cw_dummy, Cw_icp, Cw_nbias,
-Cw_apbias, Cw_anbias, 110 fF in all) were taken out of blocks/cp.spice. The pump bench
-at typ (schematic) gave the same figures before and after:
+| Leg | Units | pon | pdum | non | ndum |
+|---|---|---|---|---|---|
+| 0 | 1 | 233 | 213 | 210 | 207 |
+| 1 | 1 | 217 | 201 | 198 | 181 |
+| 2 | 2 | 270 | 254 | 254 | 234 |
+| 3 | 4 | 301 | 289 | 277 | 263 |
+| 4 | 8 | 325 | 317 | 295 | 284 |
+| 5 | 16 | 358 | 350 | 319 | 311 |
+| 6 | 32 | 388 | 400 | 343 | 343 |
 
-| Figure | Before | After |
-|---|---|---|
-| pump.match_pct | 0.3548 | 0.3548 |
-| pump.dummy_dev_mv | 40.002 | 40.010 |
-| pump.enable_ns | 1.0397 | 1.0399 |
-| pump.enable_disturb_pct | 0.0767 | 0.0769 |
-| pump_pd_start (us) | 3.3252 | 3.3388 |
-| pump.qnet0_fc | -1.4578 | -1.4169 |
+(fF, from the cpf extraction of the same drawing.) A unit's switches put about 7 fF
+(source side) and 3.5 fF (sink side) of gate on their lines, so the wiring is 30 times
+the devices' load on legs 0 and 1 and about twice it on leg 6. The pump's four input
+lines carry 245 to 309 fF each (up 298, upb 245, dn 309, dnb 293), against 22 um of
+driver gate. The drivers were sized on the devices alone.
 
-## Extracted pump, first look
+LVS refuses ideal elements, so the estimated wire loads are not in blocks/cp.spice, and
+signoff/dipra.toml simulates the schematic without them.
 
-We ran the pump bench's deck by hand at typ with the cp subcircuit replaced by the
-extracted netlist of this drawing (capacitance only), everything else as the bench has
-it. The enable case reads device currents by their schematic names, which the extracted
-netlist doesn't have (the pump-enable-extracted row), so the deck stopped before its
-summary. The cases before it gave:
+## Extracted pump
+
+The figures below come from the drawing of this revision, extracted (capacitance only)
+through `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout
+(`layout = "build/gds/cpf.gds"`, `parasitics = "c"`), at typ.
+
+Pump bench: the cases that read device currents by their schematic names fail on the
+extracted netlist (pending row pump-enable-extracted), so the bench gives no summary; the
+measures that its log holds read as below. The schematic column is the same bench on the
+same revision (`signoff sim signoff/dipra.toml pump --corner typ`).
 
 | Figure, typ | Schematic | Extracted |
 |---|---|---|
-| Dummy-node excursion, wide state, vtune 0.3 V / vdd/2 / vdd - 0.3 V | 35.9, 39.1, 40.0 mV | 14.7, 14.2, 22.3 mV |
-| Supply current, state 0 and state 6 | 7.497, 10.417 mA | 7.497, 10.280 mA |
-| Net charge at zero phase error, states 0 to 6 (fC) | -1.4, -4.3, -7.9, -14.6, -9.6, -12.9, -22.9 | 0.0, 4.1, 4.6, 3.2, -4.7, 13.7, 846 |
+| Net charge a period at zero phase error, states 0 to 6 (fC) | -1.9, -3.7, -8.2, -18.5, -24.2, -28.8, -36.6 | 0.0, 0.8, -0.8, -0.7, -0.7, 0.4, 287.1 |
+| Dummy-node excursion, wide-state pulses, 0.3 V / vdd/2 / vdd - 0.3 V (mV) | 34.8, 35.3, 41.2 | 14.7, 10.9, 20.9 |
+| Supply current, states 0 and 6 (mA) | 7.30, 7.71 | 7.30, 7.63 |
 
-The wide state's 846 fC comes from the switch gate lines. With their capacitors taken
-out of the extracted netlist (everything else kept) the same run gave 0.0, 4.6, 5.5,
-5.1, 38.9, 126 and 51 fC. The drivers' slow-off and fast-on sizes were set on device
-loads, and 220 to 390 fF of line on each switch gate undoes that balance in the wide
-state. The drivers need sizing again on the extracted pump, and the model bench's net
-charge with them. Note that these net charges also move by a few fC with the time step
-(the pump-qnet-step row).
+The near-zero charges in states 0 to 5 are not a balance. A hand run of the bench's
+zero-phase case on the same extracted netlist (the deck's circuit with its own control
+section, 136 ns at reltol 1e-4, about 10 CPU-minutes) shows that the PFD's pulses reach the
+pump's inputs at 0.58 V (up) and 0.58 V (dn) instead of 1.2 V, and that leg 0's switch gate
+lines never cross a threshold: pon0 stays above 1.145 V and non0 below 0.026 V. The current
+into out peaks at 57 to 69 uA in states 0 to 5, under one unit's 100 uA, so none of legs 0 to 5
+conducts, and at 1.04 mA in state 6, against 6.4 mA. The
+drawn pump has a dead zone: it answers only a phase error long enough for the lines to
+swing. A run of the PFD alone with a lumped load on each output and a kit inv_8 behind it
+(typ, schematic) shows where that starts: its 0.38 ns pulse still reaches 1.10 V with 150
+fF on each output, 0.96 V with 200 fF and 0.73 V with 300 fF.
+
+Lock bench at typ on the same copy (run lockx): the settling run read perr_start 674.85 ps,
+perr_pp 0.98 ps and ferr 3.17 ppm (schematic 675, 1.25 and 4.04), and the ten periods on
+transistors, started 0.2 ns from lock in the nominal state, read count_err 0, sign_err 0 and
+24.87 mW. So the loop on the extracted cpf counts and corrects with the right sign. The
+ten-period measure reads the pump's charge from the filter voltages with Cp taken from the
+schematic's rz bench (0.56 pF plus the tune port), while the drawn cpf puts about 0.64 pF
+of wiring on vtune, so its charge figures are low by that share; only their signs are
+judged. The settling run took 4285 CPU-seconds against 1000 to 1300 on the schematic
+(doc/notes/lock-cpu-time.md), and the whole bench 100 CPU-minutes.
+
+The glitch bench on the extracted cpf (signoff/cpf.toml) gives no figure at any corner: see
+doc/notes/glitch-bench.md, Drawn cpf.
+
+## Driver attempts on the drawn lines
+
+None of these is in the project; each was a copy of this revision with the change named.
+
+1. Four kit inv_8 input buffers in the pump, each steering line made as the inverse of
+   its complement (upi from upb, upbi from up, and so on), so that the PFD drives one
+   buffer's input and the buffers drive the lines along the driver rows. With the buffers
+   in the enable-gate row at the bottom, the PFD's lines still ran the whole height of the
+   pump (214, 211, 235 and 213 fF) and the pulses reached 0.71 and 0.69 V. Next to the
+   ports at the top edge, in a row of their own, the lines fell to 133 to 151 fF and the
+   pulses reached 0.99 and 1.02 V, but leg 0 still did not switch (pon0 above 1.186 V),
+   because its driver, sized on 7 fF of switch gate, moves 233 fF of line too slowly for a
+   0.39 ns pulse. Schematic: glitch at fast 2.988 mV, pump net charge at typ -1.6 to -39.1
+   fC. DRC was clean and LVS matched in both places.
+2. The same buffers and a floor on each leg's driver size (k at least 3, where legs 0 to 2
+   had 0.6, leg 3 had 1 and leg 4 had 2). On the schematic the net charge at zero phase
+   error came to at most 14.3, 8.5 and 19.6 fC in any state at typ, slow and fast, so
+   pump_qnet_max would be met, but the glitch bench read 2.98, 2.65 and 3.04 mV: over 3 mV at
+   fast, where the present pump reads 2.98. Floors of 1.5 and 2 read 3.004 and 3.001 mV at
+   fast; the floor alone, without the buffers, 3.078 mV. With the enable inverters of legs
+   0 to 4 widened to leg 5's size as well, the glitch rose to 4.46 mV at typ and 3.23 at
+   fast. The worst move is the hop from state 0 to 6 at vdd - 0.3 V, where the joining legs
+   move the amplifier's input tail by 10 to 13 mV; with the widened enables it is the
+   one-step back from 6 to 0 at vdd - 0.3 V. The drawn form of that last copy, with the buffers in the
+   top row, still did not switch leg 0 at zero phase error: up reached 0.99 V, but pon0
+   stayed above 1.179 V (hand run of the zero-phase case, extracted, typ).
+3. A proxy for the drawn lines: the schematic with the extracted capacitance of each switch
+   gate and input line put on that line as a capacitor to vss (not for LVS). With the
+   present drivers it gave 0.0 fC in states 0 to 3, like the extraction; with the buffers
+   and a floor of 3, and 120 fF left on the PFD's side, it gave 19.2, 36.9, 80.5, 160.8,
+   296.2, 607.6 and 900.2 fC, in every state the charge of 140 to 200 ps of that state's
+   current, into vtune.
+
+A driver of this kind sized for its drawn line does not keep the schematic's timing,
+because the make-before-break overlap comes from deliberately slow off edges whose time
+follows the load. The third driver attempt of doc/notes/cp-driver-timing.md, with the overlap made by
+gate delays and strong final drivers, moved 6.2 fC for 400 fF on leg 6 and is the way on,
+once its loss of free-node gain is understood; its final drivers would need a floor for
+the small legs' 200 to 250 fF lines, and the input lines need the buffers of attempt 1.
 
 ## Failures met
 
@@ -133,19 +200,8 @@ stop 0.4 um short of the corners, and the Metal1 stays continuous.
 
 ## Open
 
-The out wiring against the Cp budget and the drivers' sizes against the switch gate
-wiring are not settled. Density and antenna rules are not run. A leg's
-current is still not brought out, so the pump deck's enable case can't read the move of
-the legs already on from an extracted cpf.
-
-## Net charge on the extracted pump
-
-The wide state's 846 fC came from slow switch edges on the drawn gate lines, made worse by
-the driver nodes' trips to the spine and by the load that the driver rows' input lines put
-on the PFD. A fix (driver nodes joined on Metal4 jogs, an inverter per input line at the
-spine end of the driver rows, the source side's slow off sized on the drawn line) gave
--9.8 fC in the wide state at typ on the extracted pump and kept every state within 42 fC at
-typ, slow and fast. It was not landed, and the change is not in the project,
-because the schematic, which lacks the drawn lines, then reads -342 fC in the wide
-state, and with that the model bench's sharing fit failed at typ and the hop took 6.24 us at
-slow. The drawn drivers must be done again with the extracted cpf in every bench.
+The drivers' sizes against the drawn switch gate and input lines (the dead zone above) and
+the out wiring against the Cp budget are not settled, and signoff/dipra.toml does not yet
+simulate the extracted cpf. Density and antenna rules are not run. A leg's current is still
+not brought out, so the pump deck's enable case can't read the move of the legs already on
+from an extracted cpf.

@@ -36,35 +36,37 @@ The coil is not part of cpf.
 
 ## Results
 
-These figures come from `signoff run signoff/cpf.toml --only drc,lvs,pex` on this revision, with cp as
-`layout/cp.py` draws it, and from the same run on the block without the pump:
+These figures come from `signoff run signoff/cpf.toml --only drc,lvs,pex` on the present drawing,
+with cp as `layout/cp.py` draws it, and from the same checks on the block without the pump:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | clean |
-| LVS | match, 485 devices and 206 nets on both sides |
-| pex | passes, cpf.wiring_fF = 21,307 |
-| Area of cpf | 740.8 x 704.4 um, cpf.area_um2 = 521,833, set by the pump cell |
-| DRC, LVS and pex of the block without the pump | clean, match with 99 devices and 38 nets |
-| Area without the pump | 221.5 x 171.3 um, 37,929 um2 |
+| LVS | match, 513 devices and 222 nets on both sides |
+| pex | passes, cpf.wiring_fF = 20,509 |
+| Area of cpf | 732.4 x 706.6 um, cpf.area_um2 = 517,550, set by the pump cell |
+| DRC, LVS and pex of the block without the pump | clean, match with 105 devices and 38 nets |
+| Area without the pump | 243.1 x 188.1 um, 45,714 um2 |
 
 The check without the pump draws the block with `klayout -zz -rd pump=no -rd output=FILE -rd
-top_name=cpf_nocp -r layout/cpf.py` and compares it with a copy of cpf.spice that leaves out Xpump.
+top_name=cpf_nocp -r layout/cpf.py` and compares it with a copy of cpf.spice that leaves out Xpump
+and the ports that only the pump uses (up, upb, dn, dnb, en_cp, icp).
 
 Extracted capacitance (capacitance only, from `signoff extract`), summed over every capacitor on the net:
 
 | Net | Block without the pump | cpf |
 |---|---|---|
-| vtune | 57 fF (49 fF of it to vss, under 0.6 fF to any switch gate) | 639 fF |
-| cz | 149 fF | 152 fF |
+| vtune | 69 fF (61 fF of it to vss, under 0.6 fF to any switch gate) | 643 fF |
+| cz | 193 fF | 197 fF |
 
-Most of vtune's wiring in cpf lies in the pump cell along its output line. With the drawn cpf in place
-of the schematic, the rz bench reads 1.463 pF for the capacitance that cpf puts on vtune (cp_cpf_pf,
-extracted, typ) against 0.470 pF on the schematic. That run was `signoff sim` on a copy of
-signoff/dipra.toml that gives cpf its layout, with a copy of the rz deck that includes rzarray and
-lfcaps itself, because the flat extracted cpf no longer defines them. The loop's Cp was planned at 1.0 pF including the oscillator's port (about 0.4 pF), so the
-drawn pump adds about 1 pF that the loop design does not yet carry. The same run took 123 CPU-s against
-32 on the schematic, because the extracted cpf holds about 7,500 capacitors.
+Most of vtune's wiring in cpf lies in the pump cell along its output line (564 fF on out in the
+pump alone). With the drawn cpf in place of the schematic, the rz bench reads 1.539 pF for the
+capacitance that cpf puts on vtune (cp_cpf_pf, extracted, typ, run rzx) against 0.470 pF on the
+schematic. That run was `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout,
+with a copy of the rz deck that includes rzarray and lfcaps itself, because the flat extracted cpf
+does not define them. The loop's Cp was planned at 1.0 pF including the oscillator's port (about 0.4 pF), so
+the drawn pump adds wiring that the loop design does not yet carry (pending rows layout-cp-out-wiring
+and cp-total).
 
 ## Schematic
 
