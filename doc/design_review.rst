@@ -325,9 +325,9 @@ part stands in ``signoff/pending``.
        ``dipra:spec:step_glitch``.
    * - L2
      - serious
-     - The drawn pump's switch gate lines carry 220 to 390 fF of wiring, so
-       on the extracted pump the wide state's net charge at zero phase
-       error is +846 fC at typ against -22.9 fC on the schematic.
+     - The drawn pump's switch gate lines carried 220 to 390 fF of wiring,
+       so on the extracted pump the wide state's net charge at zero phase
+       error was +846 fC at typ against -22.9 fC on the schematic.
      - Driver nodes on short jogs, input buffers at the driver rows and the
        slow off sized on the drawn line gave -9.8 fC extracted; not landed,
        since the schematic then read -342 fC and the model bench failed on
@@ -335,10 +335,10 @@ part stands in ``signoff/pending``.
      - Pending rows ``layout`` and ``cpf-wire-estimates``.
    * - L3
      - moderate
-     - The drawn cpf puts 1.46 pF on vtune against 0.47 pF on the
-       schematic, most of it along the pump's output line, on top of the
-       planned Cp of 1.0 pF.
-     - None yet; the output line's wiring fell from 1027 to 571 fF by
+     - The drawn cpf put 1.46 pF on vtune against 0.47 pF on the
+       schematic (1.54 pF on the present drawing), most of it along the
+       pump's output line, on top of the planned Cp of 1.0 pF.
+     - None yet; the output line's wiring fell from 1027 to 564 fF by
        feeding it from the middle of the unit rows.
      - ``rz`` bench on the extracted cpf (``cp_cpf_pf``, by hand); pending
        rows ``layout-cp-out-wiring`` and ``cp-total``.
@@ -383,7 +383,7 @@ part stands in ``signoff/pending``.
    * - F15
      - serious
      - The drivers' timing hangs on the switch gate lines, so the drawn
-       pump's wide state carries +846 fC a period at zero phase error.
+       pump's wide state carried +846 fC a period at zero phase error.
      - One make-before-break cell with a final driver local to each leg
        kept every state within 30 fC on the schematic, but moved the legs
        already on by up to 1.13 % at slow and moved the wide state's charge

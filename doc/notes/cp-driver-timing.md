@@ -187,5 +187,6 @@ The pump keeps its previous drivers. The third attempt met every row of the pump
 three corners, including the net charge at zero phase error, and it explained the enable
 disturbance of the first attempt, but its lower gain at a free tune node broke phase_margin and
 hop_time_stretch at slow, which the previous drivers meet. Why the make-before-break drivers
-lose free-node gain is the open question before this form can land. The drawn cpf still holds
-the pump from before its rebuild, so none of this is checked on an extracted layout.
+lose free-node gain is the open question before this form can land. None of these attempts
+was checked on an extracted layout; the drawing of the present pump and its dead zone are in
+doc/notes/layout-cp.md.

@@ -138,8 +138,16 @@ doc/notes/glitch-bench.md, Drawn cpf.
 
 ## Driver attempts on the drawn lines
 
-None of these is in the project; each was a copy of this revision with the change named.
+None of these is in the project. The first was made on the drawing of the pump before its
+rebuild; the others were copies of this revision with the change named.
 
+0. On the previous drawing the wide state carried +846 fC a period at zero phase error
+   (extracted, typ) against -22.9 fC on its schematic. Driver nodes joined on Metal4 jogs,
+   an inverter per input line at the spine end of the driver rows and the source side's
+   slow off sized on the drawn line gave -9.8 fC in the wide state at typ on the extracted
+   pump and kept every state within 42 fC at typ, slow and fast. It was not landed, because
+   the schematic, which lacks the drawn lines, then read -342 fC in the wide state, the
+   model bench's sharing fit failed at typ and the hop took 6.24 us at slow.
 1. Four kit inv_8 input buffers in the pump, each steering line made as the inverse of
    its complement (upi from upb, upbi from up, and so on), so that the PFD drives one
    buffer's input and the buffers drive the lines along the driver rows. With the buffers
