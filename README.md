@@ -90,7 +90,7 @@ that has not been run to its end.
 | One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.89 | model bench, model, same cases |
 | Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.8 | 48.1 | 35.3 | model bench, model with the free-node gain, not met at typ and fast |
 | Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.78 | 2.51 | 2.98 | glitch bench; the hop from 0 to 6 at vdd - 0.3 V at every corner |
-| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of this drawing (see Layout); not met: the trim at a free tune node does not converge on the drawn pump |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of revision 5889aa6 (see Layout); not met: the trim at a free tune node does not converge on the drawn pump |
 | Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -83.4 | -79.4 | -86.9 | spur bench |
 | Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.3 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |

@@ -1,5 +1,55 @@
 # CI time
 
+The whole `.ci/run` of revision 5889aa6, on a clean clone with an empty HOME
+and CI unset (signoff reads CI only to refuse --record, which the run does
+not use) on an 8-core machine with nothing else running, took 110.9
+minutes of wall time and 551 CPU-minutes (user 548.2, system 2.9, from
+`/usr/bin/time` around the run), over the 200 CPU-minute budget by 351 and
+within 10 minutes of CI's 120-minute limit. Both configurations ended
+SIGNOFF OPEN, with 35 of 46 spec items passed in signoff/dipra.toml and
+every figure in report.json equal, at the README's rounding, to the run of
+9a8104c that the README quotes. The revision draws the pump
+anew, so LVS of signoff/cpf.toml matches and its glitch bench runs on the
+extracted cpf at three corners for the first time since the pump's rebuild
+(no figure, 28 minutes of wall time after signoff/dipra.toml had ended).
+
+This machine is slower than the one of the earlier runs: the pfdmiss bench
+at typ alone on the idle machine after the run took 55.7 CPU-seconds against
+34.8 there, and under the run's full load every unchanged bench took about
+twice its earlier share. signoff/dipra.toml's spec group alone took 65
+minutes of wall time, and for its last part the agree bench at fast ran on
+its own.
+
+Shares, sampled once a second by run folder (541 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners | Revision 1913a66 |
+|---|---|---|---|---|---|
+| lock | 47.5 | 45.8 | 51.4 | 144.7 | 76.9 |
+| agree, transistor step at reltol 1e-4 | 29.4 | 34.7 | 44.5 | 108.7 | 54.9 |
+| glitch on the extracted cpf, signoff/cpf.toml | 27.9 | 24.3 | 26.4 | 78.6 | not run |
+| model | 10.8 | 10.6 | 11.2 | 32.6 | 15.6 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 32.2 | 16.6 |
+| spur, ten samples a corner | 9.3 | 8.6 | 11.0 | 28.9 | 15.8 |
+| osc | 8.7 | 8.5 | 8.8 | 26.0 | 12.1 |
+| pump | 7.4 | 7.1 | 7.7 | 22.2 | 11.7 |
+| glitch, schematic | 7.5 | 7.8 | 5.8 | 21.1 | 10.1 |
+| divider | 4.1 | 4.0 | 3.9 | 12.0 | 6.9 |
+| startup (-40 C and 100 C) | 3.1 | 3.2 | 3.1 | 9.3 | 3.7 |
+| bandtemp | 2.7 | 2.6 | 2.6 | 7.9 | 3.6 |
+| pfdmiss | 1.2 | 1.2 | 1.1 | 3.6 | 1.7 |
+| divider_top (slow at -40 C only) | | 2.7 | | 2.7 | 1.5 |
+| rz, with the rz fault's run | 0.8 | 0.9 | 0.9 | 5.0 | 2.7 |
+| build, unit tests, DRC, LVS, extraction, logic bench and faults | | | | 5.7 | 2.7 |
+
+The rows do not change in what they run except the glitch on the extracted
+cpf, which adds 78.6 CPU-minutes; the rest of the rise is the machine. The
+two configurations run one after the other, so the extracted glitch bench's
+three runs also add their whole time to the wall time, while the agree
+bench's tail leaves seven of the eight cores idle. The budget is missed either
+way (pending row `ci-cpu`).
+
+## Revision 1913a66
+
 The whole `.ci/run` of revision 1913a66, on a clean clone with an empty HOME
 and CI unset (signoff reads CI only to refuse --record, which the run does
 not use) on an 8-core machine with nothing else running, took 42.3

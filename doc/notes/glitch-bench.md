@@ -206,8 +206,8 @@ schematic, so the bench's time there is 60 minutes. Signoff maps the probed nets
 extracted netlist's names (`xdut.xpump_ntail`, `xdut.xzero_on1`, `xdut.cz`) while LVS
 matches, which it does again since the pump was drawn anew.
 
-On that drawing the bench gives no figure at any corner (signoff run of signoff/cpf.toml,
-extracted layout, 1715 s of wall time with the three corners side by side). The post
+On that drawing the bench gives no figure at any corner (signoff/cpf.toml in the CI run of
+revision 5889aa6, extracted layout, 1717 s of wall time with the three corners side by side). The post
 stops at the first state whose trim did not converge, the wide state at 0.3 V:
 
 | Corner | Drift after 21 pulses, wide state, 0.3 V | Offset there | Nominal-state offset, 0.3 V / vmid / vdd - 0.3 V |

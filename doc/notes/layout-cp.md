@@ -96,7 +96,7 @@ signoff/dipra.toml simulates the schematic without them.
 
 ## Extracted pump
 
-The figures below come from the drawing of this revision, extracted (capacitance only)
+The figures below come from the drawing of revision 5889aa6, extracted (capacitance only)
 through `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout
 (`layout = "build/gds/cpf.gds"`, `parasitics = "c"`), at typ.
 
@@ -139,7 +139,7 @@ doc/notes/glitch-bench.md, Drawn cpf.
 ## Driver attempts on the drawn lines
 
 None of these is in the project. The first was made on the drawing of the pump before its
-rebuild; the others were copies of this revision with the change named.
+rebuild; the others were copies of revision 5889aa6's files with the change named.
 
 0. On the previous drawing the wide state carried +846 fC a period at zero phase error
    (extracted, typ) against -22.9 fC on its schematic. Driver nodes joined on Metal4 jogs,
