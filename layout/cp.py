@@ -259,7 +259,7 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
         row.mos('gna%d' % k, e, 'vdd', 0.5)
         row.mos('gpy%d' % k, eb, 'py', max(1, n / 8))
         row.mos('gpy%d' % k, e, 'vdd', 0.5)
-        # 1.5625 um a unit, drawn 1.565 um for one unit, on the 5 nm grid
+        # 1.5625 um a unit, drawn 1.56 um for one unit, on the 5 nm grid (LVS allows 1 %)
         w = round(1.5625 * n / 0.005) * 0.005
         row.mos('dummy', 'gna%d' % k, 'vdd', w, ng=max(1, n // 4))
         row.mos('dummy', 'gpy%d' % k, 'vdd', w, ng=max(1, n // 4))
