@@ -119,8 +119,8 @@ lines never cross a threshold: pon0 stays above 1.145 V and non0 below 0.026 V. 
 into out peaks at 57 to 69 uA in states 0 to 5, under one unit's 100 uA, so none of legs 0 to 5
 conducts, and at 1.04 mA in state 6, against 6.4 mA. The
 drawn pump has a dead zone: it answers only a phase error long enough for the lines to
-swing. A run of the PFD alone with a lumped load on each output and a kit inv_8 behind it
-(typ, schematic) shows where that starts: its 0.38 ns pulse still reaches 1.10 V with 150
+swing. A hand run of the PFD alone with a lumped load on each output and a kit inv_8
+behind it (typ, schematic) shows where that starts: its 0.38 ns pulse still reaches 1.10 V with 150
 fF on each output, 0.96 V with 200 fF and 0.73 V with 300 fF.
 
 Lock bench at typ on the same copy (run lockx): the settling run read perr_start 674.85 ps,
@@ -128,9 +128,9 @@ perr_pp 0.98 ps and ferr 3.17 ppm (schematic 675, 1.25 and 4.04), and the ten pe
 transistors, started 0.2 ns from lock in the nominal state, read count_err 0, sign_err 0 and
 24.87 mW. So the loop on the extracted cpf counts and corrects with the right sign. The
 ten-period measure reads the pump's charge from the filter voltages with Cp taken from the
-schematic's rz bench (0.56 pF plus the tune port), while the drawn cpf puts about 0.64 pF
-of wiring on vtune, so its charge figures are low by that share; only their signs are
-judged. The settling run took 4285 CPU-seconds against 1000 to 1300 on the schematic
+schematic's rz bench (0.56 pF plus the tune port), while the rz bench reads 1.539 pF for
+what the drawn cpf puts on vtune against 0.470 pF on the schematic (doc/notes/layout-cpf.md),
+so its charge figures are low by about that difference; only their signs are judged. The settling run took 4285 CPU-seconds against 1000 to 1300 on the schematic
 (doc/notes/lock-cpu-time.md), and the whole bench 100 CPU-minutes.
 
 The glitch bench on the extracted cpf (signoff/cpf.toml) gives no figure at any corner: see
