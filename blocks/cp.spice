@@ -140,14 +140,23 @@ Xad anbias anbias vss vss cp_nmos w=10u l=0.5u ng=2
 Xae apbias anbias vss vss cp_nmos w=10u l=0.5u ng=2
 Xaf apbias apbias vdd vdd cp_pmos w=40u l=0.5u ng=4
 
+* steering input buffers, at the pump's top edge beside its input pins
+* Each drives the drawn line down to the seven drivers (about 150 fF of wiring and 25u of gate)
+* that the PFD's inv_4 could not swing in a 0.4 ns pulse. Each line is the inverse of its
+* complement, so the drivers keep their polarities.
+Xbup upi upb vdd vss sg13g2_inv_8
+Xbupb upbi up vdd vss sg13g2_inv_8
+Xbdn dni dnb vdd vss sg13g2_inv_8
+Xbdnb dnbi dn vdd vss sg13g2_inv_8
+
 * steering drivers
-Xdr0 vdd vss up upb dn dnb en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
-Xdr1 vdd vss up upb dn dnb en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
-Xdr2 vdd vss up upb dn dnb en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
-Xdr3 vdd vss up upb dn dnb en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
-Xdr4 vdd vss up upb dn dnb en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
-Xdr5 vdd vss up upb dn dnb en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
-Xdr6 vdd vss up upb dn dnb en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
+Xdr0 vdd vss upi upbi dni dnbi en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
+Xdr1 vdd vss upi upbi dni dnbi en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
+Xdr2 vdd vss upi upbi dni dnbi en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
+Xdr3 vdd vss upi upbi dni dnbi en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
+Xdr4 vdd vss upi upbi dni dnbi en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
+Xdr5 vdd vss upi upbi dni dnbi en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
+Xdr6 vdd vss upi upbi dni dnbi en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32
 
 * legs
 Xl0 vdd vss out dummy icp nbias en0 enb0 pon0 pdum0 non0 ndum0 na nx pa py cp_leg n=1

@@ -449,8 +449,9 @@ part stands in ``signoff/pending``.
      - ``divider_top`` rows at slow, -40 C.
    * - L4
      - serious
-     - Drawn pump no longer matched its schematic; its lines leave a dead
-       zone at zero phase error.
-     - Pump redrawn by the same script (LVS match); drivers not resized.
-     - signoff/cpf.toml LVS and ``switch_well_tie_on_vdd``; pending row
-       ``layout``.
+     - Drawn pump's lines (up to 400 fF) left a dead zone: no phase
+       control in the nominal state.
+     - Lines run straight from driver to units; kit inv_8 buffers drive the
+       steering lines; every leg now switches.
+     - signoff/cpf.toml LVS, ``switch_well_tie_on_vdd``, row
+       ``phase_step``; pending rows ``layout``, ``cpf:spec:step_glitch``.

@@ -1,5 +1,6 @@
 # Charge pump cp: kit PCells and standard cells, straight wires in rows, channels and a spine
 import os
+import re
 
 import pya
 
@@ -21,6 +22,28 @@ SPINE_WIDE = {'dummy': 3.0, 'out': 3.0}
 # an empty slot either side keeps out's coupling to its neighbours down
 SPACERS = {'out': 2}
 LEGS = [1, 1, 2, 4, 8, 16, 32]
+# input buffers left to right, input pin and the line it drives (the inverse of its complement)
+BUFFERS = [('up', 'upbi'), ('dn', 'dnbi'), ('upb', 'upi'), ('dnb', 'dni')]
+BUFFER_ROW = 13
+# per-leg groups left to right: the single-unit legs in the middle, nearest the array's centre
+ORDER = [6, 4, 2, 0, 1, 3, 5]
+# rows whose contents are centred on the unit rows' centre: the enable gates and inverters, the
+# output segments and the drivers, so that each leg's lines run straight up to its units
+CENTRED = {0, 1, 2, 3, 4, 7, 8}
+# nets that take a Metal4 vertical of their own beside their devices instead of the spine: the
+# drivers' inner nodes, the switch gate lines, the leg enables and the steering inputs; each
+# carried 110 to 460 fF through the spine, which the drivers were not sized for
+LOCAL = re.compile(r'^(a[1-4]_\d|pon\d|pdum\d|non\d|ndum\d|en\d|enb\d|enbe\d|'
+                   r'up|upb|dn|dnb|upi|upbi|dni|dnbi)$')
+# the steering inputs come down from the top edge straight onto their buffers, right of the
+# replica's coupling cap
+INPUTS = ['up', 'dn', 'upb', 'dnb']
+# The buffered lines run down to the drivers just right of out, side by side where they swing
+# together (upi and dni, upbi and dnbi), with a wider space between the two pairs, which
+# swing apart. Beside its complement a line carried about 39 fF of coupling, which a pulse
+# sees twice.
+LINE_OFFSET = {'upi': 3.0, 'dni': 3.5, 'upbi': 4.5, 'dnbi': 5.0}
+LOCAL_PITCH = 0.5
 
 # common-centroid order of the unit slots, both unit rows alike around the centre pair
 HALF = [6, 5, 6, 4, 6, 5, 6, 3, 6, 5, 6, 4, 6, 5, 6]
@@ -201,13 +224,15 @@ def unit_slots():
     return rows
 
 
-def build_rows(dr, x0, std_lib, channels, right=0.0):
+def build_rows(dr, x0, std_lib, channels, right=0.0, offsets=None):
     rows = []
     y = 13.0
+    offsets = offsets or {}
 
     def new(kind):
         row = Row(dr, kind, x0, y)
         rows.append(row)
+        row.gap(offsets.get(len(rows) - 1, 0.0))
         return row
 
     def close(row):
@@ -220,20 +245,22 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
     row = new('std')
     inv = std_lib['sg13g2_inv_1']
     nand = std_lib['sg13g2_nand2_1']
-    row.std(inv, [('en_cp', 0.4675, 1.685), ('enbe0', 0.97, 1.69)])
-    for k in range(1, 7):
-        row.std(nand, [('bw%d' % k, 0.475, 1.685), ('en_cp', 1.435, 1.685), ('enbe%d' % k, 0.96, 2.3)])
+    for k in ORDER:
+        if k == 0:
+            row.std(inv, [('en_cp', 0.4675, 1.685), ('enbe0', 0.97, 1.69)])
+        else:
+            row.std(nand, [('bw%d' % k, 0.475, 1.685), ('en_cp', 1.435, 1.685), ('enbe%d' % k, 0.96, 2.3)])
     close(row)
 
     # enable inverters and pass gates, NMOS then PMOS
     row = new('n')
-    for k in range(7):
+    for k in ORDER:
         s = 2.0 if k == 6 else (1.0 if k == 5 else 0.5)
         row.mos('en%d' % k, 'enbe%d' % k, 'vss', s)
         row.mos('enbe%d' % k, 'vdd', 'enb%d' % k, s)
     close(row)
     row = new('p')
-    for k in range(7):
+    for k in ORDER:
         s = 4.0 if k == 6 else (2.0 if k == 5 else 1.0)
         row.mos('en%d' % k, 'enbe%d' % k, 'vdd', s)
         row.mos('enbe%d' % k, 'vss', 'enb%d' % k, s)
@@ -243,7 +270,8 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
 
     # output segments of the replica amplifier, one a leg, with the gates that park them
     row = new('n')
-    for k, n in enumerate(LEGS):
+    for k in ORDER:
+        n = LEGS[k]
         e, eb = 'en%d' % k, 'enb%d' % k
         row.mos('gpa%d' % k, e, 'pa', max(1, n / 8))
         row.mos('gpa%d' % k, eb, 'vss', 0.5)
@@ -253,7 +281,8 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
         row.mos('dummy', 'gnx%d' % k, 'vss', 0.625 * n, ng=max(1, n // 8))
     close(row)
     row = new('p')
-    for k, n in enumerate(LEGS):
+    for k in ORDER:
+        n = LEGS[k]
         e, eb = 'en%d' % k, 'enb%d' % k
         row.mos('gna%d' % k, eb, 'na', max(1, n / 8))
         row.mos('gna%d' % k, e, 'vdd', 0.5)
@@ -318,39 +347,39 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
     close(row)
     # drivers
     row = new('n')
-    for k, n in enumerate(LEGS):
-        f = max(0.6, n / 4)
+    for k in ORDER:
+        f = max(0.6, LEGS[k] / 4)
         e, eb = 'en%d' % k, 'enb%d' % k
         a1, a2, a3, a4 = ['a%d_%d' % (i, k) for i in range(1, 5)]
-        row.mos(a1, 'upb', 'vss', max(0.15, 0.15 * f))
+        row.mos(a1, 'upbi', 'vss', max(0.15, 0.15 * f))
         row.mos(a1, eb, 'vss', max(0.15, 0.15 * f))
         row.mos('pon%d' % k, a1, 'vss', 1.2 * f)
-        row.mos(a2, 'up', 'y2_%d' % k, 0.3 * f)
+        row.mos(a2, 'upi', 'y2_%d' % k, 0.3 * f)
         row.mos('y2_%d' % k, e, 'vss', 0.3 * f)
         row.mos('pdum%d' % k, a2, 'vss', 1.2 * f)
-        row.mos(a3, 'dn', 'y3_%d' % k, 1.2 * f)
+        row.mos(a3, 'dni', 'y3_%d' % k, 1.2 * f)
         row.mos('y3_%d' % k, e, 'vss', 1.2 * f)
         row.mos('non%d' % k, a3, 'vss', max(0.15, 0.15 * f))
-        row.mos(a4, 'dnb', 'vss', 0.6 * f)
+        row.mos(a4, 'dnbi', 'vss', 0.6 * f)
         row.mos(a4, eb, 'vss', 0.6 * f)
         row.mos('ndum%d' % k, a4, 'vss', max(0.15, 0.15 * f))
         row.gap(1.0)
     close(row)
     row = new('p')
-    for k, n in enumerate(LEGS):
-        f = max(0.6, n / 4)
+    for k in ORDER:
+        f = max(0.6, LEGS[k] / 4)
         e, eb = 'en%d' % k, 'enb%d' % k
         a1, a2, a3, a4 = ['a%d_%d' % (i, k) for i in range(1, 5)]
-        row.mos(a1, 'upb', 'x1_%d' % k, 2 * f)
+        row.mos(a1, 'upbi', 'x1_%d' % k, 2 * f)
         row.mos('x1_%d' % k, eb, 'vdd', 2 * f)
         row.mos('pon%d' % k, a1, 'vdd', 0.6 * f)
-        row.mos(a2, 'up', 'vdd', 1 * f)
+        row.mos(a2, 'upi', 'vdd', 1 * f)
         row.mos(a2, e, 'vdd', 1 * f)
         row.mos('pdum%d' % k, a2, 'vdd', 0.4 * f)
-        row.mos(a3, 'dn', 'vdd', 0.3 * f)
+        row.mos(a3, 'dni', 'vdd', 0.3 * f)
         row.mos(a3, e, 'vdd', 0.3 * f)
         row.mos('non%d' % k, a3, 'vdd', 1.2 * f)
-        row.mos(a4, 'dnb', 'x4_%d' % k, 0.6 * f)
+        row.mos(a4, 'dnbi', 'x4_%d' % k, 0.6 * f)
         row.mos('x4_%d' % k, eb, 'vdd', 0.6 * f)
         row.mos('ndum%d' % k, a4, 'vdd', 1.2 * f)
         row.gap(1.0)
@@ -398,6 +427,13 @@ def build_rows(dr, x0, std_lib, channels, right=0.0):
         row.mos('vdd', 'vdd', 'vdd', 40.0, 0.5, ng=4)
         close(row)
 
+    # steering input buffers at the top edge, each under its input pin
+    row = new('std')
+    inv8 = std_lib['sg13g2_inv_8']
+    for inp, out in BUFFERS:
+        row.std(inv8, [(inp, 1.65, 1.70), (out, 3.905, 1.69)])
+    close(row)
+
     return rows, y
 
 
@@ -444,7 +480,7 @@ def plan_spine(rows, x0):
     for i, r in enumerate(rows):
         for net, _, _ in r.terminals:
             rows_of.setdefault(net, set()).add(i)
-    spine = [n for n in sorted(rows_of) if n not in ('vdd', 'vss', 'out')
+    spine = [n for n in sorted(rows_of) if n not in ('vdd', 'vss', 'out') and not LOCAL.match(n)
              and (len(rows_of[n]) > 1 or n in PORTS)]
     for net in ('repc', 'dummy', 'icp', 'nbias'):
         if net not in spine:
@@ -462,7 +498,62 @@ def plan_spine(rows, x0):
     return core_right, spine, spine_x, x + 1.0
 
 
-def plan_channel(row, spine_x, core_right):
+def strap_list(x0, core_right):
+    straps = []
+    xs = x0 + 3.0
+    while xs < core_right - 2.0:
+        straps.append((xs, 'vss' if len(straps) % 2 == 0 else 'vdd'))
+        xs += 20.0
+    return straps
+
+
+def plan_local(rows, x0, core_right, x_out):
+    """A Metal4 slot for each local net that leaves its row, nearest the mean of its terminals."""
+    rows_of, xs_of = {}, {}
+    for i, r in enumerate(rows):
+        for net, xt, _ in r.terminals:
+            if LOCAL.match(net):
+                rows_of.setdefault(net, set()).add(i)
+                xs_of.setdefault(net, []).append(xt)
+    straps = [xs for xs, _ in strap_list(x0, core_right)]
+
+    def free(x):
+        # clear of the straps, of the out vertical and of the coupling cap's vias on it
+        return (all(abs(x - xs) >= 1.5 for xs in straps) and abs(x - x_out) >= 2.2
+                and x0 + 1.5 <= x <= core_right - 1.5)
+
+    taken = set()
+    local_x = {}
+    wanted = []
+    for net in sorted(rows_of):
+        if len(rows_of[net]) < 2 and net not in PORTS:
+            continue
+        if net in LINE_OFFSET:
+            want = x_out + LINE_OFFSET[net]
+        else:
+            want = sum(xs_of[net]) / len(xs_of[net])
+        wanted.append((net, want))
+    # the inputs first, a slot apart, since cpf lands a via stack on each at its own track,
+    # then the buffered lines in their order
+    lines = list(LINE_OFFSET)
+    wanted.sort(key=lambda t: (t[0] not in INPUTS, lines.index(t[0]) if t[0] in lines else 9))
+    for net, want in wanted:
+        base = round(want / LOCAL_PITCH)
+        for step in range(4000):
+            slot = base + (step + 1) // 2 * (1 if step % 2 else -1)
+            if slot not in taken and free(slot * LOCAL_PITCH):
+                taken.add(slot)
+                if net in INPUTS:
+                    taken.update((slot - 1, slot + 1))
+                local_x[net] = slot * LOCAL_PITCH
+                break
+        else:
+            raise RuntimeError('no Metal4 slot for %s' % net)
+    return local_x
+
+
+def plan_channel(row, spine_x, core_right, local_x=None):
+    local_x = local_x or {}
     nets = {}
     for net, xt, yt in row.terminals:
         nets.setdefault(net, []).append((xt, yt))
@@ -474,6 +565,8 @@ def plan_channel(row, spine_x, core_right):
             xl, xr = row.x0, core_right
         elif net == 'out':
             xl, xr = min(xl, spine_x[net]), max(xr, spine_x[net])
+        elif net in local_x:
+            xl, xr = min(xl, local_x[net]), max(xr, local_x[net])
         elif net in spine_x:
             xr = spine_x[net] + max(0.0, SPINE_WIDE.get(net, 0.2) / 2 - 0.15)
         intervals.append((net, xl, xr))
@@ -482,35 +575,50 @@ def plan_channel(row, spine_x, core_right):
 
 
 def draw_cp(layout):
-    std_lib = standard_cells(layout, ['sg13g2_inv_1', 'sg13g2_nand2_1'])
+    std_lib = standard_cells(layout, ['sg13g2_inv_1', 'sg13g2_nand2_1', 'sg13g2_inv_8'])
     x0 = 6.0
 
-    # a scratch pass finds each channel's track count, so that rows can be spaced
+    # a scratch pass finds the unit rows' centre, on which the per-leg rows are centred
     scratch = layout.create_cell('cp_scratch')
     rows, _ = build_rows(Drawer(layout, scratch), x0, std_lib, {})
+    units = rows[9]
+    centre = (units.x0 + 1.0 + units.cursor) / 2
+    offsets = {i: centre - x0 - 1.0 - (rows[i].cursor - x0 - 1.0) / 2 for i in CENTRED}
+    # the buffers start right of the replica's coupling cap (25 um square on out)
+    x_out = plan_spine(rows, x0)[2]['out']
+    offsets[BUFFER_ROW] = x_out + 13.0 - x0 - 1.0
+    if min(offsets.values()) < 0:
+        raise RuntimeError('a centred row is wider than the unit rows')
+    layout.delete_cell(scratch.cell_index())
+
+    # a second scratch pass finds each channel's track count, so that rows can be spaced
+    scratch = layout.create_cell('cp_scratch')
+    rows, _ = build_rows(Drawer(layout, scratch), x0, std_lib, {}, offsets=offsets)
     core_right, spine, spine_x, spine_right = plan_spine(rows, x0)
-    channels = {i: plan_channel(r, spine_x, core_right)[1] for i, r in enumerate(rows)}
+    local_x = plan_local(rows, x0, core_right, spine_x['out'])
+    channels = {i: plan_channel(r, spine_x, core_right, local_x)[1] for i, r in enumerate(rows)}
     layout.delete_cell(scratch.cell_index())
 
     cell = layout.create_cell('cp')
     dr = Drawer(layout, cell)
-    rows, _ = build_rows(dr, x0, std_lib, channels, core_right)
+    rows, _ = build_rows(dr, x0, std_lib, channels, core_right, offsets)
     core_right, spine, spine_x, spine_right = plan_spine(rows, x0)
+    local_x = plan_local(rows, x0, core_right, spine_x['out'])
     spine_span = {n: [] for n in spine + ['out']}
+    local_span = {n: [] for n in local_x}
 
     # power straps over the core, alternating
-    straps = []
-    xs = x0 + 3.0
-    while xs < core_right - 2.0:
-        straps.append((xs, 'vss' if len(straps) % 2 == 0 else 'vdd'))
-        xs += 20.0
+    straps = strap_list(x0, core_right)
 
     # channels
     for r in rows:
-        (nets, intervals, where), count = plan_channel(r, spine_x, core_right)
+        (nets, intervals, where), count = plan_channel(r, spine_x, core_right, local_x)
         for net, xl, xr in intervals:
             yt = r.channel + where[net] * TRACK_PITCH
             width = WIDE.get(net, 0.2)
+            if xr - xl < 0.5:
+                # a stub straight up to its vertical still needs the Metal3 minimum area
+                xl, xr = (xl + xr) / 2 - 0.25, (xl + xr) / 2 + 0.25
             dr.hline('m3', yt, xl, xr, width)
             for xp, yp in nets[net]:
                 dr.via('v1', xp, yp)
@@ -520,6 +628,9 @@ def draw_cp(layout):
                 for xs, pol in straps:
                     if pol == net:
                         dr.via('v3', xs, yt)
+            elif net in local_x:
+                dr.via('v3', local_x[net], yt)
+                local_span[net].append(yt)
             elif net in spine_x:
                 if width > 0.2 and SPINE_WIDE.get(net, 0.2) > 0.2:
                     reach = min(width, SPINE_WIDE.get(net, 0.2)) / 2
@@ -590,6 +701,14 @@ def draw_cp(layout):
             pad = width / 2 if width > 0.2 else 0.0
             high = max(ys) if net in PORTS else max(ys) + pad
             dr.vline('m4', spine_x[net], min(ys) - pad, high, width)
+
+    # local verticals; the steering inputs reach the top edge as ports
+    for net, x in local_x.items():
+        ys = local_span[net]
+        if net in PORTS:
+            ys = ys + [top - 0.15]
+            dr.label('m4', net, x, top - 0.5, x - 0.1, top - 1.0, x + 0.1, top)
+        dr.vline('m4', x, min(ys), max(ys) if net not in PORTS else top - 0.15)
     return cell
 
 

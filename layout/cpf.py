@@ -617,6 +617,14 @@ for net in sorted(count):
 for net in PORTS:
     if net not in spine_nets:
         spine_nets.append(net)
+# The steering inputs side by side as up, dn, en_cp, upb, dnb: neighbours that swing together,
+# and the one pair that swings apart (dn and upb) kept apart by a line that holds still.
+# Beside its complement each carried about 39 fF of coupling, which a pulse sees twice.
+steering = ["up", "dn", "en_cp", "upb", "dnb"]
+if all(net in spine_nets for net in steering):
+    at = min(spine_nets.index(net) for net in steering)
+    spine_nets = [net for net in spine_nets if net not in steering]
+    spine_nets[at:at] = steering
 
 x_spine = max(p[1] for c in channels if c.name != "pump" for p in c.pins) + 2.0
 if spine_slot is not None:

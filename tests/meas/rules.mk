@@ -54,3 +54,11 @@ TEST_PARTS += test-divider-top-meas
 
 test-divider-top-meas:
 	bash tests/meas/test_divider_top_meas.sh benches/divider_top_meas.ctl
+
+# known-answer tests of the phasestep bench's measure
+TEST_PARTS += test-phasestep-meas
+
+.PHONY: test-phasestep-meas
+
+test-phasestep-meas:
+	bash tests/meas/test_phasestep_meas.sh benches/phasestep_meas.ctl

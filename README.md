@@ -42,8 +42,8 @@ event-driven C++ program around the Verilated logic.
 All figures are from the sign-off run of revision 9a8104c (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
-netlists except the row marked extracted layout, which is the glitch bench on
-the drawn cpf in signoff/cpf.toml. The last column names the bench: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C
+netlists except the rows marked extracted layout, which are the glitch and
+phase-step benches on the drawn cpf in signoff/cpf.toml. The last column names the bench: typ is tt, 1.2 V, 27 C; slow is ss, 1.14 V, 100 C
 with high-R and high-C passives; fast is ff, 1.26 V, -40 C with low-R and
 low-C passives. Rows marked "model" are
 loop-model figures on block parameters that the model bench measured on the
@@ -90,7 +90,8 @@ that has not been run to its end.
 | One-step hop (`model.hop_onestep_us`) | printed | 4.50 | 5.54 | 4.89 | model bench, model, same cases |
 | Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 41.8 | 48.1 | 35.3 | model bench, model with the free-node gain, not met at typ and fast |
 | Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.78 | 2.51 | 2.98 | glitch bench; the hop from 0 to 6 at vdd - 0.3 V at every corner |
-| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of revision 5889aa6 (see Layout); not met: the trim at a free tune node does not converge on the drawn pump |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, runs xg2, xg2_slow and xg2_fast (see Layout); not met: states on the drawn pump do not settle within 20 pulses |
+| Phase step taken out in the nominal state, drawn cpf (`phasestep.rest_gap_ps`, signoff/cpf.toml) | at most 10 ps (ours) | 9.1 | | | phasestep bench, extracted layout, run psx2 |
 | Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -83.4 | -79.4 | -86.9 | spur bench |
 | Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.1 | 20.5 | 20.3 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
@@ -207,25 +208,26 @@ rows of 32 in a common-centroid order with the replica at the centre, each
 switch next to its own source or sink; the Rz branches, their switches and
 dummies sit together beside the pump's output, the taps' capacitors in a
 row above the array's inverters, and Cz is four cap_cmim units
-(`doc/notes/layout-cp.md`, `doc/notes/layout-cpf.md`). The block is
-732.4 by 706.6 um (cpf.area_um2 = 517,550, extracted layout), set by the
-pump cell, and its extraction holds 20,509 fF of wiring (cpf.wiring_fF).
+(`doc/notes/layout-cp.md`, `doc/notes/layout-cpf.md`). Each leg's enable,
+driver and switch lines run straight up from its group to its units, and
+four kit inv_8 at the pump's top edge take the PFD's lines and drive the
+steering lines to the drivers. The block is 675.7 by 706.6 um
+(cpf.area_um2 = 477,484, extracted layout), set by the pump cell, and its
+extraction holds 12,258 fF of wiring (cpf.wiring_fF).
 
 ![cpf layout](doc/plots/layout.png)
 
-The drawing matches blocks/cpf.spice (DRC clean, LVS match with 513 devices
-and 222 nets), but the benches of signoff/dipra.toml still simulate cpf's
-schematic (`signoff/pending`, row `layout`), and the drawn pump does not
-yet work as its schematic does. Its switch gate lines carry 181 to 400 fF of
-wiring each and its input lines 245 to 309 fF, which the drivers and the PFD
-were not sized for: at zero phase error the PFD's pulses reach the extracted
-pump at 0.58 V and legs 0 to 5 do not conduct, a dead zone (pump deck by
-hand, extracted layout, typ). The glitch bench on the extracted cpf gives
-no figure at any corner for that reason. The lock bench at typ on the
-extracted cpf still reads perr_pp 0.98 ps, ferr 3.17 ppm, no count error
-and no wrong pump sign (run lockx, extracted layout). Input buffers and a
-floor on the drivers' size, tried on copies, moved the schematic glitch at
-fast over 3 mV (`doc/notes/layout-cp.md`).
+The drawing matches blocks/cpf.spice (DRC clean, LVS match with 521 devices
+and 226 nets), but the benches of signoff/dipra.toml still simulate cpf's
+schematic (`signoff/pending`, row `layout`). On the drawn block every leg
+switches on the PFD's pulse at zero phase error (switch gate lines 24 to 305
+fF, the PFD's lines 51 to 57 fF; hand runs, extracted layout, typ), and
+in the nominal state a closed loop on it takes out a 300 ps reference step either way: runs started 300 ps late and early rest 9.1 ps apart after 2 us (phasestep bench, extracted layout, typ, run psx2; 598.8 ps apart on the drawing of revision 5889aa6). The drivers' slow-off edges still follow the drawn lines,
+so the drawn pump's net charge at zero phase error reads -22.8 to +204.5 fC
+from state to state (pump bench, extracted layout, typ) against -1.6 to
+-39.1 fC on the schematic, and the glitch bench on the extracted cpf gives
+no figure: its trims converge, but some states still move vtune by about
+1 mV a period after 20 pulses (`doc/notes/glitch-bench.md`, Drawn cpf).
 
 ## Loop model
 
@@ -252,7 +254,7 @@ closes the Verilated logic around the model in twelve self-checking cases.
 | Unit tests of the logic, the model and the measurement code | `make test` |
 | One bench at one corner | `signoff sim signoff/dipra.toml BENCH --corner typ` |
 | Draw cpf (build/gds/cpf.gds) | `make layout` |
-| DRC, LVS, extraction and the glitch row of the drawn cpf | `signoff run signoff/cpf.toml` |
+| DRC, LVS, extraction, the glitch row and the phase-step check of the drawn cpf | `signoff run signoff/cpf.toml` |
 | Each block's shortest bench at the crossed corners | `make crossings` |
 | Hop plot from the model | `make hop-plot` |
 | Behavioural loop at the planned numbers | `make behav` |

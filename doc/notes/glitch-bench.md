@@ -206,21 +206,28 @@ schematic, so the bench's time there is 60 minutes. Signoff maps the probed nets
 extracted netlist's names (`xdut.xpump_ntail`, `xdut.xzero_on1`, `xdut.cz`) while LVS
 matches, which it does again since the pump was drawn anew.
 
-On that drawing the bench gives no figure at any corner (signoff/cpf.toml in the CI run of
-revision 5889aa6, extracted layout, 1717 s of wall time with the three corners side by side). The post
-stops at the first state whose trim did not converge, the wide state at 0.3 V:
+On the present drawing (local lines and steering buffers, doc/notes/layout-cp.md) the bench
+still gives no figure at any corner (`signoff sim signoff/cpf.toml glitch` at typ, slow and
+fast, runs xg2, xg2_slow and xg2_fast, extracted layout). Every state's trim now converges
+(42 of 42 visits at each corner within 10 fC a period), but 11, 13 and 9 visits at typ,
+slow and fast reach 20 pulses with vtune still stepping 0.3 mV or more a period, and the post
+stops at the first state whose last period moved over 1 mV:
 
-| Corner | Drift after 21 pulses, wide state, 0.3 V | Offset there | Nominal-state offset, 0.3 V / vmid / vdd - 0.3 V |
-|---|---|---|---|
-| typ | 244.9 fC a period | -121 ps | -379, -79, -79 ps |
-| slow | 148.8 fC | -147 ps | -500, -452, -452 ps |
-| fast | -22.8 fC | -68 ps | +77, -208, -179 ps |
+| Corner | First unsettled move | Nominal-state offset, 0.3 V / vmid / vdd - 0.3 V |
+|---|---|---|
+| typ | level 2 (vmid) state 6, -1.016 mV before move 14 | +193, +162, +71 ps |
+| slow | level 2 state 0, +1.352 mV before move 15 | +350, +297, +229 ps |
+| fast | level 2 state 3, -1.053 mV before move 18 | +122, +91, +62 ps |
 
-The schematic's trim settles the nominal state at +31 ps at every level (typ, same
-revision). The offsets on the drawn pump, up to the trim's limit of 500 ps at slow, come
-from its dead zone: at zero phase error legs 0 to 5 do not conduct, because the PFD's
-pulses and the small legs' drivers do not swing the drawn lines within a reset pulse
-(doc/notes/layout-cp.md, Extracted pump). The bench is right to fail there.
+The schematic's trim settles the nominal state at +31 ps at every level (typ). The drawn
+pump needs up to lead because its states deliver 23 to 31 fC more down than up charge a
+period at zero phase error in states 0 to 3 (pump bench, extracted layout, doc/notes/
+layout-cp.md). Why vtune keeps stepping by about 1 mV (about 1 fC on Cp) a period at a
+trimmed offset on the drawn pump has not been traced.
+
+On the drawing of revision 5889aa6 the trim itself did not converge: the wide state at 0.3 V
+carried 244.9, 148.8 and -22.8 fC a period after 21 pulses at typ, slow and fast (CI run of
+that revision), because legs 0 to 5 did not conduct at zero phase error.
 
 ## Earlier form
 

@@ -2,14 +2,17 @@
 
 The pump is drawn by `draw_cp` in layout/cp.py, which layout/cpf.py calls. Every
 transistor, the rhigh resistor and every cap_cmim is a kit PCell (SG13_dev), and the
-enable gates are the kit's sg13g2_inv_1 and sg13g2_nand2_1 copied from its GDS. The
+enable gates and input buffers are the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_inv_8
+copied from its GDS. The
 script draws only straight wires. Devices sit in rows above a supply rail that carries
 the row's tie (ptap1 under NMOS, ntap1 in the row's n-well under PMOS). Each device
 takes its sources down to a Metal1 bar, its drains up to another, and its gates to a
 contact on its left. Every terminal that is not the row's supply goes up on Metal2 to a
-Metal3 track in the channel above the row. Nets that leave their row continue on Metal4
-verticals in a spine to the right of the core, and the ports are those verticals where
-they reach the top edge. Power comes from Metal4 straps every 20 um over the core,
+Metal3 track in the channel above the row. The drivers' inner nodes, the switch gate lines,
+the leg enables and the steering lines that leave their row continue on a Metal4 vertical
+of their own beside their devices, in a slot clear of the power straps and of out; the
+other nets that leave their row continue on Metal4 verticals in a spine to the right of the
+core. The ports are the verticals where they reach the top edge. Power comes from Metal4 straps every 20 um over the core,
 alternately vss and vdd, with via stacks down to every rail. A p+ substrate ring and an
 n-well ring run around the whole cell.
 
@@ -26,9 +29,16 @@ Rows from the bottom:
 | 8, 9 | steering drivers of the seven legs, NMOS then PMOS |
 | 10, 11 | sink units, each Xno, Xsnk, Xnd2; replica sink in the middle of row 10 |
 | 12, 13 | source units, each Xpo, Xsrc, Xpd; replica source in the middle of row 12 |
+| 14 | the four sg13g2_inv_8 steering buffers, each under its input pin |
 
-The drivers sit just below the unit rows, so the switch gate lines cross no other rows,
-and the unit rows are at the top, next to the out pin. The cap bank is to the right of the spine:
+Rows 1 to 5, 8 and 9 hold one group a leg, in the order 6, 4, 2, 0, 1, 3, 5 from the
+left, and each is centred on the unit rows' centre, so a leg's enable, driver and switch
+lines run straight up from its group to its units, and the single-unit legs, whose units
+sit at the centre, have the shortest lines. The drivers sit just below the unit rows, so
+the switch gate lines cross no other rows. The steering buffers sit at the top edge right
+of the replica's coupling cap, so the PFD's lines end there; the four buffered lines run
+down to the drivers on verticals just right of out, upi beside dni and upbi beside dnbi,
+with a wider space between the two pairs, which swing apart. The cap bank is to the right of the spine:
 a column of the four icp units, two columns of six reservoir units and the nbias cap,
 each column joined on TopMetal1 and fed from a Metal3 line along the bottom. Their bottom
 plates are Metal5 plates per column, bridged, on vss. The replica coupling cap sits over
@@ -58,88 +68,96 @@ capacitance only, so the IR drop in these lines does not show in any bench.
 
 ## Results
 
-All from one run of the pump cell alone (`signoff run --only drc,lvs,pex` on a
-configuration of kind analog with cp as its one cell and blocks/cp.spice as its
-schematic, extracted layout):
+From `signoff run signoff/cpf.toml --only drc,lvs,pex` on the drawing of this revision
+(extracted layout, capacitance only):
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors (density and antenna rules not run) |
-| LVS | match, 417 devices and 193 nets after merging |
-| Area (cp.area_um2) | 357,770 um², 724.23 by 494.00 um |
-| Wiring (cp.wiring_fF) | 18,488 fF |
+| LVS of cpf | match, 521 devices and 226 nets after merging |
+| Pump cell | 667.53 by 494.00 um (from the GDS) |
+| Wiring of cpf (cpf.wiring_fF) | 12,258 fF (20,509 fF on the drawing of revision 5889aa6) |
 
 Summed from the capacitors of the extracted netlist that touch each net, coupling
-included, out carries 564 fF of wiring, which adds to Cp. The switch gate lines carry
-180 to 400 fF each, and their wiring hardly follows the leg's size, because every line
-runs from the driver rows along a channel to the spine, up the spine and along a unit
-row's channel:
+included (fF; the drawing of revision 5889aa6, which took every net that left its row
+to the spine, in brackets):
 
 | Leg | Units | pon | pdum | non | ndum |
 |---|---|---|---|---|---|
-| 0 | 1 | 233 | 213 | 210 | 207 |
-| 1 | 1 | 217 | 201 | 198 | 181 |
-| 2 | 2 | 270 | 254 | 254 | 234 |
-| 3 | 4 | 301 | 289 | 277 | 263 |
-| 4 | 8 | 325 | 317 | 295 | 284 |
-| 5 | 16 | 358 | 350 | 319 | 311 |
-| 6 | 32 | 388 | 400 | 343 | 343 |
+| 0 | 1 | 35 (233) | 36 (213) | 24 (210) | 29 (207) |
+| 1 | 1 | 32 (217) | 41 (201) | 32 (198) | 27 (181) |
+| 2 | 2 | 63 (270) | 63 (254) | 42 (254) | 42 (234) |
+| 3 | 4 | 132 (301) | 118 (289) | 102 (277) | 98 (263) |
+| 4 | 8 | 174 (325) | 165 (317) | 141 (295) | 136 (284) |
+| 5 | 16 | 231 (358) | 222 (350) | 201 (319) | 180 (311) |
+| 6 | 32 | 305 (388) | 294 (400) | 232 (343) | 241 (343) |
 
-(fF, from the cpf extraction of the same drawing.) A unit's switches put about 7 fF
-(source side) and 3.5 fF (sink side) of gate on their lines, so the wiring is 30 times
-the devices' load on legs 0 and 1 and about twice it on leg 6. The pump's four input
-lines carry 245 to 309 fF each (up 298, upb 245, dn 309, dnb 293), against 22 um of
-driver gate. The drivers were sized on the devices alone.
+A unit's switches put about 7 fF (source side) and 3.5 fF (sink side) of gate on their
+lines, so the wiring is now 5 to 7 times the devices' load on legs 0 and 1 (30 times
+before) and 1.4 to 2 times it on leg 6. The lines of legs 3 to 6 still run the length of
+both unit rows, since their units are spread over them. The drivers' inner nodes carry 12
+to 27 fF (114 to 145 fF before) and the leg enables 69 to 89 fF (335 to 457 fF). The PFD's
+four lines end at the buffers and carry 51 to 57 fF inside cpf (245 to 309 fF before,
+when they ran to the drivers), and the buffered lines 121 to 151 fF, which an inv_8 swings
+within a pulse. vtune carries 657 fF of wiring in cpf (643 fF before) and the dummy node
+1,330 fF (1,410 fF).
 
 LVS refuses ideal elements, so the estimated wire loads are not in blocks/cp.spice, and
 signoff/dipra.toml simulates the schematic without them.
 
 ## Extracted pump
 
-The figures below come from the drawing of revision 5889aa6, extracted (capacitance only)
-through `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout
-(`layout = "build/gds/cpf.gds"`, `parasitics = "c"`), at typ.
+The figures below come from the present drawing, extracted (capacitance only), at typ.
+Runs named xpump2 and psx2 went through `signoff sim` on copies of signoff/dipra.toml and
+signoff/cpf.toml (`layout = "build/gds/cpf.gds"`, `parasitics = "c"` for cpf); hand runs
+took the pump bench's zero-phase circuit with a control section of their own (32 ns at
+reltol 1e-4, the state fixed, vtune held at vdd/2, about 2 CPU-minutes each).
 
-Pump bench: the cases that read device currents by their schematic names fail on the
-extracted netlist (pending row pump-enable-extracted), so the bench gives no summary; the
-measures that its log holds read as below. The schematic column is the same bench on the
-same revision (`signoff sim signoff/dipra.toml pump --corner typ`).
+Pump bench (run xpump2): the cases that read device currents by their schematic names fail
+on the extracted netlist (pending row pump-enable-extracted), so the bench gives no summary;
+its log holds the net charge a period at zero phase error, states 0 to 6: -22.8, -24.9,
+-30.9, -23.0, +44.1, +204.5 and +164.8 fC, against -1.6 to -39.1 fC on the schematic
+(`signoff sim signoff/dipra.toml pump`, run sp_typ). Hand runs in states 0, 3 and 6 show
+every input line and every buffered line swinging from rail to rail on the PFD's pulse,
+pon0 falling to 0.18 V and non0 rising to 1.22 V, so leg 0 conducts at zero phase error. The
+dummy switches of legs 0 and 6 do not turn off within the pulse (pdum0 stays under 0.03 V,
+ndum6 above 0.90 V), since their drivers' slow-off devices, sized on the switch gates,
+move the drawn lines too slowly; so part of each pulse's current goes to the dummy node, and
+the two sides' shares differ. The loop then rests where up leads enough to cancel that
+charge: the glitch bench's trim puts the nominal state at +62 to +350 ps of offset on the
+drawn pump against +31 ps on the schematic (doc/notes/glitch-bench.md, Drawn cpf).
 
-| Figure, typ | Schematic | Extracted |
-|---|---|---|
-| Net charge a period at zero phase error, states 0 to 6 (fC) | -1.9, -3.7, -8.2, -18.5, -24.2, -28.8, -36.6 | 0.0, 0.8, -0.8, -0.7, -0.7, 0.4, 287.1 |
-| Dummy-node excursion, wide-state pulses, 0.3 V / vdd/2 / vdd - 0.3 V (mV) | 34.8, 35.3, 41.2 | 14.7, 10.9, 20.9 |
-| Supply current, states 0 and 6 (mA) | 7.30, 7.71 | 7.30, 7.63 |
+Phase-step bench (benches/phasestep.sp, run psx2): bias, PFD and the extracted cpf on
+transistors, the oscillator and divider behavioural (linear, 68 MHz/V and 405 fF about the
+lock point), the logic's outputs held in the nominal state through kit buffers. Started at
+the lock point with the reference 300 ps late and 300 ps early, the loop came to rest at
++125.7 and +116.5 ps after 2 us, 9.1 ps apart (row phase_step, at most 10 ps; 41 CPU-minutes
+for both runs). The schematic cpf with the same pump reads -23.4 and -26.9 ps, 3.5 ps apart
+(run pss2). The rest point lies about 120 ps from the schematic's, where up's lead cancels
+the drawn pump's extra down charge; the margin of 0.9 ps is the loop still settling.
 
-The near-zero charges in states 0 to 5 are not a balance. A hand run of the bench's
-zero-phase case on the same extracted netlist (the deck's circuit with its own control
-section, 136 ns at reltol 1e-4, about 10 CPU-minutes) shows that the PFD's pulses reach the
-pump's inputs at 0.58 V (up) and 0.58 V (dn) instead of 1.2 V, and that leg 0's switch gate
-lines never cross a threshold: pon0 stays above 1.145 V and non0 below 0.026 V. The current
-into out peaks at 57 to 69 uA in states 0 to 5, under one unit's 100 uA, so none of legs 0 to 5
-conducts, and at 1.04 mA in state 6, against 6.4 mA. The
-drawn pump has a dead zone: it answers only a phase error long enough for the lines to
-swing. A hand run of the PFD alone with a lumped load on each output and a kit inv_8
-behind it (typ, schematic) shows where that starts: its 0.38 ns pulse still reaches 1.10 V with 150
-fF on each output, 0.96 V with 200 fF and 0.73 V with 300 fF.
+## Dead zone of the drawing of revision 5889aa6
 
-Lock bench at typ on the same copy (run lockx): the settling run read perr_start 674.85 ps,
-perr_pp 0.98 ps and ferr 3.17 ppm (schematic 675, 1.25 and 4.04), and the ten periods on
-transistors, started 0.2 ns from lock in the nominal state, read count_err 0, sign_err 0 and
-24.87 mW. So the loop on the extracted cpf counts and corrects with the right sign. The
-ten-period measure reads the pump's charge from the filter voltages with Cp taken from the
-schematic's rz bench (0.56 pF plus the tune port), while the rz bench reads 1.539 pF for
-what the drawn cpf puts on vtune against 0.470 pF on the schematic (doc/notes/layout-cpf.md),
-so its charge figures are low by about that difference; only their signs are judged. The settling run took 4285 CPU-seconds against 1000 to 1300 on the schematic
-(doc/notes/lock-cpu-time.md), and the whole bench 100 CPU-minutes.
+Failure: on that drawing every net that left its row ran to the spine at the core's right
+edge, so each switch gate line carried 181 to 400 fF, each driver's inner node 114 to 145 fF
+(against about 2 fF on the schematic) and each PFD line 245 to 309 fF. At zero phase error
+the PFD's pulses reached the pump at 0.58 V, leg 0's gate lines never crossed a threshold,
+and legs 0 to 5 did not conduct (hand run of the zero-phase case, extracted, typ; net charge
+0.0, 0.8, -0.8, -0.7, -0.7, 0.4 and 287.1 fC in states 0 to 6). In a closed loop in the
+nominal state a 300 ps phase error stayed in place for 2 us, either way. The lock bench's ten
+periods did not show it, since they judge only the sign of the pump's charge.
 
-The glitch bench on the extracted cpf (signoff/cpf.toml) gives no figure at any corner: see
-doc/notes/glitch-bench.md, Drawn cpf.
+Fix (present drawing): the drivers' inner nodes, switch gate lines, leg enables and steering
+lines take Metal4 verticals of their own beside their devices, the per-leg rows are centred
+under the units with the single-unit legs in the middle, and four kit inv_8 at the top edge
+(blocks/cp.spice) take the PFD's lines and drive the steering lines down to the drivers.
+The drivers' own sizes are unchanged. The phase-step check of signoff/cpf.toml (row
+phase_step) covers it: on the drawing of revision 5889aa6 it reads 598.75 ps (run psold on a copy of revision 8328d50, whose drawing is that of 5889aa6: the late run still at -300.7 ps and the early one at +298.1 ps after 2 us).
 
 ## Driver attempts on the drawn lines
 
-None of these is in the project. The first was made on the drawing of the pump before its
-rebuild; the others were copies of revision 5889aa6's files with the change named.
+None of attempts 0 to 3 is in the project. The first was made on the drawing of the pump
+before its rebuild; the others were copies of revision 5889aa6's files with the change named.
 
 0. On the previous drawing the wide state carried +846 fC a period at zero phase error
    (extracted, typ) against -22.9 fC on its schematic. Driver nodes joined on Metal4 jogs,
@@ -181,8 +199,16 @@ A driver of this kind sized for its drawn line does not keep the schematic's tim
 because the make-before-break overlap comes from deliberately slow off edges whose time
 follows the load. The third driver attempt of doc/notes/cp-driver-timing.md, with the overlap made by
 gate delays and strong final drivers, moved 6.2 fC for 400 fF on leg 6 and is the way on,
-once its loss of free-node gain is understood; its final drivers would need a floor for
-the small legs' 200 to 250 fF lines, and the input lines need the buffers of attempt 1.
+once its loss of free-node gain is understood.
+
+4. Landed: the local lines and buffers above. Routing alone (no buffers, hand runs of the
+   zero-phase case, extracted, typ) brought pon0 to 35 fF but still left up and dn at 0.94
+   and 0.77 V at the pump and legs 0 to 2 without charge (0.06, 0.68 and -0.33 fC; +869 fC in
+   state 6); with the buffers every line swings from rail to rail. On the schematic the
+   buffers move the glitch to 2.80, 2.49 and 2.99 mV, the net charge to 39.1, 45.5 and 37.2
+   fC, the free-node gain to 4.33, 6.41 and 1.73 % and the least phase margin to 45.64,
+   48.84 and 37.58 deg at typ, slow and fast (runs sg_*, sp_* and sm_*, `signoff sim
+   signoff/dipra.toml`); every other row of those benches holds as before.
 
 ## Failures met
 
@@ -206,10 +232,16 @@ The first DRC run had these errors, each fixed in the script:
 The guard rings then failed Cnt.b where two tie PCells met at a corner. Their sides now
 stop 0.4 um short of the corners, and the Metal1 stays continuous.
 
+The local verticals first failed M3.d, where a terminal sat right under its vertical and
+left a Metal3 stub under the minimum area (every stub is now at least 0.5 um long), and
+M4.b, where cpf lands a via stack on each input pin at its own track and two pins sat one
+0.5 um slot apart (the inputs now keep a free slot either side).
+
 ## Open
 
-The drivers' sizes against the drawn switch gate and input lines (the dead zone above) and
-the out wiring against the Cp budget are not settled, and signoff/dipra.toml does not yet
-simulate the extracted cpf. Density and antenna rules are not run. A leg's current is still
-not brought out, so the pump deck's enable case can't read the move of the legs already on
-from an extracted cpf.
+The drivers' slow-off devices are sized on the switch gates alone, so on the drawn lines the
+dummy switches do not turn off within a pulse and the drawn pump's net charge at zero phase
+error differs from the schematic's (Extracted pump). The out wiring against the Cp budget is
+not settled, and signoff/dipra.toml does not yet simulate the extracted cpf. Density and
+antenna rules are not run. A leg's current is still not brought out, so the pump deck's
+enable case can't read the move of the legs already on from an extracted cpf.

@@ -42,9 +42,9 @@ with cp as `layout/cp.py` draws it, and from the same checks on the block withou
 | Check | Result |
 |---|---|
 | DRC, the kit's deck | clean |
-| LVS | match, 513 devices and 222 nets on both sides |
-| pex | passes, cpf.wiring_fF = 20,509 |
-| Area of cpf | 732.4 x 706.6 um, cpf.area_um2 = 517,550, set by the pump cell |
+| LVS | match, 521 devices and 226 nets on both sides |
+| pex | passes, cpf.wiring_fF = 12,258 |
+| Area of cpf | 675.7 x 706.6 um, cpf.area_um2 = 477,484, set by the pump cell |
 | DRC, LVS and pex of the block without the pump | clean, match with 105 devices and 38 nets |
 | Area without the pump | 243.1 x 188.1 um, 45,714 um2 |
 
@@ -56,13 +56,14 @@ Extracted capacitance (capacitance only, from `signoff extract`), summed over ev
 
 | Net | Block without the pump | cpf |
 |---|---|---|
-| vtune | 69 fF (61 fF of it to vss, under 0.6 fF to any switch gate) | 643 fF |
-| cz | 193 fF | 197 fF |
+| vtune | 69 fF (61 fF of it to vss, under 0.6 fF to any switch gate) | 657 fF |
+| cz | 193 fF | 196 fF |
 
 Most of vtune's wiring in cpf lies in the pump cell along its output line (564 fF on out in the
-pump alone). With the drawn cpf in place of the schematic, the rz bench reads 1.539 pF for the
-capacitance that cpf puts on vtune (cp_cpf_pf, extracted, typ, run rzx) against 0.470 pF on the
-schematic. That run was `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout,
+pump alone on the drawing of revision 5889aa6, whose out wiring the present one keeps). With that
+drawn cpf in place of the schematic, the rz bench read 1.539 pF for the capacitance that cpf puts
+on vtune (cp_cpf_pf, extracted, typ, run rzx) against 0.470 pF on the schematic; it was not run on
+the present drawing. That run was `signoff sim` on a copy of signoff/dipra.toml that gives cpf its layout,
 with a copy of the rz deck that includes rzarray and lfcaps itself, because the flat extracted cpf
 does not define them. The loop's Cp was planned at 1.0 pF including the oscillator's port (about 0.4 pF), so
 the drawn pump adds wiring that the loop design does not yet carry (pending rows layout-cp-out-wiring
