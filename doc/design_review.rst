@@ -353,12 +353,12 @@ part stands in ``signoff/pending``.
        at typ, slow and fast, all of it in the one-step from 6 to 0, whose
        charge came mostly from the Rz array's six switches. Slower off
        edges, 0.43-wide tap PMOS dummies and a small capacitor from each tap
-       to cz bring the row to 2.78, 2.51 and 2.98 mV on the schematic
-       (``doc/notes/glitch-one-step-charge.md``); the worst move is now the
-       hop at vdd - 0.3 V, where the pump's joining legs put about 1.2 fC on
-       vtune.
+       to cz brought the row to 2.78, 2.51 and 2.98 mV on the schematic
+       (``doc/notes/glitch-one-step-charge.md``), worst at the hop at
+       vdd - 0.3 V, where the pump's joining legs put about 1.2 fC on vtune;
+       with the pump's steering buffers it reads 2.80, 2.49 and 2.99 mV.
      - ``glitch`` bench, row ``step_glitch``, which prints the tail nodes'
-       excursion at each move; pending row ``glitch-margin`` (0.02 mV of
+       excursion at each move; pending row ``glitch-margin`` (0.01 mV of
        margin at fast) and ``cpf:spec:step_glitch`` for the drawn cpf.
    * - F14
      - serious

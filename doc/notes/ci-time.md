@@ -1,5 +1,44 @@
 # CI time
 
+The whole `.ci/run` of revision 0a5bb95, on a clean clone with an empty HOME
+and CI unset on an 8-core machine, took 63.2 minutes of wall time and 333
+CPU-minutes (user 330.9, system 2.0, from `/usr/bin/time` around the run),
+over the 200 CPU-minute budget by 133. Two hand runs of about a CPU-minute
+each ran beside it. signoff/dipra.toml ended SIGNOFF OPEN with every failure
+on the pending list, after 51 minutes; signoff/cpf.toml, which now runs beside
+it, ended SIGNOFF OPEN after 63 minutes, its phase-step bench last. The
+machine was faster than for the run of revision 5889aa6 below: the lock
+bench took 68.2 CPU-minutes against 144.7 on the same deck, so the shares of
+the two runs can't be compared bench by bench.
+
+Shares, sampled every two seconds by run folder (331 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners |
+|---|---|---|---|---|
+| lock | 22.2 | 21.9 | 24.1 | 68.2 |
+| glitch on the extracted cpf, signoff/cpf.toml | 19.6 | 23.2 | 19.7 | 62.5 |
+| agree, transistor step at reltol 1e-4 | 13.9 | 15.7 | 18.9 | 48.5 |
+| phasestep on the extracted cpf, signoff/cpf.toml (new) | 44.7 | | | 44.7 |
+| spur, ten samples a corner | 5.9 | 7.2 | 5.6 | 18.7 |
+| model | 5.1 | 4.8 | 5.2 | 15.2 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 13.6 |
+| osc | 3.8 | 3.7 | 4.0 | 11.5 |
+| glitch, schematic | 3.8 | 4.5 | 3.0 | 11.3 |
+| pump | 3.5 | 3.5 | 3.5 | 10.5 |
+| divider | 1.9 | 1.8 | 2.0 | 5.7 |
+| startup (-40 C and 100 C) | 1.1 | 1.1 | 1.1 | 3.4 |
+| bandtemp | 1.0 | 1.0 | 1.0 | 3.1 |
+| pfdmiss | 0.5 | 0.6 | 0.5 | 1.6 |
+| divider_top (slow at -40 C only) | | 1.3 | | 1.3 |
+| rz, with the rz fault's run | 0.4 | 0.3 | 0.3 | 2.2 |
+| build, unit tests, DRC, LVS, extraction, logic bench and the layout fault | | | | 8.9 |
+
+The phase-step bench is the new part: its two 2 us runs on the extracted cpf
+are one ngspice process, so it sets the run's end. The two extracted benches
+together are 107 CPU-minutes, a third of the run.
+
+## Revision 5889aa6
+
 The whole `.ci/run` of revision 5889aa6, on a clean clone with an empty HOME
 and CI unset (signoff reads CI only to refuse --record, which the run does
 not use) on an 8-core machine with nothing else running, took 110.9

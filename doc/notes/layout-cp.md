@@ -119,7 +119,11 @@ its log holds the net charge a period at zero phase error, states 0 to 6: -22.8,
 -30.9, -23.0, +44.1, +204.5 and +164.8 fC, against -1.6 to -39.1 fC on the schematic
 (`signoff sim signoff/dipra.toml pump`, run sp_typ). Hand runs in states 0, 3 and 6 show
 every input line and every buffered line swinging from rail to rail on the PFD's pulse,
-pon0 falling to 0.18 V and non0 rising to 1.22 V, so leg 0 conducts at zero phase error. The
+pon0 falling to 0.18 V and non0 rising to 1.22 V, so leg 0 conducts at zero phase error.
+The same case in state 6 at slow and fast (hand runs c6_slow and c6_fast) takes every
+leg's pon to 0.37 V or below and every non to 1.00 V or above except leg 3's, which reaches
+0.65 and 0.76 V (its driver, k = 1, moves 102 fF of line), with +211.6 and +92.8 fC a
+period. The
 dummy switches of legs 0 and 6 do not turn off within the pulse (pdum0 stays under 0.03 V,
 ndum6 above 0.90 V), since their drivers' slow-off devices, sized on the switch gates,
 move the drawn lines too slowly; so part of each pulse's current goes to the dummy node, and
