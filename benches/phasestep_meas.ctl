@@ -1,6 +1,6 @@
 * phasestep bench measure, also run by tests/meas/test_phasestep_meas.sh
 * Reads the plots named by plot_late and plot_early, each with v(phase) in oscillator cycles,
-* and the vectors f0, ndiv, tref0 and tstop. The reference edge k lies at tref0 + shift + k * 10 ns
+* and the vectors f0, ndiv and tref0. The reference edge k lies at tref0 + shift + k * 10 ns
 * (+300 ps in the late run, -300 ps in the early one). There the phase error, fb's edge less the
 * reference edge, is -delta / f0, where delta is the phase past the nearest multiple of N.
 * Its mean is taken over the edges from 10 to 40 ns (the start) and from 1.8 to 2 us (the rest).

@@ -508,7 +508,8 @@ def strap_list(x0, core_right):
 
 
 def plan_local(rows, x0, core_right, x_out):
-    """A Metal4 slot for each local net that leaves its row, nearest the mean of its terminals."""
+    """A Metal4 slot for each local net that leaves its row or is a port: nearest the mean of its
+    terminals, or for a buffered steering line at its place right of out."""
     rows_of, xs_of = {}, {}
     for i, r in enumerate(rows):
         for net, xt, _ in r.terminals:
@@ -708,7 +709,7 @@ def draw_cp(layout):
         if net in PORTS:
             ys = ys + [top - 0.15]
             dr.label('m4', net, x, top - 0.5, x - 0.1, top - 1.0, x + 0.1, top)
-        dr.vline('m4', x, min(ys), max(ys) if net not in PORTS else top - 0.15)
+        dr.vline('m4', x, min(ys), max(ys))
     return cell
 
 

@@ -621,10 +621,9 @@ for net in PORTS:
 # and the one pair that swings apart (dn and upb) kept apart by a line that holds still.
 # Beside its complement each carried about 39 fF of coupling, which a pulse sees twice.
 steering = ["up", "dn", "en_cp", "upb", "dnb"]
-if all(net in spine_nets for net in steering):
-    at = min(spine_nets.index(net) for net in steering)
-    spine_nets = [net for net in spine_nets if net not in steering]
-    spine_nets[at:at] = steering
+at = min(spine_nets.index(net) for net in steering)
+spine_nets = [net for net in spine_nets if net not in steering]
+spine_nets[at:at] = steering
 
 x_spine = max(p[1] for c in channels if c.name != "pump" for p in c.pins) + 2.0
 if spine_slot is not None:
