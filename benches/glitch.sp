@@ -239,7 +239,7 @@ foreach lev 0 1 2
     let pulse = pulse + 1
     echo "pulse $&level_number $&compare $&state $&offset" >> glitch_schedule.txt
 
-    * edges: the leading side first, both off after the reset pulse
+    * edges: the leading side first, both off after the reset pulse, then the period's sample
     * A stop time passes through the control section's numbers with six digits, which would
     * round the leading edge to 1 ps, or 10 ps after 1 us. Its time is therefore written as the
     * whole ns before the compare edge and the femtoseconds after it.
@@ -247,46 +247,93 @@ foreach lev 0 1 2
     let lead_part = 1e6 - floor(abs(offset) / 1e-15 + 0.5)
     set lead_whole_text = "$&lead_whole"
     set lead_part_text = "$&lead_part"
-    if offset > 0
-      stop when time = {$lead_whole_text}.{$lead_part_text}e-9
-      resume
-      alter vup dc = $&supply
-      alter vupb dc = 0
-      stop when time = $&compare
-      resume
-      alter vdn dc = $&supply
-      alter vdnb dc = 0
-    else
-      if offset < 0
-        stop when time = {$lead_whole_text}.{$lead_part_text}e-9
-        resume
-        alter vdn dc = $&supply
-        alter vdnb dc = 0
-        stop when time = $&compare
-        resume
-        alter vup dc = $&supply
-        alter vupb dc = 0
-      else
-        stop when time = $&compare
-        resume
-        alter vup dc = $&supply
-        alter vupb dc = 0
-        alter vdn dc = $&supply
-        alter vdnb dc = 0
+    let falling = compare + pulse_width
+    let sample_time = compare + move_phase
+    * events: 0 the leading edge, 1 the compare edge, 2 the pulses' end, 3 the sample
+    foreach event 0 1 2 3
+      let event_used = 1
+      if $event = 0
+        let event_used = 0
+        if abs(offset) > 0
+          let event_used = 1
+        end
+        set stop_text = "{$lead_whole_text}.{$lead_part_text}e-9"
+        let stop_at = lead_whole * 1e-9 + lead_part * 1e-15
+      end
+      if $event = 1
+        set stop_text = "$&compare"
+        let stop_at = compare
+      end
+      if $event = 2
+        set stop_text = "$&falling"
+        let stop_at = falling
+      end
+      if $event = 3
+        set stop_text = "$&sample_time"
+        let stop_at = sample_time
+      end
+      if event_used = 1
+        * The simulator lands on the stop's breakpoint, but where another breakpoint lies
+        * within its least spacing (the time step cap times 5e-5, 25 fs) before it, it lands
+        * there instead and an exact stop never holds; the run then went to its end. The
+        * second stop holds from 30 fs before the time to the time itself, and the loop
+        * resumes until the run is within 30 fs of it. Its lower end is written as whole ns
+        * and femtoseconds, as the leading edge is; every stop time here lies on a whole ns
+        * or at least 0.1 ns past one.
+        let stop_whole = floor(stop_at / 1e-9 + 1e-6)
+        let stop_part = floor((stop_at - stop_whole * 1e-9) / 1e-15 + 0.5)
+        if stop_part < 1e5
+          if stop_part > 0
+            echo "glitch: a stop at $&stop_at s can't be written to the femtosecond"
+            quit 1
+          end
+          let stop_whole = stop_whole - 1
+          let stop_part = 1e6
+        end
+        let stop_part = stop_part - 30
+        set stop_whole_text = "$&stop_whole"
+        set stop_part_text = "$&stop_part"
+        set stop_low_text = "{$stop_whole_text}.{$stop_part_text}e-9"
+        stop when time = {$stop_text}
+        stop when time le {$stop_text} when time ge {$stop_low_text}
+        let stop_now = 0
+        while stop_now < stop_at - 30e-15
+          resume
+          let stop_now = time[length(time) - 1]
+          if stop_now > stop_at + 1e-15
+            echo "glitch: level $&level_number passed its stop at $&stop_at s"
+            quit 1
+          end
+        end
+        if $event = 0
+          if offset > 0
+            alter vup dc = $&supply
+            alter vupb dc = 0
+          else
+            alter vdn dc = $&supply
+            alter vdnb dc = 0
+          end
+        end
+        if $event = 1
+          if offset <= 0
+            alter vup dc = $&supply
+            alter vupb dc = 0
+          end
+          if offset >= 0
+            alter vdn dc = $&supply
+            alter vdnb dc = 0
+          end
+        end
+        if $event = 2
+          alter vup dc = 0
+          alter vupb dc = $&supply
+          alter vdn dc = 0
+          alter vdnb dc = $&supply
+        end
       end
     end
-    let falling = compare + pulse_width
-    stop when time = $&falling
-    resume
-    alter vup dc = 0
-    alter vupb dc = $&supply
-    alter vdn dc = 0
-    alter vdnb dc = $&supply
 
-    * charge of the period that this stop ends
-    let sample_time = compare + move_phase
-    stop when time = $&sample_time
-    resume
+    * charge of the period that the sample's stop ends
     let last = length(time) - 1
     let vtune_now = v(vtune)[last]
     let residue_now = vtune_now - v(xdut.cz)[last]

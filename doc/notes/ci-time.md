@@ -37,6 +37,24 @@ The phase-step bench is the new part: its two 2 us runs on the extracted cpf
 are one ngspice process, so it sets the run's end. The two extracted benches
 together are 107 CPU-minutes, a third of the run.
 
+## Revision 2bfd78f
+
+Failure: CI stopped `.ci/run` of revision 2bfd78f with exit code 1 after 3868 s (64.5
+minutes). The part of its log that CI printed holds the pending list and the CPU time (374.9
+CPU-minutes of user time, 2.3 of system time), not the failing check. Only documents and
+comments had changed since revision 0a5bb95, whose run ended SIGNOFF OPEN on both
+configurations; there the phase-step bench of signoff/cpf.toml, one ngspice process, ran
+last and took about 60 minutes of wall time against its time-out of 60 minutes (`minutes =
+60`), and a check that times out fails. The CI machine spent 13 % more CPU time on the same
+work, so the bench most likely passed its time-out there. Fix: the bench's time-out is now
+100 minutes. A hand profile of the deck's first 200 ns of the late run (three profiles at
+once on an 8-core machine) spent 71 s in the transient analysis, 90 % of it loading the
+devices, which puts both 2 us runs at about 24 CPU-minutes; the CI run of revision 0a5bb95,
+with every core busy, gave the bench 44.7. A time step cap of 300 ps or 1 ns saved 24 and
+29 % of the analysis time but moved the oscillator's phase within those 200 ns by up to 196
+and 459 ps against the 100 ps cap (caps of 50 and 25 ps moved it by at most 1.3 and 3.2
+ps), so the cap stays.
+
 ## Revision 5889aa6
 
 The whole `.ci/run` of revision 5889aa6, on a clean clone with an empty HOME

@@ -71,6 +71,29 @@ femtoseconds after it (`stop when time = 1211.982700e-9`), which a hand run conf
 femtosecond, and keeps offsets on a 0.1 ps grid. The compare edges, pulse ends and stops fall
 on times that six digits hold exactly.
 
+### Stops that the run passed
+
+Failure: with larger drivers on legs 2 and 3 (a copy, doc/notes/layout-cp.md, Driver
+attempts, 5), the bench at fast (`signoff sim signoff/dipra.toml glitch`, run
+s1_glitch_fast, schematic) ended with no figure: after the stop at a compare edge the run
+passed the pulse's end at 452.28 ns and went on to its end, and the next move's switch edge
+was missing. A hand run of that deck showed the accepted point 19.5 fs before the stop time,
+where the simulator had landed in place of the stop's breakpoint. ngspice takes a point
+within the least breakpoint spacing (the time step cap times 5e-5, 25 fs here) as the
+breakpoint itself, and `stop when time = T` holds only within 3 units in the last place, so
+the stop never held.
+
+Fix: each stop is a pair, the exact one and a window from 30 fs before its time to the time
+itself, and the deck resumes until the run is within 30 fs of the time; a run that passes a
+stop's time by more than 1 fs ends the bench with an error. The window's lower end is
+written as whole ns and femtoseconds, as the leading edge is. A first form of the window
+began 2 to 12 ps before each stop; it caught about a third of all stops at an ordinary point
+before the breakpoint, and the extra pauses moved the figures by up to 0.004 mV (2.9916
+against 2.9884 mV at fast on the present pump). The present form reads 2.8009, 2.4854 and
+2.9884 mV at typ, slow and fast, as the bench did before it (runs g6_typ, g6_slow and
+g6_fast against g0_typ, g0_slow and g0_fast, schematic), and the copy that failed now gives
+a figure, 3.0099 mV at fast (run w5_fast).
+
 ## Measurement
 
 `benches/glitch.awk` reads the deck's schedule (every pulse with its offset, every move and its

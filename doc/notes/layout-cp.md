@@ -123,8 +123,8 @@ pon0 falling to 0.18 V and non0 rising to 1.22 V, so leg 0 conducts at zero phas
 The same case in state 6 at slow and fast (hand runs c6_slow and c6_fast) takes every
 leg's pon to 0.37 V or below and every non to 1.00 V or above except leg 3's, which reaches
 0.65 and 0.76 V (its driver, k = 1, moves 102 fF of line), with +211.6 and +92.8 fC a
-period. The
-dummy switches of legs 0 and 6 do not turn off within the pulse (pdum0 stays under 0.03 V,
+period; at typ that line reaches 0.70 V in state 6 (hand run zp0_typ, bw climbing a leg
+every 20 ns). The dummy switches of legs 0 and 6 do not turn off within the pulse (pdum0 stays under 0.03 V,
 ndum6 above 0.90 V), since their drivers' slow-off devices, sized on the switch gates,
 move the drawn lines too slowly; so part of each pulse's current goes to the dummy node, and
 the two sides' shares differ. The loop then rests where up leads enough to cancel that
@@ -213,6 +213,31 @@ once its loss of free-node gain is understood.
    fC, the free-node gain to 4.33, 6.41 and 1.73 % and the least phase margin to 45.64,
    48.84 and 37.58 deg at typ, slow and fast (runs sg_*, sp_* and sm_*, `signoff sim
    signoff/dipra.toml`); every other row of those benches holds as before.
+5. Legs 2 and 3 on drivers sized for their drawn lines, on copies of the present files. On
+   the present drivers leg 3's sink line (102 fF, k = 1) reaches only 0.70, 0.65 and 0.76 V
+   at typ, slow and fast, and leg 2's source line (63 to 67 fF, k = 0.6), the weakest on
+   that side, falls only to 0.36, 0.37 and 0.34 V (hand runs zp0_typ, zp0_slow and zp0_fast
+   of the zero-phase case, extracted, states 0 to 6, 20 ns each, read in state 6). With k = 1.2 on leg 2 and 2 on leg 3, as leg 4's, every pon fell to 0.07 V or
+   below and every non rose to 0.985 V or above in state 6 at every corner (hand runs
+   zp2_typ, zp2_slow and zp2_fast), DRC was clean with an LVS match, and the phase-step row
+   read 7.9 ps (run x1_ps). The pump bench's rows held at every corner, pump_qnet_max now
+   within 30 fC at typ and slow (29.96, 29.16 and 31.26 fC), and the model bench's hop took
+   3.37, 3.82 and 3.92 us (runs s1_pump_* and s1_model_*, schematic). But on the schematic
+   the glitch at fast rose to within 0.003 mV of 3 mV or over it for every pair tried
+   (`signoff sim` of the glitch bench at fast on copies, with an earlier form of its stop
+   pair whose window began 2 to 12 ps before each stop, doc/notes/glitch-bench.md, Stops
+   that the run passed; that form read 2.9916 mV with the present drivers):
+
+   | k on leg 2, leg 3 | 0.6, 2 | 1.2, 2 | 1, 2 | 1, 1.6 | 1, 1.5 | 1.2, 1.5 | 0.8, 1.5 | 0.6, 1.5 |
+   |---|---|---|---|---|---|---|---|---|
+   | glitch at fast, mV | 3.0268 | 3.0141 | 3.0213 | 3.0148 | 3.0084 | 3.0093 | 2.9972 | 2.9997 |
+
+   With the bench's present stop pair the pair 1.2, 2 reads 3.0099 mV (run w5_fast). The
+   two pairs under 3 mV sit within 0.003 mV of it, inside the bench's scatter, and the
+   drawing with leg 3 at k = 1.5 failed LVS (the layout's non0, ndum0, non1 and ndum1 each
+   lacked an NMOS drain; not traced), so none was landed. In every case the worst move is
+   the hop from state 0 to 6 at vdd - 0.3 V; why larger drivers on legs 2 and 3 raise it was
+   not traced.
 
 ## Failures met
 
