@@ -18,7 +18,7 @@ Xm d g s b sg13_lv_pmos w={w} l={l} ng={ng} as={cp_as(w,ng)} ad={cp_ad(w,ng)} ps
 * steering gate drivers for n units of switches
 * A disabled leg keeps its dummy switches on, so its current flows to the dummy node. Each switch
 * turns on fast and off slowly, so a pair never opens both at once and the source drains never jump.
-.subckt cp_drive vdd vss up upb dn dnb en enb pon pdum non ndum n=1
+.subckt cp_drive vdd vss up upb dn dnb en enb pon pdum non ndum n=1 kon=1
 .param k={max(0.6, n/4)}
 
 * up side: out switch on while up and en, dummy switch on otherwise
@@ -40,7 +40,7 @@ Xn1 a3 dn y3 vss cp_nmos w={1.2u*k} ng=1 $ strong pull-down for a fast on
 Xn2 y3 en vss vss cp_nmos w={1.2u*k} ng=1
 Xn3 a3 dn vdd vdd cp_pmos w={0.3u*k} ng=1 $ weak pull-up for a slow off
 Xn4 a3 en vdd vdd cp_pmos w={0.3u*k} ng=1
-Xn5 non a3 vdd vdd cp_pmos w={1.2u*k} ng=1 $ fast on, 2u of switch gate per unit
+Xn5 non a3 vdd vdd cp_pmos w={1.2u*k*kon} ng=1 $ fast on, 2u of switch gate per unit
 Xn6 non a3 vss vss cp_nmos w={max(0.15u, 0.15u*k)} ng=1 $ slow off
 Xm1 a4 dnb x4 vdd cp_pmos w={0.6u*k} ng=1 $ weak pull-up for a slow off
 Xm2 x4 enb vdd vdd cp_pmos w={0.6u*k} ng=1
@@ -153,7 +153,7 @@ Xbdnb dnbi dn vdd vss sg13g2_inv_8
 Xdr0 vdd vss upi upbi dni dnbi en0 enb0 pon0 pdum0 non0 ndum0 cp_drive n=1
 Xdr1 vdd vss upi upbi dni dnbi en1 enb1 pon1 pdum1 non1 ndum1 cp_drive n=1
 Xdr2 vdd vss upi upbi dni dnbi en2 enb2 pon2 pdum2 non2 ndum2 cp_drive n=2
-Xdr3 vdd vss upi upbi dni dnbi en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4
+Xdr3 vdd vss upi upbi dni dnbi en3 enb3 pon3 pdum3 non3 ndum3 cp_drive n=4 kon=2 $ its sink line carries 102 fF of drawn wiring
 Xdr4 vdd vss upi upbi dni dnbi en4 enb4 pon4 pdum4 non4 ndum4 cp_drive n=8
 Xdr5 vdd vss upi upbi dni dnbi en5 enb5 pon5 pdum5 non5 ndum5 cp_drive n=16
 Xdr6 vdd vss upi upbi dni dnbi en6 enb6 pon6 pdum6 non6 ndum6 cp_drive n=32

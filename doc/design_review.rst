@@ -452,7 +452,7 @@ part stands in ``signoff/pending``.
      - Drawn pump's lines (up to 400 fF) left a dead zone: no phase
        control in the nominal state.
      - Lines run straight from driver to units; kit inv_8 buffers drive the
-       steering lines; every leg conducts, but leg 3's sink line swings only
-       to 0.65 to 0.76 V.
+       steering lines; leg 3's sink pull-up doubled; every leg switches at
+       every corner.
      - signoff/cpf.toml LVS, ``switch_well_tie_on_vdd``, row
        ``phase_step``; pending rows ``layout``, ``cpf:spec:step_glitch``.

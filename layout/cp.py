@@ -22,6 +22,8 @@ SPINE_WIDE = {'dummy': 3.0, 'out': 3.0}
 # an empty slot either side keeps out's coupling to its neighbours down
 SPACERS = {'out': 2}
 LEGS = [1, 1, 2, 4, 8, 16, 32]
+# factor on the sink out switch's fast-on pull-up, as blocks/cp.spice gives it (kon)
+SINK_ON = {3: 2}
 # input buffers left to right, input pin and the line it drives (the inverse of its complement)
 BUFFERS = [('up', 'upbi'), ('dn', 'dnbi'), ('upb', 'upi'), ('dnb', 'dni')]
 BUFFER_ROW = 13
@@ -378,7 +380,7 @@ def build_rows(dr, x0, std_lib, channels, right=0.0, offsets=None):
         row.mos('pdum%d' % k, a2, 'vdd', 0.4 * f)
         row.mos(a3, 'dni', 'vdd', 0.3 * f)
         row.mos(a3, e, 'vdd', 0.3 * f)
-        row.mos('non%d' % k, a3, 'vdd', 1.2 * f)
+        row.mos('non%d' % k, a3, 'vdd', 1.2 * f * SINK_ON.get(k, 1))
         row.mos(a4, 'dnbi', 'x4_%d' % k, 0.6 * f)
         row.mos('x4_%d' % k, eb, 'vdd', 0.6 * f)
         row.mos('ndum%d' % k, a4, 'vdd', 1.2 * f)

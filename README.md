@@ -220,18 +220,19 @@ extraction holds 12,258 fF of wiring (cpf.wiring_fF).
 The drawing matches blocks/cpf.spice (DRC clean, LVS match with 521 devices
 and 226 nets), but the benches of signoff/dipra.toml still simulate cpf's
 schematic (`signoff/pending`, row `layout`). On the drawn block (switch gate
-lines 24 to 305 fF, the PFD's lines 51 to 57 fF) every leg's source line and
-all but one sink line swing on the PFD's pulse at zero phase error, but leg
-3's sink line reaches only 0.70, 0.65 and 0.76 V at typ, slow and fast, and
-leg 2's source line, the weakest on that side, falls only to 0.36, 0.37 and
-0.34 V (hand runs of the zero-phase case in state 6, extracted layout).
-Drivers sized for those two lines swing every line fully but raise the
-schematic's glitch at fast to within 0.003 mV of 3 mV or over it
-(`doc/notes/layout-cp.md`, Driver attempts). In the nominal
-state a closed loop on it takes out a 300 ps reference step either way: runs started 300 ps late and early rest 9.1 ps apart after 2 us (phasestep bench, extracted layout, typ, run psx2; 598.8 ps apart on the drawing of revision 5889aa6). The drivers' slow-off edges still follow the drawn lines,
-so the drawn pump's net charge at zero phase error reads -22.8 to +204.5 fC
-from state to state (pump bench, extracted layout, typ) against -1.6 to
--39.1 fC on the schematic, and the glitch bench on the extracted cpf gives
+lines 24 to 305 fF, the PFD's lines 51 to 57 fF) every leg switches on the
+PFD's pulse at zero phase error at every corner: every sink line rises to
+0.995 V or above, leg 3's now that the fast-on pull-up of its 102 fF line is
+doubled, and every source line falls to 0.37 V or below (hand runs of the
+zero-phase case in state 6, extracted layout, `doc/notes/layout-cp.md`). In
+the nominal state a closed loop on it takes out a 300 ps reference step
+either way: runs started 300 ps late and early rest 9.1 ps apart after 2 us
+(phasestep bench, extracted layout, typ, run ps of the pull-up's copy; 598.8
+ps apart on the drawing of revision 5889aa6). The drivers' slow-off edges
+still follow the drawn lines, so the drawn pump's net charge at zero phase
+error reads -133 to +208 fC from state to state and corner to corner (hand
+runs, extracted layout) against at most 61.2 fC on the schematic, and the
+glitch bench on the extracted cpf gives
 no figure: its trims converge, but some states still move vtune by about
 1 mV a period after 20 pulses (`doc/notes/glitch-bench.md`, Drawn cpf).
 

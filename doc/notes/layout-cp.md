@@ -107,37 +107,48 @@ signoff/dipra.toml simulates the schematic without them.
 
 ## Extracted pump
 
-The figures below come from the present drawing, extracted (capacitance only), at typ.
-Runs named xpump2 and psx2 went through `signoff sim` on copies of signoff/dipra.toml and
+The figures below come from the present drawing, extracted (capacitance only). Runs named
+xpump2 and psx2 went through `signoff sim` on copies of signoff/dipra.toml and
 signoff/cpf.toml (`layout = "build/gds/cpf.gds"`, `parasitics = "c"` for cpf); hand runs
-took the pump bench's zero-phase circuit with a control section of their own (32 ns at
-reltol 1e-4, the state fixed, vtune held at vdd/2, about 2 CPU-minutes each).
+took the pump bench's zero-phase case (reltol 1e-4, vtune held at vdd/2) with a control
+section of their own, either with the state fixed for 32 ns or with bw climbing a leg every
+20 ns through states 0 to 6 (runs zp*), about 2 and 4 CPU-minutes each.
 
-Pump bench (run xpump2): the cases that read device currents by their schematic names fail
-on the extracted netlist (pending row pump-enable-extracted), so the bench gives no summary;
-its log holds the net charge a period at zero phase error, states 0 to 6: -22.8, -24.9,
--30.9, -23.0, +44.1, +204.5 and +164.8 fC, against -1.6 to -39.1 fC on the schematic
-(`signoff sim signoff/dipra.toml pump`, run sp_typ). Hand runs in states 0, 3 and 6 show
-every input line and every buffered line swinging from rail to rail on the PFD's pulse,
-pon0 falling to 0.18 V and non0 rising to 1.22 V, so leg 0 conducts at zero phase error.
-The same case in state 6 at slow and fast (hand runs c6_slow and c6_fast) takes every
-leg's pon to 0.37 V or below and every non to 1.00 V or above except leg 3's, which reaches
-0.65 and 0.76 V (its driver, k = 1, moves 102 fF of line), with +211.6 and +92.8 fC a
-period; at typ that line reaches 0.70 V in state 6 (hand run zp0_typ, bw climbing a leg
-every 20 ns). The dummy switches of legs 0 and 6 do not turn off within the pulse (pdum0 stays under 0.03 V,
-ndum6 above 0.90 V), since their drivers' slow-off devices, sized on the switch gates,
-move the drawn lines too slowly; so part of each pulse's current goes to the dummy node, and
-the two sides' shares differ. The loop then rests where up leads enough to cancel that
-charge: the glitch bench's trim puts the nominal state at +62 to +350 ps of offset on the
-drawn pump against +31 ps on the schematic (doc/notes/glitch-bench.md, Drawn cpf).
+Hand runs zp8_typ, zp8_slow and zp8_fast read each leg's four switch gate lines over state
+6's counted period. Every non rises to 0.995 V or above and every pon falls to 0.37 V or
+below at every corner; leg 2's pon, the weakest source line (63 to 67 fF on a k = 0.6
+driver), falls to 0.36, 0.37 and 0.34 V at typ, slow and fast, which still leaves its out
+switch 0.5 V or more of gate drive. Leg 3's sink line, 102 fF on a k = 1 driver, reached only
+0.70, 0.65 and 0.76 V before its fast-on pull-up was doubled (hand runs zp0_typ, zp0_slow and
+zp0_fast) and reaches 1.12, 1.06 and 1.19 V now. The net charge a period at zero phase error
+reads:
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| typ, fC | -22.8 | -24.9 | -30.9 | -78.3 | +3.9 | +167 | +114 |
+| slow, fC | -39.0 | -48.0 | -61.0 | -133 | -21.6 | +208 | +164 |
+| fast, fC | -12.5 | -11.2 | -14.9 | -52.5 | -7.8 | +91.1 | +31.9 |
+
+Before the change the same runs (zp0_typ, zp0_slow and zp0_fast) read -30.9 to +204.5,
+-61.0 to +268.3 and -14.9 to +120.9 fC, with state 3 at -23.0, -47.1 and -10.5 fC, as the
+pump bench's run xpump2 did at typ; so leg 3's sink now adds 42 to 86 fC of down charge a
+period in state 3, while the largest charge of any state falls by 18 to 25 %. The dummy
+switches of the larger legs still do not turn off within the pulse (pdum6 rises to only 0.24
+V and ndum6 falls to only 0.90 V at typ), since their drivers' slow-off devices, sized on the
+switch gates, move the drawn lines too slowly; so part of each pulse's current goes to the
+dummy node, and the two sides' shares differ. The loop then rests where up leads enough to
+cancel that charge: on the drivers of revision 0a5bb95 the glitch bench's trim put the
+nominal state at +62 to +350 ps of offset on the drawn pump against +31 ps on the schematic
+(doc/notes/glitch-bench.md, Drawn cpf).
 
 Phase-step bench (benches/phasestep.sp, run psx2): bias, PFD and the extracted cpf on
 transistors, the oscillator and divider behavioural (linear, 68 MHz/V and 405 fF about the
 lock point), the logic's outputs held in the nominal state through kit buffers. Started at
 the lock point with the reference 300 ps late and 300 ps early, the loop came to rest at
 +125.7 and +116.5 ps after 2 us, 9.1 ps apart (row phase_step, at most 10 ps; 41 CPU-minutes
-for both runs). The schematic cpf with the same pump reads -23.4 and -26.9 ps, 3.5 ps apart
-(run pss2). The rest point lies about 120 ps from the schematic's, where up's lead cancels
+for both runs). With leg 3's sink pull-up doubled the runs rest at +125.7 and +116.6 ps, 9.08 ps apart
+(run ps on a copy, the sign-off run of the change agreeing). The schematic cpf with the
+pump of revision 0a5bb95 reads -23.4 and -26.9 ps, 3.5 ps apart (run pss2). The rest point lies about 120 ps from the schematic's, where up's lead cancels
 the drawn pump's extra down charge; the margin of 0.9 ps is the loop still settling.
 
 ## Dead zone of the drawing of revision 5889aa6
@@ -213,8 +224,8 @@ once its loss of free-node gain is understood.
    fC, the free-node gain to 4.33, 6.41 and 1.73 % and the least phase margin to 45.64,
    48.84 and 37.58 deg at typ, slow and fast (runs sg_*, sp_* and sm_*, `signoff sim
    signoff/dipra.toml`); every other row of those benches holds as before.
-5. Legs 2 and 3 on drivers sized for their drawn lines, on copies of the present files. On
-   the present drivers leg 3's sink line (102 fF, k = 1) reaches only 0.70, 0.65 and 0.76 V
+5. Legs 2 and 3 on drivers sized for their drawn lines, on copies of revision e27ccfa. On
+   its drivers leg 3's sink line (102 fF, k = 1) reaches only 0.70, 0.65 and 0.76 V
    at typ, slow and fast, and leg 2's source line (63 to 67 fF, k = 0.6), the weakest on
    that side, falls only to 0.36, 0.37 and 0.34 V (hand runs zp0_typ, zp0_slow and zp0_fast
    of the zero-phase case, extracted, states 0 to 6, 20 ns each, read in state 6). With k = 1.2 on leg 2 and 2 on leg 3, as leg 4's, every pon fell to 0.07 V or
@@ -226,7 +237,7 @@ once its loss of free-node gain is understood.
    the glitch at fast rose to within 0.003 mV of 3 mV or over it for every pair tried
    (`signoff sim` of the glitch bench at fast on copies, with an earlier form of its stop
    pair whose window began 2 to 12 ps before each stop, doc/notes/glitch-bench.md, Stops
-   that the run passed; that form read 2.9916 mV with the present drivers):
+   that the run passed; that form read 2.9916 mV with the drivers of revision e27ccfa):
 
    | k on leg 2, leg 3 | 0.6, 2 | 1.2, 2 | 1, 2 | 1, 1.6 | 1, 1.5 | 1.2, 1.5 | 0.8, 1.5 | 0.6, 1.5 |
    |---|---|---|---|---|---|---|---|---|
@@ -238,6 +249,19 @@ once its loss of free-node gain is understood.
    lacked an NMOS drain; not traced), so none was landed. In every case the worst move is
    the hop from state 0 to 6 at vdd - 0.3 V; why larger drivers on legs 2 and 3 raise it was
    not traced.
+6. Landed: leg 3's fast-on pull-up on its sink line (Xn5 of its driver) doubled, the rest
+   of every driver as before. Its sink line now reaches 1.06 V or above at every corner (hand
+   runs zp8_*, Extracted pump), DRC is clean with an LVS match, and on the schematic the
+   glitch reads 2.7995, 2.4523 and 2.9842 mV at typ, slow and fast (glitch bench, `signoff
+   sim` on a copy; 2.8009, 2.4854 and 2.9884 mV before). Every other row of the pump and
+   model benches holds where it held, but the schematic's net charge at zero phase error rises
+   to 50.7, 61.2 and 44.6 fC against 39.1, 45.5 and 37.2 (pump_qnet_max, already unmet),
+   probably because on the schematic's light line leg 3's sink now closes earlier than its
+   source; that was not traced. The
+   hop takes 3.78, 3.46 and 3.26 us and the least phase margin reads 45.86, 48.95 and 37.73
+   deg (model bench). The same doubling together with its pre-driver's pull-down (Xn1 and
+   Xn2) read 3.0038 mV at fast and was not kept. Runs: w7 p_*, g_*, m_* and g_fast2, w6
+   g_fast2, and the extracted proxies zp6_* and zp7_* with the widths changed in the netlist.
 
 ## Failures met
 
