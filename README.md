@@ -39,7 +39,7 @@ event-driven C++ program around the Verilated logic.
 
 ## Results
 
-All figures are from the sign-off run of revision 0a5bb95 (`.ci/run` on a
+All figures are from the sign-off run of revision 3697507 (`.ci/run` on a
 clean clone, which runs the whole sign-off of signoff/dipra.toml, every bench
 at the three corners, and of signoff/cpf.toml). They come from schematic
 netlists except the rows marked extracted layout, which are the glitch and
@@ -80,20 +80,20 @@ that has not been run to its end.
 | Start-up amplitude from rest, -40 and 100 C (`startup.amp_mv`) | at least 400 mV (ours) | 823, 755 | 795, 749 | 848, 759 | startup bench |
 | Start-up time, -40 and 100 C (`startup.time_ns`) | at most 8 ns (ours) | 4.16, 4.84 | 5.67, 5.67 | 3.40, 4.06 | startup bench |
 | Phase error at the start (`lock.perr_start_ps`) | at least 500 ps | 675 | 660 | 672 | lock bench, settling run |
-| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 0.35 | 1.85 | 0.30 | lock bench, settling run |
-| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 1.12 | 5.96 | 0.95 | lock bench, settling run |
+| Phase error, peak to peak, last 32 cycles (`lock.perr_pp_ps`) | at most 10 ps | 0.27 | 0.30 | 0.18 | lock bench, settling run |
+| Frequency error, last 32 cycles (`lock.ferr_ppm`) | at most 10 ppm | 0.51 | 0.23 | 0.48 | lock bench, settling run |
 | Tune port of the settling run's oscillator (`lock.ctune_ff`) |  | 402 fF | 394 fF | 427 fF | lock bench, fit at the preset band |
 | Count error over ten periods (`lock.count_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Periods of wrong pump sign, of ten (`lock.sign_err`) | 0 | 0 | 0 | 0 | lock bench, ten periods on transistors |
 | Locked power, nominal state, buffer loaded (`lock.power_mw`) | at most 35 mW (typ) | 24.8 | 20.3 | 30.5 | lock bench, ten periods on transistors (judged at typ) |
-| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.27 | 3.28 | 3.50 | model bench, model |
-| One-step hop (`model.hop_onestep_us`) | printed | 4.48 | 5.53 | 4.86 | model bench, model, same cases |
-| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 45.6 | 48.8 | 37.6 | model bench, model with the free-node gain, not met at fast |
-| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.80 | 2.49 | 2.99 | glitch bench |
-| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of revision 0a5bb95 (see Layout); not met: states on the drawn pump do not settle within 20 pulses |
-| Phase step taken out in the nominal state, drawn cpf (`phasestep.rest_gap_ps`, signoff/cpf.toml) | at most 10 ps (ours) | 9.1 | | | phasestep bench, extracted layout, sign-off run of revision 0a5bb95 |
-| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.7 | -76.9 | -86.3 | spur bench |
-| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.4 | 20.2 | 20.4 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
+| Hop time, worst of 4374 spread hops and four forced residuals (`model.hop_us`) | at most 6 us | 3.78 | 3.46 | 3.26 | model bench, model |
+| One-step hop (`model.hop_onestep_us`) | printed | 4.48 | 5.52 | 4.87 | model bench, model, same cases |
+| Least phase margin, 7 states and 16 bands (`model.pm_min_deg`) | at least 45 deg | 45.9 | 49.0 | 37.7 | model bench, model with the free-node gain, not met at fast |
+| Tune-node glitch, worst of 14 bw moves at three tune levels (`glitch.peak_mv`) | at most 3 mV | 2.80 | 2.45 | 2.98 | glitch bench |
+| Tune-node glitch on the drawn cpf (`glitch.peak_mv`, signoff/cpf.toml) | at most 3 mV | no figure | no figure | no figure | glitch bench, extracted layout, sign-off run of revision 3697507 (see Layout); not met: states on the drawn pump do not settle within 20 pulses |
+| Phase step taken out in the nominal state, drawn cpf (`phasestep.rest_gap_ps`, signoff/cpf.toml) | at most 10 ps (ours) | 9.1 | | | phasestep bench, extracted layout, sign-off run of revision 3697507 |
+| Reference spur, nominal state, worst of ten mismatch samples (`spur.ref_dbc`) | at most -42 dBc (stretch -45) | -81.9 | -77.8 | -86.3 | spur bench |
+| Settling time, model against transistors (`agree.settle_err_pct`) | at most 20 % | 20.5 | 20.0 | 21.1 | agree bench, not met (lower bounds: each run ends at the first period out of tolerance after 1.25 times the model's settling) |
 | Peak frequency error, model against transistors (`agree.peak_err_pct`) | at most 20 % | no figure | no figure | no figure | agree bench, not met: no transistor trace settled |
 | Logic bench misses and cases (`logic.failures`, `logic.cases_run`) | 0, at least 6 | 0, 12 | | | logic bench around the model |
 | Outputs unknown after reset (`logic.reset_unknown`) | 0 | 0 | | | Icarus reset test |
@@ -108,8 +108,8 @@ that has not been run to its end.
 | Leg enable time (`pump.enable_ns`) | at most 20 ns (ours) | 1.06 | 1.42 | 0.99 | pump bench |
 | Move of the legs already on (`pump.enable_disturb_pct`) | at most 1 % (ours) | 0.07 | 0.80 | 0.04 | pump bench |
 | Pump current within 1 % after a pd release (`pump.pd_start_us`) | at most 5 us (ours) | 3.09 | 4.19 | 2.20 | pump bench |
-| Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 4.33 | 6.41 | 1.73 | pump bench, not met |
-| Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 39.1 | 45.5 | 37.2 | pump bench, not met |
+| Wide-state charge per ps of offset at a free tune node, share of 6.4 fC/ps, worst of three levels (`pump.gain_pct`) | at least 90 % (ours) | 4.39 | 6.60 | 1.73 | pump bench, not met |
+| Largest net charge a period at zero phase error, seven states (`pump.qnet_max_fc`) | at most 30 fC (ours) | 50.7 | 61.2 | 44.6 | pump bench, not met |
 | Dummy node's time constant (`pump.dummy_tau_ns`) |  | 3.67 ns | 6.37 ns | 2.85 ns | pump bench |
 | Rz times the square root of Icp, worst error (`rz.track_err_pct`) | at most 5 % (ours) | 0.30 | 0.63 | 0.40 | rz bench |
 | Array charge toward vtune, worst single bw step (`rz.switch_q_fc`) |  | +0.23 fC | +0.32 fC | +0.25 fC | rz bench |
@@ -227,7 +227,7 @@ doubled, and every source line falls to 0.37 V or below (hand runs of the
 zero-phase case in state 6, extracted layout, `doc/notes/layout-cp.md`). In
 the nominal state a closed loop on it takes out a 300 ps reference step
 either way: runs started 300 ps late and early rest 9.1 ps apart after 2 us
-(phasestep bench, extracted layout, typ, run ps of the pull-up's copy; 598.8
+(phasestep bench, extracted layout, typ, sign-off run of revision 3697507; 598.8
 ps apart on the drawing of revision 5889aa6). The drivers' slow-off edges
 still follow the drawn lines, so the drawn pump's net charge at zero phase
 error reads -133 to +208 fC from state to state and corner to corner (hand

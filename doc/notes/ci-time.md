@@ -1,5 +1,93 @@
 # CI time
 
+The whole `.ci/run` of revision 3697507 (leg 3's sink fast-on pull-up doubled), on a clean
+clone with an empty HOME and CI unset on an 8-core machine with nothing else running, took
+49.3 minutes of wall time and 256.1 CPU-minutes (user 255.1, system 1.0, from
+`/usr/bin/time` around the run), over the 200 CPU-minute budget by 56. signoff/dipra.toml
+ended SIGNOFF OPEN with every failure on the pending list after 40 minutes, and
+signoff/cpf.toml SIGNOFF OPEN after 49, its phase-step bench last (started 2.5 minutes in,
+34.6 CPU-minutes).
+
+Shares, sampled every two seconds by run folder (249.6 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners |
+|---|---|---|---|---|
+| lock | 17.7 | 17.4 | 19.2 | 54.3 |
+| glitch on the extracted cpf, signoff/cpf.toml | 16.9 | 15.8 | 16.7 | 49.4 |
+| agree, transistor step at reltol 1e-4 | 11.0 | 12.7 | 14.8 | 38.5 |
+| phasestep on the extracted cpf, signoff/cpf.toml | 34.6 | | | 34.6 |
+| spur, ten samples a corner | 4.4 | 4.1 | 3.4 | 11.9 |
+| model | 3.5 | 3.4 | 3.6 | 10.5 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 9.4 |
+| pump | 2.9 | 2.9 | 2.7 | 8.5 |
+| glitch, schematic | 3.0 | 2.9 | 2.4 | 8.3 |
+| osc | 2.7 | 2.6 | 2.8 | 8.1 |
+| divider | 1.5 | 1.4 | 1.6 | 4.5 |
+| startup (-40 C and 100 C) | 0.9 | 0.8 | 0.8 | 2.5 |
+| bandtemp | 0.7 | 0.6 | 0.8 | 2.1 |
+| rz, with the rz fault's run | 0.3 | 0.3 | 0.2 | 1.6 |
+| pfdmiss | 0.4 | 0.4 | 0.4 | 1.2 |
+| divider_top (slow at -40 C only) | | 1.1 | | 1.1 |
+| build, unit tests, DRC, LVS, extraction, logic bench and the layout fault | | | | 2.9 |
+
+The run of revision e27ccfa below, on the same kind of machine with the old pump, used 17 %
+less CPU time (213.0 CPU-minutes); the pump change does not explain that much, since every bench took more there,
+so the two runs show this machine's spread as well.
+
+## Revision e27ccfa
+
+The whole `.ci/run` of revision e27ccfa (the glitch bench's stop pairs and the phase-step
+time-out of 100 minutes, the pump of revision 0a5bb95), on a clean clone with an empty HOME
+and CI unset on an 8-core machine, took 41.2 minutes of wall time and 213.0 CPU-minutes
+(user 212.2, system 0.8), over the 200 CPU-minute budget by 13. Both configurations ended
+SIGNOFF OPEN, and every figure in signoff/dipra.toml's values.csv equals that of the run of
+revision 0a5bb95 at the README's rounding; the phase-step row read 9.134 ps again. Four
+zero-phase hand runs and two glitch benches on copies ran beside it at nice 19 while
+signoff/dipra.toml ran, and two more glitch benches beside the phase-step bench after it. The machine was faster again: the lock bench took 43.6 CPU-minutes
+against 68.2 in the run of revision 0a5bb95.
+
+Shares, sampled every two seconds by run folder (207.7 CPU-minutes in the samples):
+
+| Bench | typ | slow | fast | All corners |
+|---|---|---|---|---|
+| lock | 14.2 | 14.0 | 15.4 | 43.6 |
+| glitch on the extracted cpf, signoff/cpf.toml | 13.4 | 15.9 | 13.3 | 42.6 |
+| agree, transistor step at reltol 1e-4 | 8.8 | 9.9 | 12.0 | 30.7 |
+| phasestep on the extracted cpf, signoff/cpf.toml | 28.8 | | | 28.8 |
+| spur, ten samples a corner | 3.5 | 4.3 | 2.7 | 10.5 |
+| cz_unit_on_tune fault (model bench at three corners) | | | | 8.8 |
+| model | 2.9 | 2.8 | 2.9 | 8.6 |
+| glitch, schematic | 2.2 | 2.8 | 1.9 | 6.9 |
+| osc | 2.2 | 2.2 | 2.3 | 6.7 |
+| pump | 2.1 | 2.2 | 2.2 | 6.5 |
+| divider | 1.1 | 1.2 | 1.1 | 3.4 |
+| startup (-40 C and 100 C) | 1.0 | 0.8 | 0.9 | 2.7 |
+| bandtemp | 0.6 | 0.5 | 0.7 | 1.8 |
+| rz, with the rz fault's run | 0.2 | 0.2 | 0.2 | 1.3 |
+| pfdmiss | 0.3 | 0.3 | 0.3 | 0.9 |
+| divider_top (slow at -40 C only) | | 0.8 | | 0.8 |
+| build, unit tests, DRC, LVS, extraction, logic bench and the layout fault | | | | 2.7 |
+
+## Revision 2bfd78f
+
+Failure: CI stopped `.ci/run` of revision 2bfd78f with exit code 1 after 3868 s (64.5
+minutes). The part of its log that CI printed holds the pending list and the CPU time (374.9
+CPU-minutes of user time, 2.3 of system time), not the failing check. Only documents and
+comments had changed since revision 0a5bb95, whose run ended SIGNOFF OPEN on both
+configurations; there the phase-step bench of signoff/cpf.toml, one ngspice process, ran
+last and took about 60 minutes of wall time against its time-out of 60 minutes (`minutes =
+60`), and a check that times out fails. The CI machine spent 13 % more CPU time on the same
+work, so the bench most likely passed its time-out there. Fix: the bench's time-out is now
+100 minutes. A hand profile of the deck's first 200 ns of the late run (three profiles at
+once on an 8-core machine) spent 71 s in the transient analysis, 90 % of it loading the
+devices, which puts both 2 us runs at about 24 CPU-minutes; the CI run of revision 0a5bb95,
+with every core busy, gave the bench 44.7. A time step cap of 300 ps or 1 ns saved 24 and
+29 % of the analysis time but moved the oscillator's phase within those 200 ns by up to 196
+and 459 ps against the 100 ps cap (caps of 50 and 25 ps moved it by at most 1.3 and 3.2
+ps), so the cap stays.
+
+## Revision 0a5bb95
+
 The whole `.ci/run` of revision 0a5bb95, on a clean clone with an empty HOME
 and CI unset on an 8-core machine, took 63.2 minutes of wall time and 333
 CPU-minutes (user 330.9, system 2.0, from `/usr/bin/time` around the run),
@@ -36,24 +124,6 @@ Shares, sampled every two seconds by run folder (331 CPU-minutes in the samples)
 The phase-step bench is the new part: its two 2 us runs on the extracted cpf
 are one ngspice process, so it sets the run's end. The two extracted benches
 together are 107 CPU-minutes, a third of the run.
-
-## Revision 2bfd78f
-
-Failure: CI stopped `.ci/run` of revision 2bfd78f with exit code 1 after 3868 s (64.5
-minutes). The part of its log that CI printed holds the pending list and the CPU time (374.9
-CPU-minutes of user time, 2.3 of system time), not the failing check. Only documents and
-comments had changed since revision 0a5bb95, whose run ended SIGNOFF OPEN on both
-configurations; there the phase-step bench of signoff/cpf.toml, one ngspice process, ran
-last and took about 60 minutes of wall time against its time-out of 60 minutes (`minutes =
-60`), and a check that times out fails. The CI machine spent 13 % more CPU time on the same
-work, so the bench most likely passed its time-out there. Fix: the bench's time-out is now
-100 minutes. A hand profile of the deck's first 200 ns of the late run (three profiles at
-once on an 8-core machine) spent 71 s in the transient analysis, 90 % of it loading the
-devices, which puts both 2 us runs at about 24 CPU-minutes; the CI run of revision 0a5bb95,
-with every core busy, gave the bench 44.7. A time step cap of 300 ps or 1 ns saved 24 and
-29 % of the analysis time but moved the oscillator's phase within those 200 ns by up to 196
-and 459 ps against the 100 ps cap (caps of 50 and 25 ps moved it by at most 1.3 and 3.2
-ps), so the cap stays.
 
 ## Revision 5889aa6
 

@@ -229,8 +229,15 @@ schematic, so the bench's time there is 60 minutes. Signoff maps the probed nets
 extracted netlist's names (`xdut.xpump_ntail`, `xdut.xzero_on1`, `xdut.cz`) while LVS
 matches, which it does again since the pump was drawn anew.
 
-On the present drawing (local lines and steering buffers, doc/notes/layout-cp.md) the bench
-still gives no figure at any corner (`signoff sim signoff/cpf.toml glitch` at typ, slow and
+With leg 3's sink fast-on pull-up doubled (doc/notes/layout-cp.md, Driver attempts, 6) the
+bench still gives no figure at any corner (sign-off run of revision 3697507, extracted
+layout): 6, 6 and 7 of 42 visits at typ, slow and fast reach 20 pulses with vtune still
+stepping 0.3 mV or more a period, and the post stops at level 1 state 6 (-1.041 mV before
+move 0), level 2 state 6 (+3.618 mV before move 14) and level 2 state 3 (+1.297 mV before
+move 18). The figures below are those of the drawing before that change.
+
+On the drawing with local lines and steering buffers (doc/notes/layout-cp.md) the bench
+still gave no figure at any corner (`signoff sim signoff/cpf.toml glitch` at typ, slow and
 fast, runs xg2, xg2_slow and xg2_fast, extracted layout). Every state's trim now converges
 (42 of 42 visits at each corner within 10 fC a period), but 11, 13 and 9 visits at typ,
 slow and fast reach 20 pulses with vtune still stepping 0.3 mV or more a period, and the post
